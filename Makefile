@@ -55,3 +55,6 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# targets of the model, logic and flow benches
+-include mk/*.mk

@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="N@name @pinlist @model l=@l nfin=@nfin"
+format="N@name @pinlist @model l=@l nfin=@nfin asej=\{918e-18*@nfin \} adej=\{918e-18*@nfin \} psej=\{27e-9*@nfin \} pdej=\{27e-9*@nfin \}"
 template="name=M1 model=nmos_lvt l=20n nfin=2"}
 V {}
 S {}
