@@ -1,31 +1,43 @@
-// Gear shifting of the loop filter. Gear 0 is high gear and LOW the lowest. The
-// gear steps down one each time the decisions have changed sign twice; below high
-// gear a run of RUN_UP equal decisions shifts one gear up. In high gear a run of
-// RUN_LOST equal decisions reports a lost loop; a lost loop forces high gear.
+// Gear shifting of the loop filter, gear 0 being high gear and LOW the lowest.
+// A gear steps down once the last BALANCE decisions taken in it are balanced
+// (early count within BALANCE/2 +- TOLERANCE), which only happens after its
+// integral has settled; below high gear a run of RUN_UP equal decisions shifts
+// one gear up. In high gear a run of RUN_LOST equal decisions reports a lost loop.
 
 module gear_control #(
-    parameter int LOW      = 5,
-    parameter int RUN_UP   = 12,
-    parameter int RUN_LOST = 24
+    parameter int LOW       = 5,
+    parameter int RUN_UP    = 12,
+    parameter int RUN_LOST  = 24,
+    parameter int BALANCE   = 8,
+    parameter int TOLERANCE = 1,
+    parameter int RESET     = 0
 ) (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       load,
-    input  logic [2:0] start_gear,
+    input  logic       set,
+    input  logic [2:0] set_value,
     input  logic       track,
     input  logic       early,
-    input  logic       force_high,
     output logic [2:0] gear,
-    output logic [2:0] gear_next,
+    output logic [4:0] run,
     output logic       run_lost,
-    output logic [4:0] run
+    output logic       up_shift
 );
 
-    logic       previous, have_previous;
-    logic [1:0] sign_changes;
-    logic [4:0] run_next;
-    logic [1:0] sign_changes_next;
-    logic       changed;
+    localparam logic [2:0] LOW_GEAR   = LOW;
+    localparam logic [2:0] RESET_GEAR = RESET;
+    localparam logic [4:0] UP_RUN     = RUN_UP;
+    localparam logic [4:0] LOST_RUN   = RUN_LOST;
+    localparam logic [3:0] WINDOW     = BALANCE;
+    localparam logic [3:0] EARLY_LOW  = BALANCE / 2 - TOLERANCE;
+    localparam logic [3:0] EARLY_HIGH = BALANCE / 2 + TOLERANCE;
+
+    logic               previous, have_previous, changed;
+    logic [4:0]         run_next;
+    logic [BALANCE-1:0] history, history_next;
+    logic [3:0]         dwell, dwell_next, early_count;
+    logic               balanced;
+    logic [2:0]         gear_next;
 
     always_comb begin
         changed = track && have_previous && (early != previous);
@@ -39,39 +51,49 @@ module gear_control #(
         else
             run_next = run;
 
-        sign_changes_next = sign_changes + (changed ? 2'd1 : 2'd0);
+        // Balance of the decisions taken in this gear
+        history_next = track ? {history[BALANCE-2:0], early} : history;
+        dwell_next   = (track && dwell != WINDOW) ? dwell + 4'd1 : dwell;
+        early_count  = '0;
+        for (int i = 0; i < BALANCE; i++)
+            early_count = early_count + {3'd0, history_next[i]};
+        balanced = track && dwell_next == WINDOW && early_count >= EARLY_LOW && early_count <= EARLY_HIGH;
 
-        run_lost = track && gear == 3'd0 && run_next >= 5'(RUN_LOST);
+        run_lost = track && gear == 3'd0 && run_next >= LOST_RUN;
+        up_shift = 1'b0;
 
         gear_next = gear;
-        if (load)
-            gear_next = (start_gear > 3'(LOW)) ? 3'(LOW) : start_gear;
-        else if (force_high)
-            gear_next = 3'd0;
-        else if (track && gear != 3'd0 && run_next >= 5'(RUN_UP))
+        if (set) begin
+            gear_next = set_value > LOW_GEAR ? LOW_GEAR : set_value;
+        end else if (track && gear != 3'd0 && run_next >= UP_RUN) begin
             gear_next = gear - 3'd1;
-        else if (track && gear != 3'(LOW) && sign_changes_next == 2'd2)
+            up_shift  = 1'b1;
+        end else if (track && gear != LOW_GEAR && balanced) begin
             gear_next = gear + 3'd1;
+        end
     end
 
-    // Both counts start again at every shift and after a lost loop
+    // Run and balance start again at every shift
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            gear          <= 3'd0;
+            gear          <= RESET_GEAR;
             run           <= '0;
-            sign_changes  <= '0;
+            history       <= '0;
+            dwell         <= '0;
             previous      <= 1'b0;
             have_previous <= 1'b0;
         end else begin
             gear <= gear_next;
-            if (load || gear_next != gear || run_lost) begin
-                run          <= '0;
-                sign_changes <= '0;
+            if (set || gear_next != gear || run_lost) begin
+                run     <= '0;
+                history <= '0;
+                dwell   <= '0;
             end else begin
-                run          <= run_next;
-                sign_changes <= (sign_changes_next == 2'd2) ? 2'd0 : sign_changes_next;
+                run     <= run_next;
+                history <= history_next;
+                dwell   <= dwell_next;
             end
-            if (load) begin
+            if (set) begin
                 have_previous <= 1'b0;
             end else if (track) begin
                 previous      <= early;

@@ -1,9 +1,11 @@
-// Lock and loss of lock over windows of 16 tracked decisions. Lock asserts after
-// two consecutive windows spent wholly in low gear whose early count lies within
-// 8 +- 4, and holds while the gear stays within two of low gear. The lock windows
-// start with the first decision in low gear; the guard-band windows run in every
-// gear. A lost loop (a long run in high gear, or the integrator inside the guard
-// band for a whole window) drops lock and sets the sticky lol.
+// Lock and loss of lock over windows of 16 tracked decisions, each counted by
+// fcount. Lock asserts after WINDOWS consecutive windows spent wholly in low
+// gear whose early count lies within 8 +- EARLY_TOLERANCE and whose pout count
+// is 16 B +- COUNT_TOLERANCE. Once locked, only the count and the gear (at most
+// SPREAD above low) are judged, because a reference step fills a window with
+// equal decisions. The windows also judge the integrator: at a rail for a whole
+// window in any gear, or inside the guard band for a whole window in the gears
+// from LOW - SPREAD down, the loop is reported lost with the side it sits on.
 
 module lock_detect #(
     parameter int LOW    = 5,
@@ -12,87 +14,123 @@ module lock_detect #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       load,
+    input  logic       clear,
     input  logic       track,
     input  logic       early,
     input  logic [2:0] gear,
-    input  logic [2:0] gear_next,
-    input  logic [9:0] integer_part,
-    input  logic       run_lost,
-    output logic       lost,
+    input  logic [9:0] whole,
+    input  logic [3:0] b,
+    input  logic [8:0] count,
+    input  logic       count_valid,
+    input  logic [3:0] early_tolerance,
+    input  logic [3:0] count_tolerance,
+    input  logic [2:0] windows,
+    output logic       boundary,
     output logic       lock,
-    output logic       lol
+    output logic       lost_rail,
+    output logic       lost_guard,
+    output logic       lost_high
 );
 
-    logic [3:0] position, guard_position;
+    localparam logic [2:0] LOW_GEAR   = LOW;
+    localparam logic [2:0] HOLD_GEAR  = LOW - SPREAD;
+    localparam logic [9:0] GUARD_LOW  = GUARD;
+    localparam logic [9:0] GUARD_HIGH = 1023 - GUARD;
+
+    logic [3:0] position;
     logic [4:0] early_count, early_count_next;
-    logic       all_guard, all_guard_next;
-    logic       in_low, last, good_window;
-    logic       in_guard, guard_last, window_lost;
+    logic       was_low, restart, last;
+    logic       all_low, all_rail_low, all_rail_high, all_guard_low, all_guard_high;
+    logic       all_low_next, all_rail_low_next, all_rail_high_next, all_guard_low_next, all_guard_high_next;
+    logic       judged_gear, early_good;
 
     always_comb begin
-        in_low           = gear == 3'(LOW);
-        early_count_next = early_count + 5'(early);
-        last             = track && in_low && position == 4'd15;
-        good_window      = last && early_count_next >= 5'd4 && early_count_next <= 5'd12;
+        restart     = track && !lock && gear == LOW_GEAR && !was_low;
+        boundary    = track && (position == 4'd0 || restart);
+        judged_gear = gear >= HOLD_GEAR;
 
-        in_guard         = integer_part < 10'(GUARD) || integer_part > 10'(1023 - GUARD);
-        all_guard_next   = all_guard && in_guard;
-        guard_last       = track && guard_position == 4'd15;
-        window_lost      = guard_last && all_guard_next;
-        lost             = run_lost || window_lost;
+        // A restart makes this decision the first of a window
+        early_count_next    = (restart ? 5'd0 : early_count) + {4'd0, early};
+        all_low_next        = (restart || position == 4'd0 || all_low) && gear == LOW_GEAR;
+        all_rail_low_next   = (restart || position == 4'd0 || all_rail_low) && whole == 10'd0;
+        all_rail_high_next  = (restart || position == 4'd0 || all_rail_high) && whole == 10'd1023;
+        all_guard_low_next  = (restart || position == 4'd0 || all_guard_low) && judged_gear && whole < GUARD_LOW;
+        all_guard_high_next = (restart || position == 4'd0 || all_guard_high) && judged_gear && whole > GUARD_HIGH;
+
+        last       = track && !restart && position == 4'd15;
+        early_good = all_low_next && early_count_next + {1'b0, early_tolerance} >= 5'd8
+                     && early_count_next <= 5'd8 + {1'b0, early_tolerance};
+        lost_rail  = last && (all_rail_low_next || all_rail_high_next);
+        lost_guard = last && (all_guard_low_next || all_guard_high_next);
+        lost_high  = all_rail_high_next || all_guard_high_next;
     end
 
-    logic [1:0] good_windows;
+    // Count of the window that closed four cycles ago
+    logic [8:0] expected;
+    logic       count_good;
+    assign expected   = {1'b0, b, 4'd0};
+    assign count_good = count + {5'd0, count_tolerance} >= expected && count <= expected + {5'd0, count_tolerance};
+
+    logic       judge_pending, pending_early_good;
+    logic [2:0] good_windows;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            position       <= '0;
-            early_count    <= '0;
-            guard_position <= '0;
-            all_guard      <= 1'b1;
-            good_windows   <= '0;
-            lock           <= 1'b0;
-            lol            <= 1'b0;
-        end else if (load) begin
-            position       <= '0;
-            early_count    <= '0;
-            guard_position <= '0;
-            all_guard      <= 1'b1;
-            good_windows   <= '0;
-            lock           <= 1'b0;
-        end else if (track) begin
+            position           <= '0;
+            early_count        <= '0;
+            was_low            <= 1'b0;
+            all_low            <= 1'b0;
+            all_rail_low       <= 1'b0;
+            all_rail_high      <= 1'b0;
+            all_guard_low      <= 1'b0;
+            all_guard_high     <= 1'b0;
+            judge_pending      <= 1'b0;
+            pending_early_good <= 1'b0;
+            good_windows       <= '0;
+            lock               <= 1'b0;
+        end else if (clear || !track) begin
+            position      <= '0;
+            early_count   <= '0;
+            was_low       <= 1'b0;
+            judge_pending <= 1'b0;
+            good_windows  <= '0;
+            if (clear)
+                lock <= 1'b0;
+        end else begin
+            was_low        <= gear == LOW_GEAR;
+            position       <= restart ? 4'd1 : position + 4'd1;
+            early_count    <= last ? 5'd0 : early_count_next;
+            all_low        <= all_low_next;
+            all_rail_low   <= all_rail_low_next;
+            all_rail_high  <= all_rail_high_next;
+            all_guard_low  <= all_guard_low_next;
+            all_guard_high <= all_guard_high_next;
 
-            // Lock windows
-            if (!in_low || last) begin
-                position    <= '0;
-                early_count <= '0;
-            end else begin
-                position    <= position + 4'd1;
-                early_count <= early_count_next;
+            // A window's early count waits for its pout count
+            if (restart) begin
+                judge_pending <= 1'b0;
+            end else if (last) begin
+                judge_pending      <= 1'b1;
+                pending_early_good <= early_good;
+            end else if (count_valid && judge_pending) begin
+                judge_pending <= 1'b0;
+                if (lock) begin
+                    if (!count_good)
+                        lock <= 1'b0;
+                end else if (pending_early_good && count_good) begin
+                    good_windows <= good_windows + 3'd1;
+                    if (good_windows + 3'd1 >= windows)
+                        lock <= 1'b1;
+                end else begin
+                    good_windows <= '0;
+                end
             end
 
-            // Guard-band windows
-            guard_position <= guard_position + 4'd1;
-            all_guard      <= guard_last ? 1'b1 : all_guard_next;
-
-            // Lock and loss of lock
-            if (lost) begin
-                lol          <= 1'b1;
+            if (gear < HOLD_GEAR) begin
                 lock         <= 1'b0;
                 good_windows <= '0;
-            end else if (gear_next < 3'(LOW - SPREAD)) begin
-                lock         <= 1'b0;
+            end else if (!lock && gear != LOW_GEAR) begin
                 good_windows <= '0;
-            end else if (!in_low) begin
-                good_windows <= '0;
-            end else if (last) begin
-                if (!good_window)
-                    good_windows <= '0;
-                else if (good_windows != 2'd2)
-                    good_windows <= good_windows + 2'd1;
-                if (good_window && good_windows != 2'd0)
-                    lock <= 1'b1;
             end
         end
     end

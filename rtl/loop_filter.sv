@@ -1,98 +1,100 @@
 // Proportional-integral filter of the bang-bang decisions with a first-order
 // sigma-delta to the 10-bit fine code. An early decision (the divider leads, so
-// the DCO is fast) moves the code down. The integrator keeps FRAC fractional bits
+// the DCO is fast) moves the code down. The integrator holds 8 fractional bits
 // and clamps at the rails; the code is integrator plus proportional step, and the
 // sigma-delta carries the fraction so that the code averages to the exact sum.
+// The sequencer can load the integrator or shift it by a signed amount.
 
 module loop_filter #(
-    parameter int FRAC = 8
+    parameter logic [17:0] RESET_VALUE = 18'd131072
 ) (
-    input  logic              clk,
-    input  logic              rst_n,
-    input  logic              load,
-    input  logic [9+FRAC:0]   preset,
-    input  logic              track,
-    input  logic              early,
-    input  logic [2:0]        gear,
-    output logic [9:0]        code_next,
-    output logic [9:0]        code,
-    output logic [9:0]        integer_part
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               load,
+    input  logic [17:0]        load_value,
+    input  logic               shift,
+    input  logic signed [20:0] shift_value,
+    input  logic               track,
+    input  logic               early,
+    input  logic [2:0]         gear,
+    input  logic [3:0]         low_proportional,
+    input  logic [3:0]         low_integral,
+    output logic [9:0]         code_next,
+    output logic [9:0]         code,
+    output logic [17:0]        integrator
 );
 
-    localparam int WIDTH = 10 + FRAC;
-    localparam logic [WIDTH-1:0]        TOP  = {WIDTH{1'b1}};
-    localparam logic signed [WIDTH+2:0] NONE = '0;
+    localparam logic signed [20:0] TOP  = 21'sd262143;
+    localparam logic signed [20:0] NONE = 21'sd0;
 
-    logic [WIDTH-1:0] integrator, integrator_next;
-    logic [FRAC-1:0]  residue, residue_next;
-
-    // Gains in 1/2^FRAC LSB: K_P 256, 64, 16, 4, 1, 0.5 and K_I 16, 4, 1, 1/4, 1/16, 1/64
-    function automatic logic [WIDTH:0] proportional_gain(input logic [2:0] index);
+    // Gains in 1/256 LSB: K_P 256, 64, 16, 4, 1 and K_I 16, 4, 1, 1/4, 1/16, then low gear's own
+    function automatic logic [4:0] proportional_shift(input logic [2:0] index, input logic [3:0] low);
         case (index)
-            3'd0:    return (WIDTH + 1)'(256) << FRAC;
-            3'd1:    return (WIDTH + 1)'(64) << FRAC;
-            3'd2:    return (WIDTH + 1)'(16) << FRAC;
-            3'd3:    return (WIDTH + 1)'(4) << FRAC;
-            3'd4:    return (WIDTH + 1)'(1) << FRAC;
-            default: return (WIDTH + 1)'(1) << (FRAC - 1);
+            3'd0:    proportional_shift = 5'd16;
+            3'd1:    proportional_shift = 5'd14;
+            3'd2:    proportional_shift = 5'd12;
+            3'd3:    proportional_shift = 5'd10;
+            3'd4:    proportional_shift = 5'd8;
+            default: proportional_shift = {1'b0, low};
         endcase
     endfunction
 
-    function automatic logic [WIDTH:0] integral_gain(input logic [2:0] index);
+    function automatic logic [4:0] integral_shift(input logic [2:0] index, input logic [3:0] low);
         case (index)
-            3'd0:    return (WIDTH + 1)'(16) << FRAC;
-            3'd1:    return (WIDTH + 1)'(4) << FRAC;
-            3'd2:    return (WIDTH + 1)'(1) << FRAC;
-            3'd3:    return (WIDTH + 1)'(1) << (FRAC - 2);
-            3'd4:    return (WIDTH + 1)'(1) << (FRAC - 4);
-            default: return (WIDTH + 1)'(1) << (FRAC - 6);
+            3'd0:    integral_shift = 5'd12;
+            3'd1:    integral_shift = 5'd10;
+            3'd2:    integral_shift = 5'd8;
+            3'd3:    integral_shift = 5'd6;
+            3'd4:    integral_shift = 5'd4;
+            default: integral_shift = {1'b0, low};
         endcase
     endfunction
+
+    logic signed [20:0] proportional_gain, integral_gain;
+    assign proportional_gain = 21'sd1 <<< proportional_shift(gear, low_proportional);
+    assign integral_gain     = 21'sd1 <<< integral_shift(gear, low_integral);
 
     // Integral path, clamped at both rails
-    logic signed [WIDTH+2:0] integral_step, integral_sum;
-    logic [WIDTH-1:0]        integral_low;
+    logic [17:0]        integrator_next;
+    logic signed [20:0] integral_sum;
 
-    assign integral_step = early ? -$signed({2'b00, integral_gain(gear)})
-                                 : $signed({2'b00, integral_gain(gear)});
-    assign integral_sum  = $signed({3'b000, integrator}) + (track ? integral_step : NONE);
-    assign integral_low  = integral_sum[WIDTH-1:0];
+    assign integral_sum = $signed({3'b000, integrator})
+                        + (track ? (early ? -integral_gain : integral_gain) : NONE)
+                        + (shift ? shift_value : NONE);
 
     always_comb begin
         if (load)
-            integrator_next = preset;
-        else if (integral_sum < 0)
+            integrator_next = load_value;
+        else if (integral_sum < NONE)
             integrator_next = '0;
-        else if (integral_sum > $signed({3'b000, TOP}))
-            integrator_next = TOP;
+        else if (integral_sum > TOP)
+            integrator_next = TOP[17:0];
         else
-            integrator_next = integral_low;
+            integrator_next = integral_sum[17:0];
     end
 
     // Proportional path and sigma-delta
-    logic signed [WIDTH+2:0]      proportional_step, shaped;
-    logic signed [WIDTH+2-FRAC:0] whole;
+    logic [7:0]         residue, residue_next;
+    logic signed [20:0] shaped;
+    logic signed [12:0] whole;
 
-    assign proportional_step = early ? -$signed({2'b00, proportional_gain(gear)})
-                                     : $signed({2'b00, proportional_gain(gear)});
-    assign shaped       = $signed({3'b000, integrator_next}) + (track ? proportional_step : NONE)
-                        + $signed({{(WIDTH + 3 - FRAC){1'b0}}, residue});
-    assign whole        = shaped[WIDTH+2:FRAC];
-    assign residue_next = shaped[FRAC-1:0];
-    assign code_next    = whole < 0 ? '0 : whole > 1023 ? 10'd1023 : whole[9:0];
+    assign shaped       = $signed({3'b000, integrator_next})
+                        + (track ? (early ? -proportional_gain : proportional_gain) : NONE)
+                        + $signed({13'd0, load ? 8'd0 : residue});
+    assign whole        = shaped[20:8];
+    assign residue_next = shaped[7:0];
+    assign code_next    = whole < 13'sd0 ? 10'd0 : whole > 13'sd1023 ? 10'd1023 : whole[9:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integrator <= TOP >> 1;
+            integrator <= RESET_VALUE;
             residue    <= '0;
-            code       <= 10'd511;
+            code       <= RESET_VALUE[17:8];
         end else begin
             integrator <= integrator_next;
             residue    <= residue_next;
             code       <= code_next;
         end
     end
-
-    assign integer_part = integrator[WIDTH-1:FRAC];
 
 endmodule

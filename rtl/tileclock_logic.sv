@@ -1,145 +1,307 @@
-// Loop logic of tileclock, clocked by ref_logic (the inverted reference). Each
-// rising edge takes the detector's decision made half a reference cycle earlier
-// and lands the new codes, so the loop latency is half a reference period.
-// Until the first clock after reset the outputs show the preset inputs.
+// Loop logic of tileclock, clocked by ref_logic (the inverted reference) and,
+// for the frequency counter alone, by pout. Each rising clock edge takes the
+// detector's decision made half a reference cycle earlier and lands the new
+// codes, so the loop latency is half a reference period and every output moves
+// half a cycle away from the divider's reload. The straps set the register reset
+// values; with RESET_ENABLE and RESET_OVERRIDE the loop starts from the strapped
+// codes after the bias wait, as the transistor loop bench needs.
 
 module tileclock_logic #(
-    parameter int FRAC = 8
+    parameter bit RESET_ENABLE        = 1'b0,
+    parameter bit RESET_OVERRIDE      = 1'b0,
+    parameter int RESET_BAND          = 16,
+    parameter int RESET_FINE          = 512,
+    parameter int RESET_FINE_FRACTION = 0,
+    parameter int RESET_RATIO         = 28,
+    parameter int RESET_START_GEAR    = 0,
+    parameter int RESET_BIAS_WAIT     = 16,
+
+    // Loop constants (gains of low gear as log2 of 1/256 LSB)
+    parameter int RESET_KCAL          = 28,
+    parameter int LOW                 = 5,
+    parameter int SPREAD              = 2,
+    parameter int GUARD               = 32,
+    parameter int RUN_UP              = 12,
+    parameter int RUN_LOST            = 24,
+    parameter int BALANCE             = 8,
+    parameter int BALANCE_TOLERANCE   = 1,
+    parameter int LOW_PROPORTIONAL    = 7,
+    parameter int LOW_INTEGRAL        = 2,
+    parameter int EARLY_TOLERANCE     = 4,
+    parameter int COUNT_TOLERANCE     = 1,
+    parameter int LOCK_WINDOWS        = 2,
+    parameter int SETTLE              = 4,
+    parameter int COLD_TIMEOUT        = 500,
+    parameter int RELOCK_TIMEOUT      = 125,
+    parameter int KCAL_MIN            = 8
 ) (
-    input  logic            clk,
-    input  logic            rst_n,
-    input  logic            early,
+    input  logic        clk,
+    input  logic        pout,
+    input  logic        rst_n,
+    input  logic        early,
 
-    // Presets (the register block drives them later)
-    input  logic [4:0]      band_preset,
-    input  logic [9:0]      fine_preset,
-    input  logic [FRAC-1:0] fine_preset_fraction,
-    input  logic [5:0]      ratio,
-    input  logic [7:0]      release_cycles,
-    input  logic [2:0]      start_gear,
+    input  logic        reg_write,
+    input  logic [3:0]  reg_address,
+    input  logic [15:0] reg_write_data,
+    output logic [15:0] reg_read_data,
 
-    output logic [4:0]      band,
-    output logic [14:0]     fine_t,
-    output logic [5:0]      fine_b,
-    output logic [1:0]      a,
-    output logic [3:0]      b,
-    output logic            sync,
-    output logic            lock,
-    output logic            lol,
-    output logic [2:0]      gear,
-    output logic [9:0]      fine,
-    output logic            tracking,
-    output logic [4:0]      run_length
+    output logic        dco_en,
+    output logic [4:0]  band,
+    output logic [14:0] fine_t,
+    output logic [5:0]  fine_b,
+    output logic [1:0]  a,
+    output logic [3:0]  b,
+    output logic        sync,
+    output logic        lock,
+    output logic        lol,
+    output logic        cal_done,
+    output logic        cal_fail,
+    output logic        ratio_err,
+    output logic        busy,
+    output logic [2:0]  gear,
+    output logic [9:0]  fine,
+    output logic [3:0]  state
 );
 
-    localparam int LOW = 5;
+    localparam logic [17:0] FILTER_RESET = RESET_FINE * 256 + RESET_FINE_FRACTION;
+    localparam int          GEAR_RESET   = !RESET_OVERRIDE ? 0 : RESET_START_GEAR > LOW ? LOW : RESET_START_GEAR;
 
-    // Sequence
-    logic started, load, track;
+    // Resets
+    logic reset_n, pout_reset_n;
 
-    start_sequence sequencer (
+    reset_synchronizer reset_clk  (.clk,        .rst_n, .rst_n_sync (reset_n));
+    reset_synchronizer reset_pout (.clk (pout), .rst_n, .rst_n_sync (pout_reset_n));
+
+    // Registers
+    logic        enable, restart, hold, override, ratio_write, band_write, fine_write, kcal_write;
+    logic [7:0]  bias_wait;
+    logic [5:0]  ratio;
+    logic [2:0]  start_gear, lock_windows;
+    logic [3:0]  low_proportional, low_integral, early_tolerance, count_tolerance;
+    logic [15:0] written;
+    logic        lol_event;
+    logic [8:0]  count, kcal;
+    logic [17:0] integrator;
+
+    register_block #(
+        .RESET_ENABLE     (RESET_ENABLE),
+        .RESET_OVERRIDE   (RESET_OVERRIDE),
+        .RESET_RATIO      (RESET_RATIO),
+        .RESET_START_GEAR (RESET_START_GEAR),
+        .RESET_BIAS_WAIT  (RESET_BIAS_WAIT),
+        .RESET_KCAL       (RESET_KCAL),
+        .LOW_PROPORTIONAL (LOW_PROPORTIONAL),
+        .LOW_INTEGRAL     (LOW_INTEGRAL),
+        .EARLY_TOLERANCE  (EARLY_TOLERANCE),
+        .COUNT_TOLERANCE  (COUNT_TOLERANCE),
+        .LOCK_WINDOWS     (LOCK_WINDOWS)
+    ) registers (
         .clk,
-        .rst_n,
-        .release_cycles,
-        .started,
-        .load,
+        .rst_n (reset_n),
+        .reg_write,
+        .reg_address,
+        .reg_write_data,
+        .reg_read_data,
+        .enable,
+        .restart,
+        .hold,
+        .override,
+        .bias_wait,
+        .ratio,
+        .ratio_write,
+        .band_write,
+        .fine_write,
+        .start_gear,
+        .low_proportional,
+        .low_integral,
+        .early_tolerance,
+        .count_tolerance,
+        .lock_windows,
+        .kcal_write,
+        .written,
+        .lock,
+        .lol_event,
+        .cal_done,
+        .cal_fail,
+        .busy,
+        .state,
+        .gear,
+        .band,
+        .fine  (integrator[17:8]),
+        .fcount (count),
+        .kcal,
+        .lol,
+        .ratio_err
+    );
+
+    // Sequencer
+    logic               track, filter_load, filter_shift, gear_set, lock_clear;
+    logic [17:0]        filter_load_value;
+    logic signed [20:0] filter_shift_value;
+    logic [2:0]         gear_set_value;
+    logic               run_lost, lost_rail, lost_guard, lost_high;
+    logic               sequencer_boundary, window_boundary, count_valid;
+
+    sequencer #(
+        .RESET_ENABLE   (RESET_ENABLE),
+        .RESET_OVERRIDE (RESET_OVERRIDE),
+        .RESET_BAND     (RESET_BAND),
+        .RESET_RATIO    (RESET_RATIO),
+        .RESET_KCAL     (RESET_KCAL),
+        .LOW            (LOW),
+        .GUARD          (GUARD),
+        .SETTLE         (SETTLE),
+        .COLD_TIMEOUT   (COLD_TIMEOUT),
+        .RELOCK_TIMEOUT (RELOCK_TIMEOUT),
+        .KCAL_MIN       (KCAL_MIN)
+    ) control (
+        .clk,
+        .rst_n          (reset_n),
+        .enable,
+        .restart,
+        .hold,
+        .override,
+        .bias_wait,
+        .ratio,
+        .ratio_write,
+        .band_write,
+        .fine_write,
+        .kcal_write,
+        .written,
+        .start_gear,
+        .integrator,
+        .lock,
+        .run_lost,
+        .lost_rail,
+        .lost_guard,
+        .lost_high,
+        .count,
+        .count_valid,
+        .count_boundary (sequencer_boundary),
+        .state,
+        .dco_en,
+        .band,
+        .a,
+        .b,
         .sync,
-        .track
+        .track,
+        .filter_load,
+        .filter_load_value,
+        .filter_shift,
+        .filter_shift_value,
+        .gear_set,
+        .gear_set_value,
+        .lock_clear,
+        .cal_done,
+        .cal_fail,
+        .lol_event,
+        .kcal
     );
 
     // Loop filter and gears
-    logic [9:0] code, code_next, integer_part;
-    logic [2:0] gear_state, gear_next;
-    logic       run_lost, lost;
+    logic [9:0] code_next;
+    logic [4:0] run_length;
+    logic       up_shift;
 
-    loop_filter #(.FRAC(FRAC)) filter (
+    loop_filter #(.RESET_VALUE(FILTER_RESET)) filter (
         .clk,
-        .rst_n,
-        .load,
-        .preset       ({fine_preset, fine_preset_fraction}),
+        .rst_n       (reset_n),
+        .load        (filter_load),
+        .load_value  (filter_load_value),
+        .shift       (filter_shift),
+        .shift_value (filter_shift_value),
         .track,
         .early,
-        .gear         (gear_state),
+        .gear,
+        .low_proportional,
+        .low_integral,
         .code_next,
-        .code,
-        .integer_part
+        .code        (fine),
+        .integrator
     );
 
-    gear_control #(.LOW(LOW)) gears (
+    gear_control #(
+        .LOW       (LOW),
+        .RUN_UP    (RUN_UP),
+        .RUN_LOST  (RUN_LOST),
+        .BALANCE   (BALANCE),
+        .TOLERANCE (BALANCE_TOLERANCE),
+        .RESET     (GEAR_RESET)
+    ) gears (
         .clk,
-        .rst_n,
-        .load,
-        .start_gear,
+        .rst_n     (reset_n),
+        .set       (gear_set),
+        .set_value (gear_set_value),
         .track,
         .early,
-        .force_high   (lost),
-        .gear         (gear_state),
-        .gear_next,
+        .gear,
+        .run       (run_length),
         .run_lost,
-        .run          (run_length)
+        .up_shift
     );
 
-    lock_detect #(.LOW(LOW)) detector (
+    // Lock windows and the frequency counter
+    lock_detect #(.LOW(LOW), .SPREAD(SPREAD), .GUARD(GUARD)) detector (
         .clk,
-        .rst_n,
-        .load,
+        .rst_n      (reset_n),
+        .clear      (lock_clear),
         .track,
         .early,
-        .gear         (gear_state),
-        .gear_next,
-        .integer_part,
-        .run_lost,
-        .lost,
+        .gear,
+        .whole      (integrator[17:8]),
+        .b,
+        .count,
+        .count_valid,
+        .early_tolerance,
+        .count_tolerance,
+        .windows    (lock_windows),
+        .boundary   (window_boundary),
         .lock,
-        .lol
+        .lost_rail,
+        .lost_guard,
+        .lost_high
     );
+
+    fcount counter (
+        .clk,
+        .rst_n      (reset_n),
+        .pout,
+        .pout_rst_n (pout_reset_n),
+        .boundary   (sequencer_boundary || window_boundary),
+        .count,
+        .count_valid
+    );
+
+    assign busy = dco_en && !cal_fail && !lock;
 
     // Registered DAC controls
-    logic [14:0] thermometer_next, preset_thermometer, fine_t_q;
-    logic [5:0]  binary_next, preset_binary, fine_b_q;
+    logic [14:0] thermometer_next;
+    logic [5:0]  binary_next;
 
-    fine_decode decode_next (
+    fine_decode decode (
         .code        (code_next),
         .thermometer (thermometer_next),
         .binary      (binary_next)
     );
 
-    fine_decode decode_preset (
-        .code        (fine_preset),
-        .thermometer (preset_thermometer),
-        .binary      (preset_binary)
-    );
+    localparam logic [9:0] FINE_RESET = RESET_FINE;
+    logic [14:0] thermometer_reset;
+    for (genvar unit = 0; unit < 15; unit++) begin : gen_reset_unit
+        assign thermometer_reset[unit] = FINE_RESET[9:6] > unit;
+    end
 
-    logic [4:0] band_q;
-    logic [1:0] a_q;
-    logic [3:0] b_q;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            fine_t_q <= '0;
-            fine_b_q <= '0;
-            band_q   <= '0;
-            a_q      <= '0;
-            b_q      <= '0;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            fine_t <= thermometer_reset;
+            fine_b <= FINE_RESET[5:0];
         end else begin
-            fine_t_q <= thermometer_next;
-            fine_b_q <= binary_next;
-            if (load) begin
-                band_q <= band_preset;
-                a_q    <= ratio[1:0];
-                b_q    <= ratio[5:2];
-            end
+            fine_t <= thermometer_next;
+            fine_b <= binary_next;
         end
     end
 
-    // N = 4B + A
-    assign band     = started ? band_q   : band_preset;
-    assign fine_t   = started ? fine_t_q : preset_thermometer;
-    assign fine_b   = started ? fine_b_q : preset_binary;
-    assign fine     = started ? code     : fine_preset;
-    assign a        = started ? a_q      : ratio[1:0];
-    assign b        = started ? b_q      : ratio[5:2];
-    assign gear     = started ? gear_state : ((start_gear > 3'(LOW)) ? 3'(LOW) : start_gear);
+    // Observed by the loop bench
+    logic tracking;
     assign tracking = track;
 
 endmodule

@@ -11,7 +11,7 @@ failed=0
 for bench in tests/logic/tb_*.sv; do
     name=$(basename "$bench" .sv)
     log="$work/$name.log"
-    if ! iverilog -g2012 -Wall -Wno-timescale -I tests/logic -s "$name" -o "$work/$name.vvp" rtl/*.sv "$bench" >"$log" 2>&1; then
+    if ! iverilog -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-vector -I tests/logic -s "$name" -o "$work/$name.vvp" rtl/*.sv "$bench" >"$log" 2>&1; then
         cat "$log"
         echo "FAIL $name: does not compile"
         failed=$((failed + 1))

@@ -29,12 +29,7 @@ module tb_decode;
                 if (value < 0 || value > 1023)
                     continue;
                 fine_preset = 10'(value);
-                rst_n = 1'b0;
-                #1;
-                check(code_of(fine_t, fine_b) == value && $countones(fine_t) == value / 64,
-                      $sformatf("code %0d in reset: %b %b", value, fine_t, fine_b));
-                @(negedge clk);
-                rst_n = 1'b1;
+                program_start();
                 repeat (3) @(negedge clk);
                 check(code_of(fine_t, fine_b) == value && fine == 10'(value) && $countones(fine_t) == value / 64,
                       $sformatf("code %0d held: %b %b", value, fine_t, fine_b));

@@ -11,10 +11,9 @@ module tb_sigma_delta;
         only_neighbours = 1'b1;
         fine_preset          = 10'(whole);
         fine_preset_fraction = 8'(fraction);
-        release_cycles       = 8'd255;
-        rst_n = 1'b0;
-        @(negedge clk);
-        rst_n = 1'b1;
+        release_cycles       = 8'd2;
+        program_start();
+        write_register(4'h0, 16'h020d);
         @(posedge clk);
         for (int i = 0; i < 256; i++) begin
             #(HALF);
