@@ -1,8 +1,11 @@
 // Gear shifting of the loop filter, gear 0 being high gear and LOW the lowest.
-// A gear steps down once the last BALANCE decisions taken in it are balanced
-// (early count within BALANCE/2 +- TOLERANCE), which only happens after its
-// integral has settled; below high gear a run of RUN_UP equal decisions shifts
-// one gear up. In high gear a run of RUN_LOST equal decisions reports a lost loop.
+// A gear steps down once the last BALANCE decisions taken in it form a limit
+// cycle: no run longer than CALM and an early count within BALANCE/2 +-
+// TOLERANCE. At that step the filter moves its integrator by half the mean of the
+// proportional steps over the window, so the next gear starts with the integral
+// that the old gear's proportional path was standing in for. Below high gear a
+// run of RUN_UP equal decisions shifts one gear up; in high gear a run of
+// RUN_LOST equal decisions reports a lost loop.
 
 module gear_control #(
     parameter int LOW       = 5,
@@ -10,6 +13,7 @@ module gear_control #(
     parameter int RUN_LOST  = 24,
     parameter int BALANCE   = 8,
     parameter int TOLERANCE = 1,
+    parameter int CALM      = 3,
     parameter int RESET     = 0
 ) (
     input  logic       clk,
@@ -21,7 +25,9 @@ module gear_control #(
     output logic [2:0] gear,
     output logic [4:0] run,
     output logic       run_lost,
-    output logic       up_shift
+    output logic       up_shift,
+    output logic       down_shift,
+    output logic signed [4:0] balance
 );
 
     localparam logic [2:0] LOW_GEAR   = LOW;
@@ -31,6 +37,7 @@ module gear_control #(
     localparam logic [3:0] WINDOW     = BALANCE;
     localparam logic [3:0] EARLY_LOW  = BALANCE / 2 - TOLERANCE;
     localparam logic [3:0] EARLY_HIGH = BALANCE / 2 + TOLERANCE;
+    localparam logic [4:0] CALM_RUN   = CALM;
 
     logic               previous, have_previous, changed;
     logic [4:0]         run_next;
@@ -57,10 +64,15 @@ module gear_control #(
         early_count  = '0;
         for (int i = 0; i < BALANCE; i++)
             early_count = early_count + {3'd0, history_next[i]};
+        // dwell counts the decisions in this gear since the last run above CALM
+        if (track && run_next > CALM_RUN)
+            dwell_next = '0;
         balanced = track && dwell_next == WINDOW && early_count >= EARLY_LOW && early_count <= EARLY_HIGH;
+        balance  = $signed({1'b0, WINDOW}) - $signed({1'b0, early_count, 1'b0});
 
         run_lost = track && gear == 3'd0 && run_next >= LOST_RUN;
-        up_shift = 1'b0;
+        up_shift   = 1'b0;
+        down_shift = 1'b0;
 
         gear_next = gear;
         if (set) begin
@@ -69,7 +81,8 @@ module gear_control #(
             gear_next = gear - 3'd1;
             up_shift  = 1'b1;
         end else if (track && gear != LOW_GEAR && balanced) begin
-            gear_next = gear + 3'd1;
+            gear_next  = gear + 3'd1;
+            down_shift = 1'b1;
         end
     end
 

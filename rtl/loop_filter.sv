@@ -3,10 +3,13 @@
 // the DCO is fast) moves the code down. The integrator holds 8 fractional bits
 // and clamps at the rails; the code is integrator plus proportional step, and the
 // sigma-delta carries the fraction so that the code averages to the exact sum.
-// The sequencer can load the integrator or shift it by a signed amount.
+// The sequencer can load the integrator or shift it by a signed amount. At a
+// down-shift the integrator takes over half the mean proportional step of the gear
+// being left (balance is late minus early over the last eight decisions).
 
 module loop_filter #(
-    parameter logic [17:0] RESET_VALUE = 18'd131072
+    parameter logic [17:0] RESET_VALUE = 18'd131072,
+    parameter int          TRANSFER    = 4
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -16,6 +19,8 @@ module loop_filter #(
     input  logic signed [20:0] shift_value,
     input  logic               track,
     input  logic               early,
+    input  logic               transfer,
+    input  logic signed [4:0]  balance,
     input  logic [2:0]         gear,
     input  logic [3:0]         low_proportional,
     input  logic [3:0]         low_integral,
@@ -58,8 +63,13 @@ module loop_filter #(
     logic [17:0]        integrator_next;
     logic signed [20:0] integral_sum;
 
+    logic signed [20:0] transfer_step;
+    localparam logic [4:0] TRANSFER_SHIFT = TRANSFER;
+    assign transfer_step = ($signed({{16{balance[4]}}, balance}) <<< proportional_shift(gear, low_proportional)) >>> TRANSFER_SHIFT;
+
     assign integral_sum = $signed({3'b000, integrator})
                         + (track ? (early ? -integral_gain : integral_gain) : NONE)
+                        + (track && transfer ? transfer_step : NONE)
                         + (shift ? shift_value : NONE);
 
     always_comb begin

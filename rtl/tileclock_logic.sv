@@ -25,6 +25,8 @@ module tileclock_logic #(
     parameter int RUN_LOST            = 24,
     parameter int BALANCE             = 8,
     parameter int BALANCE_TOLERANCE   = 1,
+    parameter int CALM                = 3,
+    parameter int TRANSFER            = 4,
     parameter int LOW_PROPORTIONAL    = 7,
     parameter int LOW_INTEGRAL        = 2,
     parameter int EARLY_TOLERANCE     = 4,
@@ -200,10 +202,11 @@ module tileclock_logic #(
 
     // Loop filter and gears
     logic [9:0] code_next;
-    logic [4:0] run_length;
-    logic       up_shift;
+    logic [4:0]        run_length;
+    logic              up_shift, down_shift;
+    logic signed [4:0] balance;
 
-    loop_filter #(.RESET_VALUE(FILTER_RESET)) filter (
+    loop_filter #(.RESET_VALUE(FILTER_RESET), .TRANSFER(TRANSFER)) filter (
         .clk,
         .rst_n       (reset_n),
         .load        (filter_load),
@@ -212,6 +215,8 @@ module tileclock_logic #(
         .shift_value (filter_shift_value),
         .track,
         .early,
+        .transfer    (down_shift),
+        .balance,
         .gear,
         .low_proportional,
         .low_integral,
@@ -226,6 +231,7 @@ module tileclock_logic #(
         .RUN_LOST  (RUN_LOST),
         .BALANCE   (BALANCE),
         .TOLERANCE (BALANCE_TOLERANCE),
+        .CALM      (CALM),
         .RESET     (GEAR_RESET)
     ) gears (
         .clk,
@@ -237,7 +243,9 @@ module tileclock_logic #(
         .gear,
         .run       (run_length),
         .run_lost,
-        .up_shift
+        .up_shift,
+        .down_shift,
+        .balance
     );
 
     // Lock windows and the frequency counter
