@@ -37,6 +37,7 @@ module lock_detect #(
     localparam logic [9:0] GUARD_LOW  = GUARD;
     localparam logic [9:0] GUARD_HIGH = 1023 - GUARD;
 
+    logic       locked;
     logic [3:0] position;
     logic [4:0] early_count, early_count_next;
     logic       was_low, restart, last;
@@ -45,7 +46,7 @@ module lock_detect #(
     logic       judged_gear, early_good;
 
     always_comb begin
-        restart     = track && !lock && gear == LOW_GEAR && !was_low;
+        restart     = track && !locked && gear == LOW_GEAR && !was_low;
         boundary    = track && (position == 4'd0 || restart);
         judged_gear = gear >= HOLD_GEAR;
 
@@ -87,7 +88,7 @@ module lock_detect #(
             judge_pending      <= 1'b0;
             pending_early_good <= 1'b0;
             good_windows       <= '0;
-            lock               <= 1'b0;
+            locked               <= 1'b0;
         end else if (clear || !track) begin
             position      <= '0;
             early_count   <= '0;
@@ -95,7 +96,7 @@ module lock_detect #(
             judge_pending <= 1'b0;
             good_windows  <= '0;
             if (clear)
-                lock <= 1'b0;
+                locked <= 1'b0;
         end else begin
             was_low        <= gear == LOW_GEAR;
             position       <= restart ? 4'd1 : position + 4'd1;
@@ -114,25 +115,30 @@ module lock_detect #(
                 pending_early_good <= early_good;
             end else if (count_valid && judge_pending) begin
                 judge_pending <= 1'b0;
-                if (lock) begin
-                    if (!count_good)
-                        lock <= 1'b0;
+                if (locked) begin
+                    if (!count_good) begin
+                        locked       <= 1'b0;
+                        good_windows <= '0;
+                    end
                 end else if (pending_early_good && count_good) begin
                     good_windows <= good_windows + 3'd1;
                     if (good_windows + 3'd1 >= windows)
-                        lock <= 1'b1;
+                        locked <= 1'b1;
                 end else begin
                     good_windows <= '0;
                 end
             end
 
             if (gear < HOLD_GEAR) begin
-                lock         <= 1'b0;
+                locked         <= 1'b0;
                 good_windows <= '0;
-            end else if (!lock && gear != LOW_GEAR) begin
+            end else if (!locked && gear != LOW_GEAR) begin
                 good_windows <= '0;
             end
         end
     end
+
+    // Dropped at once when the gear leaves the hold range
+    assign lock = locked && gear >= HOLD_GEAR;
 
 endmodule

@@ -1,48 +1,86 @@
-// Gear shifts, the run of 12 and of 24, and lock held up to two gears above low
+// Gear shifts: down after a calm balanced window with half its mean step handed to
+// the integrator, up on a run of 12, lol on a run of 24 in high gear only
 `timescale 1ps/1ps
 
 module tb_gears;
     `include "harness.svh"
+
+    task automatic pattern(input logic [7:0] decisions);
+        for (int i = 7; i >= 0; i--)
+            decide(decisions[i]);
+    endtask
 
     task automatic alternate(input int count);
         for (int i = 0; i < count; i++)
             decide(i % 2);
     endtask
 
-    // Lock from low gear with balanced decisions: two windows
-    task automatic lock_in_low_gear;
-        start_gear = 3'd5;
-        restart();
-        alternate(32);
-    endtask
-
     initial begin
-        int expected;
+        int integrator_before;
 
-        begin_case("gear_down_on_two_sign_changes");
+        begin_case("gear_down_after_a_calm_balanced_window");
         start_gear = 3'd0;
         restart();
-        check(gear == 3'd0, "starts in high gear");
-        decide(0);
-        decide(0);
-        decide(1);
-        check(gear == 3'd0, "one sign change keeps the gear");
-        decide(1);
-        decide(1);
-        decide(0);
-        check(gear == 3'd1, "two sign changes step down once");
-        expected = 1;
-        for (int i = 0; i < 10; i++) begin
-            decide((i + 1) % 2);
-            if (i % 2 == 1 && expected < 5)
-                expected++;
-            check(gear == 3'(expected), $sformatf("alternating decision %0d: gear %0d, expected %0d", i, gear, expected));
+        for (int g = 0; g < 5; g++) begin
+            for (int i = 0; i < 7; i++)
+                decide(i / 2 % 2);
+            check(gear == 3'(g), $sformatf("seven decisions keep gear %0d", g));
+            decide(1'b1);
+            check(gear == 3'(g + 1), $sformatf("the eighth balanced decision steps down to %0d", g + 1));
         end
-        check(gear == 3'd5, "ends in low gear");
+        alternate(16);
+        check(gear == 3'd5, "low gear is the last");
+        end_case();
+
+        begin_case("no_step_down_on_a_run_of_4");
+        start_gear = 3'd1;
+        restart();
+        pattern(8'b1111_0000);
+        pattern(8'b0000_1111);
+        check(gear == 3'd1, "runs of 4 keep the gear although the windows are balanced");
+        pattern(8'b0110_0110);
+        check(gear == 3'd2, "eight calm balanced decisions step down");
+        end_case();
+
+        begin_case("no_step_down_unbalanced");
+        start_gear = 3'd2;
+        restart();
+        pattern(8'b1101_1011);
+        pattern(8'b1101_1011);
+        check(gear == 3'd2, "six early of eight keep the gear");
+        restart();
+        pattern(8'b0010_0100);
+        pattern(8'b0010_0100);
+        check(gear == 3'd2, "two early of eight keep the gear");
+        restart();
+        pattern(8'b0100_1001);
+        check(gear == 3'd3, "three early of eight step down");
+        end_case();
+
+        // Gear 1: K_I = 4, K_P = 64; three early of eight hand 64 x 2 / 16 = 8 LSB up
+        begin_case("down_shift_hands_the_mean_step_to_the_integrator");
+        start_gear = 3'd1;
+        fine_preset = 10'd500;
+        restart();
+        integrator_before = dut.filter.integrator;
+        pattern(8'b0100_1001);
+        check(gear == 3'd2, "three early of eight step down");
+        check(dut.filter.integrator == integrator_before + 256 * (2 * 4 + 8),
+              $sformatf("integrator moved by %0d/256, expected %0d", dut.filter.integrator - integrator_before, 256 * 16));
+        start_gear = 3'd3;
+        restart();
+        integrator_before = dut.filter.integrator;
+        pattern(8'b1011_0110);
+        check(gear == 3'd4, "five early of eight step down");
+        check(dut.filter.integrator == integrator_before - 64 * 2 - 256 * 4 * 2 / 16,
+              $sformatf("gear 3: integrator moved by %0d/256, expected %0d", dut.filter.integrator - integrator_before, -64 * 2 - 128));
+        fine_preset = 10'd512;
         end_case();
 
         begin_case("gear_up_on_run_of_12");
-        lock_in_low_gear();
+        start_gear = 3'd5;
+        restart();
+        alternate(40);
         check(lock, "lock after two balanced windows in low gear");
         for (int i = 1; i <= 11; i++)
             decide(0);
@@ -64,28 +102,11 @@ module tb_gears;
         check(gear == 3'd2, "the 36th equal decision shifts a third gear up");
         check(!lock, "lock drops three gears above low");
         check(!lol, "three gears above low is not lol");
-        decide(1);
-        decide(0);
-        check(gear == 3'd3, "two sign changes step down again");
-        end_case();
-
-        begin_case("sign_changes_count_again_after_a_shift");
-        start_gear = 3'd3;
-        restart();
-        decide(0);
-        decide(1);
-        check(gear == 3'd3, "one sign change keeps gear 3");
-        for (int i = 2; i <= 12; i++)
-            decide(1);
-        check(gear == 3'd2, "a run of 12 shifts up with one change pending");
-        decide(0);
-        check(gear == 3'd2, "the change before the shift is forgotten: one change keeps the gear");
-        decide(1);
-        check(gear == 3'd3, "a second change steps down");
         end_case();
 
         begin_case("lol_on_run_of_24_in_high_gear");
         start_gear = 3'd0;
+        fine_preset = 10'd300;
         restart();
         for (int i = 1; i <= 23; i++)
             decide(0);
@@ -96,6 +117,7 @@ module tb_gears;
         alternate(40);
         check(lol, "lol is sticky");
         check(gear == 3'd5, "the gears step down again after lol");
+        fine_preset = 10'd512;
         end_case();
 
         begin_case("run_of_24_needs_high_gear");

@@ -1,4 +1,5 @@
-// Lock windows (early count within 8 +- 4, two in a row, wholly in low gear) and the guard band
+// Lock windows (early count within 8 +- 4 and pout count 16 B +- 1, two in a row,
+// wholly in low gear), lock held on the count alone, and the guard band and rails
 `timescale 1ps/1ps
 
 module tb_lock;
@@ -14,16 +15,20 @@ module tb_lock;
         return ones ? pattern : ~pattern;
     endfunction
 
-    // Feeds one window; a lock that it asserts must not come before its last decision
+    // One window. The verdict on the window before it comes with that window's pout
+    // count, after the fifth decision of this one.
     task automatic window(input int count, input bit lock_after);
         logic [15:0] pattern = window_pattern(count);
         bit lock_before = lock;
         check($countones(pattern) == count, $sformatf("pattern for %0d", count));
-        for (int i = 0; i < 15; i++)
+        for (int i = 0; i < 16; i++) begin
             decide(pattern[i]);
-        check(lock == lock_before, $sformatf("lock unchanged before the last decision of a window of %0d", count));
-        decide(pattern[15]);
-        check(lock == lock_after, $sformatf("lock %b after a window of %0d, expected %b", lock, count, lock_after));
+            if (i < 4)
+                check(lock == lock_before, $sformatf("window of %0d: lock unchanged before the count arrives", count));
+            if (i == 4)
+                check(lock == lock_after, $sformatf("window of %0d: lock %b after the verdict, expected %b", count, lock, lock_after));
+        end
+        check(lock == lock_after, $sformatf("window of %0d: lock %b at its end, expected %b", count, lock, lock_after));
         check(gear == 3'd5, "windows keep low gear");
     endtask
 
@@ -39,10 +44,10 @@ module tb_lock;
         end
     endtask
 
-    task automatic preset(input int whole, input int fraction);
+    task automatic preset(input int whole, input int fraction, input int gear_at_start);
         fine_preset          = 10'(whole);
         fine_preset_fraction = 8'(fraction);
-        start_gear           = 3'd5;
+        start_gear           = 3'(gear_at_start);
         restart();
     endtask
 
@@ -51,14 +56,16 @@ module tb_lock;
         restart();
         window(3, 0);
         window(4, 0);
-        window(12, 1);
+        window(12, 0);
+        window(8, 1);
         end_case();
 
         begin_case("window_counts_13_12_4");
         restart();
         window(13, 0);
         window(12, 0);
-        window(4, 1);
+        window(4, 0);
+        window(8, 1);
         end_case();
 
         begin_case("window_pair_broken_by_13");
@@ -66,16 +73,34 @@ module tb_lock;
         window(4, 0);
         window(13, 0);
         window(12, 0);
+        window(8, 0);
+        window(8, 1);
+        end_case();
+
+        // B = 7 at N = 28: 112 pout periods a window
+        begin_case("count_must_be_16_B");
+        restart();
+        pout_half = 1.0 * HALF / 7.2;
+        window(8, 0);
+        window(8, 0);
+        pout_half = 1.0 * HALF / 7.0;
+        window(8, 0);
+        window(8, 0);
+        pout_half = 1.0 * HALF / 6.8;
+        window(8, 1);
+        pout_half = 1.0 * HALF / 7.0;
+        window(8, 0);
+        window(8, 0);
         window(8, 1);
         end_case();
 
         begin_case("windows_start_with_low_gear");
         start_gear = 3'd4;
         restart();
-        decide(0);
-        decide(1);
-        decide(0);
-        check(gear == 3'd5, "two changes step down to low gear");
+        for (int i = 0; i < 8; i++)
+            decide(i / 2 % 2);
+        check(gear == 3'd5, "a calm balanced window steps down to low gear");
+        window(8, 0);
         window(8, 0);
         window(8, 1);
         end_case();
@@ -87,9 +112,10 @@ module tb_lock;
         for (int i = 0; i < 12; i++)
             decide(1);
         check(gear == 3'd4 && !lock, "a run of 12 before lock shifts up");
-        decide(0);
-        decide(1);
+        for (int i = 0; i < 8; i++)
+            decide(i / 2 % 2);
         check(gear == 3'd5, "and steps down again");
+        window(8, 0);
         window(8, 0);
         window(8, 1);
         end_case();
@@ -98,41 +124,69 @@ module tb_lock;
         start_gear = 3'd5;
         restart();
         window(8, 0);
-        window(8, 1);
+        window(8, 0);
         window(3, 1);
+        window(8, 1);
         end_case();
 
         begin_case("guard_band_low_rail");
-        preset(31, 128);
+        preset(31, 128, 5);
         hold_windows(1, 1);
         check(gear == 3'd0 && !lock, "lol goes back to high gear without lock");
         hold_windows(1, 1);
         end_case();
 
         begin_case("guard_band_edge_low");
-        preset(32, 128);
+        preset(32, 128, 5);
         hold_windows(3, 0);
         check(lock, "lock outside the guard band");
         end_case();
 
         begin_case("guard_band_high_rail");
-        preset(992, 128);
+        preset(992, 128, 5);
         hold_windows(2, 1);
         end_case();
 
         begin_case("guard_band_edge_high");
-        preset(991, 128);
+        preset(991, 128, 5);
         hold_windows(3, 0);
         check(lock, "lock outside the guard band");
         end_case();
 
         begin_case("locked_codes_10_and_1010");
-        preset(10, 0);
+        preset(10, 0, 5);
         hold_windows(1, 1);
         check(gear == 3'd0 && !lock, "back to high gear");
-        preset(1010, 0);
+        preset(1010, 0, 5);
         hold_windows(1, 1);
         check(gear == 3'd0 && !lock, "back to high gear");
+        end_case();
+
+        // High gear's step is larger than the guard band, so it is not judged there
+        begin_case("guard_band_not_judged_in_high_gears");
+        for (int g = 0; g < 2; g++) begin
+            preset(40, 0, g);
+            for (int i = 0; i < 32; i++)
+                decide(i % 2);
+            check(!lol, $sformatf("code 40 in gear %0d: no lol", g));
+            preset(980, 0, g);
+            for (int i = 0; i < 32; i++)
+                decide(i % 2);
+            check(!lol, $sformatf("code 980 in gear %0d: no lol", g));
+        end
+        end_case();
+
+        begin_case("rail_in_any_gear");
+        preset(0, 0, 0);
+        for (int i = 0; i < 15; i++)
+            decide(1);
+        check(!lol, "15 cycles at the low rail");
+        decide(1);
+        check(lol, "a whole window at the low rail in high gear sets lol");
+        preset(1023, 255, 1);
+        for (int i = 0; i < 16; i++)
+            decide(1'b0);
+        check(lol, "a whole window at the high rail in gear 1 sets lol");
         end_case();
 
         finish();
