@@ -233,7 +233,8 @@ module sequencer #(
     logic [15:0] move_whole;
     logic [35:0] residual_product;
     logic [15:0] twice_residual;
-    logic [2:0]  resume_gear;
+    logic [2:0]  resume_gear, jump_gear;
+    logic signed [26:0] resume_margin, jump_distance;
     logic [24:0] spacing_at_n, spacing_at_request;
     logic [17:0] spacing_now, spacing_new;
     logic        in_band;
@@ -272,7 +273,6 @@ module sequencer #(
         delta      = $signed({1'b0, request_n}) - $signed({1'b0, n});
         move       = $signed({{7{delta[6]}}, delta}) * $signed({7'd0, recip});
         landing    = $signed({9'd0, integrator}) + move;
-        in_band    = landing >= GUARD_LOW && landing < GUARD_HIGH;
         move_magnitude = move[26] ? -move : move;
         move_whole     = move_magnitude[23:8];
 
@@ -289,6 +289,13 @@ module sequencer #(
             resume_gear = 3'd3;
         else
             resume_gear = 3'd4;
+
+        // A landing nearer a rail than the resume gear's K_P would clamp its steps
+        // one-sided and walk the integrator into the rail, so it jumps instead
+        resume_margin = 27'sd65536 >>> {resume_gear, 1'b0};
+        in_band       = landing >= GUARD_LOW + resume_margin && landing < GUARD_HIGH - resume_margin;
+        jump_distance = jump_value < $signed({9'd0, MID}) ? jump_value - GUARD_LOW : GUARD_HIGH - jump_value;
+        jump_gear     = jump_distance >= 27'sd65536 ? 3'd0 : 3'd1;
 
         integrator_change = $signed({2'b00, integrator}) - $signed({2'b00, origin});
         change_magnitude  = integrator_change < 20'sd0 ? -integrator_change : integrator_change;
@@ -550,6 +557,7 @@ module sequencer #(
                             step_delta_next    = delta;
                         end else begin
                             state_next        = JUMP;
+                            lock_clear        = 1'b1;
                             jump_value_next   = landing;
                             jump_band_next    = band;
                             jump_spacing_next = spacing_new;
@@ -593,7 +601,7 @@ module sequencer #(
                     a_next            = request_n[1:0];
                     b_next            = request_n[5:2];
                     gear_set          = 1'b1;
-                    gear_set_value    = 3'd0;
+                    gear_set_value    = jump_gear;
                     lock_clear        = 1'b1;
                 end
             end
