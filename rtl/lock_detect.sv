@@ -6,6 +6,9 @@
 // equal decisions. The windows also judge the integrator: at a rail for a whole
 // window in any gear, or inside the guard band for a whole window in the gears
 // from LOW - SPREAD down, the loop is reported lost with the side it sits on.
+// A drop of lock is reported too, so that the loop can go to high gear before a
+// frequency step slips the phase by half a reference period, and so is a window
+// whose count shows a frequency error beyond the pull-in of high gear.
 
 module lock_detect #(
     parameter int LOW    = 5,
@@ -29,7 +32,10 @@ module lock_detect #(
     output logic       lock,
     output logic       lost_rail,
     output logic       lost_guard,
-    output logic       lost_high
+    output logic       lost_high,
+    output logic       lost_count,
+    output logic       count_short,
+    output logic       dropped
 );
 
     localparam logic [2:0] LOW_GEAR   = LOW;
@@ -74,6 +80,15 @@ module lock_detect #(
 
     logic       judge_pending, pending_early_good;
     logic [2:0] good_windows;
+
+    // A count off by more than B (6 %) is beyond high gear's pull-in: the phase slips
+    // and the decisions average out, so the window reports a lost loop
+    logic [8:0] slip;
+    assign slip       = {5'd0, b};
+    assign count_short  = count < expected;
+    assign lost_count = track && !locked && count_valid && judge_pending && !restart && !last
+                        && (count + slip < expected || count > expected + slip);
+
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -139,6 +154,8 @@ module lock_detect #(
     end
 
     // Dropped at once when the gear leaves the hold range
-    assign lock = locked && gear >= HOLD_GEAR;
+    assign lock    = locked && gear >= HOLD_GEAR;
+    assign dropped = track && locked
+                     && (gear < HOLD_GEAR || (count_valid && judge_pending && !restart && !last && !count_good));
 
 endmodule

@@ -46,6 +46,9 @@ module sequencer #(
     input  logic               lost_rail,
     input  logic               lost_guard,
     input  logic               lost_high,
+    input  logic               dropped,
+    input  logic               lost_count,
+    input  logic               count_short,
 
     // Frequency counter
     input  logic [8:0]         count,
@@ -164,6 +167,8 @@ module sequencer #(
     logic [8:0]  timer_lock, timer_lock_next;
     logic        relock, relock_next;
     logic        lol_in_row, lol_in_row_next;
+    logic        resync, resync_next;
+    logic        locked_once, locked_once_next;
     logic        lock_previous;
 
     // Ratio change
@@ -238,6 +243,7 @@ module sequencer #(
     logic [24:0] spacing_at_n, spacing_at_request;
     logic [17:0] spacing_now, spacing_new;
     logic        in_band;
+    logic               near_rail, rail_high;
     logic signed [19:0] integrator_change, change_magnitude;
     logic signed [6:0]  delta_magnitude;
 
@@ -297,6 +303,11 @@ module sequencer #(
         jump_distance = jump_value < $signed({9'd0, MID}) ? jump_value - GUARD_LOW : GUARD_HIGH - jump_value;
         jump_gear     = jump_distance >= 27'sd65536 ? 3'd0 : 3'd1;
 
+        // A long run in high gear that has reached the guard band counts as a rail, and
+        // so does a count that is far off
+        near_rail = lost_count || integrator < GUARD_LOW[17:0] || integrator >= GUARD_HIGH[17:0];
+        rail_high = lost_count ? count_short : run_lost ? integrator >= MID : lost_high;
+
         integrator_change = $signed({2'b00, integrator}) - $signed({2'b00, origin});
         change_magnitude  = integrator_change < 20'sd0 ? -integrator_change : integrator_change;
         delta_magnitude   = step_delta < 7'sd0 ? -step_delta : step_delta;
@@ -336,6 +347,8 @@ module sequencer #(
         timer_lock_next       = timer_lock;
         relock_next           = relock;
         lol_in_row_next       = lol_in_row;
+        resync_next           = resync;
+        locked_once_next      = locked_once;
         request_next          = request || (ratio_write && (state == TRACK || state == JUMP));
         request_n_next        = (ratio_write && (state == TRACK || state == JUMP)) ? ratio : request_n;
         jump_value_next       = jump_value;
@@ -511,7 +524,9 @@ module sequencer #(
 
             // A is back for one cycle before the divider starts
             SYNC: begin
-                spacing_unit_next = unit_product[30:12];
+                if (!resync)
+                    spacing_unit_next = unit_product[30:12];
+                resync_next       = 1'b0;
                 sync_next         = 1'b0;
                 state_next        = TRACK;
                 gear_set          = 1'b1;
@@ -520,10 +535,10 @@ module sequencer #(
             end
 
             TRACK: begin
-                if (timed_out && relock) begin
+                if (timed_out && (relock || locked_once)) begin
                     lol_event         = 1'b1;
                     start_calibration = 1'b1;
-                end else if (run_lost || lost_rail || lost_guard) begin
+                end else if (run_lost || lost_rail || lost_guard || lost_count) begin
                     lol_event        = 1'b1;
                     gear_set         = 1'b1;
                     gear_set_value   = 3'd0;
@@ -531,14 +546,22 @@ module sequencer #(
                     single_step_next = 1'b0;
                     if (override) begin
                         // flag only
-                    end else if (!run_lost && !lol_in_row && (lost_high ? band != 5'd31 : band != 5'd0)) begin
+                    end else if ((!run_lost || near_rail) && !lol_in_row && (rail_high ? band != 5'd31 : band != 5'd0)) begin
+                        // One band toward the side that recentres the fine code
                         lol_in_row_next    = 1'b1;
-                        band_next          = lost_high ? band + 5'd1 : band - 5'd1;
+                        band_next          = rail_high ? band + 5'd1 : band - 5'd1;
                         filter_shift       = 1'b1;
-                        filter_shift_value = lost_high ? -$signed({3'b000, spacing_now}) : $signed({3'b000, spacing_now});
+                        filter_shift_value = rail_high ? -$signed({3'b000, spacing_now}) : $signed({3'b000, spacing_now});
                     end else begin
                         start_calibration = 1'b1;
                     end
+                end else if (dropped) begin
+                    // A frequency step has slipped the phase by up to half a period when lock
+                    // drops, which high gear would turn into a large overshoot; the divider is
+                    // synced again and the loop starts over in high gear
+                    state_next    = SYNC;
+                    sync_next     = 1'b1;
+                    resync_next   = 1'b1;
                 end else if (request && !hold) begin
                     request_next = ratio_write;
                     if (delta != 7'sd0) begin
@@ -570,6 +593,7 @@ module sequencer #(
 
                 // KCAL from the integrator's settled change after a single step
                 if (lock && !lock_previous) begin
+                    locked_once_next = 1'b1;
                     lol_in_row_next  = 1'b0;
                     relock_next      = 1'b0;
                     single_step_next = 1'b0;
@@ -616,7 +640,7 @@ module sequencer #(
         end
 
         // A start that has not locked in time fails
-        if (timed_out && !relock) begin
+        if (timed_out && !relock && !(locked_once && (state == TRACK || state == JUMP))) begin
             start_calibration = 1'b0;
             state_next        = FAIL;
             cal_fail_next     = 1'b1;
@@ -627,8 +651,9 @@ module sequencer #(
 
         // Calibration: N is taken here, the band search starts at mid band and mid fine with A = 0
         if (start_calibration) begin
-            if (timed_out)
+            if (timed_out || locked_once)
                 timer_lock_next = '0;
+            locked_once_next  = 1'b0;
             state_next        = SEARCH;
             n_next            = ratio;
             relock_next       = 1'b0;
@@ -683,9 +708,10 @@ module sequencer #(
             cal_done_next   = 1'b0;
             cal_fail_next   = 1'b0;
             request_next    = 1'b0;
-            relock_next     = 1'b0;
-            lol_in_row_next = 1'b0;
-            timer_lock_next = '0;
+            relock_next      = 1'b0;
+            lol_in_row_next  = 1'b0;
+            locked_once_next = 1'b0;
+            timer_lock_next  = '0;
         end
 
         if (store) begin
@@ -768,6 +794,8 @@ module sequencer #(
             timer_lock       <= '0;
             relock           <= 1'b0;
             lol_in_row       <= 1'b0;
+            resync           <= 1'b0;
+            locked_once      <= 1'b0;
             lock_previous    <= 1'b0;
             request          <= 1'b0;
             request_n        <= N_RESET;
@@ -813,6 +841,8 @@ module sequencer #(
             timer_lock       <= timer_lock_next;
             relock           <= relock_next;
             lol_in_row       <= lol_in_row_next;
+            resync           <= resync_next;
+            locked_once      <= locked_once_next;
             lock_previous    <= lock;
             request          <= request_next;
             request_n        <= request_n_next;

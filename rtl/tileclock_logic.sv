@@ -141,7 +141,7 @@ module tileclock_logic #(
     logic [17:0]        filter_load_value;
     logic signed [20:0] filter_shift_value;
     logic [2:0]         gear_set_value;
-    logic               run_lost, lost_rail, lost_guard, lost_high;
+    logic               run_lost, lost_rail, lost_guard, lost_high, lost_count, count_short, dropped;
     logic               sequencer_boundary, window_boundary, count_valid;
 
     sequencer #(
@@ -177,6 +177,9 @@ module tileclock_logic #(
         .lost_rail,
         .lost_guard,
         .lost_high,
+        .dropped,
+        .lost_count,
+        .count_short,
         .count,
         .count_valid,
         .count_boundary (sequencer_boundary),
@@ -267,7 +270,10 @@ module tileclock_logic #(
         .lock,
         .lost_rail,
         .lost_guard,
-        .lost_high
+        .lost_high,
+        .lost_count,
+        .count_short,
+        .dropped
     );
 
     fcount counter (

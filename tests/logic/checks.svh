@@ -1,4 +1,4 @@
-// Check tasks and register access shared by the unit benches
+// Check tasks shared by the unit benches
 
 int failures = 0;
 int checks = 0;
@@ -24,23 +24,6 @@ task automatic check(input bit ok, input string what);
         case_failed = 1'b1;
         $display("  %s: %s (t = %0t)", case_name, what, $time);
     end
-endtask
-
-// One register write, taken at the next rising edge
-task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-    @(negedge clk);
-    reg_write      = 1'b1;
-    reg_address    = address;
-    reg_write_data = data;
-    @(posedge clk);
-    #1;
-    reg_write = 1'b0;
-endtask
-
-task automatic read_register(input logic [3:0] address, output logic [15:0] data);
-    reg_address = address;
-    #1;
-    data = reg_read_data;
 endtask
 
 function automatic int code_of(input logic [14:0] thermometer, input logic [5:0] binary);

@@ -54,6 +54,7 @@ always begin
 end
 
 `include "checks.svh"
+`include "access.svh"
 
 // Reset, program the start settings under override, start again and leave the
 // bias wait running (release_cycles cycles); sync falls at its end

@@ -33,6 +33,7 @@ tileclock_logic dut (.*);
 always #(HALF) clk = ~clk;
 
 `include "checks.svh"
+`include "access.svh"
 
 // DCO: 1/f = period_zero - band * period_step at mid fine, fine_gain of f a step
 real period_zero = 344.8e-12;

@@ -89,9 +89,12 @@ module tb_lock;
         pout_half = 1.0 * HALF / 6.8;
         window(8, 1);
         pout_half = 1.0 * HALF / 7.0;
-        window(8, 0);
-        window(8, 0);
-        window(8, 1);
+        for (int i = 0; i < 6; i++)
+            decide(i % 2);
+        check(!lock && gear == 3'd0 && dut.state == 4'd8, "a window of 109 counts drops lock, syncs the divider and goes to high gear");
+        for (int i = 0; i < 100 && !lock; i++)
+            decide(i / 2 % 2);
+        check(lock, "and locks again");
         end_case();
 
         begin_case("windows_start_with_low_gear");
