@@ -31,6 +31,15 @@ for bench in tests/logic/tb_*.sv; do
     failed=$((failed + cases_failed))
 done
 
+# The reset test must see a deliberately unreset flop in a copy of the RTL
+if bash benches/reset/planted.sh; then
+    echo "PASS reset_test_catches_an_unreset_flop"
+    passed=$((passed + 1))
+else
+    echo "FAIL reset_test_catches_an_unreset_flop"
+    failed=$((failed + 1))
+fi
+
 echo "cases = $((passed + failed))"
 echo "failures = $failed"
 echo "$passed passed, $failed failed"
