@@ -95,10 +95,11 @@ module sequencer #(
     localparam logic [1:0] READ = 2'd3;
 
     // Divisions
-    localparam logic [1:0] NO_JOB          = 2'd0;
-    localparam logic [1:0] RECIP_FROM_KCAL = 2'd1;
-    localparam logic [1:0] REFINE          = 2'd2;
-    localparam logic [1:0] KCAL_FROM_RECIP = 2'd3;
+    localparam logic [2:0] NO_JOB          = 3'd0;
+    localparam logic [2:0] RECIP_FROM_KCAL = 3'd1;
+    localparam logic [2:0] REFINE          = 3'd2;
+    localparam logic [2:0] KCAL_FROM_RECIP = 3'd3;
+    localparam logic [2:0] SPACING         = 3'd4;
 
     localparam logic [4:0]  BAND_RESET     = RESET_BAND;
     localparam logic [5:0]  N_RESET        = RESET_RATIO;
@@ -177,6 +178,7 @@ module sequencer #(
     logic signed [26:0] jump_value, jump_value_next;
     logic [4:0]  jump_band, jump_band_next;
     logic [17:0] jump_spacing, jump_spacing_next;
+    logic [2:0]  jump_resume, jump_resume_next;
     logic        single_step, single_step_next;
     logic [17:0] origin, origin_next;
     logic signed [6:0] step_delta, step_delta_next;
@@ -185,7 +187,11 @@ module sequencer #(
     logic        divide_start, divide_busy, divide_done, divide_overflow;
     logic [22:0] divide_dividend;
     logic [19:0] divide_divisor, divide_quotient;
-    logic [1:0]  job, job_next;
+    logic [2:0]  job, job_next;
+    logic        spacing_stale, spacing_stale_next, unit_stale, unit_stale_next;
+    logic [10:0] far_value, far_value_next;
+    logic [4:0]  far_distance, far_distance_next;
+    logic [5:0]  n_cal, n_cal_next;
     logic        recip_stale, recip_stale_next, kcal_stale, kcal_stale_next, refine, refine_next;
     logic [17:0] refine_dividend, refine_dividend_next;
     logic [3:0]  refine_divisor, refine_divisor_next;
@@ -213,6 +219,18 @@ module sequencer #(
         stored = hit;
     endfunction
 
+    // The stored count farthest from a band, with its distance
+    function automatic logic [15:0] farthest(input logic [4:0] from, input logic [5:0] valid,
+                                             input logic [5:0][4:0] bands, input logic [5:0][10:0] values);
+        logic [4:0] distance;
+        farthest = '0;
+        for (int i = 0; i < 6; i++) begin
+            distance = bands[i] > from ? bands[i] - from : from - bands[i];
+            if (valid[i] && distance > farthest[15:11])
+                farthest = {distance, values[i]};
+        end
+    endfunction
+
     // Counting windows: settle, gate of M cycles, result
     logic        result;
     logic [8:0]  target_16, target_32;
@@ -233,6 +251,13 @@ module sequencer #(
     logic [31:0] spacing_product;
     logic [17:0] spacing;
     logic [30:0] unit_product;
+    logic [37:0] recip_product;
+    logic [19:0] recip_here;
+    logic [9:0]  mid_twice;
+    logic [11:0] far_difference;
+    logic [22:0] far_dividend;
+    logic [19:0] far_divisor;
+    logic [31:0] far_spacing;
     logic signed [6:0]  delta;
     logic signed [26:0] move, move_magnitude, landing;
     logic [15:0] move_whole;
@@ -268,7 +293,19 @@ module sequencer #(
         spacing         = spacing_product[31:23] != 9'd0 ? TOP : spacing_product[22:5];
 
         // Per unit of N (1/16 of a 1/256 step), since the spacing in fine steps grows with f
-        unit_product = {13'd0, spacing_register} * {18'd0, inverse(n)};
+        unit_product = {13'd0, spacing_register} * {18'd0, inverse(n_cal)};
+
+        // KCAL grows with the frequency, so its reciprocal is taken to the present N
+        recip_product = {18'd0, recip} * {32'd0, n_cal} * {25'd0, inverse(n)};
+
+        // Period-linear slope from the chosen band's mid count (twice, from the KCAL counts) to
+        // the farthest stored band: a spacing of c (c - c_far) / (c_far d) counts a band
+        mid_twice       = {1'b0, count_low} + {1'b0, count_high};
+        far_difference  = {2'd0, mid_twice} > {far_value, 1'b0} ? {2'd0, mid_twice} - {far_value, 1'b0}
+                                                                 : {far_value, 1'b0} - {2'd0, mid_twice};
+        far_dividend    = {3'd0, mid_twice} * {11'd0, far_difference};
+        far_divisor     = {9'd0, far_value} * {15'd0, far_distance};
+        far_spacing     = {12'd0, divide_quotient} * {12'd0, recip};
 
         spacing_at_n       = {6'd0, spacing_unit} * {19'd0, n};
         spacing_at_request = {6'd0, spacing_unit} * {19'd0, request_n};
@@ -277,7 +314,7 @@ module sequencer #(
 
         // Feed-forward of a ratio change
         delta      = $signed({1'b0, request_n}) - $signed({1'b0, n});
-        move       = $signed({{7{delta[6]}}, delta}) * $signed({7'd0, recip});
+        move       = $signed({{7{delta[6]}}, delta}) * $signed({7'd0, recip_here});
         landing    = $signed({9'd0, integrator}) + move;
         move_magnitude = move[26] ? -move : move;
         move_whole     = move_magnitude[23:8];
@@ -301,7 +338,7 @@ module sequencer #(
         resume_margin = 27'sd65536 >>> {resume_gear, 1'b0};
         in_band       = landing >= GUARD_LOW + resume_margin && landing < GUARD_HIGH - resume_margin;
         jump_distance = jump_value < $signed({9'd0, MID}) ? jump_value - GUARD_LOW : GUARD_HIGH - jump_value;
-        jump_gear     = jump_distance >= 27'sd65536 ? 3'd0 : 3'd1;
+        jump_gear     = jump_resume != 3'd0 ? jump_resume : jump_distance >= 27'sd65536 ? 3'd0 : 3'd1;
 
         // A long run in high gear that has reached the guard band counts as a rail, and
         // so does a count that is far off
@@ -342,6 +379,11 @@ module sequencer #(
         recip_next            = recip;
         spacing_register_next = spacing_register;
         spacing_unit_next     = spacing_unit;
+        spacing_stale_next    = spacing_stale;
+        unit_stale_next       = unit_stale;
+        far_value_next        = far_value;
+        far_distance_next     = far_distance;
+        n_cal_next            = n_cal;
         cal_done_next         = cal_done;
         cal_fail_next         = cal_fail;
         timer_lock_next       = timer_lock;
@@ -354,6 +396,7 @@ module sequencer #(
         jump_value_next       = jump_value;
         jump_band_next        = jump_band;
         jump_spacing_next     = jump_spacing;
+        jump_resume_next      = jump_resume;
         single_step_next      = single_step;
         origin_next           = origin;
         step_delta_next       = step_delta;
@@ -462,6 +505,7 @@ module sequencer #(
                             other_value_next = lookup_low[10:0];
                             band_next        = found + 5'd1;
                         end
+                        {far_distance_next, far_value_next} = farthest(band_next, entry_valid, entry_band, entry_value);
                         state_next        = KCAL_LOW;
                         filter_load       = 1'b1;
                         filter_load_value = '0;
@@ -512,6 +556,9 @@ module sequencer #(
                         filter_load           = 1'b1;
                         filter_load_value     = preset_value;
                         spacing_register_next = spacing;
+                        n_cal_next            = n;
+                        unit_stale_next       = 1'b1;
+                        spacing_stale_next    = far_distance >= 5'd4;
                         a_next                = n[1:0];
                         cal_done_next         = 1'b1;
                         state_next            = SYNC;
@@ -524,8 +571,6 @@ module sequencer #(
 
             // A is back for one cycle before the divider starts
             SYNC: begin
-                if (!resync)
-                    spacing_unit_next = unit_product[30:12];
                 resync_next       = 1'b0;
                 sync_next         = 1'b0;
                 state_next        = TRACK;
@@ -584,6 +629,7 @@ module sequencer #(
                             jump_value_next   = landing;
                             jump_band_next    = band;
                             jump_spacing_next = spacing_new;
+                            jump_resume_next  = resume_gear;
                             single_step_next  = 1'b0;
                         end
                         relock_next     = 1'b1;
@@ -654,6 +700,7 @@ module sequencer #(
             if (timed_out || locked_once)
                 timer_lock_next = '0;
             locked_once_next  = 1'b0;
+            spacing_stale_next = 1'b0;
             state_next        = SEARCH;
             n_next            = ratio;
             relock_next       = 1'b0;
@@ -719,6 +766,12 @@ module sequencer #(
             entries_next     = entries + 3'd1;
         end
 
+        // The spacing per unit of N follows every new spacing
+        if (unit_stale) begin
+            spacing_unit_next = unit_product[30:12];
+            unit_stale_next   = 1'b0;
+        end
+
         // Divisions, one at a time
         if (divide_done) begin
             job_next = NO_JOB;
@@ -730,15 +783,24 @@ module sequencer #(
                         && divide_quotient <= recip + {2'd0, recip[19:2]}) begin
                         recip_next      = divide_quotient;
                         kcal_stale_next = 1'b1;
+                        n_cal_next      = n;
                     end
                 end
                 KCAL_FROM_RECIP: if (!divide_overflow) kcal_next = divide_quotient[8:0];
+                SPACING: begin
+                    // The quotient is four times the spacing in counts at M = 64, doubled
+                    if (!divide_overflow && far_spacing[31:25] == 7'd0) begin
+                        spacing_register_next = far_spacing[24:7];
+                        unit_stale_next       = 1'b1;
+                    end
+                end
                 default: ;
             endcase
         end
         if (kcal_write) begin
             kcal_next        = written[8:0] < KCAL_FLOOR ? KCAL_FLOOR : written[8:0];
             recip_stale_next = 1'b1;
+            n_cal_next       = n;
         end
 
         divide_start    = 1'b0;
@@ -754,6 +816,12 @@ module sequencer #(
                 divide_divisor  = recip_next;
                 job_next        = KCAL_FROM_RECIP;
                 kcal_stale_next = 1'b0;
+            end else if (spacing_stale_next && !unit_stale_next) begin
+                divide_start       = 1'b1;
+                divide_dividend    = {far_dividend[21:0], 1'b0};
+                divide_divisor     = far_divisor;
+                job_next           = SPACING;
+                spacing_stale_next = 1'b0;
             end else if (refine_next) begin
                 divide_start    = 1'b1;
                 divide_dividend = {5'd0, refine_dividend_next};
@@ -789,6 +857,12 @@ module sequencer #(
             recip            <= RECIP_RESET;
             spacing_register <= '0;
             spacing_unit     <= '0;
+            spacing_stale    <= 1'b0;
+            unit_stale       <= 1'b0;
+            far_value        <= '0;
+            far_distance     <= '0;
+            n_cal            <= N_RESET;
+            recip_here       <= RECIP_RESET;
             cal_done         <= 1'b0;
             cal_fail         <= 1'b0;
             timer_lock       <= '0;
@@ -802,6 +876,7 @@ module sequencer #(
             jump_value       <= '0;
             jump_band        <= '0;
             jump_spacing     <= '0;
+            jump_resume      <= '0;
             single_step      <= 1'b0;
             origin           <= '0;
             step_delta       <= '0;
@@ -836,6 +911,12 @@ module sequencer #(
             recip            <= recip_next;
             spacing_register <= spacing_register_next;
             spacing_unit     <= spacing_unit_next;
+            spacing_stale    <= spacing_stale_next;
+            unit_stale       <= unit_stale_next;
+            far_value        <= far_value_next;
+            far_distance     <= far_distance_next;
+            n_cal            <= n_cal_next;
+            recip_here       <= recip_product[35:16];
             cal_done         <= cal_done_next;
             cal_fail         <= cal_fail_next;
             timer_lock       <= timer_lock_next;
@@ -849,6 +930,7 @@ module sequencer #(
             jump_value       <= jump_value_next;
             jump_band        <= jump_band_next;
             jump_spacing     <= jump_spacing_next;
+            jump_resume      <= jump_resume_next;
             single_step      <= single_step_next;
             origin           <= origin_next;
             step_delta       <= step_delta_next;

@@ -24,6 +24,7 @@ module tileclock_logic #(
     parameter int RUN_UP              = 12,
     parameter int RUN_LOST            = 24,
     parameter int BALANCE             = 8,
+    parameter int HIGH_BALANCE        = 8,
     parameter int BALANCE_TOLERANCE   = 1,
     parameter int CALM                = 3,
     parameter int TRANSFER            = 4,
@@ -34,7 +35,7 @@ module tileclock_logic #(
     parameter int LOCK_WINDOWS        = 2,
     parameter int SETTLE              = 4,
     parameter int COLD_TIMEOUT        = 500,
-    parameter int RELOCK_TIMEOUT      = 125,
+    parameter int RELOCK_TIMEOUT      = 160,
     parameter int KCAL_MIN            = 8
 ) (
     input  logic        clk,
@@ -233,6 +234,7 @@ module tileclock_logic #(
         .RUN_UP    (RUN_UP),
         .RUN_LOST  (RUN_LOST),
         .BALANCE   (BALANCE),
+        .HIGH      (HIGH_BALANCE),
         .TOLERANCE (BALANCE_TOLERANCE),
         .CALM      (CALM),
         .RESET     (GEAR_RESET)
