@@ -35,6 +35,14 @@ module tileclock_logic #(
     parameter int LOCK_WINDOWS        = 2,
     parameter int SETTLE              = 4,
     parameter int COLD_TIMEOUT        = 500,
+
+    // Budget of a ratio change that jumps bands, in reference cycles: the write is
+    // registered (1), the feed-forward and band check (1), one cycle a band crossed (up
+    // to 3 at N = 16), the landing of band, fine, A and B (1, the band drivers settle
+    // in a few hundred ps), pull-in of the prediction residual and the phase kick at
+    // the resume gear (about 15), the descent of up to five gears at eight decisions or
+    // more each (40 to 55), then two lock windows and the count read (36). That is up
+    // to 112; the timeout leaves room for one up-shift beyond it.
     parameter int RELOCK_TIMEOUT      = 160,
     parameter int KCAL_MIN            = 8
 ) (
