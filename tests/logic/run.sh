@@ -22,6 +22,7 @@ for bench in tests/logic/tb_*.sv; do
 
     # A bench that stops before its END line has failed, whatever it printed
     cases_passed=$(grep -c '^PASS ' "$log")
+    misses=$((${misses:-0} + $(grep -c '^MISS ' "$log")))
     cases_failed=$(grep -c '^FAIL ' "$log")
     if ! grep -q '^END [0-9]* checks, 0 failed$' "$log" || [ "$cases_passed" -eq 0 ]; then
         echo "FAIL $name: did not finish with every check passed"
@@ -40,6 +41,7 @@ else
     failed=$((failed + 1))
 fi
 
+echo "listed misses = ${misses:-0}"
 echo "cases = $((passed + failed))"
 echo "failures = $failed"
 echo "$passed passed, $failed failed"

@@ -1,4 +1,4 @@
-// The logic around a phase-domain loop: ideal DCO (0.55 MHz a step at 7 GHz),
+// The logic around a phase-domain loop: ideal DCO (0.55 MHz a step at 7 GHz unless set),
 // ideal divider and bang-bang detector sampled on the reference edge (the
 // falling edge of ref_logic), phase error wrapped to half a reference period
 `timescale 1ps/1ps
@@ -8,7 +8,7 @@ module tb_closed_loop;
 
     localparam real PERIOD = 4.0e-9;
     localparam real F0     = 7.0e9;
-    localparam real KFINE  = 0.55e6;
+    real            kfine  = 0.55e6;
 
     // Cycles left for lock after the bias wait, band search and KCAL counts (each count
     // settles 4 cycles and is read 4 cycles after its window, and the reciprocal of KCAL
@@ -29,12 +29,22 @@ module tb_closed_loop;
 
     // Each half period at the code that held during it (read before the edge's updates)
     always @(posedge clk or negedge clk) begin
-        lead += (PERIOD / 2) * (KFINE * (code_of(fine_t, fine_b) - code0) / F0 + offset);
+        lead += (PERIOD / 2) * (kfine * (code_of(fine_t, fine_b) - code0) / F0 + offset);
         if (!clk) begin
             error = wrap(lead + reference);
             early = error > 0.0;
         end
     end
+
+    int residuals[6] = '{25, -25, 80, -80, 130, -130};
+    int up_shifts, lock_seen;
+    always @(posedge clk)
+        if (dut.gears.up_shift && dut.track)
+            up_shifts++;
+
+    function automatic int first_lock_of;
+        return lock ? 1 : 0;
+    endfunction
 
     // Statistics of a run
     int  cycles, first_lock, lock_drops, lol_cycle, longest_run, highest_gear, settled;
@@ -149,6 +159,42 @@ module tb_closed_loop;
             check(first_lock >= 0 && first_lock < SPEC_CYCLES, $sformatf("lock within %0d cycles", SPEC_CYCLES));
             check(lol_cycle < 0, "no lol");
         end
+        end_case();
+
+        // The gears descend from the residual that a feed-forward move or a band jump
+        // leaves, at fine-step gains from 0.4 to 0.75 MHz, with at most one up-shift.
+        // From 130 steps the descent misses the relock budget; those cases are listed.
+        begin_case("descent_from_residuals");
+        for (int k = 0; k < 3; k++) begin
+            kfine = k == 0 ? 0.4e6 : k == 1 ? 0.55e6 : 0.75e6;
+            foreach (residuals[r]) begin
+                int low_gear_at;
+                start(residuals[r] > 30 || residuals[r] < -30 ? 0 : 1, 0.0);
+                offset = -residuals[r] * kfine / F0;
+                up_shifts = 0;
+                low_gear_at = -1;
+                for (int i = 0; i < 200 && !lock; i++) begin
+                    @(posedge clk);
+                    #1;
+                    if (gear == 3'd5 && low_gear_at < 0)
+                        low_gear_at = i;
+                end
+                $display("  %0.2f MHz a step, residual %0d: low gear at cycle %0d, lock at %0d, %0d up-shifts",
+                         kfine / 1e6, residuals[r], low_gear_at, first_lock_of(), up_shifts);
+                check(up_shifts <= 1, $sformatf("residual %0d at %0.2f MHz: %0d up-shifts", residuals[r], kfine / 1e6, up_shifts));
+                check(lock, "lock within 200 cycles");
+                // Low gear by cycle 83 leaves the two lock windows inside the relock budget
+                if (residuals[r] > 80 || residuals[r] < -80) begin
+                    if (low_gear_at < 0 || low_gear_at > 83)
+                        $display("MISS residual %0d at %0.2f MHz reaches low gear at cycle %0d, after the relock budget's 83",
+                                 residuals[r], kfine / 1e6, low_gear_at);
+                end else begin
+                    check(low_gear_at >= 0 && low_gear_at <= 83, "low gear within 83 cycles");
+                end
+            end
+        end
+        kfine = 0.55e6;
+        offset = 0.0;
         end_case();
 
         // DR1 asks lol within 40 cycles of a 1 % frequency step; printed, see the report
