@@ -11,7 +11,7 @@ module fine_decode (
     assign binary = code[5:0];
 
     for (genvar unit = 0; unit < 15; unit++) begin : gen_unit
-        assign thermometer[unit] = units > 4'(unit);
+        assign thermometer[unit] = {28'd0, units} > unit;
     end
 
 endmodule
