@@ -3,7 +3,8 @@
 // the DCO is fast) moves the code down. The integrator holds 8 fractional bits
 // and clamps at the rails; the code is integrator plus proportional step, and the
 // sigma-delta carries the fraction so that the code averages to the exact sum.
-// The sequencer can load the integrator or shift it by a signed amount. At a
+// The sequencer can load the integrator or shift it by a signed amount, and can
+// offset the code alone for one cycle. At a
 // down-shift the integrator takes over half the mean proportional step of the gear
 // being left (balance is late minus early over the last eight decisions).
 
@@ -17,6 +18,7 @@ module loop_filter #(
     input  logic [17:0]        load_value,
     input  logic               shift,
     input  logic signed [20:0] shift_value,
+    input  logic signed [20:0] code_offset,
     input  logic               track,
     input  logic               early,
     input  logic               transfer,
@@ -88,7 +90,7 @@ module loop_filter #(
     logic signed [20:0] shaped;
     logic signed [12:0] whole;
 
-    assign shaped       = $signed({3'b000, integrator_next})
+    assign shaped       = $signed({3'b000, integrator_next}) + code_offset
                         + (track ? (early ? -proportional_gain : proportional_gain) : NONE)
                         + $signed({13'd0, load ? 8'd0 : residue});
     assign whole        = shaped[20:8];

@@ -66,6 +66,7 @@ module sequencer #(
     output logic [17:0]        filter_load_value,
     output logic               filter_shift,
     output logic signed [20:0] filter_shift_value,
+    output logic signed [20:0] code_offset,
     output logic               gear_set,
     output logic [2:0]         gear_set_value,
     output logic               lock_clear,
@@ -259,7 +260,8 @@ module sequencer #(
     logic [19:0] far_divisor;
     logic [31:0] far_spacing;
     logic signed [6:0]  delta;
-    logic signed [26:0] move, move_magnitude, landing;
+    logic signed [26:0] move, move_magnitude, landing, jump_move, jump_move_next;
+    logic signed [20:0] half_kick, jump_kick;
     logic [15:0] move_whole;
     logic [35:0] residual_product;
     logic [15:0] twice_residual;
@@ -317,6 +319,11 @@ module sequencer #(
         move       = $signed({{7{delta[6]}}, delta}) * $signed({7'd0, recip_here});
         landing    = $signed({9'd0, integrator}) + move;
         move_magnitude = move[26] ? -move : move;
+
+        // The new code lands half a reference period before the new ratio starts. Half the
+        // move for that first cycle cancels the phase kick of (dN / N) T / 2.
+        half_kick = move > 27'sd524287 ? -21'sd262143 : move < -27'sd524287 ? 21'sd262143 : -move[21:1];
+        jump_kick = -jump_move[21:1];
         move_whole     = move_magnitude[23:8];
 
         // Resume at the gear whose K_P is at least twice the residual (2/KCAL of the move)
@@ -397,6 +404,7 @@ module sequencer #(
         jump_band_next        = jump_band;
         jump_spacing_next     = jump_spacing;
         jump_resume_next      = jump_resume;
+        jump_move_next        = jump_move;
         single_step_next      = single_step;
         origin_next           = origin;
         step_delta_next       = step_delta;
@@ -412,6 +420,7 @@ module sequencer #(
         filter_load_value  = '0;
         filter_shift       = 1'b0;
         filter_shift_value = '0;
+        code_offset        = '0;
         gear_set           = 1'b0;
         gear_set_value     = '0;
         lock_clear         = 1'b0;
@@ -614,6 +623,7 @@ module sequencer #(
                             filter_shift       = 1'b1;
                             filter_shift_value = move > 27'sd262143 ? 21'sd262143
                                                : move < -27'sd262143 ? -21'sd262143 : move[20:0];
+                            code_offset        = half_kick;
                             n_next             = request_n;
                             a_next             = request_n[1:0];
                             b_next             = request_n[5:2];
@@ -630,6 +640,7 @@ module sequencer #(
                             jump_band_next    = band;
                             jump_spacing_next = spacing_new;
                             jump_resume_next  = resume_gear;
+                            jump_move_next    = move > 27'sd524287 ? 27'sd524287 : move < -27'sd524287 ? -27'sd524287 : move;
                             single_step_next  = 1'b0;
                         end
                         relock_next     = 1'b1;
@@ -667,6 +678,7 @@ module sequencer #(
                     band_next         = jump_band;
                     filter_load       = 1'b1;
                     filter_load_value = jump_value < 27'sd0 ? 18'd0 : jump_value > 27'sd262143 ? TOP : jump_value[17:0];
+                    code_offset       = jump_kick;
                     n_next            = request_n;
                     a_next            = request_n[1:0];
                     b_next            = request_n[5:2];
@@ -877,6 +889,7 @@ module sequencer #(
             jump_band        <= '0;
             jump_spacing     <= '0;
             jump_resume      <= '0;
+            jump_move        <= '0;
             single_step      <= 1'b0;
             origin           <= '0;
             step_delta       <= '0;
@@ -931,6 +944,7 @@ module sequencer #(
             jump_band        <= jump_band_next;
             jump_spacing     <= jump_spacing_next;
             jump_resume      <= jump_resume_next;
+            jump_move        <= jump_move_next;
             single_step      <= single_step_next;
             origin           <= origin_next;
             step_delta       <= step_delta_next;

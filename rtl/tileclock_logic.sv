@@ -148,7 +148,7 @@ module tileclock_logic #(
     // Sequencer
     logic               track, filter_load, filter_shift, gear_set, lock_clear;
     logic [17:0]        filter_load_value;
-    logic signed [20:0] filter_shift_value;
+    logic signed [20:0] filter_shift_value, code_offset;
     logic [2:0]         gear_set_value;
     logic               run_lost, lost_rail, lost_guard, lost_high, lost_count, count_short, dropped;
     logic               sequencer_boundary, window_boundary, count_valid;
@@ -203,6 +203,7 @@ module tileclock_logic #(
         .filter_load_value,
         .filter_shift,
         .filter_shift_value,
+        .code_offset,
         .gear_set,
         .gear_set_value,
         .lock_clear,
@@ -225,6 +226,7 @@ module tileclock_logic #(
         .load_value  (filter_load_value),
         .shift       (filter_shift),
         .shift_value (filter_shift_value),
+        .code_offset,
         .track,
         .early,
         .transfer    (down_shift),

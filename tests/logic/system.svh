@@ -53,15 +53,20 @@ function automatic real wrap(input real value);
     return value - PERIOD * $floor(value / PERIOD + 0.5);
 endfunction
 
+// The divider takes a new ratio at its reload, on the reference edge after the logic
+// sets it, so each half period counts with the ratio of the divider cycle it lies in
 real frequency;
+int  divider_ratio = 28;
 always @(posedge clk or negedge clk) begin
     frequency = dco(band, code_of(fine_t, fine_b));
     if (sync || !dco_en)
         lead = sync_error;
     else
-        lead += (PERIOD / 2.0) * (frequency / ((4 * b + a) * REFERENCE) - 1.0);
-    if (!clk)
+        lead += (PERIOD / 2.0) * (frequency / (divider_ratio * REFERENCE) - 1.0);
+    if (!clk) begin
         early = wrap(lead + reference) > 0.0;
+        divider_ratio = 4 * b + a;
+    end
 end
 
 // pout from the DCO at its present codes

@@ -143,17 +143,19 @@ module tb_ratio;
         end_case();
 
         // KCAL written three counts high: an in-band step falls short, the loop relocks, and
-        // KCAL is refined from the integrator's settled change
+        // KCAL is refined from the integrator's settled change. The DCO is scaled so that
+        // N = 27 calibrates near fine 250 and the step to 28 stays in the band.
         begin_case("kcal_refined_after_a_single_step");
-        cold_start(25);
-        step(24, "down into the lower half");
+        scale = 1.0178;
+        cold_start(27);
         begin
             int true_kcal, written_kcal, refined;
             true_kcal = dut.kcal;
             written_kcal = true_kcal + 3;
+            $display("  calibrated at band %0d, fine %0d, KCAL %0d", band, fine, true_kcal);
             write_register(4'h8, 16'(written_kcal));
             repeat (20) @(posedge clk);
-            step(25, "wrong KCAL");
+            step(28, "wrong KCAL");
             check(!jumped, "the step stays in the band");
             repeat (40) @(posedge clk);
             refined = dut.kcal;
@@ -161,6 +163,7 @@ module tb_ratio;
             check(refined < written_kcal && refined >= true_kcal - 2 && refined <= true_kcal + 2,
                   "KCAL refined to within two counts of its value before the write");
         end
+        scale = 1.0;
         end_case();
 
         finish();
