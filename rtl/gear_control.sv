@@ -12,7 +12,6 @@ module gear_control #(
     parameter int RUN_UP    = 12,
     parameter int RUN_LOST  = 24,
     parameter int BALANCE   = 8,
-    parameter int HIGH      = 8,
     parameter int TOLERANCE = 1,
     parameter int CALM      = 3,
     parameter int RESET     = 0
@@ -38,15 +37,12 @@ module gear_control #(
     localparam logic [3:0] WINDOW     = BALANCE;
     localparam logic [3:0] EARLY_LOW  = BALANCE / 2 - TOLERANCE;
     localparam logic [3:0] EARLY_HIGH = BALANCE / 2 + TOLERANCE;
-    localparam logic [3:0] HIGH_WINDOW = HIGH;
-    localparam logic [3:0] HIGH_LOW    = HIGH / 2 - TOLERANCE;
-    localparam logic [3:0] HIGH_HIGH   = HIGH / 2 + TOLERANCE;
     localparam logic [4:0] CALM_RUN   = CALM;
 
     logic               previous, have_previous, changed;
     logic [4:0]         run_next;
     logic [BALANCE-1:0] history, history_next;
-    logic [3:0]         dwell, dwell_next, early_count, early_high;
+    logic [3:0]         dwell, dwell_next, early_count;
     logic               balanced;
     logic [2:0]         gear_next;
 
@@ -71,18 +67,8 @@ module gear_control #(
         // dwell counts the decisions in this gear since the last run above CALM
         if (track && run_next > CALM_RUN)
             dwell_next = '0;
-        early_high = '0;
-        for (int i = 0; i < HIGH; i++)
-            early_high = early_high + {3'd0, history_next[i]};
-
-        // High gear's limit cycle is wide and settles sooner, so it may judge a shorter window
-        if (gear == 3'd0 && HIGH != BALANCE) begin
-            balanced = track && dwell_next >= HIGH_WINDOW && early_high >= HIGH_LOW && early_high <= HIGH_HIGH;
-            balance  = ($signed({1'b0, HIGH_WINDOW}) - $signed({1'b0, early_high, 1'b0})) <<< 1;
-        end else begin
-            balanced = track && dwell_next == WINDOW && early_count >= EARLY_LOW && early_count <= EARLY_HIGH;
-            balance  = $signed({1'b0, WINDOW}) - $signed({1'b0, early_count, 1'b0});
-        end
+        balanced = track && dwell_next == WINDOW && early_count >= EARLY_LOW && early_count <= EARLY_HIGH;
+        balance  = $signed({1'b0, WINDOW}) - $signed({1'b0, early_count, 1'b0});
 
         run_lost = track && gear == 3'd0 && run_next >= LOST_RUN;
         up_shift   = 1'b0;

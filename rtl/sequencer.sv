@@ -154,7 +154,6 @@ module sequencer #(
     logic [2:0]  entries, entries_next;
     logic        store;
     logic [10:0] store_value;
-    logic [4:0]  chosen, chosen_next;
     logic [10:0] other_value, other_value_next;
 
     // Calibration results
@@ -169,7 +168,6 @@ module sequencer #(
     logic [8:0]  timer_lock, timer_lock_next;
     logic        relock, relock_next;
     logic        lol_in_row, lol_in_row_next;
-    logic        resync, resync_next;
     logic        locked_once, locked_once_next;
     logic        lock_previous;
 
@@ -378,7 +376,6 @@ module sequencer #(
         entries_next          = entries;
         store                 = 1'b0;
         store_value           = '0;
-        chosen_next           = chosen;
         other_value_next      = other_value;
         count_low_next        = count_low;
         count_high_next       = count_high;
@@ -396,7 +393,6 @@ module sequencer #(
         timer_lock_next       = timer_lock;
         relock_next           = relock;
         lol_in_row_next       = lol_in_row;
-        resync_next           = resync;
         locked_once_next      = locked_once;
         request_next          = request || (ratio_write && (state == TRACK || state == JUMP));
         request_n_next        = (ratio_write && (state == TRACK || state == JUMP)) ? ratio : request_n;
@@ -506,11 +502,9 @@ module sequencer #(
                 end else if (phase == IDLE) begin
                     if (found == 5'd31 || (lookup_low[11] && lookup_high[11])) begin
                         if (found == 5'd31 || distance_low <= distance_high) begin
-                            chosen_next      = found;
                             other_value_next = found == 5'd31 ? lookup_below[10:0] : lookup_high[10:0];
                             band_next        = found;
                         end else begin
-                            chosen_next      = found + 5'd1;
                             other_value_next = lookup_low[10:0];
                             band_next        = found + 5'd1;
                         end
@@ -580,7 +574,6 @@ module sequencer #(
 
             // A is back for one cycle before the divider starts
             SYNC: begin
-                resync_next       = 1'b0;
                 sync_next         = 1'b0;
                 state_next        = TRACK;
                 gear_set          = 1'b1;
@@ -615,7 +608,6 @@ module sequencer #(
                     // synced again and the loop starts over in high gear
                     state_next    = SYNC;
                     sync_next     = 1'b1;
-                    resync_next   = 1'b1;
                 end else if (request && !hold) begin
                     request_next = ratio_write;
                     if (delta != 7'sd0) begin
@@ -861,7 +853,6 @@ module sequencer #(
             found            <= '0;
             entry_valid      <= '0;
             entries          <= '0;
-            chosen           <= '0;
             other_value      <= '0;
             count_low        <= '0;
             count_high       <= '0;
@@ -880,7 +871,6 @@ module sequencer #(
             timer_lock       <= '0;
             relock           <= 1'b0;
             lol_in_row       <= 1'b0;
-            resync           <= 1'b0;
             locked_once      <= 1'b0;
             lock_previous    <= 1'b0;
             request          <= 1'b0;
@@ -916,7 +906,6 @@ module sequencer #(
             found            <= found_next;
             entry_valid      <= entry_valid_next;
             entries          <= entries_next;
-            chosen           <= chosen_next;
             other_value      <= other_value_next;
             count_low        <= count_low_next;
             count_high       <= count_high_next;
@@ -935,7 +924,6 @@ module sequencer #(
             timer_lock       <= timer_lock_next;
             relock           <= relock_next;
             lol_in_row       <= lol_in_row_next;
-            resync           <= resync_next;
             locked_once      <= locked_once_next;
             lock_previous    <= lock;
             request          <= request_next;

@@ -24,7 +24,6 @@ module tileclock_logic #(
     parameter int RUN_UP              = 12,
     parameter int RUN_LOST            = 24,
     parameter int BALANCE             = 8,
-    parameter int HIGH_BALANCE        = 8,
     parameter int BALANCE_TOLERANCE   = 1,
     parameter int CALM                = 3,
     parameter int TRANSFER            = 4,
@@ -244,7 +243,6 @@ module tileclock_logic #(
         .RUN_UP    (RUN_UP),
         .RUN_LOST  (RUN_LOST),
         .BALANCE   (BALANCE),
-        .HIGH      (HIGH_BALANCE),
         .TOLERANCE (BALANCE_TOLERANCE),
         .CALM      (CALM),
         .RESET     (GEAR_RESET)
