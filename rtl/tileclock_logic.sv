@@ -286,7 +286,7 @@ module tileclock_logic #(
         .dropped
     );
 
-    fcount counter (
+    fcount frequency_counter (
         .clk,
         .rst_n      (reset_n),
         .pout,
