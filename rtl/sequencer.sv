@@ -1,13 +1,10 @@
-// Start-up, calibration and ratio changes. After the bias wait the band is
-// found by a binary search that counts pout with A = 0 and the fine code at mid
-// scale; each count is stored with its band and the nearer of the two bands
-// around the target is taken. Two counts at fine 0 and 1023 give KCAL, whose
-// reciprocal sets the fine preset, the ratio feed-forward and the band spacing
-// in fine steps. In tracking, a new ratio loads at once with the integrator
-// moved by dN * 16384 / KCAL; a move that leaves the guard band jumps to the
-// band and fine code predicted from the stored spacing, which grows in
-// proportion to the frequency (a period-linear bank under a DAC whose gain is a
-// share of the frequency). Under override the codes come from the registers.
+// Start-up, calibration and ratio changes. After the bias wait a binary search
+// counts pout with A = 0 at mid fine, stores each count with its band and takes
+// the band whose count lies nearer the target; two counts at fine 0 and 1023 then
+// give KCAL and the fine preset. In tracking a new ratio loads at once with the
+// integrator moved by dN * 16384 / KCAL, and a move that would leave the guard
+// band jumps by whole band spacings from a period-linear fit of the stored counts.
+// A lost loop moves one band, or calibrates again when it is lost twice in a row.
 
 module sequencer #(
     parameter bit RESET_ENABLE   = 1'b0,
