@@ -321,9 +321,10 @@ module sequencer #(
         jump_kick = -jump_move[21:1];
         move_whole     = move_magnitude[23:8];
 
-        // Resume at the gear whose K_P is at least twice the residual (2/KCAL of the move)
+        // Resume at the gear whose K_P is at least twice the residual, a count of KCAL's
+        // share of the move
         residual_product = {20'd0, move_whole} * {16'd0, recip};
-        twice_residual   = residual_product[35:20];
+        twice_residual   = {1'b0, residual_product[35:21]};
         if (twice_residual > 16'd64)
             resume_gear = 3'd0;
         else if (twice_residual > 16'd16)
