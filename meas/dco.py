@@ -59,6 +59,26 @@ def settling_time(edges, start, tolerance=0.01, final_periods=10):
     return float(edges[first] - start)
 
 
+def step_settling(edges, step_at, tolerance=1e-3, before_periods=3):
+    """Settling after a code step at step_at: (time to a steady period, frequency before, frequency after).
+
+    The frequency before is the mean of the last before_periods whole periods before step_at; the time is
+    settling_time of the edges after step_at. Raises when too few periods precede the step, or when the
+    step moved the period by less than twice the tolerance (no step to settle from).
+    """
+    edges = np.asarray(edges, float)
+    before = edges[edges < step_at]
+    if len(before) < before_periods + 1:
+        raise ValueError(f"{len(before)} edges before the step, {before_periods + 1} needed")
+    after = edges[edges > step_at]
+    settle = settling_time(after, step_at, tolerance)
+    start_period = np.diff(before)[-before_periods:].mean()
+    end_period = np.diff(after)[-10:].mean()
+    if abs(end_period / start_period - 1) < 2 * tolerance:
+        raise ValueError("the step moved the period by less than twice the tolerance")
+    return settle, float(1 / start_period), float(1 / end_period)
+
+
 def fine_pins(code):
     """Levels of fine_t_n14..0 and fine_b_n5..0 (active low) for a 10-bit fine code."""
     if not isinstance(code, (int, np.integer)) or not 0 <= code <= FINE_MAX:

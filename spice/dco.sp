@@ -11,7 +11,7 @@ xdac vdd vring ibias
 + fine_t_n6 fine_t_n5 fine_t_n4 fine_t_n3 fine_t_n2 fine_t_n1 fine_t_n0
 + fine_b_n5 fine_b_n4 fine_b_n3 fine_b_n2 fine_b_n1 fine_b_n0 dco_dac
 
-xring vring vss band_n4 band_n3 band_n2 band_n1 band_n0 ph0 ph1 ph2 dco_ring
+xring vdd vring vss band_n4 band_n3 band_n2 band_n1 band_n0 ph0 ph1 ph2 dco_ring
 
 * restorers: ck0 output buffer, ck1 prescaler, ck2 dummy of the prescaler load
 xrestore0 vdd vss ph0 ck0 restorer

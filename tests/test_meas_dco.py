@@ -272,3 +272,57 @@ def test_settling_time_needs_edges():
         dco.settling_time(np.array([3e-10, 2e-10] + [1e-9 + k * 1e-10 for k in range(20)]), 0.0)
     with pytest.raises(ValueError, match="before the start"):
         dco.settling_time(1e-9 + np.arange(30) * 1e-10, 2e-9)
+
+
+# band step
+
+def step_edges(period_from, period_to, tail, step_at=2e-9, stop=10e-9):
+    """Edges of a clock whose period moves from period_from to period_to after step_at with a time constant tail."""
+    edges, t = [], 0.0
+    while t < stop:
+        edges.append(t)
+        gone = max(t - step_at, 0.0)
+        blend = 0.0 if t < step_at else 1 - np.exp(-gone / tail)
+        t += period_from + (period_to - period_from) * blend
+    return np.array(edges)
+
+
+def test_step_settling_of_a_known_tail():
+    # 200 ps to 190 ps with a 0.3 ns tail: within 0.1 % once 10 ps * exp(-x / 0.3 ns) < 0.19 ps
+    edges = step_edges(200e-12, 190e-12, 0.3e-9)
+    settle, before, after = dco.step_settling(edges, 2e-9)
+    expected = 0.3e-9 * np.log(10 / 0.19)
+    assert settle == pytest.approx(expected, abs=0.2e-9)
+    assert before == pytest.approx(5e9, rel=1e-6)
+    assert after == pytest.approx(1 / 190e-12, rel=1e-3)
+
+
+def test_step_settling_grows_with_the_tail():
+    short = dco.step_settling(step_edges(200e-12, 190e-12, 0.25e-9), 2e-9)[0]
+    long = dco.step_settling(step_edges(200e-12, 190e-12, 0.5e-9), 2e-9)[0]
+    assert 1.6 < long / short < 2.4
+
+
+def test_step_settling_in_both_directions():
+    up = dco.step_settling(step_edges(200e-12, 190e-12, 0.3e-9), 2e-9)
+    down = dco.step_settling(step_edges(190e-12, 200e-12, 0.3e-9), 2e-9)
+    assert up[2] > up[1] and down[2] < down[1]
+    assert down[0] == pytest.approx(up[0], rel=0.2)
+
+
+def test_step_settling_without_a_step_fails():
+    with pytest.raises(ValueError, match="less than twice"):
+        dco.step_settling(step_edges(200e-12, 200.1e-12, 0.3e-9), 2e-9)
+
+
+def test_step_settling_needs_periods_before_the_step():
+    edges = step_edges(200e-12, 190e-12, 0.3e-9)
+    with pytest.raises(ValueError, match="before the step"):
+        dco.step_settling(edges[edges > 1.5e-9], 2e-9)
+
+
+def test_step_settling_of_garbled_edges_fails():
+    edges = step_edges(200e-12, 190e-12, 0.3e-9)
+    edges[-5] = np.nan
+    with pytest.raises(ValueError):
+        dco.step_settling(edges, 2e-9)

@@ -20,11 +20,11 @@ SETTLE_TIME = 0.5e-9
 SETTLE_PERIODS = 2
 PERIODS = 4
 # slowest expected frequency of a band against its bound
-SPREAD = 1.5
+SPREAD = 1.6
 STEPS_A_CYCLE = 50
-# a frequency above any corner's, per band: full fine at band 31 (ff) near 9.7 GHz, bank ratio 2.65
+# a frequency above any corner's, per band: full fine at band 31 (ff) near 9.4 GHz, bank ratio near 2.3
 TOP_GHZ = 10.3
-BANK_RATIO = 2.65
+BANK_RATIO = 2.3
 
 
 def ceiling(band):
@@ -70,15 +70,8 @@ def testbench(header, netlist, kit, enable="dc 0", fast_start=True):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT / "spice/dco.sp"}"',
+        f'.include "{ROOT / "spice/tileclock.sp"}"',
         f'.include "{kit}"',
-        "",
-        "* stand-in for a clock input of the next stage",
-        ".subckt next_stage vdd vss in",
-        "Np out in vdd vdd pmos_lvt l=20n nfin=4 ; input of the output buffer and of the prescaler clock pair",
-        "Nn out in vss vss nmos_lvt l=20n nfin=4 ; equal to Np",
-        "cnext out vss {1f*cfac}",
-        "cw out vss {cwire}",
-        ".ends",
         "",
         "* supplies: the dco alone on vdco, drivers and loads on vaux",
         "vdco vdd 0 {vdd}",
@@ -97,12 +90,12 @@ def testbench(header, netlist, kit, enable="dc 0", fast_start=True):
         "",
         f"xdco vdd 0 en {' '.join(band_pins)} {' '.join(fine_pins)} ck0 ck1 ck2 dco",
         "",
-        "* loads: output buffer on ck0, prescaler clock on ck1, its dummy on ck2",
-        "xload0 vdda 0 ck0 next_stage",
-        "xload1a vdda 0 ck1 next_stage",
-        "xload1b vdda 0 ck1 next_stage",
-        "xload2a vdda 0 ck2 next_stage",
-        "xload2b vdda 0 ck2 next_stage",
+        "* loads as in the tileclock level: output buffer and clock root on ck0, the prescaler's clock input on ck1",
+        "* and its copy on ck2",
+        "xoutbuf vdda 0 ck0 clk_out outbuf",
+        "croot clk_out 0 {30f*cfac}",
+        "xload1 vdda 0 ck1 prescaler_input_copy",
+        "xload2 vdda 0 ck2 prescaler_input_copy",
         "",
         "* start near the running state: ring nodes spread about their mean, so the restorers' coupling",
         "* capacitors hold their running charge and the ring starts at once; vring near its running level",
@@ -168,7 +161,11 @@ def main(argv=None):
     parser.add_argument("--codes", default="0,1023", help="fine codes, for work by hand")
     parser.add_argument("--spread", type=float, default=SPREAD,
                         help="longer runs for slow crossings outside CI, by hand")
+    parser.add_argument("--fastest", action="store_true",
+                        help="the fastest band at full fine code alone, printed as fmax_ghz")
     args = parser.parse_args(argv)
+    if args.fastest:
+        args.bands, args.codes = f"{dco.BANDS - 1}-{dco.BANDS - 1}", str(dco.FINE_MAX)
 
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -217,6 +214,9 @@ def main(argv=None):
         for line in failures:
             print(f"failed: {line}")
         return 1
+    if args.fastest:
+        print(f"fmax_ghz = {rows[0][2] / 1e9:.4f}")
+        return 0
     if (first, last) != (0, dco.BANDS - 1) or codes != [0, dco.FINE_MAX]:
         return 0
     table = {(band, code): f for band, code, f, _ in rows}
