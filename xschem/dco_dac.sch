@@ -45,7 +45,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=lmid}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
-T {nfin=11600 ; bias leg, 18x the diode: 2.2 mA, the ring current at fine 0} 860 40 0 0 0.2 0.2 {}
+T {nfin=11600 ; bias leg, 18x the diode: 2.4 mA, the ring current at fine 0} 860 40 0 0 0.2 0.2 {}
 C {pfet.sym} 1200 0 0 0 {name=ML2 model=pmos_lvt l=20n nfin=11600}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vring}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=ibias}

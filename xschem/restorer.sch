@@ -25,7 +25,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=mid}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
-T {nfin=4 ; drives two 4-fin inverters of the next stage} 860 40 0 0 0.2 0.2 {}
+T {nfin=4 ; drives the output buffer (7/8 fins) or the prescaler's clock split} 860 40 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 0 0 0 {name=M4 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=mid}

@@ -98,8 +98,9 @@ def testbench(header, netlist, kit, enable="dc 0", fast_start=True):
         "xload2 vdda 0 ck2 prescaler_input_copy",
         "",
         "* start near the running state: ring nodes spread about their mean, so the restorers' coupling",
-        "* capacitors hold their running charge and the ring starts at once; vring near its running level",
-        ".ic v(xdco.ph0)=0.15 v(xdco.ph1)=0.29 v(xdco.ph2)=0.22 v(xdco.vring)=0.44",
+        "* capacitors hold their running charge and the ring starts at once. vring is left to the operating",
+        "* point, where the DAC feeds the ring's crowbar current: held as well, it leaves no solution at ff -40 C.",
+        ".ic v(xdco.ph0)=0.15 v(xdco.ph1)=0.29 v(xdco.ph2)=0.22",
     ]
     if fast_start:
         lines += [
