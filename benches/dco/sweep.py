@@ -101,8 +101,9 @@ def testbench(header, netlist, kit, enable="dc 0", fast_start=True):
         "* capacitors hold their running charge and the ring starts at once. vring is left to the operating",
         "* point, where the DAC feeds the ring's crowbar current: held as well, it leaves no solution at ff -40 C.",
         ".ic v(xdco.ph0)=0.15 v(xdco.ph1)=0.29 v(xdco.ph2)=0.22",
-        "* gmin stepping alone misses a few operating points at ff -40 C; a 1 Tohm shunt on every node finds them",
-        ".option rshunt=1e12",
+        "* at ff -40 C the bank leaves source stepping and gmin stepping no operating point; a 1 Gohm shunt on",
+        "* every node (under 1 nA, against 8 uA in the bias core) lets source stepping find it",
+        ".option rshunt=1e9",
     ]
     if fast_start:
         lines += [
