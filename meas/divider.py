@@ -47,6 +47,27 @@ def duty_cycles(div_rises, div_falls):
     return np.array(duties)
 
 
+# A pout edge this close to the sync release may meet the flops still in reset or already out of it.
+RELEASE_APERTURE = 10e-12
+
+
+def sync_count_ok(pout_edges, release, first_rise, expected):
+    """Whether the first div edge after release comes at the expected pout edge.
+
+    A pout edge within RELEASE_APERTURE of the release may count or not, so the count may then be one off
+    in the direction of that edge.
+    """
+    pout_edges = np.asarray(pout_edges, float)
+    if len(pout_edges) == 0:
+        raise ValueError("no pout edges")
+    count = edges_in(pout_edges, release, first_rise)
+    nearest = pout_edges[np.argmin(np.abs(pout_edges - release))]
+    allowed = {expected}
+    if abs(nearest - release) <= RELEASE_APERTURE:
+        allowed.add(expected + 1 if nearest > release else expected - 1)
+    return count in allowed
+
+
 def first_after(edges, start):
     """The first edge after start."""
     edges = np.asarray(edges, float)
@@ -145,12 +166,12 @@ def swallow_case(path, n, level):
     falls = crossings(*waves["div"], level, "fall")
     counts = cycles_per_period(pout, rises)
     swallowed = high_cycles_per_period(pout, *waves["mc"], level, rises)
-    first = edges_in(pout, release, first_after(rises, release))
+    synced = sync_count_ok(pout, release, first_after(rises, release), b // 2 + 1)
     mc_edges = mode_edges(*waves["mc"], level, release) if a else []
     return {
-        "errors": int(np.sum(counts != b)) + int(np.sum(swallowed != a)) + int(first != b // 2 + 1),
+        "errors": int(np.sum(counts != b)) + int(np.sum(swallowed != a)) + int(not synced),
         "periods": len(counts),
-        "sync_errors": int(first != b // 2 + 1),
+        "sync_errors": int(not synced),
         "hold_drift_mv": hold_drift(waves, 2 * level, 1e-9, release - 50e-12) * 1e3,
         "mc_delay_ps": float(np.max(delays_after(pout, mc_edges))) * 1e12 if a else None,
         "skew_ps": worst(np.concatenate([skews(rises, crossings(*waves["divb"], level, "fall")),
@@ -171,13 +192,13 @@ def divider_case(path, n, level):
     counts = cycles_per_period(clock, rises)
     duties = duty_cycles(rises, falls)
     first_rise = first_after(rises, release)
-    first = edges_in(pout, release, first_rise)
+    synced = sync_count_ok(pout, release, first_rise, b // 2 + 1)
     input_period = float(np.median(np.diff(clock)))
     mc_edges = mode_edges(*waves["mc"], level, release) if a else []
     return {
-        "errors": int(np.sum(counts != n)) + int(first != b // 2 + 1),
+        "errors": int(np.sum(counts != n)) + int(not synced),
         "periods": len(counts),
-        "sync_errors": int(first != b // 2 + 1),
+        "sync_errors": int(not synced),
         "sync_offset_cycles": (first_rise - release) / input_period - n / 2,
         "duty_min_pct": float(np.min(duties)) * 100,
         "duty_max_pct": float(np.max(duties)) * 100,

@@ -40,11 +40,25 @@ def counter(n, steps):
     return states
 
 
-def divider_waves(tmp_path, n, release=2.03e-9, tin=1 / 7e9, duration=40e-9, drop=None, delay=20e-12, skew=0.0):
-    """Clock, pout, sync, mc, div and divb of an ideal divider released at release."""
+def divider_waves(tmp_path, n, release=2.03e-9, tin=1 / 7e9, duration=40e-9, drop=None, delay=20e-12, skew=0.0,
+                  uncounted=None):
+    """Clock, pout, sync, mc, div and divb of an ideal divider released at release.
+
+    uncounted: a pout edge this long after the release (negative: before) that the counter does not see,
+    the counted edges following it every four input cycles.
+    """
     clk_rises, clk_pairs = clock(tin, duration)
-    index = int(np.searchsorted(clk_rises, release)) + 2
     pout, div_rises, div_falls, mode = [], [], [], []
+    if uncounted is None:
+        index = int(np.searchsorted(clk_rises, release)) + 2
+    else:
+        start = release + uncounted
+        clk_rises = np.sort(np.concatenate([clk_rises[clk_rises < start - tin / 2],
+                                            start + tin * np.arange(0, (duration - start) / tin - 1)]))
+        clk_pairs = [(r, r + tin / 2) for r in clk_rises]
+        index = int(np.searchsorted(clk_rises, start))
+        pout.append((start, start + 2 * tin))
+        index += 4
     level = 0
     for h, mc in counter(n, 200):
         if index >= len(clk_rises):
@@ -129,6 +143,36 @@ def test_ideal_divider_has_no_errors(tmp_path, n, duty):
     assert result["periods"] >= 5
     assert result["duty_min_pct"] == pytest.approx(100 * duty, abs=0.5)
     assert result["duty_max_pct"] == pytest.approx(100 * duty, abs=0.5)
+
+
+@pytest.mark.parametrize("offset", [2e-12, 8e-12])
+def test_pout_edge_at_release_may_go_uncounted(tmp_path, offset):
+    path = divider_waves(tmp_path, 28, uncounted=offset)
+    result = divider.divider_case(path, 28, LEVEL)
+    assert result["sync_errors"] == 0
+    assert result["errors"] == 0
+
+
+@pytest.mark.parametrize("offset", [30e-12, 100e-12])
+def test_uncounted_pout_edge_away_from_release_is_a_sync_error(tmp_path, offset):
+    path = divider_waves(tmp_path, 28, uncounted=offset)
+    result = divider.divider_case(path, 28, LEVEL)
+    assert result["sync_errors"] == 1
+    assert result["errors"] == 1
+
+
+def test_sync_count_ok_in_both_directions():
+    edges = np.array([1.0e-9, 2.0e-9, 3.0e-9, 4.0e-9])
+    assert divider.sync_count_ok(edges, 0.5e-9, 3.5e-9, 3)
+    assert not divider.sync_count_ok(edges, 0.5e-9, 3.5e-9, 2)
+    assert divider.sync_count_ok(edges, 0.995e-9, 3.5e-9, 3)
+    assert divider.sync_count_ok(edges, 0.995e-9, 3.5e-9, 2)
+    assert not divider.sync_count_ok(edges, 0.995e-9, 3.5e-9, 4)
+    assert divider.sync_count_ok(edges, 1.005e-9, 3.5e-9, 3)
+    assert divider.sync_count_ok(edges, 1.005e-9, 3.5e-9, 2)
+    assert not divider.sync_count_ok(edges, 1.005e-9, 3.5e-9, 1)
+    with pytest.raises(ValueError):
+        divider.sync_count_ok([], 0.5e-9, 3.5e-9, 3)
 
 
 def test_wrong_ratio_counts_every_period(tmp_path):
