@@ -6,16 +6,7 @@
 .subckt prescaler vdd vss clk mc pout
 
 * clock split
-* Two paths of equal depth: an inverter pair to pclk, and an always-on pass gate (it copies an
-* inverter's delay) and one inverter to pclkb, so the two phases cross at nearly the same time.
-Nsplit_a_n clka clk vss vss nmos_lvt l=20n nfin=4 ; 4 fins: drives the 4-fin output inverter
-Nsplit_a_p clka clk vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: drives the 4-fin output inverter
-Npclk_n pclk clka vss vss nmos_lvt l=20n nfin=4 ; 4 fins: 15 fins of clock gates
-Npclk_p pclk clka vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: 15 fins of clock gates
-Nsplit_b_n clk vdd clkb_pass vss nmos_lvt l=20n nfin=4 ; always on, as strong as the inverter it copies
-Nsplit_b_p clk vss clkb_pass vdd pmos_lvt l=20n nfin=4 ; always on, as strong as the inverter it copies
-Npclkb_n pclkb clkb_pass vss vss nmos_lvt l=20n nfin=4 ; 4 fins: the same load as pclk
-Npclkb_p pclkb clkb_pass vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: the same load as pclk
+xsplit vdd vss clk pclk pclkb clock_split
 
 * div2 ring: ring_a (pclk high) and ring_b (pclk low)
 * sel = 1 closes the ring through the d1 pairs (inversion behind ring_b), sel = 0 through the d2
@@ -36,23 +27,11 @@ xdiv_master vdd vss ring_bb ring_b half_b half half_b_unused mode_latch
 xdiv_slave vdd vss ring_b ring_bb half half_q half_b mode_latch
 
 * output
-Npoutn_n poutn half_q vss vss nmos_lvt l=20n nfin=2 ; 2 fins: drives the 6-fin output stage
-Npoutn_p poutn half_q vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: drives the 6-fin output stage
-Npout_n pout poutn vss vss nmos_lvt l=20n nfin=6 ; 6 fins: six TSPC clock pins (42 fins) and the toggle flop
-Npout_p pout poutn vdd vdd pmos_lvt l=20n nfin=6 ; 6 fins: six TSPC clock pins (42 fins) and the toggle flop
+xoutput vdd vss half_q poutn pout pout_buffer
 
 * toggle flop on pout: mc steers the master between toggle (d1) and keep (d2)
-Nmcb_n mcb mc vss vss nmos_lvt l=20n nfin=1 ; minimum, one steering gate
-Nmcb_p mcb mc vdd vdd pmos_lvt l=20n nfin=1 ; minimum, one steering gate
+xinv_mc vdd vss mc mcb gate_inv
 xtoggle_master vdd vss poutn pout toggle_b toggle toggle toggle_b mc mcb next next_b lc_latch
 xtoggle_slave vdd vss pout poutn next toggle toggle_b mode_latch
 
-* wire load on every driven net
-cwire_clka clka vss {cwire}
-cwire_pclk pclk vss {cwire}
-cwire_clkb_pass clkb_pass vss {cwire}
-cwire_pclkb pclkb vss {cwire}
-cwire_poutn poutn vss {cwire}
-cwire_pout pout vss {cwire}
-cwire_mcb mcb vss {cwire}
 .ends prescaler

@@ -5,7 +5,7 @@
 .subckt tileclock vdd vss ref_in clk_out ref_logic_n early_n en_n sync_n a1_n a0_n b3_n b2_n b1_n b0_n
 + band4 band3 band2 band1 band0
 + fine_t14 fine_t13 fine_t12 fine_t11 fine_t10 fine_t9 fine_t8 fine_t7 fine_t6 fine_t5 fine_t4 fine_t3 fine_t2 fine_t1 fine_t0
-+ fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0
++ fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0 pout_n
 
 * reference and detector
 xrefbuf vdd vss ref_in ref_pd ref_logic refbuf
@@ -16,7 +16,7 @@ xdco vdd vss en band_n4 band_n3 band_n2 band_n1 band_n0
 + fine_t_n14 fine_t_n13 fine_t_n12 fine_t_n11 fine_t_n10 fine_t_n9 fine_t_n8 fine_t_n7 fine_t_n6 fine_t_n5 fine_t_n4 fine_t_n3 fine_t_n2 fine_t_n1 fine_t_n0
 + fine_b_n5 fine_b_n4 fine_b_n3 fine_b_n2 fine_b_n1 fine_b_n0 ck0 ck1 ck2 dco
 xoutbuf vdd vss ck0 clk_out outbuf
-xdivider vdd vss ck1 a1 a0 b3 b2 b1 b0 sync div divb divider
+xdivider vdd vss ck1 a1 a0 b3 b2 b1 b0 sync div divb pout divider
 
 * ck2 dummy: the prescaler's clock input
 xck2_load vdd vss ck2 prescaler_input_copy
@@ -25,6 +25,7 @@ xck2_load vdd vss ck2 prescaler_input_copy
 xref_logic_drv vdd vss ref_logic ref_logic_n code_driver
 xearly_drv vdd vss early early_n code_driver
 xlate_load vdd vss late late_n code_driver
+xpout_drv vdd vss pout pout_n pout_driver
 
 * code drivers
 xband_drv4 vdd vss band4 band_n4 code_driver
@@ -63,21 +64,3 @@ xb1_drv vdd vss b1_n b1 code_driver
 xb0_drv vdd vss b0_n b0 code_driver
 
 .ends tileclock
-
-* the prescaler's clock input as a dummy load: split inverter, pass gate and the stages behind them
-.subckt prescaler_input_copy vdd vss in
-Nsplit_n clka in vss vss nmos_lvt l=20n nfin=4 ; as the prescaler's split inverter
-Nsplit_p clka in vdd vdd pmos_lvt l=20n nfin=4 ; as the prescaler's split inverter
-Npass_n in vdd clkb_pass vss nmos_lvt l=20n nfin=4 ; as the prescaler's pass gate
-Npass_p in vss clkb_pass vdd pmos_lvt l=20n nfin=4 ; as the prescaler's pass gate
-Npclk_n pclk clka vss vss nmos_lvt l=20n nfin=4 ; as the prescaler's pclk inverter
-Npclk_p pclk clka vdd vdd pmos_lvt l=20n nfin=4 ; as the prescaler's pclk inverter
-Npclkb_n pclkb clkb_pass vss vss nmos_lvt l=20n nfin=4 ; as the prescaler's pclkb inverter
-Npclkb_p pclkb clkb_pass vdd vdd pmos_lvt l=20n nfin=4 ; as the prescaler's pclkb inverter
-cgates_pclk pclk vss {1f*cfac} ; the ring's 15 fins of clock gates
-cgates_pclkb pclkb vss {1f*cfac} ; the ring's 15 fins of clock gates
-cwire_clka clka vss {cwire}
-cwire_clkb_pass clkb_pass vss {cwire}
-cwire_pclk pclk vss {cwire}
-cwire_pclkb pclkb vss {cwire}
-.ends prescaler_input_copy

@@ -38,7 +38,11 @@ xdrv_b0 0 vdd b0_src b0 INVx1_ASAP7_75t_L
 xdrv_a1 0 vdd a1_src a1 INVx1_ASAP7_75t_L
 xdrv_a0 0 vdd a0_src a0 INVx1_ASAP7_75t_L
 
-xdut vdd_dut 0 clk a1 a0 b3 b2 b1 b0 sync div divb divider
+xdut vdd_dut 0 clk a1 a0 b3 b2 b1 b0 sync div divb pout divider
+
+* pout to the logic: its driver and one standard-cell clock pin
+xpout_drv vdd 0 pout pout_n pout_driver
+cpin_pout pout_n 0 0.5f
 
 * loads: detector input pair on div and divb, drains precharged high as in reset
 Nload_div vdd div tail 0 nmos_lvt l=20n nfin=4 ; StrongARM input device
@@ -57,7 +61,7 @@ foreach ratio 28 27 16 17
   alterparam n = $ratio
   reset
   tran 2p 22n uic
-  wrdata divider_{$ratio}.txt v(clk) v(xdut.pout) v(sync) v(xdut.mc) v(div) v(divb)
+  wrdata divider_{$ratio}.txt v(clk) v(pout) v(sync) v(xdut.mc) v(div) v(divb)
   let supply_power = -v(vdd_dut)*i(vdd_dut)
   meas tran divider_power avg supply_power from=6n to=22n
   let power_mw = divider_power*1e3
