@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import prescaler
 from .waves import crossings, read_wrdata
 
 
@@ -180,8 +181,21 @@ def swallow_case(path, n, level):
 
 
 # whole divider: clk from a driver, pout inside
-def divider_case(path, n, level):
+def pout_errors(clock_edges, pout_edges, div_rises, b, a):
+    """pout periods other than 4 and 5 input cycles (other than 4 at A = 0), and div periods without B pout edges."""
+    pout_edges = np.asarray(pout_edges, float)
+    lengths = prescaler.cycles_per_period(clock_edges, pout_edges)
+    allowed = (4, 5) if a else (4,)
+    wrong = int(np.sum(~np.isin(lengths, allowed)))
+    per_period = np.array([edges_in(pout_edges, start, stop) for start, stop in zip(div_rises[:-1], div_rises[1:])])
+    return wrong + int(np.sum(per_period != b))
+
+
+def divider_case(path, n, level, count=False):
+    """One run at N x 250 MHz; count: A forced to 0 as in a count window, so a div period is 4B input cycles."""
     b, a = split_code(n)
+    if count:
+        a = 0
     waves = read_wrdata(path, ["clk", "pout", "sync", "mc", "div", "divb"])
     clock = crossings(*waves["clk"], level, "rise")
     pout = crossings(*waves["pout"], level, "rise")
@@ -195,17 +209,20 @@ def divider_case(path, n, level):
     synced = sync_count_ok(pout, release, first_rise, b // 2 + 1)
     input_period = float(np.median(np.diff(clock)))
     mc_edges = mode_edges(*waves["mc"], level, release) if a else []
-    return {
-        "errors": int(np.sum(counts != n)) + int(not synced),
+    result = {
+        "errors": int(np.sum(counts != 4 * b + a)) + pout_errors(clock, pout[pout > release], rises, b, a)
+        + int(not synced),
         "periods": len(counts),
         "sync_errors": int(not synced),
-        "sync_offset_cycles": (first_rise - release) / input_period - n / 2,
-        "duty_min_pct": float(np.min(duties)) * 100,
-        "duty_max_pct": float(np.max(duties)) * 100,
+        "sync_offset_cycles": (first_rise - release) / input_period - (4 * b + a) / 2,
         "mc_delay_ps": float(np.max(delays_after(pout, mc_edges))) * 1e12 if a else None,
         "skew_ps": worst(np.concatenate([skews(rises, crossings(*waves["divb"], level, "fall")),
                                          skews(falls[falls > release], crossings(*waves["divb"], level, "rise"))])) * 1e12,
     }
+    if not count:
+        result["duty_min_pct"] = float(np.min(duties)) * 100
+        result["duty_max_pct"] = float(np.max(duties)) * 100
+    return result
 
 
 def combine(results):
@@ -218,9 +235,11 @@ def combine(results):
     if delays:
         total["mc_delay_ps"] = max(delays)
     total["skew_ps"] = worst([r["skew_ps"] for r in results])
-    if "duty_min_pct" in results[0]:
-        total["duty_min_pct"] = min(r["duty_min_pct"] for r in results)
-        total["duty_max_pct"] = max(r["duty_max_pct"] for r in results)
+    duties = [r for r in results if "duty_min_pct" in r]
+    if duties:
+        total["duty_min_pct"] = min(r["duty_min_pct"] for r in duties)
+        total["duty_max_pct"] = max(r["duty_max_pct"] for r in duties)
+    if "sync_offset_cycles" in results[0]:
         total["sync_offset_cycles"] = worst([r["sync_offset_cycles"] for r in results])
     return total
 
@@ -229,21 +248,30 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.divider")
     parser.add_argument("kind", choices=["swallow", "divider"])
     parser.add_argument("ratios", type=int, nargs="+", help="N of each case; the deck writes KIND_N.txt")
+    parser.add_argument("--count", type=int, nargs="*", default=[],
+                        help="N of each count-window case (A = 0); the deck writes count_N.txt")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
     if not np.isfinite(args.vdd) or args.vdd <= 0:
         print("no supply voltage: give --vdd or set SIGNOFF_VDD", file=sys.stderr)
         return 1
-    measure = swallow_case if args.kind == "swallow" else divider_case
+    if args.count and args.kind != "divider":
+        print("count-window cases are divider runs", file=sys.stderr)
+        return 1
+    cases = [(args.kind, n) for n in args.ratios] + [("count", n) for n in args.count]
     results = []
-    for n in args.ratios:
+    for kind, n in cases:
         try:
-            result = measure(Path(args.folder) / f"{args.kind}_{n}.txt", n, args.vdd / 2)
+            if kind == "swallow":
+                result = swallow_case(Path(args.folder) / f"swallow_{n}.txt", n, args.vdd / 2)
+            else:
+                result = divider_case(Path(args.folder) / f"{kind}_{n}.txt", n, args.vdd / 2, count=kind == "count")
         except ValueError as error:
-            print(f"{args.kind} N = {n}: {error}", file=sys.stderr)
+            print(f"{kind} N = {n}: {error}", file=sys.stderr)
             return 1
-        print(f"* N = {n}: " + ", ".join(f"{key} {value:.4g}" for key, value in result.items() if value is not None))
+        print(f"* {kind} N = {n}: " + ", ".join(f"{key} {value:.4g}" for key, value in result.items()
+                                               if value is not None))
         results.append(result)
     for key, value in combine(results).items():
         print(f"{key} = {value:.6g}")

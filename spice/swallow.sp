@@ -1,9 +1,11 @@
 * TSPC swallow counter: N = 4B + A
 .subckt swallow vdd vss pout a1 a0 b3 b2 b1 b0 sync mc div divb
 
-* d counts L = floor(B/2) down to 1 in each half of the divider cycle; h is div. An odd B
+* d counts L = floor(B/2) down to 1 in each half of the divider cycle; h is the half flag. An odd B
 * adds a state d = 0 at the start of the low half. sync clears every flop statically; from
 * there div rises at the (L + 1)-th pout edge after release, near N/2 input cycles later.
+* div follows h, but for an odd B it falls half a pout period late, so at every N it is high
+* for 50 to 58 % of the cycle (N = 20 would have 40 % from h alone).
 
 * state flops, all cleared by sync
 xflop_d2 vdd vss pout d2_next sync d2 tspc_dff
@@ -60,8 +62,14 @@ xmux_g0 vdd vss swallow_load swallow_loadb a_gray g1 g0_next gate_mux2
 xnor_mc vdd vss g1 g0 mcb gate_nor2
 xinv_mc vdd vss mcb mc gate_inv
 
-* div and divb: equal two-stage paths from h
-xdiv_driver vdd vss h div divb div_driver
+* late fall for an odd B: h_late is h half a pout period later
+xinv_pout vdd vss pout poutb gate_inv
+xlatch_late vdd vss poutb pout h h_late h_late_b mode_latch
+xnand_late vdd vss h_late b0 lateb gate_nand2
+xnand_div vdd vss hb lateb h_div gate_nand2
+
+* div and divb: equal two-stage paths
+xdiv_driver vdd vss h_div div divb div_driver
 
 * wire from each flop to its gates
 cwire_d2 d2 vss {cwire}

@@ -44,20 +44,15 @@ def divider_waves(tmp_path, n, release=2.03e-9, tin=1 / 7e9, duration=40e-9, dro
                   uncounted=None):
     """Clock, pout, sync, mc, div and divb of an ideal divider released at release.
 
-    uncounted: a pout edge this long after the release (negative: before) that the counter does not see,
+    uncounted: the release is moved to this long before a pout edge that the counter does not see,
     the counted edges following it every four input cycles.
     """
     clk_rises, clk_pairs = clock(tin, duration)
     pout, div_rises, div_falls, mode = [], [], [], []
-    if uncounted is None:
-        index = int(np.searchsorted(clk_rises, release)) + 2
-    else:
-        start = release + uncounted
-        clk_rises = np.sort(np.concatenate([clk_rises[clk_rises < start - tin / 2],
-                                            start + tin * np.arange(0, (duration - start) / tin - 1)]))
-        clk_pairs = [(r, r + tin / 2) for r in clk_rises]
-        index = int(np.searchsorted(clk_rises, start))
-        pout.append((start, start + 2 * tin))
+    index = int(np.searchsorted(clk_rises, release)) + 2
+    if uncounted is not None:
+        release = clk_rises[index] - uncounted
+        pout.append((clk_rises[index], clk_rises[index] + 2 * tin))
         index += 4
     level = 0
     for h, mc in counter(n, 200):
@@ -235,3 +230,38 @@ def test_hold_drift_finds_the_worst_output():
     assert divider.hold_drift(waves, 0.7, 1e-9, 7e-9) == pytest.approx(0.7)
     with pytest.raises(ValueError):
         divider.hold_drift(waves, 0.7, 5e-9, 1e-9)
+
+
+def test_pout_errors_by_modulus_and_count():
+    clock_edges = np.arange(0, 80) * 1.0
+    pout = np.cumsum([2.3, 4, 5, 4, 4, 4, 5, 4, 4, 4])
+    div_rises = [pout[0] + 0.1, pout[4] + 0.1, pout[8] + 0.1]
+    assert divider.pout_errors(clock_edges, pout, div_rises, 4, 1) == 0
+    assert divider.pout_errors(clock_edges, pout, div_rises, 4, 0) == 2
+    assert divider.pout_errors(clock_edges, pout, div_rises, 5, 1) == 2
+    short = np.cumsum([2.3, 4, 3, 4, 4, 4, 5, 4, 4, 4])
+    assert divider.pout_errors(clock_edges, short, div_rises, 4, 1) >= 1
+
+
+def test_count_window_case(tmp_path):
+    path = divider_waves(tmp_path, 24, tin=1 / 6.75e9)
+    path.rename(tmp_path / "count_27.txt")
+    result = divider.divider_case(tmp_path / "count_27.txt", 27, LEVEL, count=True)
+    assert result["errors"] == 0
+    assert "duty_min_pct" not in result
+    assert divider.main(["divider", "27", "--count", "27", "--folder", str(tmp_path), "--vdd", "0.7"]) == 1
+
+
+def test_count_window_with_a_swallow_fails(tmp_path):
+    path = divider_waves(tmp_path, 27, tin=1 / 6.75e9)
+    path.rename(tmp_path / "count_27.txt")
+    assert divider.divider_case(tmp_path / "count_27.txt", 27, LEVEL, count=True)["errors"] >= 1
+
+
+def test_main_with_count_case(tmp_path, capsys):
+    divider_waves(tmp_path, 17)
+    divider_waves(tmp_path, 16, tin=1 / 4.25e9).rename(tmp_path / "count_17.txt")
+    assert divider.main(["divider", "17", "--count", "17", "--folder", str(tmp_path), "--vdd", "0.7"]) == 0
+    out = capsys.readouterr().out
+    assert "errors = 0" in out
+    assert "* count N = 17" in out

@@ -1,72 +1,83 @@
-divider: prescaler and swallow counter from a clock at N x 250 MHz
+divider: prescaler and swallow counter from a clock at N x 250 MHz, every ratio and a count window
 .include spice/prescaler.sp
 .include spice/swallow.sp
 .include spice/divider.sp
 
-.param n=28
-.param b={floor(n/4)} a={n-4*floor(n/4)}
+* count = 1 forces A = 0 at the same clock, as in a count window
+.param n=28 count=0
+.param b={floor(n/4)} a={count ? 0 : n-4*floor(n/4)}
 .param b3={floor(b/8)} b2={floor(b/4)-2*floor(b/8)} b1={floor(b/2)-2*floor(b/4)} b0={b-2*floor(b/2)}
 .param a1={floor(a/2)} a0={a-2*floor(a/2)}
 .param tclk={4n/n}
-* release phase moves with N so the cases see different pout phases
-.param release={2.1n+37p*(n-16)}
+* release phase moves with N so the cases see different pout phases; each run stops 1.2 ns
+* after the nominal end of one whole div period that follows the first div edge, three in the
+* count window (tstop in .control)
+.param release={0.9n+37p*(n-16)+19p*count}
 
 * supplies: the divider alone on vdd_dut
 vdd vdd 0 {vdd}
 vdd_dut vdd_dut 0 {vdd}
 
-* clk: 15 ps source edges through two kit inverters
-vclk clk_src 0 pulse(0 {vdd} 100p 15p 15p {tclk/2-15p} {tclk})
-xdrv_clk1 0 vdd clk_src clk_mid INVx1_ASAP7_75t_L
-xdrv_clk2 0 vdd clk_mid clk INVx2_ASAP7_75t_L
+* clk: 15 ps source edges through 50 ohm into an inverter like the restorer's output stage
+vclk clk_pulse 0 pulse(0 {vdd} 20p 15p 15p {tclk/2-15p} {tclk})
+rclk clk_pulse clk_src {50*rfac}
+Ndrive_n clk clk_src 0 0 nmos_lvt l=20n nfin=4 ; 4 fins: the DCO restorer's output stage
+Ndrive_p clk clk_src vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: the DCO restorer's output stage
+cwire_clk clk 0 {cwire}
 
-* sync, high from the start, released at release
+* sync and code pins through the top's code drivers, which invert
 vsync sync_src 0 pwl(0 0 {release} 0 {release+15p} {vdd})
-xdrv_sync 0 vdd sync_src sync INVx1_ASAP7_75t_L
-
-* code pins, each from a kit inverter
+xdrv_sync vdd 0 sync_src sync code_driver
 vb3 b3_src 0 {vdd*(1-b3)}
 vb2 b2_src 0 {vdd*(1-b2)}
 vb1 b1_src 0 {vdd*(1-b1)}
 vb0 b0_src 0 {vdd*(1-b0)}
 va1 a1_src 0 {vdd*(1-a1)}
 va0 a0_src 0 {vdd*(1-a0)}
-xdrv_b3 0 vdd b3_src b3 INVx1_ASAP7_75t_L
-xdrv_b2 0 vdd b2_src b2 INVx1_ASAP7_75t_L
-xdrv_b1 0 vdd b1_src b1 INVx1_ASAP7_75t_L
-xdrv_b0 0 vdd b0_src b0 INVx1_ASAP7_75t_L
-xdrv_a1 0 vdd a1_src a1 INVx1_ASAP7_75t_L
-xdrv_a0 0 vdd a0_src a0 INVx1_ASAP7_75t_L
+xdrv_b3 vdd 0 b3_src b3 code_driver
+xdrv_b2 vdd 0 b2_src b2 code_driver
+xdrv_b1 vdd 0 b1_src b1 code_driver
+xdrv_b0 vdd 0 b0_src b0 code_driver
+xdrv_a1 vdd 0 a1_src a1 code_driver
+xdrv_a0 vdd 0 a0_src a0 code_driver
 
 xdut vdd_dut 0 clk a1 a0 b3 b2 b1 b0 sync div divb pout divider
+
+* loads: the detector on div and divb, its clock low (reset) from the reference buffer's driver
+vref_pd ref_pd_src 0 {vdd}
+xdrv_ref_pd vdd 0 ref_pd_src ref_pd code_driver
+xpd vdd 0 ref_pd div divb early late bbpd
 
 * pout to the logic: its driver and one standard-cell clock pin
 xpout_drv vdd 0 pout pout_n pout_driver
 cpin_pout pout_n 0 0.5f
 
-* loads: detector input pair on div and divb, drains precharged high as in reset
-Nload_div vdd div tail 0 nmos_lvt l=20n nfin=4 ; StrongARM input device
-Nload_divb vdd divb tail 0 nmos_lvt l=20n nfin=4 ; StrongARM input device
-vtail tail 0 0
-cwire_div div 0 {cwire}
-cwire_divb divb 0 {cwire}
-
 * no operating point (uic): it does not converge at ff -40 C; sync holds the counters from t = 0
+* trap, with a step of at most a fiftieth of the clock cycle
 .options method=trap
 
 .control
 set wr_singlescale
 set wr_vecnames
-foreach ratio 28 27 16 17
+foreach ratio 16 17 18 19 20 21 22 23 24 25 26 27 28
   alterparam n = $ratio
+  alterparam count = 0
   reset
-  tran 2p 22n uic
+  let ratio_n = $ratio
+  let tstep = 4e-9/ratio_n/50
+  let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 7.2e-9
+  tran $&tstep $&tstop uic
   wrdata divider_{$ratio}.txt v(clk) v(pout) v(sync) v(xdut.mc) v(div) v(divb)
-  let supply_power = -v(vdd_dut)*i(vdd_dut)
-  meas tran divider_power avg supply_power from=6n to=22n
-  let power_mw = divider_power*1e3
-  echo "* N = $ratio"
-  print power_mw
+end
+foreach ratio 27
+  alterparam n = $ratio
+  alterparam count = 1
+  reset
+  let ratio_n = $ratio
+  let tstep = 4e-9/ratio_n/50
+  let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 19e-12 + 15.2e-9
+  tran $&tstep $&tstop uic
+  wrdata count_{$ratio}.txt v(clk) v(pout) v(sync) v(xdut.mc) v(div) v(divb)
 end
 .endc
 .end

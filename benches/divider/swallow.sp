@@ -1,4 +1,4 @@
-swallow counter alone, pout at 1.75 GHz from a kit driver
+swallow counter alone, pout at 1.75 GHz from the prescaler's output stage
 .include spice/swallow.sp
 
 .param n=28
@@ -15,39 +15,42 @@ swallow counter alone, pout at 1.75 GHz from a kit driver
 vdd vdd 0 {vdd}
 vdd_dut vdd_dut 0 {vdd}
 
-* pout: 15 ps source edges through two kit inverters, high until the first edge
+* pout: 15 ps source edges through 50 ohm into the prescaler's output stage, high until the first edge
 vpout pout_src 0 pulse({vdd} 0 {100p+hold} 15p 15p {tpout/2-15p} {tpout})
-xdrv_pout1 0 vdd pout_src pout_mid INVx1_ASAP7_75t_L
-xdrv_pout2 0 vdd pout_mid pout INVx2_ASAP7_75t_L
+rpout pout_src pout_in {50*rfac}
+xdrv_pout vdd 0 pout_in poutn pout pout_buffer
 
-* sync, high from the start, released at release
+* sync and code pins through the top's code drivers, which invert
 vsync sync_src 0 pwl(0 0 {release} 0 {release+15p} {vdd})
-xdrv_sync 0 vdd sync_src sync INVx1_ASAP7_75t_L
+xdrv_sync vdd 0 sync_src sync code_driver
 
-* code pins, each from a kit inverter
 vb3 b3_src 0 {vdd*(1-b3)}
 vb2 b2_src 0 {vdd*(1-b2)}
 vb1 b1_src 0 {vdd*(1-b1)}
 vb0 b0_src 0 {vdd*(1-b0)}
 va1 a1_src 0 {vdd*(1-a1)}
 va0 a0_src 0 {vdd*(1-a0)}
-xdrv_b3 0 vdd b3_src b3 INVx1_ASAP7_75t_L
-xdrv_b2 0 vdd b2_src b2 INVx1_ASAP7_75t_L
-xdrv_b1 0 vdd b1_src b1 INVx1_ASAP7_75t_L
-xdrv_b0 0 vdd b0_src b0 INVx1_ASAP7_75t_L
-xdrv_a1 0 vdd a1_src a1 INVx1_ASAP7_75t_L
-xdrv_a0 0 vdd a0_src a0 INVx1_ASAP7_75t_L
+xdrv_b3 vdd 0 b3_src b3 code_driver
+xdrv_b2 vdd 0 b2_src b2 code_driver
+xdrv_b1 vdd 0 b1_src b1 code_driver
+xdrv_b0 vdd 0 b0_src b0 code_driver
+xdrv_a1 vdd 0 a1_src a1 code_driver
+xdrv_a0 vdd 0 a0_src a0 code_driver
 
 xdut vdd_dut 0 pout a1 a0 b3 b2 b1 b0 sync mc div divb swallow
 
-* loads: detector input pair on div and divb, drains precharged high as in reset, a kit inverter on mc
-Nload_div vdd div tail 0 nmos_lvt l=20n nfin=4 ; StrongARM input device
-Nload_divb vdd divb tail 0 nmos_lvt l=20n nfin=4 ; StrongARM input device
-vtail tail 0 0
-cwire_div div 0 {cwire}
-cwire_divb divb 0 {cwire}
-cwire_mc mc 0 {cwire}
-xload_mc 0 vdd mc mc_load INVx1_ASAP7_75t_L
+* loads: the detector on div and divb, its clock low (reset) from the reference buffer's driver
+vref_pd ref_pd_src 0 {vdd}
+xdrv_ref_pd vdd 0 ref_pd_src ref_pd code_driver
+xpd vdd 0 ref_pd div divb early late bbpd
+
+* mc into the prescaler's toggle flop: its inverter and steering pair, clock idle
+xinv_mc vdd 0 mc mcb gate_inv
+xtoggle_master vdd 0 0 vdd 0 vdd 0 vdd mc mcb next next_b lc_latch
+
+* pout to the logic: its driver and one standard-cell clock pin
+xpout_drv vdd 0 pout pout_n pout_driver
+cpin_pout pout_n 0 0.5f
 
 * no operating point (uic): it does not converge at ff -40 C; sync holds the counters from t = 0
 .options method=trap

@@ -13,7 +13,7 @@ vdd_pd vdd_pd 0 {vdd}
 vref ref_source 0 pulse(0 {vdd} {tedge-10p} 20p 20p {period/2-20p} {period})
 rref ref_source ref_in {50*rfac}
 xref vdd_ref 0 ref_in ref_pd ref_logic refbuf
-xlogic 0 vdd ref_logic logic_clock BUFx4_ASAP7_75t_L
+xlogic vdd 0 ref_logic ref_logic_n code_driver
 
 * divider outputs, each from a kit inverter: a warm-up cycle, then the test cycle
 vdiv_b div_source_b 0 pwl(0 {vdd}
@@ -33,8 +33,8 @@ cwire_divb divb 0 {cwire}
 
 * detector, loaded by the code drivers' inputs
 xpd vdd_pd 0 ref_pd div divb early late bbpd
-xload_early 0 vdd early early_load INVx1_ASAP7_75t_L
-xload_late 0 vdd late late_load INVx1_ASAP7_75t_L
+xload_early vdd 0 early early_n code_driver
+xload_late vdd 0 late late_n code_driver
 
 .control
 set errors = 0

@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vref ref_source 0 pwl(0 0 {tedge-10p} 0 {tedge+10p} {vdd})
 rref ref_source ref_in {50*rfac}
 xref vdd 0 ref_in ref_pd ref_logic refbuf
-xlogic 0 vdd ref_logic logic_clock BUFx4_ASAP7_75t_L
+xlogic vdd 0 ref_logic ref_logic_n code_driver
 
 vdiv_b div_source_b 0 pwl(0 {vdd} {tedge-lead+cal-10p} {vdd} {tedge-lead+cal+10p} 0)
 vdiv div_source 0 pwl(0 0 {tedge-lead+cal-10p} 0 {tedge-lead+cal+10p} {vdd})
@@ -19,8 +19,8 @@ cwire_div div 0 {cwire}
 cwire_divb divb 0 {cwire}
 
 xpd vdd 0 ref_pd div divb early late bbpd
-xload_early 0 vdd early early_load INVx1_ASAP7_75t_L
-xload_late 0 vdd late late_load INVx1_ASAP7_75t_L
+xload_early vdd 0 early early_n code_driver
+xload_late vdd 0 late late_n code_driver
 
 * the last decision: before = 1 leaves early high
 .ic v(early)={vdd*before} v(late)={vdd*(1-before)}

@@ -9,11 +9,11 @@ vref ref_source 0 pulse(0 {vdd} 0.5n 20p 20p {period/2-20p} {period})
 rref ref_source ref_in {50*rfac}
 xref vdd_ref 0 ref_in ref_pd ref_logic refbuf
 
-* loads: the detector's clock input and the logic's clock root
+* loads: the detector's clock input and the code driver to the logic
 xpd vdd 0 ref_pd 0 vdd early late bbpd
-xload_early 0 vdd early early_load INVx1_ASAP7_75t_L
-xload_late 0 vdd late late_load INVx1_ASAP7_75t_L
-xlogic 0 vdd ref_logic logic_clock BUFx4_ASAP7_75t_L
+xload_early vdd 0 early early_n code_driver
+xload_late vdd 0 late late_n code_driver
+xlogic vdd 0 ref_logic ref_logic_n code_driver
 
 .control
 tran 0.25p 9n 0 1p
