@@ -1,0 +1,395 @@
+// Closed loop of the logic (tileclock_logic) around the real-number models of the
+// DCO, divider and detector. One case a run, chosen by +case=NAME; each prints one
+// "result" line of key=value pairs that meas/model.py reads, and a line of model
+// errors. Times are in ps (timescale), the reference period is 4 ns.
+`timescale 1ps/1fs
+
+module model_bench;
+
+    localparam real PERIOD = 4000.0;
+
+    // Reference: ref_pd rises at the reference edge, the logic runs on its inverse
+    logic ref_pd = 1'b0;
+    logic clk;
+    real  next_rise = PERIOD / 2.0;
+    real  pending_step = 0.0;
+    real  last_ref_rise = -1.0e9;
+
+    assign clk = ~ref_pd;
+
+    always begin
+        #(next_rise - $realtime);
+        ref_pd = 1'b1;
+        last_ref_rise = $realtime;
+        #(PERIOD / 2.0);
+        ref_pd = 1'b0;
+        next_rise = next_rise + PERIOD + pending_step;
+        pending_step = 0.0;
+    end
+
+    // Logic
+    logic        rst_n = 1'b1;
+    logic        early, pout;
+    logic        reg_write = 1'b0;
+    logic [3:0]  reg_address = '0;
+    logic [15:0] reg_write_data = '0;
+    logic [15:0] reg_read_data;
+    logic        dco_en, sync, lock, lol, cal_done, cal_fail, ratio_err, busy;
+    logic [4:0]  band;
+    logic [14:0] fine_t;
+    logic [5:0]  fine_b;
+    logic [1:0]  a;
+    logic [3:0]  b;
+    logic [2:0]  gear;
+    logic [9:0]  fine;
+    logic [3:0]  state;
+
+    tileclock_logic logic_core (
+        .clk,
+        .pout,
+        .rst_n,
+        .early,
+        .reg_write,
+        .reg_address,
+        .reg_write_data,
+        .reg_read_data,
+        .dco_en,
+        .band,
+        .fine_t,
+        .fine_b,
+        .a,
+        .b,
+        .sync,
+        .lock,
+        .lol,
+        .cal_done,
+        .cal_fail,
+        .ratio_err,
+        .busy,
+        .gear,
+        .fine,
+        .state
+    );
+
+    // Models
+    real  target, frequency;
+    logic reached, div, divb;
+    int   dco_errors, divider_errors, detector_errors;
+
+    dco_model dco (
+        .dco_en,
+        .band,
+        .fine_t,
+        .fine_b,
+        .target,
+        .reached,
+        .frequency,
+        .errors (dco_errors)
+    );
+
+    divider_model divider (
+        .reached,
+        .frequency,
+        .a,
+        .b,
+        .sync,
+        .target,
+        .pout,
+        .div,
+        .divb,
+        .errors (divider_errors)
+    );
+
+    detector_model detector (
+        .ref_pd,
+        .div,
+        .clk,
+        .early,
+        .errors (detector_errors)
+    );
+
+    // Registers
+    localparam logic [3:0] CTRL = 4'h0, RATIO = 4'h1, STATUS = 4'h2, FCOUNT = 4'h7, KCAL = 4'h8, CLEAR = 4'h9;
+    localparam int BIAS_WAIT = 16;
+
+    real write_time;
+
+    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+        @(negedge clk);
+        reg_write      = 1'b1;
+        reg_address    = address;
+        reg_write_data = data;
+        @(posedge clk);
+        write_time = $realtime;
+        #1;
+        reg_write = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+        @(negedge clk);
+        reg_address = address;
+        #1;
+        data = reg_read_data;
+    endtask
+
+    // Phase error: the divider's rising edge against the reference edge, read half a cycle later
+    real  last_div_rise = -1.0e9;
+    real  phase_error = 0.0;
+    real  worst_error = 0.0;
+    bit   watch_error = 1'b0;
+    int   cycle = 0;
+
+    always @(posedge div) last_div_rise = $realtime;
+
+    always @(posedge clk) begin
+        cycle++;
+        phase_error = last_div_rise - last_ref_rise;
+        if (phase_error > PERIOD / 2.0 || phase_error < -PERIOD / 2.0)
+            phase_error = PERIOD / 2.0;
+        if (watch_error && (phase_error > worst_error || -phase_error > worst_error))
+            worst_error = phase_error < 0.0 ? -phase_error : phase_error;
+    end
+
+    // First divider edge after a sync release, against its reference edge
+    real first_error = 0.0;
+    bit  first_seen = 1'b0;
+
+    always @(negedge sync) begin
+        @(posedge div);
+        #(PERIOD / 2.0 - 1.0);
+        first_error = last_div_rise - last_ref_rise;
+        if (first_error > PERIOD / 2.0)
+            first_error = first_error - PERIOD;
+        first_seen = 1'b1;
+    end
+
+    // Decisions, gears, flags
+    int   run = 0, longest_run = 0, up_shifts = 0, band_moves = 0, lol_count = 0, lock_drops = 0;
+    logic previous_early = 1'b0;
+    logic [2:0] previous_gear = 3'd0;
+    logic [4:0] previous_band = 5'd0;
+    bit   counting_moves = 1'b0;
+    real  lock_rise = -1.0, lock_fall = -1.0;
+
+    always @(posedge clk) begin
+        #2;
+        if (counting_moves) begin
+            run = (early == previous_early) ? run + 1 : 1;
+            if (run > longest_run)
+                longest_run = run;
+            if (gear < previous_gear && !lol)
+                up_shifts++;
+            if (band != previous_band)
+                band_moves++;
+        end
+        previous_early = early;
+        previous_gear  = gear;
+        previous_band  = band;
+    end
+
+    always @(posedge lol) lol_count++;
+
+    always @(lock) begin
+        if (lock === 1'b1)
+            lock_rise = $realtime;
+        else if (lock === 1'b0 && lock_rise >= 0.0) begin
+            lock_fall = $realtime;
+            lock_drops++;
+        end
+    end
+
+    task automatic start_counting();
+        run            = 0;
+        longest_run    = 0;
+        up_shifts      = 0;
+        band_moves     = 0;
+        lol_count      = 0;
+        lock_drops     = 0;
+        counting_moves = 1'b1;
+    endtask
+
+    // Waits
+    task automatic wait_lock(input int limit, output real elapsed, input real since);
+        int count;
+        elapsed = -1.0;
+        for (count = 0; count < limit; count++) begin
+            @(posedge clk);
+            #3;
+            if (lock === 1'b1) begin
+                elapsed = lock_rise - since;
+                return;
+            end
+        end
+    endtask
+
+    task automatic wait_unlock(input int limit, output int cycles);
+        int count;
+        cycles = -1;
+        for (count = 0; count < limit; count++) begin
+            @(posedge clk);
+            #3;
+            if (lock !== 1'b1) begin
+                cycles = count + 1;
+                return;
+            end
+        end
+    endtask
+
+    // In lock for a whole stretch: lock held, no lol, the phase error bounded (no slipped cycle)
+    task automatic hold_lock(input int cycles, output bit held);
+        int count;
+        held        = 1'b1;
+        worst_error = 0.0;
+        watch_error = 1'b1;
+        for (count = 0; count < cycles; count++) begin
+            @(posedge clk);
+            #3;
+            if (lock !== 1'b1)
+                held = 1'b0;
+        end
+        watch_error = 1'b0;
+        if (worst_error > 100.0)
+            held = 1'b0;
+    endtask
+
+    task automatic reset();
+        @(negedge clk);
+        rst_n = 1'b0;
+        repeat (4) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (4) @(negedge clk);
+    endtask
+
+    // Cases
+    localparam int COLD_LIMIT = 1000;
+    localparam int RELOCK_LIMIT = 500;
+    localparam int HOLD = 64;
+
+    task automatic cold_start(input int ratio, output real elapsed, output bit held);
+        write_register(RATIO, 16'(ratio));
+        start_counting();
+        write_register(CTRL, 16'(BIAS_WAIT << 8) | 16'h0001);
+        wait_lock(COLD_LIMIT, elapsed, write_time);
+        held = 1'b0;
+        if (elapsed >= 0.0)
+            hold_lock(HOLD, held);
+    endtask
+
+    string name;
+    int    ratio, to, kcal_offset, step_cycles, drop;
+    real   step_ps, percent, elapsed, relock;
+    bit    held, held_after;
+    logic [15:0] value;
+
+    function automatic string number(input real t);
+        if (t < 0.0)
+            return "none";
+        return $sformatf("%0.1f", t / 1000.0);
+    endfunction
+
+    task automatic finish_case(input string result);
+        $display("result case=%0s %0s first_error_ps=%0.1f cal_fail=%0d", name, result,
+                 first_seen ? first_error : 1.0e6, cal_fail);
+        $display("model_errors = %0d", dco_errors + divider_errors + detector_errors);
+    endtask
+
+    initial begin
+        if (!$value$plusargs("case=%s", name)) begin
+            $display("model error: no +case=NAME");
+            $fatal(1);
+        end
+        if (!$value$plusargs("ratio=%d", ratio))
+            ratio = 28;
+        if (!$value$plusargs("to=%d", to))
+            to = ratio;
+        if (!$value$plusargs("kcal_offset=%d", kcal_offset))
+            kcal_offset = 0;
+        if (!$value$plusargs("step_ps=%f", step_ps))
+            step_ps = 0.0;
+        if (!$value$plusargs("percent=%f", percent))
+            percent = 0.0;
+
+        reset();
+        cold_start(ratio, elapsed, held);
+        run_case();
+        $finish;
+    end
+
+    task automatic run_case();
+        if (name == "cold") begin
+            finish_case($sformatf("ratio=%0d ns=%0s held=%0d up_shifts=%0d lol=%0d band_moves=%0d",
+                                  ratio, number(elapsed), held, up_shifts, lol_count, band_moves));
+            return;
+        end
+
+        if (elapsed < 0.0 || !held) begin
+            finish_case($sformatf("ratio=%0d to=%0d step_ps=%0.0f percent=%0.2f ns=none reason=no_lock_before_the_case",
+                                  ratio, to, step_ps, percent));
+            return;
+        end
+
+        // One-ratio step (or any step) from lock, register write to lock detect
+        if (name == "relock") begin
+            if (kcal_offset != 0) begin
+                read_register(KCAL, value);
+                write_register(KCAL, value + 16'(kcal_offset));
+            end
+            start_counting();
+            write_register(RATIO, 16'(to));
+            relock = write_time;
+            wait_unlock(8, drop);
+            if (drop < 0) begin
+                finish_case($sformatf("from=%0d to=%0d kcal_offset=%0d ns=none reason=lock_never_dropped", ratio, to, kcal_offset));
+                return;
+            end
+            wait_lock(RELOCK_LIMIT, elapsed, relock);
+            held = 1'b0;
+            if (elapsed >= 0.0)
+                hold_lock(HOLD, held);
+            finish_case($sformatf("from=%0d to=%0d kcal_offset=%0d ns=%0s held=%0d up_shifts=%0d lol=%0d band_moves=%0d",
+                                  ratio, to, kcal_offset, number(elapsed), held, up_shifts, lol_count, band_moves));
+            return;
+        end
+
+        // Reference phase step in lock (DR1): lock and lol through 200 cycles
+        if (name == "refstep") begin
+            start_counting();
+            @(negedge clk);
+            pending_step = step_ps;
+            repeat (200) @(posedge clk);
+            #3;
+            finish_case($sformatf("ratio=%0d step_ps=%0.0f lock_drops=%0d lol=%0d longest_run=%0d up_shifts=%0d locked=%0d",
+                                  ratio, step_ps, lock_drops, lol_count, longest_run, up_shifts, lock === 1'b1));
+            return;
+        end
+
+        // DCO frequency step in lock (DR1): lock drops, then relocks without a band search
+        if (name == "freqstep") begin
+            start_counting();
+            @(negedge clk);
+            dco.set_scale(1.0 + percent / 100.0);
+            relock = $realtime;
+            wait_unlock(200, drop);
+            elapsed = -1.0;
+            if (drop >= 0)
+                wait_lock(RELOCK_LIMIT, elapsed, relock);
+            held = 1'b0;
+            if (elapsed >= 0.0)
+                hold_lock(HOLD, held);
+            finish_case($sformatf("ratio=%0d percent=%0.2f drop_cycles=%0d ns=%0s held=%0d lol=%0d band_moves=%0d up_shifts=%0d",
+                                  ratio, percent, drop, number(elapsed), held, lol_count, band_moves, up_shifts));
+            return;
+        end
+
+        $display("model error: unknown case %0s", name);
+        $fatal(1);
+    endtask
+
+    // A run that hangs ends here
+    initial begin
+        #(40.0e6);
+        $display("model error: the case ran past 40 us");
+        $fatal(1);
+    end
+
+endmodule
