@@ -1,0 +1,384 @@
+"""Block fits of the model bench on the corner's transistors: DCO surface, code and band lag, bias start-up,
+detector offset and resolve time, divider delays and sync latency. One ngspice process at a time."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from meas import model, waves  # noqa: E402
+
+LEVELS = ["spice/dco.sp", "spice/prescaler.sp", "spice/swallow.sp", "spice/divider.sp", "spice/tileclock.sp"]
+BANDS = 32
+FINE_CODES = (0, 512, 1023)
+BAND_PINS = [f"band{bit}" for bit in range(4, -1, -1)]
+FINE_PINS = [f"fine_t{unit}" for unit in range(14, -1, -1)] + [f"fine_b{bit}" for bit in range(5, -1, -1)]
+REFERENCE_PERIOD = 4e-9
+
+# DCO runs: 2 ps steps hold 50 a cycle up to 10 GHz; four periods after 0.6 ns of settling
+DCO_STEP = 2e-12
+DCO_SETTLE = 0.6e-9
+DCO_STOP = 3.6e-9
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise FitError(f"{', '.join(missing)} not set; run it through signoff")
+    return {name: os.environ[name] for name in names}
+
+
+def start_file(folder):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise FitError("PDK_ROOT is not set")
+    osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise FitError(f"{osdi}: no OSDI model")
+    (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+
+
+def header(env):
+    return "\n".join([f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+                      *(f".include {ROOT / level}" for level in LEVELS)])
+
+
+def ngspice(deck, folder, name, minutes=10):
+    """Runs one deck; any error line, abort or missing end is a failed simulation."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    log = Path(folder) / f"{name}.log"
+    started = time.monotonic()
+    with open(log, "w") as out:
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired as error:
+            raise FitError(f"ngspice {name} ran past {minutes} minutes") from error
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*[Tt]imestep too small", line)]
+    if done.returncode != 0 or errors:
+        raise FitError(f"ngspice {name} failed: {(errors or [f'exit {done.returncode}'])[0]} (see {log})")
+    print(f"model: {name} took {time.monotonic() - started:.0f} s", file=sys.stderr)
+    return text
+
+
+# netlist text
+
+def subckt(path, name):
+    """(ports, body lines) of .subckt name in a SPICE file, continuation lines joined."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            body = []
+            for inner in lines[index + 1:]:
+                if inner.split()[:1] and inner.split()[0].lower() == ".ends":
+                    return words[2:], body
+                body.append(inner)
+    raise FitError(f"{path}: no complete .subckt {name}")
+
+
+def instances(body, cell):
+    return [line.split() for line in body if line.split() and line.split()[0].lower().startswith("x")
+            and line.split()[-1] == cell]
+
+
+def dco_drivers(dco_inputs):
+    """Instance lines of the top level that drive the DCO's code and enable pins, with vss as ground."""
+    _, body = subckt(ROOT / "spice/tileclock.sp", "tileclock")
+    found = []
+    for line in body:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x") or words[-1] == "dco":
+            continue
+        if any(node in dco_inputs for node in words[1:-1]):
+            found.append(" ".join(["0" if node == "vss" else node for node in words]))
+    return found
+
+
+def dco_instance():
+    """The top level's dco instance line with vss as ground, and the DCO's input nets."""
+    _, body = subckt(ROOT / "spice/tileclock.sp", "tileclock")
+    lines = instances(body, "dco")
+    if len(lines) != 1:
+        raise FitError("spice/tileclock.sp: expected one dco instance")
+    words = lines[0]
+    nodes = words[1:-1]
+    ports, _ = subckt(ROOT / "spice/dco.sp", "dco")
+    if len(nodes) != len(ports):
+        raise FitError("the dco instance and the dco level have different port counts")
+    inputs = set(nodes[2:-3])
+    return " ".join(["0" if node == "vss" else node for node in words]), inputs, nodes[-3:]
+
+
+def ring_kick(vdd):
+    """.ic lines that start the ring off its symmetric operating point (a simulated ring can sit there)."""
+    _, body = subckt(ROOT / "spice/dco.sp", "dco")
+    rings = instances(body, "dco_ring")
+    if len(rings) != 1:
+        raise FitError("spice/dco.sp: expected one dco_ring instance")
+    nodes = rings[0][1:-1]
+    supply, phases = nodes[0], nodes[-3:]
+    return (f".ic v(xdco.{phases[0]})={0.21 * vdd:.4g} v(xdco.{phases[1]})={0.41 * vdd:.4g} "
+            f"v(xdco.{phases[2]})={0.31 * vdd:.4g} v(xdco.{supply})={0.63 * vdd:.4g}")
+
+
+def code_levels(band, fine):
+    thermometer = [int(unit < (fine >> 6)) for unit in range(14, -1, -1)]
+    binary = [(fine >> bit) & 1 for bit in range(5, -1, -1)]
+    return dict(zip(BAND_PINS + FINE_PINS, [(band >> bit) & 1 for bit in range(4, -1, -1)] + thermometer + binary))
+
+
+def dco_bench(env, sources, vdd):
+    """The DCO with the top level's drivers, the output buffer into the clock root and the prescaler's input
+    stage on the other two phases. sources: one source line for each driver input net."""
+    line, inputs, phases = dco_instance()
+    return [
+        header(env),
+        "vdd vdd 0 {vdd}",
+        *sources,
+        *dco_drivers(inputs),
+        line,
+        f"xoutbuf vdd 0 {phases[0]} clk_out outbuf",
+        "croot clk_out 0 {30f*cfac}",
+        f"xload1 vdd 0 {phases[1]} prescaler_input_copy",
+        f"xload2 vdd 0 {phases[2]} prescaler_input_copy",
+        ring_kick(vdd),
+    ]
+
+
+# DCO surface
+
+def surface(env, folder, vdd):
+    """{band: [f at each of FINE_CODES]} in Hz, one transient a point, all in one ngspice process."""
+    sources = [f"v{pin} {pin} 0 dc 0" for pin in BAND_PINS + FINE_PINS] + ["ven_n en_n 0 dc 0"]
+    lines = ["* dco surface: every band at three fine codes", *dco_bench(env, sources, vdd),
+             "* source stepping alone finds the operating point in a tenth of the iterations",
+             ".option gminsteps=0", ".control", "set noaskquit"]
+    half = vdd / 2
+    for band in range(BANDS):
+        for code in FINE_CODES:
+            lines.append("reset")
+            for pin, level in code_levels(band, code).items():
+                lines.append(f"alter v{pin} dc={vdd if level else 0}")
+            lines += [f"tran 1p {DCO_STOP:g} 0 {DCO_STEP:g}",
+                      f"meas tran e1 when v(clk_out)={half:g} rise=1 td={DCO_SETTLE:g}",
+                      f"meas tran e3 when v(clk_out)={half:g} rise=3 td={DCO_SETTLE:g}",
+                      f"meas tran e5 when v(clk_out)={half:g} rise=5 td={DCO_SETTLE:g}",
+                      f'echo "point {band} {code} $&e1 $&e3 $&e5"',
+                      "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    text = ngspice("\n".join(lines) + "\n", folder, "dco_surface", minutes=15)
+    points = model.parse_surface(text, BANDS, FINE_CODES)
+    return {band: [points[(band, code)] for code in FINE_CODES] for band in range(BANDS)}
+
+
+# code and band lag, bias start-up
+
+LAG_BAND, LAG_LOW, LAG_HIGH = 16, 256, 768
+FINE_STEP_AT, BAND_STEP_AT, LAG_STOP = 2.5e-9, 6.0e-9, 9.5e-9
+BIAS_BAND, BIAS_FINE, BIAS_AT, BIAS_STOP = 27, 512, 0.2e-9, 40e-9
+
+
+def step_source(pin, before, after, at, vdd):
+    if before == after:
+        return f"v{pin} {pin} 0 dc {vdd * before}"
+    return f"v{pin} {pin} 0 pwl(0 {vdd * before} {at:.4e} {vdd * before} {at + 10e-12:.4e} {vdd * after})"
+
+
+def lag(env, folder, vdd):
+    """Fine step LAG_LOW to LAG_HIGH, then band LAG_BAND to LAG_BAND + 1: dead time and time constant of each."""
+    first = code_levels(LAG_BAND, LAG_LOW)
+    second = code_levels(LAG_BAND, LAG_HIGH)
+    third = code_levels(LAG_BAND + 1, LAG_HIGH)
+    sources = ["ven_n en_n 0 dc 0"]
+    for pin in BAND_PINS + FINE_PINS:
+        if first[pin] != second[pin]:
+            sources.append(step_source(pin, first[pin], second[pin], FINE_STEP_AT, vdd))
+        else:
+            sources.append(step_source(pin, second[pin], third[pin], BAND_STEP_AT, vdd))
+    lines = ["* dco lag: a fine code step, then a band step", *dco_bench(env, sources, vdd), ".option gminsteps=0",
+             f".tran 1p {LAG_STOP:g} 0 {DCO_STEP:g}",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata lag.data v(clk_out)", ".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", folder, "dco_lag")
+    t, v = waves.read_wrdata(Path(folder) / "lag.data", ["clk_out"])["clk_out"]
+    edges = waves.crossings(t, v, vdd / 2, "rise")
+    fine = model.fit_lag(edges[(edges > 1.0e-9) & (edges < BAND_STEP_AT)], FINE_STEP_AT)
+    band = model.fit_lag(edges[edges > FINE_STEP_AT + 2.0e-9], BAND_STEP_AT)
+    return fine, band
+
+
+def bias(env, folder, vdd):
+    """Enable step at band BIAS_BAND, mid fine: time constant of the start-up."""
+    levels = code_levels(BIAS_BAND, BIAS_FINE)
+    sources = [f"v{pin} {pin} 0 dc {vdd * levels[pin]}" for pin in BAND_PINS + FINE_PINS]
+    sources.append(f"ven_n en_n 0 pwl(0 {vdd} {BIAS_AT:.4e} {vdd} {BIAS_AT + 10e-12:.4e} 0)")
+    lines = ["* dco start-up from the enable", *dco_bench(env, sources, vdd), ".option gminsteps=0",
+             f".tran 1p {BIAS_STOP:g} 0 {DCO_STEP:g}",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata bias.data v(clk_out)", ".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", folder, "dco_bias_start")
+    t, v = waves.read_wrdata(Path(folder) / "bias.data", ["clk_out"])["clk_out"]
+    return model.fit_start(waves.crossings(t, v, vdd / 2, "rise"), BIAS_AT)
+
+
+# detector
+
+def detector_deck(env, lead, before, calibration, vdd):
+    """Reference buffer and detector; div/divb from code drivers cross lead ahead of the detector clock in the
+    test cycle, and before ahead of it in the cycle before. calibration: the stimulus delay to the pins."""
+    period, edge = REFERENCE_PERIOD, 0.3e-9
+
+    def cross(at):
+        return at + calibration
+
+    times = [cross(edge - before), cross(edge + period / 2 - before), cross(edge + period - lead),
+             cross(edge + 1.5 * period - lead)]
+    rise = " ".join(f"{at - 10e-12:.5e} {level_a} {at + 10e-12:.5e} {level_b}"
+                    for at, (level_a, level_b) in zip(times, [(vdd, 0), (0, vdd), (vdd, 0), (0, vdd)]))
+    fall = " ".join(f"{at - 10e-12:.5e} {level_a} {at + 10e-12:.5e} {level_b}"
+                    for at, (level_a, level_b) in zip(times, [(0, vdd), (vdd, 0), (0, vdd), (vdd, 0)]))
+    return "\n".join([
+        "* detector: one warm-up decision, then the test decision",
+        header(env),
+        "vdd vdd 0 {vdd}",
+        f"vref ref_source 0 pulse(0 {vdd} {edge - 10e-12:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
+        "rref ref_source ref_in {50*rfac}",
+        "xref vdd 0 ref_in ref_pd ref_logic refbuf",
+        "xref_logic_drv vdd 0 ref_logic ref_logic_n code_driver",
+        f"vdiv_in div_in 0 pwl(0 {vdd} {rise})",
+        f"vdivb_in divb_in 0 pwl(0 0 {fall})",
+        "xdiv_drv vdd 0 div_in div code_driver",
+        "xdivb_drv vdd 0 divb_in divb code_driver",
+        "cwire_div div 0 {cwire}",
+        "cwire_divb divb 0 {cwire}",
+        "xpd vdd 0 ref_pd div divb early late bbpd",
+        "xearly_drv vdd 0 early early_n code_driver",
+        "xlate_load vdd 0 late late_n code_driver",
+        f".tran 1p {edge + period + 0.6e-9:.4e} 0 0.5p",
+        ".control", "run",
+        f"meas tran t_clock when v(ref_pd)={vdd / 2:g} rise=2",
+        "let split = v(div)-v(divb)",
+        f"meas tran t_cross when split=0 rise=1 td={edge + period / 2:.4e}",
+        f"meas tran early_end find v(early) at={edge + period + 0.6e-9:.4e}",
+        f"meas tran late_end find v(late) at={edge + period + 0.6e-9:.4e}",
+        f"meas tran t_early when v(early)={vdd / 2:g} cross=last",
+        f"meas tran t_late when v(late)={vdd / 2:g} cross=last",
+        'echo "detector $&t_clock $&t_cross $&early_end $&late_end $&t_early $&t_late"',
+        ".endc", ".end"])
+
+
+def detector_run(env, folder, lead, before, calibration, vdd, name):
+    text = ngspice(detector_deck(env, lead, before, calibration, vdd) + "\n", folder, name)
+    return model.parse_detector(text, vdd)
+
+
+def detector(env, folder, vdd):
+    """Offset (flip lead, mean after each previous sign), hysteresis and the worst resolve time."""
+    probe = detector_run(env, folder, 0.0, 100e-12, 0.0, vdd, "detector_calibration")
+    calibration = probe["clock"] - probe["cross"]
+    flips, resolves = {}, []
+    for before in (100e-12, -100e-12):
+        low, high = -8e-12, 8e-12
+        for step in range(6):
+            middle = (low + high) / 2
+            run = detector_run(env, folder, middle, before, calibration, vdd, f"detector_{'e' if before > 0 else 'l'}{step}")
+            if run["early"]:
+                high = middle
+            else:
+                low = middle
+            resolves.append((run["lead"], run["resolve"]))
+        flips[before > 0] = (low + high) / 2
+        if abs(flips[before > 0]) > 7.5e-12:
+            raise FitError(f"the detector's flip lies outside +-8 ps after a {'early' if before > 0 else 'late'} decision")
+    for lead in (2e-12, -2e-12):
+        # after a warm-up of the other sign, so both outputs move in the test cycle
+        flip = flips[False] if lead > 0 else flips[True]
+        run = detector_run(env, folder, flip + lead, -lead * 50, calibration, vdd,
+                           f"detector_resolve_{'e' if lead > 0 else 'l'}")
+        if run["early"] != (lead > 0):
+            raise FitError(f"the detector read {'early' if run['early'] else 'late'} 2 ps from its flip point")
+        resolves.append((run["lead"], run["resolve"]))
+    offset = (flips[True] + flips[False]) / 2
+    worst = max(resolve for lead, resolve in resolves if abs(lead - offset) >= 1e-12 and resolve is not None)
+    return {"detector_offset_ps": offset * 1e12, "detector_hysteresis_ps": (flips[True] - flips[False]) / 2 * 1e12,
+            "detector_resolve_ps": worst * 1e12}
+
+
+# divider
+
+DIVIDER_RATIO = 27
+DIVIDER_RELEASE = 2.13e-9
+DIVIDER_STOP = 14e-9
+
+
+def divider(env, folder, vdd):
+    """The divider at N = DIVIDER_RATIO from a clock at N x 250 MHz: delays of pout and div behind the clock,
+    the pout edges from the sync release to the first div edge, period and duty."""
+    ports, _ = subckt(ROOT / "spice/divider.sp", "divider")
+    known = ["vdd", "vss", "clk", "a1", "a0", "b3", "b2", "b1", "b0", "sync", "div", "divb"]
+    if ports[:12] != known or ports[12:] not in ([], ["pout"]):
+        raise FitError(f"divider ports {' '.join(ports)} are not the expected ones")
+    pout = "pout" if "pout" in ports else "xdut.pout"
+    nodes = " ".join("0" if port == "vss" else port for port in ports)
+    b_code, a_code = DIVIDER_RATIO // 4, DIVIDER_RATIO % 4
+    levels = {"b3": b_code >> 3 & 1, "b2": b_code >> 2 & 1, "b1": b_code >> 1 & 1, "b0": b_code & 1,
+              "a1": a_code >> 1 & 1, "a0": a_code & 1}
+    period = REFERENCE_PERIOD / DIVIDER_RATIO
+    lines = ["* divider: delays and sync latency", header(env), "vdd vdd 0 {vdd}",
+             f"vclk clk_in 0 pulse({vdd} 0 100p 15p 15p {period / 2 - 15e-12:.5e} {period:.5e})",
+             "xclk_drv1 vdd 0 clk_in clk_mid code_driver", "xclk_drv2 vdd 0 clk_mid clk code_driver",
+             f"vsync sync_n 0 pwl(0 0 {DIVIDER_RELEASE:.4e} 0 {DIVIDER_RELEASE + 15e-12:.4e} {vdd})",
+             "xsync_drv vdd 0 sync_n sync code_driver"]
+    for pin, level in levels.items():
+        lines += [f"v{pin} {pin}_n 0 dc {vdd * (1 - level)}", f"x{pin}_drv vdd 0 {pin}_n {pin} code_driver"]
+    lines += [f"xdut {nodes} divider",
+              "* loads: the detector's input pair, and the logic's clock buffer on pout",
+              "vref_idle ref_idle 0 dc 0", "xpd vdd 0 ref_idle div divb early late bbpd",
+              *([f"xpout_load vdd 0 {pout} pout_load code_driver"] if pout == "pout" else []),
+              "* no operating point (uic): sync holds the counters from the start",
+              f".tran 1p {DIVIDER_STOP:g} 0 2p uic",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata divider.data v(clk) v({pout}) v(sync) v(div) v(divb)", ".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", folder, "divider")
+    data = waves.read_wrdata(Path(folder) / "divider.data", ["clk", "pout", "sync", "div", "divb"])
+    t = data["clk"][0]
+    return model.fit_divider(
+        clock=waves.crossings(t, data["clk"][1], vdd / 2, "rise"),
+        pout=waves.crossings(t, data["pout"][1], vdd / 2, "rise"),
+        release=float(waves.crossings(t, data["sync"][1], vdd / 2, "fall")[0]),
+        div_rise=waves.crossings(t, data["div"][1] - data["divb"][1], 0.0, "rise"),
+        div_fall=waves.crossings(t, data["div"][1] - data["divb"][1], 0.0, "fall"),
+        ratio=DIVIDER_RATIO)
+
+
+def all_fits(env, folder, corner):
+    vdd = float(env["SIGNOFF_VDD"])
+    start_file(folder)
+    fit = {"corner": corner, "vdd": vdd, "fine_codes": list(FINE_CODES)}
+    fit.update(divider(env, folder, vdd))
+    fit.update(detector(env, folder, vdd))
+    (fine_delay, fine_tau), (band_delay, band_tau) = lag(env, folder, vdd)
+    fit.update({"fine_delay_ps": fine_delay * 1e12, "fine_tau_ps": fine_tau * 1e12,
+                "band_delay_ps": band_delay * 1e12, "band_tau_ps": band_tau * 1e12})
+    fit["bias_tau_ps"] = bias(env, folder, vdd) * 1e12
+    fit["surface_hz"] = {str(band): values for band, values in surface(env, folder, vdd).items()}
+    return fit

@@ -1,0 +1,260 @@
+"""Model bench: block fits from transistor runs, the model's fit file, and the cases' results with their worst."""
+
+import json
+import math
+import re
+
+import numpy as np
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RATIOS = tuple(range(16, 29))
+STEPS = tuple((n, n + 1) for n in range(16, 28)) + tuple((n + 1, n) for n in range(16, 28))
+FIT_KEYS = ("fine_delay_ps", "fine_tau_ps", "band_delay_ps", "band_tau_ps", "bias_tau_ps", "pout_delay_ps",
+            "div_delay_ps", "sync_extra_edges", "detector_offset_ps", "detector_hysteresis_ps", "detector_resolve_ps")
+
+
+class CaseError(ValueError):
+    """A case whose event never came (no lock, no drop): its figure can't be given."""
+
+
+# transistor runs
+
+def parse_surface(text, bands, codes):
+    """{(band, code): Hz} from lines "point BAND CODE E1 E3 E5" (rising edges 1, 3 and 5 after settling)."""
+    points = {}
+    for line in text.splitlines():
+        if not line.startswith("point "):
+            continue
+        words = line.split()
+        if len(words) != 6 or not all(re.fullmatch(NUMBER, word) for word in words[1:]):
+            raise ValueError(f"garbled surface line: {line!r}")
+        band, code = int(words[1]), int(words[2])
+        e1, e3, e5 = (float(word) for word in words[3:])
+        if not 0 < e1 < e3 < e5:
+            raise ValueError(f"band {band} fine {code}: edges out of order")
+        first, second = e3 - e1, e5 - e3
+        if abs(first - second) > 0.02 * second:
+            raise ValueError(f"band {band} fine {code}: not settled ({first:.4g} s against {second:.4g} s)")
+        if (band, code) in points:
+            raise ValueError(f"band {band} fine {code} twice")
+        points[(band, code)] = 4.0 / (e5 - e1)
+    missing = [(band, code) for band in range(bands) for code in codes if (band, code) not in points]
+    if missing:
+        raise ValueError(f"{len(missing)} surface points missing, first band {missing[0][0]} fine {missing[0][1]}")
+    return points
+
+
+def parse_detector(text, vdd):
+    """One detector run: lead at the pins, decision and resolve time (None when no output moved in the test cycle)."""
+    found = [line for line in text.splitlines() if line.startswith("detector ")]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} detector lines, one expected")
+    words = found[0].split()[1:]
+    if len(words) != 6 or not all(re.fullmatch(NUMBER, word) for word in words):
+        raise ValueError(f"garbled detector line: {found[0]!r}")
+    clock, cross, early_end, late_end, early_edge, late_edge = (float(word) for word in words)
+    said_early = early_end > 0.9 * vdd and late_end < 0.1 * vdd
+    said_late = late_end > 0.9 * vdd and early_end < 0.1 * vdd
+    if said_early == said_late:
+        raise ValueError(f"the detector decided nothing (early {early_end:.3f} V, late {late_end:.3f} V)")
+    last = max(early_edge, late_edge)
+    return {"clock": clock, "cross": cross, "lead": clock - cross, "early": said_early,
+            "resolve": last - clock if last > clock else None}
+
+
+def lag_phase(t, step, delay, tau, before, after):
+    """DCO cycles since step of a frequency that leaves before at step + delay and settles to after with tau."""
+    t = np.asarray(t, float)
+    moving = np.maximum(t - step - delay, 0.0)
+    held = np.minimum(t - step, delay)
+    return before * held + after * moving + (before - after) * tau * (1.0 - np.exp(-moving / tau))
+
+
+def fit_lag(edges, step, settled_periods=6):
+    """(dead time, time constant) in s of the frequency after a code step at step, from rising edges."""
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or len(edges) < 12 or np.any(np.diff(edges) <= 0):
+        raise ValueError("a lag fit needs a dozen rising edges in time order")
+    periods = np.diff(edges)
+    ends = edges[1:]
+    before = periods[ends < step]
+    if len(before) < 3:
+        raise ValueError("fewer than three periods before the step")
+    after = periods[-settled_periods:]
+    if edges[-settled_periods - 1] < step or np.ptp(after) > 0.005 * after.mean():
+        raise ValueError("the frequency has not settled after the step")
+    f_before, f_after = 1.0 / before[-3:].mean(), 1.0 / after.mean()
+    if abs(f_after - f_before) < 0.005 * f_before:
+        raise ValueError(f"the step moved the frequency by only {100 * (f_after / f_before - 1):.3f} %")
+    use = (ends > step - periods.mean()) & (edges[:-1] < edges[-settled_periods - 1])
+    starts, stops, measured = edges[:-1][use], ends[use], 1.0 / periods[use]
+    best = None
+    for delay in np.arange(0.0, 300e-12, 2e-12):
+        for tau in np.geomspace(1e-12, 2e-9, 160):
+            model = (lag_phase(stops, step, delay, tau, f_before, f_after)
+                     - lag_phase(starts, step, delay, tau, f_before, f_after)) / (stops - starts)
+            error = float(np.sum((model - measured) ** 2))
+            if best is None or error < best[0]:
+                best = (error, delay, tau)
+    return best[1], best[2]
+
+
+def fit_start(edges, enable, tolerance=0.01, final_periods=10):
+    """Time constant in s of the start-up from the enable at enable: the periods settle within tolerance of the
+    final one at enable + ln(1/tolerance) tau."""
+    edges = np.asarray(edges, float)
+    edges = edges[edges > enable]
+    if len(edges) < final_periods + 12:
+        raise ValueError(f"{len(edges)} edges after the enable, {final_periods + 12} needed")
+    periods = np.diff(edges)
+    final = periods[-final_periods:].mean()
+    if np.ptp(periods[-final_periods:]) > tolerance * final:
+        raise ValueError("the oscillator has not settled by the end of the run")
+    outside = np.nonzero(np.abs(periods - final) > tolerance * final)[0]
+    settled = edges[0] if len(outside) == 0 else edges[outside[-1] + 1]
+    return float((settled - enable) / math.log(1.0 / tolerance))
+
+
+def fit_divider(clock, pout, release, div_rise, div_fall, ratio):
+    """Delays of pout and div behind the clock edge that starts the pout period, the pout edges from the sync
+    release to the first div edge beyond L = floor(B/2), the divider period in clock cycles and the duty."""
+    clock, pout = np.asarray(clock, float), np.asarray(pout, float)
+    div_rise, div_fall = np.asarray(div_rise, float), np.asarray(div_fall, float)
+    after = div_rise[div_rise > release]
+    if len(after) < 3:
+        raise ValueError(f"{len(after)} div edges after the sync release, three needed")
+    counts = [int(np.sum((clock > left) & (clock <= right))) for left, right in zip(after[:-1], after[1:])]
+    if any(count != ratio for count in counts):
+        raise ValueError(f"divider periods of {counts} clock cycles at N = {ratio}")
+    edges = int(np.sum((pout > release) & (pout <= after[0])))
+    extra = edges - (ratio // 4) // 2
+    if extra not in (1, 2):
+        raise ValueError(f"the first div edge came {edges} pout edges after the release")
+    pout_delays = []
+    for edge in pout[pout > release]:
+        earlier = clock[clock < edge]
+        if len(earlier):
+            pout_delays.append(edge - earlier[-1])
+    causes = [float(pout[pout < edge][-1]) for edge in after]
+    div_delays = [edge - cause for edge, cause in zip(after, causes)]
+    duties = []
+    for left, right in zip(after[:-1], after[1:]):
+        falls = div_fall[(div_fall > left) & (div_fall < right)]
+        if len(falls) != 1:
+            raise ValueError(f"{len(falls)} div falls in one period")
+        duties.append((falls[0] - left) / (right - left))
+    pout_delay = float(np.median(pout_delays))
+    return {"pout_delay_ps": pout_delay * 1e12, "div_delay_ps": (pout_delay + float(np.median(div_delays))) * 1e12,
+            "sync_extra_edges": extra, "divider_duty_pct": 100 * float(np.mean(duties)),
+            "divider_periods": len(counts)}
+
+
+# fit file
+
+def check_fit(fit):
+    """A fit as the model bench writes it: every key, 32 bands of three rising points at fine 0, 512 and 1023."""
+    for key in FIT_KEYS + ("surface_hz", "fine_codes", "corner"):
+        if key not in fit:
+            raise ValueError(f"the fit has no {key}")
+    if list(fit["fine_codes"]) != [0, 512, 1023]:
+        raise ValueError("the fit's fine codes are not 0, 512 and 1023")
+    surface = fit["surface_hz"]
+    if sorted(surface, key=int) != [str(band) for band in range(32)]:
+        raise ValueError("the fit does not hold bands 0 to 31")
+    for band, values in surface.items():
+        if len(values) != 3 or not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in values):
+            raise ValueError(f"band {band}: three positive frequencies needed")
+        if not values[0] < values[1] < values[2]:
+            raise ValueError(f"band {band} does not rise with the fine code")
+    for key in FIT_KEYS:
+        if not isinstance(fit[key], (int, float)) or not math.isfinite(fit[key]):
+            raise ValueError(f"{key} is not a number")
+    return fit
+
+
+def read_fit(path):
+    with open(path) as handle:
+        return check_fit(json.load(handle))
+
+
+def fit_text(fit):
+    """The fit file that the SystemVerilog models read: one "key value..." line each."""
+    check_fit(fit)
+    lines = [f"codes {' '.join(str(code) for code in fit['fine_codes'])}"]
+    for band in range(32):
+        lines.append(f"band {band} " + " ".join(f"{value:.9e}" for value in fit["surface_hz"][str(band)]))
+    lines += [f"{key} {float(fit[key]):.6g}" for key in FIT_KEYS]
+    return "\n".join(lines) + "\n"
+
+
+# results of the cases
+
+def parse_results(text):
+    """Every "result key=value ..." line as a dict, and the sum of the "model_errors = n" lines (one a result)."""
+    results, errors = [], []
+    for line in text.splitlines():
+        if line.startswith("result "):
+            pairs = {}
+            for word in line.split()[1:]:
+                key, sign, value = word.partition("=")
+                if not sign or not key or not value or key in pairs:
+                    raise ValueError(f"garbled result: {line!r}")
+                pairs[key] = value
+            if "case" not in pairs:
+                raise ValueError(f"result without a case: {line!r}")
+            results.append(pairs)
+        elif line.startswith("model_errors"):
+            match = re.fullmatch(r"model_errors = (\d+)", line.strip())
+            if not match:
+                raise ValueError(f"garbled model error count: {line!r}")
+            errors.append(int(match.group(1)))
+    if len(errors) != len(results):
+        raise ValueError(f"{len(results)} results but {len(errors)} model error counts")
+    return results, sum(errors)
+
+
+def _time(result, label):
+    value = result.get("ns")
+    if value is None:
+        raise ValueError(f"{label}: no time")
+    if value == "none":
+        raise CaseError(f"{label}: never locked ({result.get('reason', 'timeout')})")
+    if not re.fullmatch(NUMBER, value) or float(value) < 0:
+        raise ValueError(f"{label}: garbled time {value!r}")
+    if result.get("held") != "1":
+        raise CaseError(f"{label}: locked but did not hold lock with a bounded phase error")
+    return float(value)
+
+
+def coldstart_worst(results, ratios=RATIOS):
+    """(worst lock time in ns, its ratio) over the cold starts, each ratio exactly once."""
+    found = {}
+    for result in results:
+        if result["case"] != "cold":
+            continue
+        ratio = int(result["ratio"])
+        if ratio in found:
+            raise ValueError(f"cold start at N = {ratio} twice")
+        found[ratio] = _time(result, f"cold start at N = {ratio}")
+    missing = [ratio for ratio in ratios if ratio not in found]
+    if missing:
+        raise ValueError(f"no cold start at N = {missing[0]}")
+    worst = max(ratios, key=lambda ratio: found[ratio])
+    return found[worst], worst
+
+
+def relock_worst(results, steps=STEPS):
+    """(worst relock time in ns, from, to) over the one-ratio steps without a KCAL offset, each exactly once."""
+    found = {}
+    for result in results:
+        if result["case"] != "relock" or result.get("kcal_offset", "0") != "0":
+            continue
+        step = (int(result["from"]), int(result["to"]))
+        if step in found:
+            raise ValueError(f"step {step[0]} to {step[1]} twice")
+        found[step] = _time(result, f"step {step[0]} to {step[1]}")
+    missing = [step for step in steps if step not in found]
+    if missing:
+        raise ValueError(f"no step {missing[0][0]} to {missing[0][1]}")
+    worst = max(steps, key=lambda step: found[step])
+    return (found[worst],) + worst

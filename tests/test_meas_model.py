@@ -1,0 +1,261 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from meas import model
+
+
+# surface
+
+def surface_text(points):
+    return "\n".join(f"point {band} {code} {e1:.9e} {e3:.9e} {e5:.9e}" for (band, code), (e1, e3, e5) in points.items())
+
+
+def even_edges(frequency, start=1e-9):
+    period = 1 / frequency
+    return start, start + 2 * period, start + 4 * period
+
+
+def test_surface_known_frequencies():
+    points = {(band, code): even_edges(4e9 + band * 1e8 + code * 1e5) for band in range(2) for code in (0, 512)}
+    found = model.parse_surface(surface_text(points), 2, (0, 512))
+    assert found[(1, 512)] == pytest.approx(4e9 + 1e8 + 512e5, rel=1e-9)
+    assert found[(0, 0)] == pytest.approx(4e9, rel=1e-9)
+
+
+def test_surface_missing_point_fails():
+    points = {(0, 0): even_edges(4e9)}
+    with pytest.raises(ValueError, match="missing"):
+        model.parse_surface(surface_text(points), 1, (0, 512))
+
+
+def test_surface_garbled_line_fails():
+    with pytest.raises(ValueError, match="garbled"):
+        model.parse_surface("point 0 0 1e-9 2e-9 $&e5\n", 1, (0,))
+
+
+def test_surface_unsettled_fails():
+    with pytest.raises(ValueError, match="settled"):
+        model.parse_surface("point 0 0 1e-9 1.5e-9 2.2e-9\n", 1, (0,))
+
+
+# detector
+
+def test_detector_decision_and_resolve():
+    run = model.parse_detector("detector 4.3e-9 4.298e-9 0.7 0.0 4.35e-9 4.34e-9\n", 0.7)
+    assert run["early"] and run["lead"] == pytest.approx(2e-12)
+    assert run["resolve"] == pytest.approx(50e-12)
+
+
+def test_detector_late_and_no_move():
+    run = model.parse_detector("detector 4.3e-9 4.302e-9 0.0 0.7 1e-9 1.1e-9\n", 0.7)
+    assert not run["early"] and run["lead"] == pytest.approx(-2e-12)
+    assert run["resolve"] is None
+
+
+@pytest.mark.parametrize("text", ["", "detector 4.3e-9 4.298e-9 0.7 0.0 4.35e-9\n",
+                                  "detector 4.3e-9 4.298e-9 0.35 0.35 4.35e-9 4.34e-9\n"])
+def test_detector_missing_garbled_or_undecided_fails(text):
+    with pytest.raises(ValueError):
+        model.parse_detector(text, 0.7)
+
+
+# lag
+
+def lag_edges(step, delay, tau, before, after, stop):
+    """Rising edges of the phase model, found on a fine time grid."""
+    t = np.linspace(0, stop, 400001)
+    phase = np.where(t < step, before * (t - step), model.lag_phase(t, step, delay, tau, before, after))
+    cycles = np.floor(phase - phase[0])
+    index = np.nonzero(np.diff(cycles) > 0)[0]
+    return t[index + 1]
+
+
+def test_lag_known_answer():
+    edges = lag_edges(2.5e-9, 40e-12, 150e-12, 6.0e9, 6.5e9, 6e-9)
+    delay, tau = model.fit_lag(edges, 2.5e-9)
+    assert delay == pytest.approx(40e-12, abs=12e-12)
+    assert tau == pytest.approx(150e-12, rel=0.15)
+
+
+def test_lag_tells_slow_from_fast():
+    fast = model.fit_lag(lag_edges(2.5e-9, 20e-12, 60e-12, 6.0e9, 6.5e9, 6e-9), 2.5e-9)[1]
+    slow = model.fit_lag(lag_edges(2.5e-9, 20e-12, 300e-12, 6.0e9, 6.5e9, 7e-9), 2.5e-9)[1]
+    assert slow > 3 * fast
+
+
+def test_lag_dead_step_fails():
+    edges = np.arange(40) / 6e9
+    with pytest.raises(ValueError, match="moved"):
+        model.fit_lag(edges, 2e-9)
+
+
+def test_lag_too_few_edges_fails():
+    with pytest.raises(ValueError):
+        model.fit_lag([1e-9, 2e-9, 3e-9], 2e-9)
+
+
+# start-up
+
+def test_start_known_answer():
+    tau, enable, final = 2e-9, 0.2e-9, 6e9
+    t = np.linspace(enable, 40e-9, 2000001)
+    phase = final * ((t - enable) - tau * (1 - np.exp(-(t - enable) / tau)))
+    edges = t[1:][np.diff(np.floor(phase)) > 0]
+    assert model.fit_start(edges, enable) == pytest.approx(tau, rel=0.05)
+
+
+def test_start_unsettled_fails():
+    edges = np.cumsum(np.linspace(200e-12, 150e-12, 60))
+    with pytest.raises(ValueError, match="settled"):
+        model.fit_start(edges, 0.0)
+
+
+# divider
+
+def divider_case(ratio=28, extra=1, pout_delay=40e-12, div_delay=30e-12):
+    period = 4e-9 / ratio
+    clock = np.arange(200) * period + 0.1e-9
+    low_half = (ratio // 4) // 2
+    release = clock[10] + 0.3 * period
+    # A = 0: every pout period is four clock cycles
+    start = 11
+    pout = clock[start::4] + pout_delay
+    first = start + 4 * (low_half + extra - 1)
+    rises = np.array([clock[first + k * ratio] for k in range(4)]) + pout_delay + div_delay
+    falls = rises + 0.45 * 4e-9
+    return clock, pout, release, rises, falls, ratio
+
+
+def test_divider_known_answer():
+    clock, pout, release, rises, falls, ratio = divider_case()
+    found = model.fit_divider(clock, pout, release, rises, falls, ratio)
+    assert found["sync_extra_edges"] == 1
+    assert found["pout_delay_ps"] == pytest.approx(40, abs=0.01)
+    assert found["div_delay_ps"] == pytest.approx(70, abs=0.01)
+    assert found["divider_duty_pct"] == pytest.approx(45, abs=0.01)
+
+
+def test_divider_counting_n_minus_1_fails():
+    clock, pout, release, rises, falls, ratio = divider_case()
+    with pytest.raises(ValueError, match="clock cycles"):
+        model.fit_divider(clock, pout, release, rises, falls, ratio + 1)
+
+
+def test_divider_late_release_fails():
+    clock, pout, release, rises, falls, ratio = divider_case(extra=3)
+    with pytest.raises(ValueError, match="pout edges"):
+        model.fit_divider(clock, pout, release, rises, falls, ratio)
+
+
+# fit file
+
+def fit_example():
+    fit = {"corner": "tt", "fine_codes": [0, 512, 1023],
+           "surface_hz": {str(band): [4e9 + band * 1e8, 4.1e9 + band * 1e8, 4.2e9 + band * 1e8] for band in range(32)}}
+    fit.update({key: 1.0 for key in model.FIT_KEYS})
+    return fit
+
+
+def test_fit_text_round_trip(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(fit_example()))
+    text = model.fit_text(model.read_fit(path))
+    assert "band 31 7.100000000e+09 7.200000000e+09 7.300000000e+09" in text
+    assert "detector_resolve_ps 1" in text.splitlines()
+
+
+def test_fit_falling_band_fails():
+    fit = fit_example()
+    fit["surface_hz"]["7"] = [5e9, 4.9e9, 5.1e9]
+    with pytest.raises(ValueError, match="band 7"):
+        model.fit_text(fit)
+
+
+def test_fit_missing_key_fails():
+    fit = fit_example()
+    del fit["fine_tau_ps"]
+    with pytest.raises(ValueError, match="fine_tau_ps"):
+        model.check_fit(fit)
+
+
+def test_fit_missing_band_fails():
+    fit = fit_example()
+    del fit["surface_hz"]["31"]
+    with pytest.raises(ValueError):
+        model.check_fit(fit)
+
+
+# results
+
+def result(case, **pairs):
+    words = " ".join(f"{key}={value}" for key, value in pairs.items())
+    return f"result case={case} {words}\nmodel_errors = 0\n"
+
+
+def cold_text(times):
+    return "".join(result("cold", ratio=ratio, ns=times.get(ratio, 900.0), held=1) for ratio in model.RATIOS)
+
+
+def test_coldstart_worst_both_orders():
+    assert model.coldstart_worst(model.parse_results(cold_text({17: 1500.0, 27: 1400.0}))[0]) == (1500.0, 17)
+    assert model.coldstart_worst(model.parse_results(cold_text({17: 1400.0, 27: 1500.0}))[0]) == (1500.0, 27)
+
+
+def test_coldstart_missing_ratio_fails():
+    text = "".join(result("cold", ratio=ratio, ns=900.0, held=1) for ratio in model.RATIOS if ratio != 21)
+    with pytest.raises(ValueError, match="21"):
+        model.coldstart_worst(model.parse_results(text)[0])
+
+
+def test_coldstart_never_locked_is_a_case_error():
+    text = cold_text({}).replace("ratio=19 ns=900.0", "ratio=19 ns=none")
+    with pytest.raises(model.CaseError, match="19"):
+        model.coldstart_worst(model.parse_results(text)[0])
+
+
+def test_coldstart_lock_not_held_is_a_case_error():
+    text = cold_text({}).replace("ratio=19 ns=900.0 held=1", "ratio=19 ns=900.0 held=0")
+    with pytest.raises(model.CaseError, match="did not hold"):
+        model.coldstart_worst(model.parse_results(text)[0])
+
+
+def relock_text(times):
+    return "".join(result("relock", **{"from": start, "to": end, "kcal_offset": 0, "ns": times.get((start, end), 200.0),
+                                       "held": 1}) for start, end in model.STEPS)
+
+
+def test_relock_worst_both_orders():
+    one = model.relock_worst(model.parse_results(relock_text({(16, 17): 300.0, (28, 27): 250.0}))[0])
+    two = model.relock_worst(model.parse_results(relock_text({(16, 17): 250.0, (28, 27): 300.0}))[0])
+    assert one == (300.0, 16, 17)
+    assert two == (300.0, 28, 27)
+
+
+def test_relock_ignores_kcal_cases_and_needs_every_step():
+    text = relock_text({}) + result("relock", **{"from": 16, "to": 17, "kcal_offset": 3, "ns": 999.0, "held": 1})
+    assert model.relock_worst(model.parse_results(text)[0]) == (200.0, 16, 17)
+    with pytest.raises(ValueError, match="no step"):
+        model.relock_worst(model.parse_results(relock_text({}).split("result case=relock from=22 to=21")[0])[0])
+
+
+def test_results_model_errors_summed():
+    text = result("cold", ratio=16, ns=1.0, held=1) + result("cold", ratio=17, ns=1.0, held=1).replace("= 0", "= 2")
+    assert model.parse_results(text)[1] == 2
+
+
+@pytest.mark.parametrize("text", ["result case=cold ratio=16 ns\nmodel_errors = 0\n",
+                                  "result ratio=16 ns=1\nmodel_errors = 0\n",
+                                  "result case=cold ratio=16 ns=1 held=1\n",
+                                  "result case=cold ratio=16 ns=1 held=1\nmodel_errors = two\n"])
+def test_results_garbled_fails(text):
+    with pytest.raises(ValueError):
+        model.parse_results(text)
+
+
+def test_garbled_time_fails():
+    text = cold_text({}).replace("ratio=19 ns=900.0", "ratio=19 ns=9x0")
+    with pytest.raises(ValueError, match="garbled"):
+        model.coldstart_worst(model.parse_results(text)[0])
