@@ -19,6 +19,18 @@ class CaseError(ValueError):
 
 # transistor runs
 
+def segment_frequency(edges, start, periods, spread=0.01):
+    """Mean frequency of the first periods periods after start; the periods must agree within spread."""
+    edges = np.asarray(edges, float)
+    edges = edges[edges > start][:periods + 1]
+    if len(edges) < periods + 1:
+        raise ValueError(f"{len(edges)} rising edges after {start:.4g} s, {periods + 1} needed")
+    lengths = np.diff(edges)
+    if np.ptp(lengths) > spread * lengths.mean():
+        raise ValueError(f"periods after {start:.4g} s spread {lengths.min():.4g} to {lengths.max():.4g} s: not settled")
+    return float(periods / (edges[-1] - edges[0]))
+
+
 def parse_surface(text, bands, codes):
     """{(band, code): Hz} from lines "point BAND CODE E1 E3 E5" (rising edges 1, 3 and 5 after settling)."""
     points = {}
@@ -44,22 +56,17 @@ def parse_surface(text, bands, codes):
     return points
 
 
-def parse_detector(text, vdd):
-    """One detector run: lead at the pins, decision and resolve time (None when no output moved in the test cycle)."""
-    found = [line for line in text.splitlines() if line.startswith("detector ")]
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} detector lines, one expected")
-    words = found[0].split()[1:]
-    if len(words) != 6 or not all(re.fullmatch(NUMBER, word) for word in words):
-        raise ValueError(f"garbled detector line: {found[0]!r}")
-    clock, cross, early_end, late_end, early_edge, late_edge = (float(word) for word in words)
+def detector_result(clock, cross, early_end, late_end, last_move, vdd):
+    """One detector run: lead at the pins, decision, and resolve time from the clock edge to the last move of
+    either output (None when neither moved in the test cycle)."""
     said_early = early_end > 0.9 * vdd and late_end < 0.1 * vdd
     said_late = late_end > 0.9 * vdd and early_end < 0.1 * vdd
     if said_early == said_late:
         raise ValueError(f"the detector decided nothing (early {early_end:.3f} V, late {late_end:.3f} V)")
-    last = max(early_edge, late_edge)
+    if last_move is not None and last_move < clock - 20e-12:
+        raise ValueError("an output move before the clock edge")
     return {"clock": clock, "cross": cross, "lead": clock - cross, "early": said_early,
-            "resolve": last - clock if last > clock else None}
+            "resolve": None if last_move is None else max(last_move - clock, 0.0)}
 
 
 def lag_phase(t, step, delay, tau, before, after):

@@ -44,22 +44,21 @@ def test_surface_unsettled_fails():
 # detector
 
 def test_detector_decision_and_resolve():
-    run = model.parse_detector("detector 4.3e-9 4.298e-9 0.7 0.0 4.35e-9 4.34e-9\n", 0.7)
+    run = model.detector_result(4.3e-9, 4.298e-9, 0.7, 0.0, 4.35e-9, 0.7)
     assert run["early"] and run["lead"] == pytest.approx(2e-12)
     assert run["resolve"] == pytest.approx(50e-12)
 
 
 def test_detector_late_and_no_move():
-    run = model.parse_detector("detector 4.3e-9 4.302e-9 0.0 0.7 1e-9 1.1e-9\n", 0.7)
+    run = model.detector_result(4.3e-9, 4.302e-9, 0.0, 0.7, None, 0.7)
     assert not run["early"] and run["lead"] == pytest.approx(-2e-12)
     assert run["resolve"] is None
 
 
-@pytest.mark.parametrize("text", ["", "detector 4.3e-9 4.298e-9 0.7 0.0 4.35e-9\n",
-                                  "detector 4.3e-9 4.298e-9 0.35 0.35 4.35e-9 4.34e-9\n"])
-def test_detector_missing_garbled_or_undecided_fails(text):
-    with pytest.raises(ValueError):
-        model.parse_detector(text, 0.7)
+@pytest.mark.parametrize("levels", [(0.35, 0.35), (0.7, 0.7), (0.0, 0.0)])
+def test_detector_undecided_fails(levels):
+    with pytest.raises(ValueError, match="decided nothing"):
+        model.detector_result(4.3e-9, 4.298e-9, *levels, 4.35e-9, 0.7)
 
 
 # lag

@@ -148,15 +148,16 @@ def code_levels(band, fine):
     return dict(zip(BAND_PINS + FINE_PINS, [(band >> bit) & 1 for bit in range(4, -1, -1)] + thermometer + binary))
 
 
-def dco_bench(env, sources, vdd):
+def dco_bench(env, sources, vdd, drivers=True):
     """The DCO with the top level's drivers, the output buffer into the clock root and the prescaler's input
-    stage on the other two phases. sources: one source line for each driver input net."""
+    stage on the other two phases. sources: one source line for each driver input net, or for each DCO pin
+    when drivers is False."""
     line, inputs, phases = dco_instance()
     return [
         header(env),
         "vdd vdd 0 {vdd}",
         *sources,
-        *dco_drivers(inputs),
+        *(dco_drivers(inputs) if drivers else []),
         line,
         f"xoutbuf vdd 0 {phases[0]} clk_out outbuf",
         "croot clk_out 0 {30f*cfac}",
@@ -168,35 +169,76 @@ def dco_bench(env, sources, vdd):
 
 # DCO surface
 
-def surface(env, folder, vdd):
-    """{band: [f at each of FINE_CODES]} in Hz, one transient a point, all in one ngspice process."""
-    sources = [f"v{pin} {pin} 0 dc 0" for pin in BAND_PINS + FINE_PINS] + ["ven_n en_n 0 dc 0"]
-    lines = ["* dco surface: every band at three fine codes", *dco_bench(env, sources, vdd),
+# Each band is one transient: fine 0, 512 and 1023 in turn, each held for SEGMENT_SETTLE and four periods
+SEGMENT_SETTLE = 0.25e-9
+FIRST_SETTLE = 0.5e-9
+SEGMENT_PERIODS = 4
+
+
+def segment_times(slowest):
+    """Start of each fine code's segment and the run's end, for a band no slower than slowest (Hz)."""
+    length = SEGMENT_SETTLE + (SEGMENT_PERIODS + 1.5) / slowest
+    starts = [FIRST_SETTLE - SEGMENT_SETTLE + k * length for k in range(len(FINE_CODES))]
+    return starts, starts[-1] + length
+
+
+def band_sources(band, starts, vdd):
+    """Sources of one band's run, straight on the DCO's active-low pins through 1 kohm: the fine code steps at
+    each segment start. The code drivers are left out, because a static pin costs time and adds nothing here."""
+    lines = []
+    levels = [code_levels(band, code) for code in FINE_CODES]
+    for pin in BAND_PINS + FINE_PINS:
+        values = [1 - level[pin] for level in levels]
+        node = re.sub(r"(\d+)$", r"_n\1", pin)
+        if len(set(values)) == 1:
+            lines.append(f"v{pin} {pin}_source 0 dc {vdd * values[0]}")
+        else:
+            points = [f"0 {vdd * values[0]}"]
+            for start, before, after in zip(starts[1:], values[:-1], values[1:]):
+                points += [f"{start:.4e} {vdd * before}", f"{start + 10e-12:.4e} {vdd * after}"]
+            lines.append(f"v{pin} {pin}_source 0 pwl({' '.join(points)})")
+        lines.append(f"r{pin} {pin}_source {node} {{1k*rfac}}")
+    return lines + [f"ven en_source 0 dc {vdd}", "ren en_source en {1k*rfac}"]
+
+
+def band_run(env, folder, band, slowest, fastest, vdd):
+    """Frequencies of one band at FINE_CODES; slowest and fastest bound the band (Hz)."""
+    starts, stop = segment_times(slowest)
+    name = f"surface_b{band}"
+    lines = [f"* dco surface: band {band} at fine {', '.join(str(code) for code in FINE_CODES)}",
+             *dco_bench(env, band_sources(band, starts, vdd), vdd, drivers=False),
              "* source stepping alone finds the operating point in a tenth of the iterations",
-             ".option gminsteps=0", ".control", "set noaskquit"]
-    half = vdd / 2
-    for band in range(BANDS):
-        for code in FINE_CODES:
-            lines.append("reset")
-            for pin, level in code_levels(band, code).items():
-                lines.append(f"alter v{pin} dc={vdd if level else 0}")
-            lines += [f"tran 1p {DCO_STOP:g} 0 {DCO_STEP:g}",
-                      f"meas tran e1 when v(clk_out)={half:g} rise=1 td={DCO_SETTLE:g}",
-                      f"meas tran e3 when v(clk_out)={half:g} rise=3 td={DCO_SETTLE:g}",
-                      f"meas tran e5 when v(clk_out)={half:g} rise=5 td={DCO_SETTLE:g}",
-                      f'echo "point {band} {code} $&e1 $&e3 $&e5"',
-                      "destroy all"]
-    lines += ["quit", ".endc", ".end"]
-    text = ngspice("\n".join(lines) + "\n", folder, "dco_surface", minutes=15)
-    points = model.parse_surface(text, BANDS, FINE_CODES)
-    return {band: [points[(band, code)] for code in FINE_CODES] for band in range(BANDS)}
+             ".option gminsteps=0",
+             f".tran 1p {stop:.4e} 0 {1 / (50 * fastest):.4g}",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.data v(clk_out)",
+             ".endc", ".end"]
+    ngspice("\n".join(lines) + "\n", folder, name)
+    t, v = waves.read_wrdata(Path(folder) / f"{name}.data", ["clk_out"])["clk_out"]
+    if t[-1] < stop * (1 - 1e-6):
+        raise FitError(f"{name}: the transient stopped at {t[-1]:g} s")
+    edges = waves.crossings(t, v, vdd / 2, "rise")
+    return [model.segment_frequency(edges, start + SEGMENT_SETTLE, SEGMENT_PERIODS) for start in starts]
+
+
+def surface(env, folder, vdd):
+    """{band: [f at each of FINE_CODES]} in Hz. The first run bounds the range with a short step; each band's
+    time step then holds 50 a cycle at 1.15 times its top frequency, taken geometrically between the ends."""
+    top = band_run(env, folder, BANDS - 1, 2.5e9, 12.0e9, vdd)
+    bottom = band_run(env, folder, 0, top[0] / 3.2, top[-1], vdd)
+    found = {0: bottom, BANDS - 1: top}
+    for band in range(1, BANDS - 1):
+        share = band / (BANDS - 1)
+        fastest = 1.15 * bottom[-1] * (top[-1] / bottom[-1]) ** share
+        slowest = 0.85 * bottom[0] * (top[0] / bottom[0]) ** share
+        found[band] = band_run(env, folder, band, slowest, fastest, vdd)
+    return found
 
 
 # code and band lag, bias start-up
 
 LAG_BAND, LAG_LOW, LAG_HIGH = 16, 256, 768
 FINE_STEP_AT, BAND_STEP_AT, LAG_STOP = 2.5e-9, 6.0e-9, 9.5e-9
-BIAS_BAND, BIAS_FINE, BIAS_AT, BIAS_STOP = 27, 512, 0.2e-9, 40e-9
+BIAS_BAND, BIAS_FINE, BIAS_AT, BIAS_STOP = 27, 512, 0.2e-9, 30e-9
 
 
 def step_source(pin, before, after, at, vdd):
@@ -242,7 +284,7 @@ def bias(env, folder, vdd):
 
 # detector
 
-def detector_deck(env, lead, before, calibration, vdd):
+def detector_deck(env, lead, before, calibration, vdd, name):
     """Reference buffer and detector; div/divb from code drivers cross lead ahead of the detector clock in the
     test cycle, and before ahead of it in the cycle before. calibration: the stimulus delay to the pins."""
     period, edge = REFERENCE_PERIOD, 0.3e-9
@@ -273,22 +315,36 @@ def detector_deck(env, lead, before, calibration, vdd):
         "xpd vdd 0 ref_pd div divb early late bbpd",
         "xearly_drv vdd 0 early early_n code_driver",
         "xlate_load vdd 0 late late_n code_driver",
-        f".tran 1p {edge + period + 0.6e-9:.4e} 0 0.5p",
-        ".control", "run",
-        f"meas tran t_clock when v(ref_pd)={vdd / 2:g} rise=2",
-        "let split = v(div)-v(divb)",
-        f"meas tran t_cross when split=0 rise=1 td={edge + period / 2:.4e}",
-        f"meas tran early_end find v(early) at={edge + period + 0.6e-9:.4e}",
-        f"meas tran late_end find v(late) at={edge + period + 0.6e-9:.4e}",
-        f"meas tran t_early when v(early)={vdd / 2:g} cross=last",
-        f"meas tran t_late when v(late)={vdd / 2:g} cross=last",
-        'echo "detector $&t_clock $&t_cross $&early_end $&late_end $&t_early $&t_late"',
+        f".tran 1p {edge + period + 0.7e-9:.4e} 0 0.5p",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {name}.data v(ref_pd) v(div) v(divb) v(early) v(late)",
         ".endc", ".end"])
 
 
 def detector_run(env, folder, lead, before, calibration, vdd, name):
-    text = ngspice(detector_deck(env, lead, before, calibration, vdd) + "\n", folder, name)
-    return model.parse_detector(text, vdd)
+    ngspice(detector_deck(env, lead, before, calibration, vdd, name) + "\n", folder, name)
+    data = waves.read_wrdata(Path(folder) / f"{name}.data", ["ref_pd", "div", "divb", "early", "late"])
+    t = data["ref_pd"][0]
+    clock = waves.crossings(t, data["ref_pd"][1], vdd / 2, "rise")
+    if len(clock) != 2:
+        raise FitError(f"{name}: {len(clock)} detector clock edges, two expected")
+    split = waves.crossings(t, data["div"][1] - data["divb"][1], 0.0, "rise")
+    split = split[split > clock[0] + REFERENCE_PERIOD / 2]
+    if len(split) == 0:
+        raise FitError(f"{name}: div never crossed divb in the test cycle")
+    moves = []
+    for output in ("early", "late"):
+        try:
+            edges = waves.crossings(t, data[output][1], vdd / 2, "rise")
+        except ValueError:
+            edges = np.array([])
+        try:
+            edges = np.concatenate([edges, waves.crossings(t, data[output][1], vdd / 2, "fall")])
+        except ValueError:
+            pass
+        moves += [edge for edge in edges if edge > clock[1] - 20e-12]
+    return model.detector_result(clock[1], float(split[0]), data["early"][1][-1], data["late"][1][-1],
+                                 max(moves) if moves else None, vdd)
 
 
 def detector(env, folder, vdd):
@@ -298,7 +354,7 @@ def detector(env, folder, vdd):
     flips, resolves = {}, []
     for before in (100e-12, -100e-12):
         low, high = -8e-12, 8e-12
-        for step in range(6):
+        for step in range(5):
             middle = (low + high) / 2
             run = detector_run(env, folder, middle, before, calibration, vdd, f"detector_{'e' if before > 0 else 'l'}{step}")
             if run["early"]:

@@ -45,7 +45,7 @@ def compile_bench(folder):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise RuntimeError("no logic in rtl/")
-    command = ["iverilog", "-g2012", "-Wno-timescale", "-s", "model_bench", "-I", str(ROOT / "model"), "-o", str(vvp),
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-Wno-sensitivity-entire-vector", "-s", "model_bench", "-I", str(ROOT / "model"), "-o", str(vvp),
                *sources, *(str(ROOT / path) for path in MODELS), str(BENCH)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
