@@ -14,16 +14,24 @@ module model_bench;
     real  next_rise = PERIOD / 2.0;
     real  pending_step = 0.0;
     real  last_ref_rise = -1.0e9;
+    real  previous_ref_rise = -1.0e9;
 
     assign clk = ~ref_pd;
 
+    // A step requested up to 100 ps before an edge moves that edge
     always begin
         #(next_rise - $realtime);
         ref_pd = 1'b1;
+        previous_ref_rise = last_ref_rise;
         last_ref_rise = $realtime;
         #(PERIOD / 2.0);
         ref_pd = 1'b0;
-        next_rise = next_rise + PERIOD + pending_step;
+        #(PERIOD / 2.0 - 100.0);
+        if (pending_step < -90.0) begin
+            $display("model error: a reference step of %0.1f ps is too early to place", pending_step);
+            $fatal(1);
+        end
+        next_rise = last_ref_rise + PERIOD + pending_step;
         pending_step = 0.0;
     end
 
@@ -109,7 +117,8 @@ module model_bench;
     );
 
     // Registers
-    localparam logic [3:0] CTRL = 4'h0, RATIO = 4'h1, STATUS = 4'h2, FCOUNT = 4'h7, KCAL = 4'h8, CLEAR = 4'h9;
+    localparam logic [3:0] CTRL = 4'h0, RATIO = 4'h1, STATUS = 4'h2, BAND = 4'h3, FINE = 4'h4, GEAR = 4'h5;
+    localparam logic [3:0] FCOUNT = 4'h7, KCAL = 4'h8, CLEAR = 4'h9;
     localparam int BIAS_WAIT = 16;
 
     real write_time;
@@ -155,11 +164,13 @@ module model_bench;
     bit  first_seen = 1'b0;
 
     always @(negedge sync) begin
+        real divider_edge;
         @(posedge div);
-        #(PERIOD / 2.0 - 1.0);
-        first_error = last_div_rise - last_ref_rise;
-        if (first_error > PERIOD / 2.0)
-            first_error = first_error - PERIOD;
+        divider_edge = $realtime;
+        #(PERIOD / 2.0 + 60.0);
+        first_error = divider_edge - last_ref_rise;
+        if ((divider_edge - previous_ref_rise) * (divider_edge - previous_ref_rise) < first_error * first_error)
+            first_error = divider_edge - previous_ref_rise;
         first_seen = 1'b1;
     end
 
@@ -188,6 +199,17 @@ module model_bench;
     end
 
     always @(posedge lol) lol_count++;
+
+    // Unknown outputs once the logic is out of reset
+    int  unknown_cycles = 0;
+    bit  out_of_reset = 1'b0;
+
+    always @(posedge clk) begin
+        #2;
+        if (out_of_reset && (^{dco_en, band, fine_t, fine_b, a, b, sync, lock, lol, cal_done, cal_fail, busy,
+                                gear, fine, state, reg_read_data}) === 1'bx)
+            unknown_cycles++;
+    end
 
     always @(lock) begin
         if (lock === 1'b1)
@@ -258,6 +280,7 @@ module model_bench;
         repeat (4) @(negedge clk);
         rst_n = 1'b1;
         repeat (4) @(negedge clk);
+        out_of_reset = 1'b1;
     endtask
 
     // Cases
@@ -265,11 +288,54 @@ module model_bench;
     localparam int RELOCK_LIMIT = 500;
     localparam int HOLD = 64;
 
-    task automatic cold_start(input int ratio, output real elapsed, output bit held);
+    // Start: a band search, or under override the codes from the registers at the start gear
+    int  override = 0, band_preset = 16, fine_preset = 512, start_gear = 0, release_override = 1;
+    real sync_shift = 0.0;
+    real enable_time;
+
+    task automatic start(input int ratio);
+        logic [15:0] gears;
         write_register(RATIO, 16'(ratio));
         start_counting();
-        write_register(CTRL, 16'(BIAS_WAIT << 8) | 16'h0001);
-        wait_lock(COLD_LIMIT, elapsed, write_time);
+        if (override) begin
+            read_register(GEAR, gears);
+            write_register(GEAR, {gears[15:3], 3'(start_gear)});
+            write_register(CTRL, 16'(BIAS_WAIT << 8) | 16'h0008);
+            write_register(CTRL, 16'(BIAS_WAIT << 8) | 16'h0009);
+            enable_time = write_time;
+            write_register(BAND, 16'(band_preset));
+            write_register(FINE, 16'(fine_preset));
+        end else begin
+            write_register(CTRL, 16'(BIAS_WAIT << 8) | 16'h0001);
+            enable_time = write_time;
+        end
+    endtask
+
+    // After an override start the loop runs on without override once the divider is released
+    always @(negedge sync) begin
+        if (override && release_override) begin
+            @(negedge clk);
+            #1;
+            if (!reg_write) begin
+                reg_write      = 1'b1;
+                reg_address    = CTRL;
+                reg_write_data = 16'(BIAS_WAIT << 8) | 16'h0001;
+                @(posedge clk);
+                #1;
+                reg_write = 1'b0;
+            end
+        end
+    end
+
+    // A reference step at the release puts the first divider edge off the reference edge
+    always @(negedge sync) begin
+        if (sync_shift != 0.0)
+            pending_step = pending_step + sync_shift;
+    end
+
+    task automatic cold_start(input int ratio, output real elapsed, output bit held);
+        start(ratio);
+        wait_lock(COLD_LIMIT, elapsed, enable_time);
         held = 1'b0;
         if (elapsed >= 0.0)
             hold_lock(HOLD, held);
@@ -277,9 +343,10 @@ module model_bench;
 
     string name;
     int    ratio, to, kcal_offset, step_cycles, drop;
-    real   step_ps, percent, elapsed, relock;
+    real   step_ps, percent, elapsed, relock, scale, sync_shift_ps;
+    int    second = 0, kcal_value = 0;
     bit    held, held_after;
-    logic [15:0] value;
+    logic [15:0] value, code_before, code_after;
 
     function automatic string number(input real t);
         if (t < 0.0)
@@ -308,12 +375,83 @@ module model_bench;
             step_ps = 0.0;
         if (!$value$plusargs("percent=%f", percent))
             percent = 0.0;
+        if (!$value$plusargs("scale=%f", scale))
+            scale = 1.0;
+        void'($value$plusargs("override=%d", override));
+        void'($value$plusargs("band=%d", band_preset));
+        void'($value$plusargs("fine=%d", fine_preset));
+        void'($value$plusargs("gear=%d", start_gear));
+        void'($value$plusargs("release_override=%d", release_override));
+        void'($value$plusargs("second=%d", second));
+        void'($value$plusargs("kcal=%d", kcal_value));
+        if ($value$plusargs("sync_shift_ps=%f", sync_shift_ps))
+            sync_shift = sync_shift_ps;
 
         reset();
-        cold_start(ratio, elapsed, held);
-        run_case();
+        if (scale != 1.0)
+            dco.set_scale(scale);
+        if (name == "ratio_during_search" || name == "ratio_before_enable" || name == "watch" || name == "calfail")
+            first_case();
+        else begin
+            cold_start(ratio, elapsed, held);
+            run_case();
+        end
         $finish;
     end
+
+    // Cases that watch the start itself
+    task automatic first_case();
+        logic [15:0] count_value;
+        int k;
+
+        // RATIO written while disabled, then enable: lock at that ratio
+        if (name == "ratio_before_enable") begin
+            write_register(RATIO, 16'(second));
+            repeat (3) @(posedge clk);
+            cold_start(second, elapsed, held);
+            finish_case($sformatf("ratio=%0d ns=%0s held=%0d b=%0d a=%0d lol=%0d unknown=%0d", second, number(elapsed),
+                                  held, b, a, lol_count, unknown_cycles));
+            return;
+        end
+
+        // RATIO written during the band search: the search restarts and locks at the new ratio
+        if (name == "ratio_during_search") begin
+            start(ratio);
+            for (k = 0; k < 200 && state != 4'd2; k++)
+                @(posedge clk);
+            repeat (8) @(posedge clk);
+            if (state != 4'd2) begin
+                finish_case($sformatf("ratio=%0d second=%0d ns=none reason=no_search_state state=%0d", ratio, second, state));
+                return;
+            end
+            write_register(RATIO, 16'(second));
+            relock = write_time;
+            wait_lock(COLD_LIMIT, elapsed, relock);
+            held = 1'b0;
+            if (elapsed >= 0.0)
+                hold_lock(HOLD, held);
+            finish_case($sformatf("ratio=%0d second=%0d ns=%0s held=%0d b=%0d a=%0d lol=%0d unknown=%0d", ratio, second,
+                                  number(elapsed), held, b, a, lol_count, unknown_cycles));
+            return;
+        end
+
+        // A start that must end in lock or in a flag within the limit, with no unknown output
+        if (name == "watch" || name == "calfail") begin
+            start(ratio);
+            for (k = 0; k < COLD_LIMIT && lock !== 1'b1 && cal_fail !== 1'b1; k++)
+                @(posedge clk);
+            #3;
+            elapsed = lock === 1'b1 ? lock_rise - enable_time : -1.0;
+            held = 1'b0;
+            if (lock === 1'b1)
+                hold_lock(HOLD, held);
+            read_register(FCOUNT, count_value);
+            finish_case($sformatf("ratio=%0d ns=%0s held=%0d lol=%0d cycles=%0d unknown=%0d band_moves=%0d up_shifts=%0d fcount=%0d b=%0d",
+                                  ratio, number(elapsed), held, lol_count, k, unknown_cycles, band_moves,
+                                  up_shifts, count_value[8:0], b));
+            return;
+        end
+    endtask
 
     task automatic run_case();
         if (name == "cold") begin
@@ -378,6 +516,51 @@ module model_bench;
                 hold_lock(HOLD, held);
             finish_case($sformatf("ratio=%0d percent=%0.2f drop_cycles=%0d ns=%0s held=%0d lol=%0d band_moves=%0d up_shifts=%0d",
                                   ratio, percent, drop, number(elapsed), held, lol_count, band_moves, up_shifts));
+            return;
+        end
+
+        // FCOUNT in lock: every window holds B pout periods a divider cycle
+        if (name == "fcount_lock") begin
+            repeat (40) @(posedge clk);
+            read_register(FCOUNT, value);
+            finish_case($sformatf("ratio=%0d ns=%0s held=%0d fcount=%0d b=%0d unknown=%0d", ratio, number(elapsed), held,
+                                  value[8:0], b, unknown_cycles));
+            return;
+        end
+
+        // A second RATIO write during the relock: lock at the latest ratio
+        if (name == "ratio_during_relock") begin
+            start_counting();
+            write_register(RATIO, 16'(to));
+            repeat (3) @(posedge clk);
+            write_register(RATIO, 16'(second));
+            relock = write_time;
+            wait_lock(RELOCK_LIMIT + 125, elapsed, relock);
+            held = 1'b0;
+            if (elapsed >= 0.0)
+                hold_lock(HOLD, held);
+            finish_case($sformatf("from=%0d to=%0d second=%0d ns=%0s held=%0d b=%0d a=%0d lol=%0d unknown=%0d", ratio, to,
+                                  second, number(elapsed), held, b, a, lol_count, unknown_cycles));
+            return;
+        end
+
+        // Feed-forward move with KCAL forced: the integrator steps by dN * 16384 / KCAL in one cycle
+        if (name == "kcal_move") begin
+            int step, largest;
+            write_register(KCAL, 16'(kcal_value));
+            repeat (4) @(posedge clk);
+            read_register(FINE, code_before);
+            write_register(RATIO, 16'(to));
+            largest = 0;
+            for (int k = 0; k < 6; k++) begin
+                read_register(FINE, code_after);
+                step = int'(code_after[9:0]) - int'(code_before[9:0]);
+                if ((step < 0 ? -step : step) > (largest < 0 ? -largest : largest))
+                    largest = step;
+                code_before = code_after;
+            end
+            finish_case($sformatf("ratio=%0d to=%0d kcal=%0d move=%0d unknown=%0d", ratio, to, kcal_value, largest,
+                                  unknown_cycles));
             return;
         end
 

@@ -1,0 +1,296 @@
+"""Self-checking logic bench: the logic's loops closed around the real-number models at the committed typical
+fit (tests/cases/model_fit_tt.json). Each case prints PASS or FAIL; a failed case stays listed."""
+
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from meas import model  # noqa: E402
+
+FIT = ROOT / "tests/cases/model_fit_tt.json"
+MODEL_BENCH = ROOT / "benches/model/model_bench.sv"
+FCOUNT_BENCH = ROOT / "benches/logic/fcount_bench.sv"
+MODELS = ["model/dco_model.sv", "model/divider_model.sv", "model/detector_model.sv"]
+REFERENCE = 250e6
+GUARD = 32
+COLD_NS = 2000.0  # 500 reference cycles
+SECONDS = 120
+
+
+# the fitted surface, as the DCO model evaluates it
+
+def frequency(fit, band, code):
+    codes = fit["fine_codes"]
+    values = fit["surface_hz"][str(band)]
+    total = 0.0
+    for k in range(3):
+        weight = 1.0
+        for j in range(3):
+            if j != k:
+                weight *= (code - codes[j]) / (codes[k] - codes[j])
+        total += weight * values[k]
+    return total
+
+
+def reachable(fit, ratio):
+    """A band holds N x 250 MHz inside its fine range less the guard band."""
+    target = ratio * REFERENCE
+    return any(frequency(fit, band, GUARD) <= target <= frequency(fit, band, 1023 - GUARD) for band in range(32))
+
+
+def band_for(fit, target, code):
+    """The band whose frequency at code lies nearest the target."""
+    return min(range(32), key=lambda band: abs(math.log(frequency(fit, band, code) / target)))
+
+
+def placed(fit, ratio, code):
+    """(band, scale) that put N x 250 MHz exactly at the fine code in that band."""
+    target = ratio * REFERENCE
+    band = band_for(fit, target, code)
+    return band, target / frequency(fit, band, code)
+
+
+def variant(fit, fine_range=None, spacing=1.0):
+    """A copy of the fit with each band's fine range set to fine_range (share of f at fine 0) and the band spacing
+    stretched by spacing (in log frequency, about band 16)."""
+    out = json.loads(json.dumps(fit))
+    middle = fit["surface_hz"]["16"][0]
+    for band in range(32):
+        values = fit["surface_hz"][str(band)]
+        base = middle * (values[0] / middle) ** spacing
+        span = values[2] / values[0] - 1
+        share = (fine_range / span) if fine_range else 1.0
+        out["surface_hz"][str(band)] = [base * (1 + (value / values[0] - 1) * share) for value in values]
+    return model.check_fit(out)
+
+
+# runs
+
+class Bench:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.fits = {}
+        self.model_vvp = self.compile("model_bench", [*sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")),
+                                                       *(str(ROOT / path) for path in MODELS), str(MODEL_BENCH)])
+        self.fcount_vvp = self.compile("fcount_bench", [str(ROOT / "rtl/fcount.sv"), str(FCOUNT_BENCH)])
+
+    def compile(self, top, sources):
+        vvp = self.folder / f"{top}.vvp"
+        done = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-Wno-sensitivity-entire-vector", "-s", top,
+                               "-I", str(ROOT / "model"), "-o", str(vvp), *sources], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise RuntimeError(f"iverilog {top} failed:\n{done.stdout}{done.stderr}")
+        return vvp
+
+    def fit_file(self, name, fit):
+        if name not in self.fits:
+            path = self.folder / f"fit_{name}.txt"
+            path.write_text(model.fit_text(fit))
+            self.fits[name] = path
+        return self.fits[name]
+
+    def run(self, label, vvp, plusargs):
+        """The one result of a run; a crash, a model assertion or a time-out stops the bench."""
+        log = self.folder / f"{label}.log"
+        try:
+            done = subprocess.run(["vvp", "-n", str(vvp), *plusargs], capture_output=True, text=True, timeout=SECONDS)
+        except subprocess.TimeoutExpired as error:
+            raise RuntimeError(f"{label}: Icarus ran past {SECONDS} s") from error
+        log.write_text(done.stdout + done.stderr)
+        problems = [line for line in done.stdout.splitlines() if line.startswith("model error")]
+        if done.returncode != 0 or problems or "VVP ERROR" in done.stdout + done.stderr:
+            raise RuntimeError(f"{label}: {(problems or ['Icarus exit ' + str(done.returncode)])[0]} (see {log})")
+        results, errors = model.parse_results(done.stdout)
+        if len(results) != 1 or errors:
+            raise RuntimeError(f"{label}: {len(results)} results and {errors} model errors (see {log})")
+        return results[0]
+
+    def loop(self, label, fit_name, fit, case, **arguments):
+        plusargs = [f"+fit={self.fit_file(fit_name, fit)}", f"+case={case}"]
+        plusargs += [f"+{key}={value}" for key, value in arguments.items()]
+        return self.run(label, self.model_vvp, plusargs)
+
+
+def locked(result, limit=COLD_NS):
+    return result.get("ns", "none") != "none" and float(result["ns"]) <= limit and result.get("held") == "1"
+
+
+def number(result, key):
+    value = result.get(key)
+    if value is None:
+        raise ValueError(f"result without {key}: {result}")
+    return float(value)
+
+
+class Cases:
+    def __init__(self, bench, fit):
+        self.bench, self.fit = bench, fit
+        self.cases = self.failures = 0
+
+    def judge(self, name, passed, detail):
+        self.cases += 1
+        self.failures += not passed
+        print(f"{'PASS' if passed else 'FAIL'} {name}: {detail}")
+
+    def loop(self, label, case, fit_name="tt", fit=None, **arguments):
+        return self.bench.loop(label, fit_name, fit or self.fit, case, **arguments)
+
+
+def run_cases(bench, fit):
+    cases = Cases(bench, fit)
+    ratios = [ratio for ratio in model.RATIOS if reachable(fit, ratio)]
+    if not ratios:
+        raise RuntimeError("the fit reaches no ratio from 16 to 28")
+    middle = ratios[len(ratios) // 2]
+    print(f"ratios inside the fitted surface: {ratios[0]} to {ratios[-1]} ({len(ratios)}); middle ratio {middle}")
+
+    # DR2: cold start with the real mc sequence, FCOUNT in lock is 16 B +- 1
+    for ratio in (17, 19, 27):
+        result = cases.loop(f"dr2_n{ratio}", "fcount_lock", ratio=ratio)
+        count_ok = locked(result) and abs(number(result, "fcount") - 16 * (ratio // 4)) <= 1
+        cases.judge(f"DR2 cold start at N = {ratio}", locked(result) and count_ok,
+                    f"lock at {result['ns']} ns, held {result['held']}, FCOUNT {result['fcount']} against {16 * (ratio // 4)}")
+
+    # DR4: the divider's first edge 2 ns off the reference edge
+    result = cases.loop("dr4", "cold", ratio=middle, sync_shift_ps=2000)
+    started_off = abs(number(result, "first_error_ps")) >= 1500
+    cases.judge(f"DR4 first divider edge 2 ns off, N = {middle}", locked(result) and started_off,
+                f"lock at {result['ns']} ns, first error {result['first_error_ps']} ps")
+
+    # DR6: the target across one band interval in tenths of the spacing, three surfaces
+    for name, surface in (("tt", fit), ("range8", variant(fit, 0.08)), ("spacing125", variant(fit, 0.08, 1.25))):
+        target = middle * REFERENCE
+        band = band_for(surface, target, 512)
+        step = frequency(surface, band + 1 if band < 31 else band, 512) / frequency(surface, band if band < 31 else band - 1, 512)
+        misses = []
+        for tenth in range(10):
+            scale = step ** (tenth / 10 - 0.5)
+            result = cases.loop(f"dr6_{name}_{tenth}", "cold", name, surface, ratio=middle, scale=f"{scale:.6f}")
+            if not locked(result):
+                misses.append(f"{tenth}/10 ({result['ns']} ns, cal_fail {result['cal_fail']})")
+        cases.judge(f"DR6 target across a band interval, {name} surface, N = {middle}", not misses,
+                    "every tenth locked within 500 cycles" if not misses else "missed " + ", ".join(misses))
+
+    # DR7: locked codes 10 and 1010 end in lock or a flag, with no unknown output
+    for code in (10, 1010):
+        band, scale = placed(fit, middle, code)
+        result = cases.loop(f"dr7_code{code}", "watch", ratio=middle, scale=f"{scale:.6f}", override=1, band=band,
+                            fine=code, gear=5)
+        ended = locked(result) or result["lol"] != "0" or result["cal_fail"] == "1"
+        cases.judge(f"DR7 loop at fine {code}", ended and result["unknown"] == "0",
+                    f"lock {result['ns']} ns, lol {result['lol']}, cal_fail {result['cal_fail']}, "
+                    f"unknown cycles {result['unknown']}")
+
+    # DR7: RATIO written before enable, during the band search and during a relock
+    second = ratios[-2] if len(ratios) > 2 else ratios[-1]
+    result = cases.loop("ratio_before_enable", "ratio_before_enable", second=second)
+    cases.judge(f"RATIO {second} written before enable", locked(result) and
+                number(result, "b") * 4 + number(result, "a") == second and result["unknown"] == "0",
+                f"lock at {result['ns']} ns with N = {4 * int(result['b']) + int(result['a'])}")
+    result = cases.loop("ratio_during_search", "ratio_during_search", ratio=ratios[0], second=second)
+    cases.judge(f"RATIO {ratios[0]} then {second} during the band search", locked(result) and
+                number(result, "b") * 4 + number(result, "a") == second and result["unknown"] == "0",
+                f"lock {result['ns']} ns after the second write with N = {4 * int(result['b']) + int(result['a'])}")
+    start = ratios[len(ratios) // 2 - 1] if len(ratios) > 2 else ratios[0]
+    result = cases.loop("ratio_during_relock", "ratio_during_relock", ratio=start, to=start + 1, second=start + 2)
+    cases.judge(f"RATIO {start + 1} then {start + 2} during the relock from {start}", locked(result, 1000.0) and
+                number(result, "b") * 4 + number(result, "a") == start + 2 and result["unknown"] == "0",
+                f"lock {result['ns']} ns after the second write with N = {4 * int(result['b']) + int(result['a'])}")
+
+    # DR3: KCAL = 18 moves the integrator by 910 +- 1 steps for one ratio
+    band, scale = placed(fit, middle, 50)
+    result = cases.loop("dr3_kcal18", "kcal_move", ratio=middle, to=middle + 1, kcal=18, scale=f"{scale:.6f}",
+                        override=1, band=band, fine=50, gear=5)
+    cases.judge("DR3 KCAL = 18 moves 910 +- 1 fine steps for dN = 1", abs(number(result, "move") - 910) <= 1,
+                f"largest one-cycle move of FINE {result['move']}")
+
+    # L3: at most one up-shift from the 20 ps step and the largest feed-forward and band-jump residuals
+    shifts = []
+    result = cases.loop("l3_step20", "refstep", ratio=middle, step_ps=20)
+    shifts.append(("20 ps step", result))
+    for start, end in ((ratios[0], ratios[0] + 1), (ratios[-1] - 1, ratios[-1])):
+        for offset in (3, -3):
+            result = cases.loop(f"l3_{start}_{end}_{offset}", "relock", ratio=start, to=end, kcal_offset=offset)
+            shifts.append((f"{start} to {end}, KCAL {offset:+d}", result))
+    worst = max(int(result.get("up_shifts", 99)) for _, result in shifts)
+    cases.judge("L3 up-shifts from the 20 ps step and the feed-forward and jump residuals", worst <= 1,
+                ", ".join(f"{label}: {result.get('up_shifts')}" for label, result in shifts))
+
+    # L4 and P3: codes 40, 150 and 980 from gears 0 and 1, lock after at most one lol
+    for code in (40, 150, 980):
+        for gear in (0, 1):
+            band, scale = placed(fit, middle, code)
+            result = cases.loop(f"l4_code{code}_gear{gear}", "watch", ratio=middle, scale=f"{scale:.6f}", override=1,
+                                band=band, fine=code, gear=gear)
+            cases.judge(f"L4 start at fine {code} from gear {gear}", locked(result) and int(result["lol"]) <= 1,
+                        f"lock {result['ns']} ns, lol {result['lol']}, band moves {result['band_moves']}")
+
+    # P3: a 1 % step from code 150 locks again after at most one lol
+    band, scale = placed(fit, middle, 150)
+    result = cases.loop("p3_step", "freqstep", ratio=middle, percent=1, scale=f"{scale:.6f}", override=1, band=band,
+                        fine=150, gear=5)
+    cases.judge("P3 1 % step from fine 150", locked(result) and int(result["lol"]) <= 1,
+                f"relock {result['ns']} ns, lol {result['lol']}, band moves {result['band_moves']}")
+
+    # P1: the 20 ps step keeps lock; a 1 % step drops it within 40 cycles
+    result = cases.loop("p1_step20", "refstep", ratio=middle, step_ps=20)
+    cases.judge("P1 20 ps step keeps lock", result["lock_drops"] == "0" and result["lol"] == "0"
+                and result["locked"] == "1", f"drops {result['lock_drops']}, lol {result['lol']}, longest run "
+                f"{result['longest_run']}")
+    result = cases.loop("p1_step1pct", "freqstep", ratio=middle, percent=1)
+    drop = int(result["drop_cycles"])
+    cases.judge("P1 1 % step drops lock within 40 cycles", 0 < drop <= 40,
+                f"lock dropped after {drop} cycles" if drop > 0 else "lock never dropped")
+
+    # fcount: exact counts over 256 ns at pout 0.7 and 1.93 GHz
+    for ghz in (0.7, 1.93):
+        result = bench.run(f"fcount_{ghz}", bench.fcount_vvp, [f"+pout_ghz={ghz}"])
+        cases.judge(f"fcount exact at pout {ghz} GHz", int(result["checked"]) >= 4 and result["wrong"] == "0",
+                    f"{result['checked']} windows, {result['wrong']} wrong")
+
+    # a target beyond the fitted surface: cal_fail, never lock
+    top = max(values[2] for values in fit["surface_hz"].values())
+    scale = 0.9 * model.RATIOS[-1] * REFERENCE / top
+    result = cases.loop("cal_fail", "calfail", ratio=model.RATIOS[-1], scale=f"{scale:.6f}")
+    cases.judge("target out of reach ends in cal_fail without lock", result["cal_fail"] == "1" and result["ns"] == "none",
+                f"cal_fail {result['cal_fail']} after {result['cycles']} cycles, lock {result['ns']}")
+
+    # integrator rails: a target just past either end of the preset band
+    for rail, code, factor in (("top", 1023, 1.02), ("bottom", 0, 0.98)):
+        band, scale = placed(fit, middle, code)
+        scale *= factor
+        result = cases.loop(f"rail_{rail}", "watch", ratio=middle, scale=f"{scale:.6f}", override=1, band=band,
+                            fine=code, gear=5)
+        cases.judge(f"integrator at the {rail} rail moves a band and locks", locked(result) and int(result["lol"]) <= 1,
+                    f"lock {result['ns']} ns, lol {result['lol']}, band moves {result['band_moves']}")
+    return cases
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fit", default=str(FIT), help="fit JSON (default: the committed typical fit)")
+    arguments = parser.parse_args()
+    fit = model.read_fit(arguments.fit)
+    folder = os.environ.get("SIGNOFF_DIR")
+    with tempfile.TemporaryDirectory() as scratch:
+        bench = Bench(folder if folder and Path(folder).is_dir() else scratch)
+        cases = run_cases(bench, fit)
+    print(f"logic.failures = {cases.failures}")
+    print(f"logic.cases = {cases.cases}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, subprocess.SubprocessError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)
