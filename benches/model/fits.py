@@ -204,6 +204,7 @@ def band_sources(band, starts, vdd):
 def band_run(env, folder, band, slowest, fastest, vdd):
     """Frequencies of one band at FINE_CODES; slowest and fastest bound the band (Hz)."""
     starts, stop = segment_times(slowest)
+    stop = float(f"{stop:.4e}")
     name = f"surface_b{band}"
     lines = [f"* dco surface: band {band} at fine {', '.join(str(code) for code in FINE_CODES)}",
              *dco_bench(env, band_sources(band, starts, vdd), vdd, drivers=False),

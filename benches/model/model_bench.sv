@@ -258,11 +258,18 @@ module model_bench;
     endtask
 
     // In lock for a whole stretch: lock held, no lol, the phase error bounded (no slipped cycle)
+    // In lock for a whole stretch: lock held, no lol, the phase error bounded (no slipped cycle) and the DCO's
+    // mean frequency N x 250 MHz
+    real mean_error = 0.0;
+
     task automatic hold_lock(input int cycles, output bit held);
-        int count;
+        int  count;
+        real phase_start, time_start, ratio_now;
         held        = 1'b1;
         worst_error = 0.0;
         watch_error = 1'b1;
+        phase_start = dco.phase_at($realtime);
+        time_start  = $realtime;
         for (count = 0; count < cycles; count++) begin
             @(posedge clk);
             #3;
@@ -270,7 +277,10 @@ module model_bench;
                 held = 1'b0;
         end
         watch_error = 1'b0;
-        if (worst_error > 100.0)
+        ratio_now   = 4 * b + a;
+        mean_error  = (dco.phase_at($realtime) - phase_start) / (($realtime - time_start) * 1.0e-12)
+                      / (ratio_now * 1.0e12 / PERIOD) - 1.0;
+        if (worst_error > 100.0 || mean_error > 2.0e-4 || mean_error < -2.0e-4)
             held = 1'b0;
     endtask
 
@@ -355,8 +365,8 @@ module model_bench;
     endfunction
 
     task automatic finish_case(input string result);
-        $display("result case=%0s %0s first_error_ps=%0.1f cal_fail=%0d", name, result,
-                 first_seen ? first_error : 1.0e6, cal_fail);
+        $display("result case=%0s %0s first_error_ps=%0.1f cal_fail=%0d mean_error_ppm=%0.1f", name, result,
+                 first_seen ? first_error : 1.0e6, cal_fail, mean_error * 1.0e6);
         $display("model_errors = %0d", dco_errors + divider_errors + detector_errors);
     endtask
 
