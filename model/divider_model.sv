@@ -1,9 +1,10 @@
 // Divider of the DCO: the lost-cycle 4/5 prescaler and the swallow counter, N = 4B + A,
 // stepped once a pout edge as the transistor counters are. The prescaler samples mc at
 // each pout edge and makes that pout period 5 DCO cycles when it is set. The counter
-// holds L = floor(B/2) pout periods high and B - L low; A swallow periods follow the
-// div rising edge. sync clears it to the state at the start of the low half, so div
-// rises at the (L + sync_extra_edges)-th pout edge after the release.
+// holds L = floor(B/2) pout periods high and B - L low, and div falls half a pout period
+// after the counter's half flag for an odd B; A swallow periods follow the div rising
+// edge. sync clears it to the state at the start of the low half, so div rises at the
+// (L + sync_extra_edges)-th pout edge after the release.
 `timescale 1ps/1fs
 
 module divider_model (
@@ -114,11 +115,15 @@ module divider_model (
         h_next       = half_end ? !h : h;
         g_next       = swallow_load ? a : (g == 2'd0 ? 2'd0 : g - 2'd1);
 
+        // For an odd B div falls half a pout period after h does (h_late in the counter)
         d = d_next;
         g = g_next;
         if (h_next != h) begin
             h = h_next;
-            div <= #(div_delay) h_next;
+            if (!h_next && b[0] && frequency > 0.0)
+                div <= #(div_delay + 2.0e12 / frequency) 1'b0;
+            else
+                div <= #(div_delay) h_next;
         end
     endtask
 

@@ -410,7 +410,7 @@ def divider(env, folder, vdd):
     lines += [f"xdut {nodes} divider",
               "* loads: the detector's input pair, and the logic's clock buffer on pout",
               "vref_idle ref_idle 0 dc 0", "xpd vdd 0 ref_idle div divb early late bbpd",
-              *([f"xpout_load vdd 0 {pout} pout_load code_driver"] if pout == "pout" else []),
+              *([f"xpout_load vdd 0 {pout} pout_n pout_driver"] if pout == "pout" else []),
               "* no operating point (uic): sync holds the counters from the start",
               f".tran 1p {DIVIDER_STOP:g} 0 2p uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
