@@ -169,9 +169,10 @@ def dco_bench(env, sources, vdd, drivers=True):
 
 # DCO surface
 
-# Each band is one transient: fine 0, 512 and 1023 in turn, each held for SEGMENT_SETTLE and four periods
-SEGMENT_SETTLE = 0.25e-9
-FIRST_SETTLE = 0.5e-9
+# Each band is one transient: fine 0, 512 and 1023 in turn, each held for SEGMENT_SETTLE and four periods.
+# The ring takes about a nanosecond to settle from its kicked start, a fine step about a tenth of that.
+SEGMENT_SETTLE = 0.3e-9
+FIRST_SETTLE = 1.2e-9
 SEGMENT_PERIODS = 4
 
 

@@ -114,7 +114,6 @@ def figures(outputs):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fit-from", help="a fit JSON in place of the transistor runs (while designing)")
-    parser.add_argument("--write-fit", help="also write the fit JSON here, with its generator named in it")
     parser.add_argument("--fit-only", action="store_true", help="stop after the fits")
     parser.add_argument("--only", help="run only the cases whose label starts with this (while designing)")
     arguments = parser.parse_args()
@@ -131,10 +130,6 @@ def main():
         model.check_fit(fit)
     fit_spice = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     (folder / "model_fit.json").write_text(json.dumps(fit, indent=1) + "\n")
-    if arguments.write_fit:
-        named = {"generator": f"python3 benches/model/run.py --fit-only --write-fit {arguments.write_fit}, run by "
-                              f"signoff sim signoff/tileclock.toml model --corner {corner}; do not edit"} | fit
-        Path(arguments.write_fit).write_text(json.dumps(named, indent=1) + "\n")
     print_fit(fit)
     if arguments.fit_only:
         return 0
