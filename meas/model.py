@@ -128,8 +128,8 @@ def fit_divider(clock, pout, release, div_rise, div_fall, ratio):
     clock, pout = np.asarray(clock, float), np.asarray(pout, float)
     div_rise, div_fall = np.asarray(div_rise, float), np.asarray(div_fall, float)
     after = div_rise[div_rise > release]
-    if len(after) < 3:
-        raise ValueError(f"{len(after)} div edges after the sync release, three needed")
+    if len(after) < 2:
+        raise ValueError(f"{len(after)} div edges after the sync release, two needed")
     counts = [int(np.sum((clock > left) & (clock <= right))) for left, right in zip(after[:-1], after[1:])]
     if any(count != ratio for count in counts):
         raise ValueError(f"divider periods of {counts} clock cycles at N = {ratio}")

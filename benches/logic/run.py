@@ -111,7 +111,7 @@ class Bench:
         results, errors = model.parse_results(done.stdout)
         if len(results) != 1 or errors:
             raise RuntimeError(f"{label}: {len(results)} results and {errors} model errors (see {log})")
-        return results[0]
+        return Result(results[0])
 
     def loop(self, label, fit_name, fit, case, **arguments):
         plusargs = [f"+fit={self.fit_file(fit_name, fit)}", f"+case={case}"]
@@ -123,11 +123,19 @@ def locked(result, limit=COLD_NS):
     return result.get("ns", "none") != "none" and float(result["ns"]) <= limit and result.get("held") == "1"
 
 
+class Result(dict):
+    """A case's result; a key that a short result (no lock before the step) lacks reads "none"."""
+
+    def __missing__(self, key):
+        return "none"
+
+
 def number(result, key):
-    value = result.get(key)
-    if value is None:
-        raise ValueError(f"result without {key}: {result}")
-    return float(value)
+    """The value as a number, NaN when the case gave none, so that every comparison with it fails."""
+    try:
+        return float(result[key])
+    except ValueError:
+        return math.nan
 
 
 class Cases:
@@ -194,21 +202,22 @@ def run_cases(bench, fit):
     result = cases.loop("ratio_before_enable", "ratio_before_enable", second=second)
     cases.judge(f"RATIO {second} written before enable", locked(result) and
                 number(result, "b") * 4 + number(result, "a") == second and result["unknown"] == "0",
-                f"lock at {result['ns']} ns with N = {4 * int(result['b']) + int(result['a'])}")
+                f"lock at {result['ns']} ns with N = {4 * number(result, 'b') + number(result, 'a'):.0f}")
     result = cases.loop("ratio_during_search", "ratio_during_search", ratio=ratios[0], second=second)
     cases.judge(f"RATIO {ratios[0]} then {second} during the band search", locked(result) and
                 number(result, "b") * 4 + number(result, "a") == second and result["unknown"] == "0",
-                f"lock {result['ns']} ns after the second write with N = {4 * int(result['b']) + int(result['a'])}")
+                f"lock {result['ns']} ns after the second write with N = {4 * number(result, 'b') + number(result, 'a'):.0f}")
     start = ratios[len(ratios) // 2 - 1] if len(ratios) > 2 else ratios[0]
     result = cases.loop("ratio_during_relock", "ratio_during_relock", ratio=start, to=start + 1, second=start + 2)
     cases.judge(f"RATIO {start + 1} then {start + 2} during the relock from {start}", locked(result, 1000.0) and
                 number(result, "b") * 4 + number(result, "a") == start + 2 and result["unknown"] == "0",
-                f"lock {result['ns']} ns after the second write with N = {4 * int(result['b']) + int(result['a'])}")
+                f"lock {result['ns']} ns after the second write with N = {4 * number(result, 'b') + number(result, 'a'):.0f}")
 
     # DR3: KCAL = 18 moves the integrator by 910 +- 1 steps for one ratio
     band, scale = placed(fit, middle, 50)
+    # under override the move lands wherever it goes, so the whole 910 steps can be seen from fine 50
     result = cases.loop("dr3_kcal18", "kcal_move", ratio=middle, to=middle + 1, kcal=18, scale=f"{scale:.6f}",
-                        override=1, band=band, fine=50, gear=5)
+                        override=1, band=band, fine=50, gear=5, release_override=0)
     cases.judge("DR3 KCAL = 18 moves 910 +- 1 fine steps for dN = 1", abs(number(result, "move") - 910) <= 1,
                 f"largest one-cycle move of FINE {result['move']}")
 
@@ -220,7 +229,8 @@ def run_cases(bench, fit):
         for offset in (3, -3):
             result = cases.loop(f"l3_{start}_{end}_{offset}", "relock", ratio=start, to=end, kcal_offset=offset)
             shifts.append((f"{start} to {end}, KCAL {offset:+d}", result))
-    worst = max(int(result.get("up_shifts", 99)) for _, result in shifts)
+    counts = [number(result, "up_shifts") for _, result in shifts]
+    worst = math.nan if any(math.isnan(count) for count in counts) else max(counts)
     cases.judge("L3 up-shifts from the 20 ps step and the feed-forward and jump residuals", worst <= 1,
                 ", ".join(f"{label}: {result.get('up_shifts')}" for label, result in shifts))
 
@@ -230,14 +240,14 @@ def run_cases(bench, fit):
             band, scale = placed(fit, middle, code)
             result = cases.loop(f"l4_code{code}_gear{gear}", "watch", ratio=middle, scale=f"{scale:.6f}", override=1,
                                 band=band, fine=code, gear=gear)
-            cases.judge(f"L4 start at fine {code} from gear {gear}", locked(result) and int(result["lol"]) <= 1,
+            cases.judge(f"L4 start at fine {code} from gear {gear}", locked(result) and number(result, "lol") <= 1,
                         f"lock {result['ns']} ns, lol {result['lol']}, band moves {result['band_moves']}")
 
     # P3: a 1 % step from code 150 locks again after at most one lol
     band, scale = placed(fit, middle, 150)
     result = cases.loop("p3_step", "freqstep", ratio=middle, percent=1, scale=f"{scale:.6f}", override=1, band=band,
                         fine=150, gear=5)
-    cases.judge("P3 1 % step from fine 150", locked(result) and int(result["lol"]) <= 1,
+    cases.judge("P3 1 % step from fine 150", locked(result) and number(result, "lol") <= 1,
                 f"relock {result['ns']} ns, lol {result['lol']}, band moves {result['band_moves']}")
 
     # P1: the 20 ps step keeps lock; a 1 % step drops it within 40 cycles
@@ -246,14 +256,14 @@ def run_cases(bench, fit):
                 and result["locked"] == "1", f"drops {result['lock_drops']}, lol {result['lol']}, longest run "
                 f"{result['longest_run']}")
     result = cases.loop("p1_step1pct", "freqstep", ratio=middle, percent=1)
-    drop = int(result["drop_cycles"])
+    drop = number(result, "drop_cycles")
     cases.judge("P1 1 % step drops lock within 40 cycles", 0 < drop <= 40,
-                f"lock dropped after {drop} cycles" if drop > 0 else "lock never dropped")
+                f"lock dropped after {drop:.0f} cycles" if drop > 0 else "lock never dropped")
 
     # fcount: exact counts over 256 ns at pout 0.7 and 1.93 GHz
     for ghz in (0.7, 1.93):
         result = bench.run(f"fcount_{ghz}", bench.fcount_vvp, [f"+pout_ghz={ghz}"])
-        cases.judge(f"fcount exact at pout {ghz} GHz", int(result["checked"]) >= 4 and result["wrong"] == "0",
+        cases.judge(f"fcount exact at pout {ghz} GHz", number(result, "checked") >= 4 and result["wrong"] == "0",
                     f"{result['checked']} windows, {result['wrong']} wrong")
 
     # a target beyond the fitted surface: cal_fail, never lock
@@ -269,7 +279,7 @@ def run_cases(bench, fit):
         scale *= factor
         result = cases.loop(f"rail_{rail}", "watch", ratio=middle, scale=f"{scale:.6f}", override=1, band=band,
                             fine=code, gear=5)
-        cases.judge(f"integrator at the {rail} rail moves a band and locks", locked(result) and int(result["lol"]) <= 1,
+        cases.judge(f"integrator at the {rail} rail moves a band and locks", locked(result) and number(result, "lol") <= 1,
                     f"lock {result['ns']} ns, lol {result['lol']}, band moves {result['band_moves']}")
     return cases
 

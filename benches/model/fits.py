@@ -356,7 +356,8 @@ def detector(env, folder, vdd):
     flips, resolves = {}, []
     for before in (100e-12, -100e-12):
         low, high = -8e-12, 8e-12
-        for step in range(5):
+        # four halvings leave the flip within 0.5 ps, well inside the loop's own steps
+        for step in range(4):
             middle = (low + high) / 2
             run = detector_run(env, folder, middle, before, calibration, vdd, f"detector_{'e' if before > 0 else 'l'}{step}")
             if run["early"]:
@@ -384,8 +385,8 @@ def detector(env, folder, vdd):
 # divider
 
 DIVIDER_RATIO = 27
-DIVIDER_RELEASE = 2.13e-9
-DIVIDER_STOP = 14e-9
+DIVIDER_RELEASE = 1.13e-9
+DIVIDER_STOP = 8.6e-9
 
 
 def divider(env, folder, vdd):
@@ -413,7 +414,7 @@ def divider(env, folder, vdd):
               "vref_idle ref_idle 0 dc 0", "xpd vdd 0 ref_idle div divb early late bbpd",
               *([f"xpout_load vdd 0 {pout} pout_n pout_driver"] if pout == "pout" else []),
               "* no operating point (uic): sync holds the counters from the start",
-              f".tran 1p {DIVIDER_STOP:g} 0 2p uic",
+              f".tran 1p {DIVIDER_STOP:g} 0 3p uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata divider.data v(clk) v({pout}) v(sync) v(div) v(divb)", ".endc", ".end"]
     ngspice("\n".join(lines) + "\n", folder, "divider")

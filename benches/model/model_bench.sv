@@ -471,8 +471,12 @@ module model_bench;
         end
 
         if (elapsed < 0.0 || !held) begin
-            finish_case($sformatf("ratio=%0d to=%0d step_ps=%0.0f percent=%0.2f ns=none reason=no_lock_before_the_case",
-                                  ratio, to, step_ps, percent));
+            if (name == "relock" || name == "ratio_during_relock" || name == "kcal_move")
+                finish_case($sformatf("from=%0d to=%0d kcal_offset=%0d ns=none reason=no_lock_before_the_step", ratio, to,
+                                      kcal_offset));
+            else
+                finish_case($sformatf("ratio=%0d step_ps=%0.0f percent=%0.2f ns=none reason=no_lock_before_the_step",
+                                      ratio, step_ps, percent));
             return;
         end
 
@@ -557,8 +561,9 @@ module model_bench;
         // Feed-forward move with KCAL forced: the integrator steps by dN * 16384 / KCAL in one cycle
         if (name == "kcal_move") begin
             int step, largest;
+            // the reciprocal of KCAL takes a few cycles of division
             write_register(KCAL, 16'(kcal_value));
-            repeat (4) @(posedge clk);
+            repeat (40) @(posedge clk);
             read_register(FINE, code_before);
             write_register(RATIO, 16'(to));
             largest = 0;
