@@ -169,16 +169,16 @@ def dco_bench(env, sources, vdd, drivers=True):
 
 # DCO surface
 
-# Each band is one transient: fine 0, 512 and 1023 in turn, each held for SEGMENT_SETTLE and four periods.
+# Each band is one transient: fine 0, 512 and 1023 in turn, each held for SEGMENT_SETTLE and three periods.
 # The ring takes about a nanosecond to settle from its kicked start, a fine step about a tenth of that.
 SEGMENT_SETTLE = 0.3e-9
 FIRST_SETTLE = 1.2e-9
-SEGMENT_PERIODS = 4
+SEGMENT_PERIODS = 3
 
 
 def segment_times(slowest):
     """Start of each fine code's segment and the run's end, for a band no slower than slowest (Hz)."""
-    length = SEGMENT_SETTLE + (SEGMENT_PERIODS + 1.5) / slowest
+    length = SEGMENT_SETTLE + (SEGMENT_PERIODS + 1) / slowest
     starts = [FIRST_SETTLE - SEGMENT_SETTLE + k * length for k in range(len(FINE_CODES))]
     return starts, starts[-1] + length
 
@@ -223,16 +223,13 @@ def band_run(env, folder, band, slowest, fastest, vdd):
 
 
 def surface(env, folder, vdd):
-    """{band: [f at each of FINE_CODES]} in Hz. The first run bounds the range with a short step; each band's
-    time step then holds 50 a cycle at 1.15 times its top frequency, taken geometrically between the ends."""
-    top = band_run(env, folder, BANDS - 1, 2.5e9, 12.0e9, vdd)
-    bottom = band_run(env, folder, 0, top[0] / 3.2, top[-1], vdd)
-    found = {0: bottom, BANDS - 1: top}
-    for band in range(1, BANDS - 1):
-        share = band / (BANDS - 1)
-        fastest = 1.15 * bottom[-1] * (top[-1] / bottom[-1]) ** share
-        slowest = 0.85 * bottom[0] * (top[0] / bottom[0]) ** share
-        found[band] = band_run(env, folder, band, slowest, fastest, vdd)
+    """{band: [f at each of FINE_CODES]} in Hz, from band 31 down. Each band's run is bounded by the band above
+    it (a band never overlaps the one above by more than its own range, and lies within 15 % of it), so its
+    time step holds 50 a cycle at its top frequency; band 31 is only known to lie between 4 and 12 GHz."""
+    found = {BANDS - 1: band_run(env, folder, BANDS - 1, 4.0e9, 12.0e9, vdd)}
+    for band in range(BANDS - 2, -1, -1):
+        above = found[band + 1]
+        found[band] = band_run(env, folder, band, 0.85 * above[0], 1.02 * above[-1], vdd)
     return found
 
 

@@ -485,6 +485,7 @@ module model_bench;
             if (kcal_offset != 0) begin
                 read_register(KCAL, value);
                 write_register(KCAL, value + 16'(kcal_offset));
+                repeat (40) @(posedge clk);
             end
             start_counting();
             write_register(RATIO, 16'(to));
