@@ -241,14 +241,16 @@ def run_cases(bench, fit):
             result = cases.loop(f"l4_code{code}_gear{gear}", "watch", ratio=middle, scale=f"{scale:.6f}", override=1,
                                 band=band, fine=code, gear=gear)
             cases.judge(f"L4 start at fine {code} from gear {gear}", locked(result) and number(result, "lol") <= 1,
-                        f"lock {result['ns']} ns, lol {result['lol']}, band moves {result['band_moves']}")
+                        f"lock {result['ns']} ns, lol {result['lol']}, band moves {result['band_moves']}, "
+                        f"searches {result['searches']}")
 
     # P3: a 1 % step from code 150 locks again after at most one lol
     band, scale = placed(fit, middle, 150)
     result = cases.loop("p3_step", "freqstep", ratio=middle, percent=1, scale=f"{scale:.6f}", override=1, band=band,
                         fine=150, gear=5)
-    cases.judge("P3 1 % step from fine 150", locked(result) and number(result, "lol") <= 1,
-                f"relock {result['ns']} ns, lol {result['lol']}, band moves {result['band_moves']}")
+    cases.judge("P3 1 % step from fine 150, no recalibration", locked(result) and number(result, "lol") <= 1
+                and result["searches"] == "0", f"relock {result['ns']} ns, lol {result['lol']}, band moves "
+                f"{result['band_moves']}, searches {result['searches']}")
 
     # P1: the 20 ps step keeps lock; a 1 % step drops it within 40 cycles
     result = cases.loop("p1_step20", "refstep", ratio=middle, step_ps=20)
@@ -273,14 +275,13 @@ def run_cases(bench, fit):
     cases.judge("target out of reach ends in cal_fail without lock", result["cal_fail"] == "1" and result["ns"] == "none",
                 f"cal_fail {result['cal_fail']} after {result['cycles']} cycles, lock {result['ns']}")
 
-    # integrator rails: a target just past either end of the preset band
-    for rail, code, factor in (("top", 1023, 1.02), ("bottom", 0, 0.98)):
-        band, scale = placed(fit, middle, code)
-        scale *= factor
-        result = cases.loop(f"rail_{rail}", "watch", ratio=middle, scale=f"{scale:.6f}", override=1, band=band,
-                            fine=code, gear=5)
-        cases.judge(f"integrator at the {rail} rail moves a band and locks", locked(result) and number(result, "lol") <= 1,
-                    f"lock {result['ns']} ns, lol {result['lol']}, band moves {result['band_moves']}")
+    # integrator rails: from lock, a frequency step that needs a code 2 % past either end of the band
+    for rail, label in ((1, "top"), (0, "bottom")):
+        result = cases.loop(f"rail_{label}", "railstep", ratio=middle, rail=rail)
+        cases.judge(f"integrator at the {label} rail moves a band and locks again", locked(result, 2000.0)
+                    and number(result, "lol") <= 1 and result["searches"] == "0",
+                    f"relock {result['ns']} ns, lol {result['lol']}, band moves {result['band_moves']}, "
+                    f"searches {result['searches']}")
     return cases
 
 

@@ -123,7 +123,17 @@ module model_bench;
 
     real write_time;
 
+    // One user of the register port at a time: the case, the lol monitor and the override release
+    bit bus = 1'b0;
+
+    task automatic claim();
+        while (bus)
+            @(posedge clk);
+        bus = 1'b1;
+    endtask
+
     task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+        claim();
         @(negedge clk);
         reg_write      = 1'b1;
         reg_address    = address;
@@ -132,13 +142,16 @@ module model_bench;
         write_time = $realtime;
         #1;
         reg_write = 1'b0;
+        bus       = 1'b0;
     endtask
 
     task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+        claim();
         @(negedge clk);
         reg_address = address;
         #1;
         data = reg_read_data;
+        bus  = 1'b0;
     endtask
 
     // Phase error: the divider's rising edge against the reference edge, read half a cycle later
@@ -198,7 +211,33 @@ module model_bench;
         previous_band  = band;
     end
 
-    always @(posedge lol) lol_count++;
+    // lol is sticky, so each one is counted and cleared, and the next shows again
+    always @(posedge lol) begin
+        lol_count++;
+        claim();
+        @(negedge clk);
+        reg_write      = 1'b1;
+        reg_address    = CLEAR;
+        reg_write_data = 16'h0002;
+        @(posedge clk);
+        #1;
+        reg_write = 1'b0;
+        bus       = 1'b0;
+    end
+
+    // Band searches after the first lock: a recalibration
+    int  searches = 0;
+    bit  was_locked_once = 1'b0;
+    logic [3:0] previous_state = '0;
+
+    always @(posedge clk) begin
+        #2;
+        if (lock === 1'b1)
+            was_locked_once = 1'b1;
+        if (was_locked_once && state == 4'd2 && previous_state != 4'd2)
+            searches++;
+        previous_state = state;
+    end
 
     // Unknown outputs once the logic is out of reset
     int  unknown_cycles = 0;
@@ -324,16 +363,7 @@ module model_bench;
     // After an override start the loop runs on without override once the divider is released
     always @(negedge sync) begin
         if (override && release_override) begin
-            @(negedge clk);
-            #1;
-            if (!reg_write) begin
-                reg_write      = 1'b1;
-                reg_address    = CTRL;
-                reg_write_data = 16'(BIAS_WAIT << 8) | 16'h0001;
-                @(posedge clk);
-                #1;
-                reg_write = 1'b0;
-            end
+            write_register(CTRL, 16'(BIAS_WAIT << 8) | 16'h0001);
         end
     end
 
@@ -365,8 +395,8 @@ module model_bench;
     endfunction
 
     task automatic finish_case(input string result);
-        $display("result case=%0s %0s first_error_ps=%0.1f cal_fail=%0d mean_error_ppm=%0.1f", name, result,
-                 first_seen ? first_error : 1.0e6, cal_fail, mean_error * 1.0e6);
+        $display("result case=%0s %0s first_error_ps=%0.1f cal_fail=%0d mean_error_ppm=%0.1f searches=%0d", name, result,
+                 first_seen ? first_error : 1.0e6, cal_fail, mean_error * 1.0e6, searches);
         $display("model_errors = %0d", dco_errors + divider_errors + detector_errors);
     endtask
 
@@ -531,6 +561,34 @@ module model_bench;
                 hold_lock(HOLD, held);
             finish_case($sformatf("ratio=%0d percent=%0.2f drop_cycles=%0d ns=%0s held=%0d lol=%0d band_moves=%0d up_shifts=%0d",
                                   ratio, percent, drop, number(elapsed), held, lol_count, band_moves, up_shifts));
+            return;
+        end
+
+        // From a calibrated lock: the integrator is loaded next to one rail (+rail=1 the top) and the DCO scaled
+        // so that the band would need a code 2 % past that rail
+        if (name == "railstep") begin
+            real needed, edge_frequency, new_scale;
+            int  rail;
+            if (!$value$plusargs("rail=%d", rail))
+                rail = 1;
+            needed         = (4 * b + a) * 1.0e12 / PERIOD;
+            edge_frequency = dco.code_frequency(band, rail ? 1023 : 0);
+            new_scale      = needed / (edge_frequency * (rail ? 1.02 : 0.98));
+            start_counting();
+            write_register(CTRL, 16'(BIAS_WAIT << 8) | 16'h0009);
+            write_register(FINE, rail ? 16'd1010 : 16'd13);
+            dco.set_scale(new_scale);
+            write_register(CTRL, 16'(BIAS_WAIT << 8) | 16'h0001);
+            relock = write_time;
+            wait_unlock(200, drop);
+            elapsed = -1.0;
+            if (drop >= 0)
+                wait_lock(RELOCK_LIMIT + 375, elapsed, relock);
+            held = 1'b0;
+            if (elapsed >= 0.0)
+                hold_lock(HOLD, held);
+            finish_case($sformatf("ratio=%0d rail=%0d scale=%0.5f drop_cycles=%0d ns=%0s held=%0d lol=%0d band_moves=%0d up_shifts=%0d",
+                                  ratio, rail, new_scale, drop, number(elapsed), held, lol_count, band_moves, up_shifts));
             return;
         end
 
