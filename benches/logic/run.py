@@ -294,8 +294,8 @@ def main():
     with tempfile.TemporaryDirectory() as scratch:
         bench = Bench(folder if folder and Path(folder).is_dir() else scratch)
         cases = run_cases(bench, fit)
-    print(f"logic.failures = {cases.failures}")
-    print(f"logic.cases = {cases.cases}")
+    print(f"failures = {cases.failures}")
+    print(f"cases = {cases.cases}")
     return 0
 
 

@@ -14,6 +14,7 @@ def main(source, target):
     if fit["corner"] != "tt":
         raise SystemExit(f"{source}: a fit of corner {fit['corner']}, tt needed")
     named = {"generator": "make model-fit-tt (benches/logic/write_fit.py from the model bench's tt run); do not edit"}
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
     Path(target).write_text(json.dumps(named | fit, indent=1) + "\n")
 
 

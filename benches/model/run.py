@@ -73,12 +73,12 @@ def run_case(vvp, fit_file, label, plusargs, folder):
 
 def print_fit(fit):
     for key in model.FIT_KEYS:
-        print(f"model.{key} = {fit[key]:.4g}")
-    print(f"model.divider_duty_pct = {fit['divider_duty_pct']:.2f}")
+        print(f"{key} = {fit[key]:.4g}")
+    print(f"divider_duty_pct = {fit['divider_duty_pct']:.2f}")
     low = min(values[0] for values in fit["surface_hz"].values())
     high = max(values[2] for values in fit["surface_hz"].values())
-    print(f"model.surface_fmin_ghz = {low / 1e9:.4f}")
-    print(f"model.surface_fmax_ghz = {high / 1e9:.4f}")
+    print(f"surface_fmin_ghz = {low / 1e9:.4f}")
+    print(f"surface_fmax_ghz = {high / 1e9:.4f}")
 
 
 def figures(outputs):
@@ -88,26 +88,40 @@ def figures(outputs):
         print("case " + " ".join(f"{key}={value}" for key, value in result.items()))
     for result in results:
         if result["case"] == "cold" and result.get("ns", "none") != "none":
-            print(f"model.coldstart_n{result['ratio']}_ns = {result['ns']}")
+            print(f"coldstart_n{result['ratio']}_ns = {result['ns']}")
         if result["case"] == "relock" and result.get("kcal_offset") == "0" and result.get("ns", "none") != "none":
-            print(f"model.relock_{result['from']}_{result['to']}_ns = {result['ns']}")
-    shifts = [int(result["up_shifts"]) for result in results if "up_shifts" in result]
-    print(f"model.up_shifts_max = {max(shifts)}")
+            print(f"relock_{result['from']}_{result['to']}_ns = {result['ns']}")
+    # L3: up-shifts after a cold start, a ratio step or the 20 ps step (a 1 % step needs them)
+    shifts = [int(result["up_shifts"]) for result in results if "up_shifts" in result and (
+        result["case"] in ("cold", "relock") or result["case"] == "refstep" and abs(float(result["step_ps"])) == 20)]
+    if shifts:
+        print(f"up_shifts_max = {max(shifts)}")
+    for result in results:
+        if result["case"] == "refstep":
+            step = int(float(result["step_ps"]))
+            label = f"refstep_n{result['ratio']}_{'m' if step < 0 else 'p'}{abs(step)}ps"
+            print(f"{label}_lock_drops = {result['lock_drops']}")
+            print(f"{label}_lol = {result['lol']}")
+            print(f"{label}_longest_run = {result['longest_run']}")
+        if result["case"] == "freqstep" and result.get("drop_cycles", "-1") != "-1":
+            percent = float(result["percent"])
+            print(f"freqstep_n{result['ratio']}_{'m' if percent < 0 else 'p'}{abs(percent):.0f}pct_drop_cycles = "
+                  f"{result['drop_cycles']}")
     try:
         worst, ratio = model.coldstart_worst(results)
-        print(f"model.coldstart_ns = {worst:.1f}")
-        print(f"model.coldstart_worst_ratio = {ratio}")
+        print(f"coldstart_ns = {worst:.1f}")
+        print(f"coldstart_worst_ratio = {ratio}")
     except model.CaseError as error:
         print(f"cold start figure withheld: {error}")
     try:
         worst, start, end = model.relock_worst(results)
-        print(f"model.relock_ns = {worst:.1f}")
-        print(f"model.relock_worst_from = {start}")
-        print(f"model.relock_worst_to = {end}")
+        print(f"relock_ns = {worst:.1f}")
+        print(f"relock_worst_from = {start}")
+        print(f"relock_worst_to = {end}")
         print(f"slowest one-ratio step: {start} to {end}, {worst:.1f} ns")
     except model.CaseError as error:
         print(f"relock figure withheld: {error}")
-    print(f"model.errors = {errors}")
+    print(f"model_errors = {errors}")
     return errors
 
 
@@ -146,7 +160,7 @@ def main():
         results, errors = model.parse_results("\n".join(outputs))
         for result in results:
             print("case " + " ".join(f"{key}={value}" for key, value in result.items()))
-        print(f"model.errors = {errors}")
+        print(f"model_errors = {errors}")
         return int(errors > 0)
     errors = figures(outputs)
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
