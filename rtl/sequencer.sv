@@ -1,13 +1,10 @@
-// Start-up, calibration and ratio changes. After the bias wait the band is
-// found by a binary search that counts pout with A = 0 and the fine code at mid
-// scale; each count is stored with its band and the nearer of the two bands
-// around the target is taken. Two counts at fine 0 and 1023 give KCAL, whose
-// reciprocal sets the fine preset, the ratio feed-forward and the band spacing
-// in fine steps. In tracking, a new ratio loads at once with the integrator
-// moved by dN * 16384 / KCAL; a move that leaves the guard band jumps to the
-// band and fine code predicted from the stored spacing, which grows in
-// proportion to the frequency (a period-linear bank under a DAC whose gain is a
-// share of the frequency). Under override the codes come from the registers.
+// Start-up, calibration and ratio changes. After the bias wait a binary search
+// counts pout with A = 0 at mid fine, stores each count with its band and takes
+// the band whose count lies nearer the target; two counts at fine 0 and 1023 then
+// give KCAL and the fine preset. In tracking a new ratio loads at once with the
+// integrator moved by dN * 16384 / KCAL, and a move that would leave the guard
+// band jumps by whole band spacings from a period-linear fit of the stored counts.
+// A lost loop moves one band, or calibrates again when it is lost twice in a row.
 
 module sequencer #(
     parameter bit RESET_ENABLE   = 1'b0,
@@ -46,6 +43,9 @@ module sequencer #(
     input  logic               lost_rail,
     input  logic               lost_guard,
     input  logic               lost_high,
+    input  logic               dropped,
+    input  logic               lost_count,
+    input  logic               count_short,
 
     // Frequency counter
     input  logic [8:0]         count,
@@ -63,6 +63,7 @@ module sequencer #(
     output logic [17:0]        filter_load_value,
     output logic               filter_shift,
     output logic signed [20:0] filter_shift_value,
+    output logic signed [20:0] code_offset,
     output logic               gear_set,
     output logic [2:0]         gear_set_value,
     output logic               lock_clear,
@@ -92,10 +93,11 @@ module sequencer #(
     localparam logic [1:0] READ = 2'd3;
 
     // Divisions
-    localparam logic [1:0] NO_JOB          = 2'd0;
-    localparam logic [1:0] RECIP_FROM_KCAL = 2'd1;
-    localparam logic [1:0] REFINE          = 2'd2;
-    localparam logic [1:0] KCAL_FROM_RECIP = 2'd3;
+    localparam logic [2:0] NO_JOB          = 3'd0;
+    localparam logic [2:0] RECIP_FROM_KCAL = 3'd1;
+    localparam logic [2:0] REFINE          = 3'd2;
+    localparam logic [2:0] KCAL_FROM_RECIP = 3'd3;
+    localparam logic [2:0] SPACING         = 3'd4;
 
     localparam logic [4:0]  BAND_RESET     = RESET_BAND;
     localparam logic [5:0]  N_RESET        = RESET_RATIO;
@@ -149,7 +151,6 @@ module sequencer #(
     logic [2:0]  entries, entries_next;
     logic        store;
     logic [10:0] store_value;
-    logic [4:0]  chosen, chosen_next;
     logic [10:0] other_value, other_value_next;
 
     // Calibration results
@@ -164,6 +165,7 @@ module sequencer #(
     logic [8:0]  timer_lock, timer_lock_next;
     logic        relock, relock_next;
     logic        lol_in_row, lol_in_row_next;
+    logic        locked_once, locked_once_next;
     logic        lock_previous;
 
     // Ratio change
@@ -172,6 +174,7 @@ module sequencer #(
     logic signed [26:0] jump_value, jump_value_next;
     logic [4:0]  jump_band, jump_band_next;
     logic [17:0] jump_spacing, jump_spacing_next;
+    logic [2:0]  jump_resume, jump_resume_next;
     logic        single_step, single_step_next;
     logic [17:0] origin, origin_next;
     logic signed [6:0] step_delta, step_delta_next;
@@ -180,7 +183,11 @@ module sequencer #(
     logic        divide_start, divide_busy, divide_done, divide_overflow;
     logic [22:0] divide_dividend;
     logic [19:0] divide_divisor, divide_quotient;
-    logic [1:0]  job, job_next;
+    logic [2:0]  job, job_next;
+    logic        spacing_stale, spacing_stale_next, unit_stale, unit_stale_next;
+    logic [10:0] far_value, far_value_next;
+    logic [4:0]  far_distance, far_distance_next;
+    logic [5:0]  n_cal, n_cal_next;
     logic        recip_stale, recip_stale_next, kcal_stale, kcal_stale_next, refine, refine_next;
     logic [17:0] refine_dividend, refine_dividend_next;
     logic [3:0]  refine_divisor, refine_divisor_next;
@@ -208,6 +215,18 @@ module sequencer #(
         stored = hit;
     endfunction
 
+    // The stored count farthest from a band, with its distance
+    function automatic logic [15:0] farthest(input logic [4:0] from, input logic [5:0] valid,
+                                             input logic [5:0][4:0] bands, input logic [5:0][10:0] values);
+        logic [4:0] distance;
+        farthest = '0;
+        for (int i = 0; i < 6; i++) begin
+            distance = bands[i] > from ? bands[i] - from : from - bands[i];
+            if (valid[i] && distance > farthest[15:11])
+                farthest = {distance, values[i]};
+        end
+    endfunction
+
     // Counting windows: settle, gate of M cycles, result
     logic        result;
     logic [8:0]  target_16, target_32;
@@ -228,8 +247,16 @@ module sequencer #(
     logic [31:0] spacing_product;
     logic [17:0] spacing;
     logic [30:0] unit_product;
+    logic [37:0] recip_product;
+    logic [19:0] recip_here;
+    logic [9:0]  mid_twice;
+    logic [11:0] far_difference;
+    logic [22:0] far_dividend;
+    logic [19:0] far_divisor;
+    logic [31:0] far_spacing;
     logic signed [6:0]  delta;
-    logic signed [26:0] move, move_magnitude, landing;
+    logic signed [26:0] move, move_magnitude, landing, jump_move, jump_move_next;
+    logic signed [20:0] half_kick, jump_kick;
     logic [15:0] move_whole;
     logic [35:0] residual_product;
     logic [15:0] twice_residual;
@@ -238,6 +265,7 @@ module sequencer #(
     logic [24:0] spacing_at_n, spacing_at_request;
     logic [17:0] spacing_now, spacing_new;
     logic        in_band;
+    logic               near_rail, rail_high;
     logic signed [19:0] integrator_change, change_magnitude;
     logic signed [6:0]  delta_magnitude;
 
@@ -262,7 +290,19 @@ module sequencer #(
         spacing         = spacing_product[31:23] != 9'd0 ? TOP : spacing_product[22:5];
 
         // Per unit of N (1/16 of a 1/256 step), since the spacing in fine steps grows with f
-        unit_product = {13'd0, spacing_register} * {18'd0, inverse(n)};
+        unit_product = {13'd0, spacing_register} * {18'd0, inverse(n_cal)};
+
+        // KCAL grows with the frequency, so its reciprocal is taken to the present N
+        recip_product = {18'd0, recip} * {32'd0, n_cal} * {25'd0, inverse(n)};
+
+        // Period-linear slope from the chosen band's mid count (twice, from the KCAL counts) to
+        // the farthest stored band: a spacing of c (c - c_far) / (c_far d) counts a band
+        mid_twice       = {1'b0, count_low} + {1'b0, count_high};
+        far_difference  = {2'd0, mid_twice} > {far_value, 1'b0} ? {2'd0, mid_twice} - {far_value, 1'b0}
+                                                                 : {far_value, 1'b0} - {2'd0, mid_twice};
+        far_dividend    = {3'd0, mid_twice} * {11'd0, far_difference};
+        far_divisor     = {9'd0, far_value} * {15'd0, far_distance};
+        far_spacing     = {12'd0, divide_quotient} * {12'd0, recip};
 
         spacing_at_n       = {6'd0, spacing_unit} * {19'd0, n};
         spacing_at_request = {6'd0, spacing_unit} * {19'd0, request_n};
@@ -271,14 +311,20 @@ module sequencer #(
 
         // Feed-forward of a ratio change
         delta      = $signed({1'b0, request_n}) - $signed({1'b0, n});
-        move       = $signed({{7{delta[6]}}, delta}) * $signed({7'd0, recip});
+        move       = $signed({{7{delta[6]}}, delta}) * $signed({7'd0, recip_here});
         landing    = $signed({9'd0, integrator}) + move;
         move_magnitude = move[26] ? -move : move;
+
+        // The new code lands half a reference period before the new ratio starts. Half the
+        // move for that first cycle cancels the phase kick of (dN / N) T / 2.
+        half_kick = move > 27'sd524287 ? -21'sd262143 : move < -27'sd524287 ? 21'sd262143 : -move[21:1];
+        jump_kick = -jump_move[21:1];
         move_whole     = move_magnitude[23:8];
 
-        // Resume at the gear whose K_P is at least twice the residual (2/KCAL of the move)
+        // Resume at the gear whose K_P is at least twice the residual, a count of KCAL's
+        // share of the move
         residual_product = {20'd0, move_whole} * {16'd0, recip};
-        twice_residual   = residual_product[35:20];
+        twice_residual   = {1'b0, residual_product[35:21]};
         if (twice_residual > 16'd64)
             resume_gear = 3'd0;
         else if (twice_residual > 16'd16)
@@ -295,7 +341,12 @@ module sequencer #(
         resume_margin = 27'sd65536 >>> {resume_gear, 1'b0};
         in_band       = landing >= GUARD_LOW + resume_margin && landing < GUARD_HIGH - resume_margin;
         jump_distance = jump_value < $signed({9'd0, MID}) ? jump_value - GUARD_LOW : GUARD_HIGH - jump_value;
-        jump_gear     = jump_distance >= 27'sd65536 ? 3'd0 : 3'd1;
+        jump_gear     = jump_resume != 3'd0 ? jump_resume : jump_distance >= 27'sd65536 ? 3'd0 : 3'd1;
+
+        // A long run in high gear that has reached the guard band counts as a rail, and
+        // so does a count that is far off
+        near_rail = lost_count || integrator < GUARD_LOW[17:0] || integrator >= GUARD_HIGH[17:0];
+        rail_high = lost_count ? count_short : run_lost ? integrator >= MID : lost_high;
 
         integrator_change = $signed({2'b00, integrator}) - $signed({2'b00, origin});
         change_magnitude  = integrator_change < 20'sd0 ? -integrator_change : integrator_change;
@@ -323,7 +374,6 @@ module sequencer #(
         entries_next          = entries;
         store                 = 1'b0;
         store_value           = '0;
-        chosen_next           = chosen;
         other_value_next      = other_value;
         count_low_next        = count_low;
         count_high_next       = count_high;
@@ -331,16 +381,24 @@ module sequencer #(
         recip_next            = recip;
         spacing_register_next = spacing_register;
         spacing_unit_next     = spacing_unit;
+        spacing_stale_next    = spacing_stale;
+        unit_stale_next       = unit_stale;
+        far_value_next        = far_value;
+        far_distance_next     = far_distance;
+        n_cal_next            = n_cal;
         cal_done_next         = cal_done;
         cal_fail_next         = cal_fail;
         timer_lock_next       = timer_lock;
         relock_next           = relock;
         lol_in_row_next       = lol_in_row;
+        locked_once_next      = locked_once;
         request_next          = request || (ratio_write && (state == TRACK || state == JUMP));
         request_n_next        = (ratio_write && (state == TRACK || state == JUMP)) ? ratio : request_n;
         jump_value_next       = jump_value;
         jump_band_next        = jump_band;
         jump_spacing_next     = jump_spacing;
+        jump_resume_next      = jump_resume;
+        jump_move_next        = jump_move;
         single_step_next      = single_step;
         origin_next           = origin;
         step_delta_next       = step_delta;
@@ -356,6 +414,7 @@ module sequencer #(
         filter_load_value  = '0;
         filter_shift       = 1'b0;
         filter_shift_value = '0;
+        code_offset        = '0;
         gear_set           = 1'b0;
         gear_set_value     = '0;
         lock_clear         = 1'b0;
@@ -441,14 +500,13 @@ module sequencer #(
                 end else if (phase == IDLE) begin
                     if (found == 5'd31 || (lookup_low[11] && lookup_high[11])) begin
                         if (found == 5'd31 || distance_low <= distance_high) begin
-                            chosen_next      = found;
                             other_value_next = found == 5'd31 ? lookup_below[10:0] : lookup_high[10:0];
                             band_next        = found;
                         end else begin
-                            chosen_next      = found + 5'd1;
                             other_value_next = lookup_low[10:0];
                             band_next        = found + 5'd1;
                         end
+                        {far_distance_next, far_value_next} = farthest(band_next, entry_valid, entry_band, entry_value);
                         state_next        = KCAL_LOW;
                         filter_load       = 1'b1;
                         filter_load_value = '0;
@@ -499,6 +557,9 @@ module sequencer #(
                         filter_load           = 1'b1;
                         filter_load_value     = preset_value;
                         spacing_register_next = spacing;
+                        n_cal_next            = n;
+                        unit_stale_next       = 1'b1;
+                        spacing_stale_next    = far_distance >= 5'd4;
                         a_next                = n[1:0];
                         cal_done_next         = 1'b1;
                         state_next            = SYNC;
@@ -511,7 +572,6 @@ module sequencer #(
 
             // A is back for one cycle before the divider starts
             SYNC: begin
-                spacing_unit_next = unit_product[30:12];
                 sync_next         = 1'b0;
                 state_next        = TRACK;
                 gear_set          = 1'b1;
@@ -520,10 +580,10 @@ module sequencer #(
             end
 
             TRACK: begin
-                if (timed_out && relock) begin
+                if (timed_out && (relock || locked_once)) begin
                     lol_event         = 1'b1;
                     start_calibration = 1'b1;
-                end else if (run_lost || lost_rail || lost_guard) begin
+                end else if (run_lost || lost_rail || lost_guard || lost_count) begin
                     lol_event        = 1'b1;
                     gear_set         = 1'b1;
                     gear_set_value   = 3'd0;
@@ -531,14 +591,21 @@ module sequencer #(
                     single_step_next = 1'b0;
                     if (override) begin
                         // flag only
-                    end else if (!run_lost && !lol_in_row && (lost_high ? band != 5'd31 : band != 5'd0)) begin
+                    end else if ((!run_lost || near_rail) && !lol_in_row && (rail_high ? band != 5'd31 : band != 5'd0)) begin
+                        // One band toward the side that recentres the fine code
                         lol_in_row_next    = 1'b1;
-                        band_next          = lost_high ? band + 5'd1 : band - 5'd1;
+                        band_next          = rail_high ? band + 5'd1 : band - 5'd1;
                         filter_shift       = 1'b1;
-                        filter_shift_value = lost_high ? -$signed({3'b000, spacing_now}) : $signed({3'b000, spacing_now});
+                        filter_shift_value = rail_high ? -$signed({3'b000, spacing_now}) : $signed({3'b000, spacing_now});
                     end else begin
                         start_calibration = 1'b1;
                     end
+                end else if (dropped) begin
+                    // A frequency step has slipped the phase by up to half a period when lock
+                    // drops, which high gear would turn into a large overshoot; the divider is
+                    // synced again and the loop starts over in high gear
+                    state_next    = SYNC;
+                    sync_next     = 1'b1;
                 end else if (request && !hold) begin
                     request_next = ratio_write;
                     if (delta != 7'sd0) begin
@@ -546,6 +613,7 @@ module sequencer #(
                             filter_shift       = 1'b1;
                             filter_shift_value = move > 27'sd262143 ? 21'sd262143
                                                : move < -27'sd262143 ? -21'sd262143 : move[20:0];
+                            code_offset        = half_kick;
                             n_next             = request_n;
                             a_next             = request_n[1:0];
                             b_next             = request_n[5:2];
@@ -561,6 +629,8 @@ module sequencer #(
                             jump_value_next   = landing;
                             jump_band_next    = band;
                             jump_spacing_next = spacing_new;
+                            jump_resume_next  = resume_gear;
+                            jump_move_next    = move > 27'sd524287 ? 27'sd524287 : move < -27'sd524287 ? -27'sd524287 : move;
                             single_step_next  = 1'b0;
                         end
                         relock_next     = 1'b1;
@@ -570,6 +640,7 @@ module sequencer #(
 
                 // KCAL from the integrator's settled change after a single step
                 if (lock && !lock_previous) begin
+                    locked_once_next = 1'b1;
                     lol_in_row_next  = 1'b0;
                     relock_next      = 1'b0;
                     single_step_next = 1'b0;
@@ -597,6 +668,7 @@ module sequencer #(
                     band_next         = jump_band;
                     filter_load       = 1'b1;
                     filter_load_value = jump_value < 27'sd0 ? 18'd0 : jump_value > 27'sd262143 ? TOP : jump_value[17:0];
+                    code_offset       = jump_kick;
                     n_next            = request_n;
                     a_next            = request_n[1:0];
                     b_next            = request_n[5:2];
@@ -616,7 +688,7 @@ module sequencer #(
         end
 
         // A start that has not locked in time fails
-        if (timed_out && !relock) begin
+        if (timed_out && !relock && !(locked_once && (state == TRACK || state == JUMP))) begin
             start_calibration = 1'b0;
             state_next        = FAIL;
             cal_fail_next     = 1'b1;
@@ -627,8 +699,10 @@ module sequencer #(
 
         // Calibration: N is taken here, the band search starts at mid band and mid fine with A = 0
         if (start_calibration) begin
-            if (timed_out)
+            if (timed_out || locked_once)
                 timer_lock_next = '0;
+            locked_once_next  = 1'b0;
+            spacing_stale_next = 1'b0;
             state_next        = SEARCH;
             n_next            = ratio;
             relock_next       = 1'b0;
@@ -683,14 +757,21 @@ module sequencer #(
             cal_done_next   = 1'b0;
             cal_fail_next   = 1'b0;
             request_next    = 1'b0;
-            relock_next     = 1'b0;
-            lol_in_row_next = 1'b0;
-            timer_lock_next = '0;
+            relock_next      = 1'b0;
+            lol_in_row_next  = 1'b0;
+            locked_once_next = 1'b0;
+            timer_lock_next  = '0;
         end
 
         if (store) begin
             entry_valid_next = entry_valid | (6'd1 << entries);
             entries_next     = entries + 3'd1;
+        end
+
+        // The spacing per unit of N follows every new spacing
+        if (unit_stale) begin
+            spacing_unit_next = unit_product[30:12];
+            unit_stale_next   = 1'b0;
         end
 
         // Divisions, one at a time
@@ -704,15 +785,24 @@ module sequencer #(
                         && divide_quotient <= recip + {2'd0, recip[19:2]}) begin
                         recip_next      = divide_quotient;
                         kcal_stale_next = 1'b1;
+                        n_cal_next      = n;
                     end
                 end
                 KCAL_FROM_RECIP: if (!divide_overflow) kcal_next = divide_quotient[8:0];
+                SPACING: begin
+                    // The quotient is four times the spacing in counts at M = 64, doubled
+                    if (!divide_overflow && far_spacing[31:25] == 7'd0) begin
+                        spacing_register_next = far_spacing[24:7];
+                        unit_stale_next       = 1'b1;
+                    end
+                end
                 default: ;
             endcase
         end
         if (kcal_write) begin
             kcal_next        = written[8:0] < KCAL_FLOOR ? KCAL_FLOOR : written[8:0];
             recip_stale_next = 1'b1;
+            n_cal_next       = n;
         end
 
         divide_start    = 1'b0;
@@ -728,6 +818,12 @@ module sequencer #(
                 divide_divisor  = recip_next;
                 job_next        = KCAL_FROM_RECIP;
                 kcal_stale_next = 1'b0;
+            end else if (spacing_stale_next && !unit_stale_next) begin
+                divide_start       = 1'b1;
+                divide_dividend    = {far_dividend[21:0], 1'b0};
+                divide_divisor     = far_divisor;
+                job_next           = SPACING;
+                spacing_stale_next = 1'b0;
             end else if (refine_next) begin
                 divide_start    = 1'b1;
                 divide_dividend = {5'd0, refine_dividend_next};
@@ -755,7 +851,6 @@ module sequencer #(
             found            <= '0;
             entry_valid      <= '0;
             entries          <= '0;
-            chosen           <= '0;
             other_value      <= '0;
             count_low        <= '0;
             count_high       <= '0;
@@ -763,17 +858,26 @@ module sequencer #(
             recip            <= RECIP_RESET;
             spacing_register <= '0;
             spacing_unit     <= '0;
+            spacing_stale    <= 1'b0;
+            unit_stale       <= 1'b0;
+            far_value        <= '0;
+            far_distance     <= '0;
+            n_cal            <= N_RESET;
+            recip_here       <= RECIP_RESET;
             cal_done         <= 1'b0;
             cal_fail         <= 1'b0;
             timer_lock       <= '0;
             relock           <= 1'b0;
             lol_in_row       <= 1'b0;
+            locked_once      <= 1'b0;
             lock_previous    <= 1'b0;
             request          <= 1'b0;
             request_n        <= N_RESET;
             jump_value       <= '0;
             jump_band        <= '0;
             jump_spacing     <= '0;
+            jump_resume      <= '0;
+            jump_move        <= '0;
             single_step      <= 1'b0;
             origin           <= '0;
             step_delta       <= '0;
@@ -800,7 +904,6 @@ module sequencer #(
             found            <= found_next;
             entry_valid      <= entry_valid_next;
             entries          <= entries_next;
-            chosen           <= chosen_next;
             other_value      <= other_value_next;
             count_low        <= count_low_next;
             count_high       <= count_high_next;
@@ -808,17 +911,26 @@ module sequencer #(
             recip            <= recip_next;
             spacing_register <= spacing_register_next;
             spacing_unit     <= spacing_unit_next;
+            spacing_stale    <= spacing_stale_next;
+            unit_stale       <= unit_stale_next;
+            far_value        <= far_value_next;
+            far_distance     <= far_distance_next;
+            n_cal            <= n_cal_next;
+            recip_here       <= recip_product[35:16];
             cal_done         <= cal_done_next;
             cal_fail         <= cal_fail_next;
             timer_lock       <= timer_lock_next;
             relock           <= relock_next;
             lol_in_row       <= lol_in_row_next;
+            locked_once      <= locked_once_next;
             lock_previous    <= lock;
             request          <= request_next;
             request_n        <= request_n_next;
             jump_value       <= jump_value_next;
             jump_band        <= jump_band_next;
             jump_spacing     <= jump_spacing_next;
+            jump_resume      <= jump_resume_next;
+            jump_move        <= jump_move_next;
             single_step      <= single_step_next;
             origin           <= origin_next;
             step_delta       <= step_delta_next;

@@ -34,7 +34,15 @@ module tileclock_logic #(
     parameter int LOCK_WINDOWS        = 2,
     parameter int SETTLE              = 4,
     parameter int COLD_TIMEOUT        = 500,
-    parameter int RELOCK_TIMEOUT      = 125,
+
+    // Budget of a ratio change that jumps bands, in reference cycles: the write is
+    // registered (1), the feed-forward and band check (1), one cycle a band crossed (up
+    // to 3 at N = 16), the landing of band, fine, A and B (1, the band drivers settle
+    // in a few hundred ps), pull-in of the prediction residual and the phase kick at
+    // the resume gear (about 15), the descent of up to five gears at eight decisions or
+    // more each (40 to 55), then two lock windows and the count read (36). That is up
+    // to 112; the timeout leaves room for one up-shift beyond it.
+    parameter int RELOCK_TIMEOUT      = 160,
     parameter int KCAL_MIN            = 8
 ) (
     input  logic        clk,
@@ -139,9 +147,9 @@ module tileclock_logic #(
     // Sequencer
     logic               track, filter_load, filter_shift, gear_set, lock_clear;
     logic [17:0]        filter_load_value;
-    logic signed [20:0] filter_shift_value;
+    logic signed [20:0] filter_shift_value, code_offset;
     logic [2:0]         gear_set_value;
-    logic               run_lost, lost_rail, lost_guard, lost_high;
+    logic               run_lost, lost_rail, lost_guard, lost_high, lost_count, count_short, dropped;
     logic               sequencer_boundary, window_boundary, count_valid;
 
     sequencer #(
@@ -177,6 +185,9 @@ module tileclock_logic #(
         .lost_rail,
         .lost_guard,
         .lost_high,
+        .dropped,
+        .lost_count,
+        .count_short,
         .count,
         .count_valid,
         .count_boundary (sequencer_boundary),
@@ -191,6 +202,7 @@ module tileclock_logic #(
         .filter_load_value,
         .filter_shift,
         .filter_shift_value,
+        .code_offset,
         .gear_set,
         .gear_set_value,
         .lock_clear,
@@ -213,6 +225,7 @@ module tileclock_logic #(
         .load_value  (filter_load_value),
         .shift       (filter_shift),
         .shift_value (filter_shift_value),
+        .code_offset,
         .track,
         .early,
         .transfer    (down_shift),
@@ -267,10 +280,13 @@ module tileclock_logic #(
         .lock,
         .lost_rail,
         .lost_guard,
-        .lost_high
+        .lost_high,
+        .lost_count,
+        .count_short,
+        .dropped
     );
 
-    fcount counter (
+    fcount frequency_counter (
         .clk,
         .rst_n      (reset_n),
         .pout,
