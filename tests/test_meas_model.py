@@ -1,10 +1,18 @@
 import json
-import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from meas import model
+
+ROOT = Path(__file__).resolve().parents[1]
+FIT = ROOT / "tests/cases/model_fit_tt.json"
+REFERENCE = 250e6
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 
 
 # surface
@@ -258,3 +266,75 @@ def test_garbled_time_fails():
     text = cold_text({}).replace("ratio=19 ns=900.0", "ratio=19 ns=9x0")
     with pytest.raises(ValueError, match="garbled"):
         model.coldstart_worst(model.parse_results(text)[0])
+
+
+# broken designs that the model bench must catch: each plants one deliberate test bug in a copy of the models or
+# the logic and runs a cold start around the committed typical fit
+
+
+def ratio_inside(fit):
+    """The middle ratio whose frequency the fitted surface holds."""
+    inside = [ratio for ratio in model.RATIOS
+              if any(values[0] * 1.02 < ratio * REFERENCE < values[2] * 0.98 for values in fit["surface_hz"].values())]
+    assert inside, "the committed fit reaches no ratio"
+    return inside[len(inside) // 2]
+
+
+def cold_start(tmp_path, planted=None):
+    """Result of one cold start; planted = (file, pattern, replacement) applied once to a copy."""
+    for folder in ("model", "rtl"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    if planted:
+        path, old, new = planted
+        text = (tmp_path / path).read_text()
+        changed, count = re.subn(old, lambda match: new, text)
+        assert count == 1, f"the planted bug no longer applies to {path}"
+        (tmp_path / path).write_text("// deliberate test bug, planted by tests/test_meas_model.py\n" + changed)
+    fit = model.read_fit(FIT)
+    (tmp_path / "fit.txt").write_text(model.fit_text(fit))
+    vvp = tmp_path / "bench.vvp"
+    sources = sorted(str(p) for p in (tmp_path / "rtl").glob("*.sv")) + [
+        str(tmp_path / "model" / name) for name in ("dco_model.sv", "divider_model.sv", "detector_model.sv")]
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-Wno-sensitivity-entire-vector", "-s", "model_bench",
+                    "-I", str(tmp_path / "model"), "-o", str(vvp), *sources, str(ROOT / "benches/model/model_bench.sv")],
+                   check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+fit={tmp_path / 'fit.txt'}", "+case=cold",
+                           f"+ratio={ratio_inside(fit)}"], capture_output=True, text=True, timeout=120)
+    results, errors = model.parse_results(done.stdout)
+    return results[0], errors
+
+
+def trusted(result):
+    return result["ns"] != "none" and result["held"] == "1"
+
+
+@needs_icarus
+def test_unbroken_design_locks(tmp_path):
+    result, errors = cold_start(tmp_path)
+    assert trusted(result) and errors == 0
+
+
+@needs_icarus
+def test_reversed_detector_sign_never_locks(tmp_path):
+    result, _ = cold_start(tmp_path, ("model/detector_model.sv", r"early = decision;", "early = !decision;"))
+    assert not trusted(result)
+
+
+@needs_icarus
+def test_dead_fine_path_never_locks(tmp_path):
+    result, _ = cold_start(tmp_path, ("model/dco_model.sv", r"code_frequency\(band_landed, 64 \* units \+ fine_landed\[5:0\]\)",
+                                      "code_frequency(band_landed, 512)"))
+    assert not trusted(result)
+
+
+@needs_icarus
+def test_divider_counting_n_minus_1_is_not_trusted(tmp_path):
+    result, _ = cold_start(tmp_path, ("model/divider_model.sv", r"target = target \+ \(mc \? 5\.0 : 4\.0\);",
+                                      "target = target + (mc ? 5.0 : 4.0) - (h && d == b[3:1] ? 1.0 : 0.0);"))
+    assert not trusted(result)
+
+
+@needs_icarus
+def test_loop_that_never_locks_gives_no_time(tmp_path):
+    result, _ = cold_start(tmp_path, ("rtl/lock_detect.sv", r"assign lock\s*=[^;]*;", "assign lock = 1'b0;"))
+    assert result["ns"] == "none"
