@@ -131,15 +131,15 @@ def dco_instance():
 
 
 def ring_kick(vdd):
-    """.ic lines that start the ring off its symmetric operating point (a simulated ring can sit there)."""
+    """.ic lines that start the ring off its symmetric operating point (a simulated ring can sit there). The
+    ring's supply is left to the operating point: held as well, it leaves no solution at ff -40 C."""
     _, body = subckt(ROOT / "spice/dco.sp", "dco")
     rings = instances(body, "dco_ring")
     if len(rings) != 1:
         raise FitError("spice/dco.sp: expected one dco_ring instance")
-    nodes = rings[0][1:-1]
-    supply, phases = nodes[0], nodes[-3:]
+    phases = rings[0][1:-1][-3:]
     return (f".ic v(xdco.{phases[0]})={0.21 * vdd:.4g} v(xdco.{phases[1]})={0.41 * vdd:.4g} "
-            f"v(xdco.{phases[2]})={0.31 * vdd:.4g} v(xdco.{supply})={0.63 * vdd:.4g}")
+            f"v(xdco.{phases[2]})={0.31 * vdd:.4g}")
 
 
 def code_levels(band, fine):
@@ -164,6 +164,9 @@ def dco_bench(env, sources, vdd, drivers=True):
         f"xload1 vdd 0 {phases[1]} prescaler_input_copy",
         f"xload2 vdd 0 {phases[2]} prescaler_input_copy",
         ring_kick(vdd),
+        "* at ff -40 C the band bank leaves source stepping no operating point without a 1 Gohm shunt on every",
+        "* node (under 1 nA against microamperes in the bias)",
+        ".option rshunt=1e9",
     ]
 
 
