@@ -70,3 +70,79 @@ def test_divider_edges_use_the_div_divb_crossing():
     edges = run.divider_edges({"div": (t, div), "divb": (t, divb)})
     # div alone crosses vdd/2 at 0.5 ns; the late divb moves the crossing by half its lag
     assert edges[0] == pytest.approx(0.505e-9, abs=0.2e-12)
+
+
+ENV = {"SIGNOFF_DIR": "/nowhere", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "0.7",
+       "SIGNOFF_CORNER": "tt"}
+
+
+def bridge_thresholds(deck):
+    import re
+
+    found = re.findall(r"adc_bridge\(in_low=([0-9.e+-]+) in_high=([0-9.e+-]+)", deck)
+    assert found, "no adc_bridge in the deck"
+    return [(float(low), float(high)) for low, high in found]
+
+
+def decks():
+    rising = run.reference_edges(40e-9)
+    loop_deck = run.loop_deck(ENV, "logic.vvp", 27, 545.5, rising, 40e-9, "", ["v(clk_out)"], "x.data", 20e-12)
+    behavioural = run.behavioural_deck(ENV, "logic.vvp", rising, 40e-9, (7e9, 0.64e6, 545.5, 50e-12), 10e-9, ["v(div)"],
+                                       "y.data", 20e-12)
+    return {"loop": loop_deck, "settling": behavioural}
+
+
+@pytest.mark.parametrize("name", ["loop", "settling"])
+def test_every_loop_deck_has_one_threshold_at_mid_supply(name):
+    for low, high in bridge_thresholds(decks()[name]):
+        assert low == high == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("name", ["loop", "settling"])
+def test_every_loop_deck_counts_the_logic_clock(name):
+    deck = decks()[name]
+    assert "aclocks [d_clocks7" in deck
+
+
+def test_one_step_cap_in_the_transistor_deck():
+    import re
+
+    deck = decks()["loop"]
+    caps = re.findall(r"(?m)^\.tran \S+ \S+ \S+ (\S+)", deck)
+    assert caps == [f"{run.MAX_STEP:.4e}"]
+    assert run.MAX_STEP == pytest.approx(1 / (50 * 7e9))
+
+
+def test_second_step_source_swaps_to_a_later_copy():
+    text = run.source_lines(0.7, [2e-9, 6e-9], 10e-9, 20e-12)
+    assert "bref ref_src 0 v = v(second_step) > 0.5 ? v(ref_second) : v(ref_first)" in text
+    first = [float(word) for word in text.split("vref_first ref_first 0 pwl(")[1].split(")")[0].split()]
+    second = [float(word) for word in text.split("vref_second ref_second 0 pwl(")[1].split(")")[0].split()]
+    assert second[2] - first[2] == pytest.approx(20e-12)
+    assert "{50*rfac}" in text
+    assert "bref" not in run.source_lines(0.7, [2e-9], 10e-9)
+
+
+def test_second_step_flag_waits_eight_logic_clocks():
+    lines = run.second_step_lines()
+    stages = [line for line in lines if line.startswith("astage")]
+    assert len(stages) == 8
+    assert stages[0].split()[1] == "d_lock" and all(" d_ref_logic " in line for line in stages)
+    assert any(line.startswith("asticky d_high d_lock_8 ") for line in lines)
+
+
+def test_vector_names():
+    assert run.vectors(["v(xtop.ref_pd)", "v(clk_out)", "vdd#branch", "v(clocks3)"]) == ["ref_pd", "clk_out", "supply", "clocks3"]
+
+
+def test_check_clocks_fails_on_a_doubled_clock():
+    import numpy as np
+
+    t = np.linspace(0, 40e-9, 40001)
+    rising = run.reference_edges(40e-9)
+    clocks = np.array([edge + 2e-9 for edge in rising])
+    clocks = np.sort(np.concatenate([clocks, [clocks[4] + 3e-12]]))
+    count = np.array([np.sum(clocks <= time_at) for time_at in t])
+    data = {name: (t, ((count >> bit) & 1).astype(float)) for bit, name in zip(range(7, -1, -1), run.CLOCK_BITS)}
+    with pytest.raises(RuntimeError, match="2 clock edges"):
+        run.check_clocks(data, rising, 40e-9)

@@ -72,3 +72,146 @@ def test_jitter_ignores_a_frequency_offset():
 def test_too_few_edges_fail():
     with pytest.raises(ValueError):
         loop.jitter_pp([0.0, 1.0])
+
+
+def test_lock_already_high_at_the_start_fails():
+    t, v = flag([0.0], [])
+    with pytest.raises(ValueError, match="already asserted"):
+        loop.lock_time(t, v, 0.5, 100e-9)
+    with pytest.raises(ValueError):
+        loop.lock_drops(t, v, 0.5, 100e-9)
+
+
+def test_settling_without_a_step_fails():
+    times = np.arange(100) * 4e-9
+    errors = 0.3e-12 * np.sin(np.arange(100))
+    with pytest.raises(ValueError, match="no step"):
+        loop.settling_time(times, errors, 40e-9, 2e-12)
+
+
+def test_settling_before_a_later_step():
+    times = np.arange(300) * 4e-9
+    errors = 20e-12 * np.exp(-np.maximum(times - 40e-9, 0) / 40e-9) * (times >= 40e-9)
+    errors += 20e-12 * np.exp(-np.maximum(times - 800e-9, 0) / 20e-9) * (times >= 800e-9)
+    first = loop.settling_time(times, errors, 40e-9, 2e-12, until=800e-9)
+    second = loop.settling_time(times, errors, 800e-9, 2e-12)
+    assert first == pytest.approx(np.log(10) * 40e-9, abs=4.1e-9)
+    assert second == pytest.approx(np.log(10) * 20e-9, abs=4.1e-9)
+
+
+def test_power_of_a_known_current():
+    t = np.linspace(0, 10e-9, 101)
+    current = np.full_like(t, -2e-3)
+    assert loop.power(t, current, 0.7, 2e-9, 8e-9) == pytest.approx(1.4e-3)
+
+
+def test_a_negative_power_fails():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError, match="can't feed"):
+        loop.power(t, np.full_like(t, 2e-3), 0.7, 2e-9, 8e-9)
+    with pytest.raises(ValueError):
+        loop.power(t, np.zeros_like(t), 0.7, 2e-9, 8e-9)
+
+
+def two_runs(gain_dco, drift_hz=3e6, cycles=10, gain_fitted=0.64e6, period=4e-9, frequency=7e9):
+    """Phase errors and mean codes of two runs aimed 15 ps late and early, with a bang-bang code step of one LSB a
+    cycle; gain_dco is what the DCO really does, the drift a frequency error that both runs share."""
+    runs = {}
+    for name, start, sign in (("late", 15e-12, 1), ("early", -15e-12, -1)):
+        codes = 500 + sign * (0.5 + np.arange(cycles) / 8)
+        frequency_error = drift_hz + gain_dco * (codes - 500)
+        errors = start - np.concatenate([[0], np.cumsum(frequency_error * period / frequency)])
+        runs[name] = (errors, codes)
+    return runs
+
+
+def test_correction_of_a_working_fine_path():
+    runs = two_runs(0.64e6)
+    measured, predicted, fitted = loop.correction(runs["late"], runs["early"], 0.64e6, 4e-9, 7e9)
+    # each run moved sum(0.5 + k/8) = 10.625 LSB-cycles at 0.366 fs a cycle per kHz
+    assert measured == pytest.approx(10.625 * 0.64e6 * 4e-9 / 7e9, rel=1e-6)
+    assert measured / predicted == pytest.approx(1.0, rel=1e-6)
+    assert fitted == pytest.approx(0.64e6, rel=1e-6)
+    assert loop.residual(runs.values(), 0.64e6, 4e-9, 7e9, 500) == pytest.approx(3e6, rel=1e-6)
+
+
+def test_a_dead_dac_gives_no_correction():
+    runs = two_runs(0.0, drift_hz=-5e6)
+    measured, predicted, fitted = loop.correction(runs["late"], runs["early"], 0.64e6, 4e-9, 7e9)
+    assert abs(measured) < 1e-18 and predicted > 1e-12
+    assert abs(fitted) < 1.0
+
+
+def test_a_reversed_dac_gives_a_negative_correction():
+    runs = two_runs(-0.32e6)
+    measured, predicted, fitted = loop.correction(runs["late"], runs["early"], 0.64e6, 4e-9, 7e9)
+    assert measured < 0
+    assert measured / predicted == pytest.approx(-0.5, rel=1e-6)
+    assert fitted == pytest.approx(-0.32e6, rel=1e-6)
+
+
+def test_correction_needs_the_code_to_differ():
+    runs = two_runs(0.64e6)
+    same = (runs["late"][0], runs["early"][1] * 0 + 500)
+    with pytest.raises(ValueError, match="did not act"):
+        loop.correction(same, same, 0.64e6, 4e-9, 7e9)
+    with pytest.raises(ValueError):
+        loop.correction((runs["late"][0][:2], runs["late"][1][:1]), runs["early"], 0.64e6, 4e-9, 7e9)
+
+
+def test_lag_of_a_delayed_frequency_step():
+    # 7.0 GHz, then 7.04 GHz from 6 ns + 80 ps on: the lag is 80 ps
+    before = np.arange(0, 6.08e-9, 1 / 7e9)
+    phase = 6.08e-9 * 7e9
+    after = 6.08e-9 + (np.arange(len(before), len(before) + 60) - phase) / 7.04e9
+    before_hz, after_hz, lag = loop.step_lag(np.concatenate([before, after]), 6e-9, 1e-9)
+    assert before_hz == pytest.approx(7e9, rel=1e-9)
+    assert after_hz == pytest.approx(7.04e9, rel=1e-9)
+    assert lag == pytest.approx(80e-12, abs=0.5e-12)
+
+
+def test_lag_without_a_step_fails():
+    edges = np.arange(0, 12e-9, 1 / 7e9)
+    with pytest.raises(ValueError, match="did not move"):
+        loop.step_lag(edges, 6e-9, 1e-9)
+    with pytest.raises(ValueError, match="eight edges"):
+        loop.step_lag(edges[:20], 6e-9, 1e-9)
+
+
+def test_decisions_read_before_the_logic_clock():
+    t = np.linspace(0, 40e-9, 40001)
+    # early high in the first two cycles, low afterwards
+    early = np.where(t < 9e-9, 0.7, 0.0)
+    edges = np.array([2e-9, 6e-9, 10e-9, 14e-9])
+    logic = edges + 2e-9
+    assert loop.decisions(edges, logic, t, early, 0.35).tolist() == [True, True, False, False]
+    with pytest.raises(ValueError):
+        loop.decisions(np.array([39e-9]), logic, t, early, 0.35)
+
+
+def counter_bits(t, edge_times, width=8):
+    count = np.array([np.sum(edge_times <= time_at) for time_at in t]) % (1 << width)
+    return [((count >> bit) & 1).astype(float) for bit in range(width - 1, -1, -1)]
+
+
+def test_one_clock_a_reference_cycle():
+    t = np.linspace(0, 100e-9, 10001)
+    clocks = np.arange(25) * 4e-9 + 4e-9  # ref_logic rising, half a cycle after each reference edge
+    samples = np.arange(25) * 4e-9 + 2e-9 - 1e-9
+    assert loop.clock_errors(t, counter_bits(t, clocks), samples) == []
+
+
+def test_a_double_clock_and_a_missing_clock_are_found():
+    t = np.linspace(0, 1200e-9, 120001)
+    clocks = np.arange(300) * 4e-9 + 4e-9
+    doubled = np.sort(np.concatenate([clocks, [40.003e-9]]))
+    samples = np.arange(300) * 4e-9 + 1e-9
+    # the counter wraps at 256 in this run: no error from the wrap itself
+    assert loop.clock_errors(t, counter_bits(t, clocks), samples) == []
+    errors = loop.clock_errors(t, counter_bits(t, doubled), samples)
+    assert [(round(at * 1e9), step) for at, step in errors] == [(37, 2)]
+    missing = np.delete(clocks, 20)
+    errors = loop.clock_errors(t, counter_bits(t, missing), samples)
+    assert [(round(at * 1e9), step) for at, step in errors] == [(81, 0)]
+    with pytest.raises(ValueError):
+        loop.clock_errors(t, counter_bits(t, clocks), samples[:1])

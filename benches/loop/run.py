@@ -1,12 +1,14 @@
-"""Closed loop on transistors: finds the 7.0 GHz codes, aligns the reference and runs the loop with a 20 ps step."""
+"""Closed loop on transistors: finds the 7.0 GHz codes, aligns the reference and runs the loop with 20 ps steps."""
 
 import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,6 +29,14 @@ PERIOD = 1 / REFERENCE_HZ
 LEVELS = ["spice/dco.sp", "spice/prescaler.sp", "spice/swallow.sp", "spice/divider.sp", "spice/tileclock.sp"]
 CODE_PINS = ([f"band{i}" for i in range(4, -1, -1)] + [f"fine_t{i}" for i in range(14, -1, -1)]
              + [f"fine_b{i}" for i in range(5, -1, -1)])
+LOGIC_INPUTS = ["ref_logic", "early"]
+CLOCK_BITS = [f"clocks{i}" for i in range(7, -1, -1)]
+SECOND_STEP_DELAY = 500e-12  # after the logic clock, so the reference swaps while both copies are low
+
+# One cap for every run on transistors: with gear the ring's frequency depends on the step, so a cap changed
+# inside a run acts as a frequency step.
+STEPS_PER_CYCLE = 50
+MAX_STEP = 1 / (STEPS_PER_CYCLE * TARGET_HZ)
 
 
 def environment():
@@ -64,7 +74,7 @@ def header(env):
 def top_instance(pins):
     """The loop top, its clock root load, and the pins in the order of spice/tileclock.sp."""
     order = ["ref_in", "clk_out", "ref_logic_n", "early_n", "en_n", "sync_n", "a1_n", "a0_n", "b3_n", "b2_n", "b1_n", "b0_n", *CODE_PINS]
-    return f"xtop vdd 0 {' '.join(pins[name] for name in order)} tileclock\ncroot clk_out 0 30f"
+    return f"xtop vdd 0 {' '.join(pins[name] for name in order)} tileclock\ncroot clk_out 0 {{30f*cfac}}"
 
 
 def ngspice(deck, folder, name, minutes):
@@ -81,6 +91,12 @@ def ngspice(deck, folder, name, minutes):
         raise RuntimeError(f"ngspice {name} failed: {(errors or [f'exit {done.returncode}'])[0]} (see {log})")
     print(f"loop: {name} took {time.monotonic() - start:.0f} s", file=sys.stderr)
     return text
+
+
+def ngspice_pair(jobs):
+    """Two decks at once, each (deck, folder, name, minutes); both must finish."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return [job.result() for job in [pool.submit(ngspice, *arguments) for arguments in jobs]]
 
 
 # reference source
@@ -110,54 +126,108 @@ def reference_edges(stop, shift_from=None, shift=0.0, step_from=None, step=0.0):
     return edges
 
 
-def source_lines(vdd, rising, stop):
-    return "\n".join([
-        f"vref ref_src 0 pwl({reference_pwl(rising, stop, vdd)})",
-        "rref ref_src ref_in 50",
-        f"vdd vdd 0 {vdd}",
-    ])
+def source_lines(vdd, rising, stop, second_step=None):
+    """The reference through its 50 ohm source. With second_step, a copy of the reference with every edge that
+    much later takes over once the node second_step goes high."""
+    lines = [f"vdd vdd 0 {vdd}"]
+    if second_step is None:
+        lines.append(f"vref ref_src 0 pwl({reference_pwl(rising, stop, vdd)})")
+    else:
+        lines += [f"vref_first ref_first 0 pwl({reference_pwl(rising, stop, vdd)})",
+                  f"vref_second ref_second 0 pwl({reference_pwl([edge + second_step for edge in rising], stop, vdd)})",
+                  "bref ref_src 0 v = v(second_step) > 0.5 ? v(ref_second) : v(ref_first)"]
+    return "\n".join(lines + ["rref ref_src ref_in {50*rfac}"])
+
+
+def second_step_lines():
+    """The flag that hands the reference to its stepped copy, eight logic clocks after lock first asserts."""
+    stages = [f"d_lock_{index}" for index in range(9)]
+    stages[0] = "d_lock"
+    lines = ["* second step: lock through eight flops on the logic clock, then a sticky flag",
+             ".model stage d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)",
+             f".model sticky d_dff(clk_delay={SECOND_STEP_DELAY:.3e} set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)",
+             ".model high d_pullup(load=1e-15)",
+             "ahigh d_high high"]
+    lines += [f"astage{index} {stages[index - 1]} d_ref_logic null null {stages[index]} null stage" for index in range(1, 9)]
+    lines += [f"asticky d_high {stages[8]} null null d_second_step null sticky",
+              "aflag [d_second_step] [second_step] level"]
+    return lines
+
+
+def second_step_edge(data, rising, delay):
+    """The first detector edge of the stepped reference: after the flag rose."""
+    try:
+        raised = float(waves.crossings(*data["second_step"], 0.5, "rise")[0])
+    except ValueError:
+        raise RuntimeError("the second step never came: lock did not assert early enough") from None
+    later = [edge for edge in rising if edge > raised]
+    if not later:
+        raise RuntimeError("the second step came after the last reference edge")
+    return later[0] + delay
 
 
 # code search on the DCO with the loop deck's loads
 
 RING_KICK = ".ic v(xdco.ph0)=0.15 v(xdco.ph1)=0.29 v(xdco.ph2)=0.22 v(xdco.vring)=0.44"
-MAX_STEP = 1 / (50 * TARGET_HZ)
+LAG_STEP = 64  # one thermometer unit, so a single driver switches
 
 
-def dco_deck(env, band, fine, start, snapshot=None):
+def lag_step_time(start):
+    return 6e-9 if start == "op" else 30e-9
+
+
+def dco_deck(env, band, fine, start, snapshot=None, method="trap", step_to=None):
     """The DCO alone, driven and loaded as in the loop deck. start: "op" kicks the ring from the operating point,
-    "power-up" starts every node at 0 V and waits for the bias start-up."""
+    "power-up" starts every node at 0 V and waits for the bias start-up. step_to: the fine code after a step, whose
+    edges are written for the lag fit."""
     vdd = float(env["SIGNOFF_VDD"])
     stop, measure_from = (9.5e-9, 3e-9) if start == "op" else (32e-9, 24e-9)
+    step_at = lag_step_time(start)
+    if step_to is not None:
+        stop = step_at + 6e-9
     lines = [f"* DCO of the loop at band {band}, fine {fine}", header(env), f"vdd vdd 0 {vdd}",
              "ven_n en_n 0 0", "xen_drv vdd 0 en_n en code_driver"]
+    after = code_levels(band, step_to) if step_to is not None else {}
     for pin, level in code_levels(band, fine).items():
-        lines += [f"v{pin} {pin} 0 {vdd if level else 0}", f"x{pin}_drv vdd 0 {pin} {pin}_n code_driver"]
+        if pin in after and after[pin] != level:
+            lines.append(f"v{pin} {pin} 0 pwl(0 {vdd * level} {step_at:.4e} {vdd * level} {step_at + 15e-12:.4e} {vdd * after[pin]})")
+        else:
+            lines.append(f"v{pin} {pin} 0 {vdd if level else 0}")
+        lines.append(f"x{pin}_drv vdd 0 {pin} {pin}_n code_driver")
     pins = " ".join(f"{pin}_n" for pin in CODE_PINS)
-    lines += [f"xdco vdd 0 en {pins} ck0 ck1 ck2 dco", "xoutbuf vdd 0 ck0 clk_out outbuf", "croot clk_out 0 30f",
+    lines += [f"xdco vdd 0 en {pins} ck0 ck1 ck2 dco", "xoutbuf vdd 0 ck0 clk_out outbuf", "croot clk_out 0 {30f*cfac}",
               "xload1 vdd 0 ck1 prescaler_input_copy", "xload2 vdd 0 ck2 prescaler_input_copy", RING_KICK]
+    if method != "trap":
+        lines.append(f".option method={method}")
     # source stepping alone finds the operating point in a tenth of the iterations
     lines += [".option gminsteps=0", f".tran 100p {stop:.4e} 0 {MAX_STEP:.4e}"] if start == "op" else [f".tran 100p {stop:.4e} 0 {MAX_STEP:.4e} uic"]
     lines += [f".measure tran first when v(clk_out)={vdd / 2} rise=1 td={measure_from:.4e}",
               f".measure tran last when v(clk_out)={vdd / 2} rise=21 td={measure_from:.4e}"]
-    if snapshot:
-        lines += [".control", "run", "linearize", "set wr_singlescale", "set wr_vecnames", f"wrdata {snapshot} all", ".endc"]
+    if snapshot or step_to is not None:
+        lines += [".control", "run", "linearize", "set wr_singlescale", "set wr_vecnames"]
+        lines += [f"wrdata {snapshot} all"] if snapshot else [f"wrdata {start}_lag.data v(clk_out)"]
+        lines.append(".endc")
     return "\n".join(lines + [".end"])
 
 
-def dco_frequency(env, band, fine, folder, tag, snapshot=None):
-    # the operating point fails now and then at ff; the DCO then starts from power-up
+def run_dco(env, band, fine, folder, tag, snapshot=None, method="trap", step_to=None):
+    """One DCO run; the operating point fails now and then at ff, and the DCO then starts from power-up."""
     try:
-        text = ngspice(dco_deck(env, band, fine, "op", snapshot), folder, f"dco_{tag}", minutes=5)
+        return "op", ngspice(dco_deck(env, band, fine, "op", snapshot, method, step_to), folder, f"dco_{tag}", minutes=5)
     except RuntimeError as error:
         if "op failed" not in str(error) and "operating point" not in str(error):
             raise
-        text = ngspice(dco_deck(env, band, fine, "power-up", snapshot), folder, f"dco_{tag}_power_up", minutes=8)
+        return "power-up", ngspice(dco_deck(env, band, fine, "power-up", snapshot, method, step_to), folder,
+                                   f"dco_{tag}_power_up", minutes=8)
+
+
+def dco_frequency(env, band, fine, folder, tag, snapshot=None, method="trap"):
+    _, text = run_dco(env, band, fine, folder, tag, snapshot, method)
     edges = {name: re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", text) for name in ("first", "last")}
     if not all(edges.values()):
         raise RuntimeError(f"dco_{tag}: the frequency measure did not run")
     frequency = 20 / (float(edges["last"][1]) - float(edges["first"][1]))
-    print(f"loop: band {band} fine {fine}: {frequency / 1e9:.4f} GHz", file=sys.stderr)
+    print(f"loop: band {band} fine {fine} ({method}): {frequency / 1e9:.5f} GHz", file=sys.stderr)
     return frequency
 
 
@@ -182,7 +252,9 @@ def snapshot_ic(path):
 
 
 def find_codes(env, folder):
-    """The band whose mid-scale frequency lies nearest 7.0 GHz, and the fine code that gives 7.0 GHz in it."""
+    """The band whose mid-scale frequency lies nearest 7.0 GHz, the fine code that gives 7.0 GHz in it, and the
+    local fine gain. The local gain and the code come from runs with the loop deck's own method and step cap,
+    since gear runs the ring slower than trap."""
     low, high, seen = 0, 31, {}
     while low <= high:
         band = (low + high) // 2
@@ -192,37 +264,98 @@ def find_codes(env, folder):
         else:
             high = band - 1
     band = min(seen, key=lambda one: abs(seen[one] - TARGET_HZ))
-    lower = dco_frequency(env, band, 256, folder, f"b{band}_256")
-    upper = dco_frequency(env, band, 768, folder, f"b{band}_768")
-    gain = (upper - lower) / 512
-    if gain <= 0:
+    lower = dco_frequency(env, band, 256, folder, f"b{band}_256", method="gear")
+    upper = dco_frequency(env, band, 768, folder, f"b{band}_768", method="gear")
+    chord = (upper - lower) / 512
+    if chord <= 0:
         raise RuntimeError(f"the fine code does not raise the frequency in band {band}")
-    fine = 256 + (TARGET_HZ - lower) / gain
+    centre = round(256 + (TARGET_HZ - lower) / chord)
+    if not 48 <= centre <= 975:
+        raise RuntimeError(f"7.0 GHz needs fine code {centre} in band {band}, inside the guard band")
+
+    # local gain over +-16 codes
+    below = dco_frequency(env, band, centre - 16, folder, f"b{band}_{centre - 16}", method="gear")
+    above = dco_frequency(env, band, centre + 16, folder, f"b{band}_{centre + 16}", method="gear")
+    gain = (above - below) / 32
+    if gain <= 0:
+        raise RuntimeError(f"the fine code does not raise the frequency near code {centre} in band {band}")
+    fine = centre - 16 + (TARGET_HZ - below) / gain
     if not 32 <= fine <= 991:
         raise RuntimeError(f"7.0 GHz needs fine code {fine:.0f} in band {band}, inside the guard band")
+    print(f"loop: chord gain {chord / 1e6:.4f} MHz, local gain {gain / 1e6:.4f} MHz at code {centre}", file=sys.stderr)
     snapshot = Path(folder) / "dco_state.data"
-    dco_frequency(env, band, int(fine), folder, f"b{band}_{int(fine)}", snapshot)
+    dco_frequency(env, band, int(fine), folder, f"b{band}_{int(fine)}", snapshot, method="gear")
     return band, fine, gain, snapshot_ic(snapshot)
 
 
-# the closed loop with the logic in d_cosim
+def code_lag(env, band, fine, folder):
+    """Time from a code step at the drivers' inputs to the frequency step, as a first-order lag."""
+    after = int(fine) + LAG_STEP if int(fine) + LAG_STEP <= 1023 else int(fine) - LAG_STEP
+    start, _ = run_dco(env, band, int(fine), folder, "lag", method="gear", step_to=after)
+    data = waves.read_wrdata(Path(folder) / f"{start}_lag.data", ["clk_out"])
+    edges = waves.crossings(*data["clk_out"], float(env["SIGNOFF_VDD"]) / 2, "rise")
+    step_at = lag_step_time(start)
+    before, after, lag = loop.step_lag(edges[edges > step_at - 3e-9], step_at, 1e-9)
+    print(f"loop: code step of {LAG_STEP}: {before / 1e9:.5f} to {after / 1e9:.5f} GHz, lag {lag * 1e12:.1f} ps", file=sys.stderr)
+    if not 0 <= lag < 1e-9:
+        raise RuntimeError(f"code-to-frequency lag of {lag * 1e12:.0f} ps is outside 0 to 1 ns")
+    return lag
+
+
+# the logic boundary, shared by every loop deck
 
 OUTPUTS = ([f"band{i}" for i in range(4, -1, -1)] + [f"fine_t{i}" for i in range(14, -1, -1)]
            + [f"fine_b{i}" for i in range(5, -1, -1)] + ["a1", "a0", "b3", "b2", "b1", "b0", "sync", "lock", "lol"]
            + [f"gear{i}" for i in range(2, -1, -1)] + [f"fine{i}" for i in range(9, -1, -1)] + ["tracking"]
            + [f"run{i}" for i in range(4, -1, -1)])
-LOOP_VECTORS = ["ref_pd", "div", "divb", "clk_out", "lock", "lol", "gear2", "gear1", "gear0", "supply"]
 PROBES = ["lock", "lol", "gear2", "gear1", "gear0", "sync", "tracking"] + [f"fine{i}" for i in range(9, -1, -1)]
+FINE_CODE = [f"fine{bit}" for bit in range(9, -1, -1)]
 
 
-def build_logic(folder, band, fine, release, start_gear):
+def build_logic(folder, band, fine, release, start_gear, tag):
+    """The logic and its clock counter for d_cosim; the logic's own make file gives the sources."""
     whole = int(math.floor(fine))
-    fraction = int(round((fine - whole) * 256)) % 256
-    vvp = Path(folder) / "logic.vvp"
-    subprocess.run(["make", "-s", "-f", "benches/loop/cosim/Makefile", f"VVP={vvp}", f"BAND={band}", f"FINE={whole}",
-                    f"FINE_FRACTION={fraction}", f"RATIO={RATIO}", f"RELEASE={release}", f"START_GEAR={start_gear}"],
+    fraction = int(round((fine - whole) * 256))
+    whole, fraction = whole + fraction // 256, fraction % 256
+    vvp = Path(folder) / f"logic_{tag}.vvp"
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    sources += [str(ROOT / "benches/loop/cosim/loop_cosim.sv"), str(ROOT / "benches/loop/counted_logic.sv")]
+    parameters = {"INPUTS": len(LOGIC_INPUTS), "BAND": band, "FINE": whole, "FINE_FRACTION": fraction, "RATIO": RATIO,
+                  "RELEASE": release, "START_GEAR": start_gear}
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-sensitivity-entire-vector", "-Wno-timescale", "-s", "counted_logic",
+                    *(f"-Pcounted_logic.{name}={value}" for name, value in parameters.items()), "-o", str(vvp), *sources],
                    cwd=ROOT, check=True)
     return vvp.name
+
+
+def logic_boundary(vdd, vvp):
+    """Bridges into the logic and the logic itself. Each input crosses at one threshold: between two thresholds
+    adc_bridge puts out x, and Icarus takes both 0 to x and x to 1 as rising edges, so an edge with a time point
+    inside the band would clock the logic twice."""
+    inputs = " ".join(f"{name}_n" for name in LOGIC_INPUTS)
+    digital = " ".join(f"d_{name}_n" for name in LOGIC_INPUTS)
+    return [
+        f".model to_logic adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
+        ".model level dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=15p t_fall=15p)",
+        ".model invert d_inverter(rise_delay=1p fall_delay=1p input_load=1e-15)",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
+        f"atologic [{inputs}] [{digital}] to_logic",
+        *(f"a{name}_in d_{name}_n d_{name} invert" for name in LOGIC_INPUTS),
+        f"alogic [{' '.join(f'd_{name}' for name in LOGIC_INPUTS)}] [{' '.join('d_' + name for name in OUTPUTS + CLOCK_BITS)}] logic",
+        f"aclocks [{' '.join('d_' + name for name in CLOCK_BITS)}] [{' '.join(CLOCK_BITS)}] level",
+    ]
+
+
+def check_clocks(data, rising, stop):
+    """The logic must see one rising clock edge a reference cycle, counted between reference edges."""
+    samples = np.array([edge - PERIOD / 4 for edge in rising if edge + PERIOD / 4 < stop])
+    t = data[CLOCK_BITS[0]][0]
+    errors = loop.clock_errors(t, [data[name][1] for name in CLOCK_BITS], samples)
+    if errors:
+        at, count = errors[0]
+        raise RuntimeError(f"the logic saw {count} clock edges in the reference cycle after {at * 1e9:.3f} ns "
+                           f"({len(errors)} cycles wrong)")
+    print(f"loop: {len(samples) - 1} reference cycles, one logic clock in each", file=sys.stderr)
 
 
 def capture(save, wrdata):
@@ -231,7 +364,20 @@ def capture(save, wrdata):
             f"wrdata {wrdata} {' '.join(save)}", ".endc", ".end"]
 
 
-def loop_deck(env, vvp, band, fine, rising, stop, start_state, save, wrdata):
+def vectors(save):
+    """Column names of a wrdata file written from these save entries."""
+    names = []
+    for entry in save:
+        if entry.endswith("#branch"):
+            names.append("supply")
+        else:
+            names.append(re.sub(r"^v\((?:xtop\.)?(.*)\)$", r"\1", entry))
+    return names
+
+
+# the closed loop with the logic in d_cosim
+
+def loop_deck(env, vvp, band, fine, rising, stop, start_state, save, wrdata, second_step=None):
     vdd = float(env["SIGNOFF_VDD"])
     inverted = ["a1", "a0", "b3", "b2", "b1", "b0", "sync"]
     pins = {"ref_in": "ref_in", "clk_out": "clk_out", "ref_logic_n": "ref_logic_n", "early_n": "early_n", "en_n": "en_n"}
@@ -248,24 +394,20 @@ def loop_deck(env, vvp, band, fine, rising, stop, start_state, save, wrdata):
     return "\n".join([
         "* tileclock closed loop, logic in d_cosim",
         header(env),
-        source_lines(vdd, rising, stop),
+        source_lines(vdd, rising, stop, second_step),
         "ven_n en_n 0 0",
         top_instance(pins),
         "",
-        "* logic boundary: clock and decision in, codes out to the top's code drivers",
-        f".model to_logic adc_bridge(in_low={0.4 * vdd:g} in_high={0.6 * vdd:g} rise_delay=1p fall_delay=1p)",
+        "* logic: clock and decision in, codes out to the top's code drivers",
+        *logic_boundary(vdd, vvp),
         f".model from_logic dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1e-15 t_rise=15p t_fall=15p)",
-        ".model invert d_inverter(rise_delay=1p fall_delay=1p input_load=1e-15)",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
-        "* trap let the time step collapse in the prescaler's latches; gear holds it",
-        ".option xtrtol=7 method=gear",
-        "atologic [ref_logic_n early_n] [d_ref_logic_n d_early_n] to_logic",
-        "aclock d_ref_logic_n d_ref_logic invert",
-        "aearly d_early_n d_early invert",
-        f"alogic [d_ref_logic d_early] [{' '.join('d_' + name for name in OUTPUTS)}] logic",
         *(f"a{name}_inv d_{name} d_{name}_n invert" for name in inverted),
         f"adirect [{' '.join('d_' + name for name in direct)}] [{' '.join(direct)}] from_logic",
         f"ainverted [{' '.join(f'd_{name}_n' for name in inverted)}] [{' '.join(f'{name}_n' for name in inverted)}] from_logic",
+        *(second_step_lines() if second_step is not None else []),
+        "",
+        "* trap let the time step collapse in the prescaler's latches; gear holds it",
+        ".option xtrtol=7 method=gear",
         "",
         "* start: the DCO where its own run ended, the drivers at their levels",
         start_state,
@@ -289,15 +431,29 @@ def first_after(edges, time_at):
     return float(later[0])
 
 
+def counted_deck(env, name, vvp, band, fine, rising, stop, start_state, save, second_step=None):
+    """A loop deck that also writes the logic's clock count."""
+    save = list(save) + [f"v({bit})" for bit in CLOCK_BITS]
+    return loop_deck(env, vvp, band, fine, rising, stop, start_state, save, f"{name}.data", second_step), save
+
+
+def read_loop(folder, name, save, rising, stop):
+    """A loop run's data, once the logic's clocks have been checked against the reference."""
+    data = waves.read_wrdata(Path(folder) / f"{name}.data", vectors(save))
+    check_clocks(data, rising, stop)
+    return data
+
+
 def prerun(env, folder, band, fine, release, start_state):
     """The loop from power-up to the divider's first edge: when it comes, and the DCO frequency just before."""
     vdd = float(env["SIGNOFF_VDD"])
-    vvp = build_logic(folder, band, math.floor(fine), release, START_GEAR)
+    vvp = build_logic(folder, band, math.floor(fine), release, START_GEAR, "prerun")
     stop = (release + 6) * PERIOD + 2e-9
+    rising = reference_edges(stop)
     save = ["v(ref_in)", "v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.sync)"]
-    deck = loop_deck(env, vvp, band, fine, reference_edges(stop), stop, start_state, save, "prerun.data")
+    deck, save = counted_deck(env, "prerun", vvp, band, fine, rising, stop, start_state, save)
     ngspice(deck, folder, "prerun", minutes=10)
-    data = waves.read_wrdata(Path(folder) / "prerun.data", ["ref_in", "ref_pd", "div", "divb", "clk_out", "sync"])
+    data = read_loop(folder, "prerun", save, rising, stop)
     t, sync = data["sync"]
     released = float(waves.crossings(t, sync, vdd / 2, "fall")[-1])
     divider = first_after(divider_edges(data), released)
@@ -328,8 +484,8 @@ def aligned_reference(released, divider, delay, error, cycles, step_after=None, 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--full", action="store_true", help="the whole closed loop on transistors (about 50 minutes)")
-    parser.add_argument("--cycles", type=int, default=160, help="reference cycles after the first detector edge")
+    parser.add_argument("--full", action="store_true", help="the whole closed loop on transistors (about 70 minutes)")
+    parser.add_argument("--cycles", type=int, default=200, help="reference cycles after the first detector edge")
     parser.add_argument("--release", type=int, default=2, help="logic cycles from reset to the sync release")
     parser.add_argument("--error-ps", type=float, default=10.0, help="initial phase error, divider late")
     parser.add_argument("--step-ps", type=float, default=20.0, help="reference phase step, reference later")
@@ -342,6 +498,7 @@ def main():
     started = time.monotonic()
 
     band, fine, gain, start_state = find_codes(env, folder)
+    lag = code_lag(env, band, fine, folder)
     if arguments.stop_after == "codes":
         return
     released, divider, delay, frequency = prerun(env, folder, band, fine, arguments.release, start_state)
@@ -356,82 +513,171 @@ def main():
     print(f"band = {band}")
     print(f"fine_code = {fine:.3f}")
     print(f"fine_gain_mhz = {gain / 1e6:.4f}")
+    print(f"code_lag_ps = {lag * 1e12:.1f}")
 
     if arguments.full:
-        rising, first, stop = aligned_reference(released, divider, delay, arguments.error_ps * 1e-12, arguments.cycles,
-                                                4, arguments.step_ps * 1e-12)
-        vvp = build_logic(folder, band, fine, arguments.release, START_GEAR)
-        save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(lock)", "v(lol)", "v(gear2)", "v(gear1)", "v(gear0)",
-                "vdd#branch"]
-        ngspice(loop_deck(env, vvp, band, fine, rising, stop, start_state, save, "loop.data"), folder, "loop", minutes=arguments.minutes)
-        data = waves.read_wrdata(folder / "loop.data", LOOP_VECTORS)
-        report(data, vdd, rising[first + 4] + delay, stop)
+        full_run(env, folder, band, fine, start_state, arguments, released, divider, delay)
     else:
-        check_run(env, folder, band, fine, start_state, arguments.release, released, divider, delay)
-        settling_run(env, folder, band, fine, frequency, gain, preset, arguments, delay, released, divider)
-    print(f"loop: whole bench {time.monotonic() - started:.0f} s", file=sys.stderr)
+        timing = (released, divider, delay)
+        residual = check_runs(env, folder, band, fine, gain, start_state, arguments.release, timing)
+        jitter = jitter_deck(env, folder, band, fine - residual / gain, start_state, arguments.release, timing)
+        settling = settling_deck(env, folder, band, fine, gain, lag, residual, arguments, timing)
+        ngspice_pair([(jitter[0], folder, "jitter", 15), (settling[0], folder, "settling", 15)])
+        jitter_figures(env, folder, *jitter[1:])
+        settling_figures(env, folder, *settling[1:], residual, gain)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"loop: whole bench {time.monotonic() - started:.0f} s, ngspice and Icarus {cpu.ru_utime + cpu.ru_stime:.0f} s of CPU",
+          file=sys.stderr)
 
 
-# fallback: ten cycles on transistors, and the settling run on the fitted oscillator and divider
+# the whole loop on transistors (make loop)
+
+def full_run(env, folder, band, fine, start_state, arguments, released, divider, delay):
+    rising, first, stop = aligned_reference(released, divider, delay, arguments.error_ps * 1e-12, arguments.cycles,
+                                            4, arguments.step_ps * 1e-12)
+    vvp = build_logic(folder, band, fine, arguments.release, START_GEAR, "loop")
+    save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.early)", "v(xtop.ref_logic)", "v(lock)",
+            "v(lol)", "v(gear2)", "v(gear1)", "v(gear0)", "v(second_step)", "vdd#branch"]
+    deck, save = counted_deck(env, "loop", vvp, band, fine, rising, stop, start_state, save, arguments.step_ps * 1e-12)
+    ngspice(deck, folder, "loop", minutes=arguments.minutes)
+    data = read_loop(folder, "loop", save, rising, stop)
+    second = second_step_edge(data, rising, delay)
+    steps(data, float(env["SIGNOFF_VDD"]), rising[first + 4] + delay, second, stop)
+    limit_cycle(data, float(env["SIGNOFF_VDD"]), stop - JITTER_CYCLES * PERIOD, stop)
+
+
+def steps(data, vdd, step_at, second, stop):
+    """Lock and settling of both steps, printed as each is found: a later one that can't be measured still fails."""
+    t, lock = data["lock"]
+    times, errors = loop.phase_errors(waves.crossings(*data["ref_pd"], vdd / 2, "rise"), divider_edges(data))
+    print(f"first_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"lock_ns = {loop.lock_time(t, lock, vdd / 2, 0.0) * 1e9:.2f}")
+    print(f"second_step_ns = {second * 1e9:.2f}")
+    print(f"lock_drops = {loop.lock_drops(t, lock, vdd / 2, 0.0)}")
+    print(f"settle_ns = {loop.settling_time(times, errors, step_at, SETTLE_BAND, until=second) * 1e9:.2f}")
+    print(f"settle_locked_ns = {loop.settling_time(times, errors, second, SETTLE_BAND) * 1e9:.2f}")
+    tail = errors[times > stop - JITTER_CYCLES * PERIOD]
+    print(f"settled_phase_pp_ps = {(np.max(tail) - np.min(tail)) * 1e12:.3f}")
+
+
+def limit_cycle(data, vdd, start, stop):
+    """DJ and power over a window that must be a limit cycle: low gear throughout, decisions of both signs."""
+    half = vdd / 2
+    t = data["gear0"][0]
+    inside = (t >= start) & (t <= stop)
+    gear = sum((data[f"gear{bit}"][1][inside] > half).astype(int) << bit for bit in range(3))
+    if np.any(gear != 5):
+        raise RuntimeError(f"the jitter window leaves low gear (gears {sorted(set(gear.tolist()))})")
+    times, _ = loop.phase_errors(waves.crossings(*data["ref_pd"], half, "rise"), divider_edges(data))
+    edges = times[(times >= start) & (times < stop - PERIOD / 2)]
+    early = loop.decisions(edges, waves.crossings(*data["ref_logic"], half, "rise"), *data["early"], half)
+    print(f"dj_cycles = {len(edges)}")
+    print(f"dj_early_decisions = {int(np.sum(early))}")
+    print(f"dj_late_decisions = {int(np.sum(~early))}")
+    if len(edges) < 16 or early.all() or not early.any():
+        raise RuntimeError("the jitter window is no limit cycle: fewer than 16 cycles or decisions of one sign")
+    clock = waves.crossings(*data["clk_out"], half, "rise")
+    print(f"dj_pp_ps = {loop.jitter_pp(clock[(clock >= start) & (clock <= stop)]) * 1e12:.3f}")
+    print(f"power_mw = {loop.power(*data['supply'], vdd, start, stop) * 1e3:.4f}")
+
+
+# CI: ten-cycle runs, a limit cycle on transistors, and the settling run on the fitted oscillator and divider
 
 CHECK_CYCLES = 10
-CHECK_ERROR = 15e-12  # aimed; the first edge lands within about 5 ps of it, and every decision must be late
+CHECK_ERROR = 15e-12  # aimed; every decision of each run must have the same sign
 DECISION_THRESHOLD = 0.3e-12
+DJ_CYCLES = 16
+DJ_LEAD = 2  # cycles before the window
 
 
-def check_run(env, folder, band, fine, start_state, release, released, divider, delay):
-    """Ten reference cycles on transistors, started in lock with the divider 5 ps late."""
+def check_runs(env, folder, band, fine, gain, start_state, release, timing):
+    """Two runs of ten reference cycles on transistors, started in lock with the divider 15 ps late and 15 ps early.
+    Their difference is the phase the fine path moved, free of the drift that both share."""
     vdd = float(env["SIGNOFF_VDD"])
-    rising, first, stop = aligned_reference(released, divider, delay, CHECK_ERROR, CHECK_CYCLES)
-    vvp = build_logic(folder, band, fine, release, START_GEAR)
-    codes = [f"fine{bit}" for bit in range(9, -1, -1)]
-    save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.early)", "v(xtop.ref_logic)",
-            *(f"v({name})" for name in codes), "vdd#branch"]
-    ngspice(loop_deck(env, vvp, band, fine, rising, stop, start_state, save, "check.data"), folder, "check", minutes=12)
-    data = waves.read_wrdata(folder / "check.data", ["ref_pd", "div", "divb", "clk_out", "early", "ref_logic", *codes, "supply"])
+    released, divider, delay = timing
     half = vdd / 2
-    start = rising[first] + delay - PERIOD / 4
+    vvp = build_logic(folder, band, fine, release, START_GEAR, "check")
+    save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.early)", "v(xtop.ref_logic)",
+            *(f"v({name})" for name in FINE_CODE)]
+    runs, decks = {}, []
+    for name, error in (("late", CHECK_ERROR), ("early", -CHECK_ERROR)):
+        rising, first, stop = aligned_reference(released, divider, delay, error, CHECK_CYCLES)
+        deck, columns = counted_deck(env, f"check_{name}", vvp, band, fine, rising, stop, start_state, save)
+        runs[name] = (rising, first, stop)
+        decks.append((deck, folder, f"check_{name}", 12))
+    ngspice_pair(decks)
 
-    # count: DCO cycles in each divider period
-    divider = divider_edges(data)
-    divider = divider[divider > start]
-    clock = waves.crossings(*data["clk_out"], half, "rise")
-    counts = [int(np.sum((clock >= left) & (clock < right))) for left, right in zip(divider[:-1], divider[1:])]
-    if len(counts) < CHECK_CYCLES - 2:
-        raise RuntimeError(f"only {len(counts)} divider periods in the check run")
+    results, count_errors, periods, wrong, sign_errors = {}, 0, [], 0, 0
+    for name, (rising, first, stop) in runs.items():
+        data = read_loop(folder, f"check_{name}", columns, rising, stop)
+        start = rising[first] + delay - PERIOD / 4
 
-    # sign: each decision against the phase error it judged
-    times, errors = loop.phase_errors(waves.crossings(*data["ref_pd"], half, "rise"), divider)
-    logic_edges = waves.crossings(*data["ref_logic"], half, "rise")
-    t_early, early = data["early"]
-    wrong = 0
-    for edge, error in zip(times, errors):
-        sampled = np.interp(first_after(logic_edges, edge) - 20e-12, t_early, early) > half
-        if abs(error) > DECISION_THRESHOLD and sampled != (error < 0):
-            wrong += 1
+        # count: DCO cycles in each divider period
+        edges = divider_edges(data)
+        edges = edges[edges > start]
+        clock = waves.crossings(*data["clk_out"], half, "rise")
+        counts = [int(np.sum((clock >= left) & (clock < right))) for left, right in zip(edges[:-1], edges[1:])]
+        count_errors += sum(count != RATIO for count in counts)
+        periods.append(len(counts))
 
-    # correction: the code moves against the first error and the error shrinks
-    t_code = data["fine0"][0]
-    code = sum((data[name][1] > half).astype(int) << bit for bit, name in zip(range(9, -1, -1), codes))
-    window = (t_code > start) & (t_code < stop)
-    change = int(code[window][-1]) - int(code[window][0])
-    supply_t, supply = data["supply"]
-    end = min(stop, float(supply_t[-1]))
-    print(f"count_errors = {sum(count != RATIO for count in counts)}")
-    print(f"periods_checked = {len(counts)}")
+        # sign: each decision against the phase error it judged
+        times, errors = loop.phase_errors(waves.crossings(*data["ref_pd"], half, "rise"), edges)
+        early = loop.decisions(times, waves.crossings(*data["ref_logic"], half, "rise"), *data["early"], half)
+        wrong += int(np.sum((np.abs(errors) > DECISION_THRESHOLD) & (early != (errors < 0))))
+
+        # code: the logic's own code, averaged over each interval between detector edges
+        t_code = data[FINE_CODE[0]][0]
+        code = sum((data[bit][1] > half).astype(int) << index for index, bit in zip(range(9, -1, -1), FINE_CODE))
+        codes = loop.interval_means(t_code, code, times)
+        window = (t_code > times[0]) & (t_code < times[-1])
+        change = int(code[window][-1]) - int(code[window][0])
+        sign_errors += int(change == 0 or (change > 0) != (name == "late"))
+        results[name] = (errors, codes)
+        print(f"first_error_{name}_ps = {errors[0] * 1e12:.3f}")
+        print(f"code_change_{name} = {change}")
+
+    print(f"count_errors = {count_errors}")
+    print(f"periods_checked = {min(periods)}")
     print(f"wrong_decisions = {wrong}")
-    print(f"first_error_ps = {errors[0] * 1e12:.3f}")
-    print(f"correction_ps = {(abs(errors[0]) - abs(errors[-1])) * 1e12:.3f}")
-    print(f"code_change = {change}")
-    print(f"code_sign_errors = {int(change == 0 or (change > 0) != (errors[0] > 0))}")
-    print(f"dj_pp_ps = {loop.jitter_pp(clock[(clock > start) & (clock < end)]) * 1e12:.3f}")
-    print(f"power_mw = {-vdd * waves.average(supply_t, supply, start, end) * 1e3:.4f}")
+    print(f"code_sign_errors = {sign_errors}")
+
+    # correction: phase moved by the code against the phase the code should move at the fitted gain
+    measured, predicted, fitted = loop.correction(results["late"], results["early"], gain, PERIOD, TARGET_HZ)
+    residual = loop.residual(results.values(), gain, PERIOD, TARGET_HZ, fine)
+    print(f"correction_ps = {measured * 1e12:.3f}")
+    print(f"correction_predicted_ps = {predicted * 1e12:.3f}")
+    print(f"correction_ratio = {measured / predicted:.3f}")
+    print(f"loop_gain_mhz = {fitted / 1e6:.4f}")
+    print(f"residual_mhz = {residual / 1e6:.3f}")
+    print(f"residual_lsb = {residual / gain:.2f}")
+    return residual
 
 
-def settling_deck(env, vvp, rising, stop, frequency, gain, preset, fine, align, save, wrdata):
-    """frequency is the DCO's at the integer code preset, measured in the pre-run on transistors."""
+def jitter_deck(env, folder, band, fine, start_state, release, timing):
+    """The loop on transistors started at the settled phase and on frequency, for DJ and power over a limit cycle."""
+    released, divider, delay = timing
+    if not 32 <= fine <= 991:
+        raise RuntimeError(f"the settled fine code {fine:.1f} lies in the guard band")
+    rising, first, stop = aligned_reference(released, divider, delay, 0.0, DJ_LEAD + DJ_CYCLES)
+    vvp = build_logic(folder, band, fine, release, START_GEAR, "jitter")
+    save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.early)", "v(xtop.ref_logic)",
+            "v(gear2)", "v(gear1)", "v(gear0)", "vdd#branch"]
+    deck, save = counted_deck(env, "jitter", vvp, band, fine, rising, stop, start_state, save)
+    print(f"jitter_fine_code = {fine:.3f}")
+    return deck, save, rising, first, stop, delay
+
+
+def jitter_figures(env, folder, save, rising, first, stop, delay):
+    data = read_loop(folder, "jitter", save, rising, stop)
+    limit_cycle(data, float(env["SIGNOFF_VDD"]), rising[first + DJ_LEAD] + delay - PERIOD / 4, stop)
+
+
+def behavioural_deck(env, vvp, rising, stop, model, align, save, wrdata, second_step):
+    """The oscillator runs at frequency + gain (code - code0) behind a first-order lag, model = (frequency, gain,
+    code0, lag)."""
     vdd = float(env["SIGNOFF_VDD"])
-    cycles = (frequency + (fine - preset) * gain) * align
+    frequency, gain, code0, lag = model
+    cycles = frequency * align
     offset = RATIO * round(cycles / RATIO) - cycles
     code_bits = [f"fine_t{i}" for i in range(14, -1, -1)] + [f"fine_b{i}" for i in range(5, -1, -1)]
     code = " + ".join([f"64*v(l_{name})" for name in code_bits[:15]] + [f"{2 ** bit}*v(l_fine_b{bit})" for bit in range(5, -1, -1)])
@@ -439,7 +685,7 @@ def settling_deck(env, vvp, rising, stop, frequency, gain, preset, fine, align, 
     return "\n".join([
         "* tileclock settling run: oscillator and divider behavioural, fitted at this corner; front end on transistors",
         header(env),
-        source_lines(vdd, rising, stop),
+        source_lines(vdd, rising, stop, second_step),
         "xrefbuf vdd 0 ref_in ref_pd ref_logic refbuf",
         "xbbpd vdd 0 ref_pd div divb early late bbpd",
         "xref_logic_drv vdd 0 ref_logic ref_logic_n code_driver",
@@ -447,22 +693,18 @@ def settling_deck(env, vvp, rising, stop, frequency, gain, preset, fine, align, 
         "xlate_load vdd 0 late late_n code_driver",
         "",
         "* logic",
-        f".model to_logic adc_bridge(in_low={0.4 * vdd:g} in_high={0.6 * vdd:g} rise_delay=1p fall_delay=1p)",
-        ".model level dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=15p t_fall=15p)",
+        *logic_boundary(vdd, vvp),
         f".model probe dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1e-15 t_rise=15p t_fall=15p)",
-        ".model invert d_inverter(rise_delay=1p fall_delay=1p input_load=1e-15)",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
         ".option xtrtol=7 method=gear",
-        "atologic [ref_logic_n early_n] [d_ref_logic_n d_early_n] to_logic",
-        "aclock d_ref_logic_n d_ref_logic invert",
-        "aearly d_early_n d_early invert",
-        f"alogic [d_ref_logic d_early] [{' '.join('d_' + name for name in OUTPUTS)}] logic",
         f"acode [{' '.join('d_' + name for name in code_bits)}] [{' '.join('l_' + name for name in code_bits)}] level",
         f"aprobe [{' '.join('d_' + name for name in probes)}] [{' '.join(probes)}] probe",
+        *(second_step_lines() if second_step is not None else []),
         "",
-        "* oscillator: f(code) from this corner's DCO runs, phase in DCO cycles",
+        "* oscillator: f(code) from this corner's DCO runs and the transistor runs' residual, phase in DCO cycles",
         f"bcode code 0 v = {code}",
-        f"bfrequency frequency 0 v = {frequency / 1e9:.9g} + {gain / 1e9:.9g}*(v(code) - {preset})",
+        f"btarget target 0 v = {frequency / 1e9:.9g} + {gain / 1e9:.9g}*(v(code) - {code0:.4f})",
+        "rlag target frequency 1k",
+        f"clag frequency 0 {lag / 1e3:.4e}",
         f".model integrate int(gain=1e9 out_lower_limit=-1e12 out_upper_limit=1e12 limit_range=1e-6 out_ic={offset:.9g})",
         "aphase frequency cycles integrate",
         "",
@@ -476,54 +718,30 @@ def settling_deck(env, vvp, rising, stop, frequency, gain, preset, fine, align, 
     ])
 
 
-def settling_run(env, folder, band, fine, frequency, gain, preset, arguments, delay, released, divider):
-    """The loop on the fitted oscillator and divider: 20 ps step after four cycles, lock and settling."""
+def settling_deck(env, folder, band, fine, gain, lag, residual, arguments, timing):
+    """The loop on the fitted oscillator and divider: a 20 ps step after four cycles, lock, and a second step eight
+    cycles after lock. The oscillator starts with the residual frequency error that the transistor runs found."""
+    released, divider, delay = timing
     vdd = float(env["SIGNOFF_VDD"])
     nominal = reference_edges(divider + PERIOD)
     first = next(index for index, edge in enumerate(nominal) if edge + delay > released + 0.25 * PERIOD)
     stop = nominal[first] + arguments.cycles * PERIOD
-    rising = reference_edges(stop, None, 0.0, first + 4, arguments.step_ps * 1e-12)
+    step = arguments.step_ps * 1e-12
+    rising = reference_edges(stop, None, 0.0, first + 4, step)
     align = nominal[first] + delay + arguments.error_ps * 1e-12
-    vvp = build_logic(folder, band, fine, arguments.release, START_GEAR)
-    save = ["v(ref_pd)", "v(div)", "v(divb)", "v(lock)", "v(lol)", "v(gear2)", "v(gear1)", "v(gear0)"]
-    deck = settling_deck(env, vvp, rising, stop, frequency, gain, preset, fine, align, save, "settling.data")
-    ngspice(deck, folder, "settling", minutes=10)
-    data = waves.read_wrdata(folder / "settling.data", ["ref_pd", "div", "divb", "lock", "lol", "gear2", "gear1", "gear0"])
-    t, lock = data["lock"]
-    times, errors = loop.phase_errors(waves.crossings(*data["ref_pd"], vdd / 2, "rise"), divider_edges(data))
-    print(f"lock_ns = {loop.lock_time(t, lock, vdd / 2, 0.0) * 1e9:.2f}")
-    print(f"lock_drops = {loop.lock_drops(t, lock, vdd / 2, 0.0)}")
-    print(f"settle_ns = {loop.settling_time(times, errors, rising[first + 4] + delay, SETTLE_BAND) * 1e9:.2f}")
-    tail = errors[times > stop - JITTER_CYCLES * PERIOD]
-    print(f"settled_phase_pp_ps = {(np.max(tail) - np.min(tail)) * 1e12:.3f}")
+    vvp = build_logic(folder, band, fine, arguments.release, START_GEAR, "settling")
+    save = ["v(ref_pd)", "v(div)", "v(divb)", "v(lock)", "v(lol)", "v(gear2)", "v(gear1)", "v(gear0)", "v(second_step)",
+            *(f"v({bit})" for bit in CLOCK_BITS)]
+    model = (TARGET_HZ + residual, gain, fine, lag)
+    deck = behavioural_deck(env, vvp, rising, stop, model, align, save, "settling.data", step)
+    return deck, save, rising, stop, first, delay
 
 
-def report(data, vdd, step_at, stop):
-    """Figures of the whole loop run, printed as each is found: a later one that can't be measured still fails."""
-    t, lock = data["lock"]
-    reference = waves.crossings(*data["ref_pd"], vdd / 2, "rise")
-    times, errors = loop.phase_errors(reference, divider_edges(data))
-    print(f"lock_ns = {loop.lock_time(t, lock, vdd / 2, 0.0) * 1e9:.2f}")
-    print(f"lock_drops = {loop.lock_drops(t, lock, vdd / 2, 0.0)}")
-    print(f"settle_ns = {loop.settling_time(times, errors, step_at, SETTLE_BAND) * 1e9:.2f}")
-
-    # jitter and power window: the last reference cycles, all in lock
-    stop = min(stop, float(t[-1]))
-    start = stop - JITTER_CYCLES * PERIOD
-    inside = (t >= start) & (t <= stop)
-    if np.any(lock[inside] < vdd / 2):
-        raise RuntimeError("lock is not asserted through the jitter window; run longer or mend the loop")
-    clock = waves.crossings(*data["clk_out"], vdd / 2, "rise")
-    supply_t, supply = data["supply"]
-    tail = errors[times >= start]
-    print(f"dj_pp_ps = {loop.jitter_pp(clock[(clock >= start) & (clock <= stop)]) * 1e12:.3f}")
-    print(f"phase_pp_ps = {(np.max(tail) - np.min(tail)) * 1e12:.3f}")
-    print(f"power_mw = {-vdd * waves.average(supply_t, supply, start, stop) * 1e3:.4f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, subprocess.SubprocessError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+def settling_figures(env, folder, save, rising, stop, first, delay, residual, gain):
+    vdd = float(env["SIGNOFF_VDD"])
+    data = waves.read_wrdata(Path(folder) / "settling.data", vectors(save))
+    check_clocks(data, rising, stop)
+    print(f"settle_residual_mhz = {residual / 1e6:.3f}")
+    print(f"settle_residual_lsb = {residual / gain:.2f}")
+    second = second_step_edge(data, rising, delay)
+    steps(data, vdd, rising[first + 4] + delay, second, stop)
