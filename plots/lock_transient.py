@@ -1,6 +1,7 @@
 """Lock transient of the transistor loop: phase error, gear and lock from a loop bench's loop.data."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -13,7 +14,14 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import loop, waves  # noqa: E402
 
-NAMES = ["ref_pd", "div", "divb", "clk_out", "lock", "lol", "gear2", "gear1", "gear0", "supply"]
+
+
+def column_names(path):
+    """Vector names from the wrdata header, as the loop bench reads them."""
+    words = Path(path).read_text().split("\n", 1)[0].split()
+    if not words or words[0] != "time":
+        raise SystemExit(f"{path}: no wr_vecnames header")
+    return ["supply" if word.endswith("#branch") else re.sub(r"^v\((?:xtop\.)?(.*)\)$", r"\1", word) for word in words[1:]]
 
 
 def main():
@@ -24,7 +32,7 @@ def main():
     parser.add_argument("--out", default="doc/figures/lock_transient.png")
     arguments = parser.parse_args()
 
-    data = waves.read_wrdata(arguments.data, NAMES)
+    data = waves.read_wrdata(arguments.data, column_names(arguments.data))
     half = arguments.vdd / 2
     t_divider, div = data["div"]
     divider = waves.crossings(t_divider, div - data["divb"][1], 0.0, "rise")

@@ -29,7 +29,7 @@ PERIOD = 1 / REFERENCE_HZ
 LEVELS = ["spice/dco.sp", "spice/prescaler.sp", "spice/swallow.sp", "spice/divider.sp", "spice/tileclock.sp"]
 CODE_PINS = ([f"band{i}" for i in range(4, -1, -1)] + [f"fine_t{i}" for i in range(14, -1, -1)]
              + [f"fine_b{i}" for i in range(5, -1, -1)])
-LOGIC_INPUTS = ["ref_logic", "early"]
+LOGIC_INPUTS = ["ref_logic", "early", "pout"]
 CLOCK_BITS = [f"clocks{i}" for i in range(7, -1, -1)]
 SECOND_STEP_DELAY = 500e-12  # after the logic clock, so the reference swaps while both copies are low
 
@@ -322,17 +322,20 @@ def build_logic(folder, band, fine, release, start_gear, tag):
     sources += [str(ROOT / "benches/loop/cosim/loop_cosim.sv"), str(ROOT / "benches/loop/counted_logic.sv")]
     parameters = {"INPUTS": len(LOGIC_INPUTS), "BAND": band, "FINE": whole, "FINE_FRACTION": fraction, "RATIO": RATIO,
                   "RELEASE": release, "START_GEAR": start_gear}
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-sensitivity-entire-vector", "-Wno-timescale", "-s", "counted_logic",
-                    *(f"-Pcounted_logic.{name}={value}" for name, value in parameters.items()), "-o", str(vvp), *sources],
-                   cwd=ROOT, check=True)
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-sensitivity-entire-vector", "-Wno-timescale", "-s", "counted_logic",
+                           *(f"-Pcounted_logic.{name}={value}" for name, value in parameters.items()), "-o", str(vvp), *sources],
+                          cwd=ROOT, capture_output=True, text=True)
+    (Path(folder) / f"logic_{tag}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"the logic does not compile (see {folder}/logic_{tag}.log)")
     return vvp.name
 
 
-def logic_boundary(vdd, vvp):
+def logic_boundary(vdd, vvp, pout="pout_n"):
     """Bridges into the logic and the logic itself. Each input crosses at one threshold: between two thresholds
     adc_bridge puts out x, and Icarus takes both 0 to x and x to 1 as rising edges, so an edge with a time point
     inside the band would clock the logic twice."""
-    inputs = " ".join(f"{name}_n" for name in LOGIC_INPUTS)
+    inputs = " ".join(pout if name == "pout" else f"{name}_n" for name in LOGIC_INPUTS)
     digital = " ".join(f"d_{name}_n" for name in LOGIC_INPUTS)
     return [
         f".model to_logic adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
@@ -398,8 +401,8 @@ def loop_deck(env, vvp, band, fine, rising, stop, start_state, save, wrdata, sec
         "ven_n en_n 0 0",
         top_instance(pins),
         "",
-        "* logic: clock and decision in, codes out to the top's code drivers",
-        *logic_boundary(vdd, vvp),
+        "* logic: clock, decision and counter clock in, codes out to the top's code drivers",
+        *logic_boundary(vdd, vvp, "xtop.xdivider.pout"),
         f".model from_logic dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1e-15 t_rise=15p t_fall=15p)",
         *(f"a{name}_inv d_{name} d_{name}_n invert" for name in inverted),
         f"adirect [{' '.join('d_' + name for name in direct)}] [{' '.join(direct)}] from_logic",
@@ -520,11 +523,8 @@ def main():
     else:
         timing = (released, divider, delay)
         residual = check_runs(env, folder, band, fine, gain, start_state, arguments.release, timing)
-        jitter = jitter_deck(env, folder, band, fine - residual / gain, start_state, arguments.release, timing)
-        settling = settling_deck(env, folder, band, fine, gain, lag, residual, arguments, timing)
-        ngspice_pair([(jitter[0], folder, "jitter", 15), (settling[0], folder, "settling", 15)])
-        jitter_figures(env, folder, *jitter[1:])
-        settling_figures(env, folder, *settling[1:], residual, gain)
+        settled = settling_run(env, folder, band, fine, gain, lag, residual, arguments, timing)
+        jitter_run(env, folder, band, fine - residual / gain, settled, start_state, arguments.release, timing)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"loop: whole bench {time.monotonic() - started:.0f} s, ngspice and Icarus {cpu.ru_utime + cpu.ru_stime:.0f} s of CPU",
           file=sys.stderr)
@@ -557,7 +557,9 @@ def steps(data, vdd, step_at, second, stop):
     print(f"settle_ns = {loop.settling_time(times, errors, step_at, SETTLE_BAND, until=second) * 1e9:.2f}")
     print(f"settle_locked_ns = {loop.settling_time(times, errors, second, SETTLE_BAND) * 1e9:.2f}")
     tail = errors[times > stop - JITTER_CYCLES * PERIOD]
+    print(f"settled_phase_ps = {np.mean(tail) * 1e12:.3f}")
     print(f"settled_phase_pp_ps = {(np.max(tail) - np.min(tail)) * 1e12:.3f}")
+    return float(np.mean(tail))
 
 
 def limit_cycle(data, vdd, start, stop):
@@ -587,7 +589,7 @@ CHECK_CYCLES = 10
 CHECK_ERROR = 15e-12  # aimed; every decision of each run must have the same sign
 DECISION_THRESHOLD = 0.3e-12
 DJ_CYCLES = 16
-DJ_LEAD = 2  # cycles before the window
+DJ_LEAD = 4  # cycles before the window
 
 
 def check_runs(env, folder, band, fine, gain, start_state, release, timing):
@@ -653,22 +655,21 @@ def check_runs(env, folder, band, fine, gain, start_state, release, timing):
     return residual
 
 
-def jitter_deck(env, folder, band, fine, start_state, release, timing):
-    """The loop on transistors started at the settled phase and on frequency, for DJ and power over a limit cycle."""
+def jitter_run(env, folder, band, fine, settled, start_state, release, timing):
+    """The loop on transistors started at the settled phase and on frequency: DJ and power over a limit cycle."""
     released, divider, delay = timing
     if not 32 <= fine <= 991:
         raise RuntimeError(f"the settled fine code {fine:.1f} lies in the guard band")
-    rising, first, stop = aligned_reference(released, divider, delay, 0.0, DJ_LEAD + DJ_CYCLES)
+    print(f"jitter_fine_code = {fine:.3f}")
+    rising, first, stop = aligned_reference(released, divider, delay, settled, DJ_LEAD + DJ_CYCLES)
     vvp = build_logic(folder, band, fine, release, START_GEAR, "jitter")
     save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.early)", "v(xtop.ref_logic)",
             "v(gear2)", "v(gear1)", "v(gear0)", "vdd#branch"]
     deck, save = counted_deck(env, "jitter", vvp, band, fine, rising, stop, start_state, save)
-    print(f"jitter_fine_code = {fine:.3f}")
-    return deck, save, rising, first, stop, delay
-
-
-def jitter_figures(env, folder, save, rising, first, stop, delay):
+    ngspice(deck, folder, "jitter", minutes=15)
     data = read_loop(folder, "jitter", save, rising, stop)
+    times, errors = loop.phase_errors(waves.crossings(*data["ref_pd"], float(env["SIGNOFF_VDD"]) / 2, "rise"), divider_edges(data))
+    print(f"jitter_first_error_ps = {errors[0] * 1e12:.3f}")
     limit_cycle(data, float(env["SIGNOFF_VDD"]), rising[first + DJ_LEAD] + delay - PERIOD / 4, stop)
 
 
@@ -708,19 +709,23 @@ def behavioural_deck(env, vvp, rising, stop, model, align, save, wrdata, second_
         f".model integrate int(gain=1e9 out_lower_limit=-1e12 out_upper_limit=1e12 limit_range=1e-6 out_ic={offset:.9g})",
         "aphase frequency cycles integrate",
         "",
-        "* divider: divide by N, high for the first half of its cycle, 1 kohm outputs",
+        "* divider: divide by N, high for the first half of its cycle, and the prescaler's output, 1 kohm outputs",
         f"bdivider div_source 0 v = {vdd / 2}*(1 + tanh(40*sin(2*pi*v(cycles)/{RATIO})))",
         f"bdividerb divb_source 0 v = {vdd} - v(div_source)",
+        f"bpout pout_source 0 v = {vdd / 2}*(1 - tanh(40*sin(2*pi*v(cycles)/4)))",
         "rdivider div_source div 1k",
         "rdividerb divb_source divb 1k",
+        "rpout pout_source pout_n 1k",
+        "cpout pout_n 0 {0.5f + cwire}",
         f".tran 1p {stop:.4e} 0 2p",
         *capture(save, wrdata),
     ])
 
 
-def settling_deck(env, folder, band, fine, gain, lag, residual, arguments, timing):
+def settling_run(env, folder, band, fine, gain, lag, residual, arguments, timing):
     """The loop on the fitted oscillator and divider: a 20 ps step after four cycles, lock, and a second step eight
-    cycles after lock. The oscillator starts with the residual frequency error that the transistor runs found."""
+    cycles after lock. The oscillator starts with the residual frequency error that the transistor runs found.
+    Returns the settled phase error."""
     released, divider, delay = timing
     vdd = float(env["SIGNOFF_VDD"])
     nominal = reference_edges(divider + PERIOD)
@@ -733,15 +738,11 @@ def settling_deck(env, folder, band, fine, gain, lag, residual, arguments, timin
     save = ["v(ref_pd)", "v(div)", "v(divb)", "v(lock)", "v(lol)", "v(gear2)", "v(gear1)", "v(gear0)", "v(second_step)",
             *(f"v({bit})" for bit in CLOCK_BITS)]
     model = (TARGET_HZ + residual, gain, fine, lag)
-    deck = behavioural_deck(env, vvp, rising, stop, model, align, save, "settling.data", step)
-    return deck, save, rising, stop, first, delay
+    ngspice(behavioural_deck(env, vvp, rising, stop, model, align, save, "settling.data", step), folder, "settling", minutes=15)
 
-
-def settling_figures(env, folder, save, rising, stop, first, delay, residual, gain):
-    vdd = float(env["SIGNOFF_VDD"])
     data = waves.read_wrdata(Path(folder) / "settling.data", vectors(save))
     check_clocks(data, rising, stop)
     print(f"settle_residual_mhz = {residual / 1e6:.3f}")
     print(f"settle_residual_lsb = {residual / gain:.2f}")
     second = second_step_edge(data, rising, delay)
-    steps(data, vdd, rising[first + 4] + delay, second, stop)
+    return steps(data, vdd, rising[first + 4] + delay, second, stop)
