@@ -11,12 +11,13 @@ aref [ref] [dref] clock_bridge
 ainvert dref dref_logic invert
 .model invert d_inverter rise_delay=1p fall_delay=1p
 
-* Loop logic
-alogic [dref_logic early] [band4 band3 band2 band1 band0
+* Loop logic, with the count of its clock edges
+alogic [dref_logic early dpout] [band4 band3 band2 band1 band0
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0
 + a1 a0 q3 q2 q1 q0 sync lock lol g2 g1 g0
-+ f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 tracking r4 r3 r2 r1 r0] logic_model
++ f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 tracking r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0] logic_model
 .model logic_model d_cosim simulation="ivlng" sim_args=["build/cosim/behavioural_lock.vvp"] delay=1p
+aclocks [c7 c6 c5 c4 c3 c2 c1 c0] [vc7 vc6 vc5 vc4 vc3 vc2 vc1 vc0] level
 
 * Fine code from the DAC controls
 adac [t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lock lol g2 g1 g0 early sync tracking]
@@ -32,6 +33,11 @@ bgear gear 0 v = 4*v(vg2)+2*v(vg1)+v(vg0)
 bfrequency offset 0 v = time < 10p ? 0 : kfine*(v(code)-fine0)/f0
 alead offset lead lead_integral
 .model lead_integral int(gain=1e12 out_lower_limit=-1e9 out_upper_limit=1e9 limit_range=1e-6 out_ic={start_error_ps})
+
+* Prescaler output for the frequency counter: f/4 at the same relative error (N = 28 has A = 0)
+aprescaler offset dpout prescaler
+.model prescaler d_osc cntl_array=[-0.1 0.1] freq_array=[{0.9*f0/4} {1.1*f0/4}] duty_cycle=0.5 init_phase=0
++ rise_delay=1p fall_delay=1p
 
 * Reference phase step (the reference comes later, so the divider leads more)
 vstep shift 0 pwl(0 0 {step_time} 0 {step_time+1p} {step_ps})
@@ -51,6 +57,7 @@ option numdgt=10
 tran 1p 1u 0 5p
 shell mkdir -p build/behavioural
 wrdata build/behavioural/lock.data v(ref) v(error) v(code) v(gear) v(vlock) v(vlol) v(vearly) v(vsync) v(vtracking)
+wrdata build/behavioural/lock_clocks.data v(ref) v(vc7) v(vc6) v(vc5) v(vc4) v(vc3) v(vc2) v(vc1) v(vc0)
 echo "behavioural run done"
 .endc
 .end

@@ -73,7 +73,8 @@ def header(env):
 
 def top_instance(pins):
     """The loop top, its clock root load, and the pins in the order of spice/tileclock.sp."""
-    order = ["ref_in", "clk_out", "ref_logic_n", "early_n", "en_n", "sync_n", "a1_n", "a0_n", "b3_n", "b2_n", "b1_n", "b0_n", *CODE_PINS]
+    order = ["ref_in", "clk_out", "ref_logic_n", "early_n", "en_n", "sync_n", "a1_n", "a0_n", "b3_n", "b2_n", "b1_n", "b0_n", *CODE_PINS,
+             "pout_n"]
     return f"xtop vdd 0 {' '.join(pins[name] for name in order)} tileclock\ncroot clk_out 0 {{30f*cfac}}"
 
 
@@ -176,10 +177,10 @@ def lag_step_time(start):
     return 6e-9 if start == "op" else 30e-9
 
 
-def dco_deck(env, band, fine, start, snapshot=None, method="trap", step_to=None):
+def dco_deck(env, band, fine, start, snapshot=None, method="trap", step_to=None, edges=None, steps=STEPS_PER_CYCLE):
     """The DCO alone, driven and loaded as in the loop deck. start: "op" kicks the ring from the operating point,
-    "power-up" starts every node at 0 V and waits for the bias start-up. step_to: the fine code after a step, whose
-    edges are written for the lag fit."""
+    "power-up" starts every node at 0 V and waits for the bias start-up. step_to: the fine code after a step.
+    edges: a file for the output's waveform. steps: the step cap in steps a 7 GHz cycle."""
     vdd = float(env["SIGNOFF_VDD"])
     stop, measure_from = (9.5e-9, 3e-9) if start == "op" else (32e-9, 24e-9)
     step_at = lag_step_time(start)
@@ -200,29 +201,35 @@ def dco_deck(env, band, fine, start, snapshot=None, method="trap", step_to=None)
     if method != "trap":
         lines.append(f".option method={method}")
     # source stepping alone finds the operating point in a tenth of the iterations
-    lines += [".option gminsteps=0", f".tran 100p {stop:.4e} 0 {MAX_STEP:.4e}"] if start == "op" else [f".tran 100p {stop:.4e} 0 {MAX_STEP:.4e} uic"]
+    cap = 1 / (steps * TARGET_HZ)
+    lines += [".option gminsteps=0", f".tran 100p {stop:.4e} 0 {cap:.4e}"] if start == "op" else [f".tran 100p {stop:.4e} 0 {cap:.4e} uic"]
     lines += [f".measure tran first when v(clk_out)={vdd / 2} rise=1 td={measure_from:.4e}",
               f".measure tran last when v(clk_out)={vdd / 2} rise=21 td={measure_from:.4e}"]
-    if snapshot or step_to is not None:
-        lines += [".control", "run", "linearize", "set wr_singlescale", "set wr_vecnames"]
-        lines += [f"wrdata {snapshot} all"] if snapshot else [f"wrdata {start}_lag.data v(clk_out)"]
-        lines.append(".endc")
+    if snapshot:
+        lines += [".control", "run", "linearize", "set wr_singlescale", "set wr_vecnames", f"wrdata {snapshot} all", ".endc"]
+    elif edges:
+        lines += [".control", "save v(clk_out)", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {edges} v(clk_out)",
+                  ".endc"]
     return "\n".join(lines + [".end"])
 
 
-def run_dco(env, band, fine, folder, tag, snapshot=None, method="trap", step_to=None):
-    """One DCO run; the operating point fails now and then at ff, and the DCO then starts from power-up."""
+def run_dco(env, band, fine, folder, tag, snapshot=None, method="trap", step_to=None, steps=STEPS_PER_CYCLE):
+    """One DCO run; the operating point fails now and then at ff, and the DCO then starts from power-up. Returns the
+    start, the log and the file of the output's waveform."""
+    edges = None if snapshot else f"dco_{tag}.data"
     try:
-        return "op", ngspice(dco_deck(env, band, fine, "op", snapshot, method, step_to), folder, f"dco_{tag}", minutes=5)
+        text = ngspice(dco_deck(env, band, fine, "op", snapshot, method, step_to, edges, steps), folder, f"dco_{tag}", minutes=5)
+        return "op", text, edges
     except RuntimeError as error:
         if "op failed" not in str(error) and "operating point" not in str(error):
             raise
-        return "power-up", ngspice(dco_deck(env, band, fine, "power-up", snapshot, method, step_to), folder,
-                                   f"dco_{tag}_power_up", minutes=8)
+        text = ngspice(dco_deck(env, band, fine, "power-up", snapshot, method, step_to, edges, steps), folder,
+                       f"dco_{tag}_power_up", minutes=8 * steps / STEPS_PER_CYCLE)
+        return "power-up", text, edges
 
 
 def dco_frequency(env, band, fine, folder, tag, snapshot=None, method="trap"):
-    _, text = run_dco(env, band, fine, folder, tag, snapshot, method)
+    _, text, _ = run_dco(env, band, fine, folder, tag, snapshot, method)
     edges = {name: re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", text) for name in ("first", "last")}
     if not all(edges.values()):
         raise RuntimeError(f"dco_{tag}: the frequency measure did not run")
@@ -291,8 +298,8 @@ def find_codes(env, folder):
 def code_lag(env, band, fine, folder):
     """Time from a code step at the drivers' inputs to the frequency step, as a first-order lag."""
     after = int(fine) + LAG_STEP if int(fine) + LAG_STEP <= 1023 else int(fine) - LAG_STEP
-    start, _ = run_dco(env, band, int(fine), folder, "lag", method="gear", step_to=after)
-    data = waves.read_wrdata(Path(folder) / f"{start}_lag.data", ["clk_out"])
+    start, _, edges = run_dco(env, band, int(fine), folder, "lag", method="gear", step_to=after)
+    data = waves.read_wrdata(Path(folder) / edges, ["clk_out"])
     edges = waves.crossings(*data["clk_out"], float(env["SIGNOFF_VDD"]) / 2, "rise")
     step_at = lag_step_time(start)
     before, after, lag = loop.step_lag(edges[edges > step_at - 3e-9], step_at, 1e-9)
@@ -300,6 +307,22 @@ def code_lag(env, band, fine, folder):
     if not 0 <= lag < 1e-9:
         raise RuntimeError(f"code-to-frequency lag of {lag * 1e12:.0f} ps is outside 0 to 1 ns")
     return lag
+
+
+def step_error(env, band, fine, folder, fine_steps=200):
+    """What the step cap adds to DJ: the DCO alone at the jitter run's code, at the loops' cap and at fine_steps
+    a cycle, each edge's time interval error against its own straight line; the spread of their difference."""
+    vdd = float(env["SIGNOFF_VDD"])
+    errors = []
+    for steps in (STEPS_PER_CYCLE, fine_steps):
+        start, _, edges = run_dco(env, band, int(round(fine)), folder, f"slice_{steps}", method="gear", steps=steps)
+        clock = waves.crossings(*waves.read_wrdata(Path(folder) / edges, ["clk_out"])["clk_out"], vdd / 2, "rise")
+        errors.append(loop.time_interval_error(clock[clock > (3e-9 if start == "op" else 24e-9)]))
+    count = min(len(one) for one in errors)
+    if count < 32:
+        raise RuntimeError(f"only {count} DCO edges in the step-cap slice")
+    difference = errors[0][:count] - errors[1][:count]
+    return float(np.max(difference) - np.min(difference))
 
 
 # the logic boundary, shared by every loop deck
@@ -331,11 +354,11 @@ def build_logic(folder, band, fine, release, start_gear, tag):
     return vvp.name
 
 
-def logic_boundary(vdd, vvp, pout="pout_n"):
+def logic_boundary(vdd, vvp):
     """Bridges into the logic and the logic itself. Each input crosses at one threshold: between two thresholds
     adc_bridge puts out x, and Icarus takes both 0 to x and x to 1 as rising edges, so an edge with a time point
     inside the band would clock the logic twice."""
-    inputs = " ".join(pout if name == "pout" else f"{name}_n" for name in LOGIC_INPUTS)
+    inputs = " ".join(f"{name}_n" for name in LOGIC_INPUTS)
     digital = " ".join(f"d_{name}_n" for name in LOGIC_INPUTS)
     return [
         f".model to_logic adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
@@ -383,7 +406,8 @@ def vectors(save):
 def loop_deck(env, vvp, band, fine, rising, stop, start_state, save, wrdata, second_step=None):
     vdd = float(env["SIGNOFF_VDD"])
     inverted = ["a1", "a0", "b3", "b2", "b1", "b0", "sync"]
-    pins = {"ref_in": "ref_in", "clk_out": "clk_out", "ref_logic_n": "ref_logic_n", "early_n": "early_n", "en_n": "en_n"}
+    pins = {"ref_in": "ref_in", "clk_out": "clk_out", "ref_logic_n": "ref_logic_n", "early_n": "early_n", "en_n": "en_n",
+            "pout_n": "pout_n"}
     pins |= {f"{name}_n": f"{name}_n" for name in inverted} | {name: name for name in CODE_PINS}
     direct = [name for name in OUTPUTS if name in CODE_PINS or name in PROBES and name not in inverted]
     levels = code_levels(band, int(fine))
@@ -402,7 +426,7 @@ def loop_deck(env, vvp, band, fine, rising, stop, start_state, save, wrdata, sec
         top_instance(pins),
         "",
         "* logic: clock, decision and counter clock in, codes out to the top's code drivers",
-        *logic_boundary(vdd, vvp, "xtop.xdivider.pout"),
+        *logic_boundary(vdd, vvp),
         f".model from_logic dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1e-15 t_rise=15p t_fall=15p)",
         *(f"a{name}_inv d_{name} d_{name}_n invert" for name in inverted),
         f"adirect [{' '.join('d_' + name for name in direct)}] [{' '.join(direct)}] from_logic",
@@ -522,9 +546,10 @@ def main():
         full_run(env, folder, band, fine, start_state, arguments, released, divider, delay)
     else:
         timing = (released, divider, delay)
-        residual = check_runs(env, folder, band, fine, gain, start_state, arguments.release, timing)
+        residual, miss = check_runs(env, folder, band, fine, gain, start_state, arguments.release, timing)
         settled = settling_run(env, folder, band, fine, gain, lag, residual, arguments, timing)
-        jitter_run(env, folder, band, fine - residual / gain, settled, start_state, arguments.release, timing)
+        jitter_run(env, folder, band, fine - residual / gain, settled - miss, start_state, arguments.release, timing)
+        print(f"dj_step_error_ps = {step_error(env, band, fine - residual / gain, folder) * 1e12:.3f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"loop: whole bench {time.monotonic() - started:.0f} s, ngspice and Icarus {cpu.ru_utime + cpu.ru_stime:.0f} s of CPU",
           file=sys.stderr)
@@ -597,7 +622,6 @@ def check_runs(env, folder, band, fine, gain, start_state, release, timing):
     Their difference is the phase the fine path moved, free of the drift that both share."""
     vdd = float(env["SIGNOFF_VDD"])
     released, divider, delay = timing
-    half = vdd / 2
     vvp = build_logic(folder, band, fine, release, START_GEAR, "check")
     save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.early)", "v(xtop.ref_logic)",
             *(f"v({name})" for name in FINE_CODE)]
@@ -608,8 +632,14 @@ def check_runs(env, folder, band, fine, gain, start_state, release, timing):
         runs[name] = (rising, first, stop)
         decks.append((deck, folder, f"check_{name}", 12))
     ngspice_pair(decks)
+    return check_figures(folder, vdd, runs, columns, delay, gain, fine)
 
-    results, count_errors, periods, wrong, sign_errors = {}, 0, [], 0, 0
+
+def check_figures(folder, vdd, runs, columns, delay, gain, fine):
+    """Count, sign and correction from the two ten-cycle runs. Returns the residual frequency error at fine, and
+    by how much the first phase error missed its aim."""
+    half = vdd / 2
+    results, count_errors, periods, wrong, sign_errors, misses = {}, 0, [], 0, 0, []
     for name, (rising, first, stop) in runs.items():
         data = read_loop(folder, f"check_{name}", columns, rising, stop)
         start = rising[first] + delay - PERIOD / 4
@@ -631,12 +661,14 @@ def check_runs(env, folder, band, fine, gain, start_state, release, timing):
         t_code = data[FINE_CODE[0]][0]
         code = sum((data[bit][1] > half).astype(int) << index for index, bit in zip(range(9, -1, -1), FINE_CODE))
         codes = loop.interval_means(t_code, code, times)
-        window = (t_code > times[0]) & (t_code < times[-1])
-        change = int(code[window][-1]) - int(code[window][0])
-        sign_errors += int(change == 0 or (change > 0) != (name == "late"))
+        # the sigma-delta dithers the integer code, so its mean over the run carries the sign; the mean's
+        # quantisation error is at most one LSB over the run's cycles
+        offset = float(np.mean(codes)) - fine
+        sign_errors += int(offset == 0 or (offset > 0) != (name == "late"))
         results[name] = (errors, codes)
         print(f"first_error_{name}_ps = {errors[0] * 1e12:.3f}")
-        print(f"code_change_{name} = {change}")
+        misses.append(errors[0] - (CHECK_ERROR if name == "late" else -CHECK_ERROR))
+        print(f"code_offset_{name}_lsb = {offset:.3f}")
 
     print(f"count_errors = {count_errors}")
     print(f"periods_checked = {min(periods)}")
@@ -652,7 +684,7 @@ def check_runs(env, folder, band, fine, gain, start_state, release, timing):
     print(f"loop_gain_mhz = {fitted / 1e6:.4f}")
     print(f"residual_mhz = {residual / 1e6:.3f}")
     print(f"residual_lsb = {residual / gain:.2f}")
-    return residual
+    return residual, float(np.mean(misses))
 
 
 def jitter_run(env, folder, band, fine, settled, start_state, release, timing):
@@ -706,6 +738,8 @@ def behavioural_deck(env, vvp, rising, stop, model, align, save, wrdata, second_
         f"btarget target 0 v = {frequency / 1e9:.9g} + {gain / 1e9:.9g}*(v(code) - {code0:.4f})",
         "rlag target frequency 1k",
         f"clag frequency 0 {lag / 1e3:.4e}",
+        "* the codes reach the bridges only after the operating point: the lag starts at the preset's frequency",
+        f".ic v(frequency)={frequency / 1e9:.9g}",
         f".model integrate int(gain=1e9 out_lower_limit=-1e12 out_upper_limit=1e12 limit_range=1e-6 out_ic={offset:.9g})",
         "aphase frequency cycles integrate",
         "",
@@ -746,3 +780,11 @@ def settling_run(env, folder, band, fine, gain, lag, residual, arguments, timing
     print(f"settle_residual_lsb = {residual / gain:.2f}")
     second = second_step_edge(data, rising, delay)
     return steps(data, vdd, rising[first + 4] + delay, second, stop)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, subprocess.SubprocessError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
-from meas import waves  # noqa: E402
+from meas import loop, waves  # noqa: E402
 
 COLUMNS = ["ref", "error", "code", "gear", "lock", "lol", "early", "sync", "tracking"]
+CLOCKS = [f"clocks{bit}" for bit in range(7, -1, -1)]
 
 
 def samples_at_edges(t, ref, error):
@@ -55,6 +56,18 @@ def peak_to_peak(edges, errors, start):
     return float(inside.max() - inside.min())
 
 
+def check_clocks(path):
+    """One rising edge of the logic's clock (the inverted reference) between two reference edges."""
+    data = waves.read_wrdata(path, ["ref", *CLOCKS])
+    t, ref = data["ref"]
+    edges = waves.crossings(t, ref, 0.5, "rise")
+    wrong = loop.clock_errors(t, [data[name][1] for name in CLOCKS], edges)
+    if wrong:
+        at, count = wrong[0]
+        raise ValueError(f"the logic saw {count} clock edges in the reference cycle after {at * 1e9:.3f} ns")
+    return len(edges) - 1
+
+
 def figures(path, step_time, tail=32, tolerance=0.5):
     data = waves.read_wrdata(path, COLUMNS)
     t, ref = data["ref"]
@@ -83,7 +96,9 @@ def main(argv=None):
     parser.add_argument("--prefix", default="")
     parser.add_argument("--tail", type=int, default=32, help="reference cycles at the end that set the band")
     parser.add_argument("--tolerance", type=float, default=0.5, help="band widening, ps")
+    parser.add_argument("--clocks", required=True, help="wrdata file of the reference and the logic's clock count")
     arguments = parser.parse_args(argv)
+    print(f"{arguments.prefix}clock_cycles = {check_clocks(arguments.clocks)}")
     for name, value in figures(arguments.data, arguments.step_time, arguments.tail, arguments.tolerance).items():
         print(f"{arguments.prefix}{name} = {value:.6g}")
 
