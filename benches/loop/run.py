@@ -614,7 +614,7 @@ CHECK_CYCLES = 10
 CHECK_ERROR = 15e-12  # aimed; every decision of each run must have the same sign
 DECISION_THRESHOLD = 0.3e-12
 DJ_CYCLES = 16
-DJ_LEAD = 4  # cycles before the window
+DJ_LEAD = 2  # cycles before the window
 
 
 def check_runs(env, folder, band, fine, gain, start_state, release, timing):
