@@ -95,8 +95,9 @@ def ngspice(deck, folder, name, minutes):
 
 
 def ngspice_pair(jobs):
-    """Two decks at once, each (deck, folder, name, minutes); both must finish."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    """Two decks at once, each (deck, folder, name, minutes), or one after the other with LOOP_JOBS=1; both must
+    finish."""
+    with ThreadPoolExecutor(max_workers=max(1, min(2, int(os.environ.get("LOOP_JOBS", "2"))))) as pool:
         return [job.result() for job in [pool.submit(ngspice, *arguments) for arguments in jobs]]
 
 
