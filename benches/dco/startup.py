@@ -32,7 +32,8 @@ def main():
     # one operating point, with the dco off: the default algorithm, gmin stepping included
     bench, band_pins, fine_pins = sweep.testbench(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], kit, enable,
                                                   fast_start=False)
-    bench = [line for line in bench if not line.startswith((".ic", "* start near", "* capacitors hold", "* point, where"))]
+    start_lines = (".ic", "* start near", "* capacitors hold", "* point, where")
+    bench = [line for line in bench if not line.startswith(start_lines)]
     thermometer, binary = dco.fine_pins(CODE)
     levels = dict(zip(band_pins, dco.band_pins(BAND)))
     levels.update(zip(fine_pins, thermometer + binary))
