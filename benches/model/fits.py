@@ -317,7 +317,7 @@ def detector_deck(env, lead, before, calibration, vdd, name):
         "xpd vdd 0 ref_pd div divb early late bbpd",
         "xearly_drv vdd 0 early early_n code_driver",
         "xlate_load vdd 0 late late_n code_driver",
-        f".tran 1p {edge + period + 0.7e-9:.4e} 0 0.5p",
+        f".tran 1p {edge + period + 0.7e-9:.4e} 0 1p",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.data v(ref_pd) v(div) v(divb) v(early) v(late)",
         ".endc", ".end"])
