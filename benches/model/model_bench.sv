@@ -180,7 +180,8 @@ module model_bench;
         real divider_edge;
         @(posedge div);
         divider_edge = $realtime;
-        #(PERIOD / 2.0 + 60.0);
+        // the nearer of the reference edges before and after it: the one after comes within a period
+        #(PERIOD - 1.0);
         first_error = divider_edge - last_ref_rise;
         if ((divider_edge - previous_ref_rise) * (divider_edge - previous_ref_rise) < first_error * first_error)
             first_error = divider_edge - previous_ref_rise;
