@@ -31,31 +31,6 @@ def segment_frequency(edges, start, periods, spread=0.01):
     return float(periods / (edges[-1] - edges[0]))
 
 
-def parse_surface(text, bands, codes):
-    """{(band, code): Hz} from lines "point BAND CODE E1 E3 E5" (rising edges 1, 3 and 5 after settling)."""
-    points = {}
-    for line in text.splitlines():
-        if not line.startswith("point "):
-            continue
-        words = line.split()
-        if len(words) != 6 or not all(re.fullmatch(NUMBER, word) for word in words[1:]):
-            raise ValueError(f"garbled surface line: {line!r}")
-        band, code = int(words[1]), int(words[2])
-        e1, e3, e5 = (float(word) for word in words[3:])
-        if not 0 < e1 < e3 < e5:
-            raise ValueError(f"band {band} fine {code}: edges out of order")
-        first, second = e3 - e1, e5 - e3
-        if abs(first - second) > 0.02 * second:
-            raise ValueError(f"band {band} fine {code}: not settled ({first:.4g} s against {second:.4g} s)")
-        if (band, code) in points:
-            raise ValueError(f"band {band} fine {code} twice")
-        points[(band, code)] = 4.0 / (e5 - e1)
-    missing = [(band, code) for band in range(bands) for code in codes if (band, code) not in points]
-    if missing:
-        raise ValueError(f"{len(missing)} surface points missing, first band {missing[0][0]} fine {missing[0][1]}")
-    return points
-
-
 def detector_result(clock, cross, early_end, late_end, last_move, vdd):
     """One detector run: lead at the pins, decision, and resolve time from the clock edge to the last move of
     either output (None when neither moved in the test cycle)."""

@@ -17,36 +17,25 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="need
 
 # surface
 
-def surface_text(points):
-    return "\n".join(f"point {band} {code} {e1:.9e} {e3:.9e} {e5:.9e}" for (band, code), (e1, e3, e5) in points.items())
+def test_segment_frequency_known_answer():
+    edges = 1e-9 + np.arange(12) / 6.25e9
+    assert model.segment_frequency(edges, 1.05e-9, 3) == pytest.approx(6.25e9, rel=1e-9)
 
 
-def even_edges(frequency, start=1e-9):
-    period = 1 / frequency
-    return start, start + 2 * period, start + 4 * period
+def test_segment_frequency_takes_the_edges_after_start():
+    edges = np.concatenate([np.arange(5) / 4e9, 2e-9 + np.arange(6) / 5e9])
+    assert model.segment_frequency(edges, 1.9e-9, 3) == pytest.approx(5e9, rel=1e-9)
 
 
-def test_surface_known_frequencies():
-    points = {(band, code): even_edges(4e9 + band * 1e8 + code * 1e5) for band in range(2) for code in (0, 512)}
-    found = model.parse_surface(surface_text(points), 2, (0, 512))
-    assert found[(1, 512)] == pytest.approx(4e9 + 1e8 + 512e5, rel=1e-9)
-    assert found[(0, 0)] == pytest.approx(4e9, rel=1e-9)
-
-
-def test_surface_missing_point_fails():
-    points = {(0, 0): even_edges(4e9)}
-    with pytest.raises(ValueError, match="missing"):
-        model.parse_surface(surface_text(points), 1, (0, 512))
-
-
-def test_surface_garbled_line_fails():
-    with pytest.raises(ValueError, match="garbled"):
-        model.parse_surface("point 0 0 1e-9 2e-9 $&e5\n", 1, (0,))
-
-
-def test_surface_unsettled_fails():
+def test_segment_frequency_unsettled_fails():
+    edges = np.cumsum([1.6e-10, 1.6e-10, 1.7e-10, 1.8e-10, 1.9e-10])
     with pytest.raises(ValueError, match="settled"):
-        model.parse_surface("point 0 0 1e-9 1.5e-9 2.2e-9\n", 1, (0,))
+        model.segment_frequency(edges, 0.0, 3)
+
+
+def test_segment_frequency_too_few_edges_fails():
+    with pytest.raises(ValueError, match="needed"):
+        model.segment_frequency([1e-9, 1.2e-9, 1.4e-9], 0.5e-9, 3)
 
 
 # detector

@@ -22,10 +22,8 @@ BAND_PINS = [f"band{bit}" for bit in range(4, -1, -1)]
 FINE_PINS = [f"fine_t{unit}" for unit in range(14, -1, -1)] + [f"fine_b{bit}" for bit in range(5, -1, -1)]
 REFERENCE_PERIOD = 4e-9
 
-# DCO runs: 2 ps steps hold 50 a cycle up to 10 GHz; four periods after 0.6 ns of settling
+# lag and start-up runs: 2 ps steps hold 50 a cycle up to 10 GHz
 DCO_STEP = 2e-12
-DCO_SETTLE = 0.6e-9
-DCO_STOP = 3.6e-9
 
 
 class FitError(RuntimeError):
