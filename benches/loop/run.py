@@ -478,16 +478,16 @@ def prerun(env, folder, band, fine, release, start_state):
     vvp = build_logic(folder, band, math.floor(fine), release, START_GEAR, "prerun")
     stop = (release + 6) * PERIOD + 2e-9
     rising = reference_edges(stop)
-    save = ["v(ref_in)", "v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.sync)"]
+    save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.sync)"]
     deck, save = counted_deck(env, "prerun", vvp, band, fine, rising, stop, start_state, save)
     ngspice(deck, folder, "prerun", minutes=10)
     data = read_loop(folder, "prerun", save, rising, stop)
     t, sync = data["sync"]
     released = float(waves.crossings(t, sync, vdd / 2, "fall")[-1])
     divider = first_after(divider_edges(data), released)
-    source = waves.crossings(*data["ref_in"], vdd / 2, "rise")
+    # from the source's edge, where the alignment places it, to the detector's clock
     buffered = waves.crossings(*data["ref_pd"], vdd / 2, "rise")
-    delay = float(np.median([first_after(buffered, edge) - edge for edge in source]))
+    delay = float(np.median([first_after(buffered, edge) - edge for edge in rising if edge < buffered[-1]]))
     clock = waves.crossings(*data["clk_out"], vdd / 2, "rise")
     window = clock[(clock > SETTLED) & (clock < divider)]
     if len(window) < 20:
