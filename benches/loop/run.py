@@ -94,6 +94,13 @@ def ngspice(deck, folder, name, minutes):
     return text
 
 
+def pair(first, second):
+    """Two calls at once, as ngspice_pair does for decks."""
+    with ThreadPoolExecutor(max_workers=max(1, min(2, int(os.environ.get("LOOP_JOBS", "2"))))) as pool:
+        futures = [pool.submit(*first), pool.submit(*second)]
+        return [future.result() for future in futures]
+
+
 def ngspice_pair(jobs):
     """Two decks at once, each (deck, folder, name, minutes), or one after the other with LOOP_JOBS=1; both must
     finish."""
@@ -260,8 +267,8 @@ def snapshot_ic(path):
 
 
 def find_codes(env, folder):
-    """The band whose mid-scale frequency lies nearest 7.0 GHz, the fine code that gives 7.0 GHz in it, and the
-    local fine gain. The local gain and the code come from runs with the loop deck's own method and step cap,
+    """The band whose mid-scale frequency lies nearest 7.0 GHz, the fine code that gives 7.0 GHz in it, the local
+    fine gain and the code-to-frequency lag. The local gain and the code come from runs with the loop deck's own method and step cap,
     since gear runs the ring slower than trap."""
     low, high, seen = 0, 31, {}
     while low <= high:
@@ -272,8 +279,8 @@ def find_codes(env, folder):
         else:
             high = band - 1
     band = min(seen, key=lambda one: abs(seen[one] - TARGET_HZ))
-    lower = dco_frequency(env, band, 256, folder, f"b{band}_256", method="gear")
-    upper = dco_frequency(env, band, 768, folder, f"b{band}_768", method="gear")
+    lower, upper = pair((dco_frequency, env, band, 256, folder, f"b{band}_256", None, "gear"),
+                        (dco_frequency, env, band, 768, folder, f"b{band}_768", None, "gear"))
     chord = (upper - lower) / 512
     if chord <= 0:
         raise RuntimeError(f"the fine code does not raise the frequency in band {band}")
@@ -282,8 +289,8 @@ def find_codes(env, folder):
         raise RuntimeError(f"7.0 GHz needs fine code {centre} in band {band}, inside the guard band")
 
     # local gain over +-16 codes
-    below = dco_frequency(env, band, centre - 16, folder, f"b{band}_{centre - 16}", method="gear")
-    above = dco_frequency(env, band, centre + 16, folder, f"b{band}_{centre + 16}", method="gear")
+    below, above = pair((dco_frequency, env, band, centre - 16, folder, f"b{band}_{centre - 16}", None, "gear"),
+                        (dco_frequency, env, band, centre + 16, folder, f"b{band}_{centre + 16}", None, "gear"))
     gain = (above - below) / 32
     if gain <= 0:
         raise RuntimeError(f"the fine code does not raise the frequency near code {centre} in band {band}")
@@ -292,8 +299,9 @@ def find_codes(env, folder):
         raise RuntimeError(f"7.0 GHz needs fine code {fine:.0f} in band {band}, inside the guard band")
     print(f"loop: chord gain {chord / 1e6:.4f} MHz, local gain {gain / 1e6:.4f} MHz at code {centre}", file=sys.stderr)
     snapshot = Path(folder) / "dco_state.data"
-    dco_frequency(env, band, int(fine), folder, f"b{band}_{int(fine)}", snapshot, method="gear")
-    return band, fine, gain, snapshot_ic(snapshot)
+    _, lag = pair((dco_frequency, env, band, int(fine), folder, f"b{band}_{int(fine)}", snapshot, "gear"),
+                  (code_lag, env, band, fine, folder))
+    return band, fine, gain, lag, snapshot_ic(snapshot)
 
 
 def code_lag(env, band, fine, folder):
@@ -525,8 +533,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     started = time.monotonic()
 
-    band, fine, gain, start_state = find_codes(env, folder)
-    lag = code_lag(env, band, fine, folder)
+    band, fine, gain, lag, start_state = find_codes(env, folder)
     if arguments.stop_after == "codes":
         return
     released, divider, delay, frequency = prerun(env, folder, band, fine, arguments.release, start_state)
@@ -547,10 +554,11 @@ def main():
         full_run(env, folder, band, fine, start_state, arguments, released, divider, delay)
     else:
         timing = (released, divider, delay)
-        residual, miss = check_runs(env, folder, band, fine, gain, start_state, arguments.release, timing)
-        settled = settling_run(env, folder, band, fine, gain, lag, residual, arguments, timing)
+        residual, miss, shape = check_runs(env, folder, band, fine, gain, start_state, arguments.release, timing)
+        settled, bound = pair((settling_run, env, folder, band, fine, gain, lag, residual, shape, arguments, timing),
+                              (step_error, env, band, fine - residual / gain, folder))
+        print(f"dj_step_error_ps = {bound * 1e12:.3f}")
         jitter_run(env, folder, band, fine - residual / gain, settled - miss, start_state, arguments.release, timing)
-        print(f"dj_step_error_ps = {step_error(env, band, fine - residual / gain, folder) * 1e12:.3f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"loop: whole bench {time.monotonic() - started:.0f} s, ngspice and Icarus {cpu.ru_utime + cpu.ru_stime:.0f} s of CPU",
           file=sys.stderr)
@@ -594,19 +602,21 @@ def limit_cycle(data, vdd, start, stop):
     t = data["gear0"][0]
     inside = (t >= start) & (t <= stop)
     gear = sum((data[f"gear{bit}"][1][inside] > half).astype(int) << bit for bit in range(3))
-    if np.any(gear != 5):
-        raise RuntimeError(f"the jitter window leaves low gear (gears {sorted(set(gear.tolist()))})")
     times, _ = loop.phase_errors(waves.crossings(*data["ref_pd"], half, "rise"), divider_edges(data))
     edges = times[(times >= start) & (times < stop - PERIOD / 2)]
     early = loop.decisions(edges, waves.crossings(*data["ref_logic"], half, "rise"), *data["early"], half)
     print(f"dj_cycles = {len(edges)}")
     print(f"dj_early_decisions = {int(np.sum(early))}")
     print(f"dj_late_decisions = {int(np.sum(~early))}")
-    if len(edges) < 16 or early.all() or not early.any():
-        raise RuntimeError("the jitter window is no limit cycle: fewer than 16 cycles or decisions of one sign")
+    print(f"power_mw = {loop.power(*data['supply'], vdd, start, stop) * 1e3:.4f}")
+
+    # without a limit cycle there is no DJ figure, and its row fails as not measured
+    if len(edges) < 16 or early.all() or not early.any() or np.any(gear != 5):
+        print(f"loop: the jitter window is no limit cycle (gears {sorted(set(gear.tolist()))}, {len(edges)} cycles, "
+              f"{int(np.sum(early))} early decisions): no DJ figure", file=sys.stderr)
+        return
     clock = waves.crossings(*data["clk_out"], half, "rise")
     print(f"dj_pp_ps = {loop.jitter_pp(clock[(clock >= start) & (clock <= stop)]) * 1e12:.3f}")
-    print(f"power_mw = {loop.power(*data['supply'], vdd, start, stop) * 1e3:.4f}")
 
 
 # CI: ten-cycle runs, a limit cycle on transistors, and the settling run on the fitted oscillator and divider
@@ -634,6 +644,31 @@ def check_runs(env, folder, band, fine, gain, start_state, release, timing):
         decks.append((deck, folder, f"check_{name}", 12))
     ngspice_pair(decks)
     return check_figures(folder, vdd, runs, columns, delay, gain, fine)
+
+
+def divider_shape(data, vdd, crossings):
+    """Median times of div's rise and divb's fall at mid-supply from their crossing, and their 10-90 % times."""
+    t, div = data["div"]
+    _, divb = data["divb"]
+    levels = {"mid": vdd / 2, "low": 0.1 * vdd, "high": 0.9 * vdd}
+    rises = {name: waves.crossings(t, div, level, "rise") for name, level in levels.items()}
+    falls = {name: waves.crossings(t, divb, level, "fall") for name, level in levels.items()}
+
+    def near(edges, at):
+        return edges[np.argmin(np.abs(edges - at))]
+
+    shape = {"div_at": [], "divb_at": [], "div_edge": [], "divb_edge": []}
+    for at in crossings:
+        shape["div_at"].append(near(rises["mid"], at) - at)
+        shape["divb_at"].append(near(falls["mid"], at) - at)
+        shape["div_edge"].append(near(rises["high"], at) - near(rises["low"], at))
+        shape["divb_edge"].append(near(falls["low"], at) - near(falls["high"], at))
+    shape = {name: float(np.median(values)) for name, values in shape.items()}
+    if not 0 < shape["div_edge"] < 200e-12 or not 0 < shape["divb_edge"] < 200e-12:
+        raise RuntimeError(f"divider edges of {shape['div_edge'] * 1e12:.1f} and {shape['divb_edge'] * 1e12:.1f} ps")
+    print(f"loop: div rises {shape['div_at'] * 1e12:+.2f} ps and divb falls {shape['divb_at'] * 1e12:+.2f} ps from their "
+          f"crossing, 10-90 % in {shape['div_edge'] * 1e12:.1f} and {shape['divb_edge'] * 1e12:.1f} ps", file=sys.stderr)
+    return shape
 
 
 def check_figures(folder, vdd, runs, columns, delay, gain, fine):
@@ -667,6 +702,8 @@ def check_figures(folder, vdd, runs, columns, delay, gain, fine):
         offset = float(np.mean(codes)) - fine
         sign_errors += int(offset == 0 or (offset > 0) != (name == "late"))
         results[name] = (errors, codes)
+        if name == "late":
+            shape = divider_shape(data, vdd, edges)
         print(f"first_error_{name}_ps = {errors[0] * 1e12:.3f}")
         misses.append(errors[0] - (CHECK_ERROR if name == "late" else -CHECK_ERROR))
         print(f"code_offset_{name}_lsb = {offset:.3f}")
@@ -685,7 +722,7 @@ def check_figures(folder, vdd, runs, columns, delay, gain, fine):
     print(f"loop_gain_mhz = {fitted / 1e6:.4f}")
     print(f"residual_mhz = {residual / 1e6:.3f}")
     print(f"residual_lsb = {residual / gain:.2f}")
-    return residual, float(np.mean(misses))
+    return residual, float(np.mean(misses)), shape
 
 
 def jitter_run(env, folder, band, fine, settled, start_state, release, timing):
@@ -706,11 +743,17 @@ def jitter_run(env, folder, band, fine, settled, start_state, release, timing):
     limit_cycle(data, float(env["SIGNOFF_VDD"]), rising[first + DJ_LEAD] + delay - PERIOD / 4, stop)
 
 
-def behavioural_deck(env, vvp, rising, stop, model, align, save, wrdata, second_step):
+SYMMETRIC = {"div_at": 0.0, "divb_at": 0.0, "div_edge": 35e-12, "divb_edge": 35e-12}
+
+
+def behavioural_deck(env, vvp, rising, stop, model, align, save, wrdata, second_step, shape=SYMMETRIC):
     """The oscillator runs at frequency + gain (code - code0) behind a first-order lag, model = (frequency, gain,
-    code0, lag)."""
+    code0, lag). The divider's outputs take their offsets from the crossing and their 10-90 % times from shape."""
     vdd = float(env["SIGNOFF_VDD"])
     frequency, gain, code0, lag = model
+    # tanh(k sin(2 pi f_ref t)) rises from 10 to 90 % in 2 atanh(0.8) / (2 pi f_ref k)
+    steepness = {name: 2 * math.atanh(0.8) / (2 * math.pi * REFERENCE_HZ * shape[f"{name}_edge"]) for name in ("div", "divb")}
+    lead = {name: shape[f"{name}_at"] * frequency for name in ("div", "divb")}
     cycles = frequency * align
     offset = RATIO * round(cycles / RATIO) - cycles
     code_bits = [f"fine_t{i}" for i in range(14, -1, -1)] + [f"fine_b{i}" for i in range(5, -1, -1)]
@@ -745,8 +788,8 @@ def behavioural_deck(env, vvp, rising, stop, model, align, save, wrdata, second_
         "aphase frequency cycles integrate",
         "",
         "* divider: divide by N, high for the first half of its cycle, and the prescaler's output, 1 kohm outputs",
-        f"bdivider div_source 0 v = {vdd / 2}*(1 + tanh(40*sin(2*pi*v(cycles)/{RATIO})))",
-        f"bdividerb divb_source 0 v = {vdd} - v(div_source)",
+        f"bdivider div_source 0 v = {vdd / 2}*(1 + tanh({steepness['div']:.4g}*sin(2*pi*(v(cycles) - {lead['div']:.6g})/{RATIO})))",
+        f"bdividerb divb_source 0 v = {vdd / 2}*(1 - tanh({steepness['divb']:.4g}*sin(2*pi*(v(cycles) - {lead['divb']:.6g})/{RATIO})))",
         f"bpout pout_source 0 v = {vdd / 2}*(1 - tanh(40*sin(2*pi*v(cycles)/4)))",
         "rdivider div_source div 1k",
         "rdividerb divb_source divb 1k",
@@ -757,7 +800,7 @@ def behavioural_deck(env, vvp, rising, stop, model, align, save, wrdata, second_
     ])
 
 
-def settling_run(env, folder, band, fine, gain, lag, residual, arguments, timing):
+def settling_run(env, folder, band, fine, gain, lag, residual, shape, arguments, timing):
     """The loop on the fitted oscillator and divider: a 20 ps step after four cycles, lock, and a second step eight
     cycles after lock. The oscillator starts with the residual frequency error that the transistor runs found.
     Returns the settled phase error."""
@@ -773,7 +816,8 @@ def settling_run(env, folder, band, fine, gain, lag, residual, arguments, timing
     save = ["v(ref_pd)", "v(div)", "v(divb)", "v(lock)", "v(lol)", "v(gear2)", "v(gear1)", "v(gear0)", "v(second_step)",
             *(f"v({bit})" for bit in CLOCK_BITS)]
     model = (TARGET_HZ + residual, gain, fine, lag)
-    ngspice(behavioural_deck(env, vvp, rising, stop, model, align, save, "settling.data", step), folder, "settling", minutes=15)
+    deck = behavioural_deck(env, vvp, rising, stop, model, align, save, "settling.data", step, shape)
+    ngspice(deck, folder, "settling", minutes=15)
 
     data = waves.read_wrdata(Path(folder) / "settling.data", vectors(save))
     check_clocks(data, rising, stop)
