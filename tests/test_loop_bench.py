@@ -146,3 +146,35 @@ def test_check_clocks_fails_on_a_doubled_clock():
     data = {name: (t, ((count >> bit) & 1).astype(float)) for bit, name in zip(range(7, -1, -1), run.CLOCK_BITS)}
     with pytest.raises(RuntimeError, match="2 clock edges"):
         run.check_clocks(data, rising, 40e-9)
+
+
+def test_behavioural_divider_takes_the_measured_edges():
+    import math
+    import re
+
+    import numpy as np
+
+    shape = {"div_at": 1.6e-12, "divb_at": -2.0e-12, "div_edge": 12e-12, "divb_edge": 14e-12}
+    deck = run.behavioural_deck(ENV, "logic.vvp", run.reference_edges(40e-9), 40e-9, (7e9, 0.64e6, 545.5, 50e-12), 10e-9,
+                                ["v(div)"], "y.data", 20e-12, shape)
+    found = re.search(r"bdivider div_source 0 v = 0.35\*\(1 \+ tanh\(([0-9.]+)\*sin\(2\*pi\*\(v\(cycles\) - ([-0-9.e]+)\)/28\)\)\)", deck)
+    steepness, lead = float(found[1]), float(found[2])
+    assert lead == pytest.approx(1.6e-12 * 7e9, rel=1e-3)
+
+    # the waveform this gives rises from 10 to 90 % in 12 ps
+    t = np.linspace(-100e-12, 100e-12, 200001)
+    v = 0.5 * (1 + np.tanh(steepness * np.sin(2 * math.pi * 250e6 * t)))
+    rise = t[np.argmax(v > 0.9)] - t[np.argmax(v > 0.1)]
+    assert rise == pytest.approx(12e-12, rel=1e-3)
+    assert "bdividerb divb_source 0 v = 0.35*(1 - tanh(" in deck
+
+
+def test_check_clocks_passes_one_clock_a_cycle():
+    import numpy as np
+
+    t = np.linspace(0, 40e-9, 40001)
+    rising = run.reference_edges(40e-9)
+    clocks = np.array([edge + 2e-9 for edge in rising])
+    count = np.array([np.sum(clocks <= time_at) for time_at in t])
+    data = {name: (t, ((count >> bit) & 1).astype(float)) for bit, name in zip(range(7, -1, -1), run.CLOCK_BITS)}
+    run.check_clocks(data, rising, 40e-9)
