@@ -202,7 +202,8 @@ module model_bench;
             run = (early == previous_early) ? run + 1 : 1;
             if (run > longest_run)
                 longest_run = run;
-            if (gear < previous_gear && !lol)
+            // a run shifts one gear up; larger jumps are the sequencer's (resume gear, lol, restart)
+            if (gear + 3'd1 == previous_gear && !lol)
                 up_shifts++;
             if (band != previous_band)
                 band_moves++;
