@@ -3,9 +3,11 @@
 // gear whose early count lies within 8 +- EARLY_TOLERANCE and whose pout count
 // is 16 B +- COUNT_TOLERANCE. Once locked, only the count and the gear (at most
 // SPREAD above low) are judged, because a reference step fills a window with
-// equal decisions. The windows also judge the integrator: at a rail for a whole
-// window in any gear, or inside the guard band for a whole window in the gears
-// from LOW - SPREAD down, the loop is reported lost with the side it sits on.
+// equal decisions. The windows also judge the integrator: at a rail for at least
+// RAIL_CYCLES of a window in any gear, or inside the guard band for a whole window
+// in the gears from LOW - SPREAD down, the loop is reported lost with the side it
+// sits on. A high gear next to a rail clamps its steps on one side and leaves the
+// rail for one cycle now and then, so a rail is not asked to hold a whole window.
 // A drop of lock is reported too, so that the loop can go to high gear before a
 // frequency step slips the phase by half a reference period, and so is a window
 // whose count shows a frequency error beyond the pull-in of high gear.
@@ -13,7 +15,8 @@
 module lock_detect #(
     parameter int LOW    = 5,
     parameter int SPREAD = 2,
-    parameter int GUARD  = 32
+    parameter int GUARD  = 32,
+    parameter int RAIL_CYCLES = 12
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -42,14 +45,16 @@ module lock_detect #(
     localparam logic [2:0] HOLD_GEAR  = LOW - SPREAD;
     localparam logic [9:0] GUARD_LOW  = GUARD;
     localparam logic [9:0] GUARD_HIGH = 1023 - GUARD;
+    localparam logic [5:0] RAIL       = RAIL_CYCLES;
 
     logic       locked;
     logic [3:0] position;
     logic [4:0] early_count, early_count_next;
     logic       was_low, restart, last;
-    logic       all_low, all_rail_low, all_rail_high, all_guard_low, all_guard_high;
+    logic       all_low, all_guard_low, all_guard_high;
     logic       all_low_next, all_rail_low_next, all_rail_high_next, all_guard_low_next, all_guard_high_next;
     logic       judged_gear, early_good;
+    logic [4:0] rail_low_count, rail_high_count, rail_low_count_next, rail_high_count_next;
 
     always_comb begin
         restart     = track && !locked && gear == LOW_GEAR && !was_low;
@@ -59,8 +64,10 @@ module lock_detect #(
         // A restart makes this decision the first of a window
         early_count_next    = (restart ? 5'd0 : early_count) + {4'd0, early};
         all_low_next        = (restart || position == 4'd0 || all_low) && gear == LOW_GEAR;
-        all_rail_low_next   = (restart || position == 4'd0 || all_rail_low) && whole == 10'd0;
-        all_rail_high_next  = (restart || position == 4'd0 || all_rail_high) && whole == 10'd1023;
+        rail_low_count_next  = (restart || position == 4'd0 ? 5'd0 : rail_low_count) + {4'd0, whole == 10'd0};
+        rail_high_count_next = (restart || position == 4'd0 ? 5'd0 : rail_high_count) + {4'd0, whole == 10'd1023};
+        all_rail_low_next    = rail_low_count_next >= RAIL[4:0];
+        all_rail_high_next   = rail_high_count_next >= RAIL[4:0];
         all_guard_low_next  = (restart || position == 4'd0 || all_guard_low) && judged_gear && whole < GUARD_LOW;
         all_guard_high_next = (restart || position == 4'd0 || all_guard_high) && judged_gear && whole > GUARD_HIGH;
 
@@ -96,8 +103,8 @@ module lock_detect #(
             early_count        <= '0;
             was_low            <= 1'b0;
             all_low            <= 1'b0;
-            all_rail_low       <= 1'b0;
-            all_rail_high      <= 1'b0;
+            rail_low_count     <= '0;
+            rail_high_count    <= '0;
             all_guard_low      <= 1'b0;
             all_guard_high     <= 1'b0;
             judge_pending      <= 1'b0;
@@ -117,8 +124,8 @@ module lock_detect #(
             position       <= restart ? 4'd1 : position + 4'd1;
             early_count    <= last ? 5'd0 : early_count_next;
             all_low        <= all_low_next;
-            all_rail_low   <= all_rail_low_next;
-            all_rail_high  <= all_rail_high_next;
+            rail_low_count  <= rail_low_count_next;
+            rail_high_count <= rail_high_count_next;
             all_guard_low  <= all_guard_low_next;
             all_guard_high <= all_guard_high_next;
 

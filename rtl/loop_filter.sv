@@ -67,7 +67,14 @@ module loop_filter #(
 
     logic signed [20:0] transfer_step;
     localparam logic [4:0] TRANSFER_SHIFT = TRANSFER;
-    assign transfer_step = ($signed({{16{balance[4]}}, balance}) <<< proportional_shift(gear, low_proportional)) >>> TRANSFER_SHIFT;
+    // The steps being averaged were held to the rail distance too (below)
+    logic signed [20:0] room_before, step_before;
+    logic signed [25:0] transfer_product;
+    assign room_before      = integrator > 18'd131071 ? TOP - $signed({3'b000, integrator})
+                                                      : $signed({3'b000, integrator});
+    assign step_before      = proportional_gain > room_before ? room_before : proportional_gain;
+    assign transfer_product = $signed({{21{balance[4]}}, balance}) * $signed({{5{step_before[20]}}, step_before});
+    assign transfer_step    = $signed(transfer_product[20:0]) >>> TRANSFER_SHIFT;
 
     assign integral_sum = $signed({3'b000, integrator})
                         + (track ? (early ? -integral_gain : integral_gain) : NONE)
@@ -90,8 +97,17 @@ module loop_filter #(
     logic signed [20:0] shaped;
     logic signed [12:0] whole;
 
+    // The proportional step is held to the distance of the nearer rail. A step that
+    // clamps on one side only would move the mean code away from the integrator, which
+    // then settles on the rail while the needed code lies inside the range, and the gear
+    // never sees a balanced window.
+    logic signed [20:0] room, step;
+    assign room = integrator_next > 18'd131071 ? TOP - $signed({3'b000, integrator_next})
+                                               : $signed({3'b000, integrator_next});
+    assign step = proportional_gain > room ? room : proportional_gain;
+
     assign shaped       = $signed({3'b000, integrator_next}) + code_offset
-                        + (track ? (early ? -proportional_gain : proportional_gain) : NONE)
+                        + (track ? (early ? -step : step) : NONE)
                         + $signed({13'd0, load ? 8'd0 : residue});
     assign whole        = shaped[20:8];
     assign residue_next = shaped[7:0];

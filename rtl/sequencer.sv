@@ -176,6 +176,8 @@ module sequencer #(
     logic [17:0] jump_spacing, jump_spacing_next;
     logic [2:0]  jump_resume, jump_resume_next;
     logic        single_step, single_step_next;
+    logic [1:0]  stage, stage_next;
+    logic        staged;
     logic [17:0] origin, origin_next;
     logic signed [6:0] step_delta, step_delta_next;
 
@@ -343,6 +345,15 @@ module sequencer #(
         jump_distance = jump_value < $signed({9'd0, MID}) ? jump_value - GUARD_LOW : GUARD_HIGH - jump_value;
         jump_gear     = jump_resume != 3'd0 ? jump_resume : jump_distance >= 27'sd65536 ? 3'd0 : 3'd1;
 
+        // For an odd B the swallow counter reloads its low half one pout period after
+        // this edge, so a B that loads here would stretch the present cycle by four DCO
+        // cycles (23 to 24 makes it 27 long). From B = 5 to 6 with A = 0 or 1 the change
+        // goes in three steps, each of which counts the same on either side of a logic
+        // edge: a cycle of 19 (A = 3, B = 4), one of 29 or 31 (A = 1 or 3, B = 7), then
+        // the new N. The divider edge after the short cycle comes five or six DCO cycles
+        // early, so that decision is skipped.
+        staged = b[0] && request_n[5:2] == b + 4'd1 && !request_n[1];
+
         // A long run in high gear that has reached the guard band counts as a rail, and
         // so does a count that is far off
         near_rail = lost_count || integrator < GUARD_LOW[17:0] || integrator >= GUARD_HIGH[17:0];
@@ -400,6 +411,7 @@ module sequencer #(
         jump_resume_next      = jump_resume;
         jump_move_next        = jump_move;
         single_step_next      = single_step;
+        stage_next            = stage;
         origin_next           = origin;
         step_delta_next       = step_delta;
         job_next              = job;
@@ -448,6 +460,17 @@ module sequencer #(
             timer_lock_next = '0;
         timed_out = !override && state != OFF && state != FAIL
                     && timer_lock == (relock ? RELOCK_LIMIT : COLD_LIMIT);
+
+        // Two divider cycles of a staged ratio change, then the new A and B
+        if (stage == 2'd1) begin
+            a_next     = {n[0], 1'b1};
+            b_next     = n[5:2] + 4'd1;
+            stage_next = 2'd2;
+        end else if (stage == 2'd2) begin
+            a_next     = n[1:0];
+            b_next     = n[5:2];
+            stage_next = 2'd0;
+        end
 
         case (state)
             OFF: ;
@@ -606,7 +629,7 @@ module sequencer #(
                     // synced again and the loop starts over in high gear
                     state_next    = SYNC;
                     sync_next     = 1'b1;
-                end else if (request && !hold) begin
+                end else if (request && !hold && stage == 2'd0) begin
                     request_next = ratio_write;
                     if (delta != 7'sd0) begin
                         if (override || in_band) begin
@@ -615,8 +638,9 @@ module sequencer #(
                                                : move < -27'sd262143 ? -21'sd262143 : move[20:0];
                             code_offset        = half_kick;
                             n_next             = request_n;
-                            a_next             = request_n[1:0];
-                            b_next             = request_n[5:2];
+                            a_next             = staged ? 2'd3 : request_n[1:0];
+                            b_next             = staged ? b - 4'd1 : request_n[5:2];
+                            stage_next         = staged ? 2'd1 : 2'd0;
                             gear_set           = 1'b1;
                             gear_set_value     = resume_gear;
                             lock_clear         = 1'b1;
@@ -670,8 +694,9 @@ module sequencer #(
                     filter_load_value = jump_value < 27'sd0 ? 18'd0 : jump_value > 27'sd262143 ? TOP : jump_value[17:0];
                     code_offset       = jump_kick;
                     n_next            = request_n;
-                    a_next            = request_n[1:0];
-                    b_next            = request_n[5:2];
+                    a_next            = staged ? 2'd3 : request_n[1:0];
+                    b_next            = staged ? b - 4'd1 : request_n[5:2];
+                    stage_next        = staged ? 2'd1 : 2'd0;
                     gear_set          = 1'b1;
                     gear_set_value    = jump_gear;
                     lock_clear        = 1'b1;
@@ -699,6 +724,7 @@ module sequencer #(
 
         // Calibration: N is taken here, the band search starts at mid band and mid fine with A = 0
         if (start_calibration) begin
+            stage_next        = 2'd0;
             if (timed_out || locked_once)
                 timer_lock_next = '0;
             locked_once_next  = 1'b0;
@@ -739,6 +765,7 @@ module sequencer #(
 
         // Enable and restart
         if (!enable) begin
+            stage_next    = 2'd0;
             state_next    = OFF;
             sync_next     = 1'b1;
             phase_next    = IDLE;
@@ -879,6 +906,7 @@ module sequencer #(
             jump_resume      <= '0;
             jump_move        <= '0;
             single_step      <= 1'b0;
+            stage            <= 2'd0;
             origin           <= '0;
             step_delta       <= '0;
             job              <= NO_JOB;
@@ -932,6 +960,7 @@ module sequencer #(
             jump_resume      <= jump_resume_next;
             jump_move        <= jump_move_next;
             single_step      <= single_step_next;
+            stage            <= stage_next;
             origin           <= origin_next;
             step_delta       <= step_delta_next;
             job              <= job_next;
@@ -948,6 +977,7 @@ module sequencer #(
     end
 
     assign dco_en = state != OFF;
-    assign track  = (state == TRACK || state == JUMP) && !hold;
+    // The decision after the short staged cycle is not a phase error
+    assign track  = (state == TRACK || state == JUMP) && !hold && stage != 2'd2;
 
 endmodule

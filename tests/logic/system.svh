@@ -62,7 +62,9 @@ always @(posedge clk or negedge clk) begin
     if (sync || !dco_en)
         lead = sync_error;
     else
-        lead += (PERIOD / 2.0) * (frequency / (divider_ratio * REFERENCE) - 1.0);
+        // N DCO cycles take N / f, so a cycle of another length (a staged ratio
+        // change) moves the divider edge by the exact count
+        lead += (PERIOD / 2.0) * (1.0 - divider_ratio * REFERENCE / frequency);
     if (!clk) begin
         early = wrap(lead + reference) > 0.0;
         divider_ratio = 4 * b + a;

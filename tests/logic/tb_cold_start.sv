@@ -141,7 +141,8 @@ module tb_cold_start;
         begin_case("cal_fail");
         scale = 0.45;
         expect_fail(16, "DCO too slow");
-        scale = 2.5;
+        // 2.5 puts N = 28 at fine 70 of band 0, inside the range; 2.6 is past it
+        scale = 2.6;
         expect_fail(28, "DCO too fast");
         scale = 1.0;
         fine_gain = 0.0;
