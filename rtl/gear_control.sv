@@ -4,12 +4,15 @@
 // TOLERANCE. At that step the filter moves its integrator by half the mean of the
 // proportional steps over the window, so the next gear starts with the integral
 // that the old gear's proportional path was standing in for. Below high gear a
-// run of RUN_UP equal decisions shifts one gear up; in high gear a run of
-// RUN_LOST equal decisions reports a lost loop.
+// run of RUN_UP equal decisions shifts one gear up, except from the gear just
+// above low, which takes RUN_UP_NEXT: that gear carries a 20 ps reference step
+// within about 20 cycles, and an earlier shift would hand the step to a third
+// gear. In high gear a run of RUN_LOST equal decisions reports a lost loop.
 
 module gear_control #(
     parameter int LOW       = 5,
     parameter int RUN_UP    = 12,
+    parameter int RUN_UP_NEXT = 24,
     parameter int RUN_LOST  = 24,
     parameter int BALANCE   = 8,
     parameter int TOLERANCE = 1,
@@ -33,6 +36,7 @@ module gear_control #(
     localparam logic [2:0] LOW_GEAR   = LOW;
     localparam logic [2:0] RESET_GEAR = RESET;
     localparam logic [4:0] UP_RUN     = RUN_UP;
+    localparam logic [4:0] UP_RUN_NEXT = RUN_UP_NEXT;
     localparam logic [4:0] LOST_RUN   = RUN_LOST;
     localparam logic [3:0] WINDOW     = BALANCE;
     localparam logic [3:0] EARLY_LOW  = BALANCE / 2 - TOLERANCE;
@@ -77,7 +81,7 @@ module gear_control #(
         gear_next = gear;
         if (set) begin
             gear_next = set_value > LOW_GEAR ? LOW_GEAR : set_value;
-        end else if (track && gear != 3'd0 && run_next >= UP_RUN) begin
+        end else if (track && gear != 3'd0 && run_next >= (gear == LOW_GEAR - 3'd1 ? UP_RUN_NEXT : UP_RUN)) begin
             gear_next = gear - 3'd1;
             up_shift  = 1'b1;
         end else if (track && gear != LOW_GEAR && balanced) begin

@@ -40,6 +40,7 @@ module sequencer #(
     input  logic [17:0]        integrator,
     input  logic               lock,
     input  logic               run_lost,
+    input  logic               early,
     input  logic               lost_rail,
     input  logic               lost_guard,
     input  logic               lost_high,
@@ -354,9 +355,11 @@ module sequencer #(
         // early, so that decision is skipped.
         staged = b[0] && request_n[5:2] == b + 4'd1 && !request_n[1];
 
-        // A long run in high gear that has reached the guard band counts as a rail, and
-        // so does a count that is far off
-        near_rail = lost_count || integrator < GUARD_LOW[17:0] || integrator >= GUARD_HIGH[17:0];
+        // A long run in high gear counts as a rail once it has reached the guard band or
+        // while it drives the integrator toward the rail of its own half, and so does a
+        // count that is far off
+        near_rail = lost_count || integrator < GUARD_LOW[17:0] || integrator >= GUARD_HIGH[17:0]
+                    || (run_lost && (early ? integrator < MID : integrator >= MID));
         rail_high = lost_count ? count_short : run_lost ? integrator >= MID : lost_high;
 
         integrator_change = $signed({2'b00, integrator}) - $signed({2'b00, origin});
@@ -615,8 +618,12 @@ module sequencer #(
                     if (override) begin
                         // flag only
                     end else if ((!run_lost || near_rail) && !lol_in_row && (rail_high ? band != 5'd31 : band != 5'd0)) begin
-                        // One band toward the side that recentres the fine code
+                        // One band toward the side that recentres the fine code. The phase
+                        // has run off by then, so the divider is synced again as after a drop
+                        // of lock.
                         lol_in_row_next    = 1'b1;
+                        state_next         = SYNC;
+                        sync_next          = 1'b1;
                         band_next          = rail_high ? band + 5'd1 : band - 5'd1;
                         filter_shift       = 1'b1;
                         filter_shift_value = rail_high ? -$signed({3'b000, spacing_now}) : $signed({3'b000, spacing_now});

@@ -182,6 +182,7 @@ module tileclock_logic #(
         .integrator,
         .lock,
         .run_lost,
+        .early,
         .lost_rail,
         .lost_guard,
         .lost_high,

@@ -88,18 +88,18 @@ module tb_gears;
         decide(0);
         check(gear == 3'd4, "the 12th equal decision shifts one gear up");
         check(lock, "lock held one gear above low");
-        for (int i = 1; i <= 11; i++)
+        for (int i = 1; i <= 23; i++)
             decide(0);
-        check(gear == 3'd4, "after a shift, 11 more keep the gear");
+        check(gear == 3'd4, "one gear above low, 23 more keep the gear");
         decide(0);
-        check(gear == 3'd3, "the 12th after the shift shifts a second gear up");
+        check(gear == 3'd3, "the 24th after the shift shifts a second gear up");
         check(lock, "lock held two gears above low");
         check(!lol, "no lol two gears above low");
         for (int i = 1; i <= 11; i++)
             decide(0);
-        check(gear == 3'd3 && lock, "lock held through a run of 35");
+        check(gear == 3'd3 && lock, "lock held through a run of 47");
         decide(0);
-        check(gear == 3'd2, "the 36th equal decision shifts a third gear up");
+        check(gear == 3'd2, "the 48th equal decision shifts a third gear up");
         check(!lock, "lock drops three gears above low");
         check(!lol, "three gears above low is not lol");
         end_case();
