@@ -192,6 +192,21 @@ module tb_lock;
         check(lol, "a whole window at the high rail in gear 1 sets lol");
         end_case();
 
+        // High gear next to a rail leaves it for one cycle in five: still a rail. Leaving
+        // it every other cycle is a loop working next to the rail.
+        begin_case("rail_for_most_of_a_window");
+        preset(0, 0, 0);
+        for (int i = 0; i < 32; i++)
+            decide(i % 5 != 4);
+        check(lol, "at the low rail four cycles in five: lol within two windows");
+        // 20 decisions: the balanced windows step down to gear 2, where the guard band
+        // is not judged yet
+        preset(0, 0, 0);
+        for (int i = 0; i < 20; i++)
+            decide(i % 2);
+        check(!lol && gear <= 3'd2, "at the low rail every other cycle: no lol");
+        end_case();
+
         finish();
     end
 endmodule

@@ -1,6 +1,7 @@
 // Ratio changes around the ideal DCO: every one-ratio step from lock, walking up
 // and down, writes refused outside 16 to 28, writes during the search, before
-// enable and during acquisition, and KCAL refined after a single step
+// enable and during acquisition, the staged change from B = 5 to 6, and KCAL
+// refined after a single step
 `timescale 1ps/1fs
 
 module tb_ratio;
@@ -140,6 +141,39 @@ module tb_ratio;
         check(lock && 4 * b + a == 24 && frequency_error() * 16 * 24 < 1.0 && frequency_error() * 16 * 24 > -1.0,
               "lock only at the latest ratio");
         check(!lol && !cal_fail, "no lol");
+        end_case();
+
+        // 23 to 24 goes through A = 3, B = 4 and A = 1, B = 7, one logic cycle each, and the
+        // decision after the short cycle is skipped; 22 to 23 loads at once
+        begin_case("staged_change_from_b_5_to_6");
+        for (int from = 22; from <= 23; from++) begin
+            logic [5:0] seen [10];
+            int first, skipped;
+            cold_start(from);
+            seen[0] = {a, b};
+            write_register(4'h1, 16'(from + 1));
+            first = 0;
+            skipped = 0;
+            for (int i = 1; i < 10; i++) begin
+                seen[i] = {a, b};
+                if (first == 0 && seen[i] != seen[0])
+                    first = i;
+                if (!dut.track)
+                    skipped++;
+                @(posedge clk);
+                #1;
+            end
+            $display("  %0d to %0d: A, B %0d %0d, then %0d %0d, %0d %0d, %0d %0d; %0d decisions skipped", from, from + 1,
+                     seen[0][5:4], seen[0][3:0], seen[first][5:4], seen[first][3:0], seen[first + 1][5:4],
+                     seen[first + 1][3:0], seen[first + 2][5:4], seen[first + 2][3:0], skipped);
+            if (from == 23)
+                check(first > 0 && seen[first] == {2'd3, 4'd4} && seen[first + 1] == {2'd1, 4'd7}
+                      && seen[first + 2] == {2'd0, 4'd6} && seen[9] == {2'd0, 4'd6} && skipped == 1,
+                      "23 to 24 staged, one decision skipped");
+            else
+                check(first > 0 && seen[first] == {2'd3, 4'd5} && seen[9] == {2'd3, 4'd5} && skipped == 0,
+                      "22 to 23 at once");
+        end
         end_case();
 
         // KCAL written three counts high: an in-band step falls short, the loop relocks, and
