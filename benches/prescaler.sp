@@ -16,8 +16,11 @@ Cwire_clk clk 0 {cwire}
 
 xdut vdd_dut 0 clk mc pout prescaler
 
-* load on pout: the real swallow counter, held in sync (static clear) with its code pins low
+* load on pout: the real swallow counter, held in sync (static clear) with its code pins low,
+* and the driver to the logic with one standard-cell clock pin
 xswallow vdd 0 pout 0 0 0 0 0 0 vdd swallow_mc div divb swallow
+xpout_drv vdd 0 pout pout_n pout_driver
+cpin_pout pout_n 0 0.5f
 
 * mc: a toggle flop of two mode_latch on pout, so the modulus alternates 4, 5, 4, 5
 * (the kit's DFF is an RC-extracted netlist and made the run ten times slower)

@@ -23,7 +23,9 @@ def cycles_per_period(clock_edges, out_edges):
     if np.any(np.diff(clock_edges) <= 0) or np.any(np.diff(out_edges) <= 0):
         raise ValueError("edges must rise in time")
     period = np.median(np.diff(clock_edges))
-    angle = 2 * np.pi * (out_edges - clock_edges[0]) / period
+    # phase from the clock edge before the first output edge: a start-up crossing may sit off the grid
+    reference = clock_edges[max(int(np.searchsorted(clock_edges, out_edges[0])) - 1, 0)]
+    angle = 2 * np.pi * (out_edges - reference) / period
     phase = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) * period / (2 * np.pi)
     marks = out_edges - phase + period / 2
     inside = marks[0] >= clock_edges[0] - period and marks[-1] <= clock_edges[-1] + period

@@ -49,6 +49,14 @@ def test_counts_with_output_edges_next_to_clock_edges(delay):
     assert list(prescaler.cycles_per_period(clock(), edges(pattern, delay))) == pattern
 
 
+@pytest.mark.parametrize("spurious", [0.003, 0.5])
+def test_counts_ignore_a_start_up_crossing_off_the_grid(spurious):
+    pattern = [4, 4, 4, 5, 4, 4]
+    start_up = np.concatenate([[spurious * PERIOD - 2 * PERIOD], clock()])
+    delay = [0.725, 0.735, 0.725, 0.735, 0.725, 0.735, 0.725]
+    assert list(prescaler.cycles_per_period(start_up, edges(pattern, delay))) == pattern
+
+
 def test_counts_see_a_factor_of_two():
     pattern = [8, 10, 8, 10]
     counts = prescaler.cycles_per_period(clock(), edges(pattern, 0.3))

@@ -18,12 +18,10 @@ divider: prescaler and swallow counter from a clock at N x 250 MHz, every ratio 
 vdd vdd 0 {vdd}
 vdd_dut vdd_dut 0 {vdd}
 
-* clk: 15 ps source edges through 50 ohm into an inverter like the restorer's output stage
-vclk clk_pulse 0 pulse(0 {vdd} 20p 15p 15p {tclk/2-15p} {tclk})
-rclk clk_pulse clk_src {50*rfac}
-Ndrive_n clk clk_src 0 0 nmos_lvt l=20n nfin=4 ; 4 fins: the DCO restorer's output stage
-Ndrive_p clk clk_src vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: the DCO restorer's output stage
-cwire_clk clk 0 {cwire}
+* clk: 15 ps source edges through two kit inverters
+vclk clk_src 0 pulse(0 {vdd} 100p 15p 15p {tclk/2-15p} {tclk})
+xdrv_clk1 0 vdd clk_src clk_mid INVx1_ASAP7_75t_L
+xdrv_clk2 0 vdd clk_mid clk INVx2_ASAP7_75t_L
 
 * sync and code pins through the top's code drivers, which invert
 vsync sync_src 0 pwl(0 0 {release} 0 {release+15p} {vdd})
@@ -52,9 +50,10 @@ xpd vdd 0 ref_pd div divb early late bbpd
 xpout_drv vdd 0 pout pout_n pout_driver
 cpin_pout pout_n 0 0.5f
 
-* no operating point (uic): it does not converge at ff -40 C; sync holds the counters from t = 0
-* trap, with a step of at most a fiftieth of the clock cycle
-.options method=trap
+* No operating point (uic): it does not converge at ff -40 C; sync holds the counters from t = 0.
+* Gear, with a step of at most a hundredth of the clock cycle: with trap, or with gear at a
+* fiftieth, ngspice's step collapsed in the clock drivers at ff -40 C in some of the runs.
+.options method=gear
 
 .control
 set wr_singlescale
@@ -64,7 +63,7 @@ foreach ratio 16 17 18 19 20 21 22 23 24 25 26 27 28
   alterparam count = 0
   reset
   let ratio_n = $ratio
-  let tstep = 4e-9/ratio_n/50
+  let tstep = 4e-9/ratio_n/100
   let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 7.2e-9
   tran $&tstep $&tstop uic
   wrdata divider_{$ratio}.txt v(clk) v(pout) v(sync) v(xdut.mc) v(div) v(divb)
@@ -74,7 +73,7 @@ foreach ratio 27
   alterparam count = 1
   reset
   let ratio_n = $ratio
-  let tstep = 4e-9/ratio_n/50
+  let tstep = 4e-9/ratio_n/100
   let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 19e-12 + 15.2e-9
   tran $&tstep $&tstop uic
   wrdata count_{$ratio}.txt v(clk) v(pout) v(sync) v(xdut.mc) v(div) v(divb)

@@ -15,9 +15,9 @@ swallow counter alone, pout at 1.75 GHz from the prescaler's output stage
 vdd vdd 0 {vdd}
 vdd_dut vdd_dut 0 {vdd}
 
-* pout: 15 ps source edges through 50 ohm into the prescaler's output stage, high until the first edge
-vpout pout_src 0 pulse({vdd} 0 {100p+hold} 15p 15p {tpout/2-15p} {tpout})
-rpout pout_src pout_in {50*rfac}
+* pout: 15 ps source edges through a kit inverter into the prescaler's output stage, high until the first edge
+vpout pout_src 0 pulse(0 {vdd} {100p+hold} 15p 15p {tpout/2-15p} {tpout})
+xdrv_pout_in 0 vdd pout_src pout_in INVx1_ASAP7_75t_L
 xdrv_pout vdd 0 pout_in poutn pout pout_buffer
 
 * sync and code pins through the top's code drivers, which invert
@@ -53,7 +53,8 @@ xpout_drv vdd 0 pout pout_n pout_driver
 cpin_pout pout_n 0 0.5f
 
 * no operating point (uic): it does not converge at ff -40 C; sync holds the counters from t = 0
-.options method=trap
+* Gear: with trap ngspice's step collapsed at a sync release.
+.options method=gear
 
 .control
 set wr_singlescale
