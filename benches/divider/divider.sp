@@ -41,7 +41,7 @@ xdrv_a0 vdd 0 a0_src a0 code_driver
 
 xdut vdd_dut 0 clk a1 a0 b3 b2 b1 b0 sync div divb pout divider
 
-* loads: the detector on div and divb, its clock low (reset) from the reference buffer's driver
+* loads: the detector on div and divb, its clock held low (reset) through a code driver
 vref_pd ref_pd_src 0 {vdd}
 xdrv_ref_pd vdd 0 ref_pd_src ref_pd code_driver
 xpd vdd 0 ref_pd div divb early late bbpd

@@ -21,7 +21,9 @@ xdrv_pout_in 0 vdd pout_src pout_in INVx1_ASAP7_75t_L
 xdrv_pout vdd 0 pout_in poutn pout pout_buffer
 
 * sync and code pins through the top's code drivers, which invert
-vsync sync_src 0 pwl(0 0 {release} 0 {release+15p} {vdd})
+* sync's source ramps over 60 ps around the release: a 15 ps ramp stopped ngspice's step at its end
+* after the 40 ns hold
+vsync sync_src 0 pwl(0 0 {release-30p} 0 {release+30p} {vdd})
 xdrv_sync vdd 0 sync_src sync code_driver
 
 vb3 b3_src 0 {vdd*(1-b3)}
@@ -39,7 +41,7 @@ xdrv_a0 vdd 0 a0_src a0 code_driver
 
 xdut vdd_dut 0 pout a1 a0 b3 b2 b1 b0 sync mc div divb swallow
 
-* loads: the detector on div and divb, its clock low (reset) from the reference buffer's driver
+* loads: the detector on div and divb, its clock held low (reset) through a code driver
 vref_pd ref_pd_src 0 {vdd}
 xdrv_ref_pd vdd 0 ref_pd_src ref_pd code_driver
 xpd vdd 0 ref_pd div divb early late bbpd
@@ -53,7 +55,6 @@ xpout_drv vdd 0 pout pout_n pout_driver
 cpin_pout pout_n 0 0.5f
 
 * no operating point (uic): it does not converge at ff -40 C; sync holds the counters from t = 0
-* Gear: with trap ngspice's step collapsed at a sync release.
 .options method=gear
 
 .control
