@@ -600,6 +600,7 @@ def limit_cycle(data, vdd, start, stop):
     """DJ and power over a window that must be a limit cycle: low gear throughout, decisions of both signs."""
     half = vdd / 2
     t = data["gear0"][0]
+    stop = min(stop, float(t[-1]))
     inside = (t >= start) & (t <= stop)
     gear = sum((data[f"gear{bit}"][1][inside] > half).astype(int) << bit for bit in range(3))
     times, _ = loop.phase_errors(waves.crossings(*data["ref_pd"], half, "rise"), divider_edges(data))
