@@ -70,7 +70,6 @@ def testbench(header, netlist, kit, enable="dc 0", fast_start=True):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT / "spice/dco.sp"}"',
-        f'.include "{ROOT / "spice/tileclock.sp"}"',
         f'.include "{kit}"',
         "",
         "* supplies: the dco alone on vdco, drivers and loads on vaux",
