@@ -16,12 +16,10 @@ moves the 10-bit fine code through a proportional-integral filter with six gears
 The DCO is a three-stage ring fed from a PMOS current DAC (15 thermometer units of 64 LSB and six binary cells),
 with a 5-bit bank of switched MOS capacitors on each ring node for the band. One restorer on each ring node
 gives full-swing clocks: ck0 feeds the output buffer and its 30 fF clock root, ck1 the divider and ck2 a dummy of
-the divider's input. The divider is a lost-cycle 4/5 prescaler followed by a TSPC swallow counter, N = 4B + A.
-
-After reset the logic holds the divider in sync, presets band and fine, and releases sync half a reference
-period before a reference edge, so the divider's first edge lands near that edge. Tracking then starts in the
-gear the start sequence asks for. Band search, frequency counting, ratio change and the register block are not
-built in this revision.
+the divider's input. The band bank's capacitors are PMOS devices whose source and drain form a plate that a local
+inverter of the band bit drives, so no bank state leaves a node floating. The divider is a lost-cycle 4/5
+prescaler followed by a TSPC swallow counter, N = 4B + A. The prescaler's output pout also clocks the logic's
+9-bit frequency counter, which the calibration below uses.
 
 Pins of the loop top (spice/tileclock.sp)
 -----------------------------------------
@@ -53,9 +51,14 @@ Pins of the loop top (spice/tileclock.sp)
    * - en_n, sync_n, a1_n, a0_n, b3_n to b0_n
      - in
      - Static controls from the logic, inverted: enable, divider sync, N = 4B + A
+   * - pout_n
+     - out
+     - Prescaler output for the logic's frequency counter, inverted, loaded like one standard-cell clock pin
 
 Blocks
 ------
+
+Transistor counts come from ``python3 -m meas.netlist`` on the leaf netlists and levels.
 
 .. list-table::
    :header-rows: 1
@@ -69,24 +72,24 @@ Blocks
    * - bbpd
      - xschem
      - 27
-   * - dco (dco_bias, dco_dac, dco_ring, three restorers)
+   * - dco (dco_bias, dco_dac, dco_ring with its band drivers, three restorers)
      - SPICE level over xschem cells
-     - 103
+     - 149
    * - outbuf
      - xschem
      - 4
-   * - prescaler (lc_latch, mode_latch)
+   * - prescaler (lc_latch, mode_latch, clock_split, pout_buffer)
      - SPICE level over xschem cells
      - 98
-   * - swallow (tspc_dff)
+   * - swallow (tspc_dff, mode_latch, gate cells, div_driver)
      - SPICE level over xschem cells
-     - 180
-   * - code drivers, ck2 dummy
-     - xschem, SPICE
-     - 74 and 8
+     - 198
+   * - code drivers, pout driver, ck2 dummy
+     - xschem
+     - 74, 2 and 8
    * - whole loop deck
      -
-     - 502
+     - 568
 
 Performance
 -----------
@@ -100,94 +103,212 @@ Performance
      - ff
      - Source
    * - DCO range, band 0 fine 0 to band 31 fine 1023
-     - 2.97 to 8.88 GHz
-     - 2.85 to 8.31 GHz
-     - 3.17 to 9.59 GHz
-     - dco bench, CI
+     - 3.45 to 8.85 GHz
+     - 3.55 to 8.17 GHz
+     - 3.32 to 9.88 GHz
+     - dco bench, transistors
    * - Worst band overlap
-     - 80.4 %
-     - 51.1 %
-     - 95.3 %
-     - dco bench, CI
-   * - 7.0 GHz codes in the loop deck
-     - band 27, fine 545
-     - band 28, fine 655
-     - band 25, fine 666 (DCO run)
-     - loop bench, CI
+     - 216 %
+     - 240 %
+     - 164 %
+     - dco bench, transistors
    * - Fine gain near 7.0 GHz
-     - 0.64 MHz/LSB
-     - 0.53 MHz/LSB
+     - 0.84 MHz/LSB
+     - 0.70 MHz/LSB
+     - 0.91 MHz/LSB
+     - loop bench (tt, ss) and dco bench (ff), transistors
+   * - Band step settling, 15 to 16
+     - 0.68 ns
      -
-     - loop bench, CI
+     -
+     - dco_band_step bench, transistors
    * - DCO start-up, enable to period within 1 %
-     - 18.6 ns
-     - 14.2 ns
-     - 16.2 ns
-     - dco_startup bench, CI
+     - 19.5 ns
+     - 10.9 ns
+     - 18.8 ns
+     - dco_startup bench, transistors
    * - Prescaler power at 7.0 GHz
-     - 0.040 mW
+     - 0.046 mW
      -
      -
-     - prescaler bench, CI
+     - prescaler bench, transistors
+   * - Divider duty cycle, 13 ratios
+     - 47.7 to 54.9 %
+     - 47.8 to 54.9 %
+     - 47.6 to 54.8 %
+     - divider bench, transistors
    * - Detector resolve time
-     - 61.5 ps
-     - 92.9 ps
-     - 39.8 ps
-     - bbpd bench, CI
+     - 67.0 ps
+     - 126.0 ps
+     - 40.6 ps
+     - bbpd bench, transistors
    * - Detector offset, untrimmed, 32 seeds
-     - σ 0.22 ps, worst 0.63 ps
+     - σ 0.24 ps, worst 0.82 ps
      -
      -
-     - pd_offset bench, CI
+     - pd_offset bench, transistors
    * - Clock root rise and fall, 30 fF
-     - 14.5 / 14.1 ps
-     - 24.9 / 22.4 ps
-     - 8.7 / 8.9 ps
-     - outbuf bench, CI
+     - 14.9 / 14.4 ps
+     - 25.4 / 22.9 ps
+     - 9.0 / 9.2 ps
+     - outbuf bench, transistors
    * - Lock detect from preset codes (20 ps step after 4 cycles)
-     - 376 ns
-     - 400 ns
-     - no figure
-     - loop bench settling run, CI
-   * - Settling after the 20 ps step, to 2 ps
-     - 124 ns
-     - 200 ns
-     - no figure
-     - loop bench settling run, CI
-   * - Low-gear DJ at 7.0 GHz, peak-to-peak, ten cycles
-     - 1.17 ps
-     - 0.65 ps
-     - no figure
-     - loop bench ten-cycle transistor run, CI
-   * - Power at 7.0 GHz with the 30 fF root
-     - 2.05 mW
-     - 1.76 mW
-     - no figure
-     - loop bench ten-cycle transistor run, CI
-   * - Whole loop on transistors: lock detect
-     - 476 ns
-     -
-     -
-     - ``make loop``, once outside CI
+     - @LOCK_TT@
+     - @LOCK_SS@
+     - @LOCK_FF@
+     - loop bench settling run, behavioural
+   * - Low-gear DJ at 7.0 GHz, 16-cycle limit cycle, peak-to-peak
+     - @DJ_TT@
+     - @DJ_SS@
+     - @DJ_FF@
+     - loop bench, transistors
+   * - Power at 7.0 GHz with the 30 fF root, analog blocks only
+     - @PW_TT@
+     - @PW_SS@
+     - @PW_FF@
+     - loop bench, transistors
+   * - Cold start, worst of 13 ratios
+     - 1828 ns
+     - 1784 ns
+     - 1764 ns
+     - model bench, model
+   * - Relock, worst of 24 one-ratio steps
+     - 468 ns (21 to 20)
+     - 480 ns (19 to 20)
+     - 468 ns (18 to 19)
+     - model bench, model
 
-The settling run replaces the DCO and divider by behavioural stand-ins fitted at the corner (the DCO's frequency
-at the preset from the transistor pre-run, its fine gain from the loop bench's own DCO runs, an ideal divide by
-28), with the reference buffer and detector on transistors. The ten-cycle run has every analog block on
-transistors and starts 10 to 12 ps off lock, so its DJ includes that correction. No random jitter is given: the
-simulations are noiseless, and the noise budget is not built yet.
+The settling run replaces the DCO and divider by behavioural stand-ins fitted at the corner (local fine gain over
+±16 codes, a code-to-frequency lag, the start residual that the transistor runs measured, and the transistor
+divider's edge shape), with the reference buffer and detector on transistors. The model bench fits the
+real-number models to short transistor runs at its corner (a DCO surface of 32 bands at three fine codes, the lag
+after a code step, the detector's offset and resolve time, the divider's sync latency and duty) and runs the logic
+RTL around them. No random jitter is given: the simulations are noiseless, and the noise budget is not built yet.
+
+Calibration sequence
+--------------------
+
+Setting CTRL.enable starts a calibration. The sequencer waits CTRL's bias-wait cycles (16 reference cycles,
+64 ns, at reset) for the DCO bias, then runs a binary search over the five band bits with the fine code at
+mid-scale. Each decision waits 4 cycles for the codes to settle and counts pout over a window of M reference
+cycles (M = 16 for the first three bits and 32 for the last two). Every count window forces A = 0, so the
+prescaler divides by 4 and the count at the target frequency is M·N/4; the right A is restored before the
+divider is synchronised. Each count is stored with its band, and the band whose count lies nearer the target is
+taken, with its neighbour counted once if it was never counted. Two counts of M = 64 at fine 0 and fine 1023 then
+give KCAL (counts per 1024 fine steps) and the fine preset by interpolation. The divider is synchronised, so its
+first edge lands on the next reference rising edge, and the loop tracks from high gear. The gears step down
+after a balanced, calm window, and lock asserts after two low-gear windows of 16 cycles whose early count lies
+within 8 ± 4 and whose pout count is 16·B ± 1.
+
+If no band brings the target inside the fine range less the 32-step guard band, or the calibration takes more
+than 500 cycles, the sequencer stops with STATUS.cal_fail set and never asserts lock.
+
+A RATIO write in lock is a ratio change: the new A and B load at the divider's next reload, and in the same cycle
+the integrator moves by ΔN·16384/KCAL fine steps. A move that would leave the guard band jumps to the band and
+fine code predicted from the stored counts. A write during acquisition starts a new ratio change at once, and
+lock stays low until the latest N has settled. A write while disabled only stores N. A value outside 16 to 28 is
+refused: STATUS.ratio_err is set and N is kept.
+
+Once locked, lock is held while the gear is at most two above low gear and every window's count stays within
+16·B ± 1. Loss of lock (STATUS.lol, sticky) means that the loop can't recover without moving band: an integrator
+held at a rail for a window in any gear, in the guard band for a window in the three lowest gears, a window count
+off by more than B, or a run of 24 equal decisions in high gear. The first lol moves one band and resumes in high
+gear; a second lol in a row starts the band search again.
+
+Registers
+---------
+
+All registers are 16 bits, written on ref_logic and read combinationally. Bits not listed read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 12 70
+
+   * - Address
+     - Name
+     - Bits
+     - Field
+   * - 0x0
+     - CTRL
+     - 0, 1, 2, 3, 15:8
+     - enable; restart (self-clearing, reads 0); hold (freeze the loop filter); override (codes from BAND, FINE
+       and GEAR, no search); bias wait in reference cycles (reset 16)
+   * - 0x1
+     - RATIO
+     - 5:0
+     - N, 16 to 28 (reset 28); any other value is refused and sets ratio_err
+   * - 0x2
+     - STATUS
+     - 0 to 5, 11:8, 14:12
+     - lock, lol (sticky), cal_done, cal_fail, ratio_err (sticky), busy; sequencer state; gear (0 = high gear,
+       5 = low gear)
+   * - 0x3
+     - BAND
+     - 4:0
+     - band code (31 = fastest); writable under override
+   * - 0x4
+     - FINE
+     - 9:0
+     - integer fine code; writable under override
+   * - 0x5
+     - GEAR
+     - 2:0, 7:4, 11:8
+     - start gear under override; low-gear proportional and integral gain settings
+   * - 0x6
+     - LOCKCFG
+     - 3:0, 7:4, 10:8
+     - early-count tolerance (reset 4), count tolerance (reset 1), lock windows (reset 2)
+   * - 0x7
+     - FCOUNT
+     - 8:0
+     - last pout count
+   * - 0x8
+     - KCAL
+     - 8:0
+     - counts per 1024 fine steps at M = 64 (reset 28); a write recomputes the reciprocal
+   * - 0x9
+     - CLEAR
+     - 1, 4
+     - write 1 to clear lol or ratio_err
+
+.. list-table:: Sequencer states (STATUS bits 11:8)
+   :header-rows: 1
+
+   * - Value
+     - State
+   * - 0
+     - off
+   * - 1
+     - bias wait
+   * - 2, 3
+     - band search, neighbour count
+   * - 4, 5
+     - KCAL counts at fine 0 and fine 1023
+   * - 6, 7
+     - fine preset, divider sync
+   * - 8
+     - tracking
+   * - 9
+     - band jump of a ratio change
+   * - 10
+     - cal_fail
 
 Known limits of this revision
 -----------------------------
 
-The loop deck has 502 transistors against a budget of 450 (the swallow counter and prescaler are over their
-plans), and the whole loop on transistors takes about an hour of CPU at a corner. CI therefore runs the two runs
-that the specification allows in its place. At ff the loop deck's time step collapses in the first reference
-cycles, so the loop rows have no ff figure yet. Everything not met or not built is listed in ``signoff/pending``.
+The loop deck has 568 transistors against a budget of 450: the swallow counter and prescaler are over their plans
+and the band drivers now sit inside the ring. The whole loop on transistors takes more than an hour of CPU at a
+corner, so CI runs the two runs that the specification allows in its place. @FF_NOTE@ A 1 % frequency step
+drops lock after 46 to 49 cycles against the 40 that the design review asks for. The swallow counter takes a new
+B at the reload of the divider cycle's low half, so the logic stages one-ratio steps around that reload; a write
+that moves B by more than one stretches the changeover cycle by 4 DCO cycles. Everything not met or not built is
+listed in ``signoff/pending``.
 
 Figures
 -------
 
 Both figures are generated and committed with their scripts. ``doc/figures/dco_tuning.png`` is drawn by
 ``plots/dco_tuning.py`` from the CSV files of the dco bench at tt, ss and ff (transistor schematic).
-``doc/figures/lock_transient.png`` is drawn by ``plots/lock_transient.py`` from the whole transistor loop run at
-tt (``make loop`` with 120 reference cycles): the phase error at the detector, the gear and lock detect.
+``doc/figures/lock_transient.png`` is drawn by ``plots/lock_transient.py`` from a whole transistor loop run at
+tt (``make loop`` with 120 reference cycles) of the revision before the junction repair, the new band bank and the
+calibrating logic: the phase error at the detector, the gear and lock detect. It is not redrawn yet.

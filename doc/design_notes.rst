@@ -96,14 +96,40 @@ Slow ibias recovery
    near 1 ns, so the frequency crept after each code change. The reference current was raised to 120 µA (about
    0.25 ns).
 
-Operating points of the MOS bank
-   The bank's MOS capacitors (drain tied to source) leave singular inner nodes, so gmin stepping takes about 1800
-   iterations. Source stepping alone takes about 200 but fails now and then at ff; the benches then retry (the DCO
-   bench with gmin stepping, the loop bench from power-up).
+Band bank with junction geometry
+   Once every device carried junction geometry from its fin count, band 31 at fine 1023 fell from 8.88 to about
+   5 GHz at tt and the dco bench found too few edges there: an off switch left about 6000 fins of source and drain
+   floating, at about 14 aF a fin and terminal, in series with the capacitor's gate. The bank now has no series
+   switch. Each element is a PMOS capacitor with its gate on the ring node and its source and drain on a plate
+   that a local inverter of the band bit drives, so the element is on with the plate at vdd (41 to 67 aF a fin
+   over the swing) and down to the gate overlap (22.6 aF a fin) with the plate at vss. No bank state leaves a node
+   floating. The overlap caps one element's on/off ratio near 2.7, so the bands give about 2.28 and the whole DCO
+   2.57 with the fine DAC. The fixed capacitor went, since the off-state overlap does its job (dco bench, every
+   corner: 3.45 to 8.85 GHz at tt, 3.55 to 8.17 at ss, 3.32 to 9.88 at ff).
 
-Fastest band short at ss and -40 °C
-   The fastest band reached only 6.91 GHz at ss -40 °C (run outside CI). The fixed ring capacitor went from 4620
-   to 4310 fins, which gives 7.26 GHz there and moved 7.0 GHz at tt from band 28 to band 27.
+Band overlap far above the plan
+   The fine range now spans about three band steps, so adjacent bands overlap by 164 to 240 % of their spacing
+   against the plan's 50 %. The fine gain near 7 GHz rose from 0.64 to 0.82 MHz a step at tt (0.73 at ss, 0.91 at
+   ff), which the model and loop benches fit at their corner.
+
+Slow band pins
+   band_n4 drove 1728 fins of switch gates from a 3-fin inverter. Each band bit now has a three-stage buffer chain
+   (fan-out 6) inside the ring, so a band pin carries at most 8 fins. A band step from 15 to 16 settles in 0.68 ns
+   at tt, logic edge to a period steady within 0.1 % (dco_band_step bench), well inside the band search's four
+   settling cycles.
+
+Operating points at ff -40 °C
+   With the new bank, source stepping failed on all 64 dco runs at ff -40 °C and gmin stepping on 5 to 7 of them,
+   and holding vring by ``.ic`` found no solution at all. The DCO decks leave vring to the operating point and add
+   ``rshunt=1e9`` (under 1 nA a node); all 64 runs converge by source stepping.
+
+Bias mirror at ss -40 °C
+   The fastest band reached only 6.53 GHz at ss -40 °C with junctions: the mirror's M2 sat in triode with 77 mV
+   across it, and M5 saw another drain voltage than M4. M1 and M2 became stacks of two 32-fin devices, M3 64 fins,
+   and cascodes (16 and 240 fins) gated from nfollow hold the mirror's drains; M5 gives 130 µA at tt. The case is
+   now the row dco_fmax_ss_cold (7.57 GHz, dco_fastest bench at ss and -40 °C). The bias current moves -14 % at
+   ss and +18 % at ff 125 °C against tt (DC, run once outside CI); the rest of the plan's ±15 % is the bias
+   resistor's own spread.
 
 Prescaler
 ---------
@@ -169,7 +195,63 @@ Lost first decision
    The sequencer skipped the first valid decision after the sync release. Fixed in start_sequence.sv and covered by
    the logic unit tests.
 
+Gear hunting in the descent
+   A gear stepped down after two sign changes, within about 3 cycles, long before the integral settled, so a run of
+   12 shifted back up (L3). A balanced window alone still gave 2 up-shifts, because a slow phase swing can balance
+   a window while the integral is off. A gear now steps down after 8 decisions with 4 ± 1 early and no run longer
+   than 3, and half the window's mean proportional step passes into the integrator at the step. The gear just above
+   low gear needs a run of 24 to shift up, since a run of 12 there came twice on the 20 ps step (unit benches and
+   the logic bench).
+
+Combinational loop between lock and sequencer
+   The lock detector's loss flags depended on the sequencer's lock clear, which depended on them, and Icarus hung
+   in a zero-delay loop. The dependency went, and the Yosys read with ``check -assert`` now runs on every change.
+
+A slipping state with no exit
+   An 11 % frequency step slipped cycles for ever without lol. A window count off by more than B is now lol, and a
+   timeout after a lock calibrates again instead of setting cal_fail.
+
+High gear stalled at a rail
+   Started in high gear at fine 40 or 980, or after a 1 % step from fine 150, the loop stayed at a wrong code for
+   good: the proportional step clamped on one side at the rail, the integrator left the rail for one cycle in five
+   to seven, and no window was balanced, so neither the gear-down, the rail rule nor a timeout fired (logic bench,
+   L4 and P3). The proportional step, and the step handed to the integrator at a down-shift, are now limited to
+   the distance to the nearer rail, and a rail counts as held when the integrator sits on it for 12 of a window's
+   16 cycles.
+
+Second lol after a band move
+   After lol and a one-band move from a calibrated lock, the phase had already run off, and a run of 24 in high
+   gear went straight to the band search. A band move now re-syncs the divider, as a drop of lock does, and a lost
+   run in high gear that drives the integrator toward the rail of its own half moves one band. Both rail cases now
+   lock after exactly one lol.
+
+Feed-forward through many ratios
+   KCAL grows with frequency, so the feed-forward was 35 % off away from the calibration ratio. The reciprocal is
+   scaled by N_cal/N. Band spacing from the neighbour's M = 32 count carried ±15 % and landed jumps up to 127 fine
+   steps off; a period-linear slope to the farthest stored band brought that to about ±30 steps.
+
+Ratio change against the swallow counter's reload
+   The step 23 to 24 relocked in 596 ns at tt and never at ff in the model bench. The swallow counter reads B at the
+   reload of the divider cycle's low half, which after an odd B comes one pout period after the reference falling
+   edge, where the logic changes A and B, so the changeover cycle was 27 DCO cycles long. The logic now changes A
+   and B in steps whose every read lands the same on either side of the logic edge (23, 19 and 29 cycles, then
+   24) and skips the one early decision; 23 to 24 relocks in 336 ns at tt. The counter should still hold A and B
+   from div's rising edge; multi-ratio writes stretch the changeover cycle by 4 DCO cycles until it does.
+
 Frequency step and loss of lock
-   A 1 % frequency step in low gear never sets lol: each gear-up needs a run of 12, so high gear is reached only
-   after 60 cycles, and by then the loop catches the step without a run of 24. This conflicts with the review's
-   test for DR1 (lol within 40 cycles) and is listed as open.
+   A 1 % step must drop lock within 40 cycles and relock without recalibration. It now drops lock after 46 to 49
+   cycles and relocks in 660 to 800 ns without a band search (model bench, every corner), because the gear above
+   low gear needs a run of 24 so that the 20 ps step costs one up-shift. Three rules that dropped lock by cycle 40
+   also dropped it on the 20 ps step at ss, N = 28. The case stays in the logic bench as a listed miss.
+
+Real-number model
+-----------------
+
+DCO surface cost
+   One transient for each of the 96 surface points took most of the model bench's time. One transient per band,
+   with the three fine codes in turn, is three times cheaper; the ring settles from its kicked start in about
+   1.2 ns and a fine step in about 0.3 ns, which the segments leave out.
+
+Unknown bits in Icarus
+   Icarus 13 returns 1 for ``$isunknown`` of a concatenation even when every bit is known, so the models and
+   benches test for unknown bits with an XOR reduction.

@@ -24,59 +24,62 @@ First review
      - Blocker
      - In low gear a run of 12 equal decisions shifts one gear up, and lock stays asserted while the gear is at most
        two above low. Loss of lock needs a run of 24 in high gear, or the integrator in the guard band for a window.
-     - Logic unit tests (gear-up and lock kept on a run of 12, lol on a run of 24 in high gear); loop run at the
-       typical corner (20 ps step, ``loop.lock_drops``). The model cases (±20 and ±50 ps, 1 % frequency step, 1 ms
-       noisy run) wait for the model and are pending.
+     - Logic unit tests; loop bench settling run (20 ps step, then a second one after lock, ``loop.lock_drops``);
+       model bench at every corner (±20 ps keeps lock, ±50 ps drops it once without lol, the 1 % step drops lock
+       and relocks without a band search). The 1 ms noisy run waits for the noise budget (pending under DR1-model).
    * - DR2
      - With A ≠ 0 the count at the right frequency is 32B, not 8N. At N = 27 the search settles 12.5 % high and nine
        of thirteen ratios never lock.
      - Blocker
      - Every count window forces A = 0, so the prescaler divides by 4, and A is restored before the divider sync.
-     - Band search and fcount are not built yet (pending).
+     - Logic-bench cold starts at N = 17, 19 and 27 (FCOUNT = 16·B); model-bench cold starts at all 13 ratios at
+       every corner.
    * - DR3
      - The ratio feed-forward moved 57 fine steps where 457 were needed at N = 28, and KCAL from one M = 32 count
        carried ±29 % at N = 16.
      - Blocker
      - KCAL from two M = 64 counts at fine 0 and 1023, its reciprocal computed once, refined after each relock, and
        the loop resumes in a gear whose step is at least twice the worst residual.
-     - Ratio change and KCAL are not built yet (pending).
+     - Logic bench (KCAL = 18 moves 910 fine steps; a KCAL written 3 counts off is refined after one in-band step);
+       model-bench relock over the 24 one-ratio steps at every corner.
    * - DR4
      - The restarted divider's first edge landed 1.3 to 2 ns from the reference edge, and a divider pulse of one pout
        period reads as late for any larger lead, so the loop slips cycles.
      - Major
      - The counters release from the half-count state, so the first edge lands on the next rising reference edge
        within one pout period, and div is high for the first half of the divider cycle.
-     - Divider bench (sync release and duty cycle on transistors at every corner); the loop run starts from a sync
-       release. The logic-bench case that starts 2 ns off waits for the self-checking bench (pending).
+     - Divider bench (sync release and duty cycle at all 13 ratios on transistors at every corner); logic-bench case
+       started 2 ns off.
    * - DR5
      - A ripple counter of dynamic flops loses its upper bits at ss 125 °C during M = 32 and 64 windows.
      - Major
      - fcount bits are static flops; TSPC only where the clock never stops; the swallow counter's sync hold state is
        static.
-     - The swallow counter's static hold is checked by the divider bench; fcount and its 256 ns gate bench are not
-       built yet (pending).
+     - The swallow counter's static hold is checked by the swallow bench. fcount is logic with static flops, exact
+       at 0.7 and 1.93 GHz over a 256 ns gate (logic bench); its slack on the pout clock waits for the flow
+       (pending).
    * - DR6
      - A one-sided successive-approximation search leaves up to a whole band spacing of residual and can livelock
        between rail, re-band and the same band.
      - Blocker
      - Each count is stored with its band and the band whose count lies nearer the target is taken; rails are tested
        on the integrator.
-     - Band search is not built yet (pending).
+     - Logic-bench sweeps of the target across a band interval on three DCO surfaces.
    * - DR7
      - A loop settled at code 1010 was neither locked nor lost; a RATIO write before enable divided by zero; a write
        during the search used a new target.
      - Major
      - One guard band for lock, re-banding and the ratio check, timeouts that set cal_fail or lol, N latched at
        calibration start, KCAL reset to a non-zero value.
-     - The guard band on the integrator is in the loop filter now; the sequencer, register block and their bench
-       cases are not built yet (pending).
+     - Logic-bench cases at codes 10 and 1010, and RATIO written before enable, during the search and during a
+       relock.
    * - DR8
      - With the plan's own oscillator noise the low-gear bandwidth came out at 47 MHz, over the 25 MHz limit.
      - Blocker
      - Low-gear K_P = 0.5 LSB through the sigma-delta, and the bandwidth taken from the sampled-loop linearisation at
        the σ_PD of a noisy model run, never from a noiseless one.
      - K_P = 0.5 LSB is checked by the logic unit tests. The bandwidth figure needs the model with injected noise
-       and is pending.
+       and is pending (row low_gear_bandwidth).
    * - DR9
      - The loop run could not settle before its window and would take 29 to 39 minutes a corner.
      - Major
@@ -115,27 +118,185 @@ time; each was then checked against the design as built.
      - Major
      - A step that leaves the band jumps by the predicted number of bands, corrects the fine code with one short
        count and resumes tracking; all 24 one-ratio steps, up and down, are held to 0.5 µs.
-     - Ratio change not built yet (pending). The rule is written into the pending item.
+     - Model bench: every one of the 24 one-ratio steps at every corner, worst 480 ns.
    * - R2-2
      - With the band overridden two bands slow, the loop slips a reference period every 9 cycles; each 16-cycle
        window still holds 6 to 10 early decisions and no run reaches 12, so lock stays asserted at 6.3 GHz.
      - Major
      - fcount runs during each lock window with A unchanged, and lock needs 16 B ± 1 counts to assert or stay;
        otherwise lol is set and the loop recalibrates.
-     - Holds for the lock detector as built (it counts decisions only). fcount and the register block's override
-       are not built yet (pending).
+     - Lock needs each window's count within 16·B ± 1, and a count off by more than B is lol (logic unit benches;
+       logic-bench rail and frequency-step cases).
    * - R2-3
      - No transistor run checks the swallow counter with A > 0, fcount, or a sync release, since the loop run uses
        N = 28 (A = 0) and starts in lock.
      - Major
      - A transistor divider bench at every corner.
-     - Divider bench: prescaler and swallow counter from a clock at N × 250 MHz for N = 28, 27, 16 and 17 with a
-       sync release in each, rows ``divider_count``, ``divider_sync`` and the duty rows; swallow bench with the
-       static hold. The other nine ratios and the M = 64 count wait for fcount (pending).
+     - Divider bench: prescaler and swallow counter from a clock at N × 250 MHz for all 13 ratios with a sync
+       release in each and a count window at A = 0, rows ``divider_count``, ``divider_sync`` and the duty rows;
+       swallow bench with the static hold.
    * - R2-4
      - A RATIO write during relock (28, then 27, then 28 again 20 cycles later) has no defined action: lock at
        the wrong ratio, or a KCAL refined from a near-zero integrator change.
      - Major
      - A write during acquisition is applied at once as a new ratio change with lock held low until the latest N
        has settled; KCAL is refined only after a single in-band step from lock to lock.
-     - Ratio change not built yet (pending). The rule is written into the pending item.
+     - Logic-bench case with RATIO written during a relock (lock stays low until the latest N settles); logic unit
+       benches of KCAL refinement after a single in-band step.
+
+Review of the first landing
+---------------------------
+
+The first closed loop was read as a whole (cells, levels, benches, measurement code, logic, sign-off set-up and
+documents), with short decks where reading could not decide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - No device carried junction geometry. With it, an off band-bank switch leaves thousands of fins of source and
+       drain floating in series with the capacitor's gate, and band 31 at fine 1023 falls from 8.88 to 5.00 GHz at tt.
+     - Blocker
+     - Junction geometry from the fin count in the project's device symbols (27 nm × 34 nm and 27 nm a fin and
+       terminal), and a band bank with no large floating node.
+     - Device symbols; dco bench at every corner (``dco.fmin_ghz``, ``dco.fmax_ghz``, ``dco.overlap_pct``, with wire loads doubled too), and every block bench rerun with junctions (design notes).
+   * - L2
+     - The logic boundary had two thresholds (0.4 and 0.6 of vdd), and Icarus takes 0→x and x→1 as two rising
+       edges, so a time point inside the band clocked the logic twice in one reference cycle.
+     - Major
+     - One threshold at every bridge into the logic.
+     - Every loop deck bridges into the logic at one threshold and counts logic clocks against reference edges through a counting bench top, failing on a difference (loop bench). Checked once with a 0.1/0.9 band on a copy, which fails.
+   * - L3
+     - Two sign changes stepped a gear down within about 3 cycles, long before the integral settled, so a run of 12
+       shifted back up and the gears hunted (the 20 ps step locked at cycle 109 to 120).
+     - Major
+     - A gear-down rule that waits for the integral.
+     - Logic unit benches (gear descent from residuals) and logic-bench case L3 (at most one up-shift from the 20 ps step); model bench up-shift counts at every corner. A 130-step residual reaches low gear after the relock budget's 83 cycles in the unit bench, a listed miss.
+   * - L4
+     - High gear's proportional step is larger than the distance to a rail, so near the band edges the clamp made
+       the step one-sided and the guard band set lol; 4 to 6 of 12 starts at codes 40 or 980 never locked.
+     - Major
+     - The guard band is judged only in the gears whose proportional step is at most 4 LSB.
+     - Logic-bench cases at codes 40 and 980 from gears 0 and 1.
+   * - L5
+     - The DJ figure came from a ten-cycle run aimed 15 ps late, with every decision late, which is no limit cycle.
+     - Major
+     - DJ only over at least 16 locked low-gear cycles with decisions of both signs.
+     - Loop bench: DJ only from a 16-cycle low-gear limit cycle with decisions of both signs, and a 200-step slice bounding the step cap's error (``loop.dj_step_error_ps``).
+   * - L6
+     - A dead fine path passed the ten-cycle checks, because the correction figure could come from the preset's drift
+       alone and the code-sign check read the logic's own code.
+     - Major
+     - The correction is judged against the phase change that the code change should give.
+     - Loop bench: two ten-cycle runs aimed 15 ps late and early; row loop_correction_gain compares the correction with the code change times the fitted gain. A fine DAC tied off on a copy fails it.
+   * - L7
+     - The lock time was 0 with lock high at the start, the settling time 0 with no step, and a negative power passed.
+     - Major
+     - Each measurement fails when its event never happens or its value is out of range.
+     - Known-answer tests of the loop measurements (lock already high, no step, non-positive power).
+   * - L8
+     - The settling run's oscillator sat on 7 GHz by construction, with no code-to-frequency lag and no passive
+       spread at the loop deck's root load and reference source.
+     - Major
+     - Local gain fit, a fitted lag, the start from the transistor run's residual and the passive spread.
+     - Loop bench settling run: local gain, fitted lag, start from the transistor runs' residual, passive spread; it prints its start error and residual.
+   * - L9
+     - The whole-loop figure and its plot came from an earlier run whose bench ended without a locked window.
+     - Minor
+     - Rerun ``make loop`` at the landed revision and record it.
+     - Not rerun at this revision; pending under L9.
+   * - L10
+     - Nine ratios were never run on transistors, and at N = 20 div was high for 8 of 20 input cycles, exactly on
+       the 40 % duty row.
+     - Major
+     - All 13 ratios in the divider bench at every corner.
+     - Divider bench: all 13 ratios and an A = 0 count window at every corner, duty rows 47.6 to 54.9 % after the odd-B fix. A divider counting 27 for 28 on a copy fails ``divider_count``.
+   * - L11
+     - 124 transistors sat in the SPICE levels, out of reach of the device symbols.
+     - Major
+     - Every gate a leaf cell; the levels are pure hierarchy.
+     - The levels hold no transistors; the new gates are leaf cells in every bench's cell list.
+   * - L12
+     - Bench loads no longer matched the next stage (the divider's load a 4-fin NMOS on an ideal source, the DCO's a
+       4/4-fin inverter against the output buffer's 7/8).
+     - Minor
+     - The real next stage as each bench's load.
+     - DCO bench loads ck0 with the output buffer and root, ck1 and ck2 with the prescaler's input copy; the divider and swallow benches load div and divb with the detector and pout with the logic's clock pin.
+   * - L13
+     - The coarse code drivers were slow: band_n4 drives about 0.1 pF from a 3-fin inverter.
+     - Minor
+     - Drivers sized per bit, or the settling budgeted in the band search.
+     - Band bits buffered inside the ring; dco_band_step bench (stretch row dco_band_settle, 0.68 ns at tt).
+   * - L14
+     - DR1 was claimed but its step never hit a locked loop.
+     - Major
+     - A second 20 ps step 8 cycles after lock.
+     - Loop bench settling run: a second 20 ps step 8 logic clocks after lock, with ``loop.lock_drops`` counted through it.
+   * - L15
+     - A cast of the form ``(WIDTH + 1)'(256)`` stops the flow's default front end, and the asynchronous reset had
+       no synchroniser.
+     - Major
+     - Sized literals and a two-flop reset synchroniser on ref_logic.
+     - Two-flop reset synchronisers; the RTL reads into Yosys (``read_verilog -sv`` and ``read_slang``) and passes ``check -assert``; the reset test.
+   * - L16
+     - The fastest band reached 6.91 GHz at ss -40 °C before its fix and 7.26 GHz after, with no row to keep it.
+     - Minor
+     - The case becomes a row.
+     - Row dco_fmax_ss_cold (dco_fastest bench at ss and -40 °C).
+   * - L17
+     - The README called two behavioural lock rows transistor figures, left the logic out of the power without
+       saying so, and its test command failed without the Python packages.
+     - Minor
+     - Each statement corrected.
+     - README results table names each figure's run and source, power says it leaves out the logic, and the test command installs the Python packages.
+
+Review of the revised plan
+--------------------------
+
+The revised plan was read against the specification by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Judging every window's early count after lock dropped lock on DR1's 20 ps step (11 to 13 early against 8 ± 4).
+     - Blocker
+     - The early count only asserts lock; lock is held while the gear is at most low + 2 and each window's count is
+       16·B ± 1.
+     - Logic-bench case P1: the 20 ps step keeps lock (passes); the 1 % step drops lock after 47 cycles against 40 (listed miss, pending under logic_bench).
+   * - P2
+     - A band jump corrected by an M = 16 count overran the relock budget at N = 16 (about 137 cycles against a
+       125-cycle timeout).
+     - Blocker
+     - Band and fine predicted from the counts stored during the search, the jump's cycle budget computed first
+       and the timeout set above it.
+     - Band jump budget of 112 cycles written before the jump was built, relock timeout 160; model bench relock over all 24 one-ratio steps at every corner.
+   * - P3
+     - A guard-band lol after a 1 % step returned through high gear to the same code and livelocked; an integrator
+       pinned at a rail in high gear was never judged.
+     - Major
+     - A rail held for a window in any gear, or the guard band in the low gears, moves one band; a second lol in a
+       row goes to the band search.
+     - Logic-bench cases P3 and both rails: lock after exactly one lol.
+   * - P4
+     - fcount was to run in lock windows but was left out of the loop deck.
+     - Major
+     - fcount is logic clocked by pout through a single-threshold bridge, with static flops.
+     - fcount in the logic on pout; every loop deck bridges pout into the logic at one threshold; logic-bench exact counts at 0.7 and 1.93 GHz over 256 ns. The flow's slack on the pout clock is pending under DR5.
+   * - P5
+     - Changing the step cap inside a run acts as a frequency step of about 30 fine steps.
+     - Major
+     - One step cap for the whole run.
+     - Loop bench: one step cap (50 steps a cycle) for every run.

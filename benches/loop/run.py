@@ -78,14 +78,13 @@ def top_instance(pins):
     return f"xtop vdd 0 {' '.join(pins[name] for name in order)} tileclock\ncroot clk_out 0 {{30f*cfac}}"
 
 
-def ngspice(deck, folder, name, minutes):
+def ngspice(deck, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     log = Path(folder) / f"{name}.log"
     start = time.monotonic()
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              timeout=minutes * 60)
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|Timestep too small", line)]
     if done.returncode != 0 or errors:
@@ -102,7 +101,7 @@ def pair(first, second):
 
 
 def ngspice_pair(jobs):
-    """Two decks at once, each (deck, folder, name, minutes), or one after the other with LOOP_JOBS=1; both must
+    """Two decks at once, each (deck, folder, name), or one after the other with LOOP_JOBS=1; both must
     finish."""
     with ThreadPoolExecutor(max_workers=max(1, min(2, int(os.environ.get("LOOP_JOBS", "2"))))) as pool:
         return [job.result() for job in [pool.submit(ngspice, *arguments) for arguments in jobs]]
@@ -226,13 +225,13 @@ def run_dco(env, band, fine, folder, tag, snapshot=None, method="trap", step_to=
     start, the log and the file of the output's waveform."""
     edges = None if snapshot else f"dco_{tag}.data"
     try:
-        text = ngspice(dco_deck(env, band, fine, "op", snapshot, method, step_to, edges, steps), folder, f"dco_{tag}", minutes=5)
+        text = ngspice(dco_deck(env, band, fine, "op", snapshot, method, step_to, edges, steps), folder, f"dco_{tag}")
         return "op", text, edges
     except RuntimeError as error:
         if "op failed" not in str(error) and "operating point" not in str(error):
             raise
         text = ngspice(dco_deck(env, band, fine, "power-up", snapshot, method, step_to, edges, steps), folder,
-                       f"dco_{tag}_power_up", minutes=8 * steps / STEPS_PER_CYCLE)
+                       f"dco_{tag}_power_up")
         return "power-up", text, edges
 
 
@@ -488,7 +487,7 @@ def prerun(env, folder, band, fine, release, start_state):
     rising = reference_edges(stop)
     save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.sync)"]
     deck, save = counted_deck(env, "prerun", vvp, band, fine, rising, stop, start_state, save)
-    ngspice(deck, folder, "prerun", minutes=10)
+    ngspice(deck, folder, "prerun")
     data = read_loop(folder, "prerun", save, rising, stop)
     t, sync = data["sync"]
     released = float(waves.crossings(t, sync, vdd / 2, "fall")[-1])
@@ -525,7 +524,6 @@ def main():
     parser.add_argument("--release", type=int, default=2, help="logic cycles from reset to the sync release")
     parser.add_argument("--error-ps", type=float, default=10.0, help="initial phase error, divider late")
     parser.add_argument("--step-ps", type=float, default=20.0, help="reference phase step, reference later")
-    parser.add_argument("--minutes", type=float, default=25, help="time limit of the closed-loop run")
     parser.add_argument("--stop-after", choices=["codes", "prerun"], help="while designing: stop after a stage")
     arguments = parser.parse_args()
     env = environment()
@@ -573,7 +571,7 @@ def full_run(env, folder, band, fine, start_state, arguments, released, divider,
     save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.early)", "v(xtop.ref_logic)", "v(lock)",
             "v(lol)", "v(gear2)", "v(gear1)", "v(gear0)", "v(second_step)", "vdd#branch"]
     deck, save = counted_deck(env, "loop", vvp, band, fine, rising, stop, start_state, save, arguments.step_ps * 1e-12)
-    ngspice(deck, folder, "loop", minutes=arguments.minutes)
+    ngspice(deck, folder, "loop")
     data = read_loop(folder, "loop", save, rising, stop)
     second = second_step_edge(data, rising, delay)
     steps(data, float(env["SIGNOFF_VDD"]), rising[first + 4] + delay, second, stop)
@@ -642,7 +640,7 @@ def check_runs(env, folder, band, fine, gain, start_state, release, timing):
         rising, first, stop = aligned_reference(released, divider, delay, error, CHECK_CYCLES)
         deck, columns = counted_deck(env, f"check_{name}", vvp, band, fine, rising, stop, start_state, save)
         runs[name] = (rising, first, stop)
-        decks.append((deck, folder, f"check_{name}", 12))
+        decks.append((deck, folder, f"check_{name}"))
     ngspice_pair(decks)
     return check_figures(folder, vdd, runs, columns, delay, gain, fine)
 
@@ -737,7 +735,7 @@ def jitter_run(env, folder, band, fine, settled, start_state, release, timing):
     save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.early)", "v(xtop.ref_logic)",
             "v(gear2)", "v(gear1)", "v(gear0)", "vdd#branch"]
     deck, save = counted_deck(env, "jitter", vvp, band, fine, rising, stop, start_state, save)
-    ngspice(deck, folder, "jitter", minutes=15)
+    ngspice(deck, folder, "jitter")
     data = read_loop(folder, "jitter", save, rising, stop)
     times, errors = loop.phase_errors(waves.crossings(*data["ref_pd"], float(env["SIGNOFF_VDD"]) / 2, "rise"), divider_edges(data))
     print(f"jitter_first_error_ps = {errors[0] * 1e12:.3f}")
@@ -818,7 +816,7 @@ def settling_run(env, folder, band, fine, gain, lag, residual, shape, arguments,
             *(f"v({bit})" for bit in CLOCK_BITS)]
     model = (TARGET_HZ + residual, gain, fine, lag)
     deck = behavioural_deck(env, vvp, rising, stop, model, align, save, "settling.data", step, shape)
-    ngspice(deck, folder, "settling", minutes=15)
+    ngspice(deck, folder, "settling")
 
     data = waves.read_wrdata(Path(folder) / "settling.data", vectors(save))
     check_clocks(data, rising, stop)

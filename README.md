@@ -7,47 +7,62 @@ synthesisable SystemVerilog, and nothing analog is drawn.
 
 ```
  ref_in ─► refbuf ─┬─ ref_pd ──────────────► bbpd (StrongARM + SR) ── early ──┐
-                   └─ ref_logic ───────────────────────────────► logic ◄──────┘
-                                                                   │ band, fine (thermometer + binary), a, b, sync
-          ┌──────────────────────── code drivers ◄─────────────────┘
-          ▼
-   dco: bias ─► current DAC ─► vring ─► 3-stage ring + 5-bit MOS band bank
-          │ ck0 ─► outbuf ─► clk_out (30 fF clock root)
-          │ ck1 ─► lost-cycle 4/5 prescaler ─► pout ─► TSPC swallow counter (N = 4B + A) ─► div, divb ─► bbpd
+                   └─ ref_logic ───────────────────────────────► logic ◄──────┤
+                                                                   │          │ pout
+                        band, fine (thermometer + binary), a, b, sync         │
+          ┌──────────────────────── code drivers ◄─────────────────┘          │
+          ▼                                                                   │
+   dco: bias ─► current DAC ─► vring ─► 3-stage ring + 5-bit driven-plate MOS band bank
+          │ ck0 ─► outbuf ─► clk_out (30 fF clock root)                       │
+          │ ck1 ─► lost-cycle 4/5 prescaler ─► pout ─┬────────────────────────┘
+          │                                          └► swallow counter (N = 4B + A) ─► div, divb ─► bbpd
           │ ck2 ─► dummy load
 ```
 
 The detector samples the divider with the reference edge and says early or late. The logic runs on the
 inverted reference, so each decision is registered half a reference cycle after it is made and the new code
 reaches the DCO 2 ns after the edge that produced it. A proportional-integral filter with six gears and a
-first-order sigma-delta drives the 10-bit fine code.
+first-order sigma-delta drives the 10-bit fine code. The logic calibrates the DCO itself: a binary band search by
+counting pout, two counts that give the oscillator gain (KCAL), and a ratio change that moves the code by the
+predicted frequency step, jumping bands where the step leaves the band. It is programmed through a 16-bit
+register block (see the datasheet).
 
 ## Results
 
-All figures are ngspice simulations of the transistor schematics (pre-layout, no extraction) unless the source
-says model. "CI" is `signoff run signoff/tileclock.toml` of this revision at tt (0.70 V, 25 °C), ss (0.665 V,
-125 °C) and ff (0.735 V, -40 °C). Rows not met or not built yet are listed in `signoff/pending`.
+"CI" is `signoff run signoff/tileclock.toml` at tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +15 %) and
+ff (0.735 V, -40 °C, passives -15 %), at this revision. The source column says what made each figure:
+transistors (ngspice on the kit's transistor models, schematic level with estimated wire loads, no extraction),
+behavioural (the settling run: oscillator and divider fitted at the corner, reference buffer and detector on
+transistors, logic in Icarus), or model (the real-number SystemVerilog model fitted to transistor runs at the
+corner, logic RTL in Icarus). Rows not met or not built are listed in `signoff/pending`.
 
 | Row | Limit | Figure (worst corner) | Source |
 |---|---|---|---|
-| DCO lowest frequency, band 0, fine 0 | ≤ 4.0 GHz | 3.17 GHz (ff) | dco bench, CI, every corner |
-| DCO highest frequency, band 31, fine 1023 | ≥ 7.0 GHz | 8.31 GHz (ss) | dco bench, CI, every corner |
-| Band overlap, share of spacing | ≥ 25 % | 51.1 % (ss) | dco bench, CI, every corner |
-| Prescaler 4/5 errors, 3.5 to 8.0 GHz, modulus toggling | 0 | 0 | prescaler bench, CI, every corner |
-| Prescaler power at 7.0 GHz (stretch) | ≤ 0.8 mW | 0.040 mW (tt) | prescaler bench, CI |
-| Divider N = 28, 27, 16, 17, sync release | 0 errors | 0 | divider bench, CI, every corner |
-| Lock detect from preset codes, tt | ≤ 500 ns | 376 ns | loop bench settling run, CI: oscillator and divider fitted at tt, reference buffer and detector on transistors |
-| Lock drops after first lock, tt | 0 | 0 | loop bench settling run, CI |
-| Lock detect, every corner | ≤ 500 ns | 400 ns (ss); no figure at ff | loop bench settling run, CI; pending |
-| Low-gear DJ at 7.0 GHz, peak-to-peak | ≤ 10 ps | 1.17 ps (tt), 0.65 ps (ss); no figure at ff | loop bench ten-cycle transistor run, CI; pending |
-| Power at 7.0 GHz with the 30 fF root, tt | ≤ 12 mW | 2.05 mW | loop bench ten-cycle transistor run, CI |
-| Count and sign in ten cycles on transistors | 0 errors | 0 at tt and ss; no figure at ff | loop bench ten-cycle transistor run, CI; pending |
-| Detector offset, 32 mismatch seeds (stretch) | | σ 0.22 ps, worst 0.63 ps (tt) | pd_offset bench, CI |
-| Whole loop on transistors, tt | | lock at 476 ns, no drop in the 18 ns left of the run | `make loop`, run once outside CI (120 cycles) |
-| Relock, cold start, random jitter, bandwidth, bring-up | see specification | not built | pending |
+| DCO lowest frequency, band 0, fine 0 | ≤ 4.0 GHz | 3.55 GHz (ss) | dco bench, transistors, every corner |
+| DCO highest frequency, band 31, fine 1023 | ≥ 7.0 GHz | 8.17 GHz (ss) | dco bench, transistors, every corner |
+| DCO fastest band at ss and -40 °C | ≥ 7.0 GHz | 7.57 GHz | dco_fastest bench, transistors |
+| Band overlap, share of spacing | ≥ 25 % | 164 % (ff) | dco bench, transistors, every corner |
+| DCO start-up, enable to a steady period | ≤ 64 ns | 19.5 ns (tt) | dco_startup bench, transistors, every corner |
+| Prescaler 4/5 errors, 3.5 to 8.0 GHz, modulus toggling | 0 | 0 | prescaler bench, transistors, every corner |
+| Divider, all 13 ratios with a sync release, and a count window at A = 0 | 0 errors | 0 | divider bench, transistors, every corner |
+| Divider duty cycle, all 13 ratios | 40 to 60 % | 47.6 to 54.9 % | divider bench, transistors, every corner |
+| Lock detect from preset codes after a 20 ps step | ≤ 500 ns | @LOCK@ | loop bench settling run, behavioural |
+| Lock drops after first lock, through a second 20 ps step | 0 | @DROPS@ | loop bench settling run, behavioural |
+| Low-gear DJ at 7.0 GHz, 16-cycle limit cycle | ≤ 10 ps pp | @DJ@ | loop bench, transistors |
+| Power at 7.0 GHz with the 30 fF root, analog blocks only | ≤ 12 mW | @POWER@ | loop bench, transistors, tt |
+| Count, sign and correction in ten cycles | 0 errors | @COUNT@ | loop bench, two ten-cycle runs aimed ±15 ps, transistors |
+| Relock, worst of the 24 one-ratio steps | ≤ 500 ns | 468 ns tt (21→20), 480 ns ss (19→20), 468 ns ff (18→19) | model bench, model, every corner |
+| Cold start with band search, worst of 13 ratios | ≤ 2000 ns | 1828 ns tt (N = 16 to 28), 1784 ns ss, 1764 ns ff | model bench, model, every corner |
+| Logic bench cases, failures | ≥ 6, 0 | 28 cases, 1 failure (1 % step drops lock at cycle 47, not 40) | logic bench, model at the committed tt fit |
+| Logic outputs unknown after reset, bits checked | 0, ≥ 32 | 0 of 73 | reset test, Icarus |
+| Detector offset, 32 mismatch seeds (stretch) | | σ 0.24 ps, worst 0.82 ps (tt) | pd_offset bench, transistors |
+| Random jitter, bandwidth, bring-up, flow | see specification | not built | pending |
 
-The lock transient of the whole transistor loop is in `doc/figures/lock_transient.png` and the DCO tuning curves
-in `doc/figures/dco_tuning.png`.
+The relock and cold-start figures at each corner, with the slowest step, are the model bench's at this revision;
+@RELOCK_NOTE@ The power leaves out the logic, which is not synthesised yet. The whole loop on transistors (`make
+loop`) has not been rerun since the DCO, divider and logic changed, so no whole-loop figure is given.
+`doc/figures/dco_tuning.png` holds the DCO tuning curves; `doc/figures/lock_transient.png` is from an earlier
+whole-loop run and will be redrawn by the next `make loop`.
 
 ## Tools
 
@@ -58,20 +73,23 @@ Verilog, Python 3 with numpy, pytest and matplotlib, and the ASAP7 kit under `$P
 
 ## Commands
 
-On a fresh machine, from the repository root:
+On a fresh machine with the tools above, from the repository root:
 
 | Job | Command |
 |---|---|
-| Whole closed loop on transistors at the typical corner (about 70 minutes of CPU) | `make loop` |
-| Tests: build, unit tests, then `signoff run` on each configuration (what `.ci/run` calls) | `make test` |
+| Whole closed loop on transistors at the typical corner (about 70 minutes of CPU) | `python3 -m pip install -r requirements.txt && make loop` |
+| Tests: build, unit tests, then `signoff run` on each configuration (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make test` |
 
 The whole transistor loop takes longer than the 30 minutes a corner that CI allows, so CI runs the
-specification's two runs in its place at every corner: ten reference cycles on transistors started in lock (count,
-decision sign, code direction, DJ and power) and the settling run with the oscillator and divider fitted at the
-corner (lock and settling after the 20 ps step).
+specification's two runs in its place at every corner. Short runs on transistors start in lock: two ten-cycle runs
+aimed 15 ps late and 15 ps early (count, decision sign, correction against the fitted gain) and a 16-cycle limit
+cycle in low gear (DJ and power). The settling run, with the oscillator and divider fitted at the corner and
+started from the transistor runs' residual, gives lock and settling after a 20 ps step and a second step after
+lock.
 
-`make netlists` writes the leaf-cell netlists from the xschem schematics, `make unit` runs the measurement and
-logic unit tests, and `signoff sim signoff/tileclock.toml BENCH --corner tt` runs one bench at one corner.
+`make netlists` writes the leaf-cell netlists from the xschem schematics, `make unit` runs the measurement unit
+tests, `make logic-test` the logic's unit benches, and `signoff sim signoff/tileclock.toml BENCH --corner tt`
+runs one bench at one corner.
 
 ## Layout of the repository
 
@@ -79,10 +97,12 @@ logic unit tests, and `signoff sim signoff/tileclock.toml BENCH --corner tt` run
 |---|---|
 | `xschem/` | Leaf cells as xschem schematics, and the project's device symbols |
 | `spice/` | Hand-written levels: dco, prescaler, swallow, divider, tileclock |
-| `rtl/` | Loop logic in SystemVerilog |
+| `rtl/` | Loop logic, calibration and register block in SystemVerilog |
+| `model/` | Real-number models of the detector, DCO and divider |
 | `benches/` | ngspice decks and command benches |
 | `meas/` | Waveform measurements used by the benches |
 | `tests/` | Unit tests of the measurements and the logic |
 | `signoff/` | Sign-off configuration, the specification's limits and the pending list |
 | `doc/` | Datasheet, design notes, design review, figures |
 | `plots/` | Scripts that draw the figures |
+| `mk/` | Make targets of the model and logic benches |
