@@ -115,8 +115,8 @@ Performance
    * - Fine gain near 7.0 GHz
      - 0.84 MHz/LSB
      - 0.70 MHz/LSB
-     - 0.91 MHz/LSB
-     - loop bench (tt, ss) and dco bench (ff), transistors
+     - 0.94 MHz/LSB
+     - loop bench, local fit over ±16 codes, transistors
    * - Band step settling, 15 to 16
      - 0.68 ns
      -
@@ -153,19 +153,19 @@ Performance
      - 9.0 / 9.2 ps
      - outbuf bench, transistors
    * - Lock detect from preset codes (20 ps step after 4 cycles)
-     - @LOCK_TT@
-     - @LOCK_SS@
-     - @LOCK_FF@
+     - 376 ns
+     - no figure
+     - no figure
      - loop bench settling run, behavioural
    * - Low-gear DJ at 7.0 GHz, 16-cycle limit cycle, peak-to-peak
-     - @DJ_TT@
-     - @DJ_SS@
-     - @DJ_FF@
+     - 1.04 ps
+     - no figure
+     - no figure
      - loop bench, transistors
    * - Power at 7.0 GHz with the 30 fF root, analog blocks only
-     - @PW_TT@
-     - @PW_SS@
-     - @PW_FF@
+     - 2.16 mW
+     - no figure
+     - no figure
      - loop bench, transistors
    * - Cold start, worst of 13 ratios
      - 1828 ns
@@ -298,7 +298,7 @@ Known limits of this revision
 
 The loop deck has 568 transistors against a budget of 450: the swallow counter and prescaler are over their plans
 and the band drivers now sit inside the ring. The whole loop on transistors takes more than an hour of CPU at a
-corner, so CI runs the two runs that the specification allows in its place. @FF_NOTE@ A 1 % frequency step
+corner, so CI runs the two runs that the specification allows in its place. At ss and ff the settling run aborts near 620 ns with the time step collapsing at the supply branch, so the loop rows have no figure there yet, although the ten-cycle transistor runs pass at both. A 1 % frequency step
 drops lock after 46 to 49 cycles against the 40 that the design review asks for. The swallow counter takes a new
 B at the reload of the divider cycle's low half, so the logic stages one-ratio steps around that reload; a write
 that moves B by more than one stretches the changeover cycle by 4 DCO cycles. Everything not met or not built is

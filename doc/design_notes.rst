@@ -41,7 +41,8 @@ The whole loop on transistors takes about an hour
    its 2.86 ps limit (50 steps a 7 GHz cycle), about 5 s of CPU a nanosecond. At tt the 34 ns pre-run took 176 s
    and the 494 ns loop run 3224 s (``make loop``), over the 30 minutes a corner, so CI uses the specification's two
    runs at every corner: ten reference cycles on transistors started in lock, and the settling run with the
-   oscillator and divider fitted at the corner. ``make loop`` runs the whole loop outside CI.
+   oscillator and divider fitted at the corner. ``make loop`` runs the whole loop outside CI. With junction
+   geometry, the driven-plate band bank and the divider's gate cells the deck has 568 transistors.
 
 Time step collapse with trap
    With trap the ten-cycle run stopped at 38 ns with a time step near 1e-24 s in the final prescaler, as the
@@ -50,10 +51,14 @@ Time step collapse with trap
    the same code), so the fine preset is taken from the pre-run in the loop deck itself, never from the DCO run.
 
 Loop deck at ff
-   At ff (-40 °C) the loop deck's time step still collapses near the first reference edges (at 2.5 ns, then at
-   4.4 ns once the driver outputs were started right), at the reference input and the reference buffer's inner
-   node. Neither gear nor a smaller source edge helped, and a 2 fF load on ref_in only moved the failing node.
-   It is open; the ff loop figures are listed as pending.
+   Before the junction repair the loop deck's time step collapsed at ff (-40 °C) near the first reference edges.
+   With junction geometry, the new band bank and the new divider cells the deck runs at ff through its pre-run and
+   both ten-cycle runs (0 count errors, correction ratio 1.02).
+
+Settling run aborts at ss and ff
+   In the CI run of this revision the settling run stopped at 612 ns at ss and 632 ns at ff: d_cosim reported that
+   XSPICE time was behind vtime, and the time step then collapsed at the supply branch. tt reaches its end with the
+   same warnings. It is open; the loop rows at ss and ff are listed as pending.
 
 Gear hunting in the whole transistor loop
    In the whole loop on transistors at tt (``make loop``, 120 reference cycles) the loop settled the 20 ps step
@@ -79,6 +84,34 @@ DCO start-up creep
    The bias start-up path (1 Mohm into 50 fF) takes about 17 ns from enable to a steady period, and the
    frequency still moves by about 2 MHz between 8 and 13 ns after a start from the snapshot. The loop bench
    releases the divider after 12 ns and measures the pre-run frequency from 8 ns on.
+
+One threshold into the logic
+   The loop decks bridged into the logic with in_low 0.4 and in_high 0.6 of vdd, and Icarus takes 0→x and x→1 as
+   two rising edges. Every bridge now has one threshold at vdd/2, and every deck wraps the logic in a bench top that
+   counts its clock edges as Icarus sees them and fails on more or fewer than one a reference cycle. With the
+   driver's fast edge the old band never double-clocked in these decks; a 0.1/0.9 band on a copy fails the count.
+
+Correction that a dead DAC passed
+   The ten-cycle correction could come from the preset's drift alone. Two runs now start 15 ps late and 15 ps early,
+   their shared drift cancels in the difference, and the correction is held against the code change times the
+   fitted gain (row loop_correction_gain, ratio 0.92 at tt and 1.27 at ss). A fine DAC tied off on a copy gives
+   0.007.
+
+Settling run started off its aim
+   The behavioural oscillator's lag node started at code 0's frequency, because the codes reach it through the
+   bridges only after the operating point, and the run started 42 to 52 ps off its 10 ps aim. The lag node now
+   starts at the preset's frequency (11.4 ps at tt). The lag fit had read the DCO at the 100 ps print step; it now
+   takes the raw time points (53 ps at tt).
+
+Limit cycle away from low gear
+   The behavioural divider's symmetric 35 ps edges moved the detector's balance point by about 4 ps against the
+   transistor div_driver (12 and 14 ps edges, divb falling 3.7 ps before div rises), so the limit-cycle run left low
+   gear. The settling run's divider takes the edge shape measured on transistors at the corner.
+
+Wall-clock limits under load
+   In a full CI rehearsal with every bench in parallel the ten-cycle runs at tt and ss ran into the bench's own
+   12-minute limit a run. The loop bench no longer limits its runs by time; signoff's 60 minutes for the bench
+   remain.
 
 DCO
 ---
@@ -180,6 +213,28 @@ Start-up at ff -40 °C
    The swallow counter's operating point does not converge there, so its benches start with ``uic`` and sync held.
    That start made a spurious mc edge near t = 0, which the delay measure now skips.
 
+Sync release on a pout edge
+   At ss the sync release at N = 28 came 0.6 ps before a pout edge while the flops were still in reset, so the
+   first div edge came one pout period late and divider_count read one error. The row allows one pout period of
+   release latency; the count measure now accepts a count one off only when a pout edge lies within 10 ps of the
+   release (divider bench, every corner).
+
+Duty cycle below 40 % for an odd B
+   With all 13 ratios on transistors, div was high for 39.3 % of the cycle at N = 23 and 40.1 % at N = 20: with an
+   odd B the high half holds only floor(B/2) pout cycles. For an odd B div now falls half a pout period late, from a
+   mode_latch clocked on pout low and two NAND gates, and the duty cycle is 47.6 to 54.9 % at every corner.
+
+Divider bench time step at ff -40 °C
+   The 13-ratio bench's time step collapsed in the clock driver at ff, with trap at 50 steps a cycle, gear at 50
+   steps, and with the clock through 50 ohm into an inverter of our own. The bench runs gear at 100 steps a clock
+   cycle with two kit inverters as the clock driver, which costs 10 to 12 minutes of CPU a corner against the
+   plan's 3. The swallow bench needed a 60 ps ramp on sync for the same reason at its release.
+
+Gates out of the levels
+   The swallow counter's gates, the prescaler's clock split and output stage and the top's dummy load became leaf
+   cells, so every transistor takes its junction geometry from the device symbols. The counts did not fall: the
+   prescaler has 98 devices against 70 planned and the swallow counter 198 against 110 after the duty fix.
+
 Loop logic
 ----------
 
@@ -255,3 +310,63 @@ DCO surface cost
 Unknown bits in Icarus
    Icarus 13 returns 1 for ``$isunknown`` of a concatenation even when every bit is known, so the models and
    benches test for unknown bits with an XOR reduction.
+
+CPU time of the benches
+-----------------------
+
+User and system time of one run on this machine, one ngspice thread a run, from the runs that made the figures
+above. A whole ``.ci/run`` on a clean clone took 295 core-minutes (45 minutes on 8 cores), against the 180 that CI
+allows; this is listed as ``ci_cpu`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - dco (and with wire loads doubled)
+     - 4.8 (5.4) min
+     - 5.2 (5.1) min
+     - 5.0 (3.8) min
+   * - dco_startup
+     - 2.1 min
+     - 3.0 min
+     - 1.8 min
+   * - dco_fastest, dco_band_step
+     - 0.9 min (band step)
+     - 0.1 min (fastest, -40 °C)
+     -
+   * - prescaler, four input frequencies
+     - 9.7 min
+     - 8.5 min
+     - 8.3 min
+   * - divider, 13 ratios and a count window
+     - 10.2 min
+     - 12.0 min
+     - 11.9 min
+   * - swallow
+     - 6.9 min
+     - 6.8 min
+     - 7.8 min
+   * - bbpd
+     - 3.3 min
+     - 2.2 min
+     - 2.7 min
+   * - pd_offset, 32 seeds
+     - 2.8 min
+     -
+     -
+   * - model (fits about 6.5 min, Icarus 0.3 min)
+     - 7.1 min (8.1 with wire loads doubled)
+     - 6.1 min
+     - 7.2 min
+   * - loop (fits 11, ten-cycle pair 12, limit cycle 10, settling 6)
+     - 44.5 min
+     - 40.9 min
+     - stops in the settling run
+   * - logic, reset
+     - 0.3 min, under 0.1 min
+     -
+     -
+
