@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import sweep  # noqa: E402
-from sweep import ROOT, dco, kitcells, waves  # noqa: E402
+from sweep import dco, waves  # noqa: E402
 
 # 15 to 16 turns every bank bit over at once, the largest switching load
 BAND_FROM = 15
@@ -50,12 +50,7 @@ def deck(header, netlist, kit, vdd, folder):
 
 def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
-    env = sweep.environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    sweep.start_file(folder)
-    kit = folder / "kit_cells.sp"
-    kit.write_text(kitcells.cells([sweep.DRIVER]))
+    env, folder, vdd, kit = sweep.prepare()
     result = folder / "band_step.txt"
     result.unlink(missing_ok=True)
     text = deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], kit, vdd, folder)

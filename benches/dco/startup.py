@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import sweep  # noqa: E402
-from sweep import dco, kitcells, waves  # noqa: E402
+from sweep import dco, waves  # noqa: E402
 
 BAND = 27
 CODE = 512
@@ -18,12 +18,7 @@ TOLERANCE = 0.01
 
 
 def main():
-    env = sweep.environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    sweep.start_file(folder)
-    kit = folder / "kit_cells.sp"
-    kit.write_text(kitcells.cells([sweep.DRIVER]))
+    env, folder, vdd, kit = sweep.prepare()
     result = folder / "startup.txt"
     result.unlink(missing_ok=True)
 

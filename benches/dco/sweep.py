@@ -62,6 +62,16 @@ def start_file(folder):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
+
+def prepare():
+    """The run folder with its start file and kit driver cells; returns the environment, folder, vdd and kit file."""
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    start_file(folder)
+    kit = folder / "kit_cells.sp"
+    kit.write_text(kitcells.cells([DRIVER]))
+    return env, folder, float(env["SIGNOFF_VDD"]), kit
+
 def testbench(header, netlist, kit, enable="dc 0", fast_start=True):
     band_pins = [f"band_n{k}" for k in range(4, -1, -1)]
     fine_pins = [f"fine_t_n{k}" for k in range(14, -1, -1)] + [f"fine_b_n{k}" for k in range(5, -1, -1)]
@@ -170,16 +180,11 @@ def main(argv=None):
     if args.fastest:
         args.bands, args.codes = f"{dco.BANDS - 1}-{dco.BANDS - 1}", str(dco.FINE_MAX)
 
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
+    env, folder, vdd, kit = prepare()
     first, last = (int(x) for x in args.bands.split("-"))
     codes = [int(code) for code in args.codes.split(",")]
     runs = [(band, code) for band in range(first, last + 1) for code in codes]
 
-    start_file(folder)
-    kit = folder / "kit_cells.sp"
-    kit.write_text(kitcells.cells([DRIVER]))
     for band, code in runs:
         (folder / result_name(band, code)).unlink(missing_ok=True)
 
