@@ -12,7 +12,7 @@
 module gear_control #(
     parameter int LOW       = 5,
     parameter int RUN_UP    = 12,
-    parameter int RUN_UP_NEXT = 24,
+    parameter int RUN_UP_NEXT = 28,
     parameter int RUN_LOST  = 24,
     parameter int BALANCE   = 8,
     parameter int TOLERANCE = 1,

@@ -1,9 +1,10 @@
 // Lock and loss of lock over windows of 16 tracked decisions, each counted by
 // fcount. Lock asserts after WINDOWS consecutive windows spent wholly in low
 // gear whose early count lies within 8 +- EARLY_TOLERANCE and whose pout count
-// is 16 B +- COUNT_TOLERANCE. Once locked, only the count and the gear (at most
-// SPREAD above low) are judged, because a reference step fills a window with
-// equal decisions. The windows also judge the integrator: at a rail for at least
+// is 16 B +- COUNT_TOLERANCE. Once locked, only the count, the gear (at most
+// SPREAD above low) and the run of equal decisions (below RUN_DROP, counted across
+// gear shifts) are judged, because a reference step fills a window with equal
+// decisions. The windows also judge the integrator: at a rail for at least
 // RAIL_CYCLES of a window in any gear, or inside the guard band for a whole window
 // in the gears from LOW - SPREAD down, the loop is reported lost with the side it
 // sits on. A high gear next to a rail clamps its steps on one side and leaves the
@@ -16,7 +17,8 @@ module lock_detect #(
     parameter int LOW    = 5,
     parameter int SPREAD = 2,
     parameter int GUARD  = 32,
-    parameter int RAIL_CYCLES = 12
+    parameter int RAIL_CYCLES = 12,
+    parameter int RUN_DROP = 38
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -46,6 +48,7 @@ module lock_detect #(
     localparam logic [9:0] GUARD_LOW  = GUARD;
     localparam logic [9:0] GUARD_HIGH = 1023 - GUARD;
     localparam logic [5:0] RAIL       = RAIL_CYCLES;
+    localparam logic [5:0] DROP_RUN   = RUN_DROP;
 
     logic       locked;
     logic [3:0] position;
@@ -55,6 +58,8 @@ module lock_detect #(
     logic       all_low_next, all_rail_low_next, all_rail_high_next, all_guard_low_next, all_guard_high_next;
     logic       judged_gear, early_good;
     logic [4:0] rail_low_count, rail_high_count, rail_low_count_next, rail_high_count_next;
+    logic [5:0] run, run_next;
+    logic       previous, run_long;
 
     always_comb begin
         restart     = track && !locked && gear == LOW_GEAR && !was_low;
@@ -77,6 +82,17 @@ module lock_detect #(
         lost_rail  = last && (all_rail_low_next || all_rail_high_next);
         lost_guard = last && (all_guard_low_next || all_guard_high_next);
         lost_high  = all_rail_high_next || all_guard_high_next;
+
+        // The gears restart their run at every shift; this one runs on
+        if (!track)
+            run_next = run;
+        else if (run == 6'd0 || early != previous)
+            run_next = 6'd1;
+        else if (run != 6'd63)
+            run_next = run + 6'd1;
+        else
+            run_next = run;
+        run_long = track && run_next >= DROP_RUN;
     end
 
     // Count of the window that closed four cycles ago
@@ -111,15 +127,20 @@ module lock_detect #(
             pending_early_good <= 1'b0;
             good_windows       <= '0;
             locked               <= 1'b0;
+            run                  <= '0;
+            previous             <= 1'b0;
         end else if (clear || !track) begin
             position      <= '0;
             early_count   <= '0;
             was_low       <= 1'b0;
             judge_pending <= 1'b0;
             good_windows  <= '0;
+            run           <= '0;
             if (clear)
                 locked <= 1'b0;
         end else begin
+            run            <= run_next;
+            previous       <= early;
             was_low        <= gear == LOW_GEAR;
             position       <= restart ? 4'd1 : position + 4'd1;
             early_count    <= last ? 5'd0 : early_count_next;
@@ -151,7 +172,7 @@ module lock_detect #(
                 end
             end
 
-            if (gear < HOLD_GEAR) begin
+            if (gear < HOLD_GEAR || run_long) begin
                 locked         <= 1'b0;
                 good_windows <= '0;
             end else if (!locked && gear != LOW_GEAR) begin
@@ -160,9 +181,12 @@ module lock_detect #(
         end
     end
 
-    // Dropped at once when the gear leaves the hold range
+    // Dropped at once when the gear leaves the hold range or the run grows too long.
+    // A 1 % frequency step outruns every gear that holds lock and makes one run until
+    // the phase wraps, about 50 cycles; the 20 ps step's run ends within 36.
     assign lock    = locked && gear >= HOLD_GEAR;
     assign dropped = track && locked
-                     && (gear < HOLD_GEAR || (count_valid && judge_pending && !restart && !last && !count_good));
+                     && (gear < HOLD_GEAR || run_long
+                         || (count_valid && judge_pending && !restart && !last && !count_good));
 
 endmodule

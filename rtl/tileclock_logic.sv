@@ -22,6 +22,8 @@ module tileclock_logic #(
     parameter int SPREAD              = 2,
     parameter int GUARD               = 32,
     parameter int RUN_UP              = 12,
+    parameter int RUN_UP_NEXT         = 28,
+    parameter int RUN_DROP            = 38,
     parameter int RUN_LOST            = 24,
     parameter int BALANCE             = 8,
     parameter int BALANCE_TOLERANCE   = 1,
@@ -242,6 +244,7 @@ module tileclock_logic #(
     gear_control #(
         .LOW       (LOW),
         .RUN_UP    (RUN_UP),
+        .RUN_UP_NEXT (RUN_UP_NEXT),
         .RUN_LOST  (RUN_LOST),
         .BALANCE   (BALANCE),
         .TOLERANCE (BALANCE_TOLERANCE),
@@ -263,7 +266,7 @@ module tileclock_logic #(
     );
 
     // Lock windows and the frequency counter
-    lock_detect #(.LOW(LOW), .SPREAD(SPREAD), .GUARD(GUARD)) detector (
+    lock_detect #(.LOW(LOW), .SPREAD(SPREAD), .GUARD(GUARD), .RUN_DROP(RUN_DROP)) detector (
         .clk,
         .rst_n      (reset_n),
         .clear      (lock_clear),

@@ -1,5 +1,6 @@
 """Self-checking logic bench: the logic's loops closed around the real-number models at the committed typical
-fit (tests/cases/model_fit_tt.json). Each case prints PASS or FAIL; a failed case stays listed."""
+fit (tests/cases/model_fit_tt.json), and the gear and lock cases again at the slow and fast fits. Each case prints
+PASS or FAIL; a failed case stays listed."""
 
 import argparse
 import json
@@ -16,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from meas import model  # noqa: E402
 
 FIT = ROOT / "tests/cases/model_fit_tt.json"
+CORNER_FITS = {corner: ROOT / f"tests/cases/model_fit_{corner}.json" for corner in ("tt", "ss", "ff")}
 MODEL_BENCH = ROOT / "benches/model/model_bench.sv"
 FCOUNT_BENCH = ROOT / "benches/logic/fcount_bench.sv"
 MODELS = ["model/dco_model.sv", "model/divider_model.sv", "model/detector_model.sv"]
@@ -152,11 +154,82 @@ class Cases:
         return self.bench.loop(label, fit_name, fit or self.fit, case, **arguments)
 
 
-def run_cases(bench, fit):
-    cases = Cases(bench, fit)
+def fitted_ratios(fit):
     ratios = [ratio for ratio in model.RATIOS if reachable(fit, ratio)]
     if not ratios:
-        raise RuntimeError("the fit reaches no ratio from 16 to 28")
+        raise RuntimeError(f"the {fit['corner']} fit reaches no ratio from 16 to 28")
+    return ratios
+
+
+def corner_names(corner):
+    """(fit name, label prefix, case suffix) of a case at a corner's fit; None is the bench's own fit."""
+    if corner is None:
+        return "tt", "", ""
+    return f"corner_{corner}", f"{corner}_", f", {corner} fit"
+
+
+def up_shift_case(cases, ratios, middle, corner=None, fit=None):
+    """L3: at most one up-shift from the 20 ps step and the largest feed-forward and band-jump residuals."""
+    fit_name, prefix, suffix = corner_names(corner)
+    shifts = []
+    result = cases.loop(f"{prefix}l3_step20", "refstep", fit_name, fit, ratio=middle, step_ps=20)
+    shifts.append(("20 ps step", result))
+    for start, end in ((ratios[0], ratios[0] + 1), (ratios[-1] - 1, ratios[-1])):
+        for offset in (3, -3):
+            result = cases.loop(f"{prefix}l3_{start}_{end}_{offset}", "relock", fit_name, fit, ratio=start, to=end,
+                                kcal_offset=offset)
+            shifts.append((f"{start} to {end}, KCAL {offset:+d}", result))
+    counts = [number(result, "up_shifts") for _, result in shifts]
+    worst = math.nan if any(math.isnan(count) for count in counts) else max(counts)
+    cases.judge(f"L3 up-shifts from the 20 ps step and the feed-forward and jump residuals{suffix}", worst <= 1,
+                ", ".join(f"{label}: {result.get('up_shifts')}" for label, result in shifts))
+
+
+def step_cases(cases, middle, corner=None, fit=None):
+    """P1: the 20 ps step keeps lock; a 1 % step drops it within 40 cycles."""
+    fit_name, prefix, suffix = corner_names(corner)
+    result = cases.loop(f"{prefix}p1_step20", "refstep", fit_name, fit, ratio=middle, step_ps=20)
+    cases.judge(f"P1 20 ps step keeps lock{suffix}", result["lock_drops"] == "0" and result["lol"] == "0"
+                and result["locked"] == "1", f"drops {result['lock_drops']}, lol {result['lol']}, longest run "
+                f"{result['longest_run']}")
+    result = cases.loop(f"{prefix}p1_step1pct", "freqstep", fit_name, fit, ratio=middle, percent=1)
+    drop = number(result, "drop_cycles")
+    cases.judge(f"P1 1 % step drops lock within 40 cycles{suffix}", 0 < drop <= 40,
+                f"lock dropped after {drop:.0f} cycles" if drop > 0 else "lock never dropped")
+
+
+def end_ratio_cases(cases, ratios, corner, fit):
+    """P1 at both ends of the ratio range and both signs: every 20 ps step keeps lock, every 1 % step drops it
+    within 40 cycles and locks again on frequency without a band search."""
+    fit_name, prefix, suffix = corner_names(corner)
+    ends = (ratios[0], ratios[-1])
+    misses, details = [], []
+    for ratio in ends:
+        for step in (20, -20):
+            result = cases.loop(f"{prefix}p1_n{ratio}_{step}ps", "refstep", fit_name, fit, ratio=ratio, step_ps=step)
+            details.append(f"N = {ratio} {step:+d} ps: run {result['longest_run']}, up-shifts {result['up_shifts']}, "
+                           f"drops {result['lock_drops']}")
+            if not (result["lock_drops"] == "0" and result["lol"] == "0" and result["locked"] == "1"):
+                misses.append(f"N = {ratio} {step:+d} ps")
+    cases.judge(f"P1 20 ps steps at N = {ends[0]} and {ends[1]}, both signs, keep lock{suffix}", not misses,
+                "; ".join(details) if not misses else "dropped or lost at " + ", ".join(misses) + "; " + "; ".join(details))
+    misses, details = [], []
+    for ratio in ends:
+        for percent in (1, -1):
+            result = cases.loop(f"{prefix}p1_n{ratio}_{percent}pct", "freqstep", fit_name, fit, ratio=ratio,
+                                percent=percent)
+            drop = number(result, "drop_cycles")
+            details.append(f"N = {ratio} {percent:+d} %: drop after {result['drop_cycles']}, relock {result['ns']} ns")
+            if not (0 < drop <= 40 and locked(result) and number(result, "lol") <= 1 and result["searches"] == "0"):
+                misses.append(f"N = {ratio} {percent:+d} %")
+    cases.judge(f"P1 1 % steps at N = {ends[0]} and {ends[1]}, both signs, drop lock within 40 cycles and lock "
+                f"again{suffix}", not misses,
+                "; ".join(details) if not misses else "missed at " + ", ".join(misses) + "; " + "; ".join(details))
+
+
+def run_cases(bench, fit, corner_fits):
+    cases = Cases(bench, fit)
+    ratios = fitted_ratios(fit)
     middle = ratios[len(ratios) // 2]
     print(f"ratios inside the fitted surface: {ratios[0]} to {ratios[-1]} ({len(ratios)}); middle ratio {middle}")
 
@@ -221,18 +294,7 @@ def run_cases(bench, fit):
     cases.judge("DR3 KCAL = 18 moves 910 +- 1 fine steps for dN = 1", abs(number(result, "move") - 910) <= 1,
                 f"largest one-cycle move of FINE {result['move']}")
 
-    # L3: at most one up-shift from the 20 ps step and the largest feed-forward and band-jump residuals
-    shifts = []
-    result = cases.loop("l3_step20", "refstep", ratio=middle, step_ps=20)
-    shifts.append(("20 ps step", result))
-    for start, end in ((ratios[0], ratios[0] + 1), (ratios[-1] - 1, ratios[-1])):
-        for offset in (3, -3):
-            result = cases.loop(f"l3_{start}_{end}_{offset}", "relock", ratio=start, to=end, kcal_offset=offset)
-            shifts.append((f"{start} to {end}, KCAL {offset:+d}", result))
-    counts = [number(result, "up_shifts") for _, result in shifts]
-    worst = math.nan if any(math.isnan(count) for count in counts) else max(counts)
-    cases.judge("L3 up-shifts from the 20 ps step and the feed-forward and jump residuals", worst <= 1,
-                ", ".join(f"{label}: {result.get('up_shifts')}" for label, result in shifts))
+    up_shift_case(cases, ratios, middle)
 
     # L4 and P3: codes 40, 150 and 980 from gears 0 and 1, lock after at most one lol
     for code in (40, 150, 980):
@@ -252,15 +314,7 @@ def run_cases(bench, fit):
                 and result["searches"] == "0", f"relock {result['ns']} ns, lol {result['lol']}, band moves "
                 f"{result['band_moves']}, searches {result['searches']}")
 
-    # P1: the 20 ps step keeps lock; a 1 % step drops it within 40 cycles
-    result = cases.loop("p1_step20", "refstep", ratio=middle, step_ps=20)
-    cases.judge("P1 20 ps step keeps lock", result["lock_drops"] == "0" and result["lol"] == "0"
-                and result["locked"] == "1", f"drops {result['lock_drops']}, lol {result['lol']}, longest run "
-                f"{result['longest_run']}")
-    result = cases.loop("p1_step1pct", "freqstep", ratio=middle, percent=1)
-    drop = number(result, "drop_cycles")
-    cases.judge("P1 1 % step drops lock within 40 cycles", 0 < drop <= 40,
-                f"lock dropped after {drop:.0f} cycles" if drop > 0 else "lock never dropped")
+    step_cases(cases, middle)
 
     # fcount: exact counts over 256 ns at pout 0.7 and 1.93 GHz
     for ghz in (0.7, 1.93):
@@ -282,6 +336,15 @@ def run_cases(bench, fit):
                     and number(result, "lol") <= 1 and result["searches"] == "0",
                     f"relock {result['ns']} ns, lol {result['lol']}, band moves {result['band_moves']}, "
                     f"searches {result['searches']}")
+
+    # L3 and P1 at every corner's fit, the 20 ps and 1 % steps also at both ends of the ratio range
+    for corner, corner_fit in corner_fits.items():
+        corner_ratios = fitted_ratios(corner_fit)
+        corner_middle = corner_ratios[len(corner_ratios) // 2]
+        if corner != "tt":
+            up_shift_case(cases, corner_ratios, corner_middle, corner, corner_fit)
+            step_cases(cases, corner_middle, corner, corner_fit)
+        end_ratio_cases(cases, corner_ratios, corner, corner_fit)
     return cases
 
 
@@ -290,10 +353,14 @@ def main():
     parser.add_argument("--fit", default=str(FIT), help="fit JSON (default: the committed typical fit)")
     arguments = parser.parse_args()
     fit = model.read_fit(arguments.fit)
+    corner_fits = {corner: model.read_fit(path) for corner, path in CORNER_FITS.items()}
+    for corner, corner_fit in corner_fits.items():
+        if corner_fit["corner"] != corner:
+            raise ValueError(f"{CORNER_FITS[corner]} holds a fit of corner {corner_fit['corner']}")
     folder = os.environ.get("SIGNOFF_DIR")
     with tempfile.TemporaryDirectory() as scratch:
         bench = Bench(folder if folder and Path(folder).is_dir() else scratch)
-        cases = run_cases(bench, fit)
+        cases = run_cases(bench, fit, corner_fits)
     print(f"failures = {cases.failures}")
     print(f"cases = {cases.cases}")
     return 0

@@ -261,8 +261,8 @@ module model_bench;
         end
     end
 
+    // A run in progress goes on being counted, as the logic counts it
     task automatic start_counting();
-        run            = 0;
         longest_run    = 0;
         up_shifts      = 0;
         band_moves     = 0;

@@ -1,5 +1,6 @@
 // Gear shifts: down after a calm balanced window with half its mean step handed to
-// the integrator, up on a run of 12, lol on a run of 24 in high gear only
+// the integrator, up on a run of 12 (28 from the gear above low), lol on a run of 24
+// in high gear only
 `timescale 1ps/1ps
 
 module tb_gears;
@@ -88,18 +89,36 @@ module tb_gears;
         decide(0);
         check(gear == 3'd4, "the 12th equal decision shifts one gear up");
         check(lock, "lock held one gear above low");
-        for (int i = 1; i <= 23; i++)
+        for (int i = 1; i <= 25; i++)
             decide(0);
-        check(gear == 3'd4, "one gear above low, 23 more keep the gear");
+        check(gear == 3'd4 && lock, "one gear above low, a run of 37 keeps the gear and lock");
         decide(0);
-        check(gear == 3'd3, "the 24th after the shift shifts a second gear up");
-        check(lock, "lock held two gears above low");
-        check(!lol, "no lol two gears above low");
+        check(!lock, "the 38th equal decision drops lock");
+        check(!lol, "a run of 38 in lock is no lol");
+        end_case();
+
+        // Separate runs take the gears up without the run that drops lock
+        begin_case("gear_up_from_the_gear_above_low_on_run_of_28");
+        start_gear = 3'd5;
+        restart();
+        alternate(40);
+        check(lock, "lock after two balanced windows in low gear");
+        for (int i = 1; i <= 12; i++)
+            decide(0);
+        check(gear == 3'd4 && lock, "a run of 12 shifts one gear up");
+        decide(1);
+        for (int i = 1; i <= 27; i++)
+            decide(0);
+        check(gear == 3'd4, "one gear above low, a run of 27 keeps the gear");
+        decide(0);
+        check(gear == 3'd3, "the 28th equal decision shifts a second gear up");
+        check(lock && !lol, "lock held two gears above low");
+        decide(1);
         for (int i = 1; i <= 11; i++)
             decide(0);
-        check(gear == 3'd3 && lock, "lock held through a run of 47");
+        check(gear == 3'd3 && lock, "a run of 11 keeps the gear and lock");
         decide(0);
-        check(gear == 3'd2, "the 48th equal decision shifts a third gear up");
+        check(gear == 3'd2, "the 12th equal decision shifts a third gear up");
         check(!lock, "lock drops three gears above low");
         check(!lol, "three gears above low is not lol");
         end_case();

@@ -1,5 +1,6 @@
 // Lock windows (early count within 8 +- 4 and pout count 16 B +- 1, two in a row,
-// wholly in low gear), lock held on the count alone, and the guard band and rails
+// wholly in low gear), lock held on the count, the gear and the run, and the guard
+// band and rails
 `timescale 1ps/1ps
 
 module tb_lock;
@@ -130,6 +131,30 @@ module tb_lock;
         window(8, 0);
         window(3, 1);
         window(8, 1);
+        end_case();
+
+        // A 1 % step outruns every gear that holds lock; a 20 ps step ends its run by 36
+        begin_case("run_of_38_drops_lock");
+        start_gear = 3'd5;
+        restart();
+        window(8, 0);
+        window(8, 0);
+        window(8, 1);
+        for (int i = 1; i <= 37; i++)
+            decide(1);
+        check(lock && gear == 3'd4, "a run of 37 across the shift to the gear above low keeps lock");
+        decide(0);
+        for (int i = 1; i <= 37; i++)
+            decide(1);
+        check(gear == 3'd3, "the 28th of them shifts a second gear up");
+        check(lock, "a reversal starts the run again: 37 more keep lock");
+        decide(1);
+        check(!lock && !lol, "the 38th equal decision drops lock without lol");
+        decide(1);
+        check(gear == 3'd0 && dut.state == 4'd8, "and syncs the divider again in high gear");
+        for (int i = 0; i < 100 && !lock; i++)
+            decide(i / 2 % 2);
+        check(lock, "and locks again");
         end_case();
 
         begin_case("guard_band_low_rail");
