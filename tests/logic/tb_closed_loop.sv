@@ -222,7 +222,7 @@ module tb_closed_loop;
         offset = 0.0;
         end_case();
 
-        // DR1 asks lol within 40 cycles of a 1 % frequency step; printed, see the report
+        // A 1 % frequency step in lock, printed; tb_lol checks that lock drops within 40 cycles
         start(5, 0.0);
         run(60, 1000, 0.0);
         offset = 0.01;
