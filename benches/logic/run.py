@@ -199,18 +199,22 @@ def step_cases(cases, middle, corner=None, fit=None):
 
 
 def end_ratio_cases(cases, ratios, corner, fit):
-    """P1 at both ends of the ratio range and both signs: every 20 ps step keeps lock, every 1 % step drops it
-    within 40 cycles and locks again on frequency without a band search."""
+    """P1 at both ends of the ratio range and both signs: every 20 ps step keeps lock, also when it meets the limit
+    cycle 3 and 7 cycles later at the top ratio, and every 1 % step drops lock within 40 cycles and locks again on
+    frequency without a band search."""
     fit_name, prefix, suffix = corner_names(corner)
     ends = (ratios[0], ratios[-1])
     misses, details = [], []
-    for ratio in ends:
-        for step in (20, -20):
-            result = cases.loop(f"{prefix}p1_n{ratio}_{step}ps", "refstep", fit_name, fit, ratio=ratio, step_ps=step)
-            details.append(f"N = {ratio} {step:+d} ps: run {result['longest_run']}, up-shifts {result['up_shifts']}, "
-                           f"drops {result['lock_drops']}")
-            if not (result["lock_drops"] == "0" and result["lol"] == "0" and result["locked"] == "1"):
-                misses.append(f"N = {ratio} {step:+d} ps")
+    runs = [(ratio, step, 0) for ratio in ends for step in (20, -20)]
+    runs += [(ends[1], step, delay) for delay in (3, 7) for step in (20, -20)]
+    for ratio, step, delay in runs:
+        later = f" {delay} cycles later" if delay else ""
+        result = cases.loop(f"{prefix}p1_n{ratio}_{step}ps_{delay}", "refstep", fit_name, fit, ratio=ratio,
+                            step_ps=step, step_delay=delay)
+        details.append(f"N = {ratio} {step:+d} ps{later}: run {result['longest_run']}, up-shifts "
+                       f"{result['up_shifts']}, drops {result['lock_drops']}")
+        if not (result["lock_drops"] == "0" and result["lol"] == "0" and result["locked"] == "1"):
+            misses.append(f"N = {ratio} {step:+d} ps{later}")
     cases.judge(f"P1 20 ps steps at N = {ends[0]} and {ends[1]}, both signs, keep lock{suffix}", not misses,
                 "; ".join(details) if not misses else "dropped or lost at " + ", ".join(misses) + "; " + "; ".join(details))
     misses, details = [], []

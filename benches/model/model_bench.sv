@@ -536,8 +536,13 @@ module model_bench;
             return;
         end
 
-        // Reference phase step in lock (DR1): lock and lol through 200 cycles
+        // Reference phase step in lock (DR1): lock and lol through 200 cycles, the step
+        // +step_delay cycles after the hold so that it meets the limit cycle at another phase
         if (name == "refstep") begin
+            int step_delay;
+            if (!$value$plusargs("step_delay=%d", step_delay))
+                step_delay = 0;
+            repeat (step_delay) @(posedge clk);
             start_counting();
             @(negedge clk);
             pending_step = step_ps;
