@@ -6,7 +6,8 @@
 // that the old gear's proportional path was standing in for. Below high gear a
 // run of RUN_UP equal decisions shifts one gear up, except from the gear just
 // above low, which takes RUN_UP_NEXT: that gear carries a 20 ps reference step
-// within about 20 cycles, and an earlier shift would hand the step to a third
+// within about 24 cycles, and the run back after its integral has overshot takes
+// up to 27 at the slow corner, so an earlier shift would hand the step to a third
 // gear. In high gear a run of RUN_LOST equal decisions reports a lost loop.
 
 module gear_control #(
