@@ -4,16 +4,14 @@
 // TOLERANCE. At that step the filter moves its integrator by half the mean of the
 // proportional steps over the window, so the next gear starts with the integral
 // that the old gear's proportional path was standing in for. Below high gear a
-// run of RUN_UP equal decisions shifts one gear up, except from the gear just
-// above low, which takes RUN_UP_NEXT: that gear carries a 20 ps reference step
-// within about 24 cycles, and the run back after its integral has overshot takes
-// up to 27 at the slow corner, so an earlier shift would hand the step to a third
-// gear. In high gear a run of RUN_LOST equal decisions reports a lost loop.
+// run of RUN_UP equal decisions shifts one gear up (see the exceptions below), and
+// in high gear a run of RUN_LOST equal decisions reports a lost loop.
 
 module gear_control #(
     parameter int LOW       = 5,
     parameter int RUN_UP    = 12,
     parameter int RUN_UP_NEXT = 28,
+    parameter int RUN_UP_FIRST = 20,
     parameter int RUN_LOST  = 24,
     parameter int BALANCE   = 8,
     parameter int TOLERANCE = 1,
@@ -38,17 +36,20 @@ module gear_control #(
     localparam logic [2:0] RESET_GEAR = RESET;
     localparam logic [4:0] UP_RUN     = RUN_UP;
     localparam logic [4:0] UP_RUN_NEXT = RUN_UP_NEXT;
+    localparam logic [4:0] UP_RUN_FIRST = RUN_UP_FIRST;
     localparam logic [4:0] LOST_RUN   = RUN_LOST;
-    localparam logic [3:0] WINDOW     = BALANCE;
+    localparam logic [4:0] WINDOW     = BALANCE;
+    localparam logic [4:0] SETTLE     = 2 * BALANCE;
     localparam logic [3:0] EARLY_LOW  = BALANCE / 2 - TOLERANCE;
     localparam logic [3:0] EARLY_HIGH = BALANCE / 2 + TOLERANCE;
     localparam logic [4:0] CALM_RUN   = CALM;
 
     logic               previous, have_previous, changed;
-    logic [4:0]         run_next;
+    logic [4:0]         run_next, up_run;
     logic [BALANCE-1:0] history, history_next;
-    logic [3:0]         dwell, dwell_next, early_count;
-    logic               balanced;
+    logic [4:0]         dwell, dwell_next, dwell_needed;
+    logic [3:0]         early_count;
+    logic               balanced, climbed;
     logic [2:0]         gear_next;
 
     always_comb begin
@@ -65,24 +66,39 @@ module gear_control #(
 
         // Balance of the decisions taken in this gear
         history_next = track ? {history[BALANCE-2:0], early} : history;
-        dwell_next   = (track && dwell != WINDOW) ? dwell + 4'd1 : dwell;
+
+        // The gear above low that was entered by an up-shift has carried a step, and its
+        // integral overshoots and settles with K_P/K_I = 16 cycles. It waits for twice the
+        // window before it steps down, because low gear's K_P is only half of its own, so
+        // a smaller integrator error than at the other steps runs low gear up again.
+        dwell_needed = climbed && gear == LOW_GEAR - 3'd1 ? SETTLE : WINDOW;
+        dwell_next   = (track && dwell < dwell_needed) ? dwell + 5'd1 : dwell;
         early_count  = '0;
         for (int i = 0; i < BALANCE; i++)
             early_count = early_count + {3'd0, history_next[i]};
         // dwell counts the decisions in this gear since the last run above CALM
         if (track && run_next > CALM_RUN)
             dwell_next = '0;
-        balanced = track && dwell_next == WINDOW && early_count >= EARLY_LOW && early_count <= EARLY_HIGH;
+        balanced = track && dwell_next == dwell_needed && early_count >= EARLY_LOW && early_count <= EARLY_HIGH;
         balance  = $signed({1'b0, WINDOW}) - $signed({1'b0, early_count, 1'b0});
 
         run_lost = track && gear == 3'd0 && run_next >= LOST_RUN;
         up_shift   = 1'b0;
         down_shift = 1'b0;
 
+        // Two gears need a longer run to shift up. Gear 1 is where the loop resumes after
+        // a band jump, whose residual comes from the stored band spacing and can reach
+        // about 80 fine steps. Its K_I of 4 LSB a cycle takes 20 cycles to remove that, and
+        // a shorter run would hand a loop that is already pulling in to high gear. The gear
+        // above low carries a 20 ps reference step within about 24 cycles, and the run back
+        // after its integral has overshot takes up to 27 at the slow corner, so an earlier
+        // shift would hand the step to a third gear.
+        up_run = gear == LOW_GEAR - 3'd1 ? UP_RUN_NEXT : gear == 3'd1 ? UP_RUN_FIRST : UP_RUN;
+
         gear_next = gear;
         if (set) begin
             gear_next = set_value > LOW_GEAR ? LOW_GEAR : set_value;
-        end else if (track && gear != 3'd0 && run_next >= (gear == LOW_GEAR - 3'd1 ? UP_RUN_NEXT : UP_RUN)) begin
+        end else if (track && gear != 3'd0 && run_next >= up_run) begin
             gear_next = gear - 3'd1;
             up_shift  = 1'b1;
         end else if (track && gear != LOW_GEAR && balanced) begin
@@ -100,8 +116,13 @@ module gear_control #(
             dwell         <= '0;
             previous      <= 1'b0;
             have_previous <= 1'b0;
+            climbed       <= 1'b0;
         end else begin
             gear <= gear_next;
+            if (set || down_shift)
+                climbed <= 1'b0;
+            else if (up_shift)
+                climbed <= 1'b1;
             if (set || gear_next != gear || run_lost) begin
                 run     <= '0;
                 history <= '0;

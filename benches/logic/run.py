@@ -185,6 +185,24 @@ def up_shift_case(cases, ratios, middle, corner=None, fit=None):
                 ", ".join(f"{label}: {result.get('up_shifts')}" for label, result in shifts))
 
 
+def every_ratio_step_case(cases, ratios, corner, fit):
+    """L3 at every ratio: the 20 ps step of either sign takes at most one up-shift."""
+    fit_name, prefix, suffix = corner_names(corner)
+    shifts, runs = [], []
+    for ratio in ratios:
+        for step in (20, -20):
+            result = cases.loop(f"{prefix}l3_n{ratio}_{step}ps", "refstep", fit_name, fit, ratio=ratio, step_ps=step)
+            shifts.append((number(result, "up_shifts"), f"N = {ratio} {step:+d} ps"))
+            runs.append((number(result, "longest_run"), f"N = {ratio} {step:+d} ps"))
+    misses = [f"{label}: {count:.0f}" for count, label in shifts if not count <= 1]
+    most, most_label = max(shifts, key=lambda item: -math.inf if math.isnan(item[0]) else item[0])
+    longest, longest_label = max(runs, key=lambda item: -math.inf if math.isnan(item[0]) else item[0])
+    detail = (f"most up-shifts {most:.0f} ({most_label}), longest run {longest:.0f} ({longest_label}), "
+              f"{len(shifts)} steps")
+    cases.judge(f"L3 up-shifts from the 20 ps step at every ratio, both signs{suffix}", not misses,
+                detail if not misses else "more than one up-shift at " + ", ".join(misses) + "; " + detail)
+
+
 def step_cases(cases, middle, corner=None, fit=None):
     """P1: the 20 ps step keeps lock; a 1 % step drops it within 40 cycles."""
     fit_name, prefix, suffix = corner_names(corner)
@@ -341,7 +359,8 @@ def run_cases(bench, fit, corner_fits):
                     f"relock {result['ns']} ns, lol {result['lol']}, band moves {result['band_moves']}, "
                     f"searches {result['searches']}")
 
-    # L3 and P1 at every corner's fit, the 20 ps and 1 % steps also at both ends of the ratio range
+    # L3 and P1 at every corner's fit, the 20 ps and 1 % steps also at both ends of the ratio range, and L3 from
+    # the 20 ps step at every ratio
     for corner, corner_fit in corner_fits.items():
         corner_ratios = fitted_ratios(corner_fit)
         corner_middle = corner_ratios[len(corner_ratios) // 2]
@@ -349,6 +368,7 @@ def run_cases(bench, fit, corner_fits):
             up_shift_case(cases, corner_ratios, corner_middle, corner, corner_fit)
             step_cases(cases, corner_middle, corner, corner_fit)
         end_ratio_cases(cases, corner_ratios, corner, corner_fit)
+        every_ratio_step_case(cases, corner_ratios, corner, corner_fit)
     return cases
 
 

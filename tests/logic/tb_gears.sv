@@ -1,6 +1,6 @@
 // Gear shifts: down after a calm balanced window with half its mean step handed to
-// the integrator, up on a run of 12 (28 from the gear above low), lol on a run of 24
-// in high gear only
+// the integrator, up on a run of 12 (20 from gear 1, 28 from the gear above low), lol
+// on a run of 24 in high gear only
 `timescale 1ps/1ps
 
 module tb_gears;
@@ -123,6 +123,28 @@ module tb_gears;
         check(!lol, "three gears above low is not lol");
         end_case();
 
+        // Gear 4 entered from low gear by a run steps down after 16 calm decisions, not 8
+        begin_case("gear_above_low_settles_for_16_after_an_up_shift");
+        start_gear = 3'd5;
+        restart();
+        alternate(40);
+        check(lock, "lock after two balanced windows in low gear");
+        for (int i = 1; i <= 12; i++)
+            decide(0);
+        check(gear == 3'd4, "a run of 12 shifts one gear up");
+        alternate(15);
+        check(gear == 3'd4, "15 calm balanced decisions keep the gear");
+        decide(1'b1);
+        check(gear == 3'd5, "the 16th calm balanced decision steps down to low gear");
+        check(lock, "lock held through");
+        start_gear = 3'd3;
+        restart();
+        alternate(8);
+        check(gear == 3'd4, "gear 3 steps down after 8");
+        alternate(8);
+        check(gear == 3'd5, "gear 4 entered from above steps down after 8");
+        end_case();
+
         begin_case("lol_on_run_of_24_in_high_gear");
         start_gear = 3'd0;
         fine_preset = 10'd300;
@@ -142,9 +164,11 @@ module tb_gears;
         begin_case("run_of_24_needs_high_gear");
         start_gear = 3'd1;
         restart();
-        for (int i = 1; i <= 12; i++)
+        for (int i = 1; i <= 19; i++)
             decide(1);
-        check(gear == 3'd0, "a run of 12 in gear 1 shifts to high gear");
+        check(gear == 3'd1, "a run of 19 keeps gear 1");
+        decide(1);
+        check(gear == 3'd0, "the 20th equal decision in gear 1 shifts to high gear");
         for (int i = 1; i <= 23; i++)
             decide(1);
         check(!lol, "35 equal decisions, 23 of them in high gear: no lol");

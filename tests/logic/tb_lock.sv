@@ -116,9 +116,9 @@ module tb_lock;
         for (int i = 0; i < 12; i++)
             decide(1);
         check(gear == 3'd4 && !lock, "a run of 12 before lock shifts up");
-        for (int i = 0; i < 8; i++)
+        for (int i = 0; i < 16; i++)
             decide(i / 2 % 2);
-        check(gear == 3'd5, "and steps down again");
+        check(gear == 3'd5, "and steps down again after 16 calm decisions");
         window(8, 0);
         window(8, 0);
         window(8, 1);
