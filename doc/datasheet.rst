@@ -197,7 +197,7 @@ divider is synchronised. Each count is stored with its band, and the band whose 
 taken, with its neighbour counted once if it was never counted. Two counts of M = 64 at fine 0 and fine 1023 then
 give KCAL (counts per 1024 fine steps) and the fine preset by interpolation. The divider is synchronised, so its
 first edge lands on the next reference rising edge, and the loop tracks from high gear. The gears step down
-after a balanced, calm window, and lock asserts after two low-gear windows of 16 cycles whose early count lies
+after a balanced, calm window (16 decisions in the gear above low when it was entered by an up-shift), and lock asserts after two low-gear windows of 16 cycles whose early count lies
 within 8 ± 4 and whose pout count is 16·B ± 1.
 
 If no band brings the target inside the fine range less the 32-step guard band, or the calibration takes more
@@ -209,8 +209,8 @@ fine code predicted from the stored counts. A write during acquisition starts a 
 lock stays low until the latest N has settled. A write while disabled only stores N. A value outside 16 to 28 is
 refused: STATUS.ratio_err is set and N is kept.
 
-Once locked, lock is held while the gear is at most two above low gear and every window's count stays within
-16·B ± 1. Loss of lock (STATUS.lol, sticky) means that the loop can't recover without moving band: an integrator
+Once locked, lock is held while the gear is at most two above low gear, every window's count stays within
+16·B ± 1 and no run of equal decisions, counted across gear shifts, reaches 38. Loss of lock (STATUS.lol, sticky) means that the loop can't recover without moving band: an integrator
 held at a rail for a window in any gear, in the guard band for a window in the three lowest gears, a window count
 off by more than B, or a run of 24 equal decisions in high gear. The first lol moves one band and resumes in high
 gear; a second lol in a row starts the band search again.
@@ -298,8 +298,7 @@ Known limits of this revision
 
 The loop deck has 568 transistors against a budget of 450: the swallow counter and prescaler are over their plans
 and the band drivers now sit inside the ring. The whole loop on transistors takes more than an hour of CPU at a
-corner, so CI runs the two runs that the specification allows in its place. At ss and ff the settling run aborts near 620 ns with the time step collapsing at the supply branch, so the loop rows have no figure there yet, although the ten-cycle transistor runs pass at both. A 1 % frequency step
-drops lock after 46 to 49 cycles against the 40 that the design review asks for. The swallow counter takes a new
+corner, so CI runs the two runs that the specification allows in its place. At ss and ff the settling run aborts near 620 ns with the time step collapsing at the supply branch, so the loop rows have no figure there yet, although the ten-cycle transistor runs pass at both. The swallow counter takes a new
 B at the reload of the divider cycle's low half, so the logic stages one-ratio steps around that reload; a write
 that moves B by more than one stretches the changeover cycle by 4 DCO cycles. Everything not met or not built is
 listed in ``signoff/pending``.

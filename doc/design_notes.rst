@@ -294,10 +294,31 @@ Ratio change against the swallow counter's reload
    from div's rising edge; multi-ratio writes stretch the changeover cycle by 4 DCO cycles until it does.
 
 Frequency step and loss of lock
-   A 1 % step must drop lock within 40 cycles and relock without recalibration. It now drops lock after 46 to 49
-   cycles and relocks in 660 to 800 ns without a band search (model bench, every corner), because the gear above
-   low gear needs a run of 24 so that the 20 ps step costs one up-shift. Three rules that dropped lock by cycle 40
-   also dropped it on the 20 ps step at ss, N = 28. The case stays in the logic bench as a listed miss.
+   A 1 % frequency step must drop lock within 40 cycles. No gear that holds lock can correct it, so its decisions
+   form one run until the phase wraps after about 50 cycles, and lock dropped only when the gears passed low + 2,
+   after 46 to 49 cycles. Three rules were tried at the tt, ss and ff fits (logic bench and model bench, model).
+   Holding lock only up to low + 1 dropped it after 34 to 37 cycles but also dropped it on the 20 ps step at ss
+   for 10 ratios. A run of 34 across gear shifts dropped lock on the 20 ps step at N = 28. A run of 38 kept lock
+   on the 20 ps step but cost a second up-shift at ss, because the run back after the step's integral overshoot
+   (26 to 27) reached the 24 that the gear above low needed. Lock now drops on a run of 38 equal decisions
+   counted across gear shifts, and the gear above low needs a run of 28. The 1 % step drops lock after 36 to 39
+   cycles at every fit and ratio and relocks without a band search, and the 20 ps step's longest run is at most 36.
+   A ±50 ps step's run (38 to 47) matches a 1 % step's decisions through cycle 40, so it drops lock once, without
+   lol, and locks again. The rule needs at least about 0.67 MHz per fine step at 7 GHz; the fits give 0.73 (ss) to
+   0.91 (ff).
+
+Two up-shifts at the slow corner
+   Run at every corner's fit, L3 failed at ss: the step from 16 to 17 with KCAL 3 counts high took two up-shifts,
+   and at tt the -20 ps step at N = 21 took two (4, 5, 4). The band jump leaves about 67 fine steps and 100 ps,
+   and gear 1 shifted up after 12 decisions while its integral of 4 LSB a cycle needed about 14 to bring the phase
+   back. For the reference step, the gear above low stepped down 13 cycles after its integral had overshot,
+   because its 8-decision window read balanced by chance, and handed low gear an integrator 0.35 LSB off against a
+   K_P of 0.5. Gear 1 now shifts up on a run of 20 (80 fine steps at 4 LSB a cycle; 16 and 24 gave the same
+   results), and the gear above low, when entered by an up-shift, steps down only after 16 calm decisions, its
+   K_P/K_I. Tried and dropped: handing over the whole mean step at a down-shift (up to 4 up-shifts at ss),
+   resuming in high gear after every band jump (relock 532 ns at ss), and a 16-decision wait after an up-shift in
+   every gear (relock 636 ns at ss). Logic bench at the three fits: 43 cases, 0 failures; model at the committed
+   fits: relock 468, 480 and 468 ns (21 to 20, 19 to 20, 18 to 19), cold start 1808, 1848 and 1764 ns.
 
 Real-number model
 -----------------

@@ -177,7 +177,7 @@ documents), with short decks where reading could not decide.
        shifted back up and the gears hunted (the 20 ps step locked at cycle 109 to 120).
      - Major
      - A gear-down rule that waits for the integral.
-     - Logic unit benches (gear descent from residuals) and logic-bench case L3 (at most one up-shift from the 20 ps step); model bench up-shift counts at every corner. A 130-step residual reaches low gear after the relock budget's 83 cycles in the unit bench, a listed miss.
+     - Logic unit benches (gear descent from residuals) and logic-bench cases L3 at the tt, ss and ff fits: at most one up-shift from the 20 ps step at all 13 ratios and both signs, and from the feed-forward and band-jump residuals with KCAL 3 counts off; model bench up-shift counts at every corner. Gear 1 shifts up on a run of 20, and the gear above low waits 16 calm decisions after an up-shift.
    * - L4
      - High gear's proportional step is larger than the distance to a rail, so near the band edges the clamp made
        the step one-sided and the guard band set lol; 4 to 6 of 12 starts at codes 40 or 980 never locked.
@@ -275,7 +275,7 @@ The revised plan was read against the specification by arithmetic.
      - Blocker
      - The early count only asserts lock; lock is held while the gear is at most low + 2 and each window's count is
        16·B ± 1.
-     - Logic-bench case P1: the 20 ps step keeps lock (passes); the 1 % step drops lock after 47 cycles against 40 (listed miss, pending under logic_bench).
+     - Logic-bench cases P1 at the tt, ss and ff fits: the 20 ps step keeps lock, and the 1 % step drops lock after 36 to 39 cycles, once a run of 38 equal decisions counted across gear shifts drops lock (logic bench and model bench, model). Logic unit case run_of_38_drops_lock.
    * - P2
      - A band jump corrected by an M = 16 count overran the relock budget at N = 16 (about 137 cycles against a
        125-cycle timeout).

@@ -53,7 +53,7 @@ corner, logic RTL in Icarus). Rows not met or not built are listed in `signoff/p
 | Count, sign and correction in ten cycles | 0 errors | 0 at tt, ss and ff; correction 0.86, 1.13 and 1.02 of the predicted phase (ss and ff pending with the bench) | loop bench, two ten-cycle runs aimed ±15 ps, transistors |
 | Relock, worst of the 24 one-ratio steps | ≤ 500 ns | 468 ns tt (21→20), 480 ns ss (19→20), 468 ns ff (18→19) | model bench, model, every corner |
 | Cold start with band search, worst of 13 ratios | ≤ 2000 ns | 1828 ns tt (N = 16 to 28), 1784 ns ss, 1764 ns ff | model bench, model, every corner |
-| Logic bench cases, failures | ≥ 6, 0 | 28 cases, 1 failure (1 % step drops lock at cycle 47, not 40) | logic bench, model at the committed tt fit |
+| Logic bench cases, failures | ≥ 6, 0 | 43 cases, 0 failures | logic bench, model at the committed tt, ss and ff fits |
 | Logic outputs unknown after reset, bits checked | 0, ≥ 32 | 0 of 73 | reset test, Icarus |
 | Detector offset, 32 mismatch seeds (stretch) | | σ 0.24 ps, worst 0.82 ps (tt) | pd_offset bench, transistors |
 | Random jitter, bandwidth, bring-up, flow | see specification | not built | pending |
