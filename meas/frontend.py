@@ -10,7 +10,7 @@ import numpy as np
 
 SIGMA_PER_FIN = 0.032
 SEEDS = range(1, 33)
-RANGE = 5e-12
+RANGE = 2.5e-12
 TRIAL = Path(__file__).resolve().parent.parent / "benches" / "frontend" / "pd_offset_trial.sp"
 DEVICE = re.compile(r"^(N\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos\S*\s.*?\bnfin=(\d+)", re.IGNORECASE)
 FLIP = re.compile(r"^flip\s+([01])\s+(\S+)\s*$", re.MULTILINE)

@@ -71,6 +71,7 @@ def test_flips_in_order_of_the_last_decision():
     "flip 1 1e-13\nflip 0 x\n",
     "flip 1 1e-13\nflip 1 2e-13\nflip 0 0\n",
     "flip 1 4.99e-12\nflip 0 0\n",
+    "flip 1 1e-13\nflip 0 -2.48e-12\n",
     "flip 1 1e-13\nflip 0 nan\n",
     "Error: measure early_end failed\nflip 1 1e-13\nflip 0 0\n",
 ])
@@ -93,3 +94,9 @@ def test_statistics_of_known_offsets_in_both_orders():
 def test_statistics_refuse_too_few_or_garbled(offsets):
     with pytest.raises(ValueError):
         frontend.statistics(offsets)
+
+
+def test_trial_deck_bisects_the_range_that_the_flips_are_held_to():
+    deck = frontend.TRIAL.read_text()
+    assert f"set low = {-frontend.RANGE:g}" in deck
+    assert f"set high = {frontend.RANGE:g}" in deck

@@ -29,7 +29,7 @@ def deck(header, netlist, kit, vdd, folder):
     end = dict(zip(band_pins, dco.band_pins(BAND_TO)))
     lines = []
     for line in bench:
-        pin = next((p for p in band_pins if line.startswith((f"v{p} ", f"xdrive_{p} "))), None)
+        pin = next((p for p in band_pins if line.startswith((f"v{p} ", f"r{p} "))), None)
         if pin is None:
             lines.append(line)
         elif line.startswith("v"):
@@ -41,7 +41,7 @@ def deck(header, netlist, kit, vdd, folder):
                       f"xcode_{pin} vdda 0 logic_{pin} {pin} code_driver"]
     thermometer, binary = dco.fine_pins(CODE)
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    control += [f"alter v{pin} dc={0 if level else vdd}" for pin, level in zip(fine_pins, thermometer + binary)]
+    control += [f"alter v{pin} dc={vdd if level else 0}" for pin, level in zip(fine_pins, thermometer + binary)]
     control += [f"tran 1p {STOP:g} 0 {MAX_STEP:g}",
                 f"wrdata {folder / 'band_step.txt'} v(ck0) v(band_n4) v(xdco.xring.plate1_4) v(xdco.xring.plate1_0)",
                 "quit", ".endc", ".end"]

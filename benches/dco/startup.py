@@ -33,7 +33,7 @@ def main():
     levels = dict(zip(band_pins, dco.band_pins(BAND)))
     levels.update(zip(fine_pins, thermometer + binary))
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    control += [f"alter v{pin} dc={0 if level else vdd}" for pin, level in levels.items()]
+    control += [f"alter v{pin} dc={vdd if level else 0}" for pin, level in levels.items()]
     control += [f"tran 1p {STOP:g} 0 {MAX_STEP:g}", f"wrdata {result} v(ck0) v(en) i(vdco)", "quit", ".endc", ".end"]
     process = sweep.run_deck(folder, "dco_startup", "\n".join(bench + [""] + control) + "\n")
     process.wait()

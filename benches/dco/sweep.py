@@ -86,13 +86,16 @@ def testbench(header, netlist, kit, enable="dc 0", fast_start=True):
         "vdco vdd 0 {vdd}",
         "vaux vdda 0 {vdd}",
         "",
-        "* enable and code pins from kit inverters",
+        "* enable from a kit inverter",
         f"ven en_in 0 {enable}",
         f"xen 0 vdda en_in en {DRIVER}",
+        "",
+        "* code pins held at their level through 1 kohm: they never move in a run, and the kit's extracted",
+        "* inverters on all 26 of them took half the run time to set the same level",
     ]
     for pin in band_pins + fine_pins:
-        lines.append(f"v{pin} in_{pin} 0 dc 0")
-        lines.append(f"xdrive_{pin} 0 vdda in_{pin} {pin} {DRIVER}")
+        lines.append(f"v{pin} {pin}_source 0 dc 0")
+        lines.append(f"r{pin} {pin}_source {pin} 1k")
     lines += [
         "cw_en en 0 {cwire}",
         *[f"cw_{pin} {pin} 0 {{cwire}}" for pin in band_pins + fine_pins],
@@ -131,9 +134,8 @@ def control(runs, band_pins, fine_pins, vdd, folder, spread=SPREAD):
         levels.update(zip(fine_pins, thermometer + binary))
         # each run starts from the parsed circuit, not from the last run's solution
         lines.append("reset")
-        # a kit inverter drives each pin, so its input is the complement
         for pin, level in levels.items():
-            lines.append(f"alter v{pin} dc={0 if level else vdd}")
+            lines.append(f"alter v{pin} dc={vdd if level else 0}")
         lines.append(f"tran 1p {stop_time(band, spread):g} 0 {max_step(band):g}")
         lines.append(f"wrdata {folder / result_name(band, code)} v(ck0) i(vdco)")
         lines.append("destroy all")

@@ -1,4 +1,4 @@
-Bang-bang detector behind the reference buffer: sign, resolve time, power and offset
+Bang-bang detector behind the reference buffer: sign, resolve time and power
 
 * lead: the div/divb crossing ahead of the detector clock edge; warm: the cycle before
 * cal: the stimulus delay from source to detector pins, found by the first run
@@ -101,42 +101,6 @@ foreach target 100e-12 -100e-12 5e-12 -5e-12 1e-12 -1e-12
   echo "lead $target s: at the pins $&measured s, early $&early_end V, late $&late_end V, resolved in $&delay s"
 end
 
-* offset: bisection of the lead where the decision flips, after each sign
-set flip_sum = 0
-set flip_split = 0
-foreach before 100e-12 -100e-12
-  set low = -10e-12
-  set high = 10e-12
-  alterparam warm = $before
-  repeat 9
-    let middle = ($low+$high)/2
-    set trial = "$&middle"
-    alterparam lead = $trial
-    reset
-    tran 0.25p 4.6n 0 1p
-    meas tran early_end find v(early) at=4.6n
-    meas tran late_end find v(late) at=4.6n
-    if early_end gt late_end
-      set high = $trial
-    else
-      set low = $trial
-    end
-  end
-  let flip = ($low+$high)/2
-  if abs(flip) gt 9.9e-12
-    echo "error: the flip lies outside the bisection range"
-    * reading an undefined vector is an ngspice error, which voids the run
-    let fail = no_such_vector
-  end
-  let sum = $flip_sum+flip
-  let split = $flip_split+flip*$before/abs($before)
-  set flip_sum = "$&sum"
-  set flip_split = "$&split"
-  echo "flip after warm-up lead $before s: $&flip s"
-end
-
-let offset_ps = $flip_sum/2*1e12
-let hysteresis_ps = abs($flip_split)*1e12
 let resolve_ps = $resolve*1e12
 let skew_error_ps = $skew_error*1e12
 echo "sign_errors = $errors"
@@ -144,7 +108,5 @@ echo "resolve_ps = $&resolve_ps"
 echo "power_uw = $power"
 echo "front_power_uw = $front_power"
 echo "skew_error_ps = $&skew_error_ps"
-echo "offset_ps = $&offset_ps"
-echo "hysteresis_ps = $&hysteresis_ps"
 .endc
 .end

@@ -39,12 +39,13 @@ let found = t_clock-t_cross
 set cal = "$&found"
 alterparam cal = $cal
 
-* bisection after each last decision
+* bisection after each last decision: +-2.5 ps in seven halvings ends 0.04 ps wide, and the bench
+* refuses a flip at the bracket's edge
 foreach last 1 0
   alterparam before = $last
-  set low = -5e-12
-  set high = 5e-12
-  repeat 8
+  set low = -2.5e-12
+  set high = 2.5e-12
+  repeat 7
     let middle = ($low+$high)/2
     set trial = "$&middle"
     alterparam lead = $trial

@@ -146,16 +146,19 @@ def code_levels(band, fine):
     return dict(zip(BAND_PINS + FINE_PINS, [(band >> bit) & 1 for bit in range(4, -1, -1)] + thermometer + binary))
 
 
-def dco_bench(env, sources, vdd, drivers=True):
-    """The DCO with the top level's drivers, the output buffer into the clock root and the prescaler's input
-    stage on the other two phases. sources: one source line for each driver input net, or for each DCO pin
-    when drivers is False."""
+def dco_bench(env, sources, vdd, driven=()):
+    """The DCO with the top level's drivers on the nets in driven, the output buffer into the clock root and the
+    prescaler's input stage on the other two phases. sources: a source line for each driven net, and the
+    sources of every other DCO pin."""
     line, inputs, phases = dco_instance()
+    drivers = [driver for driver in dco_drivers(inputs) if set(driver.split()[1:-1]) & set(driven)]
+    if len(drivers) != len(driven):
+        raise FitError(f"{len(drivers)} top-level drivers for the {len(driven)} nets {' '.join(driven)}")
     return [
         header(env),
         "vdd vdd 0 {vdd}",
         *sources,
-        *(dco_drivers(inputs) if drivers else []),
+        *drivers,
         line,
         f"xoutbuf vdd 0 {phases[0]} clk_out outbuf",
         "croot clk_out 0 {30f*cfac}",
@@ -184,23 +187,34 @@ def segment_times(slowest):
     return starts, starts[-1] + length
 
 
+def held(pin, level, vdd):
+    """A code pin that never moves in a run: its level straight on the DCO's active-low pin through 1 kohm. The
+    code driver is left out, because a static pin costs time and adds nothing."""
+    node = re.sub(r"(\d+)$", r"_n\1", pin)
+    return [f"v{pin} {pin}_source 0 dc {vdd * (1 - level)}", f"r{pin} {pin}_source {node} {{1k*rfac}}"]
+
+
+def held_enable(vdd):
+    return [f"ven en_source 0 dc {vdd}", "ren en_source en {1k*rfac}"]
+
+
 def band_sources(band, starts, vdd):
     """Sources of one band's run, straight on the DCO's active-low pins through 1 kohm: the fine code steps at
-    each segment start. The code drivers are left out, because a static pin costs time and adds nothing here."""
+    each segment start."""
     lines = []
     levels = [code_levels(band, code) for code in FINE_CODES]
     for pin in BAND_PINS + FINE_PINS:
         values = [1 - level[pin] for level in levels]
         node = re.sub(r"(\d+)$", r"_n\1", pin)
         if len(set(values)) == 1:
-            lines.append(f"v{pin} {pin}_source 0 dc {vdd * values[0]}")
-        else:
-            points = [f"0 {vdd * values[0]}"]
-            for start, before, after in zip(starts[1:], values[:-1], values[1:]):
-                points += [f"{start:.4e} {vdd * before}", f"{start + 10e-12:.4e} {vdd * after}"]
-            lines.append(f"v{pin} {pin}_source 0 pwl({' '.join(points)})")
+            lines += held(pin, levels[0][pin], vdd)
+            continue
+        points = [f"0 {vdd * values[0]}"]
+        for start, before, after in zip(starts[1:], values[:-1], values[1:]):
+            points += [f"{start:.4e} {vdd * before}", f"{start + 10e-12:.4e} {vdd * after}"]
+        lines.append(f"v{pin} {pin}_source 0 pwl({' '.join(points)})")
         lines.append(f"r{pin} {pin}_source {node} {{1k*rfac}}")
-    return lines + [f"ven en_source 0 dc {vdd}", "ren en_source en {1k*rfac}"]
+    return lines + held_enable(vdd)
 
 
 def band_run(env, folder, band, slowest, fastest, vdd):
@@ -209,7 +223,7 @@ def band_run(env, folder, band, slowest, fastest, vdd):
     stop = float(f"{stop:.4e}")
     name = f"surface_b{band}"
     lines = [f"* dco surface: band {band} at fine {', '.join(str(code) for code in FINE_CODES)}",
-             *dco_bench(env, band_sources(band, starts, vdd), vdd, drivers=False),
+             *dco_bench(env, band_sources(band, starts, vdd), vdd),
              "* source stepping alone finds the operating point in a tenth of the iterations",
              ".option gminsteps=0",
              f".tran 1p {stop:.4e} 0 {1 / (50 * fastest):.4g}",
@@ -252,13 +266,18 @@ def lag(env, folder, vdd):
     first = code_levels(LAG_BAND, LAG_LOW)
     second = code_levels(LAG_BAND, LAG_HIGH)
     third = code_levels(LAG_BAND + 1, LAG_HIGH)
-    sources = ["ven_n en_n 0 dc 0"]
+    sources, driven = held_enable(vdd), []
     for pin in BAND_PINS + FINE_PINS:
         if first[pin] != second[pin]:
             sources.append(step_source(pin, first[pin], second[pin], FINE_STEP_AT, vdd))
-        else:
+            driven.append(pin)
+        elif second[pin] != third[pin]:
             sources.append(step_source(pin, second[pin], third[pin], BAND_STEP_AT, vdd))
-    lines = ["* dco lag: a fine code step, then a band step", *dco_bench(env, sources, vdd), ".option gminsteps=0",
+            driven.append(pin)
+        else:
+            sources += held(pin, first[pin], vdd)
+    lines = ["* dco lag: a fine code step, then a band step, each through the top level's code drivers",
+             *dco_bench(env, sources, vdd, driven), ".option gminsteps=0",
              f".tran 1p {LAG_STOP:g} 0 {DCO_STEP:g}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata lag.data v(clk_out)", ".endc", ".end"]
     ngspice("\n".join(lines) + "\n", folder, "dco_lag")
@@ -272,9 +291,10 @@ def lag(env, folder, vdd):
 def bias(env, folder, vdd):
     """Enable step at band BIAS_BAND, mid fine: time constant of the start-up."""
     levels = code_levels(BIAS_BAND, BIAS_FINE)
-    sources = [f"v{pin} {pin} 0 dc {vdd * levels[pin]}" for pin in BAND_PINS + FINE_PINS]
+    sources = [line for pin in BAND_PINS + FINE_PINS for line in held(pin, levels[pin], vdd)]
     sources.append(f"ven_n en_n 0 pwl(0 {vdd} {BIAS_AT:.4e} {vdd} {BIAS_AT + 10e-12:.4e} 0)")
-    lines = ["* dco start-up from the enable", *dco_bench(env, sources, vdd), ".option gminsteps=0",
+    lines = ["* dco start-up from the enable through the top level's driver", *dco_bench(env, sources, vdd, ["en_n"]),
+             ".option gminsteps=0",
              f".tran 1p {BIAS_STOP:g} 0 {DCO_STEP:g}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata bias.data v(clk_out)", ".endc", ".end"]
     ngspice("\n".join(lines) + "\n", folder, "dco_bias_start")
