@@ -77,14 +77,13 @@ def test_held_pin_sits_on_the_active_low_net():
     assert fits.held("fine_b0", 0, VDD)[1].split()[2] == "fine_b_n0"
 
 
-def test_lag_keeps_the_drivers_of_the_moving_pins_alone(monkeypatch):
+def test_lag_keeps_every_driver(monkeypatch):
     deck = captured_decks(monkeypatch, fits.lag)["dco_lag"].splitlines()
     drivers = sorted(line.split()[3] for line in deck if line.endswith(" code_driver"))
-    # fine 256 to 768 turns thermometer units 4 to 11 on, band 16 to 17 turns band0 on
-    assert drivers == sorted(["band0"] + [f"fine_t{unit}" for unit in range(4, 12)])
-    assert "vband4 band4_source 0 dc 0.0" in deck
-    assert f"vband3 band3_source 0 dc {VDD}" in deck
-    assert "vfine_t0 fine_t0_source 0 dc 0.0" in deck
+    assert drivers == sorted(["en_n"] + fits.BAND_PINS + fits.FINE_PINS)
+    assert "vband0 band0 0 pwl(0 0.0 6.0000e-09 0.0 6.0100e-09 0.7)" in deck
+    assert "vfine_t4 fine_t4 0 pwl(0 0.0 2.5000e-09 0.0 2.5100e-09 0.7)" in deck
+    assert "vfine_t3 fine_t3 0 dc 0.7" in deck
 
 
 def test_bias_keeps_the_enable_driver_alone(monkeypatch):

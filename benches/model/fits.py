@@ -266,18 +266,16 @@ def lag(env, folder, vdd):
     first = code_levels(LAG_BAND, LAG_LOW)
     second = code_levels(LAG_BAND, LAG_HIGH)
     third = code_levels(LAG_BAND + 1, LAG_HIGH)
-    sources, driven = held_enable(vdd), []
+    sources = ["ven_n en_n 0 dc 0"]
     for pin in BAND_PINS + FINE_PINS:
         if first[pin] != second[pin]:
             sources.append(step_source(pin, first[pin], second[pin], FINE_STEP_AT, vdd))
-            driven.append(pin)
-        elif second[pin] != third[pin]:
-            sources.append(step_source(pin, second[pin], third[pin], BAND_STEP_AT, vdd))
-            driven.append(pin)
         else:
-            sources += held(pin, first[pin], vdd)
-    lines = ["* dco lag: a fine code step, then a band step, each through the top level's code drivers",
-             *dco_bench(env, sources, vdd, driven), ".option gminsteps=0",
+            sources.append(step_source(pin, second[pin], third[pin], BAND_STEP_AT, vdd))
+    # every pin keeps its code driver here: the band time constant, a few picoseconds behind a dead time of
+    # over 100, is barely defined by the fit and moves with any change to the static pins' drive
+    lines = ["* dco lag: a fine code step, then a band step", *dco_bench(env, sources, vdd, ["en_n", *BAND_PINS, *FINE_PINS]),
+             ".option gminsteps=0",
              f".tran 1p {LAG_STOP:g} 0 {DCO_STEP:g}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata lag.data v(clk_out)", ".endc", ".end"]
     ngspice("\n".join(lines) + "\n", folder, "dco_lag")
