@@ -32,7 +32,14 @@ def test_sweep_holds_every_code_pin_through_a_resistor():
         assert f"v{pin} {pin}_source 0 dc 0" in lines
         assert f"r{pin} {pin}_source {pin} 1k" in lines
     assert not [line for line in lines if line.startswith("xdrive")]
-    assert [line for line in lines if line.startswith("xen ")]
+    assert "ren en_source en 1k" in lines
+    assert not [line for line in lines if line.startswith("xen ")]
+
+
+def test_sweep_enable_edge_keeps_its_kit_inverter():
+    lines, _, _ = sweep.testbench("header", "netlist", "kit", enable="pulse(0.7 0 1n 15p 15p 1 2)")
+    assert f"xen 0 vdda en_in en {sweep.DRIVER}" in lines
+    assert not [line for line in lines if line.startswith("ren ")]
 
 
 @pytest.mark.parametrize("band, code, volts", [(0, 0, VDD), (31, 1023, 0.0)])
@@ -96,3 +103,34 @@ def test_bias_keeps_the_enable_driver_alone(monkeypatch):
 def test_a_driver_that_is_not_there_fails():
     with pytest.raises(fits.FitError):
         fits.dco_bench({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, [], VDD, ["no_such_net"])
+
+
+# detector bisection of the model fit
+
+def fake_detector(monkeypatch, flip_early, flip_late):
+    """Each run decides early when the lead exceeds the flip after the warm-up's sign; resolve is fixed."""
+    calls = []
+
+    def run(env, folder, lead, before, calibration, vdd, name):
+        calls.append(lead)
+        flip = flip_early if before > 0 else flip_late
+        return {"clock": 1e-9, "cross": 1e-9, "lead": lead, "early": lead > flip, "resolve": 40e-12 + abs(lead) * 1e-3}
+
+    monkeypatch.setattr(fits, "detector_run", run)
+    return calls
+
+
+@pytest.mark.parametrize("flip_early, flip_late", [(-0.7e-12, -0.3e-12), (2.3e-12, -1.6e-12), (-1.6e-12, 2.3e-12)])
+def test_detector_finds_each_flip_within_half_a_picosecond(monkeypatch, flip_early, flip_late):
+    calls = fake_detector(monkeypatch, flip_early, flip_late)
+    found = fits.detector({}, "run", VDD)
+    assert found["detector_offset_ps"] == pytest.approx((flip_early + flip_late) / 2 * 1e12, abs=0.5)
+    assert found["detector_hysteresis_ps"] == pytest.approx((flip_early - flip_late) / 2 * 1e12, abs=0.5)
+    assert len(calls) == 1 + 2 * 3 + 2
+
+
+@pytest.mark.parametrize("flip_early, flip_late", [(4.5e-12, 0.0), (0.0, -6e-12)])
+def test_detector_flip_outside_the_bracket_fails(monkeypatch, flip_early, flip_late):
+    fake_detector(monkeypatch, flip_early, flip_late)
+    with pytest.raises(fits.FitError):
+        fits.detector({}, "run", VDD)

@@ -371,9 +371,9 @@ def detector(env, folder, vdd):
     calibration = probe["clock"] - probe["cross"]
     flips, resolves = {}, []
     for before in (100e-12, -100e-12):
-        low, high = -8e-12, 8e-12
-        # four halvings leave the flip within 0.5 ps, well inside the loop's own steps
-        for step in range(4):
+        low, high = -4e-12, 4e-12
+        # three halvings leave the flip within 0.5 ps, well inside the loop's own steps
+        for step in range(3):
             middle = (low + high) / 2
             run = detector_run(env, folder, middle, before, calibration, vdd, f"detector_{'e' if before > 0 else 'l'}{step}")
             if run["early"]:
@@ -382,8 +382,8 @@ def detector(env, folder, vdd):
                 low = middle
             resolves.append((run["lead"], run["resolve"]))
         flips[before > 0] = (low + high) / 2
-        if abs(flips[before > 0]) > 7.5e-12:
-            raise FitError(f"the detector's flip lies outside +-8 ps after a {'early' if before > 0 else 'late'} decision")
+        if abs(flips[before > 0]) > 3.4e-12:
+            raise FitError(f"the detector's flip lies outside +-4 ps after a {'early' if before > 0 else 'late'} decision")
     for lead in (2e-12, -2e-12):
         # after a warm-up of the other sign, so both outputs move in the test cycle
         flip = flips[False] if lead > 0 else flips[True]
