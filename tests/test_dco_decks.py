@@ -32,14 +32,7 @@ def test_sweep_holds_every_code_pin_through_a_resistor():
         assert f"v{pin} {pin}_source 0 dc 0" in lines
         assert f"r{pin} {pin}_source {pin} 1k" in lines
     assert not [line for line in lines if line.startswith("xdrive")]
-    assert "ren en_source en 1k" in lines
-    assert not [line for line in lines if line.startswith("xen ")]
-
-
-def test_sweep_enable_edge_keeps_its_kit_inverter():
-    lines, _, _ = sweep.testbench("header", "netlist", "kit", enable="pulse(0.7 0 1n 15p 15p 1 2)")
     assert f"xen 0 vdda en_in en {sweep.DRIVER}" in lines
-    assert not [line for line in lines if line.startswith("ren ")]
 
 
 @pytest.mark.parametrize("band, code, volts", [(0, 0, VDD), (31, 1023, 0.0)])

@@ -72,7 +72,7 @@ def prepare():
     kit.write_text(kitcells.cells([DRIVER]))
     return env, folder, float(env["SIGNOFF_VDD"]), kit
 
-def testbench(header, netlist, kit, enable=None, fast_start=True):
+def testbench(header, netlist, kit, enable="dc 0", fast_start=True):
     band_pins = [f"band_n{k}" for k in range(4, -1, -1)]
     fine_pins = [f"fine_t_n{k}" for k in range(14, -1, -1)] + [f"fine_b_n{k}" for k in range(5, -1, -1)]
     lines = [
@@ -86,13 +86,13 @@ def testbench(header, netlist, kit, enable=None, fast_start=True):
         "vdco vdd 0 {vdd}",
         "vaux vdda 0 {vdd}",
         "",
-        "* pins that never move in a run are held at their level through 1 kohm: the kit's extracted",
-        "* inverters on all of them took half the run time to set the same level",
+        "* enable from a kit inverter",
+        f"ven en_in 0 {enable}",
+        f"xen 0 vdda en_in en {DRIVER}",
+        "",
+        "* code pins held at their level through 1 kohm: they never move in a run, and the kit's extracted",
+        "* inverters on all 26 of them took half the run time to set the same level",
     ]
-    if enable is None:
-        lines += ["ven en_source 0 dc {vdd}", "ren en_source en 1k"]
-    else:
-        lines += [f"ven en_in 0 {enable}", f"xen 0 vdda en_in en {DRIVER}"]
     for pin in band_pins + fine_pins:
         lines.append(f"v{pin} {pin}_source 0 dc 0")
         lines.append(f"r{pin} {pin}_source {pin} 1k")
