@@ -12,7 +12,9 @@ from sweep import dco, waves  # noqa: E402
 BAND = 27
 CODE = 512
 ENABLE_AT = 1e-9
-STOP = 60e-9
+# about twice the slowest corner's start-up; one that needs more than 37 ns fails as not settled and
+# calls for a longer run
+STOP = 40e-9
 MAX_STEP = 2.5e-12
 TOLERANCE = 0.01
 
@@ -33,7 +35,7 @@ def main():
     levels = dict(zip(band_pins, dco.band_pins(BAND)))
     levels.update(zip(fine_pins, thermometer + binary))
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    control += [f"alter v{pin} dc={0 if level else vdd}" for pin, level in levels.items()]
+    control += [f"alter v{pin} dc={vdd if level else 0}" for pin, level in levels.items()]
     control += [f"tran 1p {STOP:g} 0 {MAX_STEP:g}", f"wrdata {result} v(ck0) v(en) i(vdco)", "quit", ".endc", ".end"]
     process = sweep.run_deck(folder, "dco_startup", "\n".join(bench + [""] + control) + "\n")
     process.wait()

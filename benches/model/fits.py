@@ -146,16 +146,19 @@ def code_levels(band, fine):
     return dict(zip(BAND_PINS + FINE_PINS, [(band >> bit) & 1 for bit in range(4, -1, -1)] + thermometer + binary))
 
 
-def dco_bench(env, sources, vdd, drivers=True):
-    """The DCO with the top level's drivers, the output buffer into the clock root and the prescaler's input
-    stage on the other two phases. sources: one source line for each driver input net, or for each DCO pin
-    when drivers is False."""
+def dco_bench(env, sources, vdd, driven=()):
+    """The DCO with the top level's drivers on the nets in driven, the output buffer into the clock root and the
+    prescaler's input stage on the other two phases. sources: a source line for each driven net, and the
+    sources of every other DCO pin."""
     line, inputs, phases = dco_instance()
+    drivers = [driver for driver in dco_drivers(inputs) if set(driver.split()[1:-1]) & set(driven)]
+    if len(drivers) != len(driven):
+        raise FitError(f"{len(drivers)} top-level drivers for the {len(driven)} nets {' '.join(driven)}")
     return [
         header(env),
         "vdd vdd 0 {vdd}",
         *sources,
-        *(dco_drivers(inputs) if drivers else []),
+        *drivers,
         line,
         f"xoutbuf vdd 0 {phases[0]} clk_out outbuf",
         "croot clk_out 0 {30f*cfac}",
@@ -184,23 +187,34 @@ def segment_times(slowest):
     return starts, starts[-1] + length
 
 
+def held(pin, level, vdd):
+    """A code pin that never moves in a run: its level straight on the DCO's active-low pin through 1 kohm. The
+    code driver is left out, because a static pin costs time and adds nothing."""
+    node = re.sub(r"(\d+)$", r"_n\1", pin)
+    return [f"v{pin} {pin}_source 0 dc {vdd * (1 - level)}", f"r{pin} {pin}_source {node} {{1k*rfac}}"]
+
+
+def held_enable(vdd):
+    return [f"ven en_source 0 dc {vdd}", "ren en_source en {1k*rfac}"]
+
+
 def band_sources(band, starts, vdd):
     """Sources of one band's run, straight on the DCO's active-low pins through 1 kohm: the fine code steps at
-    each segment start. The code drivers are left out, because a static pin costs time and adds nothing here."""
+    each segment start."""
     lines = []
     levels = [code_levels(band, code) for code in FINE_CODES]
     for pin in BAND_PINS + FINE_PINS:
         values = [1 - level[pin] for level in levels]
         node = re.sub(r"(\d+)$", r"_n\1", pin)
         if len(set(values)) == 1:
-            lines.append(f"v{pin} {pin}_source 0 dc {vdd * values[0]}")
-        else:
-            points = [f"0 {vdd * values[0]}"]
-            for start, before, after in zip(starts[1:], values[:-1], values[1:]):
-                points += [f"{start:.4e} {vdd * before}", f"{start + 10e-12:.4e} {vdd * after}"]
-            lines.append(f"v{pin} {pin}_source 0 pwl({' '.join(points)})")
+            lines += held(pin, levels[0][pin], vdd)
+            continue
+        points = [f"0 {vdd * values[0]}"]
+        for start, before, after in zip(starts[1:], values[:-1], values[1:]):
+            points += [f"{start:.4e} {vdd * before}", f"{start + 10e-12:.4e} {vdd * after}"]
+        lines.append(f"v{pin} {pin}_source 0 pwl({' '.join(points)})")
         lines.append(f"r{pin} {pin}_source {node} {{1k*rfac}}")
-    return lines + [f"ven en_source 0 dc {vdd}", "ren en_source en {1k*rfac}"]
+    return lines + held_enable(vdd)
 
 
 def band_run(env, folder, band, slowest, fastest, vdd):
@@ -209,7 +223,7 @@ def band_run(env, folder, band, slowest, fastest, vdd):
     stop = float(f"{stop:.4e}")
     name = f"surface_b{band}"
     lines = [f"* dco surface: band {band} at fine {', '.join(str(code) for code in FINE_CODES)}",
-             *dco_bench(env, band_sources(band, starts, vdd), vdd, drivers=False),
+             *dco_bench(env, band_sources(band, starts, vdd), vdd),
              "* source stepping alone finds the operating point in a tenth of the iterations",
              ".option gminsteps=0",
              f".tran 1p {stop:.4e} 0 {1 / (50 * fastest):.4g}",
@@ -258,7 +272,10 @@ def lag(env, folder, vdd):
             sources.append(step_source(pin, first[pin], second[pin], FINE_STEP_AT, vdd))
         else:
             sources.append(step_source(pin, second[pin], third[pin], BAND_STEP_AT, vdd))
-    lines = ["* dco lag: a fine code step, then a band step", *dco_bench(env, sources, vdd), ".option gminsteps=0",
+    # every pin keeps its code driver here: the band time constant, a few picoseconds behind a dead time of
+    # over 100, is barely defined by the fit and moves with any change to the static pins' drive
+    lines = ["* dco lag: a fine code step, then a band step", *dco_bench(env, sources, vdd, ["en_n", *BAND_PINS, *FINE_PINS]),
+             ".option gminsteps=0",
              f".tran 1p {LAG_STOP:g} 0 {DCO_STEP:g}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata lag.data v(clk_out)", ".endc", ".end"]
     ngspice("\n".join(lines) + "\n", folder, "dco_lag")
@@ -272,9 +289,10 @@ def lag(env, folder, vdd):
 def bias(env, folder, vdd):
     """Enable step at band BIAS_BAND, mid fine: time constant of the start-up."""
     levels = code_levels(BIAS_BAND, BIAS_FINE)
-    sources = [f"v{pin} {pin} 0 dc {vdd * levels[pin]}" for pin in BAND_PINS + FINE_PINS]
+    sources = [line for pin in BAND_PINS + FINE_PINS for line in held(pin, levels[pin], vdd)]
     sources.append(f"ven_n en_n 0 pwl(0 {vdd} {BIAS_AT:.4e} {vdd} {BIAS_AT + 10e-12:.4e} 0)")
-    lines = ["* dco start-up from the enable", *dco_bench(env, sources, vdd), ".option gminsteps=0",
+    lines = ["* dco start-up from the enable through the top level's driver", *dco_bench(env, sources, vdd, ["en_n"]),
+             ".option gminsteps=0",
              f".tran 1p {BIAS_STOP:g} 0 {DCO_STEP:g}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata bias.data v(clk_out)", ".endc", ".end"]
     ngspice("\n".join(lines) + "\n", folder, "dco_bias_start")
@@ -353,9 +371,9 @@ def detector(env, folder, vdd):
     calibration = probe["clock"] - probe["cross"]
     flips, resolves = {}, []
     for before in (100e-12, -100e-12):
-        low, high = -8e-12, 8e-12
-        # four halvings leave the flip within 0.5 ps, well inside the loop's own steps
-        for step in range(4):
+        low, high = -4e-12, 4e-12
+        # three halvings leave the flip within 0.5 ps, well inside the loop's own steps
+        for step in range(3):
             middle = (low + high) / 2
             run = detector_run(env, folder, middle, before, calibration, vdd, f"detector_{'e' if before > 0 else 'l'}{step}")
             if run["early"]:
@@ -364,8 +382,8 @@ def detector(env, folder, vdd):
                 low = middle
             resolves.append((run["lead"], run["resolve"]))
         flips[before > 0] = (low + high) / 2
-        if abs(flips[before > 0]) > 7.5e-12:
-            raise FitError(f"the detector's flip lies outside +-8 ps after a {'early' if before > 0 else 'late'} decision")
+        if abs(flips[before > 0]) > 3.4e-12:
+            raise FitError(f"the detector's flip lies outside +-4 ps after a {'early' if before > 0 else 'late'} decision")
     for lead in (2e-12, -2e-12):
         # after a warm-up of the other sign, so both outputs move in the test cycle
         flip = flips[False] if lead > 0 else flips[True]
