@@ -12,9 +12,8 @@ from sweep import dco, waves  # noqa: E402
 BAND = 27
 CODE = 512
 ENABLE_AT = 1e-9
-# about twice the slowest corner's start-up; one that needs more than 37 ns fails as not settled and
-# calls for a longer run
-STOP = 40e-9
+# the 64 ns limit from enable, plus the ten-period window that judges the final period
+STOP = 68e-9
 MAX_STEP = 2.5e-12
 TOLERANCE = 0.01
 
