@@ -31,10 +31,12 @@ xmc_master vdd 0 poutb pout mcb mc_next mc_next_b mode_latch
 xmc_slave vdd 0 pout poutb mc_next mc mcb mode_latch
 
 * Starts from all nodes at 0 V (power-up): the swallow counter's operating point does not converge at -40 C.
-* ngspice stopped with a timestep near 1e-24 s in 3 of 21 runs with trap and a step limit of 2 ps or of
-* 1/64.3 of a clock period, and at ff 3.5 GHz with gear and 1/64.3; gear with 1/100.3 ran at every point.
-.option method=gear
-.tran {1/(100.3*fin)} {96/fin} uic
+* Gear with trtol=1, so the truncation error shortens the step on each clock edge, and a step limit of
+* 1/50.3 of a clock period between edges. With the default trtol of 7 the step stayed at its limit across
+* the edges, and ngspice stopped with a timestep near 1e-24 s at ff 3.5 GHz with 1/64.3 and with 1/50.3
+* (with trap also at 2 ps); 1/100.3 ran at every point but took 1.7 times the CPU.
+.option method=gear trtol=1
+.tran {1/(50.3*fin)} {96/fin} uic
 
 .control
 set wr_singlescale

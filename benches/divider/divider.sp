@@ -18,8 +18,8 @@ divider: prescaler and swallow counter from a clock at N x 250 MHz, every ratio 
 vdd vdd 0 {vdd}
 vdd_dut vdd_dut 0 {vdd}
 
-* clk: 15 ps source edges through two kit inverters
-vclk clk_src 0 pulse(0 {vdd} 100p 15p 15p {tclk/2-15p} {tclk})
+* clk: 40 ps source edges through two kit inverters
+vclk clk_src 0 pulse(0 {vdd} 100p 40p 40p {tclk/2-40p} {tclk})
 xdrv_clk1 0 vdd clk_src clk_mid INVx1_ASAP7_75t_L
 xdrv_clk2 0 vdd clk_mid clk INVx2_ASAP7_75t_L
 
@@ -51,8 +51,9 @@ xpout_drv vdd 0 pout pout_n pout_driver
 cpin_pout pout_n 0 0.5f
 
 * No operating point (uic): it does not converge at ff -40 C; sync holds the counters from t = 0.
-* Gear, with a step of at most a hundredth of the clock cycle: with trap, or with gear at a
-* fiftieth, ngspice's step collapsed in the clock drivers at ff -40 C in some of the runs.
+* Gear, with a step of at most a fiftieth of the clock cycle. With 15 ps source edges the step
+* collapsed inside the first kit inverter at ff -40 C unless held to a hundredth, which took
+* 1.6 times the CPU; the pulse corners of a 40 ps edge make ngspice restart small across it.
 .options method=gear
 
 .control
@@ -63,7 +64,7 @@ foreach ratio 16 17 18 19 20 21 22 23 24 25 26 27 28
   alterparam count = 0
   reset
   let ratio_n = $ratio
-  let tstep = 4e-9/ratio_n/100
+  let tstep = 4e-9/ratio_n/50
   let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 7.2e-9
   tran $&tstep $&tstop uic
   wrdata divider_{$ratio}.txt v(clk) v(pout) v(sync) v(xdut.mc) v(div) v(divb)
@@ -73,7 +74,7 @@ foreach ratio 27
   alterparam count = 1
   reset
   let ratio_n = $ratio
-  let tstep = 4e-9/ratio_n/100
+  let tstep = 4e-9/ratio_n/50
   let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 19e-12 + 15.2e-9
   tran $&tstep $&tstop uic
   wrdata count_{$ratio}.txt v(clk) v(pout) v(sync) v(xdut.mc) v(div) v(divb)

@@ -15,8 +15,8 @@ swallow counter alone, pout at 1.75 GHz from the prescaler's output stage
 vdd vdd 0 {vdd}
 vdd_dut vdd_dut 0 {vdd}
 
-* pout: 15 ps source edges through a kit inverter into the prescaler's output stage, high until the first edge
-vpout pout_src 0 pulse(0 {vdd} {100p+hold} 15p 15p {tpout/2-15p} {tpout})
+* pout: 40 ps source edges through a kit inverter into the prescaler's output stage, high until the first edge
+vpout pout_src 0 pulse(0 {vdd} {100p+hold} 40p 40p {tpout/2-40p} {tpout})
 xdrv_pout_in 0 vdd pout_src pout_in INVx1_ASAP7_75t_L
 xdrv_pout vdd 0 pout_in poutn pout pout_buffer
 
@@ -54,9 +54,13 @@ xtoggle_master vdd 0 0 vdd 0 vdd 0 vdd mc mcb next next_b lc_latch
 xpout_drv vdd 0 pout pout_n pout_driver
 cpin_pout pout_n 0 0.5f
 
-* no operating point (uic): it does not converge at ff -40 C; sync holds the counters from t = 0
+* No operating point (uic): it does not converge at ff -40 C; sync holds the counters from t = 0.
+* Gear, with the step the counter gets inside the divider bench at N = 28 (a fiftieth of 7 GHz).
+* At 5.7 ps the step collapsed in the kit inverter or the output stage at ff.
 .options method=gear
 
+* A run stops 21.5 ns in, at least 1.6 ns after the last div rise of N = 27 and 17, so the swallowed
+* pout cycle that follows it is in the trace.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -64,13 +68,13 @@ foreach ratio 28 27 16 17
   alterparam n = $ratio
   reset
   if $ratio = 16
-    tran 2p 70n uic
+    tran 2.86p 60n uic
     let supply_power = -v(vdd_dut)*i(vdd_dut)
-    meas tran counter_power avg supply_power from=43n to=70n
+    meas tran counter_power avg supply_power from=43n to=60n
   else
-    tran 2p 30n uic
+    tran 2.86p 21.5n uic
     let supply_power = -v(vdd_dut)*i(vdd_dut)
-    meas tran counter_power avg supply_power from=3n to=30n
+    meas tran counter_power avg supply_power from=3n to=21.5n
   end
   wrdata swallow_{$ratio}.txt v(pout) v(sync) v(mc) v(div) v(divb)
   let power_mw = counter_power*1e3
