@@ -14,14 +14,16 @@ divider: prescaler and swallow counter from a clock at N x 250 MHz, every ratio 
 * count window (tstop in .control)
 .param release={0.9n+37p*(n-16)+19p*count}
 
-* supplies: the divider alone on vdd_dut
-vdd vdd 0 {vdd}
-vdd_dut vdd_dut 0 {vdd}
+* supplies: the divider alone on vdd_dut, both ramped over 50 ps
+vdd vdd 0 pwl(0 0 50p {vdd})
+vdd_dut vdd_dut 0 pwl(0 0 50p {vdd})
 
-* clk: 40 ps source edges through two kit inverters
-vclk clk_src 0 pulse(0 {vdd} 100p 40p 40p {tclk/2-40p} {tclk})
-xdrv_clk1 0 vdd clk_src clk_mid INVx1_ASAP7_75t_L
-xdrv_clk2 0 vdd clk_mid clk INVx2_ASAP7_75t_L
+* clk: 15 ps source edges through 50 ohm into a restorer-sized inverter, as in the prescaler bench
+vclk clk_pulse 0 pulse({vdd} 0 100p 15p 15p {tclk/2-15p} {tclk})
+rclk clk_pulse clk_src {50*rfac}
+Ndrive_n clk clk_src 0 0 nmos_lvt l=20n nfin=4 ; 4 fins: the DCO restorer's output stage
+Ndrive_p clk clk_src vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: the DCO restorer's output stage
+cwire_clk clk 0 {cwire}
 
 * sync and code pins through the top's code drivers, which invert
 vsync sync_src 0 pwl(0 0 {release} 0 {release+15p} {vdd})
@@ -51,10 +53,12 @@ xpout_drv vdd 0 pout pout_n pout_driver
 cpin_pout pout_n 0 0.5f
 
 * No operating point (uic): it does not converge at ff -40 C; sync holds the counters from t = 0.
-* Gear, with a step of at most a fiftieth of the clock cycle. With 15 ps source edges the step
-* collapsed inside the first kit inverter at ff -40 C unless held to a hundredth, which took
-* 1.6 times the CPU; the pulse corners of a 40 ps edge make ngspice restart small across it.
-.options method=gear
+* Gear with trtol=1 and a step of at most 1/50.3 of the clock cycle, as in the prescaler bench.
+* With two kit inverters on clk, ngspice's step collapsed (near 1e-24 s) inside the first one at
+* ff -40 C at 1/50 or 1/50.3 of the cycle, with 15 or 40 ps source edges and with or without
+* trtol=1; they held at a hundredth, which took 1.6 times the CPU. The supplies ramp over 50 ps
+* because a step on them stopped the run the same way at power-up at N = 16 and 17.
+.options method=gear trtol=1
 
 .control
 set wr_singlescale
@@ -64,7 +68,7 @@ foreach ratio 16 17 18 19 20 21 22 23 24 25 26 27 28
   alterparam count = 0
   reset
   let ratio_n = $ratio
-  let tstep = 4e-9/ratio_n/50
+  let tstep = 4e-9/ratio_n/50.3
   let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 7.2e-9
   tran $&tstep $&tstop uic
   wrdata divider_{$ratio}.txt v(clk) v(pout) v(sync) v(xdut.mc) v(div) v(divb)
@@ -74,7 +78,7 @@ foreach ratio 27
   alterparam count = 1
   reset
   let ratio_n = $ratio
-  let tstep = 4e-9/ratio_n/50
+  let tstep = 4e-9/ratio_n/50.3
   let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 19e-12 + 15.2e-9
   tran $&tstep $&tstop uic
   wrdata count_{$ratio}.txt v(clk) v(pout) v(sync) v(xdut.mc) v(div) v(divb)
