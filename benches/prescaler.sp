@@ -32,10 +32,11 @@ xmc_slave vdd 0 pout poutb mc_next mc mcb mode_latch
 
 * Starts from all nodes at 0 V (power-up): the swallow counter's operating point does not converge at -40 C.
 * Gear with trtol=1, so the truncation error shortens the step across each clock edge, and at most 1/50.3
-* of a clock period between edges. With the default trtol of 7 the step stayed at its limit across the edges
-* and collapsed (near 1e-24 s) at ff 3.5 GHz at 1/50.3 and 1/64.3; 1/100.3 held but took 1.7 times the CPU.
+* of a clock period or 4 ps between edges. With the default trtol of 7 the step stayed at its limit across
+* the edges and collapsed (near 1e-24 s) at ff 3.5 GHz at 1/50.3 and 1/64.3, and with trtol=1 it did so at
+* 1/49.7 (5.75 ps); 1/100.3 held but took 1.7 times the CPU.
 .option method=gear trtol=1
-.tran {1/(50.3*fin)} {96/fin} uic
+.tran {min(1/(50.3*fin), 4p)} {96/fin} uic
 
 .control
 set wr_singlescale
