@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := refbuf bbpd dco_bias dco_dac dco_ring restorer outbuf lc_latch mode_latch tspc_dff code_driver
-CELLS += gate_inv gate_nand2 gate_nand3 gate_nor2 gate_mux2 div_driver clock_split pout_buffer pout_driver prescaler_input_copy
+CELLS += clock_driver gate_inv gate_nand2 gate_nand3 gate_nor2 gate_mux2 div_driver clock_split pout_buffer pout_driver prescaler_input_copy
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
 .PHONY: all netlists

@@ -7,11 +7,10 @@
 Vdd vdd 0 {vdd}
 Vdd_dut vdd_dut 0 {vdd}
 
-* clock: pulse with 15 ps edges through 50 ohm into a restorer-sized inverter
+* clock: pulse with 15 ps edges through 50 ohm into an inverter of the restorer's output stage
 Vclk_src clk_pulse 0 pulse(0 {vdd} 0 15p 15p {0.5/fin-15p} {1/fin})
 Rclk_src clk_pulse clk_src {50*rfac}
-Ndrive_n clk clk_src 0 0 nmos_lvt l=20n nfin=4 ; 4 fins: the DCO restorer's output stage
-Ndrive_p clk clk_src vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: the DCO restorer's output stage
+xdrive vdd 0 clk_src clk clock_driver ; the restorer's output stage
 Cwire_clk clk 0 {cwire}
 
 xdut vdd_dut 0 clk mc pout prescaler
@@ -24,8 +23,7 @@ cpin_pout pout_n 0 0.5f
 
 * mc: a toggle flop of two mode_latch on pout, so the modulus alternates 4, 5, 4, 5
 * (the kit's DFF is an RC-extracted netlist and made the run ten times slower)
-Npoutb_n poutb pout 0 0 nmos_lvt l=20n nfin=1 ; minimum, clocks two latches
-Npoutb_p poutb pout vdd vdd pmos_lvt l=20n nfin=1 ; minimum, clocks two latches
+xpoutb vdd 0 pout poutb gate_inv ; minimum, clocks two latches
 Cwire_poutb poutb 0 {cwire}
 xmc_master vdd 0 poutb pout mcb mc_next mc_next_b mode_latch
 xmc_slave vdd 0 pout poutb mc_next mc mcb mode_latch

@@ -5,10 +5,10 @@ Output buffer at 7 GHz into the 30 fF clock root
 vdd vdd 0 {vdd}
 vdd_buffer vdd_buffer 0 {vdd}
 
-* restorer-like driver: 15 ps edges into a 4-fin inverter
-vclock clock_source 0 pulse(0 {vdd} 0 15p 15p {0.5/frequency-15p} {1/frequency})
-Ndrive_n restored clock_source 0 0 nmos_lvt l=20n nfin=4
-Ndrive_p restored clock_source vdd vdd pmos_lvt l=20n nfin=4
+* clock: 15 ps edges through 50 ohm into an inverter of the restorer's output stage
+vclock clock_pulse 0 pulse(0 {vdd} 0 15p 15p {0.5/frequency-15p} {1/frequency})
+rclock clock_pulse clock_source 50
+xdrive vdd 0 clock_source restored clock_driver ; the restorer's output stage
 crestored restored 0 {cwire}
 
 xbuffer vdd_buffer 0 restored clock_root outbuf
