@@ -178,3 +178,94 @@ def test_check_clocks_passes_one_clock_a_cycle():
     count = np.array([np.sum(clocks <= time_at) for time_at in t])
     data = {name: (t, ((count >> bit) & 1).astype(float)) for bit, name in zip(range(7, -1, -1), run.CLOCK_BITS)}
     run.check_clocks(data, rising, 40e-9)
+
+
+def dco_stop(deck):
+    import re
+
+    return float(re.search(r"(?m)^\.tran \S+ (\S+)", deck)[1])
+
+
+@pytest.mark.parametrize("snapshot", [None, "state.data"])
+def test_dco_deck_runs_once(snapshot):
+    # batch mode reruns a deck with .measure lines after its control block unless that block quits
+    deck = run.dco_deck(ENV, 26, 512, "op", snapshot=snapshot, edges=None if snapshot else "edges.data")
+    control = deck.split(".control")[1].split(".endc")[0].split("\n")
+    assert control.count("run") == 1 and control[-2] == "quit"
+
+
+def test_dco_deck_ends_after_its_last_measured_edge():
+    assert dco_stop(run.dco_deck(ENV, 26, 512, "op", edges="e.data")) == pytest.approx(9.5e-9)
+    assert dco_stop(run.dco_deck(ENV, 26, 512, "op", edges="e.data", lowest=7e9)) == pytest.approx(3e-9 + 21 / 7e9 + 0.2e-9, rel=1e-3)
+    assert dco_stop(run.dco_deck(ENV, 26, 512, "op", edges="e.data", lowest=1e9)) == pytest.approx(9.5e-9)
+    assert "rise=21 td=3.0000e-09" in run.dco_deck(ENV, 26, 512, "op", edges="e.data", lowest=7e9)
+
+
+def test_measured_edges_need_both_measures():
+    assert run.measured_edges("first = 3.0e-09\nlast = 5.9e-09\n") == (3.0e-9, 5.9e-9)
+    assert run.measured_edges("first = 3.0e-09\n") is None
+    assert run.measured_edges("") is None
+
+
+def dco_runs(monkeypatch, logs):
+    """Replaces the DCO runs by the logs given, in turn; returns the lowest bound of each call."""
+    calls = []
+
+    def fake(env, band, fine, folder, tag, snapshot=None, method="trap", step_to=None, steps=50, lowest=None):
+        calls.append(lowest)
+        log = logs.pop(0)
+        if isinstance(log, Exception):
+            raise log
+        return "op", log, None
+
+    monkeypatch.setattr(run, "run_dco", fake)
+    return calls
+
+
+def test_dco_frequency_from_twenty_cycles(monkeypatch):
+    calls = dco_runs(monkeypatch, ["first = 3.0e-09\nlast = 6.0e-09\n"])
+    assert run.dco_frequency(ENV, 26, 512, "/nowhere", "x", lowest=6e9) == pytest.approx(20 / 3e-9)
+    assert calls == [6e9]
+
+
+def test_a_slow_dco_runs_again_to_the_full_length(monkeypatch):
+    failed = RuntimeError("ngspice dco_x failed: Error: measure  last  when(WHEN) : out of interval")
+    calls = dco_runs(monkeypatch, [failed, "first = 3.0e-09\nlast = 7.0e-09\n"])
+    assert run.dco_frequency(ENV, 26, 512, "/nowhere", "x", lowest=6e9) == pytest.approx(5e9)
+    assert calls == [6e9, None]
+
+
+def test_a_dco_that_never_measures_fails(monkeypatch):
+    failed = RuntimeError("ngspice dco_x failed: Error: measure  last  when(WHEN) : out of interval")
+    dco_runs(monkeypatch, [failed, "first = 3.0e-09\n"])
+    with pytest.raises(RuntimeError, match="did not run"):
+        run.dco_frequency(ENV, 26, 512, "/nowhere", "x", lowest=6e9)
+    dco_runs(monkeypatch, [RuntimeError("ngspice dco_x failed: Timestep too small")])
+    with pytest.raises(RuntimeError, match="Timestep"):
+        run.dco_frequency(ENV, 26, 512, "/nowhere", "x", lowest=6e9)
+
+
+
+def corners(text, name):
+    return [float(word) for word in text.split(f"{name} 0 pwl(")[1].split(")")[0].split()][0::2]
+
+
+def test_second_step_copy_shares_no_corner_with_the_first():
+    import numpy as np
+
+    rising = run.reference_edges(700e-9, 5, 0.3e-9, 9, 20e-12)
+    text = run.source_lines(0.7, rising, 700e-9, 20e-12)
+    first, second = corners(text, "ref_first"), corners(text, "ref_second")
+    assert len(first) == len(second) > 600
+
+    # the copy is later by the step, and no corner of it falls closer than 10 fs to one of the first copy
+    gaps = np.array(second[1:-1]) - np.array(first[1:-1])
+    assert gaps == pytest.approx(20e-12 + run.CORNER_GAP, abs=1e-19)
+    inner = np.array(first[1:-1])
+    nearest = np.min(np.abs(np.array(second[1:-1])[:, None] - inner[None, :]), axis=1)
+    assert np.min(nearest) == pytest.approx(10e-15, abs=1e-19)
+
+
+def test_single_reference_keeps_its_printed_corners():
+    text = run.reference_pwl([2e-9, 6e-9], 10e-9, 0.7)
+    assert text.startswith("0.000000e+00 0 2.000000e-09 0 2.020000e-09 0.7 4.000000e-09 0.7 4.020000e-09 0 ")

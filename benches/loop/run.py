@@ -109,15 +109,31 @@ def ngspice_pair(jobs):
 
 # reference source
 
-def reference_pwl(rising, stop, vdd, edge=20e-12):
-    """PWL points of a clock whose rising edges are given; each falls half a reference period later."""
+CORNER_GAP = 10e-15
+
+
+def reference_points(rising, stop, vdd, edge=20e-12):
+    """Corners of a clock whose rising edges are given, each falling half a reference period later, at the
+    precision that reference_pwl prints."""
     points = [(0.0, 0.0)]
     for start in rising:
         for time_at, level in ((start, 0.0), (start + edge, vdd), (start + PERIOD / 2, vdd), (start + PERIOD / 2 + edge, 0.0)):
             if time_at > points[-1][0] and time_at < stop:
                 points.append((time_at, level))
     points.append((stop, points[-1][1]))
-    return " ".join(f"{time_at:.6e} {level:g}" for time_at, level in points)
+    return [(float(f"{time_at:.6e}"), level) for time_at, level in points]
+
+
+def reference_pwl(rising, stop, vdd, edge=20e-12):
+    return " ".join(f"{time_at:.6e} {level:g}" for time_at, level in reference_points(rising, stop, vdd, edge))
+
+
+def later_pwl(rising, stop, vdd, delay):
+    """The clock of reference_pwl with every corner delay later, printed to the attosecond."""
+    points = [(0.0, 0.0)] + [(time_at + delay, level) for time_at, level in reference_points(rising, stop, vdd)[1:-1]
+                             if time_at + delay < stop]
+    points.append((stop, points[-1][1]))
+    return " ".join(f"{time_at:.12e} {level:g}" for time_at, level in points)
 
 
 def reference_edges(stop, shift_from=None, shift=0.0, step_from=None, step=0.0):
@@ -141,8 +157,11 @@ def source_lines(vdd, rising, stop, second_step=None):
     if second_step is None:
         lines.append(f"vref ref_src 0 pwl({reference_pwl(rising, stop, vdd)})")
     else:
+        # The copy's corners sit 10 fs after the first copy's. A 20 ps step equals the 20 ps edge, so each corner
+        # of one copy fell on a corner of the other; ngspice then repeated time points there, which d_cosim reports
+        # as XSPICE time behind vtime, and at ss and ff the time step collapsed.
         lines += [f"vref_first ref_first 0 pwl({reference_pwl(rising, stop, vdd)})",
-                  f"vref_second ref_second 0 pwl({reference_pwl([edge + second_step for edge in rising], stop, vdd)})",
+                  f"vref_second ref_second 0 pwl({later_pwl(rising, stop, vdd, second_step + CORNER_GAP)})",
                   "bref ref_src 0 v = v(second_step) > 0.5 ? v(ref_second) : v(ref_first)"]
     return "\n".join(lines + ["rref ref_src ref_in {50*rfac}"])
 
@@ -177,6 +196,7 @@ def second_step_edge(data, rising, delay):
 # code search on the DCO with the loop deck's loads
 
 RING_KICK = ".ic v(xdco.ph0)=0.15 v(xdco.ph1)=0.29 v(xdco.ph2)=0.22 v(xdco.vring)=0.44"
+MEASURED_EDGES = 20
 LAG_STEP = 64  # one thermometer unit, so a single driver switches
 
 
@@ -184,12 +204,16 @@ def lag_step_time(start):
     return 6e-9 if start == "op" else 30e-9
 
 
-def dco_deck(env, band, fine, start, snapshot=None, method="trap", step_to=None, edges=None, steps=STEPS_PER_CYCLE):
+def dco_deck(env, band, fine, start, snapshot=None, method="trap", step_to=None, edges=None, steps=STEPS_PER_CYCLE,
+             lowest=None):
     """The DCO alone, driven and loaded as in the loop deck. start: "op" kicks the ring from the operating point,
     "power-up" starts every node at 0 V and waits for the bias start-up. step_to: the fine code after a step.
-    edges: a file for the output's waveform. steps: the step cap in steps a 7 GHz cycle."""
+    edges: a file for the output's waveform. steps: the step cap in steps a 7 GHz cycle. lowest: a frequency that
+    the DCO surely exceeds, so the run can end once the frequency measure has its last edge."""
     vdd = float(env["SIGNOFF_VDD"])
     stop, measure_from = (9.5e-9, 3e-9) if start == "op" else (32e-9, 24e-9)
+    if lowest:
+        stop = min(stop, measure_from + (MEASURED_EDGES + 1) / lowest + 0.2e-9)
     step_at = lag_step_time(start)
     if step_to is not None:
         stop = step_at + 6e-9
@@ -211,36 +235,55 @@ def dco_deck(env, band, fine, start, snapshot=None, method="trap", step_to=None,
     cap = 1 / (steps * TARGET_HZ)
     lines += [".option gminsteps=0", f".tran 100p {stop:.4e} 0 {cap:.4e}"] if start == "op" else [f".tran 100p {stop:.4e} 0 {cap:.4e} uic"]
     lines += [f".measure tran first when v(clk_out)={vdd / 2} rise=1 td={measure_from:.4e}",
-              f".measure tran last when v(clk_out)={vdd / 2} rise=21 td={measure_from:.4e}"]
+              f".measure tran last when v(clk_out)={vdd / 2} rise={MEASURED_EDGES + 1} td={measure_from:.4e}"]
+
+    # batch mode runs a deck with .measure lines once more after its control block: quit ends it there
     if snapshot:
-        lines += [".control", "run", "linearize", "set wr_singlescale", "set wr_vecnames", f"wrdata {snapshot} all", ".endc"]
+        lines += [".control", "run", "linearize", "set wr_singlescale", "set wr_vecnames", f"wrdata {snapshot} all", "quit",
+                  ".endc"]
     elif edges:
         lines += [".control", "save v(clk_out)", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {edges} v(clk_out)",
-                  ".endc"]
+                  "quit", ".endc"]
     return "\n".join(lines + [".end"])
 
 
-def run_dco(env, band, fine, folder, tag, snapshot=None, method="trap", step_to=None, steps=STEPS_PER_CYCLE):
+def run_dco(env, band, fine, folder, tag, snapshot=None, method="trap", step_to=None, steps=STEPS_PER_CYCLE, lowest=None):
     """One DCO run; the operating point fails now and then at ff, and the DCO then starts from power-up. Returns the
     start, the log and the file of the output's waveform."""
     edges = None if snapshot else f"dco_{tag}.data"
     try:
-        text = ngspice(dco_deck(env, band, fine, "op", snapshot, method, step_to, edges, steps), folder, f"dco_{tag}")
+        text = ngspice(dco_deck(env, band, fine, "op", snapshot, method, step_to, edges, steps, lowest), folder, f"dco_{tag}")
         return "op", text, edges
     except RuntimeError as error:
         if "op failed" not in str(error) and "operating point" not in str(error):
             raise
-        text = ngspice(dco_deck(env, band, fine, "power-up", snapshot, method, step_to, edges, steps), folder,
+        text = ngspice(dco_deck(env, band, fine, "power-up", snapshot, method, step_to, edges, steps, lowest), folder,
                        f"dco_{tag}_power_up")
         return "power-up", text, edges
 
 
-def dco_frequency(env, band, fine, folder, tag, snapshot=None, method="trap"):
-    _, text, _ = run_dco(env, band, fine, folder, tag, snapshot, method)
-    edges = {name: re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", text) for name in ("first", "last")}
-    if not all(edges.values()):
+def measured_edges(text):
+    found = {name: re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", text) for name in ("first", "last")}
+    return None if not all(found.values()) else (float(found["first"][1]), float(found["last"][1]))
+
+
+def dco_frequency(env, band, fine, folder, tag, snapshot=None, method="trap", lowest=None):
+    """The DCO's frequency over 20 cycles. With lowest the run ends early; a DCO slower than that is run again to
+    the full length."""
+    try:
+        _, text, _ = run_dco(env, band, fine, folder, tag, snapshot, method, lowest=lowest)
+        edges = measured_edges(text)
+    except RuntimeError as error:
+        if not lowest or "measure" not in str(error):
+            raise
+        edges = None
+    if edges is None and lowest:
+        print(f"loop: dco_{tag} is slower than {lowest / 1e9:.3f} GHz: run again to the full length", file=sys.stderr)
+        _, text, _ = run_dco(env, band, fine, folder, f"{tag}_full", snapshot, method)
+        edges = measured_edges(text)
+    if edges is None:
         raise RuntimeError(f"dco_{tag}: the frequency measure did not run")
-    frequency = 20 / (float(edges["last"][1]) - float(edges["first"][1]))
+    frequency = MEASURED_EDGES / (edges[1] - edges[0])
     print(f"loop: band {band} fine {fine} ({method}): {frequency / 1e9:.5f} GHz", file=sys.stderr)
     return frequency
 
@@ -269,17 +312,20 @@ def find_codes(env, folder):
     """The band whose mid-scale frequency lies nearest 7.0 GHz, the fine code that gives 7.0 GHz in it, the local
     fine gain and the code-to-frequency lag. The local gain and the code come from runs with the loop deck's own method and step cap,
     since gear runs the ring slower than trap."""
+    # a band runs faster than every lower band at the same code, so a run can end once it has measured; a run
+    # that has not is run again in full
     low, high, seen = 0, 31, {}
     while low <= high:
         band = (low + high) // 2
-        seen[band] = dco_frequency(env, band, 512, folder, f"b{band}_512")
+        slower = [seen[lower] for lower in seen if lower < band]
+        seen[band] = dco_frequency(env, band, 512, folder, f"b{band}_512", lowest=max(slower, default=None))
         if seen[band] < TARGET_HZ:
             low = band + 1
         else:
             high = band - 1
     band = min(seen, key=lambda one: abs(seen[one] - TARGET_HZ))
-    lower, upper = pair((dco_frequency, env, band, 256, folder, f"b{band}_256", None, "gear"),
-                        (dco_frequency, env, band, 768, folder, f"b{band}_768", None, "gear"))
+    lower, upper = pair((dco_frequency, env, band, 256, folder, f"b{band}_256", None, "gear", 0.9 * seen[band]),
+                        (dco_frequency, env, band, 768, folder, f"b{band}_768", None, "gear", 0.9 * seen[band]))
     chord = (upper - lower) / 512
     if chord <= 0:
         raise RuntimeError(f"the fine code does not raise the frequency in band {band}")
@@ -288,8 +334,8 @@ def find_codes(env, folder):
         raise RuntimeError(f"7.0 GHz needs fine code {centre} in band {band}, inside the guard band")
 
     # local gain over +-16 codes
-    below, above = pair((dco_frequency, env, band, centre - 16, folder, f"b{band}_{centre - 16}", None, "gear"),
-                        (dco_frequency, env, band, centre + 16, folder, f"b{band}_{centre + 16}", None, "gear"))
+    below, above = pair((dco_frequency, env, band, centre - 16, folder, f"b{band}_{centre - 16}", None, "gear", 0.95 * TARGET_HZ),
+                        (dco_frequency, env, band, centre + 16, folder, f"b{band}_{centre + 16}", None, "gear", 0.95 * TARGET_HZ))
     gain = (above - below) / 32
     if gain <= 0:
         raise RuntimeError(f"the fine code does not raise the frequency near code {centre} in band {band}")
@@ -483,7 +529,8 @@ def prerun(env, folder, band, fine, release, start_state):
     """The loop from power-up to the divider's first edge: when it comes, and the DCO frequency just before."""
     vdd = float(env["SIGNOFF_VDD"])
     vvp = build_logic(folder, band, math.floor(fine), release, START_GEAR, "prerun")
-    stop = (release + 6) * PERIOD + 2e-9
+    # sync falls release + 3 logic cycles in, and the divider's first edge comes on the next reference edge
+    stop = (release + 4) * PERIOD + 2e-9
     rising = reference_edges(stop)
     save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.sync)"]
     deck, save = counted_deck(env, "prerun", vvp, band, fine, rising, stop, start_state, save)
