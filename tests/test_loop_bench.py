@@ -245,7 +245,6 @@ def test_a_dco_that_never_measures_fails(monkeypatch):
         run.dco_frequency(ENV, 26, 512, "/nowhere", "x", lowest=6e9)
 
 
-
 def corners(text, name):
     return [float(word) for word in text.split(f"{name} 0 pwl(")[1].split(")")[0].split()][0::2]
 
