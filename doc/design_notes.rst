@@ -29,6 +29,9 @@ Kit cells as code drivers
    steps failed at a driver's inner drain node. The code drivers are now the leaf cell code_driver, an inverter
    with INVx1's two 3-fin devices and a wire load, and the static controls (en, sync, a, b) enter the top
    inverted.
+   The DCO, start-up and band-step benches and the model's bias run still drove their static pins through kit
+   inverters, which tripled the equations (548 to 1588) and took half of each transient. Pins that never move in a
+   run are now held through 1 kohm; pins that move keep their drivers. The DCO points moved by at most 2.8e-4.
 
 XSPICE lowers the truncation tolerance
    ngspice sets trtol to 1 when XSPICE devices are present, which rejected 6 % of the time points. The loop decks
@@ -56,9 +59,29 @@ Loop deck at ff
    both ten-cycle runs (0 count errors, correction ratio 1.02).
 
 Settling run aborts at ss and ff
-   In the CI run of this revision the settling run stopped at 612 ns at ss and 632 ns at ff: d_cosim reported that
-   XSPICE time was behind vtime, and the time step then collapsed at the supply branch. tt reaches its end with the
-   same warnings. It is open; the loop rows at ss and ff are listed as pending.
+   The settling run stopped at 612 ns at ss and 632 ns at ff: d_cosim reported that XSPICE time was behind vtime,
+   and the time step then collapsed at the supply branch. The two reference copies (before and after the second
+   step) were 20 ps apart with 20 ps edges, so every corner of one copy fell on a corner of the other. The stepped
+   copy's corners now sit 10 fs later (a 20.01 ps step). The ss deck runs to its end with lock at 448 ns and the ff
+   deck with lock at 368 ns, with no warning at any corner. At tt the lock moved from 376 to 364 ns, which is the
+   run's numerical spread of about three cycles when only the time grid changes.
+
+Time reversal in the Icarus shim at ff
+   With the settling run repaired, the ff limit-cycle run stops: the Icarus shim reports a time reversal of about
+   1.3 ps once a reference cycle, where ngspice rejects a step after the logic has moved on by more than one 1 ps
+   tick. At tt the late ten-cycle run shows the same report ten times without harm. It is open, so the loop has no
+   DJ or power figure at ff and the loop rows at ff stay pending.
+
+Loop bench CPU time
+   The loop bench took about 45 CPU-minutes a corner. ngspice in batch mode ran every DCO deck with ``.measure``
+   lines a second time after its control block, the frequency runs went on about 3 ns past their last measured
+   edge, and the pre-run went on 12 ns past the divider's first edge. The control blocks now end in ``quit``, the
+   frequency runs stop at their 21st edge (and run again in full when the DCO is slower than the bound), and the
+   pre-run stops at 26 ns. Fits, pre-run and ten-cycle figures are bit-identical at tt. The bench now takes 39
+   (tt) and 36 (ss) CPU-minutes; the rest is the three transistor runs at 568 devices and the 2.86 ps cap, about 7
+   CPU-seconds a nanosecond (3.7 Newton iterations a point). A 4 ps cap in the settling run saved 43 % of it but
+   moved the first error by 0.4 ps and the settled phase by 0.55 ps, so it was not taken. A start from a saved
+   state would save at most 8 ns a run, because Icarus restarts from reset and needs three logic clocks.
 
 Gear hunting in the whole transistor loop
    In the whole loop on transistors at tt (``make loop``, 120 reference cycles) the loop settled the 20 ps step
@@ -164,6 +187,13 @@ Bias mirror at ss -40 °C
    ss and +18 % at ff 125 °C against tt (DC, run once outside CI); the rest of the plan's ±15 % is the bias
    resistor's own spread.
 
+Fastest band read before the supply settles
+   The dco bench measures band 31 between 0.8 and 1.4 ns after the kicked start, while the ring's supply is still
+   settling with a time constant of about 0.3 ns. At tt, fine 1023, a 4 ns run settles at 8.803 GHz against the
+   bench's 8.852 GHz, 0.55 % high; band 0 reads within 0.03 %. The margins are large, so the figures stand as
+   measured and the bias is listed. A fixed 1.2 ns settling at every band would cost about 10 % more CPU. The
+   model's surface carries the same kind of bias, 0.2 to 0.4 %.
+
 Prescaler
 ---------
 
@@ -172,8 +202,9 @@ Kit flops as bench loads
    two of the project's mode_latch, and the real swallow counter loads pout.
 
 Collapsing time step
-   With trap and a 2 ps step the prescaler runs stopped with a time step near 1e-24 s. The bench uses gear with a
-   step limit of 1/(100.3 fin) and a 50 ohm source; its figures are counts and average power.
+   With trap and a 2 ps step the prescaler runs stopped with a time step near 1e-24 s. The bench runs gear with
+   trtol=1 and a step limit of 1/(50.3 fin) or 4 ps, whichever is shorter, from a 50 ohm source into the
+   clock_driver leaf cell (an inverter of the restorer's output stage). Its figures are counts and average power.
 
 Slow ring latch
    With 1-fin PMOS loads the ring latch rose in 38 ps at ss and 8 GHz. With 2-fin loads, 4-fin data pairs and an
@@ -201,6 +232,13 @@ Output buffer too weak
    A 3/3 then 12/12 fin buffer never reached the rails at 7 GHz into 30 fF (0.01 to 0.65 V). At 7/8 then 28/34
    fins the clock root rises in 14.5 ps at tt (outbuf bench).
 
+Detector offset at every corner
+   The detector bench bisected its offset in 18 runs at every corner, although the offset rows are printed at tt
+   only, and every bisection started four to eight times wider than any flip. The offset bisection is now its own
+   bench (bbpd_offset, tt), and the brackets are ±2.5 ps in 7 halvings, which test the same leads and end in the
+   same 0.04 ps interval; a flip at the bracket's edge fails. The model's detector fit bisects ±4 ps in three
+   halvings. Every detector figure is unchanged.
+
 Divider
 -------
 
@@ -225,10 +263,17 @@ Duty cycle below 40 % for an odd B
    mode_latch clocked on pout low and two NAND gates, and the duty cycle is 47.6 to 54.9 % at every corner.
 
 Divider bench time step at ff -40 °C
-   The 13-ratio bench's time step collapsed in the clock driver at ff, with trap at 50 steps a cycle, gear at 50
-   steps, and with the clock through 50 ohm into an inverter of our own. The bench runs gear at 100 steps a clock
-   cycle with two kit inverters as the clock driver, which costs 10 to 12 minutes of CPU a corner against the
-   plan's 3. The swallow bench needed a 60 ps ramp on sync for the same reason at its release.
+   The 13-ratio bench's time step collapsed in the clock driver at ff, with trap at 50 steps a cycle and with gear
+   at 50 steps and the default trtol. It ran gear at 100 steps a cycle with two kit inverters as the clock driver,
+   10 to 12 CPU-minutes a corner. With the default trtol of 7 every run sat at its step limit, even across a clock
+   edge. The bench now runs gear with trtol=1 at 1/50.3 of the clock cycle from 50 ohm into a 4-fin inverter, with
+   the supplies ramped over 50 ps (a step on them stopped power-up at N = 16 and 17). It held at 1/49.7 and
+   1/50.3 at ff with no failure in 56 runs. The same step with the clock_driver leaf cell in place of the bench's
+   two transistors collapsed at the driver's input at ff, with 50 ohm and with 1 kohm, so the divider bench still
+   drives its clock with two bench transistors without junction geometry (listed). The swallow bench uses 40 ps
+   source edges, a 2.86 ps step (the counter's step inside the divider bench at N = 28) and runs of 21.5 ns, which
+   keep the swallowed cycle after the last period in the trace. The figures moved by at most 0.015 duty points,
+   0.64 ps of swallow_mc and 1.1 % of prescaler power.
 
 Gates out of the levels
    The swallow counter's gates, the prescaler's clock split and output stage and the top's dummy load became leaf
@@ -335,9 +380,10 @@ Unknown bits in Icarus
 CPU time of the benches
 -----------------------
 
-User and system time of one run on this machine, one ngspice thread a run, from the runs that made the figures
-above. A whole ``.ci/run`` on a clean clone took 295 core-minutes (45 minutes on 8 cores), against the 180 that CI
-allows; this is listed as ``ci_cpu`` in ``signoff/pending``.
+User and system time of one ``signoff sim`` run on this machine, one ngspice thread a run, while other benches
+loaded it to between 4 and 8 of its 8 cores; the same deck varies by about ±30 % with the load. The whole of
+``.ci/run`` must stay within 180 core-minutes, which the loop bench alone does not allow yet (``ci_cpu`` in
+``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -347,47 +393,46 @@ allows; this is listed as ``ci_cpu`` in ``signoff/pending``.
      - ss
      - ff
    * - dco (and with wire loads doubled)
-     - 4.8 (5.4) min
-     - 5.2 (5.1) min
-     - 5.0 (3.8) min
-   * - dco_startup
-     - 2.1 min
-     - 3.0 min
-     - 1.8 min
-   * - dco_fastest, dco_band_step
-     - 0.9 min (band step)
+     - 5.1 min, both
+     - 4.4 min, both
+     - 6.8 min, both
+   * - dco_startup (68 ns run)
+     - 2.0 min
+     - about 2 min
+     - about 2 min
+   * - dco_band_step, dco_fastest
+     - 0.4 min (band step)
      - 0.1 min (fastest, -40 °C)
      -
    * - prescaler, four input frequencies
-     - 9.7 min
-     - 8.5 min
-     - 8.3 min
+     - 5.4 min
+     - 5.4 min
+     - 6.0 min
    * - divider, 13 ratios and a count window
-     - 10.2 min
-     - 12.0 min
-     - 11.9 min
+     - 5.8 min
+     - 7.7 min
+     - 7.5 min
    * - swallow
-     - 6.9 min
-     - 6.8 min
-     - 7.8 min
-   * - bbpd
-     - 3.3 min
-     - 2.2 min
-     - 2.7 min
+     - 3.5 min
+     - 3.5 min
+     - 3.2 min
+   * - bbpd; bbpd_offset (tt, with wire loads doubled)
+     - 0.9 min; 1.8 min
+     - 0.5 min
+     - 0.5 min
    * - pd_offset, 32 seeds
      - 2.8 min
      -
      -
-   * - model (fits about 6.5 min, Icarus 0.3 min)
-     - 7.1 min (8.1 with wire loads doubled)
-     - 6.1 min
-     - 7.2 min
-   * - loop (fits 11, ten-cycle pair 12, limit cycle 10, settling 6)
-     - 44.5 min
-     - 40.9 min
-     - stops in the settling run
+   * - model (fits about 6, Icarus 0.3)
+     - 7 min (13 with wire loads doubled)
+     - 6.4 min
+     - 7.4 min
+   * - loop (fits 3, pre-run 3, ten-cycle pair 15.5, settling 6, step-cap slices 1, limit cycle 10)
+     - 39.0 min
+     - 35.8 min
+     - 34 min to the limit cycle, which stops
    * - logic, reset
-     - 0.3 min, under 0.1 min
+     - 1.0 min, under 0.1 min
      -
      -
-
