@@ -308,6 +308,7 @@ Figures
 
 Both figures are generated and committed with their scripts. ``doc/figures/dco_tuning.png`` is drawn by
 ``plots/dco_tuning.py`` from the CSV files of the dco bench at tt, ss and ff (transistor schematic).
-``doc/figures/lock_transient.png`` is drawn by ``plots/lock_transient.py`` from a whole transistor loop run at
-tt (``make loop`` with 120 reference cycles) of the revision before the junction repair, the new band bank and the
-calibrating logic: the phase error at the detector, the gear and lock detect. It is not redrawn yet.
+``doc/figures/lock_transient.png`` is drawn by ``plots/lock_transient.py`` from the whole loop on transistors at
+tt (``make loop``, 200 reference cycles, revision 37beb6c, whose circuits and logic are those of this revision):
+the phase error at the detector, the gear and lock detect. The loop starts 10 ps late at band 26, takes a 20 ps
+reference step after four cycles, asserts lock at 432 ns, and keeps it through a second 20 ps step at 466 ns.

@@ -45,7 +45,8 @@ The whole loop on transistors takes about an hour
    and the 494 ns loop run 3224 s (``make loop``), over the 30 minutes a corner, so CI uses the specification's two
    runs at every corner: ten reference cycles on transistors started in lock, and the settling run with the
    oscillator and divider fitted at the corner. ``make loop`` runs the whole loop outside CI. With junction
-   geometry, the driven-plate band bank and the divider's gate cells the deck has 568 transistors.
+   geometry, the driven-plate band bank and the divider's gate cells the deck has 568 transistors. ``make loop`` at
+   revision 37beb6c (200 reference cycles, 820 ns) took 5970 s of CPU and 99 minutes on a loaded machine.
 
 Time step collapse with trap
    With trap the ten-cycle run stopped at 38 ns with a time step near 1e-24 s in the final prescaler, as the

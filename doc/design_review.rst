@@ -210,7 +210,7 @@ documents), with short decks where reading could not decide.
      - The whole-loop figure and its plot came from an earlier run whose bench ended without a locked window.
      - Minor
      - Rerun ``make loop`` at the landed revision and record it.
-     - Not rerun at this revision; pending under L9.
+     - ``make loop`` at revision 37beb6c (the circuits and logic of this landing), tt, transistors: lock at 432 ns, no drop through the second 20 ps step, settled in 116 ns, 2.16 mW, 99.5 CPU-minutes. Its last 32 cycles include gear 4 after the second step, so the run gives no DJ figure; the plot is redrawn from it.
    * - L10
      - Nine ratios were never run on transistors, and at N = 20 div was high for 8 of 20 input cycles, exactly on
        the 40 % duty row.
