@@ -153,23 +153,23 @@ Performance
      - 9.0 / 9.2 ps
      - outbuf bench, transistors
    * - Lock detect from preset codes (20 ps step after 4 cycles)
-     - 376 ns
-     - no figure
-     - no figure
+     - 396 ns
+     - 480 ns
+     - 400 ns (the bench stops later, in its limit-cycle run)
      - loop bench settling run, behavioural
    * - Low-gear DJ at 7.0 GHz, 16-cycle limit cycle, peak-to-peak
-     - 1.04 ps
-     - no figure
+     - 1.07 ps
+     - 1.10 ps
      - no figure
      - loop bench, transistors
    * - Power at 7.0 GHz with the 30 fF root, analog blocks only
      - 2.16 mW
-     - no figure
+     - 1.77 mW
      - no figure
      - loop bench, transistors
    * - Cold start, worst of 13 ratios
-     - 1828 ns
-     - 1784 ns
+     - 1808 ns
+     - 1848 ns
      - 1764 ns
      - model bench, model
    * - Relock, worst of 24 one-ratio steps
@@ -298,7 +298,7 @@ Known limits of this revision
 
 The loop deck has 568 transistors against a budget of 450: the swallow counter and prescaler are over their plans
 and the band drivers now sit inside the ring. The whole loop on transistors takes more than an hour of CPU at a
-corner, so CI runs the two runs that the specification allows in its place. At ss and ff the settling run aborts near 620 ns with the time step collapsing at the supply branch, so the loop rows have no figure there yet, although the ten-cycle transistor runs pass at both. The swallow counter takes a new
+corner, so CI runs the two runs that the specification allows in its place. At ff the bench stops in its limit-cycle run, where the Icarus shim of d_cosim reports a time reversal of about 1.3 ps once a reference cycle, so the loop rows have no figure at ff yet, although the settling run locks and the ten-cycle transistor runs pass there. The swallow counter takes a new
 B at the reload of the divider cycle's low half, so the logic stages one-ratio steps around that reload; a write
 that moves B by more than one stretches the changeover cycle by 4 DCO cycles. Everything not met or not built is
 listed in ``signoff/pending``.

@@ -382,8 +382,9 @@ CPU time of the benches
 -----------------------
 
 User and system time of one ``signoff sim`` run on this machine, one ngspice thread a run, while other benches
-loaded it to between 4 and 8 of its 8 cores; the same deck varies by about ±30 % with the load. The whole of
-``.ci/run`` must stay within 180 core-minutes, which the loop bench alone does not allow yet (``ci_cpu`` in
+loaded it to between 4 and 8 of its 8 cores; the same deck varies by about ±30 % with the load. A whole
+``.ci/run`` on a clean clone of revision d29020f took 223 core-minutes (41 minutes on 8 cores, against 295 before
+this round), over the 180 that CI allows, because the loop bench alone takes more than 100 (``ci_cpu`` in
 ``signoff/pending``).
 
 .. list-table::

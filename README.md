@@ -46,23 +46,25 @@ corner, logic RTL in Icarus). Rows not met or not built are listed in `signoff/p
 | Prescaler 4/5 errors, 3.5 to 8.0 GHz, modulus toggling | 0 | 0 | prescaler bench, transistors, every corner |
 | Divider, all 13 ratios with a sync release, and a count window at A = 0 | 0 errors | 0 | divider bench, transistors, every corner |
 | Divider duty cycle, all 13 ratios | 40 to 60 % | 47.6 to 54.9 % | divider bench, transistors, every corner |
-| Lock detect from preset codes after a 20 ps step | ≤ 500 ns | 376 ns (tt); no figure at ss and ff, where the settling run aborts (pending) | loop bench settling run, behavioural |
-| Lock drops after first lock, through a second 20 ps step | 0 | 0 (tt) | loop bench settling run, behavioural |
-| Low-gear DJ at 7.0 GHz, 16-cycle limit cycle | ≤ 10 ps pp | 1.04 ps (tt); no figure at ss and ff (pending) | loop bench, transistors |
+| Lock detect from preset codes after a 20 ps step | ≤ 500 ns | 396 ns tt, 480 ns ss; no figure at ff, where the bench stops in its limit-cycle run (pending) | loop bench settling run, behavioural |
+| Lock detect, whole loop (20 ps step after 4 cycles, second step after lock) | ≤ 500 ns | 432 ns, no drop through the second step (tt) | `make loop` at revision 37beb6c, transistors |
+| Lock drops after first lock, through a second 20 ps step | 0 | 0 (tt, ss) | loop bench settling run, behavioural |
+| Low-gear DJ at 7.0 GHz, 16-cycle limit cycle | ≤ 10 ps pp | 1.07 ps tt, 1.10 ps ss; no figure at ff (pending) | loop bench, transistors |
 | Power at 7.0 GHz with the 30 fF root, analog blocks only | ≤ 12 mW | 2.16 mW | loop bench, transistors, tt |
-| Count, sign and correction in ten cycles | 0 errors | 0 at tt, ss and ff; correction 0.86, 1.13 and 1.02 of the predicted phase (ss and ff pending with the bench) | loop bench, two ten-cycle runs aimed ±15 ps, transistors |
+| Count, sign and correction in ten cycles | 0 errors | 0 at tt, ss and ff; correction 0.86, 1.13 and 1.02 of the predicted phase (pending while the bench stops at ff) | loop bench, two ten-cycle runs aimed ±15 ps, transistors |
 | Relock, worst of the 24 one-ratio steps | ≤ 500 ns | 468 ns tt (21→20), 480 ns ss (19→20), 468 ns ff (18→19) | model bench, model, every corner |
-| Cold start with band search, worst of 13 ratios | ≤ 2000 ns | 1828 ns tt (N = 16 to 28), 1784 ns ss, 1764 ns ff | model bench, model, every corner |
+| Cold start with band search, worst of 13 ratios | ≤ 2000 ns | 1808 ns tt (N = 16 and 24), 1848 ns ss (N = 26), 1764 ns ff (N = 22) | model bench, model, every corner |
 | Logic bench cases, failures | ≥ 6, 0 | 43 cases, 0 failures | logic bench, model at the committed tt, ss and ff fits |
 | Logic outputs unknown after reset, bits checked | 0, ≥ 32 | 0 of 73 | reset test, Icarus |
 | Detector offset, 32 mismatch seeds (stretch) | | σ 0.24 ps, worst 0.82 ps (tt) | pd_offset bench, transistors |
 | Random jitter, bandwidth, bring-up, flow | see specification | not built | pending |
 
-The loop and model figures come from one `.ci/run` on a clean clone of this revision's circuits, benches and
-logic; the relock figures name the slowest of the 24 one-ratio steps at each corner. The power leaves out the logic, which is not synthesised yet. The whole loop on transistors (`make
-loop`) has not been rerun since the DCO, divider and logic changed, so no whole-loop figure is given.
-`doc/figures/dco_tuning.png` holds the DCO tuning curves; `doc/figures/lock_transient.png` is from an earlier
-whole-loop run and will be redrawn by the next `make loop`.
+The bench figures come from one `.ci/run` on a clean clone of revision d29020f, whose circuits, benches and
+logic are this revision's; the relock figures name the slowest of the 24 one-ratio steps at each corner. The
+power leaves out the logic, which is not synthesised yet. The whole-loop figure comes from `make loop` at
+revision 37beb6c, which has this revision's circuits and logic; its last 32 cycles still include gear 4 after
+the second step, so it gives no DJ figure. `doc/figures/dco_tuning.png` holds the DCO tuning curves and
+`doc/figures/lock_transient.png` the phase error, gear and lock of that whole-loop run.
 
 ## Tools
 
@@ -77,7 +79,7 @@ On a fresh machine with the tools above, from the repository root:
 
 | Job | Command |
 |---|---|
-| Whole closed loop on transistors at the typical corner (about 70 minutes of CPU) | `python3 -m pip install -r requirements.txt && make loop` |
+| Whole closed loop on transistors at the typical corner (about 100 minutes of CPU) | `python3 -m pip install -r requirements.txt && make loop` |
 | Tests: build, unit tests, then `signoff run` on each configuration (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make test` |
 
 The whole transistor loop takes longer than the 30 minutes a corner that CI allows, so CI runs the
