@@ -71,7 +71,9 @@ Time reversal in the Icarus shim at ff
    With the settling run repaired, the ff limit-cycle run stops: the Icarus shim reports a time reversal of about
    1.3 ps once a reference cycle, where ngspice rejects a step after the logic has moved on by more than one 1 ps
    tick. At tt the late ten-cycle run shows the same report ten times without harm. It is open, so the loop has no
-   DJ or power figure at ff and the loop rows at ff stay pending.
+   DJ or power figure at ff and the loop rows at ff stay pending. Run once outside CI on the ff jitter deck of the
+   CI run of d29020f: with the logic at a 10 ps tick (output delay 20 ps) the report is gone, but the window then
+   holds gears 4 and 5, so it is no limit cycle and the change was not taken.
 
 Loop bench CPU time
    The loop bench took about 45 CPU-minutes a corner. ngspice in batch mode ran every DCO deck with ``.measure``
