@@ -23,8 +23,7 @@ cpin_pout pout_n 0 0.5f
 
 * mc: a toggle flop of two mode_latch on pout, so the modulus alternates 4, 5, 4, 5
 * (the kit's DFF is an RC-extracted netlist and made the run ten times slower)
-xpoutb vdd 0 pout poutb gate_inv ; minimum, clocks two latches
-Cwire_poutb poutb 0 {cwire}
+xpoutb vdd 0 pout poutb gate_inv ; minimum, clocks two latches; the cell carries its wire load
 xmc_master vdd 0 poutb pout mcb mc_next mc_next_b mode_latch
 xmc_slave vdd 0 pout poutb mc_next mc mcb mode_latch
 
