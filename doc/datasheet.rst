@@ -178,6 +178,9 @@ Performance
      - 468 ns (18 to 19)
      - model bench, model
 
+The figures above come from one ``.ci/run`` on a clean clone of revision d29020f; the ff lock figure is the
+settling run's own print in that run, whose bench then stopped in its limit-cycle run.
+
 The settling run replaces the DCO and divider by behavioural stand-ins fitted at the corner (local fine gain over
 ±16 codes, a code-to-frequency lag, the start residual that the transistor runs measured, and the transistor
 divider's edge shape), with the reference buffer and detector on transistors. The model bench fits the
