@@ -1,5 +1,5 @@
 # model bench and the corner fits of the logic bench
-.PHONY: model-fit-tt model-fit-ss model-fit-ff logic-bench
+.PHONY: model-fit-tt model-fit-ss model-fit-ff logic-bench model-noise-1ms figure-phase-noise
 
 MODEL_RUN := build/signoff/tileclock.sim.model/spec/model
 
@@ -10,3 +10,12 @@ model-fit-tt model-fit-ss model-fit-ff: model-fit-%: netlists
 
 logic-bench:
 	signoff sim signoff/tileclock.toml logic
+
+# DR1: a millisecond of tracking at 7.0 GHz with the tt noise budget injected must end without lol; it reads the
+# fit and the budget of the last tt model bench run
+model-noise-1ms:
+	$(PYTHON) benches/model/noise_long.py $(MODEL_RUN)/tt build/model_noise_1ms
+
+# phase noise by source at 7.0 GHz from the last tt model bench run's noise budget
+figure-phase-noise:
+	$(PYTHON) plots/phase_noise.py $(MODEL_RUN)/tt/noise_budget.json --label "model bench, tt" --out doc/figures/phase_noise.png

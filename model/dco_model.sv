@@ -3,6 +3,8 @@
 // first-order lag behind a dead time, and after the enable it rises from zero with
 // the bias start-up constant. The phase (in DCO cycles) is advanced by events: a
 // user sets target and is told, by a toggle of reached, when the phase gets there.
+// A bench can inject oscillator noise: a fractional frequency held for each tick,
+// read from a file of seeded samples.
 `timescale 1ps/1fs
 
 module dco_model (
@@ -45,14 +47,21 @@ module dco_model (
         return l0 * surface[band_code][0] + l1 * surface[band_code][1] + l2 * surface[band_code][2];
     endfunction
 
-    function automatic real frequency_at(input real t);
+    // Injected noise in Hz, constant over the present tick
+    real noise_hz = 0.0;
+
+    function automatic real clean_frequency_at(input real t);
         return settle_f + (start_f - settle_f) * $exp(-(t - t0) / tau);
+    endfunction
+
+    function automatic real frequency_at(input real t);
+        return clean_frequency_at(t) + noise_hz;
     endfunction
 
     function automatic real phase_at(input real t);
         real dt;
         dt = t - t0;
-        return phase0 + 1.0e-12 * (settle_f * dt + (start_f - settle_f) * tau * (1.0 - $exp(-dt / tau)));
+        return phase0 + 1.0e-12 * (settle_f * dt + (start_f - settle_f) * tau * (1.0 - $exp(-dt / tau)) + noise_hz * dt);
     endfunction
 
     // Time at which the phase reaches p; the phase never falls, so Newton from below converges
@@ -164,7 +173,7 @@ module dco_model (
         real now;
         now      = $realtime;
         phase0   = phase_at(now);
-        start_f  = frequency_at(now);
+        start_f  = clean_frequency_at(now);
         t0       = now;
         settle_f = goal;
         tau      = constant;
@@ -254,6 +263,35 @@ module dco_model (
         scale = new_scale;
         retarget(goal_frequency(), fine_tau);
     endtask
+
+    // Noise: one fractional frequency a tick from the file's second line on (the first holds the tick in ps);
+    // a file that runs out ends the run, because the rest of it would be noiseless
+    int  noise_file = 0;
+    real noise_tick = 0.0;
+
+    task automatic start_noise(input string path);
+        noise_file = $fopen(path, "r");
+        if (noise_file == 0 || $fscanf(noise_file, "tick_ps %f\n", noise_tick) != 1 || noise_tick <= 0.0) begin
+            $display("model error: no oscillator noise in %0s", path);
+            $fatal(1);
+        end
+    endtask
+
+    always begin
+        real fraction, now;
+        wait (noise_file != 0);
+        if ($fscanf(noise_file, "%f\n", fraction) != 1) begin
+            $display("model error: the oscillator noise ran out at %0t", $realtime);
+            $fatal(1);
+        end
+        now      = $realtime;
+        phase0   = phase_at(now);
+        start_f  = clean_frequency_at(now);
+        t0       = now;
+        noise_hz = fraction * settle_f;
+        ->changed;
+        #(noise_tick);
+    end
 
     // Phase events: toggle reached when the phase gets to target, recomputed on every change
     always begin

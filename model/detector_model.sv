@@ -1,6 +1,7 @@
 // Bang-bang detector: at each rising edge of ref_pd it reads early when div rose more than
 // the fitted offset ahead of the edge, and the output moves resolve_ps after the edge. The
-// flip point moves by the fitted hysteresis towards the previous decision's side.
+// flip point moves by the fitted hysteresis towards the previous decision's side. A bench
+// can add the detector's input noise, one seeded sample (ps) a decision from a file.
 `timescale 1ps/1fs
 
 module detector_model (
@@ -61,17 +62,45 @@ module detector_model (
         return last_rise > last_fall;
     endfunction
 
+    int noise_file = 0;
+
+    task automatic start_noise(input string path);
+        noise_file = $fopen(path, "r");
+        if (noise_file == 0) begin
+            $display("model error: no detector noise in %0s", path);
+            $fatal(1);
+        end
+    endtask
+
+    function automatic real noise_sample();
+        real sample;
+        if (noise_file == 0)
+            return 0.0;
+        if ($fscanf(noise_file, "%f\n", sample) != 1) begin
+            $display("model error: the detector noise ran out at %0t", $realtime);
+            $fatal(1);
+        end
+        return sample;
+    endfunction
+
     // Decision: the div level at the edge less the flip point, read once the window has passed
     always @(posedge ref_pd) begin
-        real edge_time, flip;
+        real edge_time, flip, wait_for;
         logic decision;
         edge_time = $realtime;
-        flip      = offset + (previous ? hysteresis : -hysteresis);
+        flip      = offset + (previous ? hysteresis : -hysteresis) + noise_sample();
+        wait_for  = (flip < 0.0 ? -flip : flip) + 1.0;
+        if (wait_for < window)
+            wait_for = window;
+        if (wait_for > resolve) begin
+            $display("model error: a detector flip point of %0.2f ps lies beyond the resolve time", flip);
+            $fatal(1);
+        end
         decisions++;
-        #(window);
+        #(wait_for);
         decision = div_at(edge_time - flip);
         previous = decision;
-        #(resolve - window);
+        #(resolve - wait_for);
         early = decision;
     end
 

@@ -333,7 +333,9 @@ def detector_deck(env, lead, before, calibration, vdd, name):
         "xpd vdd 0 ref_pd div divb early late bbpd",
         "xearly_drv vdd 0 early early_n code_driver",
         "xlate_load vdd 0 late late_n code_driver",
-        f".tran 1p {edge + period + 0.7e-9:.4e} 0 1p",
+        "* judged 0.1 ns before the logic samples early, half a reference cycle after the test edge: with wire",
+        "* loads doubled at ss a lead near the flip leaves the sense amplifier stalled for about 0.5 ns",
+        f".tran 1p {edge + 1.5 * period - 0.1e-9:.4e} 0 1p",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.data v(ref_pd) v(div) v(divb) v(early) v(late)",
         ".endc", ".end"])

@@ -18,7 +18,7 @@ module model_bench;
 
     assign clk = ~ref_pd;
 
-    // A step requested up to 100 ps before an edge moves that edge
+    // A step requested up to 1 ns before an edge moves that edge
     always begin
         #(next_rise - $realtime);
         ref_pd = 1'b1;
@@ -26,8 +26,8 @@ module model_bench;
         last_ref_rise = $realtime;
         #(PERIOD / 2.0);
         ref_pd = 1'b0;
-        #(PERIOD / 2.0 - 100.0);
-        if (pending_step < -90.0) begin
+        #(PERIOD / 2.0 - 1000.0);
+        if (pending_step < -990.0) begin
             $display("model error: a reference step of %0.1f ps is too early to place", pending_step);
             $fatal(1);
         end
@@ -432,7 +432,45 @@ module model_bench;
         reset();
         if (scale != 1.0)
             dco.set_scale(scale);
-        if (name == "ratio_during_search" || name == "ratio_before_enable" || name == "watch" || name == "calfail")
+        if (name == "agree") begin : agree
+            // The loop bench's settling run, started alike: override at its band and fine code in low gear with
+            // the DCO scaled to its start frequency, the first divider edge at its first phase error (through
+            // +sync_shift_ps), the step four reference edges later. One line for each reference edge.
+            real start_hz, divider_edge, first_edge, printed, first_lock;
+            int  cycles, count;
+            if (!$value$plusargs("start_hz=%f", start_hz) || start_hz <= 0.0 || !$value$plusargs("cycles=%d", cycles)) begin
+                $display("model error: agree needs +start_hz=HZ and +cycles=N");
+                $fatal(1);
+            end
+            dco.set_scale(start_hz / dco.code_frequency(band_preset, fine_preset));
+            start(ratio);
+
+            @(negedge sync);
+            @(posedge div);
+            divider_edge = $realtime;
+            #(PERIOD / 2.0 + 1.0);
+            first_edge = last_ref_rise;
+            $display("agree first_ps=%0.4f", divider_edge - first_edge);
+            $display("agree edge_ps=%0.4f error_ps=%0.4f", first_edge, divider_edge - first_edge);
+
+            printed    = first_edge;
+            first_lock = -1.0;
+            for (count = 0; count < cycles; count++) begin
+                @(posedge clk);
+                #1;
+                if (last_ref_rise > printed + PERIOD / 2.0) begin
+                    $display("agree edge_ps=%0.4f error_ps=%0.4f", last_ref_rise, last_div_rise - last_ref_rise);
+                    printed = last_ref_rise;
+                end
+                // the edge after this one is the fourth after the first
+                if (last_ref_rise > first_edge + 2.5 * PERIOD && last_ref_rise < first_edge + 3.5 * PERIOD)
+                    pending_step = step_ps;
+                if (lock === 1'b1 && first_lock < 0.0)
+                    first_lock = lock_rise;
+            end
+            $display("agree step_ps=%0.4f lock_ps=%0.4f", first_edge + 4.0 * PERIOD + step_ps, first_lock);
+            $display("model_errors = %0d", dco_errors + divider_errors + detector_errors);
+        end else if (name == "ratio_during_search" || name == "ratio_before_enable" || name == "watch" || name == "calfail")
             first_case();
         else begin
             cold_start(ratio, elapsed, held);
@@ -571,6 +609,50 @@ module model_bench;
             return;
         end
 
+        // Tracking in lock with injected noise (+dco_noise, +detector_noise, seeded files) or without: each
+        // reference cycle's phase error, gear, decision and lock go to +trace
+        if (name == "noise") begin
+            string dco_path, detector_path, trace_path;
+            int    cycles, trace, low_cycles, count;
+            real   hz_per_code;
+            logic [15:0] gears;
+            if (!$value$plusargs("cycles=%d", cycles))
+                cycles = 8192;
+            if (!$value$plusargs("trace=%s", trace_path)) begin
+                $display("model error: the noise case needs +trace=FILE");
+                $fatal(1);
+            end
+            read_register(GEAR, gears);
+            hz_per_code = dco.code_frequency(band, int'(fine) + (fine < 10'd1023 ? 1 : -1)) - dco.code_frequency(band, int'(fine));
+            if (fine == 10'd1023)
+                hz_per_code = -hz_per_code;
+            if ($value$plusargs("dco_noise=%s", dco_path))
+                dco.start_noise(dco_path);
+            if ($value$plusargs("detector_noise=%s", detector_path))
+                detector.start_noise(detector_path);
+            trace = $fopen(trace_path, "w");
+            if (trace == 0) begin
+                $display("model error: cannot write %0s", trace_path);
+                $fatal(1);
+            end
+            start_counting();
+            low_cycles = 0;
+            for (count = 0; count < cycles; count++) begin
+                @(posedge clk);
+                #3;
+                $fdisplay(trace, "%0.5f %0d %0d %0d", phase_error, gear, early, lock);
+                if (gear == 3'd5)
+                    low_cycles++;
+            end
+            $fclose(trace);
+            finish_case($sformatf({"ratio=%0d cycles=%0d lol=%0d lock_drops=%0d longest_run=%0d up_shifts=%0d ",
+                                   "low_gear_cycles=%0d band=%0d fine=%0d hz_per_code=%0.1f frequency_hz=%0.1f ",
+                                   "low_proportional=%0d low_integral=%0d fine_delay_ps=%0.2f"},
+                                  ratio, cycles, lol_count, lock_drops, longest_run, up_shifts, low_cycles, band, fine,
+                                  hz_per_code, dco.frequency, gears[7:4], gears[11:8], dco.fine_delay));
+            return;
+        end
+
         // From a calibrated lock: the integrator is loaded next to one rail (+rail=1 the top) and the DCO scaled
         // so that the band would need a code 2 % past that rail
         if (name == "railstep") begin
@@ -649,10 +731,13 @@ module model_bench;
         $fatal(1);
     endtask
 
-    // A run that hangs ends here
+    // A run that hangs ends here (+limit_us for the long tracking runs)
     initial begin
-        #(40.0e6);
-        $display("model error: the case ran past 40 us");
+        real limit_us;
+        if (!$value$plusargs("limit_us=%f", limit_us))
+            limit_us = 40.0;
+        #(limit_us * 1.0e6);
+        $display("model error: the case ran past %0.0f us", limit_us);
         $fatal(1);
     end
 

@@ -1,8 +1,10 @@
-"""Model bench: fits the DCO, detector and divider at the corner, then runs the logic around the real-number
-models in Icarus (cold start at every ratio, every one-ratio step, reference and frequency steps, KCAL off)."""
+"""Model bench: fits the DCO, detector and divider at the corner and builds the noise budget, then runs the
+logic around the real-number models in Icarus (cold start at every ratio, every one-ratio step, reference and
+frequency steps, KCAL off, and tracking at 7.0 GHz with and without the budget's noise injected)."""
 
 import argparse
 import json
+import math
 import os
 import resource
 import subprocess
@@ -13,13 +15,27 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(ROOT / "benches/noise"))
 
+import budget  # noqa: E402
 import fits  # noqa: E402
-from meas import model  # noqa: E402
+import numpy as np  # noqa: E402
+from meas import model, noise  # noqa: E402
 
 BENCH = ROOT / "benches/model/model_bench.sv"
 MODELS = ["model/dco_model.sv", "model/divider_model.sv", "model/detector_model.sv"]
 CASE_SECONDS = 120
+
+# tracking runs at N = 28 (7.0 GHz): the first NOISE_SETTLE cycles are left out, the rest give 1 to 125 MHz
+NOISE_RATIO = 28
+NOISE_SETTLE = 512
+NOISE_CYCLES = NOISE_SETTLE + 8192
+NOISE_SEED = 2026
+NOISE_TICK = 1e-9
+REFERENCE_PERIOD = 4e-9
+LOW_GEAR = 5
+# the low-gear sigma needs this many cycles in low gear; runs that shift up leave it biased low (conservative)
+LOW_GEAR_CYCLES = 1024
 
 
 def cases():
@@ -53,14 +69,14 @@ def compile_bench(folder):
     return vvp
 
 
-def run_case(vvp, fit_file, label, plusargs, folder):
+def run_case(vvp, fit_file, label, plusargs, folder, timeout=CASE_SECONDS):
     """Output of one Icarus run; a crash, a fatal error, an assertion or a time-out fails the bench."""
     log = Path(folder) / f"case_{label}.log"
     try:
         done = subprocess.run(["vvp", "-n", str(vvp), f"+fit={fit_file}", *plusargs], capture_output=True, text=True,
-                              timeout=CASE_SECONDS)
+                              timeout=timeout)
     except subprocess.TimeoutExpired as error:
-        raise RuntimeError(f"{label}: Icarus ran past {CASE_SECONDS} s") from error
+        raise RuntimeError(f"{label}: Icarus ran past {timeout} s") from error
     log.write_text(done.stdout + done.stderr)
     errors = [line for line in done.stdout.splitlines() if line.startswith("model error")]
     if done.returncode != 0 or errors or "VVP ERROR" in done.stdout + done.stderr:
@@ -125,10 +141,98 @@ def figures(outputs):
     return errors
 
 
+def noise_files(result, folder, cycles, seed=NOISE_SEED):
+    """Seeded oscillator and detector noise for a tracking run of cycles reference cycles."""
+    ticks = 1 << int(math.ceil(math.log2(cycles * REFERENCE_PERIOD / NOISE_TICK + 64)))
+    fraction = noise.shaped_noise(seed, ticks, NOISE_TICK, result["white"], result["flicker"])
+    dco_file = Path(folder) / "noise_dco.txt"
+    dco_file.write_text(f"tick_ps {NOISE_TICK * 1e12:g}\n" + "".join(f"{value:.6e}\n" for value in fraction))
+    sigma = result["detector"]["sigma_s"] * 1e12
+    samples = np.random.default_rng(seed + 1).standard_normal(cycles + 64) * sigma
+    detector_file = Path(folder) / "noise_detector.txt"
+    detector_file.write_text("".join(f"{value:.5f}\n" for value in samples))
+    return dco_file, detector_file
+
+
+def tracking(vvp, fit_file, folder, label, cycles, files=None, timeout=CASE_SECONDS):
+    """(result, trace rows after NOISE_SETTLE: phase error in s, gear, decision, lock) of one tracking run at
+    N = NOISE_RATIO."""
+    trace = Path(folder) / f"trace_{label}.txt"
+    # cold start and hold take under 3 us
+    limit = cycles * REFERENCE_PERIOD * 1e6 + 20
+    plusargs = ["+case=noise", f"+ratio={NOISE_RATIO}", f"+cycles={cycles}", f"+trace={trace}", f"+limit_us={limit:.0f}"]
+    if files:
+        plusargs += [f"+dco_noise={files[0]}", f"+detector_noise={files[1]}"]
+    output = run_case(vvp, fit_file, label, plusargs, folder, timeout)
+    result = model.parse_results(output)[0][0]
+    if result.get("cycles") != str(cycles):
+        raise RuntimeError(f"{label}: the run did not reach its {cycles} cycles")
+    rows = np.loadtxt(trace, ndmin=2)
+    if rows.shape != (cycles, 4):
+        raise RuntimeError(f"{label}: {rows.shape[0]} trace lines, {cycles} expected")
+    rows = rows[NOISE_SETTLE:]
+    rows[:, 0] *= 1e-12
+    return result, rows
+
+
+def bandwidth(result, sigma):
+    """Low-gear -3 dB bandwidth (Hz) of the sampled loop linearised at sigma, from the gains the run used."""
+    gain = float(result["hz_per_code"]) / float(result["frequency_hz"]) * REFERENCE_PERIOD
+    latency = REFERENCE_PERIOD / 2 + float(result["fine_delay_ps"]) * 1e-12
+    return noise.bang_bang_bandwidth(sigma, gain, 2 ** int(result["low_proportional"]) / 256,
+                                     2 ** int(result["low_integral"]) / 256, latency, REFERENCE_PERIOD)
+
+
+def low_gear_sigma(rows, extra=0.0):
+    """rms phase error at the detector over the cycles in low gear (LOW_GEAR_CYCLES at least), with extra (the
+    detector's own noise) added in power."""
+    low = rows[rows[:, 1] == LOW_GEAR, 0]
+    if len(low) < LOW_GEAR_CYCLES:
+        raise ValueError(f"only {len(low)} of {len(rows)} cycles in low gear, {LOW_GEAR_CYCLES} needed")
+    return math.sqrt(float(np.var(low)) + extra ** 2)
+
+
+def noise_figures(vvp, fit_file, folder, result):
+    """Random jitter and low-gear bandwidth from a tracking run with the budget's noise injected, and the
+    bandwidth and limit cycle of the same run without it. Every figure is an estimate from the model; a run
+    that loses lock gives no jitter, and one with too few cycles in low gear gives no bandwidth."""
+    quiet, quiet_rows = tracking(vvp, fit_file, folder, "noiseless", NOISE_CYCLES)
+    noisy, noisy_rows = tracking(vvp, fit_file, folder, "noisy", NOISE_CYCLES, noise_files(result, folder, NOISE_CYCLES))
+    print(f"tracking at N = {NOISE_RATIO}: model with the noise budget injected from seed {NOISE_SEED}, "
+          f"{NOISE_CYCLES - NOISE_SETTLE} cycles after {NOISE_SETTLE}; every figure below is an estimate")
+    for label, case, rows in (("noiseless", quiet, quiet_rows), ("noisy", noisy, noisy_rows)):
+        print(f"tracking_{label}: lol {case['lol']}, lock drops {case['lock_drops']}, longest run "
+              f"{case['longest_run']}, up-shifts {case['up_shifts']}, "
+              f"{100 * np.mean(rows[:, 1] == LOW_GEAR):.1f} % of cycles in low gear, "
+              f"phase error rms {np.std(rows[:, 0]) * 1e12:.3f} ps")
+    print(f"noise_lol = {noisy['lol']}")
+    print(f"noise_up_shifts = {noisy['up_shifts']}")
+    print(f"limit_cycle_jitter_ps = {noise.band_jitter(quiet_rows[:, 0], 1 / REFERENCE_PERIOD, 1e6, 125e6) * 1e12:.4f}")
+    if noisy["lol"] == "0" and noisy["lock_drops"] == "0":
+        print(f"rj_ps = {noise.band_jitter(noisy_rows[:, 0], 1 / REFERENCE_PERIOD, 1e6, 125e6) * 1e12:.4f}")
+    else:
+        print(f"random jitter withheld: the loop lost lock under the budget's noise (lol {noisy['lol']}, lock drops "
+              f"{noisy['lock_drops']}, longest run {noisy['longest_run']})")
+    for label, case, rows, extra in (("noiseless", quiet, quiet_rows, 0.0),
+                                     ("noisy", noisy, noisy_rows, result["detector"]["sigma_s"])):
+        name = "bw_low_noiseless_mhz" if label == "noiseless" else "bw_low_mhz"
+        # a run that lost lock gives no bandwidth: its phase error is the slip, not the loop's noise
+        if case["lol"] != "0" or case["lock_drops"] != "0":
+            print(f"{label} low-gear bandwidth withheld: the loop lost lock")
+            continue
+        try:
+            sigma = low_gear_sigma(rows, extra)
+            print(f"{'sigma_pd_noiseless_ps' if label == 'noiseless' else 'sigma_pd_ps'} = {sigma * 1e12:.4f}")
+            print(f"{name} = {bandwidth(case, sigma) / 1e6:.2f}")
+        except ValueError as error:
+            print(f"{label} low-gear bandwidth withheld: {error}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fit-from", help="a fit JSON in place of the transistor runs (while designing)")
-    parser.add_argument("--fit-only", action="store_true", help="stop after the fits")
+    parser.add_argument("--budget-from", help="a noise budget JSON in place of the transistor runs (while designing)")
+    parser.add_argument("--fit-only", action="store_true", help="stop after the fits and the noise budget")
     parser.add_argument("--only", help="run only the cases whose label starts with this (while designing)")
     arguments = parser.parse_args()
     started = time.monotonic()
@@ -142,9 +246,16 @@ def main():
     else:
         fit = fits.all_fits(fits.environment(), folder, corner)
         model.check_fit(fit)
-    fit_spice = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     (folder / "model_fit.json").write_text(json.dumps(fit, indent=1) + "\n")
     print_fit(fit)
+    if arguments.budget_from:
+        result = json.loads(Path(arguments.budget_from).read_text())
+    else:
+        result = budget.budget(fits.environment(), folder, fit, float(os.environ["SIGNOFF_VDD"]))
+    fit_spice = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    (folder / "noise_budget.json").write_text(json.dumps(result, indent=1) + "\n")
+    for line in budget.summary(result):
+        print(line)
     if arguments.fit_only:
         return 0
 
@@ -163,6 +274,7 @@ def main():
         print(f"model_errors = {errors}")
         return int(errors > 0)
     errors = figures(outputs)
+    noise_figures(vvp, fit_file, folder, result)
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"model: CPU {fit_spice:.0f} s in the fits, {used - fit_spice:.0f} s in Icarus; "
           f"{time.monotonic() - started:.0f} s in all", file=sys.stderr)
