@@ -190,3 +190,51 @@ def clock_errors(t, bits, sample_times, level=0.5):
     counts = clock_counts(t, bits, sample_times, level)
     steps = np.diff(counts) % (1 << len(bits))
     return [(float(sample_times[index]), int(step)) for index, step in enumerate(steps) if step != 1]
+
+
+# model against the loop
+
+def agree_series(text):
+    """The model bench's agree case: first phase error, the phase error at every reference edge, the stepped edge
+    and the first lock (negative: none), all in seconds."""
+    edges, errors, first, ends = [], [], None, None
+    for line in text.splitlines():
+        if not line.startswith("agree "):
+            continue
+        pairs = dict(word.split("=", 1) for word in line.split()[1:] if "=" in word)
+        try:
+            if set(pairs) == {"first_ps"}:
+                first = float(pairs["first_ps"]) * 1e-12
+            elif set(pairs) == {"edge_ps", "error_ps"}:
+                edges.append(float(pairs["edge_ps"]) * 1e-12)
+                errors.append(float(pairs["error_ps"]) * 1e-12)
+            elif set(pairs) == {"step_ps", "lock_ps"}:
+                ends = (float(pairs["step_ps"]) * 1e-12, float(pairs["lock_ps"]) * 1e-12)
+            else:
+                raise ValueError
+        except ValueError:
+            raise ValueError(f"garbled agree line: {line!r}") from None
+    if first is None or ends is None or len(edges) < 2:
+        raise ValueError("the agree case printed no first error, no end line or too few edges")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("the agree case's reference edges do not rise")
+    return {"first": first, "times": np.array(edges), "errors": np.array(errors), "step": ends[0], "lock": ends[1]}
+
+
+def model_settling(series, period, band, clocks=8):
+    """Settling time of the model's series as the loop bench measures its own: from the stepped edge, within band
+    of the mean before the second step, which comes on the reference edge half a period after the logic clock
+    that is clocks after the first lock."""
+    if series["lock"] < 0:
+        raise ValueError("the model never locked")
+    until = series["lock"] + (clocks + 0.25) * period
+    if until > series["times"][-1]:
+        raise ValueError("the model's run ended before its second step")
+    return settling_time(series["times"], series["errors"], series["step"], band, until=until)
+
+
+def agreement(model, loop):
+    """Model against loop as a percentage of the loop's figure."""
+    if model is None or loop is None or not np.isfinite(model) or not np.isfinite(loop) or model <= 0 or loop <= 0:
+        raise ValueError(f"agreement needs two settling times, got model {model} and loop {loop}")
+    return float(100 * abs(model - loop) / loop)

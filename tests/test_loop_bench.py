@@ -268,3 +268,93 @@ def test_second_step_copy_shares_no_corner_with_the_first():
 def test_single_reference_keeps_its_printed_corners():
     text = run.reference_pwl([2e-9, 6e-9], 10e-9, 0.7)
     assert text.startswith("0.000000e+00 0 2.000000e-09 0 2.020000e-09 0.7 4.000000e-09 0.7 4.020000e-09 0 ")
+
+
+@pytest.mark.parametrize("name", ["loop", "settling"])
+def test_logic_delay_covers_the_step_cap(name):
+    import re
+
+    deck = decks()[name]
+    def seconds(text):
+        return float(text[:-1]) * 1e-12 if text.endswith("p") else float(text)
+
+    delays = [seconds(value) for value in re.findall(r"d_cosim .* delay=(\S+)", deck)]
+    caps = [seconds(value) for value in re.findall(r"(?m)^\.tran \S+ \S+ \S+ (\S+)", deck)]
+    assert len(delays) == 1 and len(caps) == 1
+    assert delays[0] >= caps[0]
+
+
+def test_clock_to_code_latency_is_20ps():
+    import re
+
+    text = (Path(run.__file__).parent / "counted_logic.sv").read_text()
+    found = re.search(r"parameter int OUTPUT_DELAY\s*=\s*(\d+)", text)
+    assert found and "`timescale 1ps/1ps" in text
+    assert int(found[1]) * 1e-12 + run.LOGIC_DELAY == pytest.approx(run.LOGIC_LATENCY)
+    assert run.LOGIC_LATENCY == pytest.approx(20e-12)
+
+
+STUB_LOGIC = """`timescale 1ps/1ps
+module stub (input logic [2:0] in, output logic [26:0] out_upper, output logic [26:0] out_lower, output logic [7:0] clocks);
+    initial begin out_upper = '0; out_lower = '0; clocks = '0; end
+    always @(in[2]) {out_upper, out_lower} <= #17 {54{in[2]}};
+    always @(posedge in[2]) clocks <= clocks + 8'd1;
+endmodule
+"""
+
+
+def reversal_deck(folder, delay=None):
+    """The logic boundary on a stand-in logic whose codes follow its clock, with a stiff ring beside it that keeps
+    ngspice rejecting steps. delay: a d_cosim delay in place of the boundary's own."""
+    import re
+    import subprocess
+
+    (folder / "stub.sv").write_text(STUB_LOGIC)
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "stub.vvp"), str(folder / "stub.sv")], check=True)
+    vdd = 0.7
+    ring = [f"bring{index} ring{index}_drive 0 v = {vdd / 2}*(1 - tanh(80*(v(ring{(index - 1) % 3}) - {vdd / 2})))\n"
+            f"rring{index} ring{index}_drive ring{index} 1k\ncring{index} ring{index} 0 5f" for index in range(3)]
+    deck = "\n".join([
+        "* logic boundary beside a stiff ring",
+        f"vclock clock 0 pulse(0 {vdd} 100p 20p 20p 480p 1n)",
+        "rclock clock ref_logic_n 1k",
+        "cclock ref_logic_n 0 5f",
+        "vearly early_n 0 0",
+        "vpout pout_n 0 0",
+        *ring,
+        ".ic v(ring0)=0 v(ring1)=0.7 v(ring2)=0",
+        *run.logic_boundary(vdd, "stub.vvp"),
+        f".model from_logic dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1e-15 t_rise=15p t_fall=15p)",
+        "acodes [d_band4 d_fine0] [band4 fine0] from_logic",
+        "cband band4 0 10f",
+        "cfine fine0 0 10f",
+        ".option method=gear xtrtol=7",
+        f".tran 1p 20n 0 {run.MAX_STEP:.4e}",
+        ".control", "run", ".endc", ".end"])
+    if delay is not None:
+        deck = re.sub(r"(d_cosim .*) delay=\S+", rf"\1 delay={delay}", deck)
+    return deck
+
+
+def test_logic_boundary_keeps_time_forward(tmp_path):
+    run.ngspice(reversal_deck(tmp_path), tmp_path, "boundary")
+    assert "time reversal" not in (tmp_path / "boundary.log").read_text()
+
+
+def test_a_logic_that_runs_ahead_of_ngspice_fails(tmp_path):
+    # a 1 ps d_cosim delay cuts steps back to each output, and ngspice then accepts time points behind Icarus
+    with pytest.raises(RuntimeError, match="time reversal"):
+        run.ngspice(reversal_deck(tmp_path, "1p"), tmp_path, "behind")
+
+
+def test_a_time_reversal_behind_buffered_output_fails(tmp_path, monkeypatch):
+    import subprocess
+
+    def glued(arguments, cwd, stdout, stderr):
+        stdout.write("Instance: alogic   MesError: time reversal (9.271e-09->9.269648587e-09) in Icarus Shim VPI!\n"
+                     "sage: XSPICE time is behind vtime:\n")
+        return subprocess.CompletedProcess(arguments, 0)
+
+    monkeypatch.setattr(run.subprocess, "run", glued)
+    with pytest.raises(RuntimeError, match="time reversal"):
+        run.ngspice("* deck\n.end\n", tmp_path, "glued")

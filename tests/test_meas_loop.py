@@ -215,3 +215,68 @@ def test_a_double_clock_and_a_missing_clock_are_found():
     assert [(round(at * 1e9), step) for at, step in errors] == [(81, 0)]
     with pytest.raises(ValueError):
         loop.clock_errors(t, counter_bits(t, clocks), samples[:1])
+
+
+def agree_text(lock_ps=600000.0, edges=200, tau_ns=40.0):
+    """A model run: 10 ps first error, a 20 ps step at the fifth edge that decays with tau_ns."""
+    lines = ["agree first_ps=10.0000"]
+    for index in range(edges):
+        edge = 100000.0 + 4000.0 * index + (20.0 if index >= 4 else 0.0)
+        error = 10.0 if index < 4 else -20.0 * np.exp(-(index - 4) * 4.0 / tau_ns)
+        lines.append(f"agree edge_ps={edge:.4f} error_ps={error:.4f}")
+    lines.append(f"agree step_ps={116020.0:.4f} lock_ps={lock_ps:.4f}")
+    return "\n".join(lines + ["model_errors = 0"])
+
+
+def test_agree_series_reads_the_model_run():
+    series = loop.agree_series(agree_text())
+    assert series["first"] == pytest.approx(10e-12)
+    assert series["step"] == pytest.approx(116.02e-9)
+    assert series["lock"] == pytest.approx(600e-9)
+    assert len(series["times"]) == 200
+    assert series["errors"][4] == pytest.approx(-20e-12)
+
+
+def test_agree_series_without_its_end_or_with_a_garbled_line_fails():
+    text = agree_text()
+    with pytest.raises(ValueError):
+        loop.agree_series("\n".join(line for line in text.splitlines() if "lock_ps" not in line))
+    with pytest.raises(ValueError, match="garbled"):
+        loop.agree_series(text.replace("error_ps=-", "error_ps=x", 1))
+    with pytest.raises(ValueError):
+        loop.agree_series("")
+
+
+def test_model_settling_of_an_exponential():
+    series = loop.agree_series(agree_text(tau_ns=40.0))
+    settle = loop.model_settling(series, 4e-9, 2e-12)
+    # 20 ps falls below 2 ps after ln(10) time constants, counted at the next edge
+    assert settle == pytest.approx(np.log(10) * 40e-9, abs=4.1e-9)
+    slower = loop.model_settling(loop.agree_series(agree_text(tau_ns=80.0)), 4e-9, 2e-12)
+    assert slower == pytest.approx(2 * settle, rel=0.1)
+
+
+def test_model_settling_stops_at_the_second_step():
+    # the second step comes 8.5 periods after lock: an edge at or after it is left out
+    series = loop.agree_series(agree_text())
+    series["errors"][series["times"] >= 600e-9 + 8.5 * 4e-9 - 1e-12] = 50e-12
+    assert loop.model_settling(series, 4e-9, 2e-12) == pytest.approx(np.log(10) * 40e-9, abs=4.1e-9)
+
+
+def test_model_that_never_locks_or_ends_early_fails():
+    with pytest.raises(ValueError, match="never locked"):
+        loop.model_settling(loop.agree_series(agree_text(lock_ps=-1.0)), 4e-9, 2e-12)
+    with pytest.raises(ValueError, match="ended"):
+        loop.model_settling(loop.agree_series(agree_text(lock_ps=880000.0)), 4e-9, 2e-12)
+
+
+def test_agreement_in_both_orders():
+    assert loop.agreement(110e-9, 100e-9) == pytest.approx(10.0)
+    assert loop.agreement(100e-9, 110e-9) == pytest.approx(100 / 11)
+    assert loop.agreement(200e-9, 100e-9) == pytest.approx(100.0)
+
+
+def test_agreement_without_a_settling_time_fails():
+    for model, settle in ((None, 100e-9), (100e-9, None), (0.0, 100e-9), (100e-9, 0.0), (float("nan"), 1e-7)):
+        with pytest.raises(ValueError):
+            loop.agreement(model, settle)

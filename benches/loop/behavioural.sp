@@ -16,7 +16,8 @@ alogic [dref_logic early dpout] [band4 band3 band2 band1 band0
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0
 + a1 a0 q3 q2 q1 q0 sync lock lol g2 g1 g0
 + f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 tracking r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0] logic_model
-.model logic_model d_cosim simulation="ivlng" sim_args=["build/cosim/behavioural_lock.vvp"] delay=1p
+* a delay of at least the 5 ps step cap, so d_cosim never cuts an accepted step back behind the logic
+.model logic_model d_cosim simulation="ivlng" sim_args=["build/cosim/behavioural_lock.vvp"] delay=5p
 aclocks [c7 c6 c5 c4 c3 c2 c1 c0] [vc7 vc6 vc5 vc4 vc3 vc2 vc1 vc0] level
 
 * Fine code from the DAC controls

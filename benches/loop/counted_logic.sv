@@ -9,7 +9,7 @@ module counted_logic #(
     parameter int RATIO         = 28,
     parameter int RELEASE       = 2,
     parameter int START_GEAR    = 5,
-    parameter int OUTPUT_DELAY  = 19
+    parameter int OUTPUT_DELAY  = 17  // with d_cosim's 3 ps (LOGIC_DELAY in run.py), 20 ps from clock to codes
 ) (
     input  logic [INPUTS-1:0] in,
     output logic [26:0]       out_upper,
