@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+# Pelgrom 1.2 mV um over one fin's gate (2 h_fin + t_fin = 70 nm by 20 nm); n fins give sigma / sqrt(n)
 SIGMA_PER_FIN = 0.032
 SEEDS = range(1, 33)
 RANGE = 2.5e-12
@@ -131,6 +132,7 @@ def main():
 
     print(f"devices = {len(devices)}")
     print(f"seeds = {len(offsets)}")
+    print(f"threshold_sigma_one_fin_mv = {SIGMA_PER_FIN * 1e3:.1f}")
     print(f"nominal_ps = {nominal * 1e12:.4f}")
     print(f"nominal_hysteresis_ps = {abs(nominal_hysteresis) * 1e12:.4f}")
     print(f"mean_ps = {mean * 1e12:.4f}")

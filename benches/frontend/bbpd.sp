@@ -57,29 +57,33 @@ set half = "$&vhalf"
 set rail = "$&supply"
 alterparam cal = $cal
 
-* power over one whole reference cycle with a decision
-alterparam lead = 100e-12
-reset
-tran 0.25p 8.2n 0 1p
-meas tran current_pd avg i(vdd_pd) from=4.2n to=8.2n
-meas tran current_ref avg i(vdd_ref) from=4.2n to=8.2n
-let power_uw = -current_pd*$rail*1e6
-let front_power_uw = -(current_pd+current_ref)*$rail*1e6
-set power = "$&power_uw"
-set front_power = "$&front_power_uw"
-
-* sign at each lead, after a warm-up cycle of the other sign
+* sign at each lead, after a warm-up cycle of the other sign, judged 0.1 ns before the logic samples it
+* half a reference cycle after the detector clock edge: near its flip at ss the sense amplifier stalls and a
+* decision can reverse 0.5 ns after the edge. The first case runs on to 8.2 ns for the power over one whole
+* reference cycle with a decision.
+set first = 1
 foreach target 100e-12 -100e-12 5e-12 -5e-12 1e-12 -1e-12
   alterparam lead = $target
   let opposite = -100e-12*$target/abs($target)
   alterparam warm = $&opposite
   reset
-  tran 0.25p 4.6n 0 1p
+  if $first
+    tran 0.25p 8.2n 0 1p
+    meas tran current_pd avg i(vdd_pd) from=4.2n to=8.2n
+    meas tran current_ref avg i(vdd_ref) from=4.2n to=8.2n
+    let power_uw = -current_pd*$rail*1e6
+    let front_power_uw = -(current_pd+current_ref)*$rail*1e6
+    set power = "$&power_uw"
+    set front_power = "$&front_power_uw"
+    set first = 0
+  else
+    tran 0.25p 6.2n 0 1p
+  end
   meas tran t_clock when v(ref_pd)=$half rise=1 td=3.8n
   let split = v(div)-v(divb)
   meas tran t_cross when split=0 rise=1 td=3.8n
-  meas tran early_end find v(early) at=4.6n
-  meas tran late_end find v(late) at=4.6n
+  meas tran early_end find v(early) at=6.19n
+  meas tran late_end find v(late) at=6.19n
   let measured = t_clock-t_cross
   let said_early = (early_end gt 0.9*$rail)*(late_end lt 0.1*$rail)
   let said_late = (late_end gt 0.9*$rail)*(early_end lt 0.1*$rail)
@@ -88,8 +92,8 @@ foreach target 100e-12 -100e-12 5e-12 -5e-12 1e-12 -1e-12
   set errors = "$&count"
   let delay = 0
   if right
-    meas tran t_early when v(early)=$half cross=1 td=4.2n
-    meas tran t_late when v(late)=$half cross=1 td=4.2n
+    meas tran t_early when v(early)=$half cross=LAST td=4.2n
+    meas tran t_late when v(late)=$half cross=LAST td=4.2n
     let last = (t_early gt t_late)*t_early+(t_early le t_late)*t_late
     let delay = last-t_clock
   end

@@ -53,7 +53,8 @@ set half = "$&vhalf"
 set rail = "$&supply"
 alterparam cal = $cal
 
-* offset: bisection of the lead where the decision flips, after each sign
+* offset: bisection of the lead where the decision flips, after each sign, judged 0.1 ns before the logic
+* samples it as the sign cases are
 * +-2.5 ps in seven halvings ends 0.04 ps wide; a flip outside the bracket fails the run
 set flip_sum = 0
 set flip_split = 0
@@ -66,9 +67,9 @@ foreach before 100e-12 -100e-12
     set trial = "$&middle"
     alterparam lead = $trial
     reset
-    tran 0.25p 4.6n 0 1p
-    meas tran early_end find v(early) at=4.6n
-    meas tran late_end find v(late) at=4.6n
+    tran 0.25p 6.2n 0 1p
+    meas tran early_end find v(early) at=6.19n
+    meas tran late_end find v(late) at=6.19n
     if early_end gt late_end
       set high = $trial
     else

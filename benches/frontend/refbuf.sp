@@ -7,6 +7,7 @@ vdd_ref vdd_ref 0 {vdd}
 
 vref ref_source 0 pulse(0 {vdd} 0.5n 20p 20p {period/2-20p} {period})
 rref ref_source ref_in {50*rfac}
+cwire_ref_in ref_in 0 {cwire}
 xref vdd_ref 0 ref_in ref_pd ref_logic refbuf
 
 * loads: the detector's clock input and the code driver to the logic
