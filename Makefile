@@ -17,7 +17,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.s
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
-.PHONY: rtl test unit logic-test signoff loop plots clean
+.PHONY: rtl test unit logic-test signoff loop loop-2w plots clean
 
 JOBS ?= $(shell nproc)
 
@@ -38,6 +38,12 @@ LOOP_RUN := build/signoff/tileclock.sim.loop_full/spec/loop_full/tt
 loop: netlists
 	signoff sim signoff/tileclock.toml loop_full --corner tt
 	$(PYTHON) plots/lock_transient.py $(LOOP_RUN)/loop.data --out doc/figures/lock_transient.png
+
+# the whole loop with every wire load doubled, run once and recorded in the datasheet
+LOOP_2W_RUN := build/signoff/loop_2w
+
+loop-2w: netlists
+	signoff sim signoff/tileclock.toml loop_full --corner tt --at cwire=3e-16 -j 1 --out $(LOOP_2W_RUN)
 
 # DCO tuning curves from the newest dco bench runs
 plots:
