@@ -153,19 +153,19 @@ Performance
      - 9.0 / 9.2 ps
      - outbuf bench, transistors
    * - Lock detect from preset codes (20 ps step after 4 cycles)
-     - 396 ns
+     - 428 ns
      - 480 ns
-     - 400 ns (the bench stops later, in its limit-cycle run)
+     - no figure (the settling run stopped, pending)
      - loop bench settling run, behavioural
    * - Low-gear DJ at 7.0 GHz, 16-cycle limit cycle, peak-to-peak
-     - 1.07 ps
-     - 1.10 ps
-     - no figure
+     - 0.97 ps
+     - 1.02 ps
+     - no figure (pending; 1.27 ps at revision edbf902)
      - loop bench, transistors
    * - Power at 7.0 GHz with the 30 fF root, analog blocks only
      - 2.16 mW
      - 1.77 mW
-     - no figure
+     - no figure (2.61 mW at revision edbf902)
      - loop bench, transistors
    * - Cold start, worst of 13 ratios
      - 1808 ns
@@ -178,15 +178,199 @@ Performance
      - 468 ns (18 to 19)
      - model bench, model
 
-The figures above come from one ``.ci/run`` on a clean clone of revision d29020f; the ff lock figure is the
-settling run's own print in that run, whose bench then stopped in its limit-cycle run.
+The figures above come from one ``.ci/run`` on a clean clone of revision 13edf3c, in which the loop bench at ff
+stopped in its settling run; the ff figures in brackets come from the CI run of revision edbf902, whose detector
+was the one tried and not taken (see the design notes).
 
 The settling run replaces the DCO and divider by behavioural stand-ins fitted at the corner (local fine gain over
 ±16 codes, a code-to-frequency lag, the start residual that the transistor runs measured, and the transistor
 divider's edge shape), with the reference buffer and detector on transistors. The model bench fits the
 real-number models to short transistor runs at its corner (a DCO surface of 32 bands at three fine codes, the lag
 after a code step, the detector's offset and resolve time, the divider's sync latency and duty) and runs the logic
-RTL around them. No random jitter is given: the simulations are noiseless, and the noise budget is not built yet.
+RTL around them.
+
+Random jitter
+-------------
+
+ngspice devices are silent in transient, so the random jitter is an estimate. The model bench takes the DCO's
+impulse sensitivity from 24 charge kicks on a ring node in one transient, runs ``.noise`` at 24 bias points through
+the cycle and on the supply of the ring, and refers each source to phase noise. The detector's input-referred
+noise comes from ``.noise`` at its decision point. The model then tracks at 7.0 GHz for 8192 reference cycles
+with that noise injected from a fixed seed, and random jitter would be integrated from 1 to 125 MHz of its phase
+error. The budget at 7.0 GHz and tt (model bench, CI run of revision edbf902, whose DCO is this revision's) is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Thermal, L(1 MHz)
+     - Flicker, L(1 MHz)
+   * - Ring devices (inverters, band bank, restorers)
+     - -86.6 dBc/Hz
+     - -91.1 dBc/Hz
+   * - Current DAC
+     - -76.2 dBc/Hz
+     - -94.3 dBc/Hz
+   * - Bias generator
+     - -59.1 dBc/Hz
+     - -67.8 dBc/Hz
+   * - Total
+     - -58.5 dBc/Hz at 1 MHz, -79.0 dBc/Hz at 10 MHz
+     -
+   * - Detector, input-referred
+     - 0.007 ps rms
+     -
+
+``doc/figures/phase_noise.png`` shows the same budget over offset frequency. The bias generator's core runs at
+about 8 µA and its current reaches the ring through mirrors that multiply it about 270 times, so its noise
+dominates. At this level the phase walks about 10 ps a reference cycle, far beyond the 0.31 ps that low gear can
+correct, and the model loses lock at every corner. No random jitter and no low-gear bandwidth are therefore
+given for this revision (the noiseless model's limit cycle is 0.18 ps rms, which is not random jitter). With the
+bias and DAC diode noise removed, the model gives 0.85 ps and a low-gear bandwidth of 11.7 MHz; a 3.4 mA bias
+core gave 1.61 ps at tt and 1.43 ps at ff but lost lock at ss and slowed relock, so it was not taken.
+
+Doubled wire loads
+------------------
+
+Nothing analog is drawn on ASAP7, so every block bench and the model also run with the wire load on each local
+net doubled (0.3 fF), at the corner where the margin is worst. The figures are from the transistor schematics,
+CI run of revision 13edf3c unless named otherwise; the figures marked "run once" come from single bench runs at
+revision 1fa5404 with these circuits. The model relocks in 532 ns at ss with doubled wire loads (run once), over
+the 500 ns limit, and is listed as model_2w_ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - Corner
+     - Nominal
+     - Doubled
+     - Limit
+   * - DCO lowest frequency
+     - ss
+     - 3.547 GHz
+     - 3.544 GHz
+     - ≤ 4.0 GHz
+   * - DCO highest frequency
+     - ss
+     - 8.168 GHz
+     - 8.155 GHz
+     - ≥ 7.0 GHz
+   * - Band overlap
+     - ff
+     - 164.1 %
+     - 164.4 %
+     - ≥ 25 %
+   * - DCO fastest band, ss -40 °C
+     - ss
+     - 7.574 GHz
+     - 7.563 GHz
+     - ≥ 7.0 GHz
+   * - DCO start-up
+     - tt
+     - 19.55 ns
+     - 19.79 ns
+     - ≤ 64 ns
+   * - Prescaler errors and periods, 3.5 and 8.0 GHz
+     - ss
+     - 0, 20
+     - 0, 20
+     - 0, ≥ 16
+   * - Swallow counter mc delay
+     - ss
+     - 59.5 ps
+     - 83.6 ps
+     - ≤ 300 ps
+   * - Swallow counter and divider errors, sync errors
+     - ss
+     - 0, 0
+     - 0, 0
+     - 0
+   * - Divider duty cycle, low
+     - ff (doubled: ss)
+     - 47.59 %
+     - 47.65 % at ff, run once; 47.91 % at ss
+     - ≥ 40 %
+   * - Divider duty cycle, high
+     - ss
+     - 54.93 %
+     - 54.99 %
+     - ≤ 60 %
+   * - Detector sign errors
+     - ss
+     - 1 (pending)
+     - 1 at ss, run once; 0 at tt
+     - 0
+   * - Detector resolve time
+     - tt
+     - 66.95 ps
+     - 89.51 ps
+     - ≤ 500 ps
+   * - Front-end power
+     - ff
+     - 1.288 µW
+     - 1.565 µW
+     - ≤ 100 µW
+   * - Detector offset, no mismatch
+     - tt
+     - -0.41 ps
+     - -0.33 ps
+     -
+   * - Clock root rise and fall
+     - ss
+     - 25.44 / 22.92 ps
+     - 25.58 / 23.07 ps
+     - ≤ 30 ps
+   * - Clock root duty cycle
+     - ss
+     - 49.34 %
+     - 49.23 %
+     - 45 to 55 %
+   * - Output buffer power
+     - tt
+     - 0.1275 mW
+     - 0.1285 mW
+     - ≤ 0.5 mW
+   * - Reference buffer polarity
+     - ss
+     - correct
+     - correct
+     -
+   * - Relock, model
+     - tt
+     - 468 ns
+     - 440 ns
+     - ≤ 500 ns
+   * - Cold start, model
+     - tt
+     - 1808 ns
+     - 1872 ns
+     - ≤ 2000 ns
+
+The whole loop on transistors with every wire load doubled (``make loop-2w``, tt, revision 0f43d92, whose circuits
+are this revision's) locked at 428 ns with no drop through the second 20 ps step, settled the first step in
+120 ns and drew 2.18 mW (432 ns and 2.16 mW at nominal load, ``make loop`` at revision 37beb6c). Its last 32 cycles
+include gear 4, so it gives no DJ.
+
+Crossings
+---------
+
+Every block bench ran once outside CI at the crossings (``make crossings``): ss at -40 °C, ff at 125 °C and
+0.665 V, and passives at +15 % against ff and at -15 % against ss. Every block meets at ss -40 °C and at ff 125 °C
+and 0.665 V, and the loop bench meets every row at ff 125 °C and 0.665 V (lock 412 ns, DJ 1.09 ps, 2.35 mW). At ss
+-40 °C the loop locks in 376 ns without a drop, but its 16-cycle window leaves low gear, so it gives no DJ there.
+At ss with passives at -15 % the slowest DCO point is 4.515 GHz, above the 4.0 GHz limit, because the bias
+current follows its resistor (+21 %). The design notes list every crossing run.
+
+Detector offset
+---------------
+
+The pd_offset bench draws a threshold shift for every transistor of the detector from 32 fixed seeds (numpy's
+default generator, seeds 1 to 32) and bisects the lead at which the decision flips. The kit has no mismatch model,
+so we assume a Pelgrom coefficient of 1.2 mV·µm and scale it to the gate of one fin: the effective width 2·h_fin +
+t_fin is 70 nm in the kit's model cards, which gives σ = 1.2 mV·µm / √(0.070 µm × 0.020 µm) ≈ 32 mV for one fin. A
+device of n fins has n times the area, so σ = 32 mV / √n (11 mV for the 8-fin input pair). Untrimmed, the offset is
+σ 0.24 ps with a worst seed of 0.82 ps at tt.
 
 Calibration sequence
 --------------------
@@ -301,17 +485,24 @@ Known limits of this revision
 
 The loop deck has 568 transistors against a budget of 450: the swallow counter and prescaler are over their plans
 and the band drivers now sit inside the ring. The whole loop on transistors takes more than an hour of CPU at a
-corner, so CI runs the two runs that the specification allows in its place. At ff the bench stops in its limit-cycle run, where the Icarus shim of d_cosim reports a time reversal of about 1.3 ps once a reference cycle, so the loop rows have no figure at ff yet, although the settling run locks and the ten-cycle transistor runs pass there. The swallow counter takes a new
-B at the reload of the divider cycle's low half, so the logic stages one-ratio steps around that reload; a write
-that moves B by more than one stretches the changeover cycle by 4 DCO cycles. Everything not met or not built is
-listed in ``signoff/pending``.
+corner, so CI runs the two runs that the specification allows in its place. The DCO's bias generator sets its
+in-band noise (about -58 dBc/Hz at 1 MHz at tt, estimate), which is far above what the loop can track, so the
+model loses lock under injected noise and no random jitter or low-gear bandwidth is given. At ss with passives
+at -15 % the slowest DCO point is 4.5 GHz, above the 4.0 GHz limit, because the bias current follows its
+resistor. The swallow counter takes a new B at the reload of the divider cycle's low half, so the logic stages
+one-ratio steps around that reload; a write that moves B by more than one stretches the changeover cycle by 4 DCO
+cycles. Everything not met or not built is listed in ``signoff/pending``.
 
 Figures
 -------
 
-Both figures are generated and committed with their scripts. ``doc/figures/dco_tuning.png`` is drawn by
+The three figures are generated and committed with their scripts. ``doc/figures/dco_tuning.png`` is drawn by
 ``plots/dco_tuning.py`` from the CSV files of the dco bench at tt, ss and ff (transistor schematic).
 ``doc/figures/lock_transient.png`` is drawn by ``plots/lock_transient.py`` from the whole loop on transistors at
 tt (``make loop``, 200 reference cycles, revision 37beb6c, whose circuits and logic are those of this revision):
 the phase error at the detector, the gear and lock detect. The loop starts 10 ps late at band 26, takes a 20 ps
 reference step after four cycles, asserts lock at 432 ns, and keeps it through a second 20 ps step at 466 ns.
+``doc/figures/phase_noise.png`` is drawn by ``plots/phase_noise.py`` (``make figure-phase-noise``) from the model
+bench's noise budget at tt (CI run of revision edbf902): the free-running DCO's phase noise at 7.0 GHz by source,
+thermal and flicker, with the 1 to 125 MHz band shaded. It is an estimate from ``.noise`` and the impulse
+sensitivity.

@@ -68,23 +68,53 @@ Settling run aborts at ss and ff
    run's numerical spread of about three cycles when only the time grid changes.
 
 Time reversal in the Icarus shim at ff
-   With the settling run repaired, the ff limit-cycle run stops: the Icarus shim reports a time reversal of about
-   1.3 ps once a reference cycle, where ngspice rejects a step after the logic has moved on by more than one 1 ps
-   tick. At tt the late ten-cycle run shows the same report ten times without harm. It is open, so the loop has no
-   DJ or power figure at ff and the loop rows at ff stay pending. Run once outside CI on the ff jitter deck of the
-   CI run of d29020f: with the logic at a 10 ps tick (output delay 20 ps) the report is gone, but the window then
-   holds gears 4 and 5, so it is no limit cycle and the change was not taken.
+   The ff limit-cycle run stopped once a reference cycle with a time reversal of 1.24 ps, reported at the
+   instant the logic's codes came out. d_cosim posts an output at once only when the accepted step that found it
+   ended within the model's delay (1 ps). Otherwise it cuts the step back to the output, and ngspice sometimes
+   rejected the shorter step too and accepted a point behind the time Icarus had reached. At tt the same happened
+   in the late ten-cycle run, but by less than one tick ("XSPICE time is behind vtime", ten times). A small deck
+   with a logic whose outputs come 19 ps after its clock gave 41 reversals at a 1 ps delay and none at 2.5 or
+   3 ps. The d_cosim delay is now 3 ps, above the 2.86 ps step cap, so every output is posted at its own time plus
+   the delay and no step is cut. The logic's own output delay dropped from 19 to 17 ps, which keeps 20 ps from
+   clock to codes. A 10 ps logic tick had only hidden the report under the shim's one-tick tolerance, and its run
+   started 150 ps off because the sync release moved the divider by one DCO cycle. The shim's report goes to
+   stderr and can land behind a part line of ngspice's buffered output, so the bench now fails on an error report
+   anywhere in a line. Loop bench at ff (revision 4d15ae3): DJ 1.15 ps, 2.61 mW, lock at 388 ns, correction ratio
+   0.99, with no reversal or behind-vtime report at any corner.
 
 Loop bench CPU time
    The loop bench took about 45 CPU-minutes a corner. ngspice in batch mode ran every DCO deck with ``.measure``
    lines a second time after its control block, the frequency runs went on about 3 ns past their last measured
    edge, and the pre-run went on 12 ns past the divider's first edge. The control blocks now end in ``quit``, the
    frequency runs stop at their 21st edge (and run again in full when the DCO is slower than the bound), and the
-   pre-run stops at 26 ns. Fits, pre-run and ten-cycle figures are bit-identical at tt. The bench now takes 39
-   (tt) and 36 (ss) CPU-minutes; the rest is the three transistor runs at 568 devices and the 2.86 ps cap, about 7
-   CPU-seconds a nanosecond (3.7 Newton iterations a point). A 4 ps cap in the settling run saved 43 % of it but
-   moved the first error by 0.4 ps and the settled phase by 0.55 ps, so it was not taken. A start from a saved
-   state would save at most 8 ns a run, because Icarus restarts from reset and needs three logic clocks.
+   pre-run stops once the logic first changes the code. A 20 ns slice of the loop deck at tt (568 transistors,
+   1534 equations, ``.option acct``) takes 3.95 Newton iterations a point at the 2.86 ps cap with one rejected
+   point in 7095; device evaluation takes 91.5 % of the time, the matrix 5 % and d_cosim 0.15 %. The short
+   transistor runs now clock the logic's start-up sequence from an 800 MHz reference, which cuts 13 ns from each
+   (192 instead of 245 ns of transistor time a corner). A cap of 25 steps a cycle cut the iterations by 38 %, but
+   with gear the ring's frequency then followed the logic's breakpoints (1.4 MHz off at tt, a correction ratio of
+   1.71 at ss), so the cap stays at 50 steps. A 4 ps cap in the settling run moved the ss lock from 484 to 516 ns,
+   so it stays at 2 ps. Looser vntol and abstol saved 2.5 % of the iterations. The bench takes about 28
+   CPU-minutes a corner (tt and ss, revision 59ec25e), against 36 before; only fewer devices would cut it further.
+
+Settling run at ff stops at 22 ns
+   In the CI run of revision 13edf3c the settling run at ff stopped at 22.0 ns, where ngspice's time step
+   collapsed at the supply branch, so the loop bench gave no figure at ff. The same bench ran through at ff at
+   revision 4d15ae3, before the short runs' 800 MHz start-up clock (the settling run keeps the plain reference
+   clock but moves its release), and at revision edbf902 with the detector change that was not taken (lock at
+   364 ns, DJ 1.27 ps, agreement 0 %). The cause is not found yet; the rows at ff are listed.
+
+Model against transistors
+   The loop bench starts the model, fitted at the corner (the committed fit of the logic bench), from the settling
+   run's band, code, gear, frequency and first phase error, and steps it by 20 ps four cycles in. At revision
+   59ec25e the model settled in 92 ns against 100 ns at tt (8 %) and in 124 against 132 ns at ss (6 %). With the
+   model's DCO gain doubled on a copy it settled in 64 ns (36 %), so the row fails. The model's reference
+   generator now places a step up to 1 ns before an edge, because at ss its first divider edge came 168 ps early.
+
+Power-up start of the loop's DCO runs at ss -40 °C
+   At ss and -40 °C the loop bench's DCO decks find no operating point and start from power-up, and the bench
+   measured from 24 ns while the ring only starts at about 26 ns. Band 31 read 6.54 GHz against 7.10 GHz settled,
+   and the bench stopped ("7.0 GHz needs fine code 1283 in band 31"). Runs from power-up now measure from 32 ns.
 
 Gear hunting in the whole transistor loop
    In the whole loop on transistors at tt (``make loop``, 120 reference cycles) the loop settled the 20 ps step
@@ -197,6 +227,31 @@ Fastest band read before the supply settles
    measured and the bias is listed. A fixed 1.2 ns settling at every band would cost about 10 % more CPU. The
    model's surface carries the same kind of bias, 0.2 to 0.4 %.
 
+Noise budget
+   The model bench estimates the DCO's noise from the transistors: the ring's impulse sensitivity from 24 charge
+   kicks of 2 fC on one ring node in one transient, ``.noise`` at 24 bias points through the cycle (ring nodes
+   and vring held at the transient's voltages), and the current noise into a held vring referred to frequency
+   through the fitted Hz per LSB over the DAC's current per LSB. The detector's input-referred noise comes from
+   ``.noise`` at its decision point (0.007 ps, negligible). The model then runs 8192 tracking cycles at 7.0 GHz
+   with that noise injected from a fixed seed, with and without noise. ngspice devices are silent in transient,
+   so every figure is an estimate.
+
+Bias noise through the DAC mirror
+   At tt the DCO comes out at about -58 dBc/Hz at 1 MHz: the ring's own devices give -86.6 (thermal) and -91.1
+   dBc/Hz (flicker), the DAC -76 dBc/Hz, and the bias generator -59 dBc/Hz. The generator's core runs at about
+   8 µA and its current is mirrored about 270 times into the ring, and the noise relative to the current passes
+   every mirror unchanged. A budget that read the white part at 1 GHz, above the DAC gate line's pole near
+   200 MHz, first showed -65 dBc/Hz; it now reads at 125 MHz. At -58 dBc/Hz the phase walks about 10 ps a
+   reference cycle, far beyond low gear's 0.31 ps step, and the model loses lock at every corner, so neither random
+   jitter nor the low-gear bandwidth is given. Three attempts: the present bias (lost lock at tt, ss and ff); a
+   2 mA core mirrored 1:1 into a 2 mA diode, +4.4 mW (-78.4 dBc/Hz, lost lock at tt); a 3.4 mA core and diode,
+   every core device scaled 400 times, +7 mW (-79.8 dBc/Hz at tt, rj 1.61 ps at tt and 1.43 ps at ff, lost lock at
+   ss). The last one also stiffened the DAC gate line, which slowed the DCO's response to a code step (fine step
+   lag 46 against 36 ps) and moved relock to 532 ns at tt and 528 ns at ss, so it was not taken. With bias and DAC
+   diode noise removed the model gives -84 dBc/Hz, rj 0.85 ps and a low-gear bandwidth of 11.7 MHz, and holds lock
+   for 1 ms. A filter on the gate line needs nF, and more current can't buy the margin within 12 mW, so the next
+   step is a quieter topology, for example most of the ring's base current through a resistor from vdd.
+
 Prescaler
 ---------
 
@@ -241,6 +296,20 @@ Detector offset at every corner
    bench (bbpd_offset, tt), and the brackets are ±2.5 ps in 7 halvings, which test the same leads and end in the
    same 0.04 ps interval; a flip at the bracket's edge fails. The model's detector fit bisects ±4 ps in three
    halvings. Every detector figure is unchanged.
+
+Decision reversal at ss
+   The detector bench judged each decision 0.3 ns after the clock edge, but the logic samples it 2 ns later. At
+   ss, a div 1 ps late first latched "late" and then turned to "early" about 0.6 ns after the edge: div and divb
+   swing past their crossing while the sense amplifier still integrates, the discharging side is cut off near
+   0.29 V, and the other side wins slowly. The model's detector fit judged 0.7 ns after the edge, in the middle of
+   that flip, so with wire loads doubled at ss it saw neither output high. The bench, the offset bisection and
+   the fit now judge 0.1 ns before the logic samples, which shows a wrong sign at -1 ps at ss (listed under
+   bbpd_sign). Three attempts on the detector bench: wider latch NMOS (2 to 4 fins) left the error; the second
+   buffer stages at 4 fins as well left it; a 12-fin tail with both changes met the sign rows at tt, ss and ff
+   with nominal and doubled wire loads, with an offset of 0.66 ps at tt and a mismatch sigma of 0.22 ps (worst
+   seed 1.09 ps). In the whole CI run of that revision (edbf902) the divider bench, which carries the detector as
+   its load, collapsed at its start at ff, the ss settling run did not settle after its second step before the
+   last window, and the model's relock at ss reached 500 ns, so the detector keeps its earlier sizes for now.
 
 Divider
 -------
@@ -380,14 +449,72 @@ Unknown bits in Icarus
    Icarus 13 returns 1 for ``$isunknown`` of a concatenation even when every bit is known, so the models and
    benches test for unknown bits with an XOR reduction.
 
+Crossings and wire loads
+------------------------
+
+Crossings run once outside CI
+   Every block bench ran once at the crossings (``make crossings``, revision 0f43d92, schematic): ss at -40 °C,
+   ff at 125 °C and 0.665 V, passives at +15 % against ff and at -15 % against ss. Prescaler, swallow counter and
+   divider hold no scaled passive, so they ran at the first two only.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Crossing
+        - Figures
+      * - DCO
+        - ss -40 °C; ff 125 °C 0.665 V
+        - 3.34 to 7.57 GHz, overlap 286 %; 3.68 to 10.26 GHz, 164 %
+      * - DCO
+        - ss, passives -15 %
+        - band 0 fine 0 at 4.515 GHz, over the 4.0 GHz limit; 10.02 GHz at the top
+      * - DCO
+        - ff, passives +15 %
+        - 2.57 to 7.81 GHz, 170 % (longer runs, because band 31 had not settled in the bench's window)
+      * - DCO start-up
+        - the four crossings
+        - 35.5, 6.1, 30.0 and 8.2 ns
+      * - Prescaler, swallow counter, divider
+        - ss -40 °C; ff 125 °C 0.665 V
+        - 0 errors; 18 and 20 prescaler periods; mc delay 51.4 and 42.3 ps; duty 47.6 to 55.0 %
+      * - Detector, buffers
+        - the four crossings
+        - 0 sign errors, resolve 41 to 126 ps, clock root 11.6 to 19.9 ps
+      * - Loop bench
+        - ff 125 °C 0.665 V
+        - lock 412 ns, no drop, DJ 1.09 ps, 2.35 mW, no count, decision or sign error, correction ratio 1.08
+
+   At ss with passives at -15 % the bias current is 21 % above tt, because it is a threshold over the bias
+   resistor, and the bank's tuning ratio is smallest at the slow corner (2.22 against 2.79 at ff 125 °C). With
+   the resistor held at nominal the same point runs at 3.97 GHz. Transistor-only references in place of the
+   resistor (triode stacks) spread more (-24 to +28 % at best) than the resistor does, so the range at ss must
+   widen, or the band search must choose a bias range bit. The loop bench at ss -40 °C first stopped in its DCO
+   fit (see the power-up start above). Rerun at revision e3fd802 it locks at 376 ns with no drop, no count,
+   decision or sign error, a correction ratio of 1.00 and an agreement of 15.8 %, but its 16-cycle window leaves
+   low gear (13 of 16 decisions early), so it gives no DJ there; this is listed under ``crossings``.
+
+Prescaler mc setup
+   mc must settle 37.0 ps (tt), 45.5 ps (ss) and 29.5 ps (ff) before the rising pout edge at 8 GHz (``make
+   crossings-setup``, bisection to 1.4 ps, mc through the swallow counter's own output stage). A falling mc is the
+   slower case. Against the swallow counter's mc delay this leaves at least 395 ps of the 500 ps pout period. A
+   copy with mc tied low fails with 3 errors.
+
+Doubled wire loads
+   Every block margin was run with ``cwire`` doubled at its worst corner (rows ending in ``_2w``). No block misses.
+   divider_duty_low is worst at ff (47.65 % doubled) but its doubled-wire row runs at ss, where the divider
+   already runs for the other doubled-wire rows (47.91 %). The whole loop on transistors with every wire load
+   doubled (``make loop-2w``, tt, revision 0f43d92, 5385 s of CPU) locked at 428 ns with no drop through the second
+   step, settled the first step in 120 ns and drew 2.18 mW; its last 32 cycles include gear 4, so it gives no DJ.
+
 CPU time of the benches
 -----------------------
 
 User and system time of one ``signoff sim`` run on this machine, one ngspice thread a run, while other benches
 loaded it to between 4 and 8 of its 8 cores; the same deck varies by about ±30 % with the load. A whole
-``.ci/run`` on a clean clone of revision d29020f took 223 core-minutes (41 minutes on 8 cores, against 295 before
-this round), over the 180 that CI allows, because the loop bench alone takes more than 100 (``ci_cpu`` in
-``signoff/pending``).
+``.ci/run`` on a clean clone of revision edbf902 took 232 core-minutes (46 minutes on a loaded machine), over the
+180 that CI allows (``ci_cpu`` in ``signoff/pending``): the loop bench now runs to its end at ff, and the noise
+budget and the doubled-wire rows were added, while the loop bench's short runs became 20 % cheaper.
 
 .. list-table::
    :header-rows: 1
@@ -428,14 +555,18 @@ this round), over the 180 that CI allows, because the loop bench alone takes mor
      - 2.8 min
      -
      -
-   * - model (fits about 6, Icarus 0.3)
-     - 7 min (13 with wire loads doubled)
-     - 6.4 min
-     - 7.4 min
-   * - loop (fits 3, pre-run 3, ten-cycle pair 15.5, settling 6, step-cap slices 1, limit cycle 10)
-     - 39.0 min
-     - 35.8 min
-     - 34 min to the limit cycle, which stops
+   * - model (fits about 6, noise budget 1.3, Icarus 0.5)
+     - 8.1 min (7.3 more with wire loads doubled)
+     - 6.8 min
+     - 7.2 min
+   * - loop (fits 2.5, pre-run 1, ten-cycle pair 10, settling 4, step-cap slices 1.3, limit cycle 10)
+     - 28.3 min
+     - 27.9 min
+     - about 30 min (46 min on a machine loaded to 11)
+   * - crossing decks outside CI (prescaler mc setup; DCO bias at DC)
+     - about 7 min a corner; 10 s a cell
+     -
+     -
    * - logic, reset
      - 1.0 min, under 0.1 min
      -

@@ -26,7 +26,8 @@ First review
        two above low. Loss of lock needs a run of 24 in high gear, or the integrator in the guard band for a window.
      - Logic unit tests; loop bench settling run (20 ps step, then a second one after lock, ``loop.lock_drops``);
        model bench at every corner (±20 ps keeps lock, ±50 ps drops it once without lol, the 1 % step drops lock
-       and relocks without a band search). The 1 ms noisy run waits for the noise budget (pending under DR1-model).
+       and relocks without a band search). The 1 ms noisy run (``make model-noise-1ms``) with the tt noise budget sets
+       lol and never relocks, because the DCO's bias noise is far above the plan's (pending under DR1-model).
    * - DR2
      - With A ≠ 0 the count at the right frequency is 32B, not 8N. At N = 27 the search settles 12.5 % high and nine
        of thirteen ratios never lock.
@@ -78,23 +79,28 @@ First review
      - Blocker
      - Low-gear K_P = 0.5 LSB through the sigma-delta, and the bandwidth taken from the sampled-loop linearisation at
        the σ_PD of a noisy model run, never from a noiseless one.
-     - K_P = 0.5 LSB is checked by the logic unit tests. The bandwidth figure needs the model with injected noise
-       and is pending (row low_gear_bandwidth).
+     - K_P = 0.5 LSB is checked by the logic unit tests. The model bench injects the noise budget's oscillator and
+       detector noise from a fixed seed, prints the noiseless bandwidth, and gives ``model.bw_low_mhz`` only from a
+       noisy run that held lock. With the present bias noise the noisy run loses lock at every corner, so the row
+       is pending (low_gear_bandwidth, dco_bias_noise).
    * - DR9
      - The loop run could not settle before its window and would take 29 to 39 minutes a corner.
      - Major
      - The run starts in lock, steps 20 ps after 4 cycles, settles, asserts lock, then measures DJ and power; fcount
        stays out of the loop deck; 450 devices at most; minutes = 35.
-     - The deck's count (502 transistors, over the budget) and its timing (a 34 ns pre-run in 211 s at tt) are in
-       the design notes. The whole loop took 54 minutes of CPU at tt, so CI runs the specification's two runs at
-       every corner (the loop bench took 16 minutes at tt in CI, which its log records); ``make loop`` runs the
-       whole loop.
+     - The deck's count (568 transistors, over the budget) and a 20 ns slice timed with ``.option acct`` (3.95
+       Newton iterations a point, 91.5 % of the time in device evaluation) are in the design notes. A whole run
+       takes about 90 minutes of CPU at tt, so CI runs the specification's two runs at every corner, and each
+       figure names its run; ``make loop`` and ``make loop-2w`` run the whole loop. The design notes keep each
+       bench's CPU time.
    * - DR10
      - With ideal band capacitors and a resistor-set bias, the RC spread alone moves the ring by -24 % to +38 %, so
        the bank can't cover 4.0 to 7.0 GHz at both extremes.
      - Major
      - MOS band capacitors, a bias current within ±15 % over corners, and a bank tuning ratio near 2.7.
-     - DCO bench at every corner (``dco.fmin_ghz``, ``dco.fmax_ghz``, ``dco.overlap_pct``).
+     - DCO bench at every corner (``dco.fmin_ghz``, ``dco.fmax_ghz``, ``dco.overlap_pct``), and once outside CI at
+       the crossings (``make crossings``): met at ss -40 °C, ff 125 °C and ff with passives +15 %, missed at ss with
+       passives -15 % (4.515 GHz at band 0 fine 0), which is listed (``crossings``, ``dco_bias_spread``).
 
 Second review
 -------------
@@ -188,7 +194,9 @@ documents), with short decks where reading could not decide.
      - The DJ figure came from a ten-cycle run aimed 15 ps late, with every decision late, which is no limit cycle.
      - Major
      - DJ only over at least 16 locked low-gear cycles with decisions of both signs.
-     - Loop bench: DJ only from a 16-cycle low-gear limit cycle with decisions of both signs, and a 200-step slice bounding the step cap's error (``loop.dj_step_error_ps``).
+     - Loop bench: DJ only from a 16-cycle low-gear limit cycle with decisions of both signs, and a 200-step slice
+       bounding the step cap's error (``loop.dj_step_error_ps``), now at tt, ss and ff since the d_cosim delay of
+       3 ps ended the time reversal at ff.
    * - L6
      - A dead fine path passed the ten-cycle checks, because the correction figure could come from the preset's drift
        alone and the code-sign check read the logic's own code.
@@ -205,7 +213,9 @@ documents), with short decks where reading could not decide.
        spread at the loop deck's root load and reference source.
      - Major
      - Local gain fit, a fitted lag, the start from the transistor run's residual and the passive spread.
-     - Loop bench settling run: local gain, fitted lag, start from the transistor runs' residual, passive spread; it prints its start error and residual.
+     - Loop bench settling run: local gain, fitted lag, start from the transistor runs' residual, passive spread; it
+       prints its start error and residual. The model, started from the same phase and residual, settles within
+       20 % of it at every corner (``loop.agree_pct``).
    * - L9
      - The whole-loop figure and its plot came from an earlier run whose bench ended without a locked window.
      - Minor
@@ -299,4 +309,6 @@ The revised plan was read against the specification by arithmetic.
      - Changing the step cap inside a run acts as a frequency step of about 30 fine steps.
      - Major
      - One step cap for the whole run.
-     - Loop bench: one step cap (50 steps a cycle) for every run.
+     - Loop bench: one step cap (50 steps a cycle) for every run. A 25-step cap tried on the whole bench moved the
+       DCO by 1.4 MHz at tt and the correction ratio to 1.71 at ss, as this finding predicts, and was not taken
+       (design notes, loop bench CPU time).
