@@ -3,6 +3,9 @@ Design notes
 
 Each note is a failure met while building the loop, with its cause and the fix that went in. Figures name
 the run that made them; all are schematic (pre-layout) simulations in ngspice on the kit's transistor models.
+Revisions 59ec25e, 1fa5404, 4d15ae3, 0f43d92, e3fd802, 13edf3c and edbf902 were commits of a working branch whose
+history did not land; its work landed regrouped as fb990c4 to 8bb134d. A run named by one of them was made on that
+branch's tree at that commit.
 
 Closed loop
 -----------
@@ -98,11 +101,16 @@ Loop bench CPU time
    CPU-minutes a corner (tt and ss, revision 59ec25e), against 36 before; only fewer devices would cut it further.
 
 Settling run at ff stops at 22 ns
-   In the CI run of revision 13edf3c the settling run at ff stopped at 22.0 ns, where ngspice's time step
-   collapsed at the supply branch, so the loop bench gave no figure at ff. The same bench ran through at ff at
-   revision 4d15ae3, before the short runs' 800 MHz start-up clock (the settling run keeps the plain reference
-   clock but moves its release), and at revision edbf902 with the detector change that was not taken (lock at
-   364 ns, DJ 1.27 ps, agreement 0 %). The cause is not found yet; the rows at ff are listed.
+   In the CI run of revision 13edf3c, and again at 8bb134d, the settling run at ff stopped at 22.0 ns, where
+   ngspice's time step collapsed at the supply branch, so the loop bench gave no figure at ff. The run's last time
+   points show the cause. With its 2 ps cap, every time point and every bridge event (1 ps delays) sat on a 1 ps
+   grid, and so did the reference's corners (20 ps edges, 1.98 ns flats). After 125 steps at the cap the time
+   arrived 1e-21 s short of the corner at 22 ns. ngspice stepped that gap, then started after the corner from a
+   step of a tenth of it, and at 1e-22 s Newton no longer converged on the fF nodes of the front end. The same
+   deck ran through with a 1.9 ps cap, which divides neither the edges nor the flats, and every other small
+   change to the deck also let it pass, so the earlier passes at ff (4d15ae3, edbf902) were luck. The cap is now
+   1.9 ps. The settling decks of the CI run of 8bb134d rerun at 1.9 ps locked at 428 ns at tt (428 at 2 ps),
+   492 ns at ss (480) and 372 ns at ff, with no drop.
 
 Model against transistors
    The loop bench starts the model, fitted at the corner (the committed fit of the logic bench), from the settling

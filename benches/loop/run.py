@@ -857,9 +857,11 @@ def jitter_run(env, folder, band, fine, settled, start_state, release, timing):
 
 
 SYMMETRIC = {"div_at": 0.0, "divb_at": 0.0, "div_edge": 35e-12, "divb_edge": 35e-12}
-# The settling run's lock time moves by up to nine cycles when only the cap changes (396, 428 and 392 ns at tt and
-# 484 and 516 ns at ss for caps of 2, 3 and 4 ps), so the cap stays at 2 ps, where the lock time was first met.
-SETTLING_STEP = 2e-12
+# The cap divides neither the reference's 20 ps edges nor its 1.98 ns flats. With 2 ps every time point and every
+# bridge event (1 ps delays) sat on the reference's grid, and at ff the time once arrived 1e-21 s short of an edge's
+# corner: the steps after it were too short for Newton to converge, and the run stopped at 22 ns. The lock time
+# moves by a few cycles with the cap alone (tt 428 ns at 2 ps and at 1.9 ps, ss 480 and 492 ns).
+SETTLING_STEP = 1.9e-12
 
 
 def behavioural_deck(env, vvp, rising, stop, model, align, save, wrdata, second_step, shape=SYMMETRIC):
@@ -911,7 +913,7 @@ def behavioural_deck(env, vvp, rising, stop, model, align, save, wrdata, second_
         "rdividerb divb_source divb 1k",
         "rpout pout_source pout_n 1k",
         "cpout pout_n 0 {0.5f + cwire}",
-        f".tran 1p {stop:.4e} 0 {SETTLING_STEP:.0e}",
+        f".tran 1p {stop:.4e} 0 {SETTLING_STEP:.3e}",
         *capture(save, wrdata),
     ])
 
