@@ -124,6 +124,15 @@ Power-up start of the loop's DCO runs at ss -40 °C
    measured from 24 ns while the ring only starts at about 26 ns. Band 31 read 6.54 GHz against 7.10 GHz settled,
    and the bench stopped ("7.0 GHz needs fine code 1283 in band 31"). Runs from power-up now measure from 32 ns.
 
+Warm start of the loop's DCO runs at ff
+   At ff (-40 °C) every DCO run of the loop bench failed its operating point (singular matrix at the band bank's
+   capacitor nodes, source stepping and gmin stepping both failed) and ran from power-up, 40 ns of simulation
+   against 9.5 ns. The ff loop bench spent about 32 CPU-minutes in its DCO runs against about 6 at tt. The first
+   run from power-up now keeps its last state, and the later runs start every DCO node there. Until vring has
+   settled such a run reads 0.3 % slow (7.081 against 7.101 GHz in band 25 at 3 ns), and from 10 ns on it agrees
+   with the run from power-up within 0.01 % (6.57960 and 7.70832 GHz in bands 23 and 27, both starts), so warm
+   runs measure from 10 ns. Gmin stepping alone found the point in one band of five, so it is not used.
+
 Gear hunting in the whole transistor loop
    In the whole loop on transistors at tt (``make loop``, 120 reference cycles) the loop settled the 20 ps step
    and then moved between gears 3 and 4 from about 230 to 400 ns before it reached low gear, so lock came at

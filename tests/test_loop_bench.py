@@ -201,6 +201,34 @@ def test_dco_deck_ends_after_its_last_measured_edge():
     assert "rise=21 td=3.0000e-09" in run.dco_deck(ENV, 26, 512, "op", edges="e.data", lowest=7e9)
 
 
+def test_dco_deck_starts(tmp_path):
+    power_up = run.dco_deck(ENV, 26, 512, "power-up", keep=run.WARM_STATE)
+    assert dco_stop(power_up) == pytest.approx(40e-9) and " uic" in power_up and "td=3.2000e-08" in power_up
+    control = power_up.split(".control")[1].split(".endc")[0].split("\n")
+    assert "save v(clk_out)" not in control and control.index("linearize") < control.index(f"wrdata {run.WARM_STATE} all")
+    state = tmp_path / "state.data"
+    state.write_text(" time xdco.vring xdco.xring.n1#di ck1 band4_n vdd#branch\n 1e-9 0.5 0.1 0.2 0.7 -1e-3\n"
+                     " 4e-8 0.41 0.1 0.66 0.7 -1e-3\n")
+    ic = run.warm_ic(state)
+    assert ic.split("\n") == [".ic v(xdco.vring)=0.41", ".ic v(ck1)=0.66"]
+    warm = run.dco_deck(ENV, 26, 512, "warm", edges="e.data", warm=ic)
+    assert dco_stop(warm) == pytest.approx(18e-9) and " uic" in warm and ".ic v(xdco.vring)=0.41" in warm
+    assert "td=1.0000e-08" in warm and run.RING_KICK not in warm and "gminsteps" not in warm
+    assert run.lag_step_time("op") == pytest.approx(6e-9)
+    assert run.lag_step_time("warm") == pytest.approx(16e-9)
+    assert run.lag_step_time("power-up") == pytest.approx(38e-9)
+
+
+def test_warm_state_needs_the_dco(tmp_path):
+    state = tmp_path / "state.data"
+    state.write_text(" time ck1\n 4e-8 0.66\n")
+    with pytest.raises(RuntimeError, match="no node of the DCO"):
+        run.warm_ic(state)
+    state.write_text(" time xdco.vring ck1\n 4e-8 0.66\n")
+    with pytest.raises(RuntimeError, match="does not match"):
+        run.warm_ic(state)
+
+
 def test_measured_edges_need_both_measures():
     assert run.measured_edges("first = 3.0e-09\nlast = 5.9e-09\n") == (3.0e-9, 5.9e-9)
     assert run.measured_edges("first = 3.0e-09\n") is None

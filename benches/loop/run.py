@@ -226,18 +226,29 @@ LAG_STEP = 64  # one thermometer unit, so a single driver switches
 POWER_UP_SETTLED = 32e-9
 
 
+# a warm start (below) at ff reads 0.3 % slow until vring has settled, and within 0.01 % from 10 ns on
+WARM_SETTLED = 10e-9
+
+
+def settled_at(start):
+    """When a DCO run has left its start: a run from power-up waits for the bias, a warm start for vring."""
+    return {"power-up": POWER_UP_SETTLED, "warm": WARM_SETTLED}.get(start, 3e-9)
+
+
 def lag_step_time(start):
-    return 6e-9 if start == "op" else POWER_UP_SETTLED + 6e-9
+    return 6e-9 if start == "op" else settled_at(start) + 6e-9
 
 
 def dco_deck(env, band, fine, start, snapshot=None, method="trap", step_to=None, edges=None, steps=STEPS_PER_CYCLE,
-             lowest=None):
+             lowest=None, warm=None, keep=None):
     """The DCO alone, driven and loaded as in the loop deck. start: "op" kicks the ring from the operating point,
-    "power-up" starts every node at 0 V and waits for the bias start-up. step_to: the fine code after a step.
-    edges: a file for the output's waveform. steps: the step cap in steps a 7 GHz cycle. lowest: a frequency that
-    the DCO surely exceeds, so the run can end once the frequency measure has its last edge."""
+    "power-up" starts every node at 0 V and waits for the bias start-up, "warm" starts every DCO node where another
+    run ended (the .ic lines in warm). step_to: the fine code after a step. edges: a file for the output's waveform.
+    steps: the step cap in steps a 7 GHz cycle. lowest: a frequency that the DCO surely exceeds, so the run can end
+    once the frequency measure has its last edge. keep: a file for every node's waveform, for warm starts."""
     vdd = float(env["SIGNOFF_VDD"])
-    stop, measure_from = (9.5e-9, 3e-9) if start == "op" else (POWER_UP_SETTLED + 8e-9, POWER_UP_SETTLED)
+    measure_from = settled_at(start)
+    stop = measure_from + (6.5e-9 if start == "op" else 8e-9)
     if lowest:
         stop = min(stop, measure_from + (MEASURED_EDGES + 1) / lowest + 0.2e-9)
     step_at = lag_step_time(start)
@@ -254,7 +265,7 @@ def dco_deck(env, band, fine, start, snapshot=None, method="trap", step_to=None,
         lines.append(f"x{pin}_drv vdd 0 {pin} {pin}_n code_driver")
     pins = " ".join(f"{pin}_n" for pin in CODE_PINS)
     lines += [f"xdco vdd 0 en {pins} ck0 ck1 ck2 dco", "xoutbuf vdd 0 ck0 clk_out outbuf", "croot clk_out 0 {30f*cfac}",
-              "xload1 vdd 0 ck1 prescaler_input_copy", "xload2 vdd 0 ck2 prescaler_input_copy", RING_KICK]
+              "xload1 vdd 0 ck1 prescaler_input_copy", "xload2 vdd 0 ck2 prescaler_input_copy", warm if start == "warm" else RING_KICK]
     if method != "trap":
         lines.append(f".option method={method}")
     # source stepping alone finds the operating point in a tenth of the iterations
@@ -264,18 +275,34 @@ def dco_deck(env, band, fine, start, snapshot=None, method="trap", step_to=None,
               f".measure tran last when v(clk_out)={vdd / 2} rise={MEASURED_EDGES + 1} td={measure_from:.4e}"]
 
     # batch mode runs a deck with .measure lines once more after its control block: quit ends it there
-    if snapshot:
-        lines += [".control", "run", "linearize", "set wr_singlescale", "set wr_vecnames", f"wrdata {snapshot} all", "quit",
-                  ".endc"]
-    elif edges:
-        lines += [".control", "save v(clk_out)", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {edges} v(clk_out)",
-                  "quit", ".endc"]
+    control = [".control"] + ([] if snapshot or keep or not edges else ["save v(clk_out)"]) + ["run", "set wr_singlescale", "set wr_vecnames"]
+    if edges:
+        control.append(f"wrdata {edges} v(clk_out)")
+    if snapshot or keep:
+        control += ["linearize"] + [f"wrdata {path} all" for path in (snapshot, keep) if path]
+    if len(control) > 4:
+        lines += control + ["quit", ".endc"]
     return "\n".join(lines + [".end"])
 
 
+# At ff -40 C the operating point fails on the band bank's capacitors. The first such run starts from power-up and
+# keeps its last state, and the later ones start there, about five times faster.
+WARM_STATE = "dco_warm.data"
+
+
+def warm_ic(path):
+    """.ic lines that start the DCO deck's DCO, output buffer and loads where another DCO run ended."""
+    names, values = last_row(path)
+    places = {name: value for name, value in zip(names, values) if "#" not in name
+              and (name.startswith(("xdco.", "xoutbuf.", "xload1.", "xload2.")) or name in ("ck0", "ck1", "ck2", "clk_out"))}
+    if "xdco.vring" not in places:
+        raise RuntimeError(f"{path}: no node of the DCO")
+    return "\n".join(f".ic v({name})={value:.6g}" for name, value in places.items())
+
+
 def run_dco(env, band, fine, folder, tag, snapshot=None, method="trap", step_to=None, steps=STEPS_PER_CYCLE, lowest=None):
-    """One DCO run; the operating point fails now and then at ff, and the DCO then starts from power-up. Returns the
-    start, the log and the file of the output's waveform."""
+    """One DCO run from the operating point or, where that fails, from a warm state or power-up. Returns the start,
+    the log and the file of the output's waveform."""
     edges = None if snapshot else f"dco_{tag}.data"
     try:
         text = ngspice(dco_deck(env, band, fine, "op", snapshot, method, step_to, edges, steps, lowest), folder, f"dco_{tag}")
@@ -283,9 +310,12 @@ def run_dco(env, band, fine, folder, tag, snapshot=None, method="trap", step_to=
     except RuntimeError as error:
         if "op failed" not in str(error) and "operating point" not in str(error):
             raise
-        text = ngspice(dco_deck(env, band, fine, "power-up", snapshot, method, step_to, edges, steps, lowest), folder,
-                       f"dco_{tag}_power_up")
-        return "power-up", text, edges
+    warm = Path(folder) / WARM_STATE
+    if warm.is_file():
+        deck = dco_deck(env, band, fine, "warm", snapshot, method, step_to, edges, steps, lowest, warm=warm_ic(warm))
+        return "warm", ngspice(deck, folder, f"dco_{tag}_warm"), edges
+    deck = dco_deck(env, band, fine, "power-up", snapshot, method, step_to, edges, steps, lowest, keep=WARM_STATE)
+    return "power-up", ngspice(deck, folder, f"dco_{tag}_power_up"), edges
 
 
 def measured_edges(text):
@@ -314,13 +344,19 @@ def dco_frequency(env, band, fine, folder, tag, snapshot=None, method="trap", lo
     return frequency
 
 
-def snapshot_ic(path):
-    """.ic lines that start the loop deck's DCO where the DCO run ended."""
+def last_row(path):
+    """Column names and last row of a wrdata file."""
     table = Path(path).read_text().split("\n")
     names = table[0].split()
     values = [float(word) for word in table[-2].split()] if table[-1] == "" else [float(word) for word in table[-1].split()]
     if len(names) != len(values):
         raise RuntimeError(f"{path}: the last row does not match the header")
+    return names, values
+
+
+def snapshot_ic(path):
+    """.ic lines that start the loop deck's DCO where the DCO run ended."""
+    names, values = last_row(path)
     places = {}
     for name, value in zip(names, values):
         if "#" in name:
@@ -397,7 +433,7 @@ def step_error(env, band, fine, folder, fine_steps=200):
     for steps in (STEPS_PER_CYCLE, fine_steps):
         start, _, edges = run_dco(env, band, int(round(fine)), folder, f"slice_{steps}", method="gear", steps=steps)
         clock = waves.crossings(*waves.read_wrdata(Path(folder) / edges, ["clk_out"])["clk_out"], vdd / 2, "rise")
-        errors.append(loop.time_interval_error(clock[clock > (3e-9 if start == "op" else POWER_UP_SETTLED)]))
+        errors.append(loop.time_interval_error(clock[clock > settled_at(start)]))
     count = min(len(one) for one in errors)
     if count < 32:
         raise RuntimeError(f"only {count} DCO edges in the step-cap slice")
