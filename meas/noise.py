@@ -115,7 +115,9 @@ def group_of(vector):
 
 def split_sources(plot, low=1e6, high=1e9):
     """{source: (white A^2/Hz, flicker A^2)} of a noise spectrum at low and high. A device's vector
-    is its total; its _1overf generator is the flicker, and the rest of it at high the white part."""
+    is its total and its _1overf generator the flicker. The white part is the larger of the rest at low and at
+    high, because a source filtered between the two (a low-pass on a bias line) is still at its low-frequency
+    level where the band begins."""
     frequency = plot.get("frequency")
     if frequency is None or len(frequency) != 2:
         raise ValueError("a noise spectrum needs its two frequencies")
@@ -128,7 +130,7 @@ def split_sources(plot, low=1e6, high=1e9):
         if source is None or vector + "_1overf" not in plot:
             continue
         flicker = plot[vector + "_1overf"]
-        found[source][0] += max(values[1] ** 2 - flicker[1] ** 2, 0.0)
+        found[source][0] += max(values[0] ** 2 - flicker[0] ** 2, values[1] ** 2 - flicker[1] ** 2, 0.0)
         found[source][1] += flicker[0] ** 2 * low
         devices += 1
     if devices == 0:

@@ -178,15 +178,44 @@ def test_bandwidth_refuses_what_it_cannot_give():
 CASE = Path(__file__).parent / "cases/noise_spectrum.raw"
 
 
+def exactly(value):
+    """pytest.approx without its absolute tolerance of 1e-12, which would pass any of these A^2/Hz densities."""
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
 def test_split_sources_known_answer():
     plot = noise.read_raw(CASE)[-1]
     found = noise.split_sources(plot)
-    # white: total^2 - flicker^2 at 1 GHz; flicker: its 1/f generator^2 x 1 MHz
-    assert found["ring"][0] == pytest.approx(3e-12 ** 2 - 0.2e-12 ** 2)
-    assert found["ring"][1] == pytest.approx(4e-12 ** 2 * 1e6)
-    assert found["dac"][0] == pytest.approx(1e-24 - 1e-26)
-    assert found["dac"][1] == pytest.approx(1e-12 ** 2 * 1e6)
-    assert found["bias"] == pytest.approx((1e-24, 0.0))
+    # white: the larger of total^2 - flicker^2 at 1 MHz and at 1 GHz; flicker: its 1/f generator^2 x 1 MHz
+    assert found["ring"][0] == exactly(5e-12 ** 2 - 4e-12 ** 2)
+    assert found["ring"][1] == exactly(4e-12 ** 2 * 1e6)
+    # the DAC's white part falls threefold by 1 GHz, so it is read at 1 MHz
+    assert found["dac"][0] == exactly(2e-12 ** 2 - 1e-12 ** 2)
+    assert found["dac"][1] == exactly(1e-12 ** 2 * 1e6)
+    assert found["bias"] == exactly((1e-24, 0.0))
+
+
+def spectrum(low_total, high_total, low_flicker=0.0, high_flicker=0.0, name="onoise_r.xdco.xdac.rfilt"):
+    return {"frequency": np.array([1e6, 125e6]), name: np.array([low_total, high_total]),
+            name + "_1overf": np.array([low_flicker, high_flicker])}
+
+
+def test_split_sources_filtered_source_read_at_its_level_in_band():
+    # a resistor behind a 16 kHz low-pass: 1e-12 A/rtHz at 1 MHz, 125 times less at 125 MHz
+    found = noise.split_sources(spectrum(1e-12, 8e-15), high=125e6)
+    assert found["dac"][0] == exactly(1e-24)
+    assert found["ring"] == (0.0, 0.0)
+    assert found["bias"] == (0.0, 0.0)
+
+
+def test_split_sources_takes_the_larger_reading_in_either_order():
+    rising = noise.split_sources(spectrum(1e-12, 2e-12, name="onoise_n.xdco.xring.nmp0"), high=125e6)
+    falling = noise.split_sources(spectrum(2e-12, 1e-12, name="onoise_n.xdco.xring.nmp0"), high=125e6)
+    assert rising["ring"][0] == exactly(4e-24)
+    assert falling["ring"][0] == exactly(4e-24)
+    # flicker comes off at the frequency it is read at
+    flicker = noise.split_sources(spectrum(3e-12, 1e-12, 2e-12, 0.1e-12), high=125e6)
+    assert flicker["dac"] == exactly((9e-24 - 4e-24, 4e-24 * 1e6))
 
 
 def test_split_sources_refuses_garbled_input(tmp_path):

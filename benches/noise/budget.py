@@ -27,10 +27,10 @@ FIRST_KICK = 4.0e-9
 
 BIAS_POINTS = 24
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-# white from the density at the top frequency, flicker from the 1/f part at the bottom one
+# flicker from the 1/f part at the bottom frequency, white from the larger reading at either end
 NOISE_LOW, NOISE_HIGH = 1e6, 1e9
-# The DAC's gate line rolls the bias noise off above about 200 MHz, so the DCO's white part is read at the
-# top of the jitter band, where the loop still sees it.
+# The DCO is read at both ends of the jitter band: the DAC's gate line rolls the bias noise off above about
+# 200 MHz, and a filter on that line would roll it off inside the band.
 DCO_WHITE = 125e6
 
 
