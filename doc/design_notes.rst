@@ -258,7 +258,8 @@ Bias noise through the DAC mirror
    dBc/Hz (flicker), the DAC -76 dBc/Hz, and the bias generator -59 dBc/Hz. The generator's core runs at about
    8 µA and its current is mirrored about 270 times into the ring, and the noise relative to the current passes
    every mirror unchanged. A budget that read the white part at 1 GHz, above the DAC gate line's pole near
-   200 MHz, first showed -65 dBc/Hz; it now reads at 125 MHz. At -58 dBc/Hz the phase walks about 10 ps a
+   200 MHz, first showed -65 dBc/Hz; it then read at 125 MHz and now takes the larger of the readings at 1 and
+   125 MHz (see the gate-line filter below). At -58 dBc/Hz the phase walks about 10 ps a
    reference cycle, far beyond low gear's 0.31 ps step, and the model loses lock at every corner, so neither random
    jitter nor the low-gear bandwidth is given. Three attempts: the present bias (lost lock at tt, ss and ff); a
    2 mA core mirrored 1:1 into a 2 mA diode, +4.4 mW (-78.4 dBc/Hz, lost lock at tt); a 3.4 mA core and diode,
@@ -268,6 +269,57 @@ Bias noise through the DAC mirror
    diode noise removed the model gives -84 dBc/Hz, rj 0.85 ps and a low-gear bandwidth of 11.7 MHz, and holds lock
    for 1 ms. A filter on the gate line needs nF, and more current can't buy the margin within 12 mW, so the next
    step is a quieter topology, for example most of the ring's base current through a resistor from vdd.
+
+Gate-line filter (fourth attempt)
+   A low-pass between the DAC diode and the mirror gates removes the bias generator's and the diode's noise, but
+   the series resistor's own thermal noise takes their place. Above the corner it leaves 4kT/(ω²RC²) on the gate
+   line, and the mirror runs in weak inversion, where 1 mV moves the ring current by about 3 %. The noise at
+   1 MHz therefore falls only with the product of time constant and capacitance, not with the corner alone. We
+   reran the DCO ``.noise`` deck of the model bench runs at revision d513425 with an ideal resistor and
+   capacitor in the DAC, and injected each budget into the model's tracking run with that run's fit (8192 cycles,
+   seed 2026). These are estimates from the schematic and the model. At tt they give:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Filter
+        - Bias generator
+        - DAC with resistor
+        - DCO at 1 MHz
+        - Model tracking
+      * - none
+        - -58.6 dBc/Hz
+        - -76.0 dBc/Hz
+        - -58.0 dBc/Hz
+        - loses lock
+      * - 300 kΩ, 10 pF
+        - -84.8 dBc/Hz
+        - -69.2 dBc/Hz
+        - -69.0 dBc/Hz
+        - loses lock
+      * - 100 kΩ, 100 pF
+        - -94.7 dBc/Hz
+        - -82.8 dBc/Hz
+        - -80.7 dBc/Hz
+        - rj 1.43 ps
+      * - 30 kΩ, 1 nF
+        - -104.2 dBc/Hz
+        - -88.7 dBc/Hz
+        - -83.6 dBc/Hz
+        - rj 0.90 ps
+
+   At ss and ff the 10 pF budget (-70.7 and -67.8 dBc/Hz) loses lock as well, while 100 pF (-81.2 and
+   -80.2 dBc/Hz) holds it with rj 1.41 and 1.49 ps and 1 nF (-83.2 and -84.0 dBc/Hz) with 0.98 and 0.89 ps. With
+   100 pF the loop spends only 9 to 15 % of its cycles in low gear, and a millisecond at tt held lock (rj
+   1.47 ps). The floor near -84 dBc/Hz is the ring's own noise and that of the 11600-fin leg, which no gate
+   filter reaches. By its slew alone only the 10 pF filter fits the 64 ns start-up, and a transient with a
+   16-fin bypass timed from en still showed the gate line 33 mV above the diode when the bypass opened. The bias
+   core's 130 µA slews 100 pF by the diode's 0.23 V in about 180 ns, so the larger filters would need a start-up
+   boost that lands the line within 0.1 mV of the diode, or the residue decays with the filter's 10 µs. The
+   capacitor would also have to be metal. A PMOS capacitor leaks about 0.16 pA a fin at 25 °C (0.52 pA at
+   125 °C), and 10 pF of it behind 300 kΩ lowers the ring current by 30 % at tt and 36 % at ss. The filter was
+   not taken. Read at 125 MHz alone, as the budget did before, the 10 pF filter would have shown -127 dBc/Hz for
+   the bias generator and -83.4 dBc/Hz for the DCO, as good as the 1 nF filter.
 
 Prescaler
 ---------
