@@ -118,7 +118,7 @@ def test_second_step_source_swaps_to_a_later_copy():
     assert "bref ref_src 0 v = v(second_step) > 0.5 ? v(ref_second) : v(ref_first)" in text
     first = [float(word) for word in text.split("vref_first ref_first 0 pwl(")[1].split(")")[0].split()]
     second = [float(word) for word in text.split("vref_second ref_second 0 pwl(")[1].split(")")[0].split()]
-    assert second[2] - first[2] == pytest.approx(20e-12)
+    assert second[2] - first[2] == pytest.approx(20e-12 + run.CORNER_GAP)
     assert "{50*rfac}" in text
     assert "bref" not in run.source_lines(0.7, [2e-9], 10e-9)
 

@@ -60,8 +60,9 @@ def test_settling_that_never_ends_fails():
 def test_jitter_of_a_clean_and_a_modulated_clock():
     edges = 1e-9 + np.arange(64) / 7e9
     assert loop.jitter_pp(edges) < 1e-18
-    wobble = edges + 3e-12 * np.sin(2 * np.pi * np.arange(64) / 16)
-    assert loop.jitter_pp(wobble) == pytest.approx(6e-12, rel=0.05)
+    # even about the middle edge, so the fitted line stays the clock's own; the samples miss the peaks by pi/16
+    wobble = edges + 3e-12 * np.cos(2 * np.pi * (np.arange(64) - 31.5) / 16)
+    assert loop.jitter_pp(wobble) == pytest.approx(6e-12 * np.cos(np.pi / 16))
 
 
 def test_jitter_ignores_a_frequency_offset():
