@@ -110,7 +110,9 @@ Settling run at ff stops at 22 ns
    deck ran through with a 1.9 ps cap, which divides neither the edges nor the flats, and every other small
    change to the deck also let it pass, so the earlier passes at ff (4d15ae3, edbf902) were luck. The cap is now
    1.9 ps. The settling decks of the CI run of 8bb134d rerun at 1.9 ps locked at 428 ns at tt (428 at 2 ps),
-   492 ns at ss (480) and 372 ns at ff, with no drop.
+   492 ns at ss (480) and 372 ns at ff, with no drop. The whole loop bench at ff (revision 4962148, one
+   ``signoff sim`` run) then met every loop row: lock at 344 ns with no drop, DJ 1.40 ps over a 16-cycle limit
+   cycle, agreement 5.9 %, correction gain 0.96.
 
 Model against transistors
    The loop bench starts the model, fitted at the corner (the committed fit of the logic bench), from the settling
