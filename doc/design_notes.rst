@@ -406,17 +406,27 @@ Duty cycle below 40 % for an odd B
    mode_latch clocked on pout low and two NAND gates, and the duty cycle is 47.6 to 54.9 % at every corner.
 
 Divider bench time step at ff -40 °C
-   The 13-ratio bench's time step collapsed in the clock driver at ff, with trap at 50 steps a cycle and with gear
-   at 50 steps and the default trtol. It ran gear at 100 steps a cycle with two kit inverters as the clock driver,
-   10 to 12 CPU-minutes a corner. With the default trtol of 7 every run sat at its step limit, even across a clock
-   edge. The bench now runs gear with trtol=1 at 1/50.3 of the clock cycle from 50 ohm into a 4-fin inverter, with
-   the supplies ramped over 50 ps (a step on them stopped power-up at N = 16 and 17). It held at 1/49.7 and
-   1/50.3 at ff with no failure in 56 runs. The same step with the clock_driver leaf cell in place of the bench's
-   two transistors collapsed at the driver's input at ff, with 50 ohm and with 1 kohm, so the divider bench still
-   drives its clock with two bench transistors without junction geometry (listed). The swallow bench uses 40 ps
-   source edges, a 2.86 ps step (the counter's step inside the divider bench at N = 28) and runs of 21.5 ns, which
-   keep the swallowed cycle after the last period in the trace. The figures moved by at most 0.015 duty points,
-   0.64 ps of swallow_mc and 1.1 % of prescaler power.
+   The divider bench drives its clock from 50 ohm with 15 ps source edges through the clock_driver leaf cell. At the
+   bench's former step limit of 1/50.3 of the clock cycle the ff run stopped on a step collapse (near 1e-24 s)
+   reported at the driver's input, at N = 17 (354 ps) and N = 18 (46 ps, during power-up). This is not the collapse
+   of the loop bench: no time point came within a femtosecond of a source corner. The terminal voltages at every
+   model evaluation, logged on scratch copies of the deck, show the cause. On a step across a resolving latch of the
+   prescaler's ring (lc_latch), Newton's iterates ran off to hundreds of volts, the gate currents grew past 1e34 A
+   and the next solution was NaN. The kit's BSIM-CMG is compiled Verilog-A with no voltage limiting, so nothing
+   holds an iterate near the rails as the built-in models do. ngspice retries a rejected step from the last iterate,
+   and the compiled model reads its voltages from there, so every retry began from NaN and the step ran down to its
+   minimum. The node named in the message (clk_src) was only the first node of the matrix to hold a NaN.
+
+   Which step meets a resolving latch moves with rounding. The former bench transistors without junction geometry
+   ran through, but in the first 3 ns of the 13 ratios their run had 33 such run-offs (up to 37 V) that happened to
+   recover. The same two transistors with junction geometry stopped at N = 18 during power-up as a subcircuit
+   instance and ran through it as two top-level lines. At 1/75.3 of the cycle the whole ff run with clock_driver had
+   one mild excursion (0.83 V at the detector's input during power-up), and 1/100.3 had none in the first 3 ns. The
+   bench now steps at 1/75.3 with clock_driver and meets every divider row at tt, ss and ff, with and without
+   doubled wire loads. A corner takes 28 to 33 CPU-minutes for its two runs, against 23.5 at ff with the bench
+   transistors at 1/50.3. At ff the duty cycle moved by less than 0.01 points, mc_delay by at most 0.46 ps and skew
+   by at most 0.16 ps. The release lands on another pout phase at N = 20 to 28 with loads doubled
+   (sync_offset_cycles 3.64 against 2.65), because the prescaler's ring resolves its power-up state differently.
 
 Gates out of the levels
    The swallow counter's gates, the prescaler's clock split and output stage and the top's dummy load became leaf

@@ -18,11 +18,10 @@ divider: prescaler and swallow counter from a clock at N x 250 MHz, every ratio 
 vdd vdd 0 pwl(0 0 50p {vdd})
 vdd_dut vdd_dut 0 pwl(0 0 50p {vdd})
 
-* clk: 15 ps source edges through 50 ohm into a restorer-sized inverter, as in the prescaler bench
+* clk: 15 ps source edges through 50 ohm into the restorer's output stage, as in the prescaler bench
 vclk clk_pulse 0 pulse({vdd} 0 100p 15p 15p {tclk/2-15p} {tclk})
 rclk clk_pulse clk_src {50*rfac}
-Ndrive_n clk clk_src 0 0 nmos_lvt l=20n nfin=4 ; 4 fins: the DCO restorer's output stage
-Ndrive_p clk clk_src vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: the DCO restorer's output stage
+xdrive vdd 0 clk_src clk clock_driver ; the restorer's output stage
 cwire_clk clk 0 {cwire}
 
 * sync and code pins through the top's code drivers, which invert
@@ -53,11 +52,10 @@ xpout_drv vdd 0 pout pout_n pout_driver
 cpin_pout pout_n 0 0.5f
 
 * No operating point (uic): it does not converge at ff -40 C; sync holds the counters from t = 0.
-* Gear with trtol=1 and a step of at most 1/50.3 of the clock cycle, as in the prescaler bench.
-* With two kit inverters on clk, ngspice's step collapsed (near 1e-24 s) inside the first one at
-* ff -40 C at 1/50 or 1/50.3 of the cycle, with 15 or 40 ps source edges and with or without
-* trtol=1; they held at a hundredth, which took 1.6 times the CPU. The supplies ramp over 50 ps
-* because a step on them stopped the run the same way at power-up at N = 16 and 17.
+* Gear with trtol=1 and a step of at most 1/75.3 of the clock cycle. At 1/50.3 the Newton
+* iterates of a resolving prescaler latch ran off to hundreds of volts at ff -40 C, since the
+* kit's Verilog-A model has no voltage limiting, and the run stopped once they overflowed. The
+* supplies ramp over 50 ps because a step on them stopped the run at power-up at N = 16 and 17.
 .options method=gear trtol=1
 
 .control
@@ -68,7 +66,7 @@ foreach ratio 16 17 18 19 20 21 22 23 24 25 26 27 28
   alterparam count = 0
   reset
   let ratio_n = $ratio
-  let tstep = 4e-9/ratio_n/50.3
+  let tstep = 4e-9/ratio_n/75.3
   let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 7.2e-9
   tran $&tstep $&tstop uic
   wrdata divider_{$ratio}.txt v(clk) v(pout) v(sync) v(xdut.mc) v(div) v(divb)
@@ -78,7 +76,7 @@ foreach ratio 27
   alterparam count = 1
   reset
   let ratio_n = $ratio
-  let tstep = 4e-9/ratio_n/50.3
+  let tstep = 4e-9/ratio_n/75.3
   let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 19e-12 + 15.2e-9
   tran $&tstep $&tstop uic
   wrdata count_{$ratio}.txt v(clk) v(pout) v(sync) v(xdut.mc) v(div) v(divb)

@@ -55,7 +55,7 @@ xpout_drv vdd 0 pout pout_n pout_driver
 cpin_pout pout_n 0 0.5f
 
 * No operating point (uic): it does not converge at ff -40 C; sync holds the counters from t = 0.
-* Gear, with the step the counter gets inside the divider bench at N = 28 (about a fiftieth of 7 GHz).
+* Gear at 2.86 ps, about a fiftieth of the 7 GHz input period of the prescaler.
 * At 5.7 ps the step collapsed in the kit inverter or the output stage at ff.
 .options method=gear
 
