@@ -139,7 +139,7 @@ Performance
      - divider bench, transistors
    * - Detector resolve time
      - 67.0 ps
-     - 126.0 ps
+     - 59.0 ps
      - 40.6 ps
      - bbpd bench, transistors
    * - Detector offset, untrimmed, 32 seeds
@@ -154,18 +154,18 @@ Performance
      - outbuf bench, transistors
    * - Lock detect from preset codes (20 ps step after 4 cycles)
      - 428 ns
-     - 480 ns
-     - no figure (the settling run stopped, pending)
+     - 492 ns
+     - 344 ns
      - loop bench settling run, behavioural
    * - Low-gear DJ at 7.0 GHz, 16-cycle limit cycle, peak-to-peak
-     - 0.97 ps
      - 1.02 ps
-     - no figure (pending; 1.27 ps at revision edbf902)
+     - 1.16 ps
+     - 1.40 ps
      - loop bench, transistors
    * - Power at 7.0 GHz with the 30 fF root, analog blocks only
      - 2.16 mW
      - 1.77 mW
-     - no figure (2.61 mW at revision edbf902)
+     - 2.61 mW
      - loop bench, transistors
    * - Cold start, worst of 13 ratios
      - 1808 ns
@@ -178,9 +178,7 @@ Performance
      - 468 ns (18 to 19)
      - model bench, model
 
-The figures above come from one ``.ci/run`` on a clean clone of revision 13edf3c, in which the loop bench at ff
-stopped in its settling run; the ff figures in brackets come from the CI run of revision edbf902, whose detector
-was the one tried and not taken (see the design notes).
+The figures above come from one ``.ci/run`` on a clean clone of revision 030d319.
 
 The settling run replaces the DCO and divider by behavioural stand-ins fitted at the corner (local fine gain over
 ±16 codes, a code-to-frequency lag, the start residual that the transistor runs measured, and the transistor
@@ -197,7 +195,7 @@ impulse sensitivity from 24 charge kicks on a ring node in one transient, runs `
 the cycle and on the supply of the ring, and refers each source to phase noise. The detector's input-referred
 noise comes from ``.noise`` at its decision point. The model then tracks at 7.0 GHz for 8192 reference cycles
 with that noise injected from a fixed seed, and random jitter would be integrated from 1 to 125 MHz of its phase
-error. The budget at 7.0 GHz and tt (model bench, CI run of revision edbf902, whose DCO is this revision's) is:
+error. The budget at 7.0 GHz and tt (model bench, CI run of revision 030d319) is:
 
 .. list-table::
    :header-rows: 1
@@ -209,13 +207,13 @@ error. The budget at 7.0 GHz and tt (model bench, CI run of revision edbf902, wh
      - -86.6 dBc/Hz
      - -91.1 dBc/Hz
    * - Current DAC
-     - -76.2 dBc/Hz
+     - -76.0 dBc/Hz
      - -94.3 dBc/Hz
    * - Bias generator
-     - -59.1 dBc/Hz
+     - -58.6 dBc/Hz
      - -67.8 dBc/Hz
    * - Total
-     - -58.5 dBc/Hz at 1 MHz, -79.0 dBc/Hz at 10 MHz
+     - -58.0 dBc/Hz at 1 MHz, -78.5 dBc/Hz at 10 MHz
      -
    * - Detector, input-referred
      - 0.007 ps rms
@@ -227,15 +225,19 @@ dominates. At this level the phase walks about 10 ps a reference cycle, far beyo
 correct, and the model loses lock at every corner. No random jitter and no low-gear bandwidth are therefore
 given for this revision (the noiseless model's limit cycle is 0.18 ps rms, which is not random jitter). With the
 bias and DAC diode noise removed, the model gives 0.85 ps and a low-gear bandwidth of 11.7 MHz; a 3.4 mA bias
-core gave 1.61 ps at tt and 1.43 ps at ff but lost lock at ss and slowed relock, so it was not taken.
+core gave 1.61 ps at tt and 1.43 ps at ff but lost lock at ss and slowed relock, so it was not taken. An RC
+filter on the DAC's gate line small enough for the 64 ns start-up (300 kΩ, 10 pF) leaves -69 dBc/Hz from its own
+resistor, and the model still loses lock; 100 pF would hold lock (1.43 ps at tt, model what-if) but needs a metal
+capacitor and a start-up boost. The design notes record these four attempts.
 
 Doubled wire loads
 ------------------
 
 Nothing analog is drawn on ASAP7, so every block bench and the model also run with the wire load on each local
 net doubled (0.3 fF), at the corner where the margin is worst. The figures are from the transistor schematics,
-CI run of revision 13edf3c unless named otherwise; the figures marked "run once" come from single bench runs at
-revision 1fa5404 with these circuits. The model relocks in 532 ns at ss with doubled wire loads (run once), over
+CI run of revision 13edf3c unless named otherwise (a commit of the branch that landed regrouped, with these
+circuits; the CI run of 030d319 gave the same figures within 0.02 points of duty and 0.1 ps); the figures marked
+"run once" come from single bench runs at revision 1fa5404 with these circuits. The model relocks in 532 ns at ss with doubled wire loads (run once), over
 the 500 ns limit, and is listed as model_2w_ss.
 
 .. list-table::
@@ -503,6 +505,6 @@ tt (``make loop``, 200 reference cycles, revision 37beb6c, whose circuits and lo
 the phase error at the detector, the gear and lock detect. The loop starts 10 ps late at band 26, takes a 20 ps
 reference step after four cycles, asserts lock at 432 ns, and keeps it through a second 20 ps step at 466 ns.
 ``doc/figures/phase_noise.png`` is drawn by ``plots/phase_noise.py`` (``make figure-phase-noise``) from the model
-bench's noise budget at tt (CI run of revision edbf902): the free-running DCO's phase noise at 7.0 GHz by source,
+bench's noise budget at tt (CI run of revision 030d319): the free-running DCO's phase noise at 7.0 GHz by source,
 thermal and flicker, with the 1 to 125 MHz band shaded. It is an estimate from ``.noise`` and the impulse
 sensitivity.

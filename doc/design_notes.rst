@@ -592,7 +592,11 @@ CPU time of the benches
 -----------------------
 
 User and system time of one ``signoff sim`` run on this machine, one ngspice thread a run, while other benches
-loaded it to between 4 and 8 of its 8 cores; the same deck varies by about ±30 % with the load. A whole
+loaded it to between 4 and 8 of its 8 cores; the same deck varies by about ±30 % with the load. The CI run of
+revision 030d319 (clean clone, empty HOME) took 414 core-minutes and 65 minutes: with about 10 processes on the
+8 cores the loop bench took 53, 50 and 63 CPU-minutes at tt, ss and ff (its own count of ngspice and Icarus time)
+and the model bench 17 to 19 minutes a run, and the divider bench's wall time grew to 14 to 20 minutes a corner with its
+finer step. The table keeps the figures of the quieter runs. A whole
 ``.ci/run`` on a clean clone of revision edbf902 took 232 core-minutes (46 minutes on a loaded machine), over the
 180 that CI allows (``ci_cpu`` in ``signoff/pending``): the loop bench now runs to its end at ff, and the noise
 budget and the doubled-wire rows were added, while the loop bench's short runs became 20 % cheaper.
