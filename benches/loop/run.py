@@ -280,7 +280,7 @@ def dco_deck(env, band, fine, start, snapshot=None, method="trap", step_to=None,
         control.append(f"wrdata {edges} v(clk_out)")
     if snapshot or keep:
         control += ["linearize"] + [f"wrdata {path} all" for path in (snapshot, keep) if path]
-    if len(control) > 4:
+    if edges or snapshot or keep:
         lines += control + ["quit", ".endc"]
     return "\n".join(lines + [".end"])
 
