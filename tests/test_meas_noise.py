@@ -179,7 +179,7 @@ CASE = Path(__file__).parent / "cases/noise_spectrum.raw"
 
 
 def exactly(value):
-    """pytest.approx without its absolute tolerance of 1e-12, which would pass any of these A^2/Hz densities."""
+    """A relative tolerance of 1e-9 and none absolute: these A^2/Hz densities are sums of squares of exact inputs."""
     return pytest.approx(value, rel=1e-9, abs=0)
 
 
