@@ -588,6 +588,63 @@ Doubled wire loads
    doubled (``make loop-2w``, tt, revision 0f43d92, 5385 s of CPU) locked at 428 ns with no drop through the second
    step, settled the first step in 120 ns and drew 2.18 mW; its last 32 cycles include gear 4, so it gives no DJ.
 
+Budget for the relock and CPU round
+-----------------------------------
+
+Written before the round's first run. Relock is counted in reference cycles of 4 ns from the RATIO write. The
+stretch limit of 250 ns is 62.5 cycles, so the plan's 60 cycles would leave 4 %, which is too thin. We budget
+52 cycles (208 ns, 17 % inside) at every corner fit, through a band jump too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Relock step
+     - Cycles
+     - How
+   * - write to new A, B and code
+     - 2
+     - feed-forward in the write's cycle, lock cleared on the write
+   * - descent to the gear above low
+     - 16
+     - resume at the gear whose K_P is at least twice the expected residual (gear 2 after KCAL's first
+       refinement, gear 1 before it or after a jump), about 8 cycles a gear
+   * - two lock windows
+     - 32
+     - opened on entry to the gear above low, judged there and in low gear
+   * - count read-out and margin
+     - 2
+     - one cycle a count
+
+The cold start is budgeted at 360 cycles (1.44 µs, 28 % inside the 500-cycle timeout) at every corner: bias wait
+16, band search 5 counts (M = 16, 16, 16, 32, 32 with 2 settle cycles from the measured code lag and a one-cycle
+read-out) 126, neighbour count 35, KCAL from one M = 64 count and the chosen band's search count 67, sync 10,
+descent 60, lock 34, and 12 for one up-shift.
+
+CI is budgeted at 135 core-minutes on a quiet machine, which leaves 45 for the flow, the bring-up and the four
+faults. Every row stays at the corners and with the cycles judged as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Core-minutes, all corners
+   * - loop (one transistor run for limit cycle and both aimed runs, settling run that stops once decided)
+     - 48
+   * - model (four runs)
+     - 20
+   * - divider and swallow (eight runs)
+     - 20
+   * - prescaler (every input frequency)
+     - 12
+   * - dco, dco_startup, dco_band_step, dco_fastest
+     - 20
+   * - bbpd, bbpd_offset, outbuf, refbuf, pd_offset
+     - 8
+   * - logic, reset, netlists, unit tests
+     - 4
+   * - margin
+     - 3
+
 CPU time of the benches
 -----------------------
 
