@@ -312,3 +312,149 @@ The revised plan was read against the specification by arithmetic.
      - Loop bench: one step cap (50 steps a cycle) for every run. A 25-step cap tried on the whole bench moved the
        DCO by 1.4 MHz at tt and the correction ratio to 1.71 at ss, as this finding predicts, and was not taken
        (design notes, loop bench CPU time).
+
+Third review
+------------
+
+At the third landing the loop met every lock row at tt, ss and ff, but the model lost lock under the DCO's own
+noise and relock sat at 94 to 96 % of its limit. The DCO, the logic and the model were read again, with the
+reviewers' own decks and model cases, and a last reader went through the revised plan (Q1 to Q5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The bias core runs at 8.6 µA and every part of the ring's 2.4 mA is mirrored from it, so its relative
+       noise reaches the ring unchanged: -58 dBc/Hz at 1 MHz from 7 GHz, and the model loses lock at every corner.
+     - Blocker
+     - The base current through a resistor from vdd, the DAC adding only the fine range, a ring wide enough for
+       -91 dBc/Hz of its own, and a budget by source.
+     - Not built yet: rows random_jitter and low_gear_bandwidth and the 1 ms noisy run (pending under V1,
+       random_jitter, low_gear_bandwidth, dco_bias_noise and DR1-model).
+   * - V2
+     - One 4-fin device inside the bias core's resistor loop moves the ring current by about 40 % σ at the stated
+       threshold σ, more than the range margin, and no bench checks the DCO under mismatch.
+     - Major
+     - V1's topology takes the core out of the ring's path.
+     - Not built yet: a DCO mismatch bench over 16 seeds (pending under V2).
+   * - V3
+     - The fine DAC's units run in weak inversion, so a 64-fin unit has about 12 % σ (7.7 LSB) and some
+       thermometer carries are likely non-monotonic, which a bang-bang loop turns into a limit cycle.
+     - Major
+     - Stacked units sized for matching.
+     - Not built yet: DAC current at a held vring at every carry over 16 seeds (pending under V3).
+   * - V4
+     - The noise budget counts the ring's PMOS noise twice, through ph0 and as current into the held vring.
+     - Minor
+     - Count it once, or show the two parts are different noise.
+     - Not built yet (pending under V4).
+   * - V5
+     - Relock took 468, 480 and 468 ns against 500 (532 ns at ss with wire loads doubled). On 21 to 20 at tt the
+       descent lasted until cycle 80 with one up-shift and the two lock windows another 37 cycles, while the phase
+       was within 2 ps from cycle 57, because the loop resumed a gear too high.
+     - Major
+     - Lock windows open on entry to the gear above low, the resume gear comes from the expected residual, and
+       the counts are read out in two cycles.
+     - Model bench relock of all 24 one-ratio steps at every corner (rows relock and relock_fast).
+   * - V6
+     - A RATIO write during a band jump landed A and B for the newer N with the band and code of the older one,
+       then two lol and a band search followed (about 1.9 µs).
+     - Major
+     - The jump lands its planned N and the newer change starts from tracking.
+     - Unit bench tb_ratio_queue: writes at cycles 0 to 4 of a jump, two writes in one jump and one on the
+       landing cycle (failed on the old logic in every case but the landing cycle).
+   * - V7
+     - The gear after a band jump came from the size of the move, so a jump landing within about 23 fine steps
+       restarted high gear and spent the relock stepping down.
+     - Major
+     - The jump's own prediction error sets the resume gear.
+     - Model bench relock of all 24 steps at every corner, which prints each step's resume gear and expected
+       residual.
+   * - V8
+     - Lock stayed asserted two cycles after a RATIO write, with the divider still at the old N, and under
+       CTRL.hold while no window was judged.
+     - Minor
+     - Lock clears in the cycle of the write and while hold is set.
+     - Unit bench cases on the write and under hold (failed on the old logic).
+   * - V9
+     - LOCKCFG accepted 0 or 1 windows, an early tolerance of 8 or more and a count tolerance above 1, each of which
+       lets lock assert at a wrong frequency.
+     - Minor
+     - Such a write is refused, sets the sticky lockcfg_err flag and changes nothing.
+     - Unit bench tb_registers (failed on the old logic).
+   * - V10
+     - A RATIO write landing in the one-cycle SYNC state after a lock drop started a full calibration (about 1.8 µs).
+     - Minor
+     - It is taken as a ratio change.
+     - Unit bench tb_ratio_queue (failed on the old logic).
+   * - V11
+     - The worst cold start took 452 to 462 cycles against the 500-cycle timeout, and a 1 % step dropped lock in 36 to
+       39 cycles against 40.
+     - Major
+     - See Q5 for the cold start. Lock drops on a run of 35 equal decisions.
+     - Logic-bench case holding every cold start at every ratio and corner fit to 400 cycles; model-bench
+       frequency steps at every corner (drop cycles printed) and the logic-bench 1 % case at every fit and at a
+       0.5 MHz fine step, within 36 cycles.
+   * - V12
+     - A div 1 ps late first latches late and turns early about 0.6 ns after the edge at ss, because the sense
+       amplifier still integrates as its inputs cross.
+     - Major
+     - The third attempt (12-fin tail, 4-fin latch NMOS, second buffer stages) is taken up again.
+     - Not built yet: row bbpd_sign at ss (pending under bbpd_sign).
+   * - V13
+     - A clean-clone CI run took 265 core-minutes on a quiet 8-core machine and 414 on a loaded one, beyond what a
+       2-core machine finishes in CI's 120 minutes.
+     - Major
+     - Cheaper benches that check the same rows at the same corners, within 180 core-minutes.
+     - A timed ``.ci/run`` on a clean clone (design notes, CPU time of the benches).
+   * - V14
+     - Start-up, band search, KCAL, ratio change and band jump shared one 990-line sequencer.
+     - Minor
+     - One module a block.
+     - sequencer.sv, count_window.sv, band_search.sv, kcal_arithmetic.sv and ratio_change.sv, compared cycle by
+       cycle with the old logic on every logic-bench case before any behaviour changed.
+   * - V15
+     - The model bench's unknown-output check left out ratio_err.
+     - Minor
+     - Every output is checked.
+     - A planted undriven ratio_err on a copy of the RTL, which the unit test runner applies and which must count
+       unknown cycles.
+   * - Q1
+     - At a fine step of 0.48 MHz the run of 38 that drops lock needs 0.67 MHz, so a 20 ps step drops lock, and a
+       jump's prediction error becomes 50 to 60 codes.
+     - Blocker
+     - The gains of the gears and every threshold counted in fine codes scale with KCAL.
+     - Logic-bench 20 ps and 1 % cases at the committed fits and at a fit with a 0.5 MHz fine step.
+   * - Q2
+     - With the base current from a resistor the supply becomes an axis of range and noise (about 2.5 % of current
+       per 10 mV).
+     - Major
+     - The supply in the range budget and the crossings, a coarse range bit where the bank can't cover it, and
+       the supply noise as a budget entry.
+     - Not built yet (pending under Q2).
+   * - Q3
+     - In the gear above low a loop 1.8 to 4.7 % off slips cycles with both windows' early counts inside 8 ± 4 and
+       each count within ±1 (at B = 4 and 2.2 %, counts of 65 in both windows).
+     - Major
+     - The two windows' summed count must also be 32·B ± 1.
+     - Logic-bench cases at ±2.2 and ±4 % in the gear above low at the lowest and highest ratio.
+   * - Q4
+     - A change queued behind a band jump started from an unsettled code and resumed in KCAL's gear, with two
+       up-shifts.
+     - Major
+     - A change that starts before the previous one has locked resumes at the higher of its own gear and the
+       present gear.
+     - Unit bench tb_ratio_queue (failed on the old logic).
+   * - Q5
+     - The cold start's structure needed 421 cycles before any up-shift.
+     - Major
+     - A two-cycle read-out of each count, one settle cycle from the fitted code lag, and KCAL from one M = 64
+       rail count and the chosen band's search count, taken again at the first lock.
+     - Logic-bench case holding every cold start to 400 cycles at every fit; model bench cold start at every
+       corner.
