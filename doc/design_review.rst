@@ -381,7 +381,7 @@ reviewers' own decks and model cases, and a last reader went through the revised
        CTRL.hold while no window was judged.
      - Minor
      - Lock clears in the cycle of the write and while hold is set.
-     - Unit bench cases on the write and under hold (failed on the old logic).
+     - Unit bench tb_lock_report (three of its four cases failed on the old logic).
    * - V9
      - LOCKCFG accepted 0 or 1 windows, an early tolerance of 8 or more and a count tolerance above 1, each of which
        lets lock assert at a wrong frequency.
@@ -397,7 +397,8 @@ reviewers' own decks and model cases, and a last reader went through the revised
      - The worst cold start took 452 to 462 cycles against the 500-cycle timeout, and a 1 % step dropped lock in 36 to
        39 cycles against 40.
      - Major
-     - See Q5 for the cold start. Lock drops on a run of 35 equal decisions.
+     - See Q5 for the cold start. Once KCAL is known, the lock-holding gears' gains scale with it and lock drops
+       on a run of 35 equal decisions (38 before any KCAL).
      - Logic-bench case holding every cold start at every ratio and corner fit to 400 cycles; model-bench
        frequency steps at every corner (drop cycles printed) and the logic-bench 1 % case at every fit and at a
        0.5 MHz fine step, within 36 cycles.
@@ -443,7 +444,9 @@ reviewers' own decks and model cases, and a last reader went through the revised
        each count within ±1 (at B = 4 and 2.2 %, counts of 65 in both windows).
      - Major
      - The two windows' summed count must also be 32·B ± 1.
-     - Logic-bench cases at ±2.2 and ±4 % in the gear above low at the lowest and highest ratio.
+     - Unit bench cases pair_must_sum_to_32_B (failed on the old logic) and pair_judged_in_lock; logic-bench
+       cases at ±2.2 and ±4 % in the gear above low at N = 16 and 28, which fail on a copy without the count
+       checks; logic-bench noise cases at each corner's budget that count any lock held through a slip.
    * - Q4
      - A change queued behind a band jump started from an unsettled code and resumed in KCAL's gear, with two
        up-shifts.
