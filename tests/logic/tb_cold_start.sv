@@ -19,14 +19,14 @@ module tb_cold_start;
         if (dut.control.filter_load || dut.control.band != dut.control.band_next)
             last_code_change = $time / (2 * HALF);
         if (dut.control.count_boundary) begin
-            if (dut.control.phase == 2'd1) begin
+            if (dut.control.window.phase == 2'd1) begin
                 window_open = $time / (2 * HALF);
                 settles.push_back(window_open - last_code_change);
             end else begin
                 window_lengths.push_back($time / (2 * HALF) - window_open);
             end
         end
-        if (dut.control.phase == 2'd2 && (a != 2'd0 || !sync))
+        if (dut.control.window.phase == 2'd2 && (a != 2'd0 || !sync))
             a_not_zero++;
     end
 
@@ -110,8 +110,8 @@ module tb_cold_start;
         begin_case("count_at_the_exact_frequency");
         scale = 24 * REFERENCE * (period_zero - 16 * period_step);
         cold_start(24);
-        check(dut.control.entry_value[0] >= 4 * (4 * 24 - 1) && dut.control.entry_value[0] <= 4 * (4 * 24 + 1),
-              $sformatf("first count %0d at M = 16, expected 96 +- 1", dut.control.entry_value[0] / 4));
+        check(dut.control.search.entry_value[0] >= 4 * (4 * 24 - 1) && dut.control.search.entry_value[0] <= 4 * (4 * 24 + 1),
+              $sformatf("first count %0d at M = 16, expected 96 +- 1", dut.control.search.entry_value[0] / 4));
         scale = 1.0;
         end_case();
 

@@ -115,7 +115,7 @@ module tb_ratio;
         write_register(4'h1, 16'd17);
         @(posedge clk);
         #1;
-        check(state == 4'd2 && band == 5'd16 && dut.control.bit_index == 3'd4, "the search starts again at band 16");
+        check(state == 4'd2 && band == 5'd16 && dut.control.search.bit_index == 3'd4, "the search starts again at band 16");
         wait_lock(600);
         check(lock && 4 * b + a == 17 && frequency_error() * 16 * 17 < 1.0 && frequency_error() * 16 * 17 > -1.0,
               "lock at the written ratio");

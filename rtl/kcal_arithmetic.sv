@@ -1,0 +1,297 @@
+// KCAL and the arithmetic that follows from it. Two counts at M = 64 at fine 0 and
+// 1023 give KCAL; its reciprocal (fine steps per unit of N), the fine preset and the
+// band spacing follow, and a single step from lock to lock refines the reciprocal
+// from the integrator's settled change. Divisions run one at a time on a shared
+// divider, and the spacing is kept per unit of N because it grows with f.
+
+module kcal_arithmetic #(
+    parameter int RESET_RATIO = 28,
+    parameter int RESET_KCAL  = 28,
+    parameter int GUARD       = 32,
+    parameter int KCAL_MIN    = 8
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [5:0]  n,
+    input  logic [8:0]  count,
+    input  logic        low_take,
+    input  logic        high_take,
+    input  logic        preset_take,
+    input  logic        calibration_start,
+    input  logic        refine_request,
+    input  logic [17:0] refine_dividend_value,
+    input  logic [3:0]  refine_divisor_value,
+    input  logic        kcal_write,
+    input  logic [15:0] written,
+    input  logic [10:0] other_value,
+    input  logic [10:0] far_value,
+    input  logic [4:0]  far_distance,
+
+    output logic        too_small,
+    output logic        ready,
+    output logic        preset_good,
+    output logic [17:0] preset_value,
+    output logic [8:0]  kcal,
+    output logic [19:0] recip,
+    output logic [19:0] recip_here,
+    output logic [18:0] spacing_unit
+);
+
+    // Divisions
+    localparam logic [2:0] NO_JOB          = 3'd0;
+    localparam logic [2:0] RECIP_FROM_KCAL = 3'd1;
+    localparam logic [2:0] REFINE          = 3'd2;
+    localparam logic [2:0] KCAL_FROM_RECIP = 3'd3;
+    localparam logic [2:0] SPACING         = 3'd4;
+
+    localparam logic [5:0]  N_RESET     = RESET_RATIO;
+    localparam logic [8:0]  KCAL_RESET  = RESET_KCAL;
+    localparam logic [8:0]  KCAL_FLOOR  = KCAL_MIN;
+    localparam logic [19:0] RECIP_RESET = (1 << 22) / RESET_KCAL;
+    localparam logic [17:0] TOP         = 18'd262143;
+    localparam logic signed [26:0] GUARD_LOW  = GUARD * 256;
+    localparam logic signed [26:0] GUARD_HIGH = (1024 - GUARD) * 256;
+
+    // 65536 / N, for the spacing per unit of N
+    function automatic logic [12:0] inverse(input logic [5:0] ratio);
+        case (ratio)
+            6'd16:   inverse = 13'd4096;
+            6'd17:   inverse = 13'd3855;
+            6'd18:   inverse = 13'd3641;
+            6'd19:   inverse = 13'd3449;
+            6'd20:   inverse = 13'd3277;
+            6'd21:   inverse = 13'd3121;
+            6'd22:   inverse = 13'd2979;
+            6'd23:   inverse = 13'd2849;
+            6'd24:   inverse = 13'd2731;
+            6'd25:   inverse = 13'd2621;
+            6'd26:   inverse = 13'd2521;
+            6'd27:   inverse = 13'd2427;
+            default: inverse = 13'd2341;
+        endcase
+    endfunction
+
+    logic [8:0]  count_low, count_low_next, count_high, count_high_next;
+    logic [17:0] spacing_register, spacing_register_next;
+    logic [8:0]  kcal_next;
+    logic [19:0] recip_next;
+    logic [18:0] spacing_unit_next;
+    logic [5:0]  n_cal, n_cal_next;
+    logic [2:0]  job, job_next;
+    logic        spacing_stale, spacing_stale_next, unit_stale, unit_stale_next;
+    logic        recip_stale, recip_stale_next, kcal_stale, kcal_stale_next, refine, refine_next;
+    logic [17:0] refine_dividend, refine_dividend_next;
+    logic [3:0]  refine_divisor, refine_divisor_next;
+
+    logic        divide_start, divide_busy, divide_done, divide_overflow;
+    logic [22:0] divide_dividend;
+    logic [19:0] divide_divisor, divide_quotient;
+
+    divide #(.DIVIDEND(23), .DIVISOR(20), .QUOTIENT(20)) division (
+        .clk,
+        .rst_n,
+        .start    (divide_start),
+        .dividend (divide_dividend),
+        .divisor  (divide_divisor),
+        .busy     (divide_busy),
+        .done     (divide_done),
+        .overflow (divide_overflow),
+        .quotient (divide_quotient)
+    );
+
+    logic [10:0] target_64;
+    logic [28:0] preset_product;
+    logic [11:0] spacing_counts;
+    logic [31:0] spacing_product;
+    logic [17:0] spacing;
+    logic [30:0] unit_product;
+    logic [37:0] recip_product;
+    logic [9:0]  mid_twice;
+    logic [11:0] far_difference;
+    logic [22:0] far_dividend;
+    logic [19:0] far_divisor;
+    logic [31:0] far_spacing;
+
+    always_comb begin
+        target_64 = {1'b0, n, 4'b0000};
+
+        // Fine preset by interpolation between the two KCAL counts, 1/256 steps
+        preset_product = {20'd0, target_64[8:0] - count_low} * {9'd0, recip};
+        preset_value   = preset_product[28:22] != 7'd0 ? TOP : preset_product[21:4];
+        preset_good    = target_64[8:0] >= count_low && preset_value >= GUARD_LOW[17:0]
+                         && preset_value < GUARD_HIGH[17:0];
+
+        // Band spacing in fine steps (1/256) from the mid count and the other candidate
+        spacing_counts  = {other_value, 1'b0} > ({3'd0, count_low} + {3'd0, count_high}) ?
+                          {other_value, 1'b0} - ({3'd0, count_low} + {3'd0, count_high}) :
+                          ({3'd0, count_low} + {3'd0, count_high}) - {other_value, 1'b0};
+        spacing_product = {20'd0, spacing_counts} * {12'd0, recip};
+        spacing         = spacing_product[31:23] != 9'd0 ? TOP : spacing_product[22:5];
+
+        // Per unit of N (1/16 of a 1/256 step), since the spacing in fine steps grows with f
+        unit_product = {13'd0, spacing_register} * {18'd0, inverse(n_cal)};
+
+        // KCAL grows with the frequency, so its reciprocal is taken to the present N
+        recip_product = {18'd0, recip} * {32'd0, n_cal} * {25'd0, inverse(n)};
+
+        // Period-linear slope from the chosen band's mid count (twice, from the KCAL counts) to
+        // the farthest stored band: a spacing of c (c - c_far) / (c_far d) counts a band
+        mid_twice       = {1'b0, count_low} + {1'b0, count_high};
+        far_difference  = {2'd0, mid_twice} > {far_value, 1'b0} ? {2'd0, mid_twice} - {far_value, 1'b0}
+                                                                 : {far_value, 1'b0} - {2'd0, mid_twice};
+        far_dividend    = {3'd0, mid_twice} * {11'd0, far_difference};
+        far_divisor     = {9'd0, far_value} * {15'd0, far_distance};
+        far_spacing     = {12'd0, divide_quotient} * {12'd0, recip};
+
+        // A fine path that moves the count by less than KCAL_MIN can't calibrate
+        too_small = {1'b0, count} < {1'b0, count_low} + {1'b0, KCAL_FLOOR};
+        ready     = !recip_stale && !divide_busy && job == NO_JOB;
+    end
+
+    always_comb begin
+        count_low_next        = count_low;
+        count_high_next       = count_high;
+        kcal_next             = kcal;
+        recip_next            = recip;
+        spacing_register_next = spacing_register;
+        spacing_unit_next     = spacing_unit;
+        spacing_stale_next    = spacing_stale;
+        unit_stale_next       = unit_stale;
+        n_cal_next            = n_cal;
+        job_next              = job;
+        recip_stale_next      = recip_stale;
+        kcal_stale_next       = kcal_stale;
+        refine_next           = refine;
+        refine_dividend_next  = refine_dividend;
+        refine_divisor_next   = refine_divisor;
+
+        // Counts, the preset and the spacing
+        if (low_take)
+            count_low_next = count;
+        if (high_take) begin
+            count_high_next = count;
+            if (!too_small) begin
+                kcal_next        = count - count_low;
+                recip_stale_next = 1'b1;
+                refine_next      = 1'b0;
+            end
+        end
+        if (preset_take) begin
+            spacing_register_next = spacing;
+            n_cal_next            = n;
+            unit_stale_next       = 1'b1;
+            spacing_stale_next    = far_distance >= 5'd4;
+        end
+        if (refine_request) begin
+            refine_next          = 1'b1;
+            refine_dividend_next = refine_dividend_value;
+            refine_divisor_next  = refine_divisor_value;
+        end
+        if (calibration_start)
+            spacing_stale_next = 1'b0;
+
+        // The spacing per unit of N follows every new spacing
+        if (unit_stale) begin
+            spacing_unit_next = unit_product[30:12];
+            unit_stale_next   = 1'b0;
+        end
+
+        // Divisions, one at a time
+        if (divide_done) begin
+            job_next = NO_JOB;
+            case (job)
+                RECIP_FROM_KCAL: if (!divide_overflow) recip_next = divide_quotient;
+                REFINE: begin
+                    // Taken only within a quarter of the old value
+                    if (!divide_overflow && divide_quotient >= recip - {2'd0, recip[19:2]}
+                        && divide_quotient <= recip + {2'd0, recip[19:2]}) begin
+                        recip_next      = divide_quotient;
+                        kcal_stale_next = 1'b1;
+                        n_cal_next      = n;
+                    end
+                end
+                KCAL_FROM_RECIP: if (!divide_overflow) kcal_next = divide_quotient[8:0];
+                SPACING: begin
+                    // The quotient is four times the spacing in counts at M = 64, doubled
+                    if (!divide_overflow && far_spacing[31:25] == 7'd0) begin
+                        spacing_register_next = far_spacing[24:7];
+                        unit_stale_next       = 1'b1;
+                    end
+                end
+                default: ;
+            endcase
+        end
+        if (kcal_write) begin
+            kcal_next        = written[8:0] < KCAL_FLOOR ? KCAL_FLOOR : written[8:0];
+            recip_stale_next = 1'b1;
+            n_cal_next       = n;
+        end
+
+        divide_start    = 1'b0;
+        divide_dividend = 23'd4194304;
+        divide_divisor  = {11'd0, kcal_next};
+        if (job_next == NO_JOB && !divide_busy) begin
+            if (recip_stale_next) begin
+                divide_start     = 1'b1;
+                job_next         = RECIP_FROM_KCAL;
+                recip_stale_next = 1'b0;
+            end else if (kcal_stale_next) begin
+                divide_start    = 1'b1;
+                divide_divisor  = recip_next;
+                job_next        = KCAL_FROM_RECIP;
+                kcal_stale_next = 1'b0;
+            end else if (spacing_stale_next && !unit_stale_next) begin
+                divide_start       = 1'b1;
+                divide_dividend    = {far_dividend[21:0], 1'b0};
+                divide_divisor     = far_divisor;
+                job_next           = SPACING;
+                spacing_stale_next = 1'b0;
+            end else if (refine_next) begin
+                divide_start    = 1'b1;
+                divide_dividend = {5'd0, refine_dividend_next};
+                divide_divisor  = {16'd0, refine_divisor_next};
+                job_next        = REFINE;
+                refine_next     = 1'b0;
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count_low        <= '0;
+            count_high       <= '0;
+            kcal             <= KCAL_RESET;
+            recip            <= RECIP_RESET;
+            spacing_register <= '0;
+            spacing_unit     <= '0;
+            spacing_stale    <= 1'b0;
+            unit_stale       <= 1'b0;
+            n_cal            <= N_RESET;
+            recip_here       <= RECIP_RESET;
+            job              <= NO_JOB;
+            recip_stale      <= 1'b0;
+            kcal_stale       <= 1'b0;
+            refine           <= 1'b0;
+            refine_dividend  <= '0;
+            refine_divisor   <= '0;
+        end else begin
+            count_low        <= count_low_next;
+            count_high       <= count_high_next;
+            kcal             <= kcal_next;
+            recip            <= recip_next;
+            spacing_register <= spacing_register_next;
+            spacing_unit     <= spacing_unit_next;
+            spacing_stale    <= spacing_stale_next;
+            unit_stale       <= unit_stale_next;
+            n_cal            <= n_cal_next;
+            recip_here       <= recip_product[35:16];
+            job              <= job_next;
+            recip_stale      <= recip_stale_next;
+            kcal_stale       <= kcal_stale_next;
+            refine           <= refine_next;
+            refine_dividend  <= refine_dividend_next;
+            refine_divisor   <= refine_divisor_next;
+        end
+    end
+
+endmodule
