@@ -2,7 +2,8 @@
 // cycle: the new A and B load with the integrator moved by dN times the reciprocal
 // of KCAL, and the loop resumes at the gear that the expected residual asks for. A
 // move that would leave the guard band jumps instead, one stored band spacing a
-// cycle until the fine code is back near mid scale, and lands band, fine, A and B.
+// cycle until the fine code is back near mid scale, and lands band, fine, A and B
+// of the N it was planned for; a write during the jump waits for the landing.
 
 module ratio_change #(
     parameter int RESET_RATIO = 28,
@@ -22,6 +23,8 @@ module ratio_change #(
     input  logic        restart_request,
     input  logic        override,
     input  logic        lock,
+    input  logic        unsettled,
+    input  logic [2:0]  gear,
     input  logic [17:0] integrator,
     input  logic [4:0]  band,
     input  logic [5:0]  n,
@@ -59,6 +62,8 @@ module ratio_change #(
 
     logic        request_next;
     logic [5:0]  request_n, request_n_next;
+    logic [5:0]  jump_n, jump_n_next, target_n;
+    logic        jump_unsettled, jump_unsettled_next;
     logic signed [26:0] jump_value, jump_value_next;
     logic [4:0]  jump_band, jump_band_next;
     logic [17:0] jump_spacing, jump_spacing_next;
@@ -76,7 +81,7 @@ module ratio_change #(
     logic [15:0] move_whole;
     logic [35:0] residual_product;
     logic [15:0] twice_residual;
-    logic [2:0]  resume_gear, jump_gear;
+    logic [2:0]  resume_gear, jump_gear, start_gear, land_gear;
     logic signed [26:0] resume_margin, jump_distance;
     logic [24:0] spacing_at_request;
     logic [17:0] spacing_new;
@@ -129,7 +134,13 @@ module ratio_change #(
         // edge: a cycle of 19 (A = 3, B = 4), one of 29 or 31 (A = 1 or 3, B = 7), then
         // the new N. The divider edge after the short cycle comes five or six DCO cycles
         // early, so that decision is skipped.
-        staged = b[0] && request_n[5:2] == b + 4'd1 && !request_n[1];
+        target_n = jump_active ? jump_n : request_n;
+        staged   = b[0] && target_n[5:2] == b + 4'd1 && !target_n[1];
+
+        // A change that starts before the one before it has locked starts from a code that
+        // has not settled, so it keeps the present gear where that is the higher one
+        start_gear = unsettled && gear < resume_gear ? gear : resume_gear;
+        land_gear  = jump_unsettled && gear < jump_gear ? gear : jump_gear;
 
         integrator_change = $signed({2'b00, integrator}) - $signed({2'b00, origin});
         change_magnitude  = integrator_change < 20'sd0 ? -integrator_change : integrator_change;
@@ -140,6 +151,8 @@ module ratio_change #(
         request_next      = request || (ratio_write && tracking);
         request_n_next    = (ratio_write && tracking) ? ratio : request_n;
         jump_value_next   = jump_value;
+        jump_n_next       = jump_n;
+        jump_unsettled_next = jump_unsettled;
         jump_band_next    = jump_band;
         jump_spacing_next = jump_spacing;
         jump_resume_next  = jump_resume;
@@ -152,10 +165,10 @@ module ratio_change #(
         change_start    = 1'b0;
         change_jump     = 1'b0;
         land            = 1'b0;
-        n_value         = request_n;
-        a_value         = staged ? 2'd3 : request_n[1:0];
-        b_value         = staged ? b - 4'd1 : request_n[5:2];
-        gear_value      = resume_gear;
+        n_value         = target_n;
+        a_value         = staged ? 2'd3 : target_n[1:0];
+        b_value         = staged ? b - 4'd1 : target_n[5:2];
+        gear_value      = start_gear;
         shift_value     = move > 27'sd262143 ? 21'sd262143 : move < -27'sd262143 ? -21'sd262143 : move[20:0];
         load_value      = jump_value < 27'sd0 ? 18'd0 : jump_value > 27'sd262143 ? TOP : jump_value[17:0];
         offset_value    = half_kick;
@@ -185,6 +198,8 @@ module ratio_change #(
                     step_delta_next  = delta;
                 end else begin
                     change_jump       = 1'b1;
+                    jump_n_next       = request_n;
+                    jump_unsettled_next = unsettled;
                     jump_value_next   = landing;
                     jump_band_next    = band;
                     jump_spacing_next = spacing_new;
@@ -205,7 +220,7 @@ module ratio_change #(
                 jump_band_next  = jump_band - 5'd1;
             end else begin
                 land         = 1'b1;
-                gear_value   = jump_gear;
+                gear_value   = land_gear;
                 offset_value = jump_kick;
                 stage_next   = staged ? 2'd1 : 2'd0;
             end
@@ -239,6 +254,8 @@ module ratio_change #(
         if (!rst_n) begin
             request      <= 1'b0;
             request_n    <= N_RESET;
+            jump_n       <= N_RESET;
+            jump_unsettled <= 1'b0;
             jump_value   <= '0;
             jump_band    <= '0;
             jump_spacing <= '0;
@@ -251,6 +268,8 @@ module ratio_change #(
         end else begin
             request      <= request_next;
             request_n    <= request_n_next;
+            jump_n       <= jump_n_next;
+            jump_unsettled <= jump_unsettled_next;
             jump_value   <= jump_value_next;
             jump_band    <= jump_band_next;
             jump_spacing <= jump_spacing_next;

@@ -36,6 +36,7 @@ module sequencer #(
 
     // Loop
     input  logic [17:0]        integrator,
+    input  logic [2:0]         gear,
     input  logic               lock,
     input  logic               run_lost,
     input  logic               early,
@@ -110,6 +111,9 @@ module sequencer #(
     logic        locked_once, locked_once_next;
     logic        lock_previous;
     logic        start_calibration, timed_out;
+
+    // SYNC entered from tracking after a drop of lock or a band move, not from a calibration
+    logic        resync;
 
     // Count windows
     logic        window_open, window_close, window_idle, result;
@@ -226,7 +230,7 @@ module sequencer #(
         .rst_n,
         .ratio_write,
         .ratio,
-        .tracking        (state == TRACK || state == JUMP),
+        .tracking        (state == TRACK || state == JUMP || (state == SYNC && resync)),
         .change_take,
         .jump_active,
         .lock_rise,
@@ -236,6 +240,8 @@ module sequencer #(
         .restart_request (state == OFF || restart),
         .override,
         .lock,
+        .unsettled       (relock || !locked_once),
+        .gear,
         .integrator,
         .band,
         .n,
@@ -487,7 +493,7 @@ module sequencer #(
         endcase
 
         // A ratio written while calibrating starts the calibration again
-        if (ratio_write && state >= SEARCH && state <= SYNC) begin
+        if (ratio_write && state >= SEARCH && state <= SYNC && !(state == SYNC && resync)) begin
             start_calibration = 1'b1;
             timer_lock_next   = '0;
         end
@@ -580,6 +586,7 @@ module sequencer #(
             lol_in_row    <= 1'b0;
             locked_once   <= 1'b0;
             lock_previous <= 1'b0;
+            resync        <= 1'b0;
         end else begin
             state         <= state_next;
             bias_count    <= bias_count_next;
@@ -595,6 +602,7 @@ module sequencer #(
             lol_in_row    <= lol_in_row_next;
             locked_once   <= locked_once_next;
             lock_previous <= lock;
+            resync        <= state == TRACK;
         end
     end
 

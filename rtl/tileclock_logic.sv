@@ -183,6 +183,7 @@ module tileclock_logic #(
         .written,
         .start_gear,
         .integrator,
+        .gear,
         .lock,
         .run_lost,
         .early,
