@@ -241,14 +241,14 @@ module model_bench;
         previous_state = state;
     end
 
-    // Unknown outputs once the logic is out of reset
+    // Unknown outputs once the logic is out of reset: every output port of the logic
     int  unknown_cycles = 0;
     bit  out_of_reset = 1'b0;
 
     always @(posedge clk) begin
         #2;
-        if (out_of_reset && (^{dco_en, band, fine_t, fine_b, a, b, sync, lock, lol, cal_done, cal_fail, busy,
-                                gear, fine, state, reg_read_data}) === 1'bx)
+        if (out_of_reset && (^{dco_en, band, fine_t, fine_b, a, b, sync, lock, lol, cal_done, cal_fail, ratio_err,
+                                busy, gear, fine, state, reg_read_data}) === 1'bx)
             unknown_cycles++;
     end
 

@@ -41,6 +41,15 @@ else
     failed=$((failed + 1))
 fi
 
+# The model bench's unknown-output count must see a deliberately undriven output
+if bash benches/model/planted_unknown.sh; then
+    echo "PASS model_bench_counts_an_undriven_output"
+    passed=$((passed + 1))
+else
+    echo "FAIL model_bench_counts_an_undriven_output"
+    failed=$((failed + 1))
+fi
+
 echo "listed misses = ${misses:-0}"
 echo "cases = $((passed + failed))"
 echo "failures = $failed"
