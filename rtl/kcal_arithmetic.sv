@@ -34,7 +34,9 @@ module kcal_arithmetic #(
     output logic [8:0]  kcal,
     output logic [19:0] recip,
     output logic [19:0] recip_here,
-    output logic [18:0] spacing_unit
+    output logic [18:0] spacing_unit,
+    output logic        refined,
+    output logic        fitted
 );
 
     // Divisions
@@ -82,6 +84,7 @@ module kcal_arithmetic #(
     logic        recip_stale, recip_stale_next, kcal_stale, kcal_stale_next, refine, refine_next;
     logic [17:0] refine_dividend, refine_dividend_next;
     logic [3:0]  refine_divisor, refine_divisor_next;
+    logic        refined_next, fitted_next;
 
     logic        divide_start, divide_busy, divide_done, divide_overflow;
     logic [22:0] divide_dividend;
@@ -164,6 +167,8 @@ module kcal_arithmetic #(
         refine_next           = refine;
         refine_dividend_next  = refine_dividend;
         refine_divisor_next   = refine_divisor;
+        refined_next          = refined;
+        fitted_next           = fitted;
 
         // Counts, the preset and the spacing
         if (low_take)
@@ -174,6 +179,7 @@ module kcal_arithmetic #(
                 kcal_next        = count - count_low;
                 recip_stale_next = 1'b1;
                 refine_next      = 1'b0;
+                refined_next     = 1'b0;
             end
         end
         if (preset_take) begin
@@ -181,6 +187,7 @@ module kcal_arithmetic #(
             n_cal_next            = n;
             unit_stale_next       = 1'b1;
             spacing_stale_next    = far_distance >= 5'd4;
+            fitted_next           = 1'b0;
         end
         if (refine_request) begin
             refine_next          = 1'b1;
@@ -208,6 +215,7 @@ module kcal_arithmetic #(
                         recip_next      = divide_quotient;
                         kcal_stale_next = 1'b1;
                         n_cal_next      = n;
+                        refined_next    = 1'b1;
                     end
                 end
                 KCAL_FROM_RECIP: if (!divide_overflow) kcal_next = divide_quotient[8:0];
@@ -216,6 +224,7 @@ module kcal_arithmetic #(
                     if (!divide_overflow && far_spacing[31:25] == 7'd0) begin
                         spacing_register_next = far_spacing[24:7];
                         unit_stale_next       = 1'b1;
+                        fitted_next           = 1'b1;
                     end
                 end
                 default: ;
@@ -225,6 +234,7 @@ module kcal_arithmetic #(
             kcal_next        = written[8:0] < KCAL_FLOOR ? KCAL_FLOOR : written[8:0];
             recip_stale_next = 1'b1;
             n_cal_next       = n;
+            refined_next     = 1'b0;
         end
 
         divide_start    = 1'b0;
@@ -274,6 +284,8 @@ module kcal_arithmetic #(
             refine           <= 1'b0;
             refine_dividend  <= '0;
             refine_divisor   <= '0;
+            refined          <= 1'b0;
+            fitted           <= 1'b0;
         end else begin
             count_low        <= count_low_next;
             count_high       <= count_high_next;
@@ -291,6 +303,8 @@ module kcal_arithmetic #(
             refine           <= refine_next;
             refine_dividend  <= refine_dividend_next;
             refine_divisor   <= refine_divisor_next;
+            refined          <= refined_next;
+            fitted           <= fitted_next;
         end
     end
 

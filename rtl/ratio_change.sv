@@ -32,6 +32,8 @@ module ratio_change #(
     input  logic [19:0] recip,
     input  logic [19:0] recip_here,
     input  logic [18:0] spacing_unit,
+    input  logic        refined,
+    input  logic        fitted,
 
     output logic        request,
     output logic [1:0]  stage,
@@ -60,6 +62,20 @@ module ratio_change #(
     localparam logic signed [26:0] GUARD_LOW  = GUARD * 256;
     localparam logic signed [26:0] GUARD_HIGH = (1024 - GUARD) * 256;
 
+    // The lowest gear whose K_P (256, 64, 16, 4, 1 fine steps) is at least twice the residual
+    function automatic logic [2:0] gear_for(input logic [15:0] twice);
+        if (twice > 16'd64)
+            gear_for = 3'd0;
+        else if (twice > 16'd16)
+            gear_for = 3'd1;
+        else if (twice > 16'd4)
+            gear_for = 3'd2;
+        else if (twice > 16'd1)
+            gear_for = 3'd3;
+        else
+            gear_for = 3'd4;
+    endfunction
+
     logic        request_next;
     logic [5:0]  request_n, request_n_next;
     logic [5:0]  jump_n, jump_n_next, target_n;
@@ -67,7 +83,7 @@ module ratio_change #(
     logic signed [26:0] jump_value, jump_value_next;
     logic [4:0]  jump_band, jump_band_next;
     logic [17:0] jump_spacing, jump_spacing_next;
-    logic [2:0]  jump_resume, jump_resume_next;
+    logic [15:0] jump_twice, jump_twice_next;
     logic signed [26:0] jump_move, jump_move_next;
     logic        single_step, single_step_next;
     logic [1:0]  stage_next;
@@ -80,7 +96,9 @@ module ratio_change #(
     logic signed [20:0] half_kick, jump_kick;
     logic [15:0] move_whole;
     logic [35:0] residual_product;
-    logic [15:0] twice_residual;
+    logic [15:0] twice_residual, band_twice, jump_twice_step, net_twice, land_twice;
+    logic signed [26:0] net_change, net_magnitude;
+    logic [35:0] net_product;
     logic [2:0]  resume_gear, jump_gear, start_gear, land_gear;
     logic signed [26:0] resume_margin, jump_distance;
     logic [24:0] spacing_at_request;
@@ -105,27 +123,32 @@ module ratio_change #(
         jump_kick = -jump_move[21:1];
         move_whole     = move_magnitude[23:8];
 
-        // Resume at the gear whose K_P is at least twice the residual, a count of KCAL's
-        // share of the move
+        // Resume at the gear whose K_P is at least twice the expected residual. In the band
+        // that is KCAL's share of the move, a whole count of KCAL before its first refinement
+        // (or after a write of KCAL) and an eighth of one after it. A jump moves the code by the move less the band
+        // spacings it crosses, both in KCAL's units, so KCAL's share is that of the net
+        // change of the code; the error of the stored spacing adds for each band crossed, a
+        // quarter of a count at M = 64 from the period-linear fit or half a count from the
+        // neighbour's count alone.
         residual_product = {20'd0, move_whole} * {16'd0, recip};
-        twice_residual   = {1'b0, residual_product[35:21]};
-        if (twice_residual > 16'd64)
-            resume_gear = 3'd0;
-        else if (twice_residual > 16'd16)
-            resume_gear = 3'd1;
-        else if (twice_residual > 16'd4)
-            resume_gear = 3'd2;
-        else if (twice_residual > 16'd1)
-            resume_gear = 3'd3;
-        else
-            resume_gear = 3'd4;
+        twice_residual   = refined ? {4'd0, residual_product[35:24]} : {1'b0, residual_product[35:21]};
+        net_change       = jump_value - $signed({9'd0, origin});
+        net_magnitude    = net_change[26] ? -net_change : net_change;
+        net_product      = {20'd0, net_magnitude[23:8]} * {16'd0, recip};
+        net_twice        = refined ? {4'd0, net_product[35:24]} : {1'b0, net_product[35:21]};
+        land_twice       = net_twice + jump_twice < net_twice ? 16'hffff : net_twice + jump_twice;
+        band_twice       = fitted ? {9'd0, recip[19:13]} : {8'd0, recip[19:12]};
+        jump_twice_step  = jump_twice + band_twice < jump_twice ? 16'hffff : jump_twice + band_twice;
+        resume_gear      = gear_for(twice_residual);
 
         // A landing nearer a rail than the resume gear's K_P would clamp its steps
         // one-sided and walk the integrator into the rail, so it jumps instead
         resume_margin = 27'sd65536 >>> {resume_gear, 1'b0};
         in_band       = landing >= GUARD_LOW + resume_margin && landing < GUARD_HIGH - resume_margin;
         jump_distance = jump_value < $signed({9'd0, MID}) ? jump_value - GUARD_LOW : GUARD_HIGH - jump_value;
-        jump_gear     = jump_resume != 3'd0 ? jump_resume : jump_distance >= 27'sd65536 ? 3'd0 : 3'd1;
+        // High gear next to a rail would clamp its steps one-sided, so a landing within its
+        // K_P of the guard band takes gear 1
+        jump_gear     = gear_for(land_twice) != 3'd0 || jump_distance >= 27'sd65536 ? gear_for(land_twice) : 3'd1;
 
         // For an odd B the swallow counter reloads its low half one pout period after
         // this edge, so a B that loads here would stretch the present cycle by four DCO
@@ -155,7 +178,7 @@ module ratio_change #(
         jump_unsettled_next = jump_unsettled;
         jump_band_next    = jump_band;
         jump_spacing_next = jump_spacing;
-        jump_resume_next  = jump_resume;
+        jump_twice_next   = jump_twice;
         jump_move_next    = jump_move;
         single_step_next  = single_step;
         stage_next        = stage;
@@ -203,7 +226,8 @@ module ratio_change #(
                     jump_value_next   = landing;
                     jump_band_next    = band;
                     jump_spacing_next = spacing_new;
-                    jump_resume_next  = resume_gear;
+                    jump_twice_next   = '0;
+                    origin_next       = integrator;
                     jump_move_next    = move > 27'sd524287 ? 27'sd524287 : move < -27'sd524287 ? -27'sd524287 : move;
                     single_step_next  = 1'b0;
                 end
@@ -215,9 +239,11 @@ module ratio_change #(
             if (jump_value > $signed({9'd0, MID + {1'b0, jump_spacing[17:1]}}) && jump_band != 5'd31) begin
                 jump_value_next = jump_value - $signed({9'd0, jump_spacing});
                 jump_band_next  = jump_band + 5'd1;
+                jump_twice_next = jump_twice_step;
             end else if (jump_value < $signed({9'd0, MID - {1'b0, jump_spacing[17:1]}}) && jump_band != 5'd0) begin
                 jump_value_next = jump_value + $signed({9'd0, jump_spacing});
                 jump_band_next  = jump_band - 5'd1;
+                jump_twice_next = jump_twice_step;
             end else begin
                 land         = 1'b1;
                 gear_value   = land_gear;
@@ -259,7 +285,7 @@ module ratio_change #(
             jump_value   <= '0;
             jump_band    <= '0;
             jump_spacing <= '0;
-            jump_resume  <= '0;
+            jump_twice   <= '0;
             jump_move    <= '0;
             single_step  <= 1'b0;
             stage        <= 2'd0;
@@ -273,7 +299,7 @@ module ratio_change #(
             jump_value   <= jump_value_next;
             jump_band    <= jump_band_next;
             jump_spacing <= jump_spacing_next;
-            jump_resume  <= jump_resume_next;
+            jump_twice   <= jump_twice_next;
             jump_move    <= jump_move_next;
             single_step  <= single_step_next;
             stage        <= stage_next;

@@ -167,6 +167,7 @@ module sequencer #(
     logic [17:0] preset_value;
     logic [19:0] recip, recip_here;
     logic [18:0] spacing_unit;
+    logic        refined, fitted;
     logic        refine_request;
     logic [17:0] refine_dividend;
     logic [3:0]  refine_divisor;
@@ -200,7 +201,9 @@ module sequencer #(
         .kcal,
         .recip,
         .recip_here,
-        .spacing_unit
+        .spacing_unit,
+        .refined,
+        .fitted
     );
 
     assign preset_take = state == PRESET && arithmetic_ready && preset_good;
@@ -249,6 +252,8 @@ module sequencer #(
         .recip,
         .recip_here,
         .spacing_unit,
+        .refined,
+        .fitted,
         .request,
         .stage,
         .change_start,

@@ -241,6 +241,26 @@ module model_bench;
         previous_state = state;
     end
 
+    // Resume of a ratio change: the gear it resumes at, the integrator one cycle later and
+    // that integrator's distance from the code it locks at (fine steps)
+    bit  watch_resume = 1'b0, resume_pending = 1'b0;
+    int  resume_gear = -1;
+    real resume_code = 0.0, resume_residual = 0.0;
+
+    always @(posedge clk) begin
+        #2;
+        if (watch_resume) begin
+            if (resume_pending) begin
+                resume_code    = logic_core.integrator / 256.0;
+                resume_pending = 1'b0;
+            end
+            if (logic_core.gear_set && (state == 4'd8 || state == 4'd9)) begin
+                resume_gear    = logic_core.gear_set_value;
+                resume_pending = 1'b1;
+            end
+        end
+    end
+
     // Unknown outputs once the logic is out of reset: every output port of the logic
     int  unknown_cycles = 0;
     bit  out_of_reset = 1'b0;
@@ -558,6 +578,7 @@ module model_bench;
                 repeat (40) @(posedge clk);
             end
             start_counting();
+            watch_resume = 1'b1;
             write_register(RATIO, 16'(to));
             relock = write_time;
             wait_unlock(8, drop);
@@ -566,11 +587,15 @@ module model_bench;
                 return;
             end
             wait_lock(RELOCK_LIMIT, elapsed, relock);
+            watch_resume = 1'b0;
+            resume_residual = logic_core.integrator / 256.0 - resume_code;
             held = 1'b0;
             if (elapsed >= 0.0)
                 hold_lock(HOLD, held);
-            finish_case($sformatf("from=%0d to=%0d kcal_offset=%0d ns=%0s held=%0d up_shifts=%0d lol=%0d band_moves=%0d",
-                                  ratio, to, kcal_offset, number(elapsed), held, up_shifts, lol_count, band_moves));
+            finish_case($sformatf({"from=%0d to=%0d kcal_offset=%0d ns=%0s held=%0d up_shifts=%0d lol=%0d band_moves=%0d ",
+                                   "resume_gear=%0d residual_steps=%0.1f"},
+                                  ratio, to, kcal_offset, number(elapsed), held, up_shifts, lol_count, band_moves,
+                                  resume_gear, resume_residual));
             return;
         end
 
