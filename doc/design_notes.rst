@@ -518,6 +518,47 @@ Two up-shifts at the slow corner
    every gear (relock 636 ns at ss). Logic bench at the three fits: 43 cases, 0 failures; model at the committed
    fits: relock 468, 480 and 468 ns (21 to 20, 19 to 20, 18 to 19), cold start 1808, 1848 and 1764 ns.
 
+Ratio writes during a change
+   A RATIO write during a band jump took the new N into the landing, so A and B of the newer ratio landed with
+   the band and code predicted for the older one (4.2 % off, then lol). The jump now keeps the N it was planned
+   for, and the write waits in the queue until the landing. A write in the one SYNC cycle after a drop of lock
+   started a whole calibration, because SYNC lies inside the calibration's states; a SYNC entered from tracking
+   now queues it as a ratio change. A change that starts before the one before it has locked (during a relock or
+   the acquisition after a calibration) starts from a code that has not settled, so it keeps the present gear
+   where that is the higher one, and a jump applies this at its landing. The unit bench ``tb_ratio_queue`` writes
+   in each cycle of a five-cycle jump, twice in one jump, on the landing cycle, in the acquisition and in the SYNC
+   cycle; the logic before these changes failed 8 of its 11 cases.
+
+Resume gear
+   The loop resumes at the lowest gear whose K_P is at least twice the expected residual. In the band that is
+   KCAL's share of the move, a whole count before KCAL's first refinement (or after a KCAL write) and an eighth of
+   a count after it. After a jump it is KCAL's share of the net change of the code, which is the move less the
+   spacings crossed (both scale with KCAL), plus a quarter of a count at M = 64 for each band crossed when the
+   spacing comes from the period-linear fit, half a count when it comes from the neighbour's count alone. From a
+   fresh calibration the residuals were 0 to 9.5 fine steps in the band and 5 to 43 after a jump (model bench
+   relock cases at the committed fits). Half a count for the unrefined KCAL was tried first: gear 2 in the band
+   and gear 0 after the jumps at N = 16 to 18 on the ss fit, relock 532 ns there and two up-shifts in the logic
+   bench's KCAL +3 case at ff, so it was dropped. Gear 1 after a jump that lands within a step or two still
+   hunts: its limit cycle swings the phase by about ±40 ps, and the down-shift to gear 2 can start on a run of 12.
+
+Cold start in 400 cycles
+   The counting took 62 % of a cold start of 452 to 462 cycles. Three cuts bring the worst to 374, 384 and 372
+   cycles at the tt, ss and ff fits (logic bench, every ratio). The frequency counter keeps a free-running 12-bit
+   Gray count on pout that ref_logic samples through two flops, so a count is ready two cycles after its boundary
+   instead of four, for the lock windows too. A window opens one cycle after its codes change, since the fits give
+   at most 190 ps of band delay and a 94 ps time constant. KCAL comes from one M = 64 count at the fine rail on the
+   far side of the code that the chosen band's search count predicts, with that search count standing in for the
+   other rail; the first lock is an exact count (16 N at the locked code), so KCAL is taken again there from the
+   lock and the rail count, and the spacing follows. Its error is one count over the distance from the rail to the
+   lock code, which is at least half the range when the side is right (±10 % at N = 16, ±6 % at N = 28, as the two
+   counts gave before); on the ideal DCO of the unit benches it came within about one count. With the first search
+   count at M = 16 the relock reached 484, 488 and 476 ns, because the farthest stored count, from which the
+   spacing is fitted, was the coarsest, so the first count is now at M = 32. Tried and dropped: no spacing update
+   at the first lock (relock 564 ns at tt), and a divider with four quotient bits a cycle, which moved every
+   calibration a few cycles and with it the phase at which the relock cases write, so that the tt step 18 to 19
+   took 532 ns. The relock's worst step moves by tens of ns with such small shifts of timing, so its figure is a
+   sample, not a bound.
+
 Real-number model
 -----------------
 

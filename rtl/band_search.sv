@@ -1,8 +1,9 @@
 // Band search of a calibration. A binary search over the five band bits counts pout
-// at mid fine with A = 0 (M = 16 for the first three decisions, 32 for the last two)
-// and stores every count with its band as a value at M = 64. The band above the
-// result, or the result itself, is then counted once if it never was, and the band
-// whose count lies nearer the target is taken along with the farthest stored count.
+// at mid fine with A = 0 (M = 32 for the first decision, 16 for the next two, 32 for
+// the last two) and stores every count with its band as a value at M = 64. The band
+// above the result, or the result itself, is then counted once if it never was, and
+// the band whose count lies nearer the target is taken with its own count and the
+// farthest stored count.
 
 module band_search (
     input  logic        clk,
@@ -23,6 +24,9 @@ module band_search (
     output logic [6:0]  open_length,
     output logic        search_done,
     output logic        chosen,
+    output logic        chosen_top,
+    output logic        top,
+    output logic [10:0] mid_value,
     output logic [10:0] other_value,
     output logic [10:0] far_value,
     output logic [4:0]  far_distance
@@ -36,7 +40,8 @@ module band_search (
     logic [2:0]  entries, entries_next;
     logic        store;
     logic [10:0] store_value;
-    logic [10:0] other_value_next, far_value_next;
+    logic [10:0] other_value_next, far_value_next, mid_value_next;
+    logic        top_next;
     logic [4:0]  far_distance_next;
 
     // Lookup of a stored count
@@ -87,6 +92,9 @@ module band_search (
         entry_valid_next  = entry_valid;
         entries_next      = entries;
         other_value_next  = other_value;
+        mid_value_next    = mid_value;
+        top_next          = top;
+        chosen_top        = 1'b0;
         far_value_next    = far_value;
         far_distance_next = far_distance;
         store             = 1'b0;
@@ -127,11 +135,18 @@ module band_search (
                 if (found == 5'd31 || (lookup_low[11] && lookup_high[11])) begin
                     if (found == 5'd31 || distance_low <= distance_high) begin
                         other_value_next = found == 5'd31 ? lookup_below[10:0] : lookup_high[10:0];
+                        mid_value_next   = lookup_low[10:0];
                         band_value       = found;
                     end else begin
                         other_value_next = lookup_low[10:0];
+                        mid_value_next   = lookup_high[10:0];
                         band_value       = found + 5'd1;
                     end
+
+                    // The KCAL count goes to the fine rail on the far side of the code
+                    // that the mid count predicts, so the lock code lies far from it
+                    chosen_top = target_64 < mid_value_next;
+                    top_next   = chosen_top;
                     {far_distance_next, far_value_next} = farthest(band_value, entry_valid, entry_band, entry_value);
                     chosen      = 1'b1;
                     open_length = 7'd64;
@@ -163,6 +178,8 @@ module band_search (
             entry_valid  <= '0;
             entries      <= '0;
             other_value  <= '0;
+            mid_value    <= '0;
+            top          <= 1'b0;
             far_value    <= '0;
             far_distance <= '0;
             entry_band   <= '0;
@@ -173,6 +190,8 @@ module band_search (
             entry_valid  <= entry_valid_next;
             entries      <= entries_next;
             other_value  <= other_value_next;
+            mid_value    <= mid_value_next;
+            top          <= top_next;
             far_value    <= far_value_next;
             far_distance <= far_distance_next;
             if (store) begin

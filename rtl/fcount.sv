@@ -1,9 +1,10 @@
-// Frequency counter on pout. The ref_logic side marks window boundaries by
-// flipping a toggle; the pout side retimes the toggle through two flops, stores
-// the count of the window that closes and starts the next window at one, so
-// back-to-back windows share their boundary and count every pout edge once.
-// The stored count is static for a whole window, so it crosses back through a
-// plain two-flop synchroniser and is taken three cycles after the boundary.
+// Frequency counter on pout. A free-running counter on pout is kept in Gray code,
+// so that ref_logic can sample it through a two-flop synchroniser at any time and
+// read a value that is off by at most the edge in flight. A window's count is the
+// difference of the samples taken at its two boundary edges, so back-to-back
+// windows share their boundary and count every pout edge once, and the count is
+// ready two cycles after the boundary's edge. A window longer than the counter's
+// wrap at the highest pout reads as saturated.
 
 module fcount (
     input  logic       clk,
@@ -15,55 +16,62 @@ module fcount (
     output logic       count_valid
 );
 
-    // Boundaries on ref_logic
-    logic       toggle;
-    logic [3:0] pending;
+    // Counter on pout, binary and its Gray copy
+    logic [11:0] counter, counter_next, gray;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            toggle  <= 1'b0;
-            pending <= '0;
-        end else begin
-            toggle  <= toggle ^ boundary;
-            pending <= {pending[2:0], boundary};
-        end
-    end
-
-    // Counter on pout, saturating so that it stops toggling between windows
-    logic [2:0] toggle_retimed;
-    logic [8:0] counter, held;
+    assign counter_next = counter + 12'd1;
 
     always_ff @(posedge pout or negedge pout_rst_n) begin
         if (!pout_rst_n) begin
-            toggle_retimed <= '0;
-            counter        <= '0;
-            held           <= '0;
+            counter <= '0;
+            gray    <= '0;
         end else begin
-            toggle_retimed <= {toggle_retimed[1:0], toggle};
-            if (toggle_retimed[2] != toggle_retimed[1]) begin
-                held    <= counter;
-                counter <= 9'd1;
-            end else if (counter != 9'd511) begin
-                counter <= counter + 9'd1;
+            counter <= counter_next;
+            gray    <= counter_next ^ (counter_next >> 1);
+        end
+    end
+
+    // Samples on ref_logic
+    logic [11:0] gray_meta, gray_sync, sample, mark, difference;
+    logic [1:0]  pending;
+    logic [8:0]  elapsed, held;
+
+    always_comb begin
+        sample[11] = gray_sync[11];
+        for (int i = 10; i >= 0; i--)
+            sample[i] = sample[i + 1] ^ gray_sync[i];
+        difference = sample - mark;
+    end
+
+    // 4096 pout edges take more than 511 reference cycles below 2 GHz, so a window
+    // of 511 cycles or more has saturated whatever the counter shows
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+            pending   <= '0;
+            mark      <= '0;
+            elapsed   <= '0;
+            held      <= '0;
+        end else begin
+            gray_meta <= gray;
+            gray_sync <= gray_meta;
+            pending   <= {pending[0], boundary};
+            if (pending[0])
+                elapsed <= 9'd1;
+            else if (elapsed != 9'd511)
+                elapsed <= elapsed + 9'd1;
+            if (pending[1]) begin
+                mark <= sample;
+                held <= count;
             end
         end
     end
 
-    // Result back on ref_logic. The store comes at most three pout periods after
-    // the boundary, so the first flop samples it two cycles later (safe down to
-    // pout = 0.375 GHz) and the result is read after the third edge.
-    logic [8:0] held_meta;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            held_meta <= '0;
-            count     <= '0;
-        end else begin
-            held_meta <= held;
-            count     <= held_meta;
-        end
-    end
-
-    assign count_valid = pending[3];
+    // The sample of the boundary's edge reaches gray_sync one cycle after it
+    logic saturated;
+    assign saturated   = elapsed == 9'd511 || difference > 12'd511;
+    assign count       = pending[1] ? (saturated ? 9'd511 : difference[8:0]) : held;
+    assign count_valid = pending[1];
 
 endmodule

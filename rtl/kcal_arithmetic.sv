@@ -1,8 +1,10 @@
-// KCAL and the arithmetic that follows from it. Two counts at M = 64 at fine 0 and
-// 1023 give KCAL; its reciprocal (fine steps per unit of N), the fine preset and the
-// band spacing follow, and a single step from lock to lock refines the reciprocal
-// from the integrator's settled change. Divisions run one at a time on a shared
-// divider, and the spacing is kept per unit of N because it grows with f.
+// KCAL and the arithmetic that follows from it. One count at M = 64 at a fine rail
+// and the chosen band's count from the search at mid fine give a first KCAL, its
+// reciprocal (fine steps per unit of N), the fine preset and the band spacing. The
+// first lock is an exact count (16 N at the locked code), so there KCAL is taken again
+// from the lock and the rail count alone, and the spacing follows it; a single step
+// from lock to lock refines the reciprocal from the integrator's settled change.
+// Divisions run one at a time on a shared divider.
 
 module kcal_arithmetic #(
     parameter int RESET_RATIO = 28,
@@ -14,8 +16,11 @@ module kcal_arithmetic #(
     input  logic        rst_n,
     input  logic [5:0]  n,
     input  logic [8:0]  count,
-    input  logic        low_take,
-    input  logic        high_take,
+    input  logic        measure_take,
+    input  logic        top,
+    input  logic [10:0] mid_value,
+    input  logic        lock_fit,
+    input  logic [17:0] integrator,
     input  logic        preset_take,
     input  logic        calibration_start,
     input  logic        refine_request,
@@ -45,6 +50,7 @@ module kcal_arithmetic #(
     localparam logic [2:0] REFINE          = 3'd2;
     localparam logic [2:0] KCAL_FROM_RECIP = 3'd3;
     localparam logic [2:0] SPACING         = 3'd4;
+    localparam logic [2:0] LOCK_POINT      = 3'd5;
 
     localparam logic [5:0]  N_RESET     = RESET_RATIO;
     localparam logic [8:0]  KCAL_RESET  = RESET_KCAL;
@@ -85,6 +91,9 @@ module kcal_arithmetic #(
     logic [17:0] refine_dividend, refine_dividend_next;
     logic [3:0]  refine_divisor, refine_divisor_next;
     logic        refined_next, fitted_next;
+    logic        refit, refit_next, respace, respace_next, fit_pending, fit_pending_next;
+    logic [8:0]  measured, measured_next;
+    logic        measured_top, measured_top_next;
 
     logic        divide_start, divide_busy, divide_done, divide_overflow;
     logic [22:0] divide_dividend;
@@ -114,11 +123,16 @@ module kcal_arithmetic #(
     logic [22:0] far_dividend;
     logic [19:0] far_divisor;
     logic [31:0] far_spacing;
+    logic [12:0] other_rail;
+    logic [8:0]  other_clamped;
+    logic [9:0]  rail_span, fit_counts, other_fitted;
+    logic [17:0] fit_distance;
+    logic        fit_usable;
 
     always_comb begin
         target_64 = {1'b0, n, 4'b0000};
 
-        // Fine preset by interpolation between the two KCAL counts, 1/256 steps
+        // Fine preset by interpolation between the two rail counts, 1/256 steps
         preset_product = {20'd0, target_64[8:0] - count_low} * {9'd0, recip};
         preset_value   = preset_product[28:22] != 7'd0 ? TOP : preset_product[21:4];
         preset_good    = target_64[8:0] >= count_low && preset_value >= GUARD_LOW[17:0]
@@ -137,7 +151,7 @@ module kcal_arithmetic #(
         // KCAL grows with the frequency, so its reciprocal is taken to the present N
         recip_product = {18'd0, recip} * {32'd0, n_cal} * {25'd0, inverse(n)};
 
-        // Period-linear slope from the chosen band's mid count (twice, from the KCAL counts) to
+        // Period-linear slope from the chosen band's mid count (twice, from the rail counts) to
         // the farthest stored band: a spacing of c (c - c_far) / (c_far d) counts a band
         mid_twice       = {1'b0, count_low} + {1'b0, count_high};
         far_difference  = {2'd0, mid_twice} > {far_value, 1'b0} ? {2'd0, mid_twice} - {far_value, 1'b0}
@@ -146,8 +160,19 @@ module kcal_arithmetic #(
         far_divisor     = {9'd0, far_value} * {15'd0, far_distance};
         far_spacing     = {12'd0, divide_quotient} * {12'd0, recip};
 
-        // A fine path that moves the count by less than KCAL_MIN can't calibrate
-        too_small = {1'b0, count} < {1'b0, count_low} + {1'b0, KCAL_FLOOR};
+        // The rail count and the mid count (twice, less the rail count) stand for the two
+        // rail counts. A fine path that moves the count by less than KCAL_MIN can't calibrate.
+        other_rail    = {1'b0, mid_value, 1'b0} - {4'd0, count};
+        other_clamped = other_rail[12] ? 9'd0 : other_rail[11:9] != 3'd0 ? 9'd511 : other_rail[8:0];
+        rail_span     = top ? {1'b0, count} - {1'b0, other_clamped} : {1'b0, other_clamped} - {1'b0, count};
+        too_small     = rail_span[9] || rail_span < {1'b0, KCAL_FLOOR};
+
+        // From the lock: the code's distance from the rail that was counted and the count's
+        // distance from 16 N, both positive when the lock lies inside the band
+        fit_distance = measured_top ? 18'd261888 - integrator : integrator;
+        fit_counts   = measured_top ? {1'b0, measured} - {1'b0, target_64[8:0]} : {1'b0, target_64[8:0]} - {1'b0, measured};
+        fit_usable   = !fit_counts[9] && fit_counts >= {1'b0, KCAL_FLOOR} / 10'd2 && fit_distance >= 18'd32768
+                       && (measured_top ? integrator <= 18'd261888 : 1'b1);
         ready     = !recip_stale && !divide_busy && job == NO_JOB;
     end
 
@@ -169,19 +194,30 @@ module kcal_arithmetic #(
         refine_divisor_next   = refine_divisor;
         refined_next          = refined;
         fitted_next           = fitted;
+        refit_next            = refit;
+        respace_next          = respace;
+        fit_pending_next      = fit_pending;
+        other_fitted          = '0;
+        measured_next         = measured;
+        measured_top_next     = measured_top;
 
         // Counts, the preset and the spacing
-        if (low_take)
-            count_low_next = count;
-        if (high_take) begin
-            count_high_next = count;
+        if (measure_take) begin
+            count_low_next    = top ? other_clamped : count;
+            count_high_next   = top ? count : other_clamped;
+            measured_next     = count;
+            measured_top_next = top;
             if (!too_small) begin
-                kcal_next        = count - count_low;
+                kcal_next        = rail_span[8:0];
                 recip_stale_next = 1'b1;
                 refine_next      = 1'b0;
                 refined_next     = 1'b0;
+                refit_next       = 1'b0;
+                fit_pending_next = 1'b0;
             end
         end
+        if (lock_fit && fit_usable)
+            refit_next = 1'b1;
         if (preset_take) begin
             spacing_register_next = spacing;
             n_cal_next            = n;
@@ -194,8 +230,21 @@ module kcal_arithmetic #(
             refine_dividend_next = refine_dividend_value;
             refine_divisor_next  = refine_divisor_value;
         end
-        if (calibration_start)
+        if (calibration_start) begin
             spacing_stale_next = 1'b0;
+            refit_next         = 1'b0;
+            fit_pending_next   = 1'b0;
+            respace_next       = 1'b0;
+        end
+
+        // After a KCAL from the lock the other rail count follows it, then the spacing
+        if (respace) begin
+            spacing_register_next = spacing;
+            unit_stale_next       = 1'b1;
+            spacing_stale_next    = far_distance >= 5'd4;
+            fitted_next           = 1'b0;
+            respace_next          = 1'b0;
+        end
 
         // The spacing per unit of N follows every new spacing
         if (unit_stale) begin
@@ -218,7 +267,32 @@ module kcal_arithmetic #(
                         refined_next    = 1'b1;
                     end
                 end
-                KCAL_FROM_RECIP: if (!divide_overflow) kcal_next = divide_quotient[8:0];
+                KCAL_FROM_RECIP: begin
+                    if (!divide_overflow)
+                        kcal_next = divide_quotient[8:0];
+                    if (fit_pending) begin
+                        fit_pending_next = 1'b0;
+                        other_fitted     = measured_top ? {1'b0, measured} - {1'b0, divide_quotient[8:0]}
+                                                        : {1'b0, measured} + {1'b0, divide_quotient[8:0]};
+                        if (!other_fitted[9]) begin
+                            if (measured_top)
+                                count_low_next = other_fitted[8:0];
+                            else
+                                count_high_next = other_fitted[8:0];
+                            respace_next = 1'b1;
+                        end
+                    end
+                end
+                // Taken only within a factor of two of the first KCAL
+                LOCK_POINT: begin
+                    if (!divide_overflow && divide_quotient >= {1'b0, recip[19:1]} && divide_quotient[19] == 1'b0
+                        && divide_quotient <= {recip[18:0], 1'b0}) begin
+                        recip_next       = divide_quotient;
+                        kcal_stale_next  = 1'b1;
+                        fit_pending_next = 1'b1;
+                        n_cal_next       = n;
+                    end
+                end
                 SPACING: begin
                     // The quotient is four times the spacing in counts at M = 64, doubled
                     if (!divide_overflow && far_spacing[31:25] == 7'd0) begin
@@ -256,6 +330,12 @@ module kcal_arithmetic #(
                 divide_divisor     = far_divisor;
                 job_next           = SPACING;
                 spacing_stale_next = 1'b0;
+            end else if (refit_next) begin
+                divide_start    = 1'b1;
+                divide_dividend = {1'b0, fit_distance, 4'd0};
+                divide_divisor  = {10'd0, fit_counts};
+                job_next        = LOCK_POINT;
+                refit_next      = 1'b0;
             end else if (refine_next) begin
                 divide_start    = 1'b1;
                 divide_dividend = {5'd0, refine_dividend_next};
@@ -286,6 +366,11 @@ module kcal_arithmetic #(
             refine_divisor   <= '0;
             refined          <= 1'b0;
             fitted           <= 1'b0;
+            refit            <= 1'b0;
+            respace          <= 1'b0;
+            fit_pending      <= 1'b0;
+            measured         <= '0;
+            measured_top     <= 1'b0;
         end else begin
             count_low        <= count_low_next;
             count_high       <= count_high_next;
@@ -305,6 +390,11 @@ module kcal_arithmetic #(
             refine_divisor   <= refine_divisor_next;
             refined          <= refined_next;
             fitted           <= fitted_next;
+            refit            <= refit_next;
+            respace          <= respace_next;
+            fit_pending      <= fit_pending_next;
+            measured         <= measured_next;
+            measured_top     <= measured_top_next;
         end
     end
 

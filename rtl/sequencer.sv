@@ -1,5 +1,5 @@
 // Start-up and tracking sequence. After enable and the bias wait a calibration
-// takes N, runs the band search and the two KCAL counts, presets the fine code and
+// takes N, runs the band search and the KCAL count, presets the fine code and
 // syncs the divider; the loop then tracks, and ratio changes are handed to the
 // ratio change block. A lost loop moves one band, or calibrates again when it is
 // lost twice in a row, and a start or change that does not lock in time ends it.
@@ -79,7 +79,6 @@ module sequencer #(
     localparam logic [3:0] SEARCH    = 4'd2;
     localparam logic [3:0] NEIGHBOUR = 4'd3;
     localparam logic [3:0] KCAL_LOW  = 4'd4;
-    localparam logic [3:0] KCAL_HIGH = 4'd5;
     localparam logic [3:0] PRESET    = 4'd6;
     localparam logic [3:0] SYNC      = 4'd7;
     localparam logic [3:0] TRACK     = 4'd8;
@@ -115,6 +114,10 @@ module sequencer #(
     // SYNC entered from tracking after a drop of lock or a band move, not from a calibration
     logic        resync;
 
+    // From a calibration to its first lock, with no change or band move in between
+    logic        fresh, fresh_next;
+    logic        lost_any, change_take, jump_active, lock_rise, lost_in_track;
+
     // Count windows
     logic        window_open, window_close, window_idle, result;
     logic [6:0]  window_length, length;
@@ -133,7 +136,8 @@ module sequencer #(
     );
 
     // Band search
-    logic        search_band_take, search_open, search_done, search_chosen;
+    logic        search_band_take, search_open, search_done, search_chosen, chosen_top, count_top;
+    logic [10:0] mid_value;
     logic [4:0]  search_band;
     logic [6:0]  search_length;
     logic [10:0] other_value, far_value;
@@ -157,6 +161,9 @@ module sequencer #(
         .open_length  (search_length),
         .search_done,
         .chosen       (search_chosen),
+        .chosen_top,
+        .top          (count_top),
+        .mid_value,
         .other_value,
         .far_value,
         .far_distance
@@ -182,8 +189,11 @@ module sequencer #(
         .rst_n,
         .n,
         .count,
-        .low_take              (state == KCAL_LOW && result),
-        .high_take             (state == KCAL_HIGH && result),
+        .measure_take          (state == KCAL_LOW && result),
+        .top                   (count_top),
+        .mid_value,
+        .lock_fit              (lock_rise && fresh),
+        .integrator,
         .preset_take,
         .calibration_start     (start_calibration),
         .refine_request,
@@ -209,7 +219,6 @@ module sequencer #(
     assign preset_take = state == PRESET && arithmetic_ready && preset_good;
 
     // Ratio change and band jump
-    logic               lost_any, change_take, jump_active, lock_rise, lost_in_track;
     logic               request, change_start, change_jump, land, stage_apply;
     logic [1:0]         stage, change_a, stage_a;
     logic [3:0]         change_b, stage_b;
@@ -307,6 +316,7 @@ module sequencer #(
         relock_next           = relock;
         lol_in_row_next       = lol_in_row;
         locked_once_next      = locked_once;
+        fresh_next            = fresh;
         start_calibration     = 1'b0;
         window_open           = 1'b0;
         window_close          = 1'b0;
@@ -369,21 +379,12 @@ module sequencer #(
                 if (search_chosen) begin
                     state_next        = KCAL_LOW;
                     filter_load       = 1'b1;
-                    filter_load_value = '0;
+                    filter_load_value = chosen_top ? {10'd1023, 8'd0} : '0;
                 end
             end
 
+            // One count at a fine rail
             KCAL_LOW: begin
-                if (result) begin
-                    state_next        = KCAL_HIGH;
-                    filter_load       = 1'b1;
-                    filter_load_value = {10'd1023, 8'd0};
-                    window_open       = 1'b1;
-                    window_length     = 7'd64;
-                end
-            end
-
-            KCAL_HIGH: begin
                 if (result) begin
                     if (kcal_too_small) begin
                         state_next    = FAIL;
@@ -403,6 +404,7 @@ module sequencer #(
                         a_next            = n[1:0];
                         cal_done_next     = 1'b1;
                         state_next        = SYNC;
+                        fresh_next        = 1'b1;
                     end else begin
                         state_next    = FAIL;
                         cal_fail_next = 1'b1;
@@ -468,7 +470,10 @@ module sequencer #(
                     timer_lock_next = '0;
                 end
 
+                if (change_start || lost_any)
+                    fresh_next = 1'b0;
                 if (lock_rise) begin
+                    fresh_next       = 1'b0;
                     locked_once_next = 1'b1;
                     lol_in_row_next  = 1'b0;
                     relock_next      = 1'b0;
@@ -514,8 +519,11 @@ module sequencer #(
             lock_clear        = 1'b1;
         end
 
-        // Calibration: N is taken here, the band search starts at mid band and mid fine with A = 0
+        // Calibration: N is taken here, the band search starts at mid band and mid fine with A = 0.
+        // The first count is at M = 32 although it decides only the top band bit, because it
+        // is usually the farthest stored count, from which the period-linear spacing is fitted.
         if (start_calibration) begin
+            fresh_next = 1'b0;
             if (timed_out || locked_once)
                 timer_lock_next = '0;
             locked_once_next  = 1'b0;
@@ -536,7 +544,7 @@ module sequencer #(
             cal_done_next     = 1'b0;
             window_open       = 1'b1;
             window_close      = 1'b0;
-            window_length     = 7'd16;
+            window_length     = 7'd32;
         end
 
         // Override writes
@@ -592,6 +600,7 @@ module sequencer #(
             locked_once   <= 1'b0;
             lock_previous <= 1'b0;
             resync        <= 1'b0;
+            fresh         <= 1'b0;
         end else begin
             state         <= state_next;
             bias_count    <= bias_count_next;
@@ -608,6 +617,7 @@ module sequencer #(
             locked_once   <= locked_once_next;
             lock_previous <= lock;
             resync        <= state == TRACK;
+            fresh         <= fresh_next;
         end
     end
 

@@ -35,7 +35,9 @@ module tileclock_logic #(
     parameter int EARLY_TOLERANCE     = 4,
     parameter int COUNT_TOLERANCE     = 1,
     parameter int LOCK_WINDOWS        = 2,
-    parameter int SETTLE              = 4,
+    // The codes settle within about 0.5 ns at every corner fit (band delay 190 ps and
+    // time constant 64 ps at most), so one cycle before a count window is ample
+    parameter int SETTLE              = 1,
     parameter int COLD_TIMEOUT        = 500,
 
     // Budget of a ratio change that jumps bands, in reference cycles: the write is

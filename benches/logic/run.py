@@ -24,6 +24,7 @@ MODELS = ["model/dco_model.sv", "model/divider_model.sv", "model/detector_model.
 REFERENCE = 250e6
 GUARD = 32
 COLD_NS = 2000.0  # 500 reference cycles
+COLD_BUDGET_NS = 1600.0  # 400 cycles, the budget of every cold start
 SECONDS = 120
 
 
@@ -249,6 +250,24 @@ def end_ratio_cases(cases, ratios, corner, fit):
                 "; ".join(details) if not misses else "missed at " + ", ".join(misses) + "; " + "; ".join(details))
 
 
+def cold_start_budget_case(cases, corner_fits):
+    """The worst cold start at every ratio and corner fit takes at most COLD_BUDGET_NS, 20 % inside the timeout."""
+    worst, misses, details = {}, [], []
+    for corner, corner_fit in corner_fits.items():
+        fit_name = f"corner_{corner}"
+        for ratio in fitted_ratios(corner_fit):
+            result = cases.loop(f"budget_{corner}_n{ratio}", "cold", fit_name, corner_fit, ratio=ratio)
+            elapsed = number(result, "ns")
+            if not (elapsed <= COLD_BUDGET_NS and result["held"] == "1"):
+                misses.append(f"{corner} N = {ratio} ({result['ns']} ns)")
+            if not math.isnan(elapsed) and elapsed > worst.get(corner, (-math.inf, 0))[0]:
+                worst[corner] = (elapsed, ratio)
+        details.append(f"{corner} {worst[corner][0] / 4:.0f} cycles at N = {worst[corner][1]}" if corner in worst
+                       else f"{corner} no lock")
+    cases.judge(f"cold start within {COLD_BUDGET_NS / 4:.0f} cycles at every ratio and corner fit", not misses,
+                "worst " + ", ".join(details) + ("" if not misses else "; over at " + ", ".join(misses)))
+
+
 def run_cases(bench, fit, corner_fits):
     cases = Cases(bench, fit)
     ratios = fitted_ratios(fit)
@@ -261,6 +280,8 @@ def run_cases(bench, fit, corner_fits):
         count_ok = locked(result) and abs(number(result, "fcount") - 16 * (ratio // 4)) <= 1
         cases.judge(f"DR2 cold start at N = {ratio}", locked(result) and count_ok,
                     f"lock at {result['ns']} ns, held {result['held']}, FCOUNT {result['fcount']} against {16 * (ratio // 4)}")
+
+    cold_start_budget_case(cases, corner_fits)
 
     # DR4: the divider's first edge 2 ns off the reference edge
     result = cases.loop("dr4", "cold", ratio=middle, sync_shift_ps=2000)

@@ -14,13 +14,14 @@ module tb_cold_start;
             up_shifts++;
 
     // Windows of the search: length and settling before each, and A and sync while open
-    int window_open, window_lengths[$], settles[$], last_code_change, a_not_zero;
+    int window_open, window_lengths[$], settles[$], last_code_change, a_not_zero, window_fine;
     always @(posedge clk) begin
         if (dut.control.filter_load || dut.control.band != dut.control.band_next)
             last_code_change = $time / (2 * HALF);
         if (dut.control.count_boundary) begin
             if (dut.control.window.phase == 2'd1) begin
                 window_open = $time / (2 * HALF);
+                window_fine = fine;
                 settles.push_back(window_open - last_code_change);
             end else begin
                 window_lengths.push_back($time / (2 * HALF) - window_open);
@@ -93,16 +94,19 @@ module tb_cold_start;
                 text = {text, $sformatf(" %0d", settles[i])};
             $display("  windows%s", text);
         end
-        check(window_lengths.size() >= 7, "five search counts and two KCAL counts");
-        if (window_lengths.size() >= 7) begin
-            check(window_lengths[0] == 16 && window_lengths[1] == 16 && window_lengths[2] == 16,
-                  "M = 16 for the first three decisions");
+        check(window_lengths.size() >= 6 && window_lengths.size() <= 7, "five search counts, a neighbour count or none, one KCAL count");
+        if (window_lengths.size() >= 6) begin
+            check(window_lengths[0] == 32 && window_lengths[1] == 16 && window_lengths[2] == 16,
+                  "M = 32 for the first decision, 16 for the next two");
             check(window_lengths[3] == 32 && window_lengths[4] == 32, "M = 32 for the last two");
-            check(window_lengths[window_lengths.size() - 1] == 64 && window_lengths[window_lengths.size() - 2] == 64,
-                  "M = 64 for both KCAL counts");
+            check(window_lengths[window_lengths.size() - 1] == 64 && window_lengths[window_lengths.size() - 2] != 64,
+                  "M = 64 for the one KCAL count");
         end
+        // The KCAL count's rail lies far from the lock code
+        check((window_fine == 0 && fine >= 384) || (window_fine == 1023 && fine < 640),
+              $sformatf("KCAL counted at fine %0d, lock at fine %0d", window_fine, fine));
         foreach (settles[i])
-            check(settles[i] >= 4, $sformatf("window %0d opens %0d cycles after its codes", i, settles[i]));
+            check(settles[i] >= 1, $sformatf("window %0d opens %0d cycles after its codes", i, settles[i]));
         check(a_not_zero == 0, "A = 0 and sync held in every count window");
         end_case();
 

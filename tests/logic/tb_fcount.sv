@@ -1,6 +1,6 @@
 // fcount alone: exact counts over a 256 ns window at pout = 0.7 and 1.93 GHz from
 // several phases, back-to-back windows that lose no edge, saturation, the read
-// three cycles after the boundary, and a stopped pout
+// in the second cycle after the boundary's edge, and a stopped pout
 `timescale 1ps/1fs
 
 module tb_fcount;
@@ -49,7 +49,7 @@ module tb_fcount;
         mark(ignored, latency);
         repeat (cycles - 1 - latency - 1) @(negedge clk);
         mark(result, latency);
-        check(latency == 3, $sformatf("result valid %0d edges after the boundary's edge, expected 3", latency));
+        check(latency == 1, $sformatf("result valid %0d edges after the boundary's edge, expected 1", latency));
     endtask
 
     initial begin
@@ -79,11 +79,11 @@ module tb_fcount;
         pout_half = 1.0e12 / 1.37e9 / 2.0;
         mark(result, latency);
         edges = 0;
-        repeat (27) @(negedge clk);
+        repeat (30 - latency) @(negedge clk);
         mark(first, latency);
-        repeat (27) @(negedge clk);
+        repeat (30 - latency) @(negedge clk);
         mark(second, latency);
-        repeat (27) @(negedge clk);
+        repeat (30 - latency) @(negedge clk);
         mark(third, latency);
         check(first + second + third >= edges - 3 && first + second + third <= edges + 3,
               $sformatf("three windows %0d + %0d + %0d against %0d edges", first, second, third, edges));
@@ -104,7 +104,8 @@ module tb_fcount;
         window(0.7e9, 64, 0.0, previous);
         pout_on = 1'b0;
         window(0.7e9, 64, 0.0, result);
-        check(result == previous, "a stopped pout stores no new count");
+        check(previous == 179 || previous == 180, $sformatf("64 cycles at 0.7 GHz: %0d", previous));
+        check(result == 0, $sformatf("a stopped pout counts no edge: %0d", result));
         pout_on = 1'b1;
         window(0.7e9, 64, 0.0, result);
         window(0.7e9, 64, 0.0, result);

@@ -17,16 +17,16 @@ module tb_lock;
     endfunction
 
     // One window. The verdict on the window before it comes with that window's pout
-    // count, after the fifth decision of this one.
+    // count, after the third decision of this one.
     task automatic window(input int count, input bit lock_after);
         logic [15:0] pattern = window_pattern(count);
         bit lock_before = lock;
         check($countones(pattern) == count, $sformatf("pattern for %0d", count));
         for (int i = 0; i < 16; i++) begin
             decide(pattern[i]);
-            if (i < 4)
+            if (i < 2)
                 check(lock == lock_before, $sformatf("window of %0d: lock unchanged before the count arrives", count));
-            if (i == 4)
+            if (i == 2)
                 check(lock == lock_after, $sformatf("window of %0d: lock %b after the verdict, expected %b", count, lock, lock_after));
         end
         check(lock == lock_after, $sformatf("window of %0d: lock %b at its end, expected %b", count, lock, lock_after));

@@ -178,9 +178,10 @@ module tb_ratio;
 
         // KCAL written three counts high: an in-band step falls short, the loop relocks, and
         // KCAL is refined from the integrator's settled change. The DCO is scaled so that
-        // N = 27 calibrates near fine 250 and the step to 28 stays in the band.
+        // N = 27 calibrates near fine 320 and the step to 28 stays in the band (at fine 250
+        // band 27 lay almost as near the target, and either was taken).
         begin_case("kcal_refined_after_a_single_step");
-        scale = 1.0178;
+        scale = 1.0120;
         cold_start(27);
         begin
             int true_kcal, written_kcal, refined;
