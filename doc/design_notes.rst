@@ -543,7 +543,8 @@ Resume gear
 
 Cold start in 400 cycles
    The counting took 62 % of a cold start of 452 to 462 cycles. Three cuts bring the worst to 374, 384 and 372
-   cycles at the tt, ss and ff fits (logic bench, every ratio). The frequency counter keeps a free-running 12-bit
+   cycles at the tt, ss and ff fits (logic bench's model runs at every ratio on the committed fits, revision
+   9ad2b80, model); the logic bench now holds every cold start at every fit to 400 cycles. The frequency counter keeps a free-running 12-bit
    Gray count on pout that ref_logic samples through two flops, so a count is ready two cycles after its boundary
    instead of four, for the lock windows too. A window opens one cycle after its codes change, since the fits give
    at most 190 ps of band delay and a 94 ps time constant. KCAL comes from one M = 64 count at the fine rail on the
@@ -557,7 +558,10 @@ Cold start in 400 cycles
    at the first lock (relock 564 ns at tt), and a divider with four quotient bits a cycle, which moved every
    calibration a few cycles and with it the phase at which the relock cases write, so that the tt step 18 to 19
    took 532 ns. The relock's worst step moves by tens of ns with such small shifts of timing, so its figure is a
-   sample, not a bound.
+   sample, not a bound. At 9ad2b80 the model bench's cases at the committed fits (model, Icarus, noise runs left
+   out) relock all 24 one-ratio steps within 464 ns at tt (18 to 19), 440 ns at ss (17 to 16) and 468 ns at ff
+   (18 to 19); the KCAL ±3 cases relock within 504 ns with at most one up-shift, and the reference and frequency
+   steps give the same drops, runs and lol counts as before.
 
 Real-number model
 -----------------

@@ -45,8 +45,8 @@ module tileclock_logic #(
     // to 3 at N = 16), the landing of band, fine, A and B (1, the band drivers settle
     // in a few hundred ps), pull-in of the prediction residual and the phase kick at
     // the resume gear (about 15), the descent of up to five gears at eight decisions or
-    // more each (40 to 55), then two lock windows and the count read (36). That is up
-    // to 112; the timeout leaves room for one up-shift beyond it.
+    // more each (40 to 55), then two lock windows and the count read (34). That is up
+    // to 110; the timeout leaves room for one up-shift beyond it.
     parameter int RELOCK_TIMEOUT      = 160,
     parameter int KCAL_MIN            = 8
 ) (
