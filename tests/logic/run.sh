@@ -32,23 +32,21 @@ for bench in tests/logic/tb_*.sv; do
     failed=$((failed + cases_failed))
 done
 
-# The reset test must see a deliberately unreset flop in a copy of the RTL
-if bash benches/reset/planted.sh; then
-    echo "PASS reset_test_catches_an_unreset_flop"
-    passed=$((passed + 1))
-else
-    echo "FAIL reset_test_catches_an_unreset_flop"
-    failed=$((failed + 1))
-fi
+# A planted bug in a copy of the RTL that a check must see
+planted() {
+    if bash "$2"; then
+        echo "PASS $1"
+        passed=$((passed + 1))
+    else
+        echo "FAIL $1"
+        failed=$((failed + 1))
+    fi
+}
 
-# The model bench's unknown-output count must see a deliberately undriven output
-if bash benches/model/planted_unknown.sh; then
-    echo "PASS model_bench_counts_an_undriven_output"
-    passed=$((passed + 1))
-else
-    echo "FAIL model_bench_counts_an_undriven_output"
-    failed=$((failed + 1))
-fi
+# The reset test must see a deliberately unreset flop, the model bench's unknown-output
+# count a deliberately undriven output
+planted reset_test_catches_an_unreset_flop benches/reset/planted.sh
+planted model_bench_counts_an_undriven_output benches/model/planted_unknown.sh
 
 echo "listed misses = ${misses:-0}"
 echo "cases = $((passed + failed))"
