@@ -551,8 +551,10 @@ Cold start in 400 cycles
    far side of the code that the chosen band's search count predicts, with that search count standing in for the
    other rail; the first lock is an exact count (16 N at the locked code), so KCAL is taken again there from the
    lock and the rail count, and the spacing follows. Its error is one count over the distance from the rail to the
-   lock code, which is at least half the range when the side is right (±10 % at N = 16, ±6 % at N = 28, as the two
-   counts gave before); on the ideal DCO of the unit benches it came within about one count. With the first search
+   lock code, which is at least half the range when the side is right (±10 % at N = 16, ±6 % at N = 28, the bound
+   that the two counts had before). Against the fitted surface's slope the KCAL that the feed-forward uses came
+   within 4.9, 5.4 and 2.3 % at the tt, ss and ff fits after a cold start at every ratio, where the two counts at
+   14577f9 came within 2.5, 2.3 and 3.5 % (model bench relock cases at the committed fits, model). With the first search
    count at M = 16 the relock reached 484, 488 and 476 ns, because the farthest stored count, from which the
    spacing is fitted, was the coarsest, so the first count is now at M = 32. Tried and dropped: no spacing update
    at the first lock (relock 564 ns at tt), and a divider with four quotient bits a cycle, which moved every

@@ -406,7 +406,8 @@ module model_bench;
     string name;
     int    ratio, to, kcal_offset, step_cycles, drop;
     real   step_ps, percent, elapsed, relock, scale, sync_shift_ps;
-    int    second = 0, kcal_value = 0;
+    int    second = 0, kcal_value = 0, kcal_band = 0, kcal_fine = 0;
+    real   kcal_used = 0.0;
     bit    held, held_after;
     logic [15:0] value, code_before, code_after;
 
@@ -577,6 +578,11 @@ module model_bench;
                 write_register(KCAL, value + 16'(kcal_offset));
                 repeat (40) @(posedge clk);
             end
+            // KCAL as the feed-forward uses it (2^22 over its reciprocal) and the codes it was
+            // taken at, for its accuracy against the fitted surface
+            kcal_used = 4194304.0 / logic_core.control.arithmetic.recip;
+            kcal_band = band;
+            kcal_fine = fine;
             start_counting();
             watch_resume = 1'b1;
             write_register(RATIO, 16'(to));
@@ -593,9 +599,9 @@ module model_bench;
             if (elapsed >= 0.0)
                 hold_lock(HOLD, held);
             finish_case($sformatf({"from=%0d to=%0d kcal_offset=%0d ns=%0s held=%0d up_shifts=%0d lol=%0d band_moves=%0d ",
-                                   "resume_gear=%0d residual_steps=%0.1f"},
+                                   "resume_gear=%0d residual_steps=%0.1f kcal=%0.2f kcal_band=%0d kcal_fine=%0d"},
                                   ratio, to, kcal_offset, number(elapsed), held, up_shifts, lol_count, band_moves,
-                                  resume_gear, resume_residual));
+                                  resume_gear, resume_residual, kcal_used, kcal_band, kcal_fine));
             return;
         end
 
