@@ -1,7 +1,9 @@
 // Lock and loss of lock over windows of 16 tracked decisions, each counted by
-// fcount. Lock asserts after WINDOWS consecutive windows spent wholly in low
-// gear whose early count lies within 8 +- EARLY_TOLERANCE and whose pout count
-// is 16 B +- COUNT_TOLERANCE. Once locked, only the count, the gear (at most
+// fcount. The windows open as the loop enters the gear above low, and lock asserts
+// after WINDOWS consecutive windows spent wholly in that gear or in low gear whose
+// early count lies within 8 +- EARLY_TOLERANCE, whose pout count is 16 B +-
+// COUNT_TOLERANCE and whose count summed with the window before is 32 B +-
+// COUNT_TOLERANCE. Once locked, only the count, the gear (at most
 // SPREAD above low) and the run of equal decisions (below RUN_DROP, counted across
 // gear shifts) are judged, because a reference step fills a window with equal
 // decisions. The windows also judge the integrator: at a rail for at least
@@ -9,7 +11,10 @@
 // in the gears from LOW - SPREAD down, the loop is reported lost with the side it
 // sits on. A high gear next to a rail clamps its steps on one side and leaves the
 // rail for one cycle now and then, so a rail is not asked to hold a whole window.
-// A drop of lock is reported too, so that the loop can go to high gear before a
+// The sequencer sees the loop's lock (loop_lock). The lock that software reads
+// falls in the cycle of a RATIO write and under hold, and comes back only with the
+// next window whose count is judged good, so no read shows a lock that no window
+// supports. A drop of lock is reported too, so that the loop can go to high gear before a
 // frequency step slips the phase by half a reference period, and so is a window
 // whose count shows a frequency error beyond the pull-in of high gear.
 
@@ -23,6 +28,8 @@ module lock_detect #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       clear,
+    input  logic       ratio_write,
+    input  logic       hold,
     input  logic       track,
     input  logic       early,
     input  logic [2:0] gear,
@@ -35,6 +42,7 @@ module lock_detect #(
     input  logic [2:0] windows,
     output logic       boundary,
     output logic       lock,
+    output logic       loop_lock,
     output logic       lost_rail,
     output logic       lost_guard,
     output logic       lost_high,
@@ -43,17 +51,18 @@ module lock_detect #(
     output logic       dropped
 );
 
-    localparam logic [2:0] LOW_GEAR   = LOW;
+    localparam logic [2:0] WINDOW_GEAR = LOW - 1;
     localparam logic [2:0] HOLD_GEAR  = LOW - SPREAD;
     localparam logic [9:0] GUARD_LOW  = GUARD;
     localparam logic [9:0] GUARD_HIGH = 1023 - GUARD;
     localparam logic [5:0] RAIL       = RAIL_CYCLES;
     localparam logic [5:0] DROP_RUN   = RUN_DROP;
 
-    logic       locked;
+    logic       locked, confirmed;
     logic [3:0] position;
     logic [4:0] early_count, early_count_next;
-    logic       was_low, restart, last;
+    logic [2:0] previous_gear;
+    logic       restart, last;
     logic       all_low, all_guard_low, all_guard_high;
     logic       all_low_next, all_rail_low_next, all_rail_high_next, all_guard_low_next, all_guard_high_next;
     logic       judged_gear, early_good;
@@ -62,13 +71,14 @@ module lock_detect #(
     logic       previous, run_long;
 
     always_comb begin
-        restart     = track && !locked && gear == LOW_GEAR && !was_low;
+        // Windows start again on entry to the gear above low and at an up-shift there
+        restart     = track && !locked && gear >= WINDOW_GEAR && (previous_gear < WINDOW_GEAR || gear < previous_gear);
         boundary    = track && (position == 4'd0 || restart);
         judged_gear = gear >= HOLD_GEAR;
 
         // A restart makes this decision the first of a window
         early_count_next    = (restart ? 5'd0 : early_count) + {4'd0, early};
-        all_low_next        = (restart || position == 4'd0 || all_low) && gear == LOW_GEAR;
+        all_low_next        = (restart || position == 4'd0 || all_low) && gear >= WINDOW_GEAR;
         rail_low_count_next  = (restart || position == 4'd0 ? 5'd0 : rail_low_count) + {4'd0, whole == 10'd0};
         rail_high_count_next = (restart || position == 4'd0 ? 5'd0 : rail_high_count) + {4'd0, whole == 10'd1023};
         all_rail_low_next    = rail_low_count_next >= RAIL[4:0];
@@ -101,6 +111,15 @@ module lock_detect #(
     assign expected   = {1'b0, b, 4'd0};
     assign count_good = count + {5'd0, count_tolerance} >= expected && count <= expected + {5'd0, count_tolerance};
 
+    // In the gear above low a loop between about 1.8 and 4.7 % off slips cycles with
+    // every window's count within one of 16 B, but two windows then read 32 B + 2 or more
+    logic [8:0] previous_count;
+    logic [9:0] pair, pair_expected;
+    logic       pair_good;
+    assign pair          = {1'b0, count} + {1'b0, previous_count};
+    assign pair_expected = {1'b0, b, 5'd0};
+    assign pair_good     = pair + {6'd0, count_tolerance} >= pair_expected && pair <= pair_expected + {6'd0, count_tolerance};
+
     logic       judge_pending, pending_early_good;
     logic [2:0] good_windows;
 
@@ -117,7 +136,8 @@ module lock_detect #(
         if (!rst_n) begin
             position           <= '0;
             early_count        <= '0;
-            was_low            <= 1'b0;
+            previous_gear      <= '0;
+            previous_count     <= '0;
             all_low            <= 1'b0;
             rail_low_count     <= '0;
             rail_high_count    <= '0;
@@ -127,21 +147,23 @@ module lock_detect #(
             pending_early_good <= 1'b0;
             good_windows       <= '0;
             locked               <= 1'b0;
+            confirmed            <= 1'b0;
             run                  <= '0;
             previous             <= 1'b0;
         end else if (clear || !track) begin
             position      <= '0;
             early_count   <= '0;
-            was_low       <= 1'b0;
+            previous_gear <= '0;
             judge_pending <= 1'b0;
             good_windows  <= '0;
             run           <= '0;
+            confirmed     <= 1'b0;
             if (clear)
                 locked <= 1'b0;
         end else begin
             run            <= run_next;
             previous       <= early;
-            was_low        <= gear == LOW_GEAR;
+            previous_gear  <= gear;
             position       <= restart ? 4'd1 : position + 4'd1;
             early_count    <= last ? 5'd0 : early_count_next;
             all_low        <= all_low_next;
@@ -153,6 +175,7 @@ module lock_detect #(
             // A window's early count waits for its pout count
             if (restart) begin
                 judge_pending <= 1'b0;
+                good_windows  <= '0;
             end else if (last) begin
                 judge_pending      <= 1'b1;
                 pending_early_good <= early_good;
@@ -162,20 +185,32 @@ module lock_detect #(
                     if (!count_good) begin
                         locked       <= 1'b0;
                         good_windows <= '0;
+                    end else begin
+                        confirmed    <= 1'b1;
+                    end
+                end else if (pending_early_good && count_good && (good_windows == 3'd0 || pair_good)) begin
+                    good_windows   <= good_windows + 3'd1;
+                    previous_count <= count;
+                    if (good_windows + 3'd1 >= windows) begin
+                        locked    <= 1'b1;
+                        confirmed <= 1'b1;
                     end
                 end else if (pending_early_good && count_good) begin
-                    good_windows <= good_windows + 3'd1;
-                    if (good_windows + 3'd1 >= windows)
-                        locked <= 1'b1;
+                    // A window that is good alone starts a new run
+                    good_windows   <= 3'd1;
+                    previous_count <= count;
                 end else begin
                     good_windows <= '0;
                 end
             end
 
+            if (ratio_write)
+                confirmed <= 1'b0;
             if (gear < HOLD_GEAR || run_long) begin
-                locked         <= 1'b0;
+                locked       <= 1'b0;
+                confirmed    <= 1'b0;
                 good_windows <= '0;
-            end else if (!locked && gear != LOW_GEAR) begin
+            end else if (!locked && gear < WINDOW_GEAR) begin
                 good_windows <= '0;
             end
         end
@@ -184,7 +219,8 @@ module lock_detect #(
     // Dropped at once when the gear leaves the hold range or the run grows too long.
     // A 1 % frequency step outruns every gear that holds lock and makes one run until
     // the phase wraps, about 50 cycles; the 20 ps step's run ends within 36.
-    assign lock    = locked && gear >= HOLD_GEAR;
+    assign loop_lock = locked && gear >= HOLD_GEAR;
+    assign lock      = loop_lock && confirmed && !ratio_write && !hold;
     assign dropped = track && locked
                      && (gear < HOLD_GEAR || run_long
                          || (count_valid && judge_pending && !restart && !last && !count_good));

@@ -153,7 +153,7 @@ module tileclock_logic #(
     logic signed [20:0] filter_shift_value, code_offset;
     logic [2:0]         gear_set_value;
     logic               run_lost, lost_rail, lost_guard, lost_high, lost_count, count_short, dropped;
-    logic               sequencer_boundary, window_boundary, count_valid;
+    logic               sequencer_boundary, window_boundary, count_valid, loop_lock;
 
     sequencer #(
         .RESET_ENABLE   (RESET_ENABLE),
@@ -183,7 +183,7 @@ module tileclock_logic #(
         .written,
         .start_gear,
         .integrator,
-        .lock,
+        .lock           (loop_lock),
         .run_lost,
         .early,
         .lost_rail,
@@ -272,6 +272,8 @@ module tileclock_logic #(
         .clk,
         .rst_n      (reset_n),
         .clear      (lock_clear),
+        .ratio_write,
+        .hold,
         .track,
         .early,
         .gear,
@@ -284,6 +286,7 @@ module tileclock_logic #(
         .windows    (lock_windows),
         .boundary   (window_boundary),
         .lock,
+        .loop_lock,
         .lost_rail,
         .lost_guard,
         .lost_high,

@@ -249,6 +249,24 @@ def end_ratio_cases(cases, ratios, corner, fit):
                 "; ".join(details) if not misses else "missed at " + ", ".join(misses) + "; " + "; ".join(details))
 
 
+def wrong_frequency_case(cases, fit, ratios):
+    """Q3: a loop held off frequency in the gear above low slips cycles there with balanced windows, and must not
+    lock. Lock at the right frequency after a pull-in (held) would pass."""
+    misses, details = [], []
+    for ratio in (ratios[0], ratios[-1]):
+        for error in (2.2, -2.2, 4.0, -4.0):
+            band, scale = placed(fit, ratio, 512)
+            result = cases.loop(f"wrong_n{ratio}_{error:+.1f}pct", "watch", ratio=ratio,
+                                scale=f"{scale * (1 + error / 100):.6f}", override=1, band=band, fine=512, gear=4)
+            details.append(f"N = {ratio} {error:+.1f} %: lock {result['ns']}, held {result['held']}, "
+                           f"up-shifts {result['up_shifts']}, cal_fail {result['cal_fail']}")
+            if result["ns"] != "none" and result["held"] != "1":
+                misses.append(f"N = {ratio} {error:+.1f} %")
+    cases.judge("Q3 no lock at 2.2 % and 4 % off in the gear above low", not misses,
+                "; ".join(details) if not misses else "locked off frequency at " + ", ".join(misses) + "; "
+                + "; ".join(details))
+
+
 def run_cases(bench, fit, corner_fits):
     cases = Cases(bench, fit)
     ratios = fitted_ratios(fit)
@@ -337,6 +355,7 @@ def run_cases(bench, fit, corner_fits):
                 f"{result['band_moves']}, searches {result['searches']}")
 
     step_cases(cases, middle)
+    wrong_frequency_case(cases, fit, ratios)
 
     # fcount: exact counts over 256 ns at pout 0.7 and 1.93 GHz
     for ghz in (0.7, 1.93):

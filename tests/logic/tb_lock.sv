@@ -1,6 +1,6 @@
-// Lock windows (early count within 8 +- 4 and pout count 16 B +- 1, two in a row,
-// wholly in low gear), lock held on the count, the gear and the run, and the guard
-// band and rails
+// Lock windows (early count within 8 +- 4, pout count 16 B +- 1 and the sum of
+// two 32 B +- 1, two in a row, from the gear above low), lock held on the count,
+// the gear and the run, and the guard band and rails
 `timescale 1ps/1ps
 
 module tb_lock;
@@ -98,12 +98,22 @@ module tb_lock;
         check(lock, "and locks again");
         end_case();
 
-        begin_case("windows_start_with_low_gear");
+        // The first window opens in the gear above low and runs on across the step down
+        // 113 a window at B = 7 passes alone, but two of them read 226 against 224 +- 1
+        begin_case("pair_must_sum_to_32_B");
+        restart();
+        pout_half = 1.0 * HALF / 7.06;
+        for (int w = 0; w < 5; w++)
+            window(8, 0);
+        check(dut.count == 9'd113, $sformatf("windows of %0d counts", dut.count));
+        pout_half = 1.0 * HALF / 7.0;
+        window(8, 0);
+        window(8, 1);
+        end_case();
+
+        begin_case("windows_start_in_the_gear_above_low");
         start_gear = 3'd4;
         restart();
-        for (int i = 0; i < 8; i++)
-            decide(i / 2 % 2);
-        check(gear == 3'd5, "a calm balanced window steps down to low gear");
         window(8, 0);
         window(8, 0);
         window(8, 1);
@@ -120,7 +130,7 @@ module tb_lock;
             decide(i / 2 % 2);
         check(gear == 3'd5, "and steps down again after 16 calm decisions");
         window(8, 0);
-        window(8, 0);
+        window(8, 1);
         window(8, 1);
         end_case();
 
