@@ -386,8 +386,11 @@ divider is synchronised. Each count is stored with its band, and the band whose 
 taken, with its neighbour counted once if it was never counted. Two counts of M = 64 at fine 0 and fine 1023 then
 give KCAL (counts per 1024 fine steps) and the fine preset by interpolation. The divider is synchronised, so its
 first edge lands on the next reference rising edge, and the loop tracks from high gear. The gears step down
-after a balanced, calm window (16 decisions in the gear above low when it was entered by an up-shift), and lock asserts after two low-gear windows of 16 cycles whose early count lies
-within 8 ± 4 and whose pout count is 16·B ± 1.
+after a balanced, calm window (16 decisions in the gear above low when it was entered by an up-shift). The lock
+windows of 16 cycles open as the loop enters the gear above low and run on in low gear. Lock asserts after two
+windows in a row whose early count lies within 8 ± 4, whose pout count is 16·B ± 1 and whose two counts sum to
+32·B ± 1. The sum matters in the gear above low, where a loop about 2 % off slips cycles with balanced windows and
+each count within one of 16·B.
 
 If no band brings the target inside the fine range less the 32-step guard band, or the calibration takes more
 than 500 cycles, the sequencer stops with STATUS.cal_fail set and never asserts lock.
@@ -396,7 +399,8 @@ A RATIO write in lock is a ratio change: the new A and B load at the divider's n
 the integrator moves by ΔN·16384/KCAL fine steps. A move that would leave the guard band jumps to the band and
 fine code predicted from the stored counts. A write during acquisition starts a new ratio change at once, and
 lock stays low until the latest N has settled. A write while disabled only stores N. A value outside 16 to 28 is
-refused: STATUS.ratio_err is set and N is kept.
+refused: STATUS.ratio_err is set and N is kept. The lock that STATUS and the lock output show falls in the cycle of
+a RATIO write and while CTRL.hold is set, and it comes back with the next window whose count is judged good.
 
 Once locked, lock is held while the gear is at most two above low gear, every window's count stays within
 16·B ± 1 and no run of equal decisions, counted across gear shifts, reaches 38. Loss of lock (STATUS.lol, sticky) means that the loop can't recover without moving band: an integrator
@@ -428,9 +432,9 @@ All registers are 16 bits, written on ref_logic and read combinationally. Bits n
      - N, 16 to 28 (reset 28); any other value is refused and sets ratio_err
    * - 0x2
      - STATUS
-     - 0 to 5, 11:8, 14:12
-     - lock, lol (sticky), cal_done, cal_fail, ratio_err (sticky), busy; sequencer state; gear (0 = high gear,
-       5 = low gear)
+     - 0 to 6, 11:8, 14:12
+     - lock, lol (sticky), cal_done, cal_fail, ratio_err (sticky), busy, lockcfg_err (sticky); sequencer state;
+       gear (0 = high gear, 5 = low gear)
    * - 0x3
      - BAND
      - 4:0
@@ -446,7 +450,9 @@ All registers are 16 bits, written on ref_logic and read combinationally. Bits n
    * - 0x6
      - LOCKCFG
      - 3:0, 7:4, 10:8
-     - early-count tolerance (reset 4), count tolerance (reset 1), lock windows (reset 2)
+     - early-count tolerance (reset 4), count tolerance (reset 1), lock windows (reset 2); a write with fewer than
+       two windows, an early-count tolerance of 8 or more or a count tolerance above 1 is refused, sets lockcfg_err
+       and changes nothing
    * - 0x7
      - FCOUNT
      - 8:0
@@ -457,8 +463,8 @@ All registers are 16 bits, written on ref_logic and read combinationally. Bits n
      - counts per 1024 fine steps at M = 64 (reset 28); a write recomputes the reciprocal
    * - 0x9
      - CLEAR
-     - 1, 4
-     - write 1 to clear lol or ratio_err
+     - 1, 4, 5
+     - write 1 to clear lol, ratio_err or lockcfg_err
 
 .. list-table:: Sequencer states (STATUS bits 11:8)
    :header-rows: 1

@@ -53,7 +53,8 @@ module register_block #(
     input  logic [8:0]  fcount,
     input  logic [8:0]  kcal,
     output logic        lol,
-    output logic        ratio_err
+    output logic        ratio_err,
+    output logic        lockcfg_err
 );
 
     localparam logic [3:0] CTRL    = 4'h0;
@@ -76,12 +77,17 @@ module register_block #(
     localparam logic [3:0] COUNT_RST        = COUNT_TOLERANCE;
     localparam logic [2:0] WINDOWS_RST      = LOCK_WINDOWS;
 
-    logic write_ctrl, write_ratio, ratio_in_range;
+    logic write_ctrl, write_ratio, ratio_in_range, write_lockcfg, lockcfg_safe;
 
     assign write_ctrl     = reg_write && reg_address == CTRL;
     assign write_ratio    = reg_write && reg_address == RATIO;
     assign ratio_in_range = reg_write_data[15:6] == 10'd0 && reg_write_data[5:0] >= 6'd16
                             && reg_write_data[5:0] <= 6'd28;
+
+    // Fewer than two windows, an early tolerance of 8 or more or a count tolerance
+    // above 1 would let lock assert at a wrong frequency
+    assign write_lockcfg = reg_write && reg_address == LOCKCFG;
+    assign lockcfg_safe  = reg_write_data[3:0] < 4'd8 && reg_write_data[7:4] <= 4'd1 && reg_write_data[10:8] >= 3'd2;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -103,6 +109,7 @@ module register_block #(
             kcal_write       <= 1'b0;
             lol              <= 1'b0;
             ratio_err        <= 1'b0;
+            lockcfg_err      <= 1'b0;
         end else begin
             restart     <= write_ctrl && reg_write_data[1];
             ratio_write <= write_ratio && ratio_in_range;
@@ -131,10 +138,15 @@ module register_block #(
                 low_integral     <= reg_write_data[11:8];
             end
 
-            if (reg_write && reg_address == LOCKCFG) begin
-                early_tolerance <= reg_write_data[3:0];
-                count_tolerance <= reg_write_data[7:4];
-                lock_windows    <= reg_write_data[10:8];
+            // A setting that allows a wrong lock is refused and changes nothing
+            if (write_lockcfg) begin
+                if (lockcfg_safe) begin
+                    early_tolerance <= reg_write_data[3:0];
+                    count_tolerance <= reg_write_data[7:4];
+                    lock_windows    <= reg_write_data[10:8];
+                end else begin
+                    lockcfg_err <= 1'b1;
+                end
             end
 
             // Sticky flags: an event in the same cycle wins over a clear
@@ -144,6 +156,8 @@ module register_block #(
                 lol <= 1'b0;
             if (reg_write && reg_address == CLEAR && reg_write_data[4] && !(write_ratio && !ratio_in_range))
                 ratio_err <= 1'b0;
+            if (reg_write && reg_address == CLEAR && reg_write_data[5] && !(write_lockcfg && !lockcfg_safe))
+                lockcfg_err <= 1'b0;
         end
     end
 
@@ -159,7 +173,7 @@ module register_block #(
         case (reg_address)
             CTRL:    reg_read_data = {bias_wait, 4'd0, override, hold, 1'b0, enable};
             RATIO:   reg_read_data = {10'd0, ratio};
-            STATUS:  reg_read_data = {1'b0, gear, state, 2'd0, busy, ratio_err, cal_fail, cal_done, lol, lock};
+            STATUS:  reg_read_data = {1'b0, gear, state, 1'b0, lockcfg_err, busy, ratio_err, cal_fail, cal_done, lol, lock};
             BAND:    reg_read_data = {11'd0, band};
             FINE:    reg_read_data = {6'd0, fine};
             GEAR:    reg_read_data = {4'd0, low_integral, low_proportional, 1'b0, start_gear};

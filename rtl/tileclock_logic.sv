@@ -144,7 +144,8 @@ module tileclock_logic #(
         .fcount (count),
         .kcal,
         .lol,
-        .ratio_err
+        .ratio_err,
+        .lockcfg_err ()
     );
 
     // Sequencer

@@ -1,11 +1,15 @@
 // Register block: reset values from the straps, each field written and read back,
-// BAND and FINE only under override, STATUS bits, CLEAR, and the KCAL feed-forward
+// BAND and FINE only under override, STATUS bits, CLEAR, LOCKCFG settings refused, and
+// the KCAL feed-forward
 `timescale 1ps/1ps
 
 module tb_registers;
     `include "harness.svh"
 
     logic [15:0] value;
+
+    // Fewer than two windows, an early tolerance of 8 or more, a count tolerance above 1
+    logic [15:0] refused [6] = '{16'h0014, 16'h0114, 16'h0218, 16'h021f, 16'h0224, 16'h02f4};
 
     task automatic expect_register(input logic [3:0] address, input logic [15:0] expected, input string what);
         read_register(address, value);
@@ -43,8 +47,8 @@ module tb_registers;
         expect_register(4'h1, 16'd19, "RATIO 19");
         write_register(4'h5, 16'h0362);
         expect_register(4'h5, 16'h0362, "GEAR");
-        write_register(4'h6, 16'h0325);
-        expect_register(4'h6, 16'h0325, "LOCKCFG");
+        write_register(4'h6, 16'h0315);
+        expect_register(4'h6, 16'h0315, "LOCKCFG");
         write_register(4'h8, 16'd40);
         @(posedge clk);
         #1;
@@ -106,6 +110,33 @@ module tb_registers;
         read_register(4'h2, value);
         check(value[11:8] == 4'd0 && !value[5] && !dco_en, "disabled: state 0, not busy, DCO off");
         fine_preset = 10'd512;
+        end_case();
+
+        // Settings that would let lock assert at a wrong frequency
+        begin_case("lockcfg_refuses_a_wrong_lock");
+        write_register(4'h6, 16'h0214);
+        foreach (refused[i]) begin
+            write_register(4'h6, refused[i]);
+            expect_register(4'h6, 16'h0214, $sformatf("LOCKCFG %h refused", refused[i]));
+            read_register(4'h2, value);
+            check(value[6], $sformatf("STATUS.lockcfg_err after %h", refused[i]));
+            write_register(4'h6, 16'h0203);
+            expect_register(4'h6, 16'h0203, "a setting of two windows, 8 +- 3 early and an exact count is taken");
+            read_register(4'h2, value);
+            check(value[6], "lockcfg_err stays set");
+            write_register(4'h9, 16'h0010);
+            read_register(4'h2, value);
+            check(value[6], "CLEAR bit 4 leaves lockcfg_err");
+            write_register(4'h9, 16'h0020);
+            read_register(4'h2, value);
+            check(!value[6], "CLEAR bit 5 clears lockcfg_err");
+            write_register(4'h6, 16'h0214);
+        end
+        write_register(4'h6, 16'h0711);
+        expect_register(4'h6, 16'h0711, "seven windows, 8 +- 1 early, 16 B +- 1 counts");
+        read_register(4'h2, value);
+        check(!value[6], "and no error");
+        write_register(4'h6, 16'h0214);
         end_case();
 
         // One ratio at KCAL = 18 moves the integrator by 16384 / 18 = 910 fine steps
