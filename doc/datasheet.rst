@@ -390,7 +390,10 @@ after a balanced, calm window (16 decisions in the gear above low when it was en
 windows of 16 cycles open as the loop enters the gear above low and run on in low gear. Lock asserts after two
 windows in a row whose early count lies within 8 ± 4, whose pout count is 16·B ± 1 and whose two counts sum to
 32·B ± 1. The sum matters in the gear above low, where a loop about 2 % off slips cycles with balanced windows and
-each count within one of 16·B.
+each count within one of 16·B. Once KCAL is known (counted or written), the gains of the three gears that hold lock
+are scaled by 2.1·N/KCAL, so that their steps stay the share of the output frequency at which the lock rules were
+set (0.89 MHz a fine step at 7.0 GHz), whatever the DCO's fine step; the pull-in gears keep their steps in fine
+codes.
 
 If no band brings the target inside the fine range less the 32-step guard band, or the calibration takes more
 than 500 cycles, the sequencer stops with STATUS.cal_fail set and never asserts lock.
@@ -403,7 +406,7 @@ refused: STATUS.ratio_err is set and N is kept. The lock that STATUS and the loc
 a RATIO write and while CTRL.hold is set, and it comes back with the next window whose count is judged good.
 
 Once locked, lock is held while the gear is at most two above low gear, every window's count stays within
-16·B ± 1 and no run of equal decisions, counted across gear shifts, reaches 38. Loss of lock (STATUS.lol, sticky) means that the loop can't recover without moving band: an integrator
+16·B ± 1 and no run of equal decisions, counted across gear shifts, reaches 35. Loss of lock (STATUS.lol, sticky) means that the loop can't recover without moving band: an integrator
 held at a rail for a window in any gear, in the guard band for a window in the three lowest gears, a window count
 off by more than B, or a run of 24 equal decisions in high gear. The first lol moves one band and resumes in high
 gear; a second lol in a row starts the band search again.

@@ -23,7 +23,7 @@ module lock_detect #(
     parameter int SPREAD = 2,
     parameter int GUARD  = 32,
     parameter int RAIL_CYCLES = 12,
-    parameter int RUN_DROP = 38
+    parameter int RUN_DROP = 35
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -218,7 +218,8 @@ module lock_detect #(
 
     // Dropped at once when the gear leaves the hold range or the run grows too long.
     // A 1 % frequency step outruns every gear that holds lock and makes one run until
-    // the phase wraps, about 50 cycles; the 20 ps step's run ends within 36.
+    // the phase wraps, about 50 cycles; with the gains scaled by KCAL the 20 ps step's
+    // run ends within 32 at every fitted fine step.
     assign loop_lock = locked && gear >= HOLD_GEAR;
     assign lock      = loop_lock && confirmed && !ratio_write && !hold;
     assign dropped = track && locked

@@ -71,7 +71,8 @@ module sequencer #(
     output logic               cal_done,
     output logic               cal_fail,
     output logic               lol_event,
-    output logic [8:0]         kcal
+    output logic [8:0]         kcal,
+    output logic [5:0]         kcal_ratio
 );
 
     // States
@@ -985,6 +986,9 @@ module sequencer #(
 
     assign dco_en = state != OFF;
     // The decision after the short staged cycle is not a phase error
+    // N at which kcal was counted or refined
+    assign kcal_ratio = n_cal;
+
     assign track  = (state == TRACK || state == JUMP) && !hold && stage != 2'd2;
 
 endmodule

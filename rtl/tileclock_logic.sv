@@ -24,12 +24,13 @@ module tileclock_logic #(
     parameter int RUN_UP              = 12,
     parameter int RUN_UP_NEXT         = 28,
     parameter int RUN_UP_FIRST        = 20,
-    parameter int RUN_DROP            = 38,
+    parameter int RUN_DROP            = 35,
     parameter int RUN_LOST            = 24,
     parameter int BALANCE             = 8,
     parameter int BALANCE_TOLERANCE   = 1,
     parameter int CALM                = 3,
     parameter int TRANSFER            = 4,
+    parameter int GAIN_REFERENCE      = 538,
     parameter int LOW_PROPORTIONAL    = 7,
     parameter int LOW_INTEGRAL        = 2,
     parameter int EARLY_TOLERANCE     = 4,
@@ -94,6 +95,7 @@ module tileclock_logic #(
     logic [15:0] written;
     logic        lol_event;
     logic [8:0]  count, kcal;
+    logic [5:0]  kcal_ratio;
     logic [17:0] integrator;
 
     register_block #(
@@ -214,8 +216,19 @@ module tileclock_logic #(
         .cal_done,
         .cal_fail,
         .lol_event,
-        .kcal
+        .kcal,
+        .kcal_ratio
     );
+
+    // The gains follow KCAL once one has been counted or written
+    logic kcal_known;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            kcal_known <= 1'b0;
+        else if (cal_done || kcal_write)
+            kcal_known <= 1'b1;
+    end
 
     // Loop filter and gears
     logic [9:0] code_next;
@@ -223,7 +236,7 @@ module tileclock_logic #(
     logic              up_shift, down_shift;
     logic signed [4:0] balance;
 
-    loop_filter #(.RESET_VALUE(FILTER_RESET), .TRANSFER(TRANSFER)) filter (
+    loop_filter #(.RESET_VALUE(FILTER_RESET), .TRANSFER(TRANSFER), .REFERENCE(GAIN_REFERENCE)) filter (
         .clk,
         .rst_n       (reset_n),
         .load        (filter_load),
@@ -238,6 +251,9 @@ module tileclock_logic #(
         .gear,
         .low_proportional,
         .low_integral,
+        .kcal_known,
+        .kcal,
+        .kcal_ratio,
         .code_next,
         .code        (fine),
         .integrator

@@ -1,6 +1,6 @@
 """Self-checking logic bench: the logic's loops closed around the real-number models at the committed typical
-fit (tests/cases/model_fit_tt.json), and the gear and lock cases again at the slow and fast fits. Each case prints
-PASS or FAIL; a failed case stays listed."""
+fit (tests/cases/model_fit_tt.json), the gear and lock cases again at the slow and fast fits, and the step cases
+at each fit with its fine step cut to 0.5 MHz at 7 GHz. Each case prints PASS or FAIL; a failed case stays listed."""
 
 import argparse
 import json
@@ -23,6 +23,8 @@ FCOUNT_BENCH = ROOT / "benches/logic/fcount_bench.sv"
 MODELS = ["model/dco_model.sv", "model/divider_model.sv", "model/detector_model.sv"]
 REFERENCE = 250e6
 GUARD = 32
+DROP_CYCLES = 36  # a 1 % step drops lock within this many cycles
+FINE_STEP = 0.5e6  # the next DCO's fine step at 7 GHz
 COLD_NS = 2000.0  # 500 reference cycles
 SECONDS = 120
 
@@ -58,6 +60,11 @@ def placed(fit, ratio, code):
     target = ratio * REFERENCE
     band = band_for(fit, target, code)
     return band, target / frequency(fit, band, code)
+
+
+def fine_step_variant(fit, step=FINE_STEP, carrier=7.0e9):
+    """A copy of the fit whose fine step is step at the carrier (every band's fine range the same share of f)."""
+    return variant(fit, step * 1023 / (carrier - step * 511.5))
 
 
 def variant(fit, fine_range=None, spacing=1.0):
@@ -162,9 +169,12 @@ def fitted_ratios(fit):
 
 
 def corner_names(corner):
-    """(fit name, label prefix, case suffix) of a case at a corner's fit; None is the bench's own fit."""
+    """(fit name, label prefix, case suffix) of a case at a corner's fit; None is the bench's own fit, and a name
+    ending in _fine05 is that corner's fit at 0.5 MHz a step."""
     if corner is None:
         return "tt", "", ""
+    if corner.endswith("_fine05"):
+        return f"corner_{corner}", f"{corner}_", f", {corner[:-7]} fit at {FINE_STEP / 1e6:.1f} MHz a step"
     return f"corner_{corner}", f"{corner}_", f", {corner} fit"
 
 
@@ -204,7 +214,7 @@ def every_ratio_step_case(cases, ratios, corner, fit):
 
 
 def step_cases(cases, middle, corner=None, fit=None):
-    """P1: the 20 ps step keeps lock; a 1 % step drops it within 40 cycles."""
+    """P1: the 20 ps step keeps lock; a 1 % step drops it within DROP_CYCLES."""
     fit_name, prefix, suffix = corner_names(corner)
     result = cases.loop(f"{prefix}p1_step20", "refstep", fit_name, fit, ratio=middle, step_ps=20)
     cases.judge(f"P1 20 ps step keeps lock{suffix}", result["lock_drops"] == "0" and result["lol"] == "0"
@@ -212,13 +222,13 @@ def step_cases(cases, middle, corner=None, fit=None):
                 f"{result['longest_run']}")
     result = cases.loop(f"{prefix}p1_step1pct", "freqstep", fit_name, fit, ratio=middle, percent=1)
     drop = number(result, "drop_cycles")
-    cases.judge(f"P1 1 % step drops lock within 40 cycles{suffix}", 0 < drop <= 40,
+    cases.judge(f"P1 1 % step drops lock within {DROP_CYCLES} cycles{suffix}", 0 < drop <= DROP_CYCLES,
                 f"lock dropped after {drop:.0f} cycles" if drop > 0 else "lock never dropped")
 
 
 def end_ratio_cases(cases, ratios, corner, fit):
     """P1 at both ends of the ratio range and both signs: every 20 ps step keeps lock, also when it meets the limit
-    cycle 3 and 7 cycles later at the top ratio, and every 1 % step drops lock within 40 cycles and locks again on
+    cycle 3 and 7 cycles later at the top ratio, and every 1 % step drops lock within DROP_CYCLES and locks again on
     frequency without a band search."""
     fit_name, prefix, suffix = corner_names(corner)
     ends = (ratios[0], ratios[-1])
@@ -242,9 +252,9 @@ def end_ratio_cases(cases, ratios, corner, fit):
                                 percent=percent)
             drop = number(result, "drop_cycles")
             details.append(f"N = {ratio} {percent:+d} %: drop after {result['drop_cycles']}, relock {result['ns']} ns")
-            if not (0 < drop <= 40 and locked(result) and number(result, "lol") <= 1 and result["searches"] == "0"):
+            if not (0 < drop <= DROP_CYCLES and locked(result) and number(result, "lol") <= 1 and result["searches"] == "0"):
                 misses.append(f"N = {ratio} {percent:+d} %")
-    cases.judge(f"P1 1 % steps at N = {ends[0]} and {ends[1]}, both signs, drop lock within 40 cycles and lock "
+    cases.judge(f"P1 1 % steps at N = {ends[0]} and {ends[1]}, both signs, drop lock within {DROP_CYCLES} cycles and lock "
                 f"again{suffix}", not misses,
                 "; ".join(details) if not misses else "missed at " + ", ".join(misses) + "; " + "; ".join(details))
 
@@ -388,6 +398,13 @@ def run_cases(bench, fit, corner_fits):
             step_cases(cases, corner_middle, corner, corner_fit)
         end_ratio_cases(cases, corner_ratios, corner, corner_fit)
         every_ratio_step_case(cases, corner_ratios, corner, corner_fit)
+
+    # Q1: the same rules at each corner's fit with the next DCO's smaller fine step
+    for corner, corner_fit in corner_fits.items():
+        small = fine_step_variant(corner_fit)
+        small_ratios = fitted_ratios(small)
+        step_cases(cases, small_ratios[len(small_ratios) // 2], f"{corner}_fine05", small)
+        end_ratio_cases(cases, small_ratios, f"{corner}_fine05", small)
     return cases
 
 

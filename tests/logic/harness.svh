@@ -71,9 +71,9 @@ task automatic program_start;
     @(posedge clk);
     @(negedge clk);
     // The register holds no fraction, so the bench puts it into the integrator
-    force dut.filter.integrator = {fine_preset, fine_preset_fraction};
+    force dut.filter.integrator_fine = {fine_preset, fine_preset_fraction, 4'd0};
     #1;
-    release dut.filter.integrator;
+    release dut.filter.integrator_fine;
     write_register(4'h0, {release_cycles, 8'b0000_1011});
 endtask
 

@@ -108,6 +108,9 @@ module tb_closed_loop;
         reference      = 0.0;
         lead           = initial_error;
         restart();
+        // KCAL as the calibration would count it at N = 28 (1024 steps in 15.625 MHz
+        // counts), so that the gains scale with the step as in operation
+        write_register(4'h8, 16'($rtoi(kfine * 1024.0 / 15.625e6 + 0.5)));
     endtask
 
     task automatic report(input string name, input int step_cycle);
@@ -147,7 +150,7 @@ module tb_closed_loop;
                                                  kfine / 1e6, lock_drops));
                 check(lol_cycle < 0, "no lol");
                 check(highest_gear >= 4, "one up-shift at most");
-                check(longest_run < 38, "the run stays below the 38 that drop lock");
+                check(longest_run < 35, "the run stays below the 35 that drop lock");
                 check(settling(100, 0.5e-12) < 100, "settles within 100 cycles");
             end
         end

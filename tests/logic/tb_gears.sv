@@ -89,12 +89,12 @@ module tb_gears;
         decide(0);
         check(gear == 3'd4, "the 12th equal decision shifts one gear up");
         check(lock, "lock held one gear above low");
-        for (int i = 1; i <= 25; i++)
+        for (int i = 1; i <= 22; i++)
             decide(0);
-        check(gear == 3'd4 && lock, "one gear above low, a run of 37 keeps the gear and lock");
+        check(gear == 3'd4 && lock, "one gear above low, a run of 34 keeps the gear and lock");
         decide(0);
-        check(!lock, "the 38th equal decision drops lock");
-        check(!lol, "a run of 38 in lock is no lol");
+        check(!lock, "the 35th equal decision drops lock");
+        check(!lol, "a run of 35 in lock is no lol");
         end_case();
 
         // Separate runs take the gears up without the run that drops lock
