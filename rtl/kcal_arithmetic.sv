@@ -37,6 +37,7 @@ module kcal_arithmetic #(
     output logic        preset_good,
     output logic [17:0] preset_value,
     output logic [8:0]  kcal,
+    output logic [5:0]  kcal_ratio,
     output logic [19:0] recip,
     output logic [19:0] recip_here,
     output logic [18:0] spacing_unit,
@@ -397,5 +398,7 @@ module kcal_arithmetic #(
             measured_top     <= measured_top_next;
         end
     end
+
+    assign kcal_ratio = n_cal;
 
 endmodule

@@ -70,7 +70,8 @@ module sequencer #(
     output logic               cal_done,
     output logic               cal_fail,
     output logic               lol_event,
-    output logic [8:0]         kcal
+    output logic [8:0]         kcal,
+    output logic [5:0]         kcal_ratio
 );
 
     // States
@@ -209,6 +210,7 @@ module sequencer #(
         .preset_good,
         .preset_value,
         .kcal,
+        .kcal_ratio,
         .recip,
         .recip_here,
         .spacing_unit,

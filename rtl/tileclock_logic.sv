@@ -24,12 +24,13 @@ module tileclock_logic #(
     parameter int RUN_UP              = 12,
     parameter int RUN_UP_NEXT         = 28,
     parameter int RUN_UP_FIRST        = 20,
-    parameter int RUN_DROP            = 38,
+    parameter int RUN_DROP            = 35,
     parameter int RUN_LOST            = 24,
     parameter int BALANCE             = 8,
     parameter int BALANCE_TOLERANCE   = 1,
     parameter int CALM                = 3,
     parameter int TRANSFER            = 4,
+    parameter int GAIN_REFERENCE      = 538,
     parameter int LOW_PROPORTIONAL    = 7,
     parameter int LOW_INTEGRAL        = 2,
     parameter int EARLY_TOLERANCE     = 4,
@@ -96,6 +97,7 @@ module tileclock_logic #(
     logic [15:0] written;
     logic        lol_event;
     logic [8:0]  count, kcal;
+    logic [5:0]  kcal_ratio;
     logic [17:0] integrator;
 
     register_block #(
@@ -146,7 +148,8 @@ module tileclock_logic #(
         .fcount (count),
         .kcal,
         .lol,
-        .ratio_err
+        .ratio_err,
+        .lockcfg_err ()
     );
 
     // Sequencer
@@ -155,7 +158,7 @@ module tileclock_logic #(
     logic signed [20:0] filter_shift_value, code_offset;
     logic [2:0]         gear_set_value;
     logic               run_lost, lost_rail, lost_guard, lost_high, lost_count, count_short, dropped;
-    logic               sequencer_boundary, window_boundary, count_valid;
+    logic               sequencer_boundary, window_boundary, count_valid, loop_lock;
 
     sequencer #(
         .RESET_ENABLE   (RESET_ENABLE),
@@ -186,7 +189,7 @@ module tileclock_logic #(
         .start_gear,
         .integrator,
         .gear,
-        .lock,
+        .lock           (loop_lock),
         .run_lost,
         .early,
         .lost_rail,
@@ -216,8 +219,19 @@ module tileclock_logic #(
         .cal_done,
         .cal_fail,
         .lol_event,
-        .kcal
+        .kcal,
+        .kcal_ratio
     );
+
+    // The gains follow KCAL once one has been counted or written
+    logic kcal_known;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            kcal_known <= 1'b0;
+        else if (cal_done || kcal_write)
+            kcal_known <= 1'b1;
+    end
 
     // Loop filter and gears
     logic [9:0] code_next;
@@ -225,7 +239,7 @@ module tileclock_logic #(
     logic              up_shift, down_shift;
     logic signed [4:0] balance;
 
-    loop_filter #(.RESET_VALUE(FILTER_RESET), .TRANSFER(TRANSFER)) filter (
+    loop_filter #(.RESET_VALUE(FILTER_RESET), .TRANSFER(TRANSFER), .REFERENCE(GAIN_REFERENCE)) filter (
         .clk,
         .rst_n       (reset_n),
         .load        (filter_load),
@@ -240,6 +254,9 @@ module tileclock_logic #(
         .gear,
         .low_proportional,
         .low_integral,
+        .kcal_known,
+        .kcal,
+        .kcal_ratio,
         .code_next,
         .code        (fine),
         .integrator
@@ -275,6 +292,8 @@ module tileclock_logic #(
         .clk,
         .rst_n      (reset_n),
         .clear      (lock_clear),
+        .ratio_write,
+        .hold,
         .track,
         .early,
         .gear,
@@ -287,6 +306,7 @@ module tileclock_logic #(
         .windows    (lock_windows),
         .boundary   (window_boundary),
         .lock,
+        .loop_lock,
         .lost_rail,
         .lost_guard,
         .lost_high,
