@@ -518,6 +518,88 @@ Two up-shifts at the slow corner
    every gear (relock 636 ns at ss). Logic bench at the three fits: 43 cases, 0 failures; model at the committed
    fits: relock 468, 480 and 468 ns (21 to 20, 19 to 20, 18 to 19), cold start 1808, 1848 and 1764 ns.
 
+Lock windows from the gear above low
+   The lock windows now open as the loop enters the gear above low and run on into low gear, which takes about a
+   window off every relock and cold start. In that gear a loop about 2 % off slips cycles while its runs stay
+   below the 28 that shift it up, and two windows in a row can read balanced early counts, so the two windows'
+   counts must also sum to 32·B ± 1. In the model (tt, ss and ff fits, 1.9 to 2.4 % at N = 16, 18 and 20, three
+   start phases, 500 cycles each) no aligned pair came with both counts at 16·B + 1, because the window that
+   balances its decisions is the one whose count reads 16·B + 2, so the pair check is shown by the unit bench
+   (tb_lock, 113 and 113 at B = 7) and the closed-loop case (logic bench Q3, 2.2 % and 4 % off at N = 16 and 28)
+   fails on a copy whose count checks are removed. Part alone (lock windows, no gain scaling), model in Icarus at
+   the committed fits: relock 404, 448 and 428 ns at tt, ss and ff (main 468, 480 and 468).
+
+Lock held through a slip
+   The noise case of the logic bench runs the model bench's seeded noise at each corner's budget (the budgets of
+   the model bench's runs, committed as test inputs), from lock at N = 16 and 28, once on frequency and once with
+   the DCO stepped 2.2 % and -4 % as the noise starts. At N = 16 and 2.2 % the loop slipped a whole reference
+   period in the gear above low and kept lock for 62 cycles, because in lock only each window's count was judged
+   and at B = 4 a window read 65 against 64 ± 1. The pair's sum is now judged in lock as well, and the same run
+   drops lock before the slip. The case counts a lock assertion followed by a phase error of 1 ns before lock
+   falls, and a lock still asserted 48 cycles (three windows and their read-out) after the phase error passed
+   1 ns; a copy whose count checks are removed holds lock through the slip in four of the six runs at tt.
+
+Lock as software reads it
+   Lock stayed high for two cycles after a RATIO write, while the divider still ran at the old N, and under hold.
+   The reported lock now falls in the cycle of the write and under hold and comes back with the next window whose
+   count is judged good. The sequencer keeps the loop's own lock, because the KCAL refinement takes a step as
+   single only when lock is high in the cycle that the change is taken, one cycle after the write. LOCKCFG
+   refuses settings that would let lock assert at a wrong frequency and sets lockcfg_err.
+
+Gear gains against the fine step
+   The 20 ps step's run ended at 36 at ss (0.71 MHz a step) and 31 at ff (0.89), and a smaller fine step makes it
+   longer, so no run length dropped lock on the 1 % step within 36 cycles and kept it on the 20 ps step at every
+   fit. The gains of the three gears that hold lock are now scaled by 2.1·N_cal/KCAL, which puts every fit at the
+   ff fit's step as a share of f, and lock drops on a run of 35. We first scaled every gear. The 20 ps and 1 %
+   steps behaved the same, but the cold start's descent from high gear took two up-shifts in tb_cold_start (ideal
+   DCO at 0.55 MHz a step, N = 16) at references of 1.8, 1.95, 2.04 and 2.1 KCAL per unit of N, and the worst model
+   cold start at ff rose from 1764 to 1852 ns, so the pull-in gears keep their steps in fine codes, which is also
+   what the sequencer's resume gear assumes. The guard band stays at 32 fine steps, since the sequencer shares it.
+   Model in Icarus (logic bench and the same cases run for every step), committed fits and the same fits with the
+   fine step cut to 0.5 MHz at 7.0 GHz:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Fit
+        - 20 ps step, longest run
+        - 1 % step, cycles to drop
+        - Relock, 24 steps, slowest
+        - Cold start, 13 ratios, slowest
+      * - tt
+        - 31 to 32
+        - 35 to 36
+        - 408 ns (22 to 21)
+        - 1748 ns
+      * - ss
+        - 31 to 32
+        - 34 to 36
+        - 444 ns (19 to 20)
+        - 1764 ns
+      * - ff
+        - 31 to 32
+        - 34 to 36
+        - 468 ns (16 to 17)
+        - 1748 ns
+      * - tt, 0.5 MHz a step
+        - 31 to 32
+        - 33 to 36
+        - 436 ns (16 to 17)
+        - not run
+      * - ss, 0.5 MHz a step
+        - 30 to 32
+        - 34 to 36
+        - 388 ns (27 to 28)
+        - not run
+      * - ff, 0.5 MHz a step
+        - 31 to 32
+        - 34 to 36
+        - 424 ns (18 to 17)
+        - not run
+
+   The 1 % step drops lock after exactly 36 cycles in some cases, with no margin against the bound, because a run
+   already under way when the step comes counts towards the 35.
+
 Real-number model
 -----------------
 

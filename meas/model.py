@@ -240,3 +240,40 @@ def relock_worst(results, steps=STEPS):
         raise ValueError(f"no step {missing[0][0]} to {missing[0][1]}")
     worst = max(steps, key=lambda step: found[step])
     return (found[worst],) + worst
+
+
+
+
+def wrong_locks(rows, hold=64, grace=48, limit_ps=1000.0, period_ps=4000.0):
+    """(lock assertions, wrong assertions, locks held off frequency) in trace rows of (phase error ps, gear,
+    decision, lock). An assertion is a cycle where lock rises (a trace that starts locked counts none there); it is
+    wrong when the phase error reaches limit_ps within the hold cycles from it before lock falls, as a loop that
+    slips cycles does (the bench's trace reads a wrapped error as period_ps / 2). A lock is held off frequency when
+    it is still asserted grace cycles after the phase error reached limit_ps in lock; each stretch of lock counts
+    once."""
+    rows = np.asarray(rows, float)
+    if rows.ndim != 2 or rows.shape[1] != 4 or len(rows) == 0:
+        raise ValueError(f"trace of shape {rows.shape}, rows of four columns needed")
+    if not np.all(np.isfinite(rows)):
+        raise ValueError("trace holds a value that is not a number")
+    if not np.all(np.isin(rows[:, 3], (0.0, 1.0))) or np.any(np.abs(rows[:, 0]) > period_ps / 2):
+        raise ValueError("trace holds a lock that is neither 0 nor 1 or an error beyond half a period")
+    locked = rows[:, 3] == 1.0
+    far = np.abs(rows[:, 0]) >= limit_ps
+    rises = np.flatnonzero(locked[1:] & ~locked[:-1]) + 1
+    wrong = 0
+    for rise in rises:
+        stretch = locked[rise:rise + hold]
+        end = int(np.argmin(stretch)) if not np.all(stretch) else len(stretch)
+        wrong += bool(np.any(far[rise:rise + end]))
+    held = 0
+    index = 0
+    while index < len(rows):
+        if locked[index] and far[index]:
+            later = index + grace
+            if later < len(rows) and np.all(locked[index:later + 1]):
+                held += 1
+            falls = np.flatnonzero(~locked[index:])
+            index = index + int(falls[0]) if falls.size else len(rows)
+        index += 1
+    return len(rises), wrong, held

@@ -1,5 +1,5 @@
 # model bench and the corner fits of the logic bench
-.PHONY: model-fit-tt model-fit-ss model-fit-ff logic-bench model-noise-1ms figure-phase-noise
+.PHONY: model-fit-tt model-fit-ss model-fit-ff model-budget-tt model-budget-ss model-budget-ff logic-bench model-noise-1ms figure-phase-noise
 
 MODEL_RUN := build/signoff/tileclock.sim.model/spec/model
 
@@ -7,6 +7,11 @@ MODEL_RUN := build/signoff/tileclock.sim.model/spec/model
 model-fit-tt model-fit-ss model-fit-ff: model-fit-%: netlists
 	-signoff sim signoff/tileclock.toml model --corner $* -j 1
 	$(PYTHON) benches/logic/write_fit.py $* $(MODEL_RUN)/$*/model_fit.json tests/cases/model_fit_$*.json
+
+# the noise budget at one corner for the logic bench's noise cases, from the same model bench run
+model-budget-tt model-budget-ss model-budget-ff: model-budget-%: netlists
+	-signoff sim signoff/tileclock.toml model --corner $* -j 1
+	$(PYTHON) benches/logic/write_budget.py $* $(MODEL_RUN)/$*/noise_budget.json tests/cases/noise_budget_$*.json
 
 logic-bench:
 	signoff sim signoff/tileclock.toml logic

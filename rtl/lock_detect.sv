@@ -3,7 +3,7 @@
 // after WINDOWS consecutive windows spent wholly in that gear or in low gear whose
 // early count lies within 8 +- EARLY_TOLERANCE, whose pout count is 16 B +-
 // COUNT_TOLERANCE and whose count summed with the window before is 32 B +-
-// COUNT_TOLERANCE. Once locked, only the count, the gear (at most
+// COUNT_TOLERANCE. Once locked, only the counts, the gear (at most
 // SPREAD above low) and the run of equal decisions (below RUN_DROP, counted across
 // gear shifts) are judged, because a reference step fills a window with equal
 // decisions. The windows also judge the integrator: at a rail for at least
@@ -63,8 +63,8 @@ module lock_detect #(
     logic [4:0] early_count, early_count_next;
     logic [2:0] previous_gear;
     logic       restart, last;
-    logic       all_low, all_guard_low, all_guard_high;
-    logic       all_low_next, all_rail_low_next, all_rail_high_next, all_guard_low_next, all_guard_high_next;
+    logic       all_window, all_guard_low, all_guard_high;
+    logic       all_window_next, all_rail_low_next, all_rail_high_next, all_guard_low_next, all_guard_high_next;
     logic       judged_gear, early_good;
     logic [4:0] rail_low_count, rail_high_count, rail_low_count_next, rail_high_count_next;
     logic [5:0] run, run_next;
@@ -78,7 +78,7 @@ module lock_detect #(
 
         // A restart makes this decision the first of a window
         early_count_next    = (restart ? 5'd0 : early_count) + {4'd0, early};
-        all_low_next        = (restart || position == 4'd0 || all_low) && gear >= WINDOW_GEAR;
+        all_window_next     = (restart || position == 4'd0 || all_window) && gear >= WINDOW_GEAR;
         rail_low_count_next  = (restart || position == 4'd0 ? 5'd0 : rail_low_count) + {4'd0, whole == 10'd0};
         rail_high_count_next = (restart || position == 4'd0 ? 5'd0 : rail_high_count) + {4'd0, whole == 10'd1023};
         all_rail_low_next    = rail_low_count_next >= RAIL[4:0];
@@ -87,7 +87,7 @@ module lock_detect #(
         all_guard_high_next = (restart || position == 4'd0 || all_guard_high) && judged_gear && whole > GUARD_HIGH;
 
         last       = track && !restart && position == 4'd15;
-        early_good = all_low_next && early_count_next + {1'b0, early_tolerance} >= 5'd8
+        early_good = all_window_next && early_count_next + {1'b0, early_tolerance} >= 5'd8
                      && early_count_next <= 5'd8 + {1'b0, early_tolerance};
         lost_rail  = last && (all_rail_low_next || all_rail_high_next);
         lost_guard = last && (all_guard_low_next || all_guard_high_next);
@@ -111,14 +111,16 @@ module lock_detect #(
     assign expected   = {1'b0, b, 4'd0};
     assign count_good = count + {5'd0, count_tolerance} >= expected && count <= expected + {5'd0, count_tolerance};
 
-    // In the gear above low a loop between about 1.8 and 4.7 % off slips cycles with
-    // every window's count within one of 16 B, but two windows then read 32 B + 2 or more
+    // In the gear above low a loop about 2 % off slips cycles with balanced windows, and
+    // at B = 4 or 5 a window can still read 16 B + 1; two of them read 32 B + 2. The pair
+    // is judged in lock too, where such a loop would otherwise keep lock through a slip.
     logic [8:0] previous_count;
     logic [9:0] pair, pair_expected;
-    logic       pair_good;
+    logic       pair_good, pair_ready, pair_failed;
     assign pair          = {1'b0, count} + {1'b0, previous_count};
     assign pair_expected = {1'b0, b, 5'd0};
     assign pair_good     = pair + {6'd0, count_tolerance} >= pair_expected && pair <= pair_expected + {6'd0, count_tolerance};
+    assign pair_failed   = pair_ready && !pair_good;
 
     logic       judge_pending, pending_early_good;
     logic [2:0] good_windows;
@@ -138,7 +140,8 @@ module lock_detect #(
             early_count        <= '0;
             previous_gear      <= '0;
             previous_count     <= '0;
-            all_low            <= 1'b0;
+            pair_ready         <= 1'b0;
+            all_window         <= 1'b0;
             rail_low_count     <= '0;
             rail_high_count    <= '0;
             all_guard_low      <= 1'b0;
@@ -158,6 +161,7 @@ module lock_detect #(
             good_windows  <= '0;
             run           <= '0;
             confirmed     <= 1'b0;
+            pair_ready    <= 1'b0;
             if (clear)
                 locked <= 1'b0;
         end else begin
@@ -166,7 +170,7 @@ module lock_detect #(
             previous_gear  <= gear;
             position       <= restart ? 4'd1 : position + 4'd1;
             early_count    <= last ? 5'd0 : early_count_next;
-            all_low        <= all_low_next;
+            all_window     <= all_window_next;
             rail_low_count  <= rail_low_count_next;
             rail_high_count <= rail_high_count_next;
             all_guard_low  <= all_guard_low_next;
@@ -176,13 +180,16 @@ module lock_detect #(
             if (restart) begin
                 judge_pending <= 1'b0;
                 good_windows  <= '0;
+                pair_ready    <= 1'b0;
             end else if (last) begin
                 judge_pending      <= 1'b1;
                 pending_early_good <= early_good;
             end else if (count_valid && judge_pending) begin
-                judge_pending <= 1'b0;
+                judge_pending  <= 1'b0;
+                previous_count <= count;
+                pair_ready     <= 1'b1;
                 if (locked) begin
-                    if (!count_good) begin
+                    if (!count_good || pair_failed) begin
                         locked       <= 1'b0;
                         good_windows <= '0;
                     end else begin
@@ -190,7 +197,6 @@ module lock_detect #(
                     end
                 end else if (pending_early_good && count_good && (good_windows == 3'd0 || pair_good)) begin
                     good_windows   <= good_windows + 3'd1;
-                    previous_count <= count;
                     if (good_windows + 3'd1 >= windows) begin
                         locked    <= 1'b1;
                         confirmed <= 1'b1;
@@ -198,7 +204,6 @@ module lock_detect #(
                 end else if (pending_early_good && count_good) begin
                     // A window that is good alone starts a new run
                     good_windows   <= 3'd1;
-                    previous_count <= count;
                 end else begin
                     good_windows <= '0;
                 end
@@ -224,6 +229,6 @@ module lock_detect #(
     assign lock      = loop_lock && confirmed && !ratio_write && !hold;
     assign dropped = track && locked
                      && (gear < HOLD_GEAR || run_long
-                         || (count_valid && judge_pending && !restart && !last && !count_good));
+                         || (count_valid && judge_pending && !restart && !last && (!count_good || pair_failed)));
 
 endmodule

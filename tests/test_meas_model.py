@@ -237,6 +237,51 @@ def test_relock_ignores_kcal_cases_and_needs_every_step():
         model.relock_worst(model.parse_results(relock_text({}).split("result case=relock from=22 to=21")[0])[0])
 
 
+def test_wrong_locks_known_answer():
+    rows = [(3.0, 5, 1, 0), (2.0, 5, 1, 1), (-7.5, 5, 0, 1), (900.0, 2, 1, 0), (1.0, 5, 1, 1), (-2.0, 5, 0, 1)]
+    assert model.wrong_locks(rows, hold=4, grace=2) == (2, 0, 0)
+
+
+def test_wrong_locks_see_a_slip_after_the_rise_within_hold_only():
+    slip = [(1.0, 5, 1, 0), (2.0, 4, 1, 1), (600.0, 4, 1, 1), (1500.0, 4, 1, 1), (2000.0, 4, 1, 0)]
+    assert model.wrong_locks(slip, hold=4, grace=8) == (1, 1, 0)
+    assert model.wrong_locks(slip, hold=2, grace=8) == (1, 0, 0)
+    negative = [(0.0, 5, 1, 0), (-5.0, 4, 0, 1), (-1200.0, 4, 0, 1)]
+    assert model.wrong_locks(negative, hold=4, grace=8) == (1, 1, 0)
+
+
+def test_wrong_locks_count_each_rise_in_either_order():
+    rows = [(0.0, 5, 1, 0), (1.0, 5, 1, 1), (3.0, 4, 1, 0), (3.0, 5, 0, 1), (1999.0, 5, 0, 1)]
+    assert model.wrong_locks(rows, hold=2, grace=8) == (2, 1, 0)
+    assert model.wrong_locks(rows[::-1], hold=2, grace=8) == (1, 0, 0)
+
+
+def test_wrong_locks_leave_out_what_follows_a_drop():
+    rows = [(0.0, 5, 1, 0), (1.0, 5, 1, 1), (2000.0, 0, 1, 0), (-1800.0, 0, 0, 0)]
+    assert model.wrong_locks(rows, hold=4, grace=1) == (1, 0, 0)
+
+
+def test_wrong_locks_see_a_lock_held_through_slips():
+    # locked from the start, the phase runs off and lock stays: held off frequency once, however long
+    held = [(1.0, 5, 1, 1)] + [(float(min(2000, 100 * k)), 4, 1, 1) for k in range(1, 40)]
+    assert model.wrong_locks(held, grace=8) == (0, 0, 1)
+    # the same run that drops lock within the grace is no held lock
+    dropped = held[:14] + [(2000.0, 0, 1, 0)] * 26
+    assert model.wrong_locks(dropped, grace=8) == (0, 0, 0)
+    assert model.wrong_locks(dropped, grace=2) == (0, 0, 1)
+
+
+def test_wrong_locks_a_trace_that_starts_locked_counts_no_rise():
+    assert model.wrong_locks([(1.0, 5, 1, 1), (1900.0, 4, 1, 1)], grace=4) == (0, 0, 0)
+
+
+@pytest.mark.parametrize("rows", [[], [(1.0, 5, 1)], [(float("nan"), 5, 1, 1)], [(1.0, 5, 1, 2)],
+                                  [(2500.0, 5, 1, 1)]])
+def test_wrong_locks_garbled_fails(rows):
+    with pytest.raises(ValueError):
+        model.wrong_locks(rows)
+
+
 def test_results_model_errors_summed():
     text = result("cold", ratio=16, ns=1.0, held=1) + result("cold", ratio=17, ns=1.0, held=1).replace("= 0", "= 2")
     assert model.parse_results(text)[1] == 2

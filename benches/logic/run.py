@@ -3,6 +3,7 @@ fit (tests/cases/model_fit_tt.json), the gear and lock cases again at the slow a
 at each fit with its fine step cut to 0.5 MHz at 7 GHz. Each case prints PASS or FAIL; a failed case stays listed."""
 
 import argparse
+import importlib.util
 import json
 import math
 import os
@@ -14,10 +15,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
 from meas import model  # noqa: E402
 
 FIT = ROOT / "tests/cases/model_fit_tt.json"
 CORNER_FITS = {corner: ROOT / f"tests/cases/model_fit_{corner}.json" for corner in ("tt", "ss", "ff")}
+BUDGETS = {corner: ROOT / f"tests/cases/noise_budget_{corner}.json" for corner in ("tt", "ss", "ff")}
+MODEL_RUN = ROOT / "benches/model/run.py"
 MODEL_BENCH = ROOT / "benches/model/model_bench.sv"
 FCOUNT_BENCH = ROOT / "benches/logic/fcount_bench.sv"
 MODELS = ["model/dco_model.sv", "model/divider_model.sv", "model/detector_model.sv"]
@@ -27,6 +31,9 @@ DROP_CYCLES = 36  # a 1 % step drops lock within this many cycles
 FINE_STEP = 0.5e6  # the next DCO's fine step at 7 GHz
 COLD_NS = 2000.0  # 500 reference cycles
 SECONDS = 120
+NOISE_CYCLES = 1024
+NOISE_LIMIT_PS = 1000.0  # a phase error this large in lock is a loop that slips cycles
+NOISE_GRACE = 48  # cycles that lock may stay after that, three windows and their count's read-out
 
 
 # the fitted surface, as the DCO model evaluates it
@@ -277,6 +284,54 @@ def wrong_frequency_case(cases, fit, ratios):
                 + "; ".join(details))
 
 
+def model_run():
+    """The model bench's run module, for its seeded noise files."""
+    spec = importlib.util.spec_from_file_location("model_bench_run", MODEL_RUN)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def noise_case(cases, bench, corner, fit, budget_path):
+    """DR1 and Q3 under noise: the model bench's seeded noise at the corner's budget, from lock at N = 16 and 28,
+    with the DCO also stepped 2.2 % and -4 % when the noise starts. No lock assertion may be followed by a slip, and
+    no lock may stay NOISE_GRACE cycles past one."""
+    if not budget_path.is_file():
+        cases.judge(f"DR1 no lock at a wrong frequency under the {corner} noise budget", False,
+                    f"no noise budget {budget_path.relative_to(ROOT)} (make model-budget-{corner})")
+        return
+    budget = json.loads(budget_path.read_text())
+    if budget.get("corner") != corner:
+        raise ValueError(f"{budget_path} holds the budget of corner {budget.get('corner')}")
+    noise = model_run()
+    fit_name = f"corner_{corner}"
+    misses, details = [], []
+    for ratio in (16, 28):
+        for offset in (0.0, 2.2, -4.0):
+            label = f"{corner}_noise_n{ratio}_{offset:+.1f}pct"
+            folder = bench.folder / label
+            folder.mkdir(exist_ok=True)
+            dco_file, detector_file = noise.noise_files(budget, folder, NOISE_CYCLES)
+            if offset:
+                lines = dco_file.read_text().splitlines()
+                dco_file.write_text("\n".join([lines[0], *(f"{float(line) + offset / 100:.6e}" for line in lines[1:])]) + "\n")
+            trace = folder / "trace.txt"
+            result = bench.loop(label, fit_name, fit, "noise", ratio=ratio, cycles=NOISE_CYCLES, trace=trace,
+                                dco_noise=dco_file, detector_noise=detector_file,
+                                limit_us=f"{NOISE_CYCLES * 4e-3 + 20:.0f}")
+            rows = np.loadtxt(trace, ndmin=2)
+            if result["cycles"] != str(NOISE_CYCLES) or rows.shape != (NOISE_CYCLES, 4):
+                raise RuntimeError(f"{label}: {rows.shape[0]} trace lines of {NOISE_CYCLES}")
+            rises, wrong, held = model.wrong_locks(rows, grace=NOISE_GRACE, limit_ps=NOISE_LIMIT_PS)
+            details.append(f"N = {ratio} {offset:+.1f} %: {rises} lock assertions, {wrong} slipping, {held} held "
+                           f"through a slip, lock drops {result['lock_drops']}, lol {result['lol']}")
+            if wrong or held:
+                misses.append(f"N = {ratio} {offset:+.1f} %")
+    cases.judge(f"DR1 no lock at a wrong frequency under the {corner} noise budget", not misses,
+                "; ".join(details) if not misses else "lock at a wrong frequency at " + ", ".join(misses)
+                + "; " + "; ".join(details))
+
+
 def run_cases(bench, fit, corner_fits):
     cases = Cases(bench, fit)
     ratios = fitted_ratios(fit)
@@ -405,6 +460,10 @@ def run_cases(bench, fit, corner_fits):
         small_ratios = fitted_ratios(small)
         step_cases(cases, small_ratios[len(small_ratios) // 2], f"{corner}_fine05", small)
         end_ratio_cases(cases, small_ratios, f"{corner}_fine05", small)
+
+    # DR1 and Q3 with the corner's noise budget injected
+    for corner, corner_fit in corner_fits.items():
+        noise_case(cases, bench, corner, corner_fit, BUDGETS[corner])
     return cases
 
 

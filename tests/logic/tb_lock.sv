@@ -98,6 +98,22 @@ module tb_lock;
         check(lock, "and locks again");
         end_case();
 
+        // In lock too: windows of 113 keep lock alone, but two of them drop it
+        begin_case("pair_judged_in_lock");
+        restart();
+        window(8, 0);
+        window(8, 0);
+        window(8, 1);
+        pout_half = 1.0 * HALF / 7.06;
+        for (int i = 0; i < 64 && lock; i++)
+            decide(i % 2);
+        check(!lock && !lol, "two windows of 113 drop lock without lol");
+        pout_half = 1.0 * HALF / 7.0;
+        for (int i = 0; i < 100 && !lock; i++)
+            decide(i / 2 % 2);
+        check(lock, "and it locks again");
+        end_case();
+
         // The first window opens in the gear above low and runs on across the step down
         // 113 a window at B = 7 passes alone, but two of them read 226 against 224 +- 1
         begin_case("pair_must_sum_to_32_B");
