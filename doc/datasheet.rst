@@ -406,7 +406,7 @@ refused: STATUS.ratio_err is set and N is kept. The lock that STATUS and the loc
 a RATIO write and while CTRL.hold is set, and it comes back with the next window whose count is judged good.
 
 Once locked, lock is held while the gear is at most two above low gear, every window's count stays within
-16·B ± 1, every two windows in a row sum to 32·B ± 1 and no run of equal decisions, counted across gear shifts, reaches 35. Loss of lock (STATUS.lol, sticky) means that the loop can't recover without moving band: an integrator
+16·B ± 1, every two windows in a row sum to 32·B ± 1 and no run of equal decisions, counted across gear shifts, reaches 35 (38 while no KCAL is known and the gains are the table's). Loss of lock (STATUS.lol, sticky) means that the loop can't recover without moving band: an integrator
 held at a rail for a window in any gear, in the guard band for a window in the three lowest gears, a window count
 off by more than B, or a run of 24 equal decisions in high gear. The first lol moves one band and resumes in high
 gear; a second lol in a row starts the band search again.

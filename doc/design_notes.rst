@@ -600,6 +600,11 @@ Gear gains against the fine step
    The 1 % step drops lock after exactly 36 cycles in some cases, with no margin against the bound, because a run
    already under way when the step comes counts towards the 35.
 
+   Before any KCAL (the loop bench's straps, every override start) the gains are the table's, and the run of 35
+   then dropped lock in the loop bench's sequence (20 ps step after 4 cycles, a second one 8 cycles after lock)
+   around an ideal DCO at 0.73 MHz a step (tb_closed_loop), where the run reached 36. Without a KCAL lock
+   therefore drops on a run of 38 as before. The transistor loop bench was not run with this logic.
+
 Real-number model
 -----------------
 

@@ -3,10 +3,10 @@
 // after WINDOWS consecutive windows spent wholly in that gear or in low gear whose
 // early count lies within 8 +- EARLY_TOLERANCE, whose pout count is 16 B +-
 // COUNT_TOLERANCE and whose count summed with the window before is 32 B +-
-// COUNT_TOLERANCE. Once locked, only the counts, the gear (at most
-// SPREAD above low) and the run of equal decisions (below RUN_DROP, counted across
-// gear shifts) are judged, because a reference step fills a window with equal
-// decisions. The windows also judge the integrator: at a rail for at least
+// COUNT_TOLERANCE. Once locked, only the counts, the gear (at most SPREAD above
+// low) and the run of equal decisions (below RUN_DROP once the gains follow KCAL,
+// RUN_DROP_TABLE before, counted across gear shifts) are judged, because a
+// reference step fills a window with equal decisions. The windows also judge the integrator: at a rail for at least
 // RAIL_CYCLES of a window in any gear, or inside the guard band for a whole window
 // in the gears from LOW - SPREAD down, the loop is reported lost with the side it
 // sits on. A high gear next to a rail clamps its steps on one side and leaves the
@@ -23,13 +23,15 @@ module lock_detect #(
     parameter int SPREAD = 2,
     parameter int GUARD  = 32,
     parameter int RAIL_CYCLES = 12,
-    parameter int RUN_DROP = 35
+    parameter int RUN_DROP = 35,
+    parameter int RUN_DROP_TABLE = 38
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       clear,
     input  logic       ratio_write,
     input  logic       hold,
+    input  logic       scaled,
     input  logic       track,
     input  logic       early,
     input  logic [2:0] gear,
@@ -57,6 +59,7 @@ module lock_detect #(
     localparam logic [9:0] GUARD_HIGH = 1023 - GUARD;
     localparam logic [5:0] RAIL       = RAIL_CYCLES;
     localparam logic [5:0] DROP_RUN   = RUN_DROP;
+    localparam logic [5:0] DROP_RUN_TABLE = RUN_DROP_TABLE;
 
     logic       locked, confirmed;
     logic [3:0] position;
@@ -102,7 +105,8 @@ module lock_detect #(
             run_next = run + 6'd1;
         else
             run_next = run;
-        run_long = track && run_next >= DROP_RUN;
+        // The table's gains, before any KCAL, leave the 20 ps step a run of up to 36
+        run_long = track && run_next >= (scaled ? DROP_RUN : DROP_RUN_TABLE);
     end
 
     // Count of the window that closed four cycles ago

@@ -25,6 +25,7 @@ module tileclock_logic #(
     parameter int RUN_UP_NEXT         = 28,
     parameter int RUN_UP_FIRST        = 20,
     parameter int RUN_DROP            = 35,
+    parameter int RUN_DROP_TABLE      = 38,
     parameter int RUN_LOST            = 24,
     parameter int BALANCE             = 8,
     parameter int BALANCE_TOLERANCE   = 1,
@@ -285,12 +286,13 @@ module tileclock_logic #(
     );
 
     // Lock windows and the frequency counter
-    lock_detect #(.LOW(LOW), .SPREAD(SPREAD), .GUARD(GUARD), .RUN_DROP(RUN_DROP)) detector (
+    lock_detect #(.LOW(LOW), .SPREAD(SPREAD), .GUARD(GUARD), .RUN_DROP(RUN_DROP), .RUN_DROP_TABLE(RUN_DROP_TABLE)) detector (
         .clk,
         .rst_n      (reset_n),
         .clear      (lock_clear),
         .ratio_write,
         .hold,
+        .scaled     (kcal_known),
         .track,
         .early,
         .gear,

@@ -16,6 +16,7 @@ logic [7:0]  fine_preset_fraction = 8'd0;
 logic [5:0]  ratio = 6'd28;
 logic [7:0]  release_cycles = 8'd2;
 logic [2:0]  start_gear = 3'd5;
+logic [8:0]  kcal_preset = 9'd0;  // written before the release unless 0
 
 logic        reg_write = 1'b0;
 logic [3:0]  reg_address = '0;
@@ -68,6 +69,8 @@ task automatic program_start;
     write_register(4'h1, {10'd0, ratio});
     write_register(4'h3, {11'd0, band_preset});
     write_register(4'h4, {6'd0, fine_preset});
+    if (kcal_preset != 9'd0)
+        write_register(4'h8, {7'd0, kcal_preset});
     @(posedge clk);
     @(negedge clk);
     // The register holds no fraction, so the bench puts it into the integrator

@@ -17,6 +17,7 @@ module tb_closed_loop;
     localparam int TAIL_CYCLES = 400 - BEFORE_LOCK;
     localparam int SPEC_CYCLES = 500 - BEFORE_LOCK;
 
+    bit  with_kcal = 1'b1;  // KCAL written before the release
     real lead = 0.0;        // divider lead from the DCO, seconds
     real reference = 0.0;   // reference delay, seconds
     real offset = 0.0;      // DCO frequency error, share of F0
@@ -107,10 +108,10 @@ module tb_closed_loop;
         offset         = 0.0;
         reference      = 0.0;
         lead           = initial_error;
-        restart();
         // KCAL as the calibration would count it at N = 28 (1024 steps in 15.625 MHz
         // counts), so that the gains scale with the step as in operation
-        write_register(4'h8, 16'($rtoi(kfine * 1024.0 / 15.625e6 + 0.5)));
+        kcal_preset    = with_kcal ? 9'($rtoi(kfine * 1024.0 / 15.625e6 + 0.5)) : 9'd0;
+        restart();
     endtask
 
     task automatic report(input string name, input int step_cycle);
@@ -232,6 +233,47 @@ module tb_closed_loop;
         run(200, 1000, 0.0);
         $display("INFO 1 %% frequency step in lock: lol at cycle %0d after the step (-1: none), longest run %0d, highest gear %0d, locked at the end %b",
                  lol_cycle, longest_run, highest_gear, lock);
+
+        // The transistor loop bench's sequence under its straps, where no KCAL is known: from
+        // the preset codes in low gear a 20 ps step after 4 cycles, and a second one 8
+        // cycles after lock first asserts
+        begin_case("second_step_after_lock_without_kcal");
+        with_kcal = 1'b0;
+        for (int k = 0; k < 3; k++) begin
+            kfine = k == 0 ? 0.73e6 : k == 1 ? 0.82e6 : 0.91e6;
+            for (int sign = -1; sign <= 1; sign += 2) begin
+                int second_cycle;
+                bit was_locked;
+                start(5, 0.0);
+                first_lock   = -1;
+                second_cycle = -1;
+                lock_drops   = 0;
+                lol_cycle    = -1;
+                was_locked   = 1'b0;
+                for (cycles = 0; cycles < 300; cycles++) begin
+                    if (cycles == 4 || cycles == second_cycle)
+                        reference += sign * 20.0e-12;
+                    @(posedge clk);
+                    #1;
+                    if (lock && first_lock < 0) begin
+                        first_lock   = cycles;
+                        second_cycle = cycles + 8;
+                    end
+                    if (was_locked && !lock)
+                        lock_drops++;
+                    was_locked = lock;
+                    if (lol && lol_cycle < 0)
+                        lol_cycle = cycles;
+                end
+                $display("  %0d ps steps at %0.2f MHz: first lock at cycle %0d, %0d lock drops, lol at %0d", sign * 20,
+                         kfine / 1e6, first_lock, lock_drops, lol_cycle);
+                check(first_lock >= 0 && lock_drops == 0 && lol_cycle < 0 && lock,
+                      $sformatf("%0d ps steps at %0.2f MHz keep lock", sign * 20, kfine / 1e6));
+            end
+        end
+        with_kcal = 1'b1;
+        kfine = 0.55e6;
+        end_case();
 
         finish();
     end

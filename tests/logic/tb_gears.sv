@@ -78,9 +78,12 @@ module tb_gears;
         fine_preset = 10'd512;
         end_case();
 
+        // KCAL 59 at N = 28 leaves the gains at the table's and drops lock on a run of 35
         begin_case("gear_up_on_run_of_12");
         start_gear = 3'd5;
+        kcal_preset = 9'd59;
         restart();
+        kcal_preset = 9'd0;
         alternate(40);
         check(lock, "lock after two balanced windows in low gear");
         for (int i = 1; i <= 11; i++)
