@@ -555,8 +555,9 @@ Gear gains against the fine step
    DCO at 0.55 MHz a step, N = 16) at references of 1.8, 1.95, 2.04 and 2.1 KCAL per unit of N, and the worst model
    cold start at ff rose from 1764 to 1852 ns, so the pull-in gears keep their steps in fine codes, which is also
    what the sequencer's resume gear assumes. The guard band stays at 32 fine steps, since the sequencer shares it.
-   Model in Icarus (logic bench and the same cases run for every step), committed fits and the same fits with the
-   fine step cut to 0.5 MHz at 7.0 GHz:
+   Model in Icarus with the logic of revision 4ea0f64 (logic bench, and the model bench's relock and cold-start
+   cases run at each fit, which at the committed fits give the model bench's own figures), committed fits and the
+   same fits with the fine step cut to 0.5 MHz at 7.0 GHz:
 
    .. list-table::
       :header-rows: 1
@@ -568,37 +569,38 @@ Gear gains against the fine step
         - Cold start, 13 ratios, slowest
       * - tt
         - 31 to 32
-        - 35 to 36
+        - 32 to 35
         - 408 ns (22 to 21)
         - 1748 ns
       * - ss
         - 31 to 32
-        - 34 to 36
+        - 32 to 35
         - 444 ns (19 to 20)
         - 1764 ns
       * - ff
         - 31 to 32
-        - 34 to 36
+        - 32 to 36
         - 468 ns (16 to 17)
         - 1748 ns
       * - tt, 0.5 MHz a step
         - 31 to 32
-        - 33 to 36
+        - 32 to 36
         - 436 ns (16 to 17)
-        - not run
+        - 1820 ns
       * - ss, 0.5 MHz a step
         - 30 to 32
-        - 34 to 36
+        - 32 to 36
         - 388 ns (27 to 28)
-        - not run
+        - 1780 ns
       * - ff, 0.5 MHz a step
         - 31 to 32
-        - 34 to 36
+        - 32 to 35
         - 424 ns (18 to 17)
-        - not run
+        - 1772 ns
 
-   The 1 % step drops lock after exactly 36 cycles in some cases, with no margin against the bound, because a run
-   already under way when the step comes counts towards the 35.
+   Where the pair's sum drops lock, a 1 % step goes after 32 cycles (two windows and the read-out). Where the run
+   drops it (B = 4, where a 1 % step moves a window's count by 0.64), that takes up to exactly 36 cycles, with no
+   margin against the bound, because a run already under way when the step comes counts towards the 35.
 
    Before any KCAL (the loop bench's straps, every override start) the gains are the table's, and the run of 35
    then dropped lock in the loop bench's sequence (20 ps step after 4 cycles, a second one 8 cycles after lock)
