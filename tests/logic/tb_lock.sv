@@ -52,6 +52,33 @@ module tb_lock;
         restart();
     endtask
 
+    // From lock, two runs of drop - 1 across up-shifts keep it, and the next equal
+    // decision drops it
+    task automatic run_drops_lock(input int drop, input logic [8:0] kcal);
+        start_gear  = 3'd5;
+        kcal_preset = kcal;
+        restart();
+        kcal_preset = 9'd0;
+        window(8, 0);
+        window(8, 0);
+        window(8, 1);
+        for (int i = 1; i < drop; i++)
+            decide(1);
+        check(lock && gear == 3'd4, $sformatf("a run of %0d across the shift to the gear above low keeps lock", drop - 1));
+        decide(0);
+        for (int i = 1; i < drop; i++)
+            decide(1);
+        check(gear == 3'd3, "the 28th of them shifts a second gear up");
+        check(lock, $sformatf("a reversal starts the run again: %0d more keep lock", drop - 1));
+        decide(1);
+        check(!lock && !lol, $sformatf("the %0dth equal decision drops lock without lol", drop));
+        decide(1);
+        check(gear == 3'd0 && dut.state == 4'd8, "and syncs the divider again in high gear");
+        for (int i = 0; i < 100 && !lock; i++)
+            decide(i / 2 % 2);
+        check(lock, "and locks again");
+    endtask
+
     initial begin
         begin_case("window_counts_3_4_12");
         restart();
@@ -159,55 +186,15 @@ module tb_lock;
         window(8, 1);
         end_case();
 
-        // A 1 % step outruns every gear that holds lock; a 20 ps step ends its run by 32
-        // KCAL 59 at N = 28: the gains follow KCAL at about the table's values
+        // A 1 % step outruns every gear that holds lock; a 20 ps step ends its run by 32.
+        // KCAL 59 at N = 28 keeps the gains near the table's.
         begin_case("run_of_35_drops_lock");
-        start_gear = 3'd5;
-        kcal_preset = 9'd59;
-        restart();
-        window(8, 0);
-        window(8, 0);
-        window(8, 1);
-        for (int i = 1; i <= 34; i++)
-            decide(1);
-        check(lock && gear == 3'd4, "a run of 34 across the shift to the gear above low keeps lock");
-        decide(0);
-        for (int i = 1; i <= 34; i++)
-            decide(1);
-        check(gear == 3'd3, "the 28th of them shifts a second gear up");
-        check(lock, "a reversal starts the run again: 34 more keep lock");
-        decide(1);
-        check(!lock && !lol, "the 35th equal decision drops lock without lol");
-        decide(1);
-        check(gear == 3'd0 && dut.state == 4'd8, "and syncs the divider again in high gear");
-        for (int i = 0; i < 100 && !lock; i++)
-            decide(i / 2 % 2);
-        check(lock, "and locks again");
+        run_drops_lock(35, 9'd59);
         end_case();
 
-        // Before any KCAL the table's gains leave the 20 ps step a run of up to 36, so 38 drop lock
+        // Before any KCAL the table's gains leave the 20 ps step a run of up to 36
         begin_case("run_of_38_drops_lock_before_kcal");
-        kcal_preset = 9'd0;
-        start_gear = 3'd5;
-        restart();
-        window(8, 0);
-        window(8, 0);
-        window(8, 1);
-        for (int i = 1; i <= 37; i++)
-            decide(1);
-        check(lock && gear == 3'd4, "a run of 37 across the shift to the gear above low keeps lock");
-        decide(0);
-        for (int i = 1; i <= 37; i++)
-            decide(1);
-        check(gear == 3'd3, "the 28th of them shifts a second gear up");
-        check(lock, "a reversal starts the run again: 37 more keep lock");
-        decide(1);
-        check(!lock && !lol, "the 38th equal decision drops lock without lol");
-        decide(1);
-        check(gear == 3'd0 && dut.state == 4'd8, "and syncs the divider again in high gear");
-        for (int i = 0; i < 100 && !lock; i++)
-            decide(i / 2 % 2);
-        check(lock, "and locks again");
+        run_drops_lock(38, 9'd0);
         end_case();
 
         begin_case("guard_band_low_rail");
