@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,14 +39,14 @@ def test_sweep_holds_every_code_pin_through_a_resistor():
 @pytest.mark.parametrize("band, code, volts", [(0, 0, VDD), (31, 1023, 0.0)])
 def test_sweep_pins_carry_their_own_active_low_level(band, code, volts):
     _, band_pins, fine_pins = sweep.testbench("header", "netlist", "kit")
-    levels = pin_levels(sweep.control([(band, code)], band_pins, fine_pins, VDD, Path("run")))
+    levels = pin_levels(sweep.control(band, code, band_pins, fine_pins, VDD, Path("run"), 2e-12, 2e-9))
     assert set(levels) == set(band_pins + fine_pins)
     assert set(levels.values()) == {volts}
 
 
 def test_sweep_mixed_code_is_not_complemented():
     _, band_pins, fine_pins = sweep.testbench("header", "netlist", "kit")
-    levels = pin_levels(sweep.control([(16, 64)], band_pins, fine_pins, VDD, Path("run")))
+    levels = pin_levels(sweep.control(16, 64, band_pins, fine_pins, VDD, Path("run"), 2e-12, 2e-9))
     assert levels["band_n4"] == 0.0 and levels["band_n0"] == VDD
     assert levels["fine_t_n0"] == 0.0 and levels["fine_t_n1"] == VDD
     assert levels["fine_b_n0"] == VDD
@@ -127,3 +128,73 @@ def test_detector_flip_outside_the_bracket_fails(monkeypatch, flip_early, flip_l
     fake_detector(monkeypatch, flip_early, flip_late)
     with pytest.raises(fits.FitError):
         fits.detector({}, "run", VDD)
+
+
+# sweep runs
+
+def test_sweep_first_run_of_a_code_is_cold_within_its_ceiling():
+    start, fastest, cap, settle, stop = sweep.plan({}, 31, 1023)
+    assert (start, fastest) == ("cold", sweep.ceiling(31))
+    assert cap == pytest.approx(1 / (50 * sweep.ceiling(31)), rel=1e-3)
+    assert settle == sweep.COLD_SETTLE
+    assert stop == pytest.approx(settle + 4 * 1.6 / sweep.ceiling(31), rel=1e-3)
+
+
+def test_sweep_later_runs_start_warm_from_the_same_code_above():
+    table = {(31, 0): 7.8e9, (31, 1023): 8.8e9}
+    start, fastest, cap, settle, stop = sweep.plan(table, 30, 1023)
+    assert (start, fastest) == ("warm", 8.8e9)
+    assert cap == pytest.approx(1 / (50 * 8.8e9), rel=1e-3)
+    assert stop == pytest.approx(sweep.WARM_SETTLE + 4 * 1.1 / 8.8e9, rel=1e-3)
+    assert sweep.plan(table, 30, 0)[1] == 7.8e9
+    assert sweep.plan(table, 29, 0)[0] == "cold"
+
+
+def test_sweep_spread_stretches_settle_and_window():
+    table = {(31, 0): 7.8e9}
+    _, _, _, settle, stop = sweep.plan(table, 30, 0)
+    _, _, _, long_settle, long_stop = sweep.plan(table, 30, 0, spread=3.2)
+    assert long_settle == pytest.approx(2 * settle) and long_stop == pytest.approx(2 * stop, rel=1e-3)
+
+
+def test_sweep_warm_run_holds_every_node_of_the_state(tmp_path):
+    state = tmp_path / "state.txt"
+    state.write_text("time xdco.vring xdco.ph0 vdco#branch n.xdco.xring.nm1#di band_n4_source en_in ck0\n"
+                     "0 0.40 0.10 -1e-3 0.3 0.7 0.7 0.2\n1e-10 0.44 0.31 -2e-3 0.3 0.7 0.7 0.5\n")
+    warm = sweep.warm_ic(state)
+    assert warm == [".ic v(xdco.vring)=0.44", ".ic v(xdco.ph0)=0.31", ".ic v(ck0)=0.5"]
+    lines, band_pins, fine_pins = sweep.testbench("header", "netlist", "kit", warm=warm)
+    assert ".ic v(xdco.vring)=0.44" in lines
+    assert not [line for line in lines if line.startswith(".ic v(xdco.ph0)=0.15")]
+    control = sweep.control(30, 0, band_pins, fine_pins, VDD, tmp_path, 2.5e-12, 1.2e-9)
+    assert "tran 100p 1.2e-09 0 2.5e-12" in control
+    assert f"wrdata {tmp_path / sweep.state_name(30, 0)} all" in control
+
+
+@pytest.mark.parametrize("text", ["time xdco.ph0\n0 0.1\n", "time xdco.vring xdco.ph0\n0 0.4\n", ""])
+def test_sweep_state_without_the_dco_or_a_full_row_fails(tmp_path, text):
+    state = tmp_path / "state.txt"
+    state.write_text(text)
+    with pytest.raises(ValueError):
+        sweep.warm_ic(state)
+
+
+def write_clock(folder, band, code, frequency, stop):
+    t = np.arange(0, stop + 2e-12, 1e-12)
+    clock = 0.35 + 0.35 * np.sin(2 * np.pi * frequency * t)
+    rows = "\n".join(f"{a:.6e} {b:.6e} -1e-3" for a, b in zip(t, clock))
+    (folder / sweep.result_name(band, code)).write_text("time v(ck0) i(vdco)\n" + rows + "\n")
+
+
+def test_sweep_measure_refuses_a_run_at_or_above_its_step_bound(tmp_path):
+    write_clock(tmp_path, 30, 0, 7.5e9, 1.2e-9)
+    f, current = sweep.measure(tmp_path, 30, 0, VDD, 0.4e-9, 1.2e-9, 7.8e9)
+    assert f == pytest.approx(7.5e9, rel=1e-3) and current == pytest.approx(1e-3)
+    with pytest.raises(ValueError, match="time step"):
+        sweep.measure(tmp_path, 30, 0, VDD, 0.4e-9, 1.2e-9, 7.4e9)
+
+
+def test_sweep_measure_of_a_run_that_stopped_early_fails(tmp_path):
+    write_clock(tmp_path, 30, 0, 7.5e9, 1.0e-9)
+    with pytest.raises(ValueError, match="stopped"):
+        sweep.measure(tmp_path, 30, 0, VDD, 0.4e-9, 1.2e-9, 7.8e9)

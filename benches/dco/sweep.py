@@ -15,33 +15,44 @@ import kitcells  # noqa: E402
 from meas import dco, waves  # noqa: E402
 
 DRIVER = "INVx1_ASAP7_75t_L"
-# settling: the supply node and the bias settle in about 0.5 ns, the ring and restorers in two periods
-SETTLE_TIME = 0.5e-9
-SETTLE_PERIODS = 2
+# The first run of each fine code starts kicked from the operating point, and every later one from an operating
+# point with every node held where the same code of the band above ended, so only the bank moves at its start.
+# At band 31 (tt) a kicked start reads 0.55 % high 0.8 ns on and settles within 0.03 % by 2 ns; a start from the
+# band above is within 0.05 % by 0.6 ns.
+COLD_SETTLE = 2.0e-9
+WARM_SETTLE = 0.6e-9
 PERIODS = 4
-# slowest expected frequency of a band against its bound
+# slowest expected frequency of a cold run against its band's ceiling, of a warm run against the band above
 SPREAD = 1.6
+WARM_SPREAD = 1.1
 STEPS_A_CYCLE = 50
-# a frequency above any corner's, per band: full fine at band 31 (ff) near 9.4 GHz, bank ratio near 2.3
+# a frequency above any corner's, per band: full fine at band 31 (ff) near 9.9 GHz, bank ratio near 2.3
 TOP_GHZ = 10.3
 BANK_RATIO = 2.3
 
 
 def ceiling(band):
-    """Frequency bound of a band, in Hz; the time step and run length follow from it."""
+    """Frequency bound of a band, in Hz; a cold run's time step and length follow from it."""
     return TOP_GHZ * 1e9 / (1 + (BANK_RATIO - 1) * (dco.BANDS - 1 - band) / (dco.BANDS - 1))
 
 
-def max_step(band):
-    return float(f"{1 / (STEPS_A_CYCLE * ceiling(band)):.4g}")
+def step_for(frequency):
+    return float(f"{1 / (STEPS_A_CYCLE * frequency):.4g}")
 
 
-def settle_time(band, spread=SPREAD):
-    return SETTLE_TIME + spread * SETTLE_PERIODS / ceiling(band)
-
-
-def stop_time(band, spread=SPREAD):
-    return float(f"{settle_time(band, spread) + spread * PERIODS / ceiling(band):.4g}")
+def plan(table, band, code, spread=SPREAD):
+    """(start, bound, step cap, settle time, stop time) of a run. A run whose band above was measured at the
+    same code starts warm from it, is bounded by it (every band runs slower than the one above it) and lasts
+    PERIODS periods of WARM_SPREAD below it; any other starts cold within its band's ceiling. spread / SPREAD
+    stretches every run, for slow crossings by hand."""
+    scale = spread / SPREAD
+    above = table.get((band + 1, code))
+    if above is None:
+        start, fastest, settle, slowest = "cold", ceiling(band), COLD_SETTLE, ceiling(band) / SPREAD
+    else:
+        start, fastest, settle, slowest = "warm", above, WARM_SETTLE, above / WARM_SPREAD
+    settle *= scale
+    return start, fastest, step_for(fastest), settle, float(f"{settle + scale * PERIODS / slowest:.4g}")
 
 
 def environment():
@@ -72,7 +83,8 @@ def prepare():
     kit.write_text(kitcells.cells([DRIVER]))
     return env, folder, float(env["SIGNOFF_VDD"]), kit
 
-def testbench(header, netlist, kit, enable="dc 0", fast_start=True):
+def testbench(header, netlist, kit, enable="dc 0", fast_start=True, warm=None):
+    """Deck lines up to the control block; warm: .ic lines of a state to start from in place of the kick."""
     band_pins = [f"band_n{k}" for k in range(4, -1, -1)]
     fine_pins = [f"fine_t_n{k}" for k in range(14, -1, -1)] + [f"fine_b_n{k}" for k in range(5, -1, -1)]
     lines = [
@@ -117,6 +129,11 @@ def testbench(header, netlist, kit, enable="dc 0", fast_start=True):
         "* every node (under 1 nA, against 8 uA in the bias core) lets source stepping find it",
         ".option rshunt=1e9",
     ]
+    if warm is not None:
+        # under uic the devices' inner nodes, which .ic can't reach, start at 0 V and the ring collapses; held
+        # through the operating point, every outer node fixes them
+        kick = lines.index(".ic v(xdco.ph0)=0.15 v(xdco.ph1)=0.29 v(xdco.ph2)=0.22")
+        lines[kick:kick + 1] = ["* every node where the same code of the band above ended", *warm]
     if fast_start:
         lines += [
             "* source stepping alone finds most operating points in a tenth of the iterations;",
@@ -126,19 +143,18 @@ def testbench(header, netlist, kit, enable="dc 0", fast_start=True):
     return lines, band_pins, fine_pins
 
 
-def control(runs, band_pins, fine_pins, vdd, folder, spread=SPREAD):
+def control(band, code, band_pins, fine_pins, vdd, folder, cap, stop):
+    """Control block of one run: the pin levels, the transient, its clock and supply current, and its last state
+    for the next run."""
+    thermometer, binary = dco.fine_pins(code)
+    levels = dict(zip(band_pins, dco.band_pins(band)))
+    levels.update(zip(fine_pins, thermometer + binary))
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for band, code in runs:
-        thermometer, binary = dco.fine_pins(code)
-        levels = dict(zip(band_pins, dco.band_pins(band)))
-        levels.update(zip(fine_pins, thermometer + binary))
-        # each run starts from the parsed circuit, not from the last run's solution
-        lines.append("reset")
-        for pin, level in levels.items():
-            lines.append(f"alter v{pin} dc={vdd if level else 0}")
-        lines.append(f"tran 1p {stop_time(band, spread):g} 0 {max_step(band):g}")
-        lines.append(f"wrdata {folder / result_name(band, code)} v(ck0) i(vdco)")
-        lines.append("destroy all")
+    lines += [f"alter v{pin} dc={vdd if level else 0}" for pin, level in levels.items()]
+    # the 100 ps print step only sets the grid of the state file; the clock is written at every time point
+    lines.append(f"tran 100p {stop:g} 0 {cap:g}")
+    lines.append(f"wrdata {folder / result_name(band, code)} v(ck0) i(vdco)")
+    lines += ["linearize", f"wrdata {folder / state_name(band, code)} all"]
     lines += ["quit", ".endc", ".end"]
     return lines
 
@@ -147,16 +163,38 @@ def result_name(band, code):
     return f"run_b{band}_f{code}.txt"
 
 
-def measure(folder, band, code, vdd, spread=SPREAD):
+def state_name(band, code):
+    return f"state_b{band}_f{code}.txt"
+
+
+def warm_ic(path):
+    """.ic lines of every node at the last row of a state file; branch currents, the devices' inner nodes and
+    source nodes are left out."""
+    text = Path(path).read_text().split("\n")
+    rows = [line.split() for line in text[1:] if line.strip()]
+    names = text[0].split()
+    if not rows or len(rows[-1]) != len(names):
+        raise ValueError(f"{path}: no complete last row")
+    lines = [f".ic v({name})={float(value):.6g}" for name, value in zip(names, rows[-1])
+             if name != "time" and "#" not in name and not name.endswith("_source") and name != "en_in"]
+    if not any(line.startswith(".ic v(xdco.vring)=") for line in lines):
+        raise ValueError(f"{path}: no node of the DCO")
+    return lines
+
+
+def measure(folder, band, code, vdd, settle, stop, step_bound):
+    """Frequency and supply current of one run after settle; step_bound: the frequency (Hz) that set its step
+    cap, which the run must stay below."""
     traces = waves.read_wrdata(folder / result_name(band, code), ["ck0", "idd"])
     t, clock = traces["ck0"]
-    if t[-1] < stop_time(band, spread) * (1 - 1e-6):
+    if t[-1] < stop * (1 - 1e-6):
         raise ValueError(f"the transient stopped at {t[-1]:g} s")
-    f = dco.frequency(t, clock, vdd / 2, settle_time(band, spread), min_edges=PERIODS, spread=0.01)
-    if f > ceiling(band):
-        raise ValueError(f"{f / 1e9:.3f} GHz is above the bound that sets the time step, {ceiling(band) / 1e9:.3f} GHz")
+    f = dco.frequency(t, clock, vdd / 2, settle, min_edges=PERIODS, spread=0.01)
+    if f >= step_bound:
+        raise ValueError(f"{f / 1e9:.3f} GHz is not below the bound that sets the time step, "
+                         f"{step_bound / 1e9:.3f} GHz")
     edges = waves.crossings(t, clock, vdd / 2, "rise")
-    edges = edges[edges > settle_time(band, spread)]
+    edges = edges[edges > settle]
     current = -waves.average(*traces["idd"], edges[0], edges[-1])
     return f, current
 
@@ -171,7 +209,6 @@ def run_deck(folder, name, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once (signoff: 1)")
     parser.add_argument("--bands", default="0-31", help="band range, for work by hand")
     parser.add_argument("--codes", default="0,1023", help="fine codes, for work by hand")
     parser.add_argument("--spread", type=float, default=SPREAD,
@@ -189,33 +226,33 @@ def main(argv=None):
 
     for band, code in runs:
         (folder / result_name(band, code)).unlink(missing_ok=True)
+        (folder / state_name(band, code)).unlink(missing_ok=True)
 
-    missing = runs
-    for attempt, fast_start in enumerate((True, False)):
-        bench, band_pins, fine_pins = testbench(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], kit,
-                                                fast_start=fast_start)
-        groups = [missing[k::args.jobs] for k in range(args.jobs) if missing[k::args.jobs]]
-        processes = []
-        for k, group in enumerate(groups):
-            text = "\n".join(bench + [""] + control(group, band_pins, fine_pins, vdd, folder, args.spread)) + "\n"
-            processes.append(run_deck(folder, f"dco_sweep{attempt}_{k}", text))
-        for process in processes:
-            process.wait()
-        missing = [(band, code) for band, code in runs if not (folder / result_name(band, code)).is_file()]
-        if not missing:
-            break
-        if fast_start:
-            print(f"{len(missing)} runs found no operating point by source stepping; run again with gmin stepping")
+    # each code from the top band down, every run after the first warm from the band above
+    rows, failures, table = [], [], {}
+    for code in codes:
+        for band in range(last, first - 1, -1):
+            start, fastest, cap, settle, stop = plan(table, band, code, args.spread)
+            warm = warm_ic(folder / state_name(band + 1, code)) if start == "warm" else None
+            for attempt, fast_start in enumerate((True, False)):
+                bench, band_pins, fine_pins = testbench(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], kit,
+                                                        fast_start=fast_start, warm=warm)
+                text = "\n".join(bench + [""] + control(band, code, band_pins, fine_pins, vdd, folder, cap, stop))
+                run_deck(folder, f"dco_b{band}_f{code}_{start}{attempt}", text + "\n").wait()
+                if (folder / result_name(band, code)).is_file():
+                    break
+                if fast_start:
+                    print(f"band {band} fine {code}: no operating point by source stepping; run again with gmin stepping")
+            try:
+                f, current = measure(folder, band, code, vdd, settle, stop, fastest)
+            except ValueError as error:
+                failures.append(f"band {band} fine {code}: {error}")
+                continue
+            rows.append((band, code, f, current))
+            table[(band, code)] = f
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    rows.sort()
 
-    rows, failures = [], []
-    for band, code in runs:
-        try:
-            f, current = measure(folder, band, code, vdd, args.spread)
-        except ValueError as error:
-            failures.append(f"band {band} fine {code}: {error}")
-            continue
-        rows.append((band, code, f, current))
     dco.write_csv(folder / "dco_table.csv", rows)
     print(f"ngspice CPU time: {used:.1f} s for {len(runs)} transients")
     for band, code, f, current in rows:
