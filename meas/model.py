@@ -19,12 +19,15 @@ class CaseError(ValueError):
 
 # transistor runs
 
-def segment_frequency(edges, start, periods, spread=0.01):
-    """Mean frequency of the first periods periods after start; the periods must agree within spread."""
+def segment_frequency(edges, start, periods, spread=0.01, end=None):
+    """Mean frequency of the first periods periods after start; the periods must agree within spread, and
+    with end given, they must end before it."""
     edges = np.asarray(edges, float)
     edges = edges[edges > start][:periods + 1]
     if len(edges) < periods + 1:
         raise ValueError(f"{len(edges)} rising edges after {start:.4g} s, {periods + 1} needed")
+    if end is not None and edges[-1] >= end:
+        raise ValueError(f"the {periods} periods after {start:.4g} s end after {end:.4g} s")
     lengths = np.diff(edges)
     if np.ptp(lengths) > spread * lengths.mean():
         raise ValueError(f"periods after {start:.4g} s spread {lengths.min():.4g} to {lengths.max():.4g} s: not settled")

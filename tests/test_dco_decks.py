@@ -54,7 +54,7 @@ def test_sweep_mixed_code_is_not_complemented():
 
 # model fit decks
 
-def captured_decks(monkeypatch, *steps):
+def captured_decks(monkeypatch, *steps, cap=None):
     decks = {}
 
     class Captured(Exception):
@@ -68,7 +68,7 @@ def captured_decks(monkeypatch, *steps):
     env = {"SIGNOFF_HEADER": "header", "SIGNOFF_NETLIST": "netlist"}
     for step in steps:
         with pytest.raises(Captured):
-            step(env, "run", VDD)
+            step(env, "run", VDD, *([cap] if cap else []))
     return decks
 
 
@@ -87,8 +87,27 @@ def test_lag_keeps_every_driver(monkeypatch):
     assert "vfine_t3 fine_t3 0 dc 0.7" in deck
 
 
+def test_bias_steps_at_the_cap_it_is_given_and_lag_at_two_picoseconds(monkeypatch):
+    deck = captured_decks(monkeypatch, fits.bias, cap=2.7e-12)["dco_bias_start"]
+    assert re.search(r"(?m)^\.tran 1p \S+ 0 2\.7e-12$", deck)
+    deck = captured_decks(monkeypatch, fits.lag)["dco_lag"]
+    assert re.search(r"(?m)^\.tran 1p \S+ 0 2e-12$", deck)
+
+
+def test_step_cap_is_fifty_a_cycle_of_the_margined_frequency():
+    assert fits.max_step(7.0e9) == pytest.approx(1 / (50 * 1.03 * 7.0e9), rel=1e-3)
+    assert fits.max_step(3.5e9) == pytest.approx(2 * fits.max_step(7.0e9), rel=1e-3)
+
+
+def test_surface_frequency_reads_the_band_quadratic():
+    surface = {16: [5.0e9, 5.3e9, 5.5e9], 17: [5.2e9, 5.5e9, 5.7e9]}
+    assert fits.surface_frequency(surface, 17, 512) == pytest.approx(5.5e9, rel=1e-9)
+    assert fits.surface_frequency(surface, 16, 0) == pytest.approx(5.0e9, rel=1e-9)
+    assert 5.3e9 < fits.surface_frequency(surface, 16, 768) < 5.5e9
+
+
 def test_bias_keeps_the_enable_driver_alone(monkeypatch):
-    deck = captured_decks(monkeypatch, fits.bias)["dco_bias_start"].splitlines()
+    deck = captured_decks(monkeypatch, fits.bias, cap=2.7e-12)["dco_bias_start"].splitlines()
     drivers = [line for line in deck if line.endswith(" code_driver")]
     assert drivers == ["xen_drv vdd 0 en_n en code_driver"]
     assert any(line.startswith("ven_n en_n 0 pwl(") for line in deck)
@@ -128,6 +147,53 @@ def test_detector_flip_outside_the_bracket_fails(monkeypatch, flip_early, flip_l
     fake_detector(monkeypatch, flip_early, flip_late)
     with pytest.raises(fits.FitError):
         fits.detector({}, "run", VDD)
+
+
+# surface bounds
+
+def fake_bands(monkeypatch, frequency, fail=()):
+    """band_run that returns frequency(band) at each code and refuses the bounded run of the bands in fail."""
+    calls = []
+
+    def run(env, folder, band, slowest, fastest, vdd, name=None):
+        calls.append((band, list(slowest), fastest, name))
+        if band in fail and name is None:
+            raise fits.FitError(f"surface_b{band}: outside its bounds")
+        return [frequency(band) * scale for scale in (1.0, 1.06, 1.12)]
+
+    monkeypatch.setattr(fits, "band_run", run)
+    return calls
+
+
+def test_surface_bounds_each_code_by_the_band_above(monkeypatch):
+    calls = fake_bands(monkeypatch, lambda band: 3.5e9 * 1.027 ** band)
+    found = fits.surface({}, "run", VDD)
+    assert sorted(found) == list(range(32))
+    band, slowest, fastest, name = calls[1]
+    assert band == 30 and name is None
+    assert slowest == pytest.approx([0.9 * value for value in found[31]])
+    assert fastest == pytest.approx(1.02 * found[31][2])
+    assert calls[0][1] == [fits.TOP_SLOWEST] * 3 and calls[0][2] == fits.TOP_FASTEST
+
+
+@pytest.mark.parametrize("band", [31, 12])
+def test_a_band_outside_its_bounds_runs_again_wide(monkeypatch, band):
+    calls = fake_bands(monkeypatch, lambda band: 3.5e9 * 1.027 ** band, fail=(band,))
+    fits.surface({}, "run", VDD)
+    again = [call for call in calls if call[3]]
+    assert [call[0] for call in again] == [band]
+    if band == 31:
+        assert again[0][1] == [4.0e9] * 3 and again[0][2] == 12.0e9
+    else:
+        above = 3.5e9 * 1.027 ** (band + 1)
+        assert again[0][1] == pytest.approx([0.85 * above] * 3)
+
+
+def test_segments_follow_their_own_bounds():
+    starts, stop = fits.segment_times([4e9, 5e9, 8e9])
+    lengths = np.diff(starts + [stop])
+    assert starts[0] == pytest.approx(fits.FIRST_SETTLE - fits.SEGMENT_SETTLE)
+    assert lengths == pytest.approx([fits.SEGMENT_SETTLE + 4 / bound for bound in (4e9, 5e9, 8e9)])
 
 
 # sweep runs

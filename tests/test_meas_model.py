@@ -38,6 +38,14 @@ def test_segment_frequency_too_few_edges_fails():
         model.segment_frequency([1e-9, 1.2e-9, 1.4e-9], 0.5e-9, 3)
 
 
+def test_segment_frequency_within_its_segment():
+    # edges 1.05, 1.21, 1.37, 1.53 ns after a start at 1.0 ns: the third period ends at 1.53 ns
+    edges = 1.05e-9 + np.arange(8) * 0.16e-9
+    assert model.segment_frequency(edges, 1.0e-9, 3, end=1.54e-9) == pytest.approx(6.25e9, rel=1e-9)
+    with pytest.raises(ValueError, match="end after"):
+        model.segment_frequency(edges, 1.0e-9, 3, end=1.52e-9)
+
+
 # detector
 
 def test_detector_decision_and_resolve():

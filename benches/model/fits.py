@@ -22,8 +22,13 @@ BAND_PINS = [f"band{bit}" for bit in range(4, -1, -1)]
 FINE_PINS = [f"fine_t{unit}" for unit in range(14, -1, -1)] + [f"fine_b{bit}" for bit in range(5, -1, -1)]
 REFERENCE_PERIOD = 4e-9
 
-# lag and start-up runs: 2 ps steps hold 50 a cycle up to 10 GHz
-DCO_STEP = 2e-12
+# The bias start-up run steps at 50 a cycle of its code on the fitted surface, with a margin for the surface's
+# own settling bias (0.2 to 0.4 %) and the ring's first cycles. The lag run keeps 2 ps: its dead time and time
+# constant trade against each other, and at 3.2 ps they moved from 14 and 39.7 to 10 and 43.7 ps (tt, wire
+# loads doubled), which moved the model's relock by 16 ns.
+STEPS_A_CYCLE = 50
+STEP_MARGIN = 1.03
+LAG_STEP = 2e-12
 
 
 class FitError(RuntimeError):
@@ -171,6 +176,16 @@ def dco_bench(env, sources, vdd, driven=()):
     ]
 
 
+def max_step(fastest):
+    """Step cap of a DCO run whose fastest code runs at fastest (Hz) on the fitted surface."""
+    return float(f"{1 / (STEPS_A_CYCLE * STEP_MARGIN * fastest):.4g}")
+
+
+def surface_frequency(surface, band, code):
+    """Frequency at a fine code of a band, from the quadratic through the band's fitted points."""
+    return float(np.polyval(np.polyfit(FINE_CODES, surface[band], 2), code))
+
+
 # DCO surface
 
 # Each band is one transient: fine 0, 512 and 1023 in turn, each held for SEGMENT_SETTLE and three periods.
@@ -178,13 +193,19 @@ def dco_bench(env, sources, vdd, driven=()):
 SEGMENT_SETTLE = 0.3e-9
 FIRST_SETTLE = 1.2e-9
 SEGMENT_PERIODS = 3
+# bounds of a band from the one above it: adjacent bands lie 1.8 to 4.0 % apart at every corner
+BELOW_ABOVE = 0.9
+# band 31 is first tried between these, then between 4 and 12 GHz
+TOP_SLOWEST, TOP_FASTEST = 6.5e9, 10.5e9
 
 
 def segment_times(slowest):
-    """Start of each fine code's segment and the run's end, for a band no slower than slowest (Hz)."""
-    length = SEGMENT_SETTLE + (SEGMENT_PERIODS + 1) / slowest
-    starts = [FIRST_SETTLE - SEGMENT_SETTLE + k * length for k in range(len(FINE_CODES))]
-    return starts, starts[-1] + length
+    """Start of each fine code's segment and the run's end; slowest: a lower bound (Hz) of each code's frequency."""
+    starts, at = [], FIRST_SETTLE - SEGMENT_SETTLE
+    for bound in slowest:
+        starts.append(at)
+        at += SEGMENT_SETTLE + (SEGMENT_PERIODS + 1) / bound
+    return starts, at
 
 
 def held(pin, level, vdd):
@@ -217,11 +238,12 @@ def band_sources(band, starts, vdd):
     return lines + held_enable(vdd)
 
 
-def band_run(env, folder, band, slowest, fastest, vdd):
-    """Frequencies of one band at FINE_CODES; slowest and fastest bound the band (Hz)."""
+def band_run(env, folder, band, slowest, fastest, vdd, name=None):
+    """Frequencies of one band at FINE_CODES; slowest: a lower bound of each code's frequency, fastest: an upper
+    bound of the band (Hz). A code outside its bounds fails the run."""
     starts, stop = segment_times(slowest)
     stop = float(f"{stop:.4e}")
-    name = f"surface_b{band}"
+    name = name or f"surface_b{band}"
     lines = [f"* dco surface: band {band} at fine {', '.join(str(code) for code in FINE_CODES)}",
              *dco_bench(env, band_sources(band, starts, vdd), vdd),
              "* source stepping alone finds the operating point in a tenth of the iterations",
@@ -234,17 +256,36 @@ def band_run(env, folder, band, slowest, fastest, vdd):
     if t[-1] < stop * (1 - 1e-6):
         raise FitError(f"{name}: the transient stopped at {t[-1]:g} s")
     edges = waves.crossings(t, v, vdd / 2, "rise")
-    return [model.segment_frequency(edges, start + SEGMENT_SETTLE, SEGMENT_PERIODS) for start in starts]
+    ends = starts[1:] + [stop]
+    try:
+        found = [model.segment_frequency(edges, start + SEGMENT_SETTLE, SEGMENT_PERIODS, end=end)
+                 for start, end in zip(starts, ends)]
+    except ValueError as error:
+        raise FitError(f"{name}: {error}") from error
+    if max(found) > fastest:
+        raise FitError(f"{name}: {max(found) / 1e9:.3f} GHz is above the bound of the time step")
+    return found
 
 
 def surface(env, folder, vdd):
-    """{band: [f at each of FINE_CODES]} in Hz, from band 31 down. Each band's run is bounded by the band above
-    it (a band never overlaps the one above by more than its own range, and lies within 15 % of it), so its
-    time step holds 50 a cycle at its top frequency; band 31 is only known to lie between 4 and 12 GHz."""
-    found = {BANDS - 1: band_run(env, folder, BANDS - 1, 4.0e9, 12.0e9, vdd)}
+    """{band: [f at each of FINE_CODES]} in Hz, from band 31 down. Each code's segment is bounded by the same
+    code of the band above, and the time step holds 50 a cycle at the band above's top frequency. A band outside
+    those bounds runs again within 15 % of the band above, and band 31 outside its first bounds runs again
+    between 4 and 12 GHz."""
+    try:
+        found = {BANDS - 1: band_run(env, folder, BANDS - 1, [TOP_SLOWEST] * len(FINE_CODES), TOP_FASTEST, vdd)}
+    except FitError as error:
+        print(f"model: {error}; run again between 4 and 12 GHz", file=sys.stderr)
+        found = {BANDS - 1: band_run(env, folder, BANDS - 1, [4.0e9] * len(FINE_CODES), 12.0e9, vdd,
+                                     f"surface_b{BANDS - 1}_wide")}
     for band in range(BANDS - 2, -1, -1):
         above = found[band + 1]
-        found[band] = band_run(env, folder, band, 0.85 * above[0], 1.02 * above[-1], vdd)
+        try:
+            found[band] = band_run(env, folder, band, [BELOW_ABOVE * value for value in above], 1.02 * above[-1], vdd)
+        except FitError as error:
+            print(f"model: {error}; run again within 15 % of band {band + 1}", file=sys.stderr)
+            found[band] = band_run(env, folder, band, [0.85 * above[0]] * len(FINE_CODES), 1.02 * above[-1], vdd,
+                                   f"surface_b{band}_wide")
     return found
 
 
@@ -276,7 +317,7 @@ def lag(env, folder, vdd):
     # over 100, is barely defined by the fit and moves with any change to the static pins' drive
     lines = ["* dco lag: a fine code step, then a band step", *dco_bench(env, sources, vdd, ["en_n", *BAND_PINS, *FINE_PINS]),
              ".option gminsteps=0",
-             f".tran 1p {LAG_STOP:g} 0 {DCO_STEP:g}",
+             f".tran 1p {LAG_STOP:g} 0 {LAG_STEP:g}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata lag.data v(clk_out)", ".endc", ".end"]
     ngspice("\n".join(lines) + "\n", folder, "dco_lag")
     t, v = waves.read_wrdata(Path(folder) / "lag.data", ["clk_out"])["clk_out"]
@@ -286,14 +327,14 @@ def lag(env, folder, vdd):
     return fine, band
 
 
-def bias(env, folder, vdd):
-    """Enable step at band BIAS_BAND, mid fine: time constant of the start-up."""
+def bias(env, folder, vdd, step):
+    """Enable step at band BIAS_BAND, mid fine: time constant of the start-up. step: the step cap (s)."""
     levels = code_levels(BIAS_BAND, BIAS_FINE)
     sources = [line for pin in BAND_PINS + FINE_PINS for line in held(pin, levels[pin], vdd)]
     sources.append(f"ven_n en_n 0 pwl(0 {vdd} {BIAS_AT:.4e} {vdd} {BIAS_AT + 10e-12:.4e} 0)")
     lines = ["* dco start-up from the enable through the top level's driver", *dco_bench(env, sources, vdd, ["en_n"]),
              ".option gminsteps=0",
-             f".tran 1p {BIAS_STOP:g} 0 {DCO_STEP:g}",
+             f".tran 1p {BIAS_STOP:g} 0 {step:g}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata bias.data v(clk_out)", ".endc", ".end"]
     ngspice("\n".join(lines) + "\n", folder, "dco_bias_start")
     t, v = waves.read_wrdata(Path(folder) / "bias.data", ["clk_out"])["clk_out"]
@@ -404,7 +445,8 @@ def detector(env, folder, vdd):
 
 DIVIDER_RATIO = 27
 DIVIDER_RELEASE = 1.13e-9
-DIVIDER_STOP = 8.6e-9
+# 0.4 ns after the second div edge that follows the release at tt
+DIVIDER_STOP = 7.6e-9
 
 
 def divider(env, folder, vdd):
@@ -456,6 +498,7 @@ def all_fits(env, folder, corner):
     (fine_delay, fine_tau), (band_delay, band_tau) = lag(env, folder, vdd)
     fit.update({"fine_delay_ps": fine_delay * 1e12, "fine_tau_ps": fine_tau * 1e12,
                 "band_delay_ps": band_delay * 1e12, "band_tau_ps": band_tau * 1e12})
-    fit["bias_tau_ps"] = bias(env, folder, vdd) * 1e12
-    fit["surface_hz"] = {str(band): values for band, values in surface(env, folder, vdd).items()}
+    found = surface(env, folder, vdd)
+    fit["bias_tau_ps"] = bias(env, folder, vdd, max_step(surface_frequency(found, BIAS_BAND, BIAS_FINE))) * 1e12
+    fit["surface_hz"] = {str(band): values for band, values in found.items()}
     return fit

@@ -248,6 +248,7 @@ def main():
         model.check_fit(fit)
     (folder / "model_fit.json").write_text(json.dumps(fit, indent=1) + "\n")
     print_fit(fit)
+    fit_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     if arguments.budget_from:
         result = json.loads(Path(arguments.budget_from).read_text())
     else:
@@ -276,8 +277,8 @@ def main():
     errors = figures(outputs)
     noise_figures(vvp, fit_file, folder, result)
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"model: CPU {fit_spice:.0f} s in the fits, {used - fit_spice:.0f} s in Icarus; "
-          f"{time.monotonic() - started:.0f} s in all", file=sys.stderr)
+    print(f"model: CPU {fit_cpu:.0f} s in the fits, {fit_spice - fit_cpu:.0f} s in the noise budget, "
+          f"{used - fit_spice:.0f} s in Icarus; {time.monotonic() - started:.0f} s in all", file=sys.stderr)
     return 1 if errors else 0
 
 

@@ -76,7 +76,7 @@ def isf(env, folder, band, fine, frequency, vdd):
              *fits.dco_bench(env, held_sources(band, fine, vdd), vdd),
              f"ikick 0 xdco.ph0 {triangles(kicks, KICK_CHARGE)}",
              ".option gminsteps=0",
-             f".tran 1p {stop:.4e} 0 {fits.DCO_STEP:g}",
+             f".tran 1p {stop:.4e} 0 {fits.max_step(frequency):g}",
              ".control", "run", "set wr_singlescale", "set wr_vecnames",
              "wrdata isf.data v(xdco.ph0) v(xdco.ph1) v(xdco.ph2) v(xdco.vring)", ".endc", ".end"]
     fits.ngspice("\n".join(lines) + "\n", folder, "dco_isf")
