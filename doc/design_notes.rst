@@ -240,11 +240,48 @@ Bias mirror at ss -40 °C
    resistor's own spread.
 
 Fastest band read before the supply settles
-   The dco bench measures band 31 between 0.8 and 1.4 ns after the kicked start, while the ring's supply is still
-   settling with a time constant of about 0.3 ns. At tt, fine 1023, a 4 ns run settles at 8.803 GHz against the
-   bench's 8.852 GHz, 0.55 % high; band 0 reads within 0.03 %. The margins are large, so the figures stand as
-   measured and the bias is listed. A fixed 1.2 ns settling at every band would cost about 10 % more CPU. The
-   model's surface carries the same kind of bias, 0.2 to 0.4 %.
+   The dco bench measured band 31 between 0.8 and 1.4 ns after the kicked start, while the ring's supply was
+   still settling with a time constant of about 0.3 ns, and read 0.55 % high at tt (8.852 against 8.803 GHz in a
+   4 ns run at fine 1023); band 0 read within 0.03 %. A kicked ring at band 31 runs 7 to 9 % fast in its first
+   periods, is within 0.1 % after 1.6 ns and within 0.03 % after 2 ns. The first run of each fine code now
+   settles for 2 ns, and every later run starts from the band above (next note). The model's surface keeps its
+   bias of 0.2 to 0.4 %, since its fit is unchanged.
+
+DCO bench runs started from the band above
+   The dco bench took 4 to 6 CPU-minutes a run: 64 transients, each from its own operating point with a kicked
+   ring, 0.8 to 1.2 ns of settling, and a step cap at 58 to 65 steps a cycle of the real frequency, because the
+   cap followed a bound above every corner. Each fine code now runs from band 31 down. The first run is kicked
+   as before; every later one starts from an operating point with every node held where the same code of the
+   band above ended, so only the bank moves at its start, and it steps at 50 a cycle of the band above, which
+   every band runs slower than (a run that does not fails). At band 30 (tt) such a start is within 0.16 % after
+   0.28 ns, 0.07 % after 0.55 ns and 0.03 % after 0.8 ns; the runs settle for 0.6 ns and measure over four
+   periods of a frequency 10 % below the band above. A start under ``uic`` from the same state collapsed the
+   ring: the devices' inner drain nodes, which ``.ic`` can't reach, start at 0 V and drain vring. Held through
+   the operating point, the outer nodes fix them. Against cold runs of 7 ns measured over their last 2 ns (ss,
+   revision dc3612f), the bench now reads band 0 and band 31 within 0.04 % at both fine codes,
+   where it read -0.08 to +0.44 % before. The dco_fastest bench (ss, -40 °C) now reads 7.5231 GHz against
+   7.5738 GHz before, 7.5131 against 7.5628 GHz with wire loads doubled. Figures on the schematic, dco bench,
+   revisions 14577f9 and dc3612f:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - fmin before, after
+        - fmax before, after
+        - overlap before, after
+      * - tt
+        - 3.4506, 3.4513 GHz
+        - 8.8519, 8.8032 GHz
+        - 215.8, 220.9 %
+      * - ss
+        - 3.5469, 3.5487 GHz
+        - 8.1676, 8.1437 GHz
+        - 240.1, 249.3 %
+      * - ff
+        - 3.3175, 3.3171 GHz
+        - 9.8827, 9.8468 GHz
+        - 164.1, 168.6 %
 
 Noise budget
    The model bench estimates the DCO's noise from the transistors: the ring's impulse sensitivity from 24 charge
@@ -526,6 +563,55 @@ DCO surface cost
    with the three fine codes in turn, is three times cheaper; the ring settles from its kicked start in about
    1.2 ns and a fine step in about 0.3 ns, which the segments leave out.
 
+Step caps of the fits
+   The bias start-up and impulse-sensitivity runs stepped at 2 ps, 71 steps a cycle at 7 GHz. The bias run now
+   follows the surface and steps at 50 a cycle of 1.03 times its code's frequency there, and the
+   impulse-sensitivity run at 50 a cycle of 1.03 times the carrier. Each surface segment now ends four periods of
+   0.9 times the same code of the band above after its settling, where every segment lasted four periods of
+   0.85 times the band above's fine 0, and band 31 first runs between 6.5 and 10.5 GHz instead of 4 and 12 GHz.
+   A segment whose periods run past its end, or a band above the bound of its step, runs again with the former
+   bounds. The divider fit stops at 7.6 ns, 0.4 ns after the second div edge that follows the release at tt.
+   The lag run keeps its 2 ps: at 3.2 ps its dead time and time constant moved along their shared valley (14 and
+   39.7 ps to 10 and 43.7 ps at tt with wire loads doubled, the same sum). A 2 ps step in the detector runs moved
+   the worst resolve time from 46.36 to 47.03 ps at tt, so they keep 1 ps.
+
+   With these changes (model bench, revision a6998b6, schematic) the divider delays moved by at most 0.09 ps,
+   the bias time constant by under 0.1 ps, and the detector and lag fits not at all. The surface moved by 0.02 to
+   0.04 % rms (at most 0.1 %), almost all at fine 512 and 1023, whose segments now start at other times; fine 0
+   moved by under 0.007 % rms. The impulse sensitivity's mean fell by 3 to 14 % at the coarser step, its rms by
+   1 to 3 %, and the budget's white and flicker terms by under 0.6 %, so the phase noise at 1 and 10 MHz stands
+   to 0.1 dB. Relock and cold start moved by as much as a 0.02 % perturbation of the surface moves them (next
+   note, up to 96 ns for relock and 112 ns for cold start there). The figures before at ss and ff come from the
+   CI run of revision 030d319, the others from runs of revision 14577f9:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Relock before, after
+        - Cold start before, after
+      * - tt
+        - 468, 440 ns
+        - 1808, 1812 ns
+      * - ss
+        - 480, 468 ns
+        - 1848, 1784 ns
+      * - ff
+        - 468, 464 ns
+        - 1764, 1824 ns
+      * - tt, wire loads doubled
+        - 440, 456 ns
+        - 1872, 1756 ns
+
+Spread of the model's figures
+   The model's relock and cold start move far more than the fit that drives them. We ran the cases on the
+   committed fit of revision 14577f9 with its 96 surface points perturbed by 0.02 % rms (three seeds), which is
+   a tenth of the surface's own settling bias. At tt relock came out at 484, 564 and 488 ns and cold start at
+   1796, 1860 and 1920 ns, against 468 and 1808 ns unperturbed. With wire loads doubled relock came out at 484,
+   400 and 448 ns and cold start at 1812, 1864 and 1840 ns, against 440 and 1872 ns. The largest up-shift count
+   moved between 1 and 2, the noiseless limit-cycle jitter between 0.15 and 0.21 ps and the noiseless low-gear
+   bandwidth between 65 and 76 MHz. A change of the fits is judged against that spread.
+
 Unknown bits in Icarus
    Icarus 13 returns 1 for ``$isunknown`` of a concatenation even when every bit is known, so the models and
    benches test for unknown bits with an XOR reduction.
@@ -657,6 +743,14 @@ finer step. The table keeps the figures of the quieter runs. A whole
 ``.ci/run`` on a clean clone of revision edbf902 took 232 core-minutes (46 minutes on a loaded machine), over the
 180 that CI allows (``ci_cpu`` in ``signoff/pending``): the loop bench now runs to its end at ff, and the noise
 budget and the doubled-wire rows were added, while the loop bench's short runs became 20 % cheaper.
+The dco, dco_startup, dco_fastest and model rows come from revisions dc3612f and a6998b6 on a machine loaded to
+6 to 8 cores (ngspice's own count for the DCO benches, the model bench's count of its children). There, revision
+14577f9 took 5.3 and 5.8 min (tt), 3.7 and 4.8 min (ss) and 5.7 and 5.2 min (ff) for the dco bench, 0.06 and
+0.07 min for dco_fastest, and 12.6 and 12.3 min for the model's fits and noise budget at tt (12.1 at ss and 11.7
+at ff, user and system time of the fits and budget alone). The load moves these by a third, so the time points
+are the firmer measure: the dco bench went from 41948 to 26927 a run at tt, and the model's DCO runs from 77.9k
+to 66.8k (surface 45.3k to 41.6k, bias start-up 15.0k to 11.1k, impulse sensitivity 12.8k to 9.3k) beside
+59k unchanged points of the much smaller detector deck.
 
 .. list-table::
    :header-rows: 1
@@ -665,17 +759,17 @@ budget and the doubled-wire rows were added, while the loop bench's short runs b
      - tt
      - ss
      - ff
-   * - dco (and with wire loads doubled)
-     - 5.1 min, both
-     - 4.4 min, both
-     - 6.8 min, both
-   * - dco_startup (68 ns run)
-     - 2.0 min
+   * - dco, then with wire loads doubled
+     - 3.5 and 2.9 min
+     - 3.1 and 3.0 min
+     - 3.1 and 3.7 min
+   * - dco_startup (68 ns run), then with wire loads doubled
+     - 2.9 and 2.8 min
      - about 2 min
      - about 2 min
    * - dco_band_step, dco_fastest
      - 0.4 min (band step)
-     - 0.1 min (fastest, -40 °C)
+     - 0.14 min (fastest, -40 °C, each run)
      -
    * - prescaler, four input frequencies
      - 5.4 min
@@ -697,10 +791,10 @@ budget and the doubled-wire rows were added, while the loop bench's short runs b
      - 2.8 min
      -
      -
-   * - model (fits about 6, noise budget 1.3, Icarus 0.5)
-     - 8.1 min (7.3 more with wire loads doubled)
-     - 6.8 min
-     - 7.2 min
+   * - model (fits, noise budget, Icarus), then with wire loads doubled
+     - 6.8, 1.3, 0.7 min and 7.8, 1.5, 0.7 min
+     - 6.9, 1.1, 0.6 min
+     - 8.9, 2.1, 0.9 min
    * - loop (fits 2.5, pre-run 1, ten-cycle pair 10, settling 4, step-cap slices 1.3, limit cycle 10)
      - 28.3 min
      - 27.9 min
