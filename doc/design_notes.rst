@@ -253,9 +253,10 @@ DCO bench runs started from the band above
    cap followed a bound above every corner. Each fine code now runs from band 31 down. The first run is kicked
    as before; every later one starts from an operating point with every node held where the same code of the
    band above ended, so only the bank moves at its start, and it steps at 50 a cycle of the band above, which
-   every band runs slower than (a run that does not fails). At band 30 (tt) such a start is within 0.16 % after
-   0.28 ns, 0.07 % after 0.55 ns and 0.03 % after 0.8 ns; the runs settle for 0.6 ns and measure over four
-   periods of a frequency 10 % below the band above. A start under ``uic`` from the same state collapsed the
+   every band runs slower than. A run that does not fails: a copy with band bits 0 and 1 swapped at the ring
+   stops at band 1 (3.580 GHz against the 3.515 GHz of band 2, tt). At band 30 (tt) such a start is within
+   0.16 % after 0.28 ns, 0.07 % after 0.55 ns and 0.03 % after 0.8 ns; the runs settle for 0.6 ns and measure
+   over four periods of a frequency 10 % below the band above. A start under ``uic`` from the same state collapsed the
    ring: the devices' inner drain nodes, which ``.ic`` can't reach, start at 0 V and drain vring. Held through
    the operating point, the outer nodes fix them. Against cold runs of 7 ns measured over their last 2 ns (ss,
    revision dc3612f), the bench now reads band 0 and band 31 within 0.04 % at both fine codes,
