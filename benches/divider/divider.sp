@@ -9,8 +9,8 @@ divider: prescaler and swallow counter from a clock at N x 250 MHz, every ratio 
 .param b3={floor(b/8)} b2={floor(b/4)-2*floor(b/8)} b1={floor(b/2)-2*floor(b/4)} b0={b-2*floor(b/2)}
 .param a1={floor(a/2)} a0={a-2*floor(a/2)}
 .param tclk={4n/n}
-* release phase moves with N so the cases see different pout phases; each run stops 1.2 ns
-* after the nominal end of one whole div period that follows the first div edge, three in the
+* release phase moves with N so the cases see different pout phases; each run stops 0.15 ns after
+* the latest that the end of one whole div period after the first div edge can come, three in the
 * count window (tstop in .control)
 .param release={0.9n+37p*(n-16)+19p*count}
 
@@ -66,8 +66,10 @@ foreach ratio 16 17 18 19 20 21 22 23 24 25 26 27 28
   alterparam count = 0
   reset
   let ratio_n = $ratio
-  let tstep = 4e-9/ratio_n/75.3
-  let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 7.2e-9
+  let tclk = 4e-9/ratio_n
+  let tstep = tclk/75.3
+  let first_edge = (floor(floor(ratio_n/4)/2) + 1)*4*tclk
+  let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 50e-12 + first_edge + ratio_n*tclk + 0.15e-9
   tran $&tstep $&tstop uic
   wrdata divider_{$ratio}.txt v(clk) v(pout) v(sync) v(xdut.mc) v(div) v(divb)
 end
@@ -76,8 +78,10 @@ foreach ratio 27
   alterparam count = 1
   reset
   let ratio_n = $ratio
-  let tstep = 4e-9/ratio_n/75.3
-  let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 19e-12 + 15.2e-9
+  let tclk = 4e-9/ratio_n
+  let tstep = tclk/75.3
+  let first_edge = (floor(floor(ratio_n/4)/2) + 1)*4*tclk
+  let tstop = 0.9e-9 + 37e-12*(ratio_n-16) + 19e-12 + 50e-12 + first_edge + 3*4*floor(ratio_n/4)*tclk + 0.15e-9
   tran $&tstep $&tstop uic
   wrdata count_{$ratio}.txt v(clk) v(pout) v(sync) v(xdut.mc) v(div) v(divb)
 end
