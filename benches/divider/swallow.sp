@@ -15,9 +15,11 @@ swallow counter alone, pout at 1.75 GHz from the prescaler's output stage
 vdd vdd 0 {vdd}
 vdd_dut vdd_dut 0 {vdd}
 
-* pout: 40 ps source edges through a kit inverter into the prescaler's output stage, high until the first edge
+* pout: 40 ps source edges through 50 ohm and the restorer's output stage into the prescaler's output
+* stage, high until the first edge
 vpout pout_src 0 pulse(0 {vdd} {100p+hold} 40p 40p {tpout/2-40p} {tpout})
-xdrv_pout_in 0 vdd pout_src pout_in INVx1_ASAP7_75t_L
+rpout_src pout_src pout_src_r {50*rfac}
+xdrv_pout_in vdd 0 pout_src_r pout_in clock_driver ; the restorer's output stage
 xdrv_pout vdd 0 pout_in poutn pout pout_buffer
 
 * sync and code pins through the top's code drivers, which invert
@@ -55,8 +57,9 @@ xpout_drv vdd 0 pout pout_n pout_driver
 cpin_pout pout_n 0 0.5f
 
 * No operating point (uic): it does not converge at ff -40 C; sync holds the counters from t = 0.
-* Gear at 2.86 ps, about a fiftieth of the 7 GHz input period of the prescaler.
-* At 5.7 ps the step collapsed in the kit inverter or the output stage at ff.
+* Gear at 4 ps. The kit's RC-extracted inverter that drove pout before collapsed the step (near
+* 1e-23 s) at ff at 5.7 ps. With the restorer's output stage the ff run held at 5.72 ps and collapsed
+* at 8 ps (with trtol=1) at the first pout edge.
 .options method=gear
 
 * A run stops 21.5 ns in, at least 1.6 ns after the last div rise of N = 27 and 17, so the swallowed
@@ -68,11 +71,11 @@ foreach ratio 28 27 16 17
   alterparam n = $ratio
   reset
   if $ratio = 16
-    tran 2.86p 60n uic
+    tran 4p 60n uic
     let supply_power = -v(vdd_dut)*i(vdd_dut)
     meas tran counter_power avg supply_power from=43n to=60n
   else
-    tran 2.86p 21.5n uic
+    tran 4p 21.5n uic
     let supply_power = -v(vdd_dut)*i(vdd_dut)
     meas tran counter_power avg supply_power from=3n to=21.5n
   end
