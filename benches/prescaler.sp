@@ -32,8 +32,11 @@ xmc_slave vdd 0 pout poutb mc_next mc mcb mode_latch
 * of a clock period or 4 ps between edges. With the default trtol of 7 the step stayed at its limit across
 * the edges and collapsed (near 1e-24 s) at ff 3.5 GHz at 1/50.3 and 1/64.3, and with trtol=1 it did so at
 * 1/49.7 (5.75 ps); 1/100.3 held but took 1.7 times the CPU.
+* The run stops after 88 input cycles: the first two rising pout edges are left out (one may be a
+* power-up crossing), and the third came at most 11.6 cycles in at tt, ss and ff, so at least 16 whole
+* periods follow.
 .option method=gear trtol=1
-.tran {min(1/(50.3*fin), 4p)} {96/fin} uic
+.tran {min(1/(50.3*fin), 4p)} {88/fin} uic
 
 .control
 set wr_singlescale
