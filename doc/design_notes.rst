@@ -339,6 +339,18 @@ Slow ring latch
    With 1-fin PMOS loads the ring latch rose in 38 ps at ss and 8 GHz. With 2-fin loads, 4-fin data pairs and an
    8-fin foot and steering pair it is 27.9 ps, against 43.75 ps (0.35 of the input period).
 
+Run length
+   The bench ran 96 input cycles and checked 18 to 20 output periods. It now stops after 88: the measure leaves out
+   the first two rising pout edges, one of which may be a power-up crossing, and the third came at most 11.6
+   cycles in (ff, doubled wire loads, 8 GHz), so at least 16 whole periods follow. Every run now checks 17 or 18
+   periods. The step and the start are unchanged, so every other figure is the same to the last digit (prescaler
+   bench, tt, ss and ff, every input frequency and the doubled-wire runs, revision 765e8b3 against 14577f9). A run
+   has 8.3 % fewer time points. The 19 runs that CI makes took 22.5 CPU-minutes against 28.3, on this machine
+   loaded to 5 to 8 of its 8 cores, over the 12 of the CPU round's budget. Their cost is set by the step and by
+   the swallow counter that loads pout (198 of the deck's 318 devices); a copy of only the counter's pout inputs,
+   held as the bench holds them, matched every pout edge to 0.003 ps after the power-up crossing and the power to
+   one part in a million in a run outside CI (tt, 8 GHz), with 39 % less CPU; the bench keeps the whole counter.
+
 Phase detector and buffers
 --------------------------
 
@@ -427,6 +439,29 @@ Divider bench time step at ff -40 °C
    transistors at 1/50.3. At ff the duty cycle moved by less than 0.01 points, mc_delay by at most 0.46 ps and skew
    by at most 0.16 ps. The release lands on another pout phase at N = 20 to 28 with loads doubled
    (sync_offset_cycles 3.64 against 2.65), because the prescaler's ring resolves its power-up state differently.
+
+Divider run length
+   Each of the divider bench's runs stopped 7.2 ns after its sync release, up to 1.3 ns after the judged div period
+   ended. It now stops 0.15 ns after the latest that period can end: 50 ps for the sync edge and the release
+   aperture, floor(B/2) + 1 pout periods of 4 input cycles to the first div edge, and one divider period (three in
+   the count window). The release times and the step are unchanged, so each run follows the same trajectory to its
+   new end, with 7.3 % fewer time points; every figure is unchanged (divider bench, tt, ss and ff and doubled wire
+   loads at ss, revision 5d3f7f8 against 14577f9). A copy with the code pins of N = 24, judged as N = 23, now ends
+   before its second div edge, and its measure fails. With the swallow bench's new driver and step (below), CI's
+   eight divider and swallow runs took 63.7 CPU-minutes against 84.4, on this machine loaded to 5 to 8 of its 8
+   cores, over the 20 of the CPU round's budget. The divider's runs are three quarters of it, and their step of
+   1/75.3 of the clock cycle and their judged cycles set their cost.
+
+Swallow bench driver
+   The swallow bench drove the prescaler's output stage from a kit inverter, INVx1_ASAP7_75t_L with its extracted
+   RC and no junction geometry. Above the bench's 2.86 ps step limit the ff run collapsed (near 1e-23 s) at that
+   inverter's inner drain node: at 5.72 ps at N = 27 (21.0 ns) and N = 17 (31 ps), at 11.44 ps at every ratio
+   within 0.9 ns of its first pout edge. Through 50 ohm and the clock_driver leaf cell, as in the other benches,
+   the ff run held at 5.72 ps and collapsed at 8 ps (with trtol=1) at the first pout edge. The bench now steps at
+   4 ps. At ff the new driver moved the pout edges by up to 1.9 ps at 2.86 ps, and the 4 ps step moved every edge
+   by at most 0.67 ps more; the mc delay went from 33.02 to 33.21 ps, and the counter's power, which no row
+   judges, fell by 1.6 to 2.4 % (swallow bench, ff, revision 9a710dd against 14577f9). The run has 28 % fewer
+   time points.
 
 Gates out of the levels
    The swallow counter's gates, the prescaler's clock split and output stage and the top's dummy load became leaf
@@ -677,18 +712,18 @@ budget and the doubled-wire rows were added, while the loop bench's short runs b
      - 0.4 min (band step)
      - 0.1 min (fastest, -40 °C)
      -
-   * - prescaler, four input frequencies
-     - 5.4 min
-     - 5.4 min
-     - 6.0 min
-   * - divider, 13 ratios and a count window
-     - 5.8 min
-     - 7.7 min
-     - 7.5 min
-   * - swallow
-     - 3.5 min
-     - 3.5 min
-     - 3.2 min
+   * - prescaler, four input frequencies (revision 765e8b3; 14577f9 in brackets, loaded to 5 to 8)
+     - 4.5 min (7.0)
+     - 5.1 min (5.6)
+     - 4.9 min (5.7)
+   * - divider, 13 ratios and a count window (revision 5d3f7f8; 14577f9 in brackets, loaded to 5 to 8)
+     - 11.2 min (16.8)
+     - 11.8 min (12.3)
+     - 13.5 min (15.7)
+   * - swallow (revision 9a710dd; 14577f9 in brackets, loaded to 5 to 8)
+     - 3.3 min (7.1)
+     - 4.7 min (5.3)
+     - 5.2 min (7.6)
    * - bbpd; bbpd_offset (tt, with wire loads doubled)
      - 0.9 min; 1.8 min
      - 0.5 min
