@@ -115,6 +115,9 @@ module sequencer #(
     // SYNC entered from tracking after a drop of lock or a band move, not from a calibration
     logic        resync;
 
+    // The cycle after a ratio change lands its code
+    logic        kicked;
+
     // From a calibration to its first lock, with no change or band move in between
     logic        fresh, fresh_next;
     logic        lost_any, change_take, jump_active, lock_rise, lost_in_track;
@@ -603,6 +606,7 @@ module sequencer #(
             lock_previous <= 1'b0;
             resync        <= 1'b0;
             fresh         <= 1'b0;
+            kicked        <= 1'b0;
         end else begin
             state         <= state_next;
             bias_count    <= bias_count_next;
@@ -620,11 +624,15 @@ module sequencer #(
             lock_previous <= lock;
             resync        <= state == TRACK;
             fresh         <= fresh_next;
+            kicked        <= code_offset != 21'sd0;
         end
     end
 
     assign dco_en = state != OFF;
-    // The decision after the short staged cycle is not a phase error
-    assign track  = (state == TRACK || state == JUMP) && !hold && stage != 2'd2;
+    // Neither the decision after the short staged cycle nor the one on the old ratio's last
+    // edge is a phase error. The code lands half a period before the new ratio starts and
+    // pulls that edge by (dN / N) T / 4, which swamps the limit cycle, while the half-move
+    // offset brings the first edge of the new ratio back to zero.
+    assign track  = (state == TRACK || state == JUMP) && !hold && stage != 2'd2 && !kicked;
 
 endmodule

@@ -144,7 +144,8 @@ module tb_ratio;
         end_case();
 
         // 23 to 24 goes through A = 3, B = 4 and A = 1, B = 7, one logic cycle each, and the
-        // decision after the short cycle is skipped; 22 to 23 loads at once
+        // decision after the short cycle is skipped; 22 to 23 loads at once. Either skips the
+        // decision on the old ratio's last edge, which the landing code pulls.
         begin_case("staged_change_from_b_5_to_6");
         for (int from = 22; from <= 23; from++) begin
             logic [5:0] seen [10];
@@ -168,11 +169,11 @@ module tb_ratio;
                      seen[first + 1][3:0], seen[first + 2][5:4], seen[first + 2][3:0], skipped);
             if (from == 23)
                 check(first > 0 && seen[first] == {2'd3, 4'd4} && seen[first + 1] == {2'd1, 4'd7}
-                      && seen[first + 2] == {2'd0, 4'd6} && seen[9] == {2'd0, 4'd6} && skipped == 1,
-                      "23 to 24 staged, one decision skipped");
+                      && seen[first + 2] == {2'd0, 4'd6} && seen[9] == {2'd0, 4'd6} && skipped == 2,
+                      "23 to 24 staged, two decisions skipped");
             else
-                check(first > 0 && seen[first] == {2'd3, 4'd5} && seen[9] == {2'd3, 4'd5} && skipped == 0,
-                      "22 to 23 at once");
+                check(first > 0 && seen[first] == {2'd3, 4'd5} && seen[9] == {2'd3, 4'd5} && skipped == 1,
+                      "22 to 23 at once, one decision skipped");
         end
         end_case();
 
