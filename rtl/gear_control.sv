@@ -24,6 +24,7 @@ module gear_control #(
     input  logic [2:0] set_value,
     input  logic       track,
     input  logic       early,
+    input  logic       settle,
     output logic [2:0] gear,
     output logic [4:0] run,
     output logic       run_lost,
@@ -95,13 +96,16 @@ module gear_control #(
         // shift would hand the step to a third gear.
         up_run = gear == LOW_GEAR - 3'd1 ? UP_RUN_NEXT : gear == 3'd1 ? UP_RUN_FIRST : UP_RUN;
 
+        // While a ratio change has not locked (settle), the gear above low holds through the
+        // lock windows: its K_P passes a window with twice the integrator error that low gear
+        // would pass, and its K_I removes that error four times faster
         gear_next = gear;
         if (set) begin
             gear_next = set_value > LOW_GEAR ? LOW_GEAR : set_value;
         end else if (track && gear != 3'd0 && run_next >= up_run) begin
             gear_next = gear - 3'd1;
             up_shift  = 1'b1;
-        end else if (track && gear != LOW_GEAR && balanced) begin
+        end else if (track && gear != LOW_GEAR && balanced && !(settle && gear == LOW_GEAR - 3'd1)) begin
             gear_next  = gear + 3'd1;
             down_shift = 1'b1;
         end

@@ -70,6 +70,7 @@ module sequencer #(
     output logic               cal_done,
     output logic               cal_fail,
     output logic               lol_event,
+    output logic               relocking,
     output logic [8:0]         kcal,
     output logic [5:0]         kcal_ratio
 );
@@ -628,7 +629,8 @@ module sequencer #(
         end
     end
 
-    assign dco_en = state != OFF;
+    assign dco_en    = state != OFF;
+    assign relocking = relock;
     // Neither the decision after the short staged cycle nor the one on the old ratio's last
     // edge is a phase error. The code lands half a period before the new ratio starts and
     // pulls that edge by (dN / N) T / 4, which swamps the limit cycle, while the half-move

@@ -95,7 +95,7 @@ module tileclock_logic #(
     logic [2:0]  start_gear, lock_windows;
     logic [3:0]  low_proportional, low_integral, early_tolerance, count_tolerance;
     logic [15:0] written;
-    logic        lol_event;
+    logic        lol_event, relocking;
     logic [8:0]  count, kcal;
     logic [5:0]  kcal_ratio;
     logic [17:0] integrator;
@@ -219,6 +219,7 @@ module tileclock_logic #(
         .cal_done,
         .cal_fail,
         .lol_event,
+        .relocking,
         .kcal,
         .kcal_ratio
     );
@@ -279,6 +280,7 @@ module tileclock_logic #(
         .set_value (gear_set_value),
         .track,
         .early,
+        .settle    (relocking && !loop_lock),
         .gear,
         .run       (run_length),
         .run_lost,
