@@ -565,6 +565,92 @@ Cold start in 400 cycles
    (18 to 19); the KCAL ±3 cases relock within 504 ns with at most one up-shift, and the reference and frequency
    steps give the same drops, runs and lol counts as before.
 
+Relock against the 52-cycle budget
+   At 56c1c6e the 24 one-ratio steps relocked within 444 ns at tt (17 to 18), 440 ns at ss (16 to 17) and 420 ns
+   at ff (26 to 27), and the best steps took 53 to 59 cycles. Traced cycle by cycle at tt (model bench relock case,
+   Icarus, committed fit), 17 to 18 jumps three bands and lands in cycle 6. The decision on the old ratio's last
+   edge reads a phase of -42 ps, which is the landing code's pull on that edge, and gear 1's K_P answers it, so
+   the phase swings by about ±40 ps. Gear 1 then takes 8 cycles, gear 2 14 and gear 3 16 (each restarted by a run
+   of 4), and the gear above low is entered in cycle 44. Its first window passes, the step to low gear follows,
+   and the second window reads 13 early because the integrator is 0.3 fine steps off against low gear's K_P of
+   0.5. Two more windows give lock in cycle 111. For 26 to 25 (in the band, gear 2, residual -11.5 steps), gear 2
+   needs 21 cycles to move its integrator by the residual at 1 step a cycle, gear 3 another 16, and the gear above
+   low starts 0.9 steps off, so its first window fails (lock in cycle 90). The best step, 27 to 26, spends 12
+   cycles in gear 2 and 8 in gear 3, then 35 in the windows and read-out (58 cycles).
+
+   Every gear's integral has the time constant K_P/K_I = 16 cycles, and a balanced window of 8 passes an error of
+   about a quarter of the gear's K_P, so the descent removes the residual at roughly one e-fold in 16 cycles. From
+   a residual of e fine steps it takes about 16 ln(2e) cycles before the windows pass (51 for 12 steps, where
+   26 to 25 took 37 with the transfers' help). The
+   budget's 16 cycles hold only a residual of about 1.4 steps, while KCAL's whole-count error leaves 0.2 to 11.5
+   steps in the band at tt and a jump's prediction 1 to 50 steps (ss, 20 to 21). The budget is therefore out of
+   reach for the first change after a calibration and for every jump, unless a down-shift hands on the integrator
+   error much better than half the window's mean step does. That mean is biased by the phase that the gear
+   before left (up to ±40 ps out of gear 1), and the attempts below to sharpen it failed.
+
+   Two changes went in. The decision on the old ratio's last edge is no longer tracked (the half-move code
+   offset already brings the first edge of the new ratio back within about 15 ps in the band and 25 ps after a
+   jump), so the staged change skips two
+   decisions. During a ratio change the gear above low waits for lock before it steps down, because its K_P
+   passes a window with twice the error that low gear's does and its K_I removes the error four times faster. At
+   f9afd96 (model bench cases at the committed fits, model, Icarus, noise runs left out) the steps relock within
+   424 ns at tt (18 to 19), 444 ns at ss (18 to 17) and 364 ns at ff (16 to 17), with means of 303, 306 and
+   274 ns over the 24 steps against 315, 312 and 300 before. Cold starts, the reference and frequency steps and
+   the KCAL ±3 cases keep their limits, and the first decision that the skip takes made tb_ratio's count of
+   skipped decisions one higher, which the bench now expects.
+
+   .. list-table:: Attempts (worst relock at tt, ss and ff with its step, model bench relock cases at the committed fits)
+      :header-rows: 1
+
+      * - Change
+        - Worst relock (ns)
+        - Result
+      * - none (56c1c6e)
+        - 444 (17-18), 440 (16-17), 420 (26-27)
+        - means 315, 312, 300 ns
+      * - skip the decision on the old ratio's last edge
+        - 424 (18-19), 444 (18-17), 364 (28-27)
+        - kept (dca6bed)
+      * - and no transfer out of gear 1
+        - 396 (16-17), 436 (20-21), 480 (18-17)
+        - dropped; limited to ratio changes and with the hold below, 420, 400 and 380 ns, but the logic bench's
+          KCAL -3 cases at tt (27 to 28) and ff (16 to 17) took two up-shifts
+      * - skip, and the gear above low held until lock in every state
+        - 428 (21-20), 376 (19-20), 400 (17-16)
+        - means 311, 298, 268 ns; it moved the cold start at ff (360 cycles against 364), so it was limited to
+          ratio changes, which leaves the cold start, the lol recovery and the loop bench's sequence as they were
+          (kept, f9afd96)
+      * - that, and no transfer at any down-shift
+        - 420 (16-17), 432 (20-21), 444 (18-19)
+        - dropped; cold start 367, 367 and 370 cycles
+      * - that, with the transfer only out of gears 3 and 4
+        - 404 (20-21), 464 (20-21), 444 (18-19)
+        - dropped
+      * - that, with the whole mean step handed on out of gears 2 to 4
+        - 408 (17-18), 432 (19-18), 440 (18-17)
+        - dropped, means 311, 320, 292 ns
+      * - that, with K_I doubled in gears 1 and 2
+        - 524 (20-19), 388 (22-21), 404 (24-23)
+        - dropped
+      * - that, with the transfer only on windows of whole limit-cycle periods (half or whole mean)
+        - 420 (16-17), 432 (20-21), 484 or 400 (18-19)
+        - dropped, means within 7 ns of the hold's
+      * - f9afd96, with jumps resumed at the gear whose K_P is at least the residual (not twice)
+        - 420 (16-17), 444 (18-17), 420 (20-21)
+        - dropped
+      * - f9afd96, with down-shifts in a ratio change waiting for a window of whole periods
+        - 424 (22-21), 412 (20-19), 500 (17-16)
+        - dropped; the gear above low came about 12 cycles later on average
+      * - f9afd96, with a gear's window starting at its first sign change
+        - 420 (16-17), 364 (24-25), 436 (17-16)
+        - dropped; two up-shifts in the KCAL +3 case at ff (16 to 17)
+
+   Resuming in the band at the gear whose K_P is at least the residual before KCAL's first refinement (gear 2
+   for most steps) left the worst steps as they were and cut the means by 4 to 18 ns; it was dropped untested on
+   the logic bench, since the note on the resume gear records two up-shifts from a like rule at ff. A second
+   step right after the first (24 to 25, then 25 to 26 through a jump, tt) relocked in 408 ns with one up-shift,
+   so KCAL's refinement alone does not bring a jump within the budget.
+
 Real-number model
 -----------------
 
@@ -640,7 +726,9 @@ Budget for the relock and CPU round
 
 Written before the round's first run. Relock is counted in reference cycles of 4 ns from the RATIO write. The
 stretch limit of 250 ns is 62.5 cycles, so the plan's 60 cycles would leave 4 %, which is too thin. We budget
-52 cycles (208 ns, 17 % inside) at every corner fit, through a band jump too.
+52 cycles (208 ns, 17 % inside) at every corner fit, through a band jump too. The budget is not met: the model
+bench's worst steps take 106, 111 and 91 cycles at the tt, ss and ff fits at f9afd96 and the best 54, because the
+descent takes about 16 ln(2e) cycles from a residual of e fine steps (note "Relock against the 52-cycle budget").
 
 .. list-table::
    :header-rows: 1
