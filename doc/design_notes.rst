@@ -638,6 +638,9 @@ Relock against the 52-cycle budget
       * - f9afd96, with jumps resumed at the gear whose K_P is at least the residual (not twice)
         - 420 (16-17), 444 (18-17), 420 (20-21)
         - dropped
+      * - that, with gear 2 shifting up on a run of 20 in a ratio change
+        - 420 (16-17), 388 (18-17), 476 (16-17)
+        - dropped
       * - f9afd96, with down-shifts in a ratio change waiting for a window of whole periods
         - 424 (22-21), 412 (20-19), 500 (17-16)
         - dropped; the gear above low came about 12 cycles later on average
