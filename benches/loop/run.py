@@ -723,7 +723,7 @@ def main():
     parser.add_argument("--release", type=int, default=2, help="logic cycles from reset to the sync release")
     parser.add_argument("--error-ps", type=float, default=10.0, help="initial phase error, divider late")
     parser.add_argument("--step-ps", type=float, default=20.0, help="reference phase step, reference later")
-    parser.add_argument("--stop-after", choices=["codes", "prerun"], help="while designing: stop after a stage")
+    parser.add_argument("--stop-after", choices=["codes", "prerun", "check"], help="while designing: stop after a stage")
     arguments = parser.parse_args()
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -753,6 +753,8 @@ def main():
     else:
         timing = (released, divider, delay, lead)
         residual, miss, shape = check_runs(env, folder, band, fine, gain, start_state, arguments.release, timing)
+        if arguments.stop_after == "check":
+            return
         # the settling run takes its logic clock at the reference from power-up, so lock_ns counts the whole start
         behavioural = (*slow_start(released, divider, lead), delay)
         settled, bound = pair((settling_run, env, folder, band, fine, gain, lag, residual, shape, arguments, behavioural),
