@@ -459,16 +459,21 @@ def test_slice_runs_end_after_the_edges_they_need():
 
 
 def test_aimed_run_steps_by_twice_the_aim_after_ten_cycles():
-    rising, first, stop = run.aligned_reference(9.0e-9, 11.0e-9, 21e-12, run.CHECK_ERROR, 2 * run.CHECK_CYCLES,
-                                                run.CHECK_CYCLES, -2 * run.CHECK_ERROR)
-    plain, _, _ = run.aligned_reference(9.0e-9, 11.0e-9, 21e-12, run.CHECK_ERROR, 2 * run.CHECK_CYCLES)
-    # the first detector edge comes 15 ps before the divider's, the step moves the eleventh reference edge on
-    assert rising[first] + 21e-12 == pytest.approx(11.0e-9 - 15e-12, abs=1e-16)
+    from meas import loop
+
+    delay, divider = 21e-12, 11.0e-9
+    rising, first, stop = run.aligned_reference(9.0e-9, divider, delay, run.CHECK_ERROR, 2 * run.CHECK_CYCLES,
+                                                run.CHECK_CYCLES, run.CHECK_STEP)
+    plain, _, _ = run.aligned_reference(9.0e-9, divider, delay, run.CHECK_ERROR, 2 * run.CHECK_CYCLES)
+    # a divider a period apart from its first edge: 15 ps late for ten detector edges, then 15 ps early
+    times, errors = loop.phase_errors(np.array(rising) + delay, divider + 4e-9 * np.arange(2 * run.CHECK_CYCLES))
+    assert errors == pytest.approx([15e-12] * run.CHECK_CYCLES + [-15e-12] * run.CHECK_CYCLES, abs=1e-16)
+    assert times[0] == pytest.approx(rising[first] + delay) and stop == pytest.approx(rising[first] + 20 * 4e-9, abs=1e-16)
+    # the reference's edges move later from the eleventh on, and keep their period on either side of the step
     gaps = np.diff(rising[first:first + 2 * run.CHECK_CYCLES])
-    assert gaps[run.CHECK_CYCLES - 1] == pytest.approx(4e-9 - 30e-12, abs=1e-16)
+    assert gaps[run.CHECK_CYCLES - 1] == pytest.approx(4e-9 + 30e-12, abs=1e-16)
     assert np.delete(gaps, run.CHECK_CYCLES - 1) == pytest.approx(4e-9, abs=1e-16)
-    assert rising[first + run.CHECK_CYCLES] == pytest.approx(plain[first + run.CHECK_CYCLES] - 30e-12, abs=1e-16)
-    assert stop == pytest.approx(rising[first] + 20 * 4e-9, abs=1e-16)
+    assert rising[first + run.CHECK_CYCLES] == pytest.approx(plain[first + run.CHECK_CYCLES] + 30e-12, abs=1e-16)
 
 
 def test_aimed_segments_take_ten_edges_each():

@@ -830,7 +830,8 @@ def limit_cycle(data, vdd, start, stop):
 # CI: ten-cycle runs, a limit cycle on transistors, and the settling run on the fitted oscillator and divider
 
 CHECK_CYCLES = 10
-CHECK_ERROR = 15e-12  # aimed; every decision of each run must have the same sign
+CHECK_ERROR = 15e-12  # aimed; every decision of each segment must have the same sign
+CHECK_STEP = 2 * CHECK_ERROR  # the reference later, so the divider leads
 DECISION_THRESHOLD = 0.3e-12
 DJ_CYCLES = 16
 DJ_LEAD = 2  # cycles before the window
@@ -838,7 +839,7 @@ DJ_LEAD = 2  # cycles before the window
 
 def check_runs(env, folder, band, fine, gain, start_state, release, timing):
     """Ten reference cycles on transistors started in lock with the divider 15 ps late, then a reference step of
-    -30 ps and ten cycles with it about 15 ps early, in one run. The difference of the two segments is the phase
+    30 ps later and ten cycles with the divider early, in one run. The difference of the two segments is the phase
     the fine path moved, free of the drift that both share."""
     vdd = float(env["SIGNOFF_VDD"])
     released, divider, delay, lead = timing
@@ -846,7 +847,7 @@ def check_runs(env, folder, band, fine, gain, start_state, release, timing):
     save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.early)", "v(xtop.ref_logic)",
             *(f"v({name})" for name in FINE_CODE)]
     rising, first, stop = aligned_reference(released, divider, delay, CHECK_ERROR, 2 * CHECK_CYCLES, CHECK_CYCLES,
-                                            -2 * CHECK_ERROR, lead)
+                                            CHECK_STEP, lead)
     deck, columns = counted_deck(env, "check", vvp, band, fine, rising, stop, start_state, save)
     ngspice(deck, folder, "check")
     return check_figures(folder, vdd, (rising, first, stop), columns, delay, gain, fine)
