@@ -171,11 +171,6 @@ Correction that a dead DAC passed
    their shared drift cancels in the difference, and the correction is held against the code change times the
    fitted gain (row loop_correction_gain, ratio 0.92 at tt and 1.27 at ss). A fine DAC tied off on a copy gives
    0.007.
-   The two runs are now segments of one run, 40 ns apart, so only the drift that they share at a constant rate
-   cancels. With the loop deck's fine DAC held at its start on a copy (``tests/cases/planted_dead_dac.patch``, tt,
-   revision 15a4890) the run gave a correction of 0.33 ps and a ratio of 0.154, which fails the row; the DCO ran
-   about 0.12 MHz slower in the second segment than in the first. The same creep enters a live run, whose ratio
-   at tt moved from 1.07 to 0.95.
 
 Settling run started off its aim
    The behavioural oscillator's lag node started at code 0's frequency, because the codes reach it through the
@@ -193,33 +188,35 @@ Wall-clock limits under load
    12-minute limit a run. The loop bench no longer limits its runs by time; signoff's 60 minutes for the bench
    remain.
 
-Loop bench CPU time against its 16-minute budget
+One aimed run in place of two (not taken)
    The budget of the relock and CPU round gives the loop bench 16 CPU-minutes a corner. One ``signoff sim`` of
    the loop bench at tt (revision 14577f9, 4 to 10 other processes on the 8 cores) took 3122 s of user and system
    time: fits 299 s in 11 DCO runs, pre-run 150, the two ten-cycle runs 1214, the step-cap slices 176, the
-   settling run 646 and the limit cycle 818. The two aimed runs are now one: ten cycles with the divider aimed
-   15 ps late, then the reference 30 ps later and ten cycles with the divider early. Each segment is judged as
-   its run was (ten detector edges, nine periods and intervals), the count over every period of the run. The band
-   search steps by the frequency ratio between the bands it has seen (three runs at tt and ss against five), the
-   chord runs from mid-scale to one quarter code, the code-lag run steps onto the loop's code and leaves the
-   DCO snapshot, and the step-cap slices stop after the edges they use. The same bench (revision 15a4890) then took
-   2369 s at tt: fits 168 s in 7 runs, pre-run 98, the aimed run 784, slices 105, settling 503 and limit cycle
-   695. The settling run and the limit cycle are the same decks as before, and the load moved them by 15 to
-   22 %, so about half of the cut is the lighter load. The transistor time of a corner fell from 192 to 183 ns.
-   The budget is not met. The 38 judged reference cycles on transistors (the limit cycle's 2 lead and 16 cycles,
-   two segments of ten) are 152 ns, and with the pre-run and two start-ups 183 ns, at 9 to 11 s of CPU a
-   nanosecond on this loaded machine and about 6 on a quiet one: the transistor runs alone exceed 16 minutes.
-   Neither KLU (40.3 s against 40.8 s for the first 4 ns of the pre-run) nor reltol 3e-3 (3 % fewer Newton
-   iterations, 3.4 a point at the cap) makes the deck cheaper, and the cap can't be loosened (above). Only fewer
-   devices would.
-   The limit cycle stays a run of its own. It must start on frequency, and the aimed run measures the residual
-   that it starts with (0.17 to 0.25 MHz, 0.2 to 0.3 LSB at tt), which is close to low gear's proportional step of
-   0.5 LSB; a limit cycle placed ahead of the aimed segments in one run would start before that residual is
-   known. The settling run keeps its 200 cycles, because a stop once its second step has settled would judge
-   fewer cycles of lock hold (about 68 against 98 at tt).
-   In the first tt run of the aimed run the step moved the reference 30 ps earlier, so the divider ended 42 ps
-   late: the second segment gave one code sign error and a correction ratio of 0.61, so the rows catch a step of
-   the wrong sign. The step now moves the reference later, and a unit test checks the phase error of each segment.
+   settling run 646 and the limit cycle 818. Revision 15a4890 ran both aimed runs as one (ten cycles with the
+   divider aimed 15 ps late, then the reference 30 ps later and ten cycles with the divider early, each segment
+   judged as its run was), searched the band by the frequency ratio between the bands it had seen (three runs
+   against five), took the chord from mid-scale to one quarter code, kept the DCO snapshot from the code-lag run
+   and stopped the step-cap slices after their edges. It took 2369 s at tt (fits 168 s in 7 runs, pre-run 98,
+   aimed run 784, slices 105, settling 503, limit cycle 695), 2518 s at ss and ASKFF s at ff, but the settling run
+   and the limit cycle, whose decks had not changed, ran 15 to 22 % faster at tt, so about half of that cut came
+   from a lighter load. The transistor time of a corner fell from 192 to 183 ns. It was not taken, for two
+   reasons. The segments lie 40 ns apart, so only a drift at a constant rate cancels in their difference: with the
+   loop deck's fine DAC held where it starts on a copy (``tests/cases/planted_dead_dac.patch``, tt) the run still
+   failed loop_correction_gain, but with a ratio of 0.154 against 0.007 from two runs, and the live ratio went from
+   1.07 to 0.95 at tt, 1.30 to 1.31 at ss and 0.96 to 0.681 at ff (against the CI run of 030d319 at ss and ff),
+   2 % inside the row. And the residual that the
+   settling run starts from now spans both segments (0.44 MHz at ss), and the ss lock went from 492 to 504 ns, over
+   the 500 ns of lock_corners; the ss lock has moved by up to 32 ns with the time grid alone (above), so a
+   change of the settling run's start can cross the limit. Segments in the order late, early, late (5, 10 and 5
+   cycles) would cancel a drift at a constant slope too; they are not built.
+   A limit cycle placed ahead of the aimed segments in the same run would have to start before the residual is
+   known (0.2 MHz at tt, 0.44 MHz or 0.63 LSB at ss, against low gear's proportional step of 0.5 LSB), and a
+   settling run stopped once its second step has settled would judge fewer cycles of lock hold (about 68 against
+   98 at tt). Neither KLU (40.3 s against 40.8 s for the pre-run's first 4 ns) nor reltol 3e-3 (3 % fewer Newton
+   iterations, 3.4 a time point) makes the transistor deck cheaper. The 16-minute budget can't hold the judged
+   cycles: the limit cycle's 2 lead and 16 cycles and the two ten-cycle runs are 152 ns on transistors, 192 ns with
+   the pre-run and the start-ups, at 9 to 11 s of CPU a nanosecond on this loaded machine and about 6 on a quiet
+   one. Only fewer devices or a looser step cap would meet it.
 
 DCO
 ---

@@ -1,8 +1,6 @@
 import importlib.util
-import math
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 spec = importlib.util.spec_from_file_location("loop_run", Path(__file__).resolve().parents[1] / "benches/loop/run.py")
@@ -388,109 +386,12 @@ def test_a_time_reversal_behind_buffered_output_fails(tmp_path, monkeypatch):
         run.ngspice("* deck\n.end\n", tmp_path, "glued")
 
 
-def bisection(frequency, target):
-    """The band search as a bisection over all 32 bands, for comparison."""
-    low, high, seen = 0, 31, {}
-    while low <= high:
-        band = (low + high) // 2
-        seen[band] = frequency(band)
-        low, high = (band + 1, high) if seen[band] < target else (low, band - 1)
-    return min(seen, key=lambda one: abs(seen[one] - target))
-
-
-def search(frequency, target):
-    seen, band = {}, run.FIRST_BAND
-    while band is not None:
-        assert band not in seen and 0 <= band <= 31
-        seen[band] = frequency(band)
-        band = run.next_band(seen, target)
-    return run.chosen_band(seen, target), len(seen)
-
-
-@pytest.mark.parametrize("growth", [1.02, 1.03, 1.045])
-@pytest.mark.parametrize("target", [4.1e9, 5.55e9, 6.99e9, 7.0e9, 7.3e9])
-def test_band_search_finds_the_bisection_band(growth, target):
-    def frequency(band):
-        return 3.6e9 * growth ** band * (1 + 0.004 * math.sin(band))
-
-    band, runs = search(frequency, target)
-    assert band == bisection(frequency, target)
-    assert runs <= 5
-
-
-def test_band_search_picks_the_nearer_of_two_bands_both_ways():
-    assert run.chosen_band({26: 6.95e9, 27: 7.19e9}, 7.0e9) == 26
-    assert run.chosen_band({26: 6.81e9, 27: 7.05e9}, 7.0e9) == 27
-    # inside a bracket the guess interpolates; on one side it steps at least one band on
-    assert run.next_band({24: 6.5e9, 27: 7.19e9}, 7.0e9) == 26
-    assert run.next_band({24: 6.5e9, 26: 6.95e9}, 7.0e9) == 27
-    assert run.next_band({26: 6.95e9, 27: 7.19e9}, 7.0e9) is None
-
-
-def test_band_search_at_the_ends_of_the_range():
-    assert search(lambda band: 7.5e9 + band * 1e8, 7.0e9) == (0, search(lambda band: 7.5e9 + band * 1e8, 7.0e9)[1])
-    assert search(lambda band: 3.0e9 + band * 1e8, 7.0e9)[0] == 31
-
-
-def test_band_search_fails_on_a_band_that_is_not_faster():
-    with pytest.raises(RuntimeError, match="does not run faster"):
-        run.next_band({20: 6.0e9, 24: 5.9e9}, 7.0e9)
-    with pytest.raises(RuntimeError, match="stopped between"):
-        run.chosen_band({20: 6.0e9, 24: 7.2e9}, 7.0e9)
-
-
-def test_lag_run_ends_at_the_loop_code_and_keeps_its_edges():
-    deck = run.dco_deck(ENV, 26, 529, "op", snapshot="state.data", method="gear", step_to=593, edges="dco_lag.data")
-    assert "wrdata dco_lag.data v(clk_out)" in deck and "wrdata state.data all" in deck
-    control = deck.split(".control")[1].split(".endc")[0].split("\n")
-    # the edges are written at the raw time points, before linearize puts every vector on the print step
-    assert control.index("wrdata dco_lag.data v(clk_out)") < control.index("linearize")
-    levels = run.code_levels(26, 593)
-    assert sum(levels[f"fine_t{unit}"] for unit in range(15)) == 9
-    # one thermometer unit switches on 6 ns in, and nothing else moves
-    assert [line for line in deck.split("\n") if "pwl" in line] == ["vfine_t8 fine_t8 0 pwl(0 0.0 6.0000e-09 0.0 6.0150e-09 0.7)"]
-
-
-def test_slice_runs_end_after_the_edges_they_need():
-    deck = run.dco_deck(ENV, 26, 593, "op", edges="e.data", method="gear", steps=200, lowest=0.95 * 7e9,
-                        cycles=run.SLICE_EDGES + 2)
-    assert dco_stop(deck) == pytest.approx(3e-9 + 35 / (0.95 * 7e9) + 0.2e-9, rel=1e-3)
-    assert dco_stop(deck) * 7e9 - 3e-9 * 7e9 > run.SLICE_EDGES + 2
-
-
-def test_aimed_run_steps_by_twice_the_aim_after_ten_cycles():
-    from meas import loop
-
-    delay, divider = 21e-12, 11.0e-9
-    rising, first, stop = run.aligned_reference(9.0e-9, divider, delay, run.CHECK_ERROR, 2 * run.CHECK_CYCLES,
-                                                run.CHECK_CYCLES, run.CHECK_STEP)
-    plain, _, _ = run.aligned_reference(9.0e-9, divider, delay, run.CHECK_ERROR, 2 * run.CHECK_CYCLES)
-    # a divider a period apart from its first edge: 15 ps late for ten detector edges, then 15 ps early
-    times, errors = loop.phase_errors(np.array(rising) + delay, divider + 4e-9 * np.arange(2 * run.CHECK_CYCLES))
-    assert errors == pytest.approx([15e-12] * run.CHECK_CYCLES + [-15e-12] * run.CHECK_CYCLES, abs=1e-16)
-    assert times[0] == pytest.approx(rising[first] + delay) and stop == pytest.approx(rising[first] + 20 * 4e-9, abs=1e-16)
-    # the reference's edges move later from the eleventh on, and keep their period on either side of the step
-    gaps = np.diff(rising[first:first + 2 * run.CHECK_CYCLES])
-    assert gaps[run.CHECK_CYCLES - 1] == pytest.approx(4e-9 + 30e-12, abs=1e-16)
-    assert np.delete(gaps, run.CHECK_CYCLES - 1) == pytest.approx(4e-9, abs=1e-16)
-    assert rising[first + run.CHECK_CYCLES] == pytest.approx(plain[first + run.CHECK_CYCLES] + 30e-12, abs=1e-16)
-
-
-def test_aimed_segments_take_ten_edges_each():
-    times = 11e-9 + 4e-9 * np.arange(20)
-    masks = run.aimed_segments(times, {"late": (10e-9, 50e-9), "early": (50e-9, 90e-9)})
-    assert np.flatnonzero(masks["late"]).tolist() == list(range(10))
-    assert np.flatnonzero(masks["early"]).tolist() == list(range(10, 20))
-    with pytest.raises(RuntimeError, match="early segment has 9"):
-        run.aimed_segments(times[:-1], {"late": (10e-9, 50e-9), "early": (50e-9, 90e-9)})
-    with pytest.raises(RuntimeError, match="late segment has 11"):
-        run.aimed_segments(times, {"late": (10e-9, 54e-9), "early": (54e-9, 90e-9)})
-
-
 def test_launch_gives_the_exit_code_and_the_cpu_time_of_its_run(tmp_path):
+    busy = "import sys, time\nwhile time.process_time() < 0.3:\n    sum(range(10**5))\nsys.exit(3)"
     with open(tmp_path / "out.log", "w") as out:
-        code, cpu = run.launch(["python3", "-c", "import sys\nwhile sum(range(10**6)) and __import__('time').process_time() < 0.3: pass\nsys.exit(3)"],
-                               tmp_path, out)
+        code, cpu = run.launch(["python3", "-c", busy], tmp_path, out)
     assert code == 3 and 0.25 < cpu < 2.0
     with open(tmp_path / "out.log", "w") as out:
-        assert run.launch(["python3", "-c", "pass"], tmp_path, out)[0] == 0
+        assert run.launch(["python3", "-c", "pass"], tmp_path, out) == (0, pytest.approx(0.0, abs=0.2))
+    with open(tmp_path / "out.log", "w") as out, pytest.raises(FileNotFoundError):
+        run.launch(["nokit-ngspice", "-b"], tmp_path, out)

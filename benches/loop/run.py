@@ -249,18 +249,17 @@ def lag_step_time(start):
 
 
 def dco_deck(env, band, fine, start, snapshot=None, method="trap", step_to=None, edges=None, steps=STEPS_PER_CYCLE,
-             lowest=None, warm=None, keep=None, cycles=MEASURED_EDGES):
+             lowest=None, warm=None, keep=None):
     """The DCO alone, driven and loaded as in the loop deck. start: "op" kicks the ring from the operating point,
     "power-up" starts every node at 0 V and waits for the bias start-up, "warm" starts every DCO node where another
     run ended (the .ic lines in warm). step_to: the fine code after a step. edges: a file for the output's waveform.
     steps: the step cap in steps a 7 GHz cycle. lowest: a frequency that the DCO surely exceeds, so the run can end
-    once it has cycles + 1 edges after the start (the frequency measure needs MEASURED_EDGES + 1). keep: a file for
-    every node's waveform, for warm starts."""
+    once the frequency measure has its last edge. keep: a file for every node's waveform, for warm starts."""
     vdd = float(env["SIGNOFF_VDD"])
     measure_from = settled_at(start)
     stop = measure_from + (6.5e-9 if start == "op" else 8e-9)
     if lowest:
-        stop = min(stop, measure_from + (cycles + 1) / lowest + 0.2e-9)
+        stop = min(stop, measure_from + (MEASURED_EDGES + 1) / lowest + 0.2e-9)
     step_at = lag_step_time(start)
     if step_to is not None:
         stop = step_at + 6e-9
@@ -310,23 +309,21 @@ def warm_ic(path):
     return "\n".join(f".ic v({name})={value:.6g}" for name, value in places.items())
 
 
-def run_dco(env, band, fine, folder, tag, snapshot=None, method="trap", step_to=None, steps=STEPS_PER_CYCLE, lowest=None,
-            cycles=MEASURED_EDGES):
+def run_dco(env, band, fine, folder, tag, snapshot=None, method="trap", step_to=None, steps=STEPS_PER_CYCLE, lowest=None):
     """One DCO run from the operating point or, where that fails, from a warm state or power-up. Returns the start,
     the log and the file of the output's waveform."""
-    edges = None if snapshot and step_to is None else f"dco_{tag}.data"
+    edges = None if snapshot else f"dco_{tag}.data"
     try:
-        text = ngspice(dco_deck(env, band, fine, "op", snapshot, method, step_to, edges, steps, lowest, cycles=cycles), folder,
-                       f"dco_{tag}")
+        text = ngspice(dco_deck(env, band, fine, "op", snapshot, method, step_to, edges, steps, lowest), folder, f"dco_{tag}")
         return "op", text, edges
     except RuntimeError as error:
         if "op failed" not in str(error) and "operating point" not in str(error):
             raise
     warm = Path(folder) / WARM_STATE
     if warm.is_file():
-        deck = dco_deck(env, band, fine, "warm", snapshot, method, step_to, edges, steps, lowest, warm=warm_ic(warm), cycles=cycles)
+        deck = dco_deck(env, band, fine, "warm", snapshot, method, step_to, edges, steps, lowest, warm=warm_ic(warm))
         return "warm", ngspice(deck, folder, f"dco_{tag}_warm"), edges
-    deck = dco_deck(env, band, fine, "power-up", snapshot, method, step_to, edges, steps, lowest, keep=WARM_STATE, cycles=cycles)
+    deck = dco_deck(env, band, fine, "power-up", snapshot, method, step_to, edges, steps, lowest, keep=WARM_STATE)
     return "power-up", ngspice(deck, folder, f"dco_{tag}_power_up"), edges
 
 
@@ -382,69 +379,28 @@ def snapshot_ic(path):
     return "\n".join(f".ic v({name})={value:.6g}" for name, value in places.items())
 
 
-# The search starts near the top of the range, where 7.0 GHz lies, and steps by the frequency ratio between bands
-# that it has seen (3 % a band until it has seen two): three or four runs against five for a bisection.
-FIRST_BAND = 24
-BAND_RATIO = 1.03
-
-
-def band_bracket(seen, target):
-    """The highest band seen below target and the lowest seen at or above it (-1 and 32 where none is)."""
-    below = [band for band, frequency in seen.items() if frequency < target]
-    above = [band for band, frequency in seen.items() if frequency >= target]
-    return max(below, default=-1), min(above, default=32)
-
-
-def next_band(seen, target):
-    """The next band to run, or None once the bands on both sides of target (or an end band) are known. The
-    frequency rises with the band, so the guess is held strictly inside the bracket."""
-    low, high = band_bracket(seen, target)
-    if high - low <= 1:
-        return None
-    if low >= 0 and high <= 31:
-        ratio = (seen[high] / seen[low]) ** (1 / (high - low))
-        start = low
-    else:
-        start = low if low >= 0 else high
-        ratio = BAND_RATIO
-        if len(seen) > 1:
-            first, last = min(seen), max(seen)
-            ratio = (seen[last] / seen[first]) ** (1 / (last - first))
-        if not ratio > 1:
-            raise RuntimeError(f"band {max(seen)} does not run faster than band {min(seen)}")
-    guess = round(start + math.log(target / seen[start]) / math.log(ratio))
-    return min(max(guess, low + 1), high - 1)
-
-
-def chosen_band(seen, target):
-    """The band whose mid-scale frequency lies nearest target, from a finished search."""
-    low, high = band_bracket(seen, target)
-    if high - low > 1:
-        raise RuntimeError(f"the band search stopped between bands {low} and {high}")
-    return min((band for band in (low, high) if band in seen), key=lambda band: abs(seen[band] - target))
-
-
 def find_codes(env, folder):
     """The band whose mid-scale frequency lies nearest 7.0 GHz, the fine code that gives 7.0 GHz in it, the local
-    fine gain and the code-to-frequency lag. Every run has the loop deck's own method and step cap, since gear runs
-    the ring slower than trap."""
+    fine gain and the code-to-frequency lag. The local gain and the code come from runs with the loop deck's own method and step cap,
+    since gear runs the ring slower than trap."""
     # a band runs faster than every lower band at the same code, so a run can end once it has measured; a run
     # that has not is run again in full
-    seen = {}
-    band = FIRST_BAND
-    while band is not None:
+    low, high, seen = 0, 31, {}
+    while low <= high:
+        band = (low + high) // 2
         slower = [seen[lower] for lower in seen if lower < band]
-        seen[band] = dco_frequency(env, band, 512, folder, f"b{band}_512", None, "gear", max(slower, default=None))
-        band = next_band(seen, TARGET_HZ)
-    band = chosen_band(seen, TARGET_HZ)
-
-    # the chord from mid-scale to the quarter code on the side of 7.0 GHz
-    other = 768 if seen[band] < TARGET_HZ else 256
-    frequency = dco_frequency(env, band, other, folder, f"b{band}_{other}", None, "gear", 0.9 * seen[band])
-    chord = (frequency - seen[band]) / (other - 512)
+        seen[band] = dco_frequency(env, band, 512, folder, f"b{band}_512", lowest=max(slower, default=None))
+        if seen[band] < TARGET_HZ:
+            low = band + 1
+        else:
+            high = band - 1
+    band = min(seen, key=lambda one: abs(seen[one] - TARGET_HZ))
+    lower, upper = pair((dco_frequency, env, band, 256, folder, f"b{band}_256", None, "gear", 0.9 * seen[band]),
+                        (dco_frequency, env, band, 768, folder, f"b{band}_768", None, "gear", 0.9 * seen[band]))
+    chord = (upper - lower) / 512
     if chord <= 0:
         raise RuntimeError(f"the fine code does not raise the frequency in band {band}")
-    centre = round(512 + (TARGET_HZ - seen[band]) / chord)
+    centre = round(256 + (TARGET_HZ - lower) / chord)
     if not 48 <= centre <= 975:
         raise RuntimeError(f"7.0 GHz needs fine code {centre} in band {band}, inside the guard band")
 
@@ -459,15 +415,15 @@ def find_codes(env, folder):
         raise RuntimeError(f"7.0 GHz needs fine code {fine:.0f} in band {band}, inside the guard band")
     print(f"loop: chord gain {chord / 1e6:.4f} MHz, local gain {gain / 1e6:.4f} MHz at code {centre}", file=sys.stderr)
     snapshot = Path(folder) / "dco_state.data"
-    lag = code_lag(env, band, fine, folder, snapshot)
+    _, lag = pair((dco_frequency, env, band, int(fine), folder, f"b{band}_{int(fine)}", snapshot, "gear"),
+                  (code_lag, env, band, fine, folder))
     return band, fine, gain, lag, snapshot_ic(snapshot)
 
 
-def code_lag(env, band, fine, folder, snapshot=None):
-    """Time from a code step at the drivers' inputs to the frequency step, as a first-order lag. The step ends at
-    the loop's code, so the run's last state (snapshot) starts the loop decks' DCO."""
-    before = int(fine) - LAG_STEP if int(fine) - LAG_STEP >= 0 else int(fine) + LAG_STEP
-    start, _, edges = run_dco(env, band, before, folder, "lag", snapshot, method="gear", step_to=int(fine))
+def code_lag(env, band, fine, folder):
+    """Time from a code step at the drivers' inputs to the frequency step, as a first-order lag."""
+    after = int(fine) + LAG_STEP if int(fine) + LAG_STEP <= 1023 else int(fine) - LAG_STEP
+    start, _, edges = run_dco(env, band, int(fine), folder, "lag", method="gear", step_to=after)
     data = waves.read_wrdata(Path(folder) / edges, ["clk_out"])
     edges = waves.crossings(*data["clk_out"], float(env["SIGNOFF_VDD"]) / 2, "rise")
     step_at = lag_step_time(start)
@@ -478,22 +434,17 @@ def code_lag(env, band, fine, folder, snapshot=None):
     return lag
 
 
-SLICE_EDGES = 32
-
-
 def step_error(env, band, fine, folder, fine_steps=200):
     """What the step cap adds to DJ: the DCO alone at the jitter run's code, at the loops' cap and at fine_steps
     a cycle, each edge's time interval error against its own straight line; the spread of their difference."""
     vdd = float(env["SIGNOFF_VDD"])
     errors = []
     for steps in (STEPS_PER_CYCLE, fine_steps):
-        # each run ends once it has the edges it needs at 95 % of 7.0 GHz
-        start, _, edges = run_dco(env, band, int(round(fine)), folder, f"slice_{steps}", method="gear", steps=steps,
-                                  lowest=0.95 * TARGET_HZ, cycles=SLICE_EDGES + 2)
+        start, _, edges = run_dco(env, band, int(round(fine)), folder, f"slice_{steps}", method="gear", steps=steps)
         clock = waves.crossings(*waves.read_wrdata(Path(folder) / edges, ["clk_out"])["clk_out"], vdd / 2, "rise")
         errors.append(loop.time_interval_error(clock[clock > settled_at(start)]))
     count = min(len(one) for one in errors)
-    if count < SLICE_EDGES:
+    if count < 32:
         raise RuntimeError(f"only {count} DCO edges in the step-cap slice")
     difference = errors[0][:count] - errors[1][:count]
     return float(np.max(difference) - np.min(difference))
@@ -830,39 +781,28 @@ def limit_cycle(data, vdd, start, stop):
 # CI: ten-cycle runs, a limit cycle on transistors, and the settling run on the fitted oscillator and divider
 
 CHECK_CYCLES = 10
-CHECK_ERROR = 15e-12  # aimed; every decision of each segment must have the same sign
-CHECK_STEP = 2 * CHECK_ERROR  # the reference later, so the divider leads
+CHECK_ERROR = 15e-12  # aimed; every decision of each run must have the same sign
 DECISION_THRESHOLD = 0.3e-12
 DJ_CYCLES = 16
 DJ_LEAD = 2  # cycles before the window
 
 
 def check_runs(env, folder, band, fine, gain, start_state, release, timing):
-    """Ten reference cycles on transistors started in lock with the divider 15 ps late, then a reference step of
-    30 ps later and ten cycles with the divider early, in one run. The difference of the two segments is the phase
-    the fine path moved, free of the drift that both share."""
+    """Two runs of ten reference cycles on transistors, started in lock with the divider 15 ps late and 15 ps early.
+    Their difference is the phase the fine path moved, free of the drift that both share."""
     vdd = float(env["SIGNOFF_VDD"])
     released, divider, delay, lead = timing
     vvp = build_logic(folder, band, fine, release, START_GEAR, "check")
     save = ["v(xtop.ref_pd)", "v(xtop.div)", "v(xtop.divb)", "v(clk_out)", "v(xtop.early)", "v(xtop.ref_logic)",
             *(f"v({name})" for name in FINE_CODE)]
-    rising, first, stop = aligned_reference(released, divider, delay, CHECK_ERROR, 2 * CHECK_CYCLES, CHECK_CYCLES,
-                                            CHECK_STEP, lead)
-    deck, columns = counted_deck(env, "check", vvp, band, fine, rising, stop, start_state, save)
-    ngspice(deck, folder, "check")
-    return check_figures(folder, vdd, (rising, first, stop), columns, delay, gain, fine)
-
-
-def aimed_segments(times, bounds):
-    """Which detector edges belong to each segment of the aimed run: bounds maps a name to the segment's start
-    and end. Every segment needs CHECK_CYCLES edges, so that each is judged over as many cycles as its run was."""
-    masks = {}
-    times = np.asarray(times, float)
-    for name, (start, stop) in bounds.items():
-        masks[name] = (times >= start) & (times < stop)
-        if np.sum(masks[name]) != CHECK_CYCLES:
-            raise RuntimeError(f"the {name} segment has {int(np.sum(masks[name]))} detector edges, not {CHECK_CYCLES}")
-    return masks
+    runs, decks = {}, []
+    for name, error in (("late", CHECK_ERROR), ("early", -CHECK_ERROR)):
+        rising, first, stop = aligned_reference(released, divider, delay, error, CHECK_CYCLES, lead=lead)
+        deck, columns = counted_deck(env, f"check_{name}", vvp, band, fine, rising, stop, start_state, save)
+        runs[name] = (rising, first, stop)
+        decks.append((deck, folder, f"check_{name}"))
+    ngspice_pair(decks)
+    return check_figures(folder, vdd, runs, columns, delay, gain, fine)
 
 
 def divider_shape(data, vdd, crossings):
@@ -890,45 +830,42 @@ def divider_shape(data, vdd, crossings):
     return shape
 
 
-def check_figures(folder, vdd, run, columns, delay, gain, fine):
-    """Count, sign and correction from the aimed run's two segments. Returns the residual frequency error at fine,
-    by how much the first phase error missed its aim, and the divider's edge shape."""
+def check_figures(folder, vdd, runs, columns, delay, gain, fine):
+    """Count, sign and correction from the two ten-cycle runs. Returns the residual frequency error at fine, and
+    by how much the first phase error missed its aim."""
     half = vdd / 2
-    rising, first, stop = run
-    data = read_loop(folder, "check", columns, rising, stop)
-    start = rising[first] + delay - PERIOD / 4
-    split = rising[first + CHECK_CYCLES] + delay - PERIOD / 4
+    results, count_errors, periods, wrong, sign_errors, misses = {}, 0, [], 0, 0, []
+    for name, (rising, first, stop) in runs.items():
+        data = read_loop(folder, f"check_{name}", columns, rising, stop)
+        start = rising[first] + delay - PERIOD / 4
 
-    # count: DCO cycles in each divider period, both segments and the period across the step
-    edges = divider_edges(data)
-    edges = edges[edges > start]
-    clock = waves.crossings(*data["clk_out"], half, "rise")
-    counts = [int(np.sum((clock >= left) & (clock < right))) for left, right in zip(edges[:-1], edges[1:])]
-    count_errors = sum(count != RATIO for count in counts)
-
-    times, errors = loop.phase_errors(waves.crossings(*data["ref_pd"], half, "rise"), edges)
-    early = loop.decisions(times, waves.crossings(*data["ref_logic"], half, "rise"), *data["early"], half)
-    t_code = data[FINE_CODE[0]][0]
-    code = sum((data[bit][1] > half).astype(int) << index for index, bit in zip(range(9, -1, -1), FINE_CODE))
-    masks = aimed_segments(times, {"late": (start, split), "early": (split, stop)})
-    results, periods, wrong, sign_errors = {}, [], 0, 0
-    for name, inside in masks.items():
-        # periods whose both edges lie in the segment
-        low, high = (start, split) if name == "late" else (split, stop)
-        periods.append(max(0, int(np.sum((edges >= low) & (edges < high))) - 1))
+        # count: DCO cycles in each divider period
+        edges = divider_edges(data)
+        edges = edges[edges > start]
+        clock = waves.crossings(*data["clk_out"], half, "rise")
+        counts = [int(np.sum((clock >= left) & (clock < right))) for left, right in zip(edges[:-1], edges[1:])]
+        count_errors += sum(count != RATIO for count in counts)
+        periods.append(len(counts))
 
         # sign: each decision against the phase error it judged
-        wrong += int(np.sum((np.abs(errors[inside]) > DECISION_THRESHOLD) & (early[inside] != (errors[inside] < 0))))
+        times, errors = loop.phase_errors(waves.crossings(*data["ref_pd"], half, "rise"), edges)
+        early = loop.decisions(times, waves.crossings(*data["ref_logic"], half, "rise"), *data["early"], half)
+        wrong += int(np.sum((np.abs(errors) > DECISION_THRESHOLD) & (early != (errors < 0))))
 
-        # code: the logic's own code, averaged over each interval between detector edges; the sigma-delta dithers
-        # the integer code, so its mean over the segment carries the sign, within one LSB over its cycles
-        codes = loop.interval_means(t_code, code, times[inside])
+        # code: the logic's own code, averaged over each interval between detector edges
+        t_code = data[FINE_CODE[0]][0]
+        code = sum((data[bit][1] > half).astype(int) << index for index, bit in zip(range(9, -1, -1), FINE_CODE))
+        codes = loop.interval_means(t_code, code, times)
+        # the sigma-delta dithers the integer code, so its mean over the run carries the sign; the mean's
+        # quantisation error is at most one LSB over the run's cycles
         offset = float(np.mean(codes)) - fine
         sign_errors += int(offset == 0 or (offset > 0) != (name == "late"))
-        results[name] = (errors[inside], codes)
-        print(f"first_error_{name}_ps = {errors[inside][0] * 1e12:.3f}")
+        results[name] = (errors, codes)
+        if name == "late":
+            shape = divider_shape(data, vdd, edges)
+        print(f"first_error_{name}_ps = {errors[0] * 1e12:.3f}")
+        misses.append(errors[0] - (CHECK_ERROR if name == "late" else -CHECK_ERROR))
         print(f"code_offset_{name}_lsb = {offset:.3f}")
-    shape = divider_shape(data, vdd, edges[edges < split])
 
     print(f"count_errors = {count_errors}")
     print(f"periods_checked = {min(periods)}")
@@ -944,8 +881,7 @@ def check_figures(folder, vdd, run, columns, delay, gain, fine):
     print(f"loop_gain_mhz = {fitted / 1e6:.4f}")
     print(f"residual_mhz = {residual / 1e6:.3f}")
     print(f"residual_lsb = {residual / gain:.2f}")
-    # only the late segment starts where the run aimed it; the early one starts where the step put it
-    return residual, float(results["late"][0][0] - CHECK_ERROR), shape
+    return residual, float(np.mean(misses)), shape
 
 
 def jitter_run(env, folder, band, fine, settled, start_state, release, timing):

@@ -89,9 +89,9 @@ On a fresh machine with the tools above, from the repository root:
 | Tests: build, unit tests, then `signoff run` on each configuration (what `.ci/run` calls) | `python3 -m pip install -r requirements.txt && make test` |
 
 The whole transistor loop takes longer than the 30 minutes a corner that CI allows, so CI runs the
-specification's two runs in its place at every corner. Short runs on transistors start in lock: one run of ten
-cycles aimed 15 ps late and, after a 30 ps reference step, ten cycles early (count, decision sign, correction against
-the fitted gain), and a 16-cycle limit cycle in low gear (DJ and power). The settling run, with the oscillator and divider fitted at the corner and
+specification's two runs in its place at every corner. Short runs on transistors start in lock: two ten-cycle runs
+aimed 15 ps late and 15 ps early (count, decision sign, correction against the fitted gain) and a 16-cycle limit
+cycle in low gear (DJ and power). The settling run, with the oscillator and divider fitted at the corner and
 started from the transistor runs' residual, gives lock and settling after a 20 ps step and a second step after
 lock.
 
