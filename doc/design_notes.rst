@@ -197,7 +197,7 @@ One aimed run in place of two (not taken)
    judged as its run was), searched the band by the frequency ratio between the bands it had seen (three runs
    against five), took the chord from mid-scale to one quarter code, kept the DCO snapshot from the code-lag run
    and stopped the step-cap slices after their edges. It took 2369 s at tt (fits 168 s in 7 runs, pre-run 98,
-   aimed run 784, slices 105, settling 503, limit cycle 695), 2518 s at ss and ASKFF s at ff, but the settling run
+   aimed run 784, slices 105, settling 503, limit cycle 695), 2518 s at ss and 3037 s at ff (where the DCO runs start warm), but the settling run
    and the limit cycle, whose decks had not changed, ran 15 to 22 % faster at tt, so about half of that cut came
    from a lighter load. The transistor time of a corner fell from 192 to 183 ns. It was not taken, for two
    reasons. The segments lie 40 ns apart, so only a drift at a constant rate cancels in their difference: with the
