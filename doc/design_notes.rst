@@ -189,30 +189,29 @@ Wall-clock limits under load
    remain.
 
 One aimed run in place of two (not taken)
-   The budget of the relock and CPU round gives the loop bench 16 CPU-minutes a corner. One ``signoff sim`` of
-   the loop bench at tt (revision 14577f9, 4 to 10 other processes on the 8 cores) took 3122 s of user and system
-   time: fits 299 s in 11 DCO runs, pre-run 150, the two ten-cycle runs 1214, the step-cap slices 176, the
-   settling run 646 and the limit cycle 818. Revision 15a4890 ran both aimed runs as one (ten cycles with the
-   divider aimed 15 ps late, then the reference 30 ps later and ten cycles with the divider early, each segment
-   judged as its run was), searched the band by the frequency ratio between the bands it had seen (three runs
-   against five), took the chord from mid-scale to one quarter code, kept the DCO snapshot from the code-lag run
-   and stopped the step-cap slices after their edges. It took 2369 s at tt (fits 168 s in 7 runs, pre-run 98,
-   aimed run 784, slices 105, settling 503, limit cycle 695), 2518 s at ss and 3037 s at ff (where the DCO runs start warm), but the settling run
-   and the limit cycle, whose decks had not changed, ran 15 to 22 % faster at tt, so about half of that cut came
-   from a lighter load. The transistor time of a corner fell from 192 to 183 ns. It was not taken, for two
+   The budget of the relock and CPU round gives the loop bench 16 CPU-minutes a corner. One ``signoff sim`` of the
+   loop bench at tt (revision 14577f9, 4 to 10 other processes on the 8 cores) took 3122 s of user and system time:
+   fits 299 s in 11 DCO runs, pre-run 150, the two ten-cycle runs 1214, the step-cap slices 176, the settling run
+   646 and the limit cycle 818. Revision 15a4890 ran both aimed runs as one (ten cycles with the divider aimed 15
+   ps late, then the reference 30 ps later and ten cycles with the divider early, each segment judged as its run
+   was), searched the band by the frequency ratio between the bands it had seen (three runs against five), took the
+   chord from mid-scale to one quarter code, kept the DCO snapshot from the code-lag run and stopped the step-cap
+   slices after their edges. It took 2369 s at tt (fits 168 s in 7 runs, pre-run 98, aimed run 784, slices 105,
+   settling 503, limit cycle 695), 2518 s at ss and 3037 s at ff (where the DCO runs start warm), but the settling
+   run and the limit cycle, whose decks had not changed, ran 15 to 22 % faster at tt, so about half of that cut
+   came from a lighter load. The transistor time of a corner fell from 192 to 183 ns. It was not taken, for two
    reasons. The segments lie 40 ns apart, so only a drift at a constant rate cancels in their difference: with the
    loop deck's fine DAC held where it starts on a copy (``tests/cases/planted_dead_dac.patch``, tt) the run still
    failed loop_correction_gain, but with a ratio of 0.154 against 0.007 from two runs, and the live ratio went from
-   1.07 to 0.95 at tt, 1.30 to 1.31 at ss and 0.96 to 0.681 at ff (against the CI run of 030d319 at ss and ff),
-   2 % inside the row. And the residual that the
-   settling run starts from now spans both segments (0.44 MHz at ss), and the ss lock went from 492 to 504 ns, over
-   the 500 ns of lock_corners; the ss lock has moved by up to 32 ns with the time grid alone (above), so a
-   change of the settling run's start can cross the limit. Segments in the order late, early, late (5, 10 and 5
-   cycles) would cancel a drift at a constant slope too; they are not built.
+   1.07 to 0.95 at tt, 1.30 to 1.31 at ss and 0.96 to 0.681 at ff (against the CI run of 030d319 at ss and ff), 2 %
+   inside the row. And the residual that the settling run starts from now spans both segments (0.44 MHz at ss), and
+   the ss lock went from 492 to 504 ns, over the 500 ns of lock_corners; the ss lock has moved by up to 32 ns with
+   the time grid alone (above), so a change of the settling run's start can cross the limit. Segments in the order
+   late, early, late (5, 10 and 5 cycles) would cancel a drift at a constant slope too; they are not built.
    A limit cycle placed ahead of the aimed segments in the same run would have to start before the residual is
    known (0.2 MHz at tt, 0.44 MHz or 0.63 LSB at ss, against low gear's proportional step of 0.5 LSB), and a
-   settling run stopped once its second step has settled would judge fewer cycles of lock hold (about 68 against
-   98 at tt). Neither KLU (40.3 s against 40.8 s for the pre-run's first 4 ns) nor reltol 3e-3 (3 % fewer Newton
+   settling run stopped once its second step has settled would judge fewer cycles of lock hold (about 68 against 98
+   at tt). Neither KLU (40.3 s against 40.8 s for the pre-run's first 4 ns) nor reltol 3e-3 (3 % fewer Newton
    iterations, 3.4 a time point) makes the transistor deck cheaper. The 16-minute budget can't hold the judged
    cycles: the limit cycle's 2 lead and 16 cycles and the two ten-cycle runs are 152 ns on transistors, 192 ns with
    the pre-run and the start-ups, at 9 to 11 s of CPU a nanosecond on this loaded machine and about 6 on a quiet
