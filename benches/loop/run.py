@@ -79,21 +79,30 @@ def top_instance(pins):
     return f"xtop vdd 0 {' '.join(pins[name] for name in order)} tileclock\ncroot clk_out 0 {{30f*cfac}}"
 
 
+def launch(arguments, folder, out):
+    """Runs a tool with its output to out. Returns its exit code and its own CPU time (user and system), which
+    wait4 gives also while another run goes on beside it."""
+    process = subprocess.Popen(arguments, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def ngspice(deck, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     log = Path(folder) / f"{name}.log"
     start = time.monotonic()
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        returncode, cpu = launch(["ngspice", "-b", str(path)], folder, out)
     text = log.read_text(errors="replace")
     # the shim writes to stderr, which can land behind a part line of ngspice's buffered output
     errors = [line for line in text.splitlines()
               if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|Timestep too small", line)
               or re.search(r"(Error|ERROR|Fatal)\s*:", line)]
-    if done.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice {name} failed: {(errors or [f'exit {done.returncode}'])[0]} (see {log})")
-    print(f"loop: {name} took {time.monotonic() - start:.0f} s", file=sys.stderr)
+    if returncode != 0 or errors:
+        raise RuntimeError(f"ngspice {name} failed: {(errors or [f'exit {returncode}'])[0]} (see {log})")
+    print(f"loop: {name} took {time.monotonic() - start:.0f} s, {cpu:.1f} s of CPU", file=sys.stderr)
     return text
 
 
@@ -665,7 +674,7 @@ def main():
     parser.add_argument("--release", type=int, default=2, help="logic cycles from reset to the sync release")
     parser.add_argument("--error-ps", type=float, default=10.0, help="initial phase error, divider late")
     parser.add_argument("--step-ps", type=float, default=20.0, help="reference phase step, reference later")
-    parser.add_argument("--stop-after", choices=["codes", "prerun"], help="while designing: stop after a stage")
+    parser.add_argument("--stop-after", choices=["codes", "prerun", "check"], help="while designing: stop after a stage")
     arguments = parser.parse_args()
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -695,6 +704,8 @@ def main():
     else:
         timing = (released, divider, delay, lead)
         residual, miss, shape = check_runs(env, folder, band, fine, gain, start_state, arguments.release, timing)
+        if arguments.stop_after == "check":
+            return
         # the settling run takes its logic clock at the reference from power-up, so lock_ns counts the whole start
         behavioural = (*slow_start(released, divider, lead), delay)
         settled, bound = pair((settling_run, env, folder, band, fine, gain, lag, residual, shape, arguments, behavioural),
