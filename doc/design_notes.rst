@@ -188,6 +188,35 @@ Wall-clock limits under load
    12-minute limit a run. The loop bench no longer limits its runs by time; signoff's 60 minutes for the bench
    remain.
 
+One aimed run in place of two (not taken)
+   The budget of the relock and CPU round gives the loop bench 16 CPU-minutes a corner. One ``signoff sim`` of the
+   loop bench at tt (revision 14577f9, 4 to 10 other processes on the 8 cores) took 3122 s of user and system time:
+   fits 299 s in 11 DCO runs, pre-run 150, the two ten-cycle runs 1214, the step-cap slices 176, the settling run
+   646 and the limit cycle 818. Revision 15a4890 ran both aimed runs as one (ten cycles with the divider aimed 15
+   ps late, then the reference 30 ps later and ten cycles with the divider early, each segment judged as its run
+   was), searched the band by the frequency ratio between the bands it had seen (three runs against five), took the
+   chord from mid-scale to one quarter code, kept the DCO snapshot from the code-lag run and stopped the step-cap
+   slices after their edges. It took 2369 s at tt (fits 168 s in 7 runs, pre-run 98, aimed run 784, slices 105,
+   settling 503, limit cycle 695), 2518 s at ss and 3037 s at ff (where the DCO runs start warm), but the settling
+   run and the limit cycle, whose decks had not changed, ran 15 to 22 % faster at tt, so about half of that cut
+   came from a lighter load. The transistor time of a corner fell from 192 to 183 ns. It was not taken, for two
+   reasons. The segments lie 40 ns apart, so only a drift at a constant rate cancels in their difference: with the
+   loop deck's fine DAC held where it starts on a copy (``tests/cases/planted_dead_dac.patch``, tt) the run still
+   failed loop_correction_gain, but with a ratio of 0.154 against 0.007 from two runs, and the live ratio went from
+   1.07 to 0.95 at tt, 1.30 to 1.31 at ss and 0.96 to 0.681 at ff (against the CI run of 030d319 at ss and ff), 2 %
+   inside the row. And the residual that the settling run starts from now spans both segments (0.44 MHz at ss), and
+   the ss lock went from 492 to 504 ns, over the 500 ns of lock_corners; the ss lock has moved by up to 32 ns with
+   the time grid alone (above), so a change of the settling run's start can cross the limit. Segments in the order
+   late, early, late (5, 10 and 5 cycles) would cancel a drift at a constant slope too; they are not built.
+   A limit cycle placed ahead of the aimed segments in the same run would have to start before the residual is
+   known (0.2 MHz at tt, 0.44 MHz or 0.63 LSB at ss, against low gear's proportional step of 0.5 LSB), and a
+   settling run stopped once its second step has settled would judge fewer cycles of lock hold (about 68 against 98
+   at tt). Neither KLU (40.3 s against 40.8 s for the pre-run's first 4 ns) nor reltol 3e-3 (3 % fewer Newton
+   iterations, 3.4 a time point) makes the transistor deck cheaper. The 16-minute budget can't hold the judged
+   cycles: the limit cycle's 2 lead and 16 cycles and the two ten-cycle runs are 152 ns on transistors, 192 ns with
+   the pre-run and the start-ups, at 9 to 11 s of CPU a nanosecond on this loaded machine and about 6 on a quiet
+   one. Only fewer devices or a looser step cap would meet it.
+
 DCO
 ---
 
@@ -240,11 +269,49 @@ Bias mirror at ss -40 °C
    resistor's own spread.
 
 Fastest band read before the supply settles
-   The dco bench measures band 31 between 0.8 and 1.4 ns after the kicked start, while the ring's supply is still
-   settling with a time constant of about 0.3 ns. At tt, fine 1023, a 4 ns run settles at 8.803 GHz against the
-   bench's 8.852 GHz, 0.55 % high; band 0 reads within 0.03 %. The margins are large, so the figures stand as
-   measured and the bias is listed. A fixed 1.2 ns settling at every band would cost about 10 % more CPU. The
-   model's surface carries the same kind of bias, 0.2 to 0.4 %.
+   The dco bench measured band 31 between 0.8 and 1.4 ns after the kicked start, while the ring's supply was
+   still settling with a time constant of about 0.3 ns, and read 0.55 % high at tt (8.852 against 8.803 GHz in a
+   4 ns run at fine 1023); band 0 read within 0.03 %. A kicked ring at band 31 runs 7 to 9 % fast in its first
+   periods, is within 0.1 % after 1.6 ns and within 0.03 % after 2 ns. The first run of each fine code now
+   settles for 2 ns, and every later run starts from the band above (next note). The model's surface keeps its
+   bias of 0.2 to 0.4 %, since its fit is unchanged.
+
+DCO bench runs started from the band above
+   The dco bench took 4 to 6 CPU-minutes a run: 64 transients, each from its own operating point with a kicked
+   ring, 0.8 to 1.2 ns of settling, and a step cap at 58 to 65 steps a cycle of the real frequency, because the
+   cap followed a bound above every corner. Each fine code now runs from band 31 down. The first run is kicked
+   as before; every later one starts from an operating point with every node held where the same code of the
+   band above ended, so only the bank moves at its start, and it steps at 50 a cycle of the band above, which
+   every band runs slower than. A run that does not fails: a copy with band bits 0 and 1 swapped at the ring
+   stops at band 1 (3.580 GHz against the 3.515 GHz of band 2, tt). At band 30 (tt) such a start is within
+   0.16 % after 0.28 ns, 0.07 % after 0.55 ns and 0.03 % after 0.8 ns; the runs settle for 0.6 ns and measure
+   over four periods of a frequency 10 % below the band above. A start under ``uic`` from the same state collapsed the
+   ring: the devices' inner drain nodes, which ``.ic`` can't reach, start at 0 V and drain vring. Held through
+   the operating point, the outer nodes fix them. Against cold runs of 7 ns measured over their last 2 ns (ss,
+   revision dc3612f), the bench now reads band 0 and band 31 within 0.04 % at both fine codes,
+   where it read -0.08 to +0.44 % before. The dco_fastest bench (ss, -40 °C) now reads 7.5231 GHz against
+   7.5738 GHz before, 7.5131 against 7.5628 GHz with wire loads doubled. Figures on the schematic, dco bench,
+   revisions 14577f9 and dc3612f:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - fmin before, after
+        - fmax before, after
+        - overlap before, after
+      * - tt
+        - 3.4506, 3.4513 GHz
+        - 8.8519, 8.8032 GHz
+        - 215.8, 220.9 %
+      * - ss
+        - 3.5469, 3.5487 GHz
+        - 8.1676, 8.1437 GHz
+        - 240.1, 249.3 %
+      * - ff
+        - 3.3175, 3.3171 GHz
+        - 9.8827, 9.8468 GHz
+        - 164.1, 168.6 %
 
 Noise budget
    The model bench estimates the DCO's noise from the transistors: the ring's impulse sensitivity from 24 charge
@@ -339,6 +406,18 @@ Slow ring latch
    With 1-fin PMOS loads the ring latch rose in 38 ps at ss and 8 GHz. With 2-fin loads, 4-fin data pairs and an
    8-fin foot and steering pair it is 27.9 ps, against 43.75 ps (0.35 of the input period).
 
+Run length
+   The bench ran 96 input cycles and checked 18 to 20 output periods. It now stops after 88: the measure leaves out
+   the first two rising pout edges, one of which may be a power-up crossing, and the third came at most 11.6
+   cycles in (ff, doubled wire loads, 8 GHz), so at least 16 whole periods follow. Every run now checks 17 or 18
+   periods. The step and the start are unchanged, so every other figure is the same to the last digit (prescaler
+   bench, tt, ss and ff, every input frequency and the doubled-wire runs, revision 765e8b3 against 14577f9). A run
+   has 8.3 % fewer time points. The 19 runs that CI makes took 22.5 CPU-minutes against 28.3, on this machine
+   loaded to 5 to 8 of its 8 cores, over the 12 of the CPU round's budget. Their cost is set by the step and by
+   the swallow counter that loads pout (198 of the deck's 318 devices); a copy of only the counter's pout inputs,
+   held as the bench holds them, matched every pout edge to 0.003 ps after the power-up crossing and the power to
+   one part in a million in a run outside CI (tt, 8 GHz), with 39 % less CPU; the bench keeps the whole counter.
+
 Phase detector and buffers
 --------------------------
 
@@ -427,6 +506,29 @@ Divider bench time step at ff -40 °C
    transistors at 1/50.3. At ff the duty cycle moved by less than 0.01 points, mc_delay by at most 0.46 ps and skew
    by at most 0.16 ps. The release lands on another pout phase at N = 20 to 28 with loads doubled
    (sync_offset_cycles 3.64 against 2.65), because the prescaler's ring resolves its power-up state differently.
+
+Divider run length
+   Each of the divider bench's runs stopped 7.2 ns after its sync release, up to 1.3 ns after the judged div period
+   ended. It now stops 0.15 ns after the latest that period can end: 50 ps for the sync edge and the release
+   aperture, floor(B/2) + 1 pout periods of 4 input cycles to the first div edge, and one divider period (three in
+   the count window). The release times and the step are unchanged, so each run follows the same trajectory to its
+   new end, with 7.3 % fewer time points; every figure is unchanged (divider bench, tt, ss and ff and doubled wire
+   loads at ss, revision 5d3f7f8 against 14577f9). A copy with the code pins of N = 24, judged as N = 23, now ends
+   before its second div edge, and its measure fails. With the swallow bench's new driver and step (below), CI's
+   eight divider and swallow runs took 63.7 CPU-minutes against 84.4, on this machine loaded to 5 to 8 of its 8
+   cores, over the 20 of the CPU round's budget. The divider's runs are three quarters of it, and their step of
+   1/75.3 of the clock cycle and their judged cycles set their cost.
+
+Swallow bench driver
+   The swallow bench drove the prescaler's output stage from a kit inverter, INVx1_ASAP7_75t_L with its extracted
+   RC and no junction geometry. Above the bench's 2.86 ps step limit the ff run collapsed (near 1e-23 s) at that
+   inverter's inner drain node: at 5.72 ps at N = 27 (21.0 ns) and N = 17 (31 ps), at 11.44 ps at every ratio
+   within 0.9 ns of its first pout edge. Through 50 ohm and the clock_driver leaf cell, as in the other benches,
+   the ff run held at 5.72 ps and collapsed at 8 ps (with trtol=1) at the first pout edge. The bench now steps at
+   4 ps. At ff the new driver moved the pout edges by up to 1.9 ps at 2.86 ps, and the 4 ps step moved every edge
+   by at most 0.67 ps more; the mc delay went from 33.02 to 33.21 ps, and the counter's power, which no row
+   judges, fell by 1.6 to 2.4 % (swallow bench, ff, revision 9a710dd against 14577f9). The run has 28 % fewer
+   time points.
 
 Gates out of the levels
    The swallow counter's gates, the prescaler's clock split and output stage and the top's dummy load became leaf
@@ -518,6 +620,231 @@ Two up-shifts at the slow corner
    every gear (relock 636 ns at ss). Logic bench at the three fits: 43 cases, 0 failures; model at the committed
    fits: relock 468, 480 and 468 ns (21 to 20, 19 to 20, 18 to 19), cold start 1808, 1848 and 1764 ns.
 
+Ratio writes during a change
+   A RATIO write during a band jump took the new N into the landing, so A and B of the newer ratio landed with
+   the band and code predicted for the older one (4.2 % off, then lol). The jump now keeps the N it was planned
+   for, and the write waits in the queue until the landing. A write in the one SYNC cycle after a drop of lock
+   started a whole calibration, because SYNC lies inside the calibration's states; a SYNC entered from tracking
+   now queues it as a ratio change. A change that starts before the one before it has locked (during a relock or
+   the acquisition after a calibration) starts from a code that has not settled, so it keeps the present gear
+   where that is the higher one, and a jump applies this at its landing. The unit bench ``tb_ratio_queue`` writes
+   in each cycle of a five-cycle jump, twice in one jump, on the landing cycle, in the acquisition and in the SYNC
+   cycle; the logic before these changes failed 8 of its 11 cases.
+
+Resume gear
+   The loop resumes at the lowest gear whose K_P is at least twice the expected residual. In the band that is
+   KCAL's share of the move, a whole count before KCAL's first refinement (or after a KCAL write) and an eighth of
+   a count after it. After a jump it is KCAL's share of the net change of the code, which is the move less the
+   spacings crossed (both scale with KCAL), plus a quarter of a count at M = 64 for each band crossed when the
+   spacing comes from the period-linear fit, half a count when it comes from the neighbour's count alone. From a
+   fresh calibration the residuals were 0 to 9.5 fine steps in the band and 5 to 43 after a jump (model bench
+   relock cases at the committed fits). Half a count for the unrefined KCAL was tried first: gear 2 in the band
+   and gear 0 after the jumps at N = 16 to 18 on the ss fit, relock 532 ns there and two up-shifts in the logic
+   bench's KCAL +3 case at ff, so it was dropped. Gear 1 after a jump that lands within a step or two still
+   hunts: its limit cycle swings the phase by about ±40 ps, and the down-shift to gear 2 can start on a run of 12.
+
+Cold start in 400 cycles
+   The counting took 62 % of a cold start of 452 to 462 cycles. Three cuts bring the worst to 374, 384 and 372
+   cycles at the tt, ss and ff fits (logic bench's model runs at every ratio on the committed fits, revision
+   9ad2b80, model); the logic bench now holds every cold start at every fit to 400 cycles. The frequency counter keeps a free-running 12-bit
+   Gray count on pout that ref_logic samples through two flops, so a count is ready two cycles after its boundary
+   instead of four, for the lock windows too. A window opens one cycle after its codes change, since the fits give
+   at most 190 ps of band delay and a 94 ps time constant. KCAL comes from one M = 64 count at the fine rail on the
+   far side of the code that the chosen band's search count predicts, with that search count standing in for the
+   other rail; the first lock is an exact count (16 N at the locked code), so KCAL is taken again there from the
+   lock and the rail count, and the spacing follows. Its error is one count over the distance from the rail to the
+   lock code, which is at least half the range when the side is right (±10 % at N = 16, ±6 % at N = 28, the bound
+   that the two counts had before). Against the fitted surface's slope the KCAL that the feed-forward uses came
+   within 4.9, 5.4 and 2.3 % at the tt, ss and ff fits after a cold start at every ratio, where the two counts at
+   14577f9 came within 2.5, 2.3 and 3.5 % (model bench relock cases at the committed fits, model). With the first search
+   count at M = 16 the relock reached 484, 488 and 476 ns, because the farthest stored count, from which the
+   spacing is fitted, was the coarsest, so the first count is now at M = 32. Tried and dropped: no spacing update
+   at the first lock (relock 564 ns at tt), and a divider with four quotient bits a cycle, which moved every
+   calibration a few cycles and with it the phase at which the relock cases write, so that the tt step 18 to 19
+   took 532 ns. The relock's worst step moves by tens of ns with such small shifts of timing, so its figure is a
+   sample, not a bound. At 9ad2b80 the model bench's cases at the committed fits (model, Icarus, noise runs left
+   out) relock all 24 one-ratio steps within 464 ns at tt (18 to 19), 440 ns at ss (17 to 16) and 468 ns at ff
+   (18 to 19); the KCAL ±3 cases relock within 504 ns with at most one up-shift, and the reference and frequency
+   steps give the same drops, runs and lol counts as before.
+
+Lock windows from the gear above low
+   The lock windows now open as the loop enters the gear above low and run on into low gear, which takes about a
+   window off every relock and cold start. In that gear a loop about 2 % off slips cycles while its runs stay
+   below the 28 that shift it up, and two windows in a row can read balanced early counts, so the two windows'
+   counts must also sum to 32·B ± 1. In the model (tt, ss and ff fits, 1.9 to 2.4 % at N = 16, 18 and 20, three
+   start phases, 500 cycles each) no aligned pair came with both counts at 16·B + 1, because the window that
+   balances its decisions is the one whose count reads 16·B + 2, so the pair check is shown by the unit bench
+   (tb_lock, 113 and 113 at B = 7) and the closed-loop case (logic bench Q3, 2.2 % and 4 % off at N = 16 and 28)
+   fails on a copy whose count checks are removed. Part alone (lock windows, no gain scaling), model in Icarus at
+   the committed fits: relock 404, 448 and 428 ns at tt, ss and ff (main 468, 480 and 468).
+
+Lock held through a slip
+   The noise case of the logic bench runs the model bench's seeded noise at each corner's budget (the budgets of
+   the model bench's runs, committed as test inputs), from lock at N = 16 and 28, once on frequency and once with
+   the DCO stepped 2.2 % and -4 % as the noise starts. At N = 16 and 2.2 % the loop slipped a whole reference
+   period in the gear above low and kept lock for 62 cycles, because in lock only each window's count was judged
+   and at B = 4 a window read 65 against 64 ± 1. The pair's sum is now judged in lock as well, and the same run
+   drops lock before the slip. The case counts a lock assertion followed by a phase error of 1 ns before lock
+   falls, and a lock still asserted 48 cycles (three windows and their read-out) after the phase error passed
+   1 ns; a copy whose count checks are removed holds lock through the slip in four of the six runs at tt.
+
+Lock as software reads it
+   Lock stayed high for two cycles after a RATIO write, while the divider still ran at the old N, and under hold.
+   The reported lock now falls in the cycle of the write and under hold and comes back with the next window whose
+   count is judged good. The sequencer keeps the loop's own lock, because the KCAL refinement takes a step as
+   single only when lock is high in the cycle that the change is taken, one cycle after the write. LOCKCFG
+   refuses settings that would let lock assert at a wrong frequency and sets lockcfg_err.
+
+Gear gains against the fine step
+   The 20 ps step's run ended at 36 at ss (0.71 MHz a step) and 31 at ff (0.89), and a smaller fine step makes it
+   longer, so no run length dropped lock on the 1 % step within 36 cycles and kept it on the 20 ps step at every
+   fit. The gains of the three gears that hold lock are now scaled by 2.1·N_cal/KCAL, which puts every fit at the
+   ff fit's step as a share of f, and lock drops on a run of 35. We first scaled every gear. The 20 ps and 1 %
+   steps behaved the same, but the cold start's descent from high gear took two up-shifts in tb_cold_start (ideal
+   DCO at 0.55 MHz a step, N = 16) at references of 1.8, 1.95, 2.04 and 2.1 KCAL per unit of N, and the worst model
+   cold start at ff rose from 1764 to 1852 ns, so the pull-in gears keep their steps in fine codes, which is also
+   what the sequencer's resume gear assumes. The guard band stays at 32 fine steps, since the sequencer shares it.
+   Model in Icarus with the logic of revision 4ea0f64 (logic bench, and the model bench's relock and cold-start
+   cases run at each fit, which at the committed fits give the model bench's own figures), committed fits and the
+   same fits with the fine step cut to 0.5 MHz at 7.0 GHz:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Fit
+        - 20 ps step, longest run
+        - 1 % step, cycles to drop
+        - Relock, 24 steps, slowest
+        - Cold start, 13 ratios, slowest
+      * - tt
+        - 31 to 32
+        - 32 to 35
+        - 408 ns (22 to 21)
+        - 1748 ns
+      * - ss
+        - 31 to 32
+        - 32 to 35
+        - 444 ns (19 to 20)
+        - 1764 ns
+      * - ff
+        - 31 to 32
+        - 32 to 36
+        - 468 ns (16 to 17)
+        - 1748 ns
+      * - tt, 0.5 MHz a step
+        - 31 to 32
+        - 32 to 36
+        - 436 ns (16 to 17)
+        - 1820 ns
+      * - ss, 0.5 MHz a step
+        - 30 to 32
+        - 32 to 36
+        - 388 ns (27 to 28)
+        - 1780 ns
+      * - ff, 0.5 MHz a step
+        - 31 to 32
+        - 32 to 35
+        - 424 ns (18 to 17)
+        - 1772 ns
+
+   Where the pair's sum drops lock, a 1 % step goes after 32 cycles (two windows and the read-out). Where the run
+   drops it (B = 4, where a 1 % step moves a window's count by 0.64), that takes up to exactly 36 cycles, with no
+   margin against the bound, because a run already under way when the step comes counts towards the 35.
+
+   Before any KCAL (the loop bench's straps, every override start) the gains are the table's, and the run of 35
+   then dropped lock in the loop bench's sequence (20 ps step after 4 cycles, a second one 8 cycles after lock)
+   around an ideal DCO at 0.73 MHz a step (tb_closed_loop), where the run reached 36. Without a KCAL lock
+   therefore drops on a run of 38 as before. The transistor loop bench was not run with this logic.
+
+Relock against the 52-cycle budget
+   At 56c1c6e the 24 one-ratio steps relocked within 444 ns at tt (17 to 18), 440 ns at ss (16 to 17) and 420 ns
+   at ff (26 to 27), and the best steps took 53 to 59 cycles. Traced cycle by cycle at tt (model bench relock case,
+   Icarus, committed fit), 17 to 18 jumps three bands and lands in cycle 6. The decision on the old ratio's last
+   edge reads a phase of -42 ps, which is the landing code's pull on that edge, and gear 1's K_P answers it, so
+   the phase swings by about ±40 ps. Gear 1 then takes 8 cycles, gear 2 14 and gear 3 16 (each restarted by a run
+   of 4), and the gear above low is entered in cycle 44. Its first window passes, the step to low gear follows,
+   and the second window reads 13 early because the integrator is 0.3 fine steps off against low gear's K_P of
+   0.5. Two more windows give lock in cycle 111. For 26 to 25 (in the band, gear 2, residual -11.5 steps), gear 2
+   needs 21 cycles to move its integrator by the residual at 1 step a cycle, gear 3 another 16, and the gear above
+   low starts 0.9 steps off, so its first window fails (lock in cycle 90). The best step, 27 to 26, spends 12
+   cycles in gear 2 and 8 in gear 3, then 35 in the windows and read-out (58 cycles).
+
+   Every gear's integral has the time constant K_P/K_I = 16 cycles, and a balanced window of 8 passes an error of
+   about a quarter of the gear's K_P, so the descent removes the residual at roughly one e-fold in 16 cycles. From
+   a residual of e fine steps it takes about 16 ln(2e) cycles before the windows pass (51 for 12 steps, where
+   26 to 25 took 37 with the transfers' help). The
+   budget's 16 cycles hold only a residual of about 1.4 steps, while KCAL's whole-count error leaves 0.2 to 11.5
+   steps in the band at tt and a jump's prediction 1 to 50 steps (ss, 20 to 21). The budget is therefore out of
+   reach for the first change after a calibration and for every jump, unless a down-shift hands on the integrator
+   error much better than half the window's mean step does. That mean is biased by the phase that the gear
+   before left (up to ±40 ps out of gear 1), and the attempts below to sharpen it failed.
+
+   Two changes went in. The decision on the old ratio's last edge is no longer tracked (the half-move code
+   offset already brings the first edge of the new ratio back within about 15 ps in the band and 25 ps after a
+   jump), so the staged change skips two
+   decisions. During a ratio change the gear above low waits for lock before it steps down, because its K_P
+   passes a window with twice the error that low gear's does and its K_I removes the error four times faster. At
+   f9afd96 (model bench cases at the committed fits, model, Icarus, noise runs left out) the steps relock within
+   424 ns at tt (18 to 19), 444 ns at ss (18 to 17) and 364 ns at ff (16 to 17), with means of 303, 306 and
+   274 ns over the 24 steps against 315, 312 and 300 before. Cold starts, the reference and frequency steps and
+   the KCAL ±3 cases keep their limits, and the first decision that the skip takes made tb_ratio's count of
+   skipped decisions one higher, which the bench now expects.
+
+   .. list-table:: Attempts (worst relock at tt, ss and ff with its step, model bench relock cases at the committed fits)
+      :header-rows: 1
+
+      * - Change
+        - Worst relock (ns)
+        - Result
+      * - none (56c1c6e)
+        - 444 (17-18), 440 (16-17), 420 (26-27)
+        - means 315, 312, 300 ns
+      * - skip the decision on the old ratio's last edge
+        - 424 (18-19), 444 (18-17), 364 (28-27)
+        - kept (dca6bed)
+      * - and no transfer out of gear 1
+        - 396 (16-17), 436 (20-21), 480 (18-17)
+        - dropped; limited to ratio changes and with the hold below, 420, 400 and 380 ns, but the logic bench's
+          KCAL -3 cases at tt (27 to 28) and ff (16 to 17) took two up-shifts
+      * - skip, and the gear above low held until lock in every state
+        - 428 (21-20), 376 (19-20), 400 (17-16)
+        - means 311, 298, 268 ns; it moved the cold start at ff (360 cycles against 364), so it was limited to
+          ratio changes, which leaves the cold start, the lol recovery and the loop bench's sequence as they were
+          (kept, f9afd96)
+      * - that, and no transfer at any down-shift
+        - 420 (16-17), 432 (20-21), 444 (18-19)
+        - dropped; cold start 367, 367 and 370 cycles
+      * - that, with the transfer only out of gears 3 and 4
+        - 404 (20-21), 464 (20-21), 444 (18-19)
+        - dropped
+      * - that, with the whole mean step handed on out of gears 2 to 4
+        - 408 (17-18), 432 (19-18), 440 (18-17)
+        - dropped, means 311, 320, 292 ns
+      * - that, with K_I doubled in gears 1 and 2
+        - 524 (20-19), 388 (22-21), 404 (24-23)
+        - dropped
+      * - that, with the transfer only on windows of whole limit-cycle periods (half or whole mean)
+        - 420 (16-17), 432 (20-21), 484 or 400 (18-19)
+        - dropped, means within 7 ns of the hold's
+      * - f9afd96, with jumps resumed at the gear whose K_P is at least the residual (not twice)
+        - 420 (16-17), 444 (18-17), 420 (20-21)
+        - dropped
+      * - that, with gear 2 shifting up on a run of 20 in a ratio change
+        - 420 (16-17), 388 (18-17), 476 (16-17)
+        - dropped
+      * - f9afd96, with down-shifts in a ratio change waiting for a window of whole periods
+        - 424 (22-21), 412 (20-19), 500 (17-16)
+        - dropped; the gear above low came about 12 cycles later on average
+      * - f9afd96, with a gear's window starting at its first sign change
+        - 420 (16-17), 364 (24-25), 436 (17-16)
+        - dropped; two up-shifts in the KCAL +3 case at ff (16 to 17)
+
+   Resuming in the band at the gear whose K_P is at least the residual before KCAL's first refinement (gear 2
+   for most steps) left the worst steps as they were and cut the means by 4 to 18 ns; it was dropped untested on
+   the logic bench, since the note on the resume gear records two up-shifts from a like rule at ff. A second
+   step right after the first (24 to 25, then 25 to 26 through a jump, tt) relocked in 408 ns with one up-shift,
+   so KCAL's refinement alone does not bring a jump within the budget.
+
 Real-number model
 -----------------
 
@@ -525,6 +852,55 @@ DCO surface cost
    One transient for each of the 96 surface points took most of the model bench's time. One transient per band,
    with the three fine codes in turn, is three times cheaper; the ring settles from its kicked start in about
    1.2 ns and a fine step in about 0.3 ns, which the segments leave out.
+
+Step caps of the fits
+   The bias start-up and impulse-sensitivity runs stepped at 2 ps, 71 steps a cycle at 7 GHz. The bias run now
+   follows the surface and steps at 50 a cycle of 1.03 times its code's frequency there, and the
+   impulse-sensitivity run at 50 a cycle of 1.03 times the carrier. Each surface segment now ends four periods of
+   0.9 times the same code of the band above after its settling, where every segment lasted four periods of
+   0.85 times the band above's fine 0, and band 31 first runs between 6.5 and 10.5 GHz instead of 4 and 12 GHz.
+   A segment whose periods run past its end, or a band above the bound of its step, runs again with the former
+   bounds. The divider fit stops at 7.6 ns, 0.4 ns after the second div edge that follows the release at tt.
+   The lag run keeps its 2 ps: at 3.2 ps its dead time and time constant moved along their shared valley (14 and
+   39.7 ps to 10 and 43.7 ps at tt with wire loads doubled, the same sum). A 2 ps step in the detector runs moved
+   the worst resolve time from 46.36 to 47.03 ps at tt, so they keep 1 ps.
+
+   With these changes (model bench, revision a6998b6, schematic) the divider delays moved by at most 0.09 ps,
+   the bias time constant by under 0.1 ps, and the detector and lag fits not at all. The surface moved by 0.02 to
+   0.04 % rms (at most 0.1 %), almost all at fine 512 and 1023, whose segments now start at other times; fine 0
+   moved by under 0.007 % rms. The impulse sensitivity's mean fell by 3 to 14 % at the coarser step, its rms by
+   1 to 3 %, and the budget's white and flicker terms by under 0.6 %, so the phase noise at 1 and 10 MHz stands
+   to 0.1 dB. Relock and cold start moved by as much as a 0.02 % perturbation of the surface moves them (next
+   note, up to 96 ns for relock and 112 ns for cold start there). The figures before at ss and ff come from the
+   CI run of revision 030d319, the others from runs of revision 14577f9:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Relock before, after
+        - Cold start before, after
+      * - tt
+        - 468, 440 ns
+        - 1808, 1812 ns
+      * - ss
+        - 480, 468 ns
+        - 1848, 1784 ns
+      * - ff
+        - 468, 464 ns
+        - 1764, 1824 ns
+      * - tt, wire loads doubled
+        - 440, 456 ns
+        - 1872, 1756 ns
+
+Spread of the model's figures
+   The model's relock and cold start move far more than the fit that drives them. We ran the cases on the
+   committed fit of revision 14577f9 with its 96 surface points perturbed by 0.02 % rms (three seeds), which is
+   a tenth of the surface's own settling bias. At tt relock came out at 484, 564 and 488 ns and cold start at
+   1796, 1860 and 1920 ns, against 468 and 1808 ns unperturbed. With wire loads doubled relock came out at 484,
+   400 and 448 ns and cold start at 1812, 1864 and 1840 ns, against 440 and 1872 ns. The largest up-shift count
+   moved between 1 and 2, the noiseless limit-cycle jitter between 0.15 and 0.21 ps and the noiseless low-gear
+   bandwidth between 65 and 76 MHz. A change of the fits is judged against that spread.
 
 Unknown bits in Icarus
    Icarus 13 returns 1 for ``$isunknown`` of a concatenation even when every bit is known, so the models and
@@ -593,7 +969,9 @@ Budget for the relock and CPU round
 
 Written before the round's first run. Relock is counted in reference cycles of 4 ns from the RATIO write. The
 stretch limit of 250 ns is 62.5 cycles, so the plan's 60 cycles would leave 4 %, which is too thin. We budget
-52 cycles (208 ns, 17 % inside) at every corner fit, through a band jump too.
+52 cycles (208 ns, 17 % inside) at every corner fit, through a band jump too. The budget is not met: the model
+bench's worst steps take 106, 111 and 91 cycles at the tt, ss and ff fits at f9afd96 and the best 54, because the
+descent takes about 16 ln(2e) cycles from a residual of e fine steps (note "Relock against the 52-cycle budget").
 
 .. list-table::
    :header-rows: 1
@@ -657,6 +1035,14 @@ finer step. The table keeps the figures of the quieter runs. A whole
 ``.ci/run`` on a clean clone of revision edbf902 took 232 core-minutes (46 minutes on a loaded machine), over the
 180 that CI allows (``ci_cpu`` in ``signoff/pending``): the loop bench now runs to its end at ff, and the noise
 budget and the doubled-wire rows were added, while the loop bench's short runs became 20 % cheaper.
+The dco, dco_startup, dco_fastest and model rows come from revisions dc3612f and a6998b6 on a machine loaded to
+6 to 8 cores (ngspice's own count for the DCO benches, the model bench's count of its children). There, revision
+14577f9 took 5.3 and 5.8 min (tt), 3.7 and 4.8 min (ss) and 5.7 and 5.2 min (ff) for the dco bench, 0.06 and
+0.07 min for dco_fastest, and 12.6 and 12.3 min for the model's fits and noise budget at tt (12.1 at ss and 11.7
+at ff, user and system time of the fits and budget alone). The load moves these by a third, so the time points
+are the firmer measure: the dco bench went from 41948 to 26927 a run at tt, and the model's DCO runs from 77.9k
+to 66.8k (surface 45.3k to 41.6k, bias start-up 15.0k to 11.1k, impulse sensitivity 12.8k to 9.3k) beside
+59k unchanged points of the much smaller detector deck.
 
 .. list-table::
    :header-rows: 1
@@ -665,30 +1051,30 @@ budget and the doubled-wire rows were added, while the loop bench's short runs b
      - tt
      - ss
      - ff
-   * - dco (and with wire loads doubled)
-     - 5.1 min, both
-     - 4.4 min, both
-     - 6.8 min, both
-   * - dco_startup (68 ns run)
-     - 2.0 min
+   * - dco, then with wire loads doubled
+     - 3.5 and 2.9 min
+     - 3.1 and 3.0 min
+     - 3.1 and 3.7 min
+   * - dco_startup (68 ns run), then with wire loads doubled
+     - 2.9 and 2.8 min
      - about 2 min
      - about 2 min
    * - dco_band_step, dco_fastest
      - 0.4 min (band step)
-     - 0.1 min (fastest, -40 °C)
+     - 0.14 min (fastest, -40 °C, each run)
      -
-   * - prescaler, four input frequencies
-     - 5.4 min
-     - 5.4 min
-     - 6.0 min
-   * - divider, 13 ratios and a count window
-     - 5.8 min
-     - 7.7 min
-     - 7.5 min
-   * - swallow
-     - 3.5 min
-     - 3.5 min
-     - 3.2 min
+   * - prescaler, four input frequencies (revision 765e8b3; 14577f9 in brackets, loaded to 5 to 8)
+     - 4.5 min (7.0)
+     - 5.1 min (5.6)
+     - 4.9 min (5.7)
+   * - divider, 13 ratios and a count window (revision 5d3f7f8; 14577f9 in brackets, loaded to 5 to 8)
+     - 11.2 min (16.8)
+     - 11.8 min (12.3)
+     - 13.5 min (15.7)
+   * - swallow (revision 9a710dd; 14577f9 in brackets, loaded to 5 to 8)
+     - 3.3 min (7.1)
+     - 4.7 min (5.3)
+     - 5.2 min (7.6)
    * - bbpd; bbpd_offset (tt, with wire loads doubled)
      - 0.9 min; 1.8 min
      - 0.5 min
@@ -697,10 +1083,10 @@ budget and the doubled-wire rows were added, while the loop bench's short runs b
      - 2.8 min
      -
      -
-   * - model (fits about 6, noise budget 1.3, Icarus 0.5)
-     - 8.1 min (7.3 more with wire loads doubled)
-     - 6.8 min
-     - 7.2 min
+   * - model (fits, noise budget, Icarus), then with wire loads doubled
+     - 6.8, 1.3, 0.7 min and 7.8, 1.5, 0.7 min
+     - 6.9, 1.1, 0.6 min
+     - 8.9, 2.1, 0.9 min
    * - loop (fits 2.5, pre-run 1, ten-cycle pair 10, settling 4, step-cap slices 1.3, limit cycle 10)
      - 28.3 min
      - 27.9 min

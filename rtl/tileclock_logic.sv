@@ -24,18 +24,22 @@ module tileclock_logic #(
     parameter int RUN_UP              = 12,
     parameter int RUN_UP_NEXT         = 28,
     parameter int RUN_UP_FIRST        = 20,
-    parameter int RUN_DROP            = 38,
+    parameter int RUN_DROP            = 35,
+    parameter int RUN_DROP_TABLE      = 38,
     parameter int RUN_LOST            = 24,
     parameter int BALANCE             = 8,
     parameter int BALANCE_TOLERANCE   = 1,
     parameter int CALM                = 3,
     parameter int TRANSFER            = 4,
+    parameter int GAIN_REFERENCE      = 538,
     parameter int LOW_PROPORTIONAL    = 7,
     parameter int LOW_INTEGRAL        = 2,
     parameter int EARLY_TOLERANCE     = 4,
     parameter int COUNT_TOLERANCE     = 1,
     parameter int LOCK_WINDOWS        = 2,
-    parameter int SETTLE              = 4,
+    // The codes settle within about 0.5 ns at every corner fit (band delay 190 ps and
+    // time constant 64 ps at most), so one cycle before a count window is ample
+    parameter int SETTLE              = 1,
     parameter int COLD_TIMEOUT        = 500,
 
     // Budget of a ratio change that jumps bands, in reference cycles: the write is
@@ -43,8 +47,8 @@ module tileclock_logic #(
     // to 3 at N = 16), the landing of band, fine, A and B (1, the band drivers settle
     // in a few hundred ps), pull-in of the prediction residual and the phase kick at
     // the resume gear (about 15), the descent of up to five gears at eight decisions or
-    // more each (40 to 55), then two lock windows and the count read (36). That is up
-    // to 112; the timeout leaves room for one up-shift beyond it.
+    // more each (40 to 55), then two lock windows and the count read (34). That is up
+    // to 110; the timeout leaves room for one up-shift beyond it.
     parameter int RELOCK_TIMEOUT      = 160,
     parameter int KCAL_MIN            = 8
 ) (
@@ -92,8 +96,9 @@ module tileclock_logic #(
     logic [2:0]  start_gear, lock_windows;
     logic [3:0]  low_proportional, low_integral, early_tolerance, count_tolerance;
     logic [15:0] written;
-    logic        lol_event;
+    logic        lol_event, relocking;
     logic [8:0]  count, kcal;
+    logic [5:0]  kcal_ratio;
     logic [17:0] integrator;
 
     register_block #(
@@ -144,7 +149,8 @@ module tileclock_logic #(
         .fcount (count),
         .kcal,
         .lol,
-        .ratio_err
+        .ratio_err,
+        .lockcfg_err ()
     );
 
     // Sequencer
@@ -153,7 +159,7 @@ module tileclock_logic #(
     logic signed [20:0] filter_shift_value, code_offset;
     logic [2:0]         gear_set_value;
     logic               run_lost, lost_rail, lost_guard, lost_high, lost_count, count_short, dropped;
-    logic               sequencer_boundary, window_boundary, count_valid;
+    logic               sequencer_boundary, window_boundary, count_valid, loop_lock;
 
     sequencer #(
         .RESET_ENABLE   (RESET_ENABLE),
@@ -183,7 +189,8 @@ module tileclock_logic #(
         .written,
         .start_gear,
         .integrator,
-        .lock,
+        .gear,
+        .lock           (loop_lock),
         .run_lost,
         .early,
         .lost_rail,
@@ -213,8 +220,20 @@ module tileclock_logic #(
         .cal_done,
         .cal_fail,
         .lol_event,
-        .kcal
+        .relocking,
+        .kcal,
+        .kcal_ratio
     );
+
+    // The gains follow KCAL once one has been counted or written
+    logic kcal_known;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            kcal_known <= 1'b0;
+        else if (cal_done || kcal_write)
+            kcal_known <= 1'b1;
+    end
 
     // Loop filter and gears
     logic [9:0] code_next;
@@ -222,7 +241,7 @@ module tileclock_logic #(
     logic              up_shift, down_shift;
     logic signed [4:0] balance;
 
-    loop_filter #(.RESET_VALUE(FILTER_RESET), .TRANSFER(TRANSFER)) filter (
+    loop_filter #(.RESET_VALUE(FILTER_RESET), .TRANSFER(TRANSFER), .REFERENCE(GAIN_REFERENCE)) filter (
         .clk,
         .rst_n       (reset_n),
         .load        (filter_load),
@@ -237,6 +256,9 @@ module tileclock_logic #(
         .gear,
         .low_proportional,
         .low_integral,
+        .kcal_known,
+        .kcal,
+        .kcal_ratio,
         .code_next,
         .code        (fine),
         .integrator
@@ -259,6 +281,7 @@ module tileclock_logic #(
         .set_value (gear_set_value),
         .track,
         .early,
+        .settle    (relocking && !loop_lock),
         .gear,
         .run       (run_length),
         .run_lost,
@@ -268,10 +291,13 @@ module tileclock_logic #(
     );
 
     // Lock windows and the frequency counter
-    lock_detect #(.LOW(LOW), .SPREAD(SPREAD), .GUARD(GUARD), .RUN_DROP(RUN_DROP)) detector (
+    lock_detect #(.LOW(LOW), .SPREAD(SPREAD), .GUARD(GUARD), .RUN_DROP(RUN_DROP), .RUN_DROP_TABLE(RUN_DROP_TABLE)) detector (
         .clk,
         .rst_n      (reset_n),
         .clear      (lock_clear),
+        .ratio_write,
+        .hold,
+        .scaled     (kcal_known),
         .track,
         .early,
         .gear,
@@ -284,6 +310,7 @@ module tileclock_logic #(
         .windows    (lock_windows),
         .boundary   (window_boundary),
         .lock,
+        .loop_lock,
         .lost_rail,
         .lost_guard,
         .lost_high,

@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,14 +39,14 @@ def test_sweep_holds_every_code_pin_through_a_resistor():
 @pytest.mark.parametrize("band, code, volts", [(0, 0, VDD), (31, 1023, 0.0)])
 def test_sweep_pins_carry_their_own_active_low_level(band, code, volts):
     _, band_pins, fine_pins = sweep.testbench("header", "netlist", "kit")
-    levels = pin_levels(sweep.control([(band, code)], band_pins, fine_pins, VDD, Path("run")))
+    levels = pin_levels(sweep.control(band, code, band_pins, fine_pins, VDD, Path("run"), 2e-12, 2e-9))
     assert set(levels) == set(band_pins + fine_pins)
     assert set(levels.values()) == {volts}
 
 
 def test_sweep_mixed_code_is_not_complemented():
     _, band_pins, fine_pins = sweep.testbench("header", "netlist", "kit")
-    levels = pin_levels(sweep.control([(16, 64)], band_pins, fine_pins, VDD, Path("run")))
+    levels = pin_levels(sweep.control(16, 64, band_pins, fine_pins, VDD, Path("run"), 2e-12, 2e-9))
     assert levels["band_n4"] == 0.0 and levels["band_n0"] == VDD
     assert levels["fine_t_n0"] == 0.0 and levels["fine_t_n1"] == VDD
     assert levels["fine_b_n0"] == VDD
@@ -53,7 +54,7 @@ def test_sweep_mixed_code_is_not_complemented():
 
 # model fit decks
 
-def captured_decks(monkeypatch, *steps):
+def captured_decks(monkeypatch, *steps, cap=None):
     decks = {}
 
     class Captured(Exception):
@@ -67,7 +68,7 @@ def captured_decks(monkeypatch, *steps):
     env = {"SIGNOFF_HEADER": "header", "SIGNOFF_NETLIST": "netlist"}
     for step in steps:
         with pytest.raises(Captured):
-            step(env, "run", VDD)
+            step(env, "run", VDD, *([cap] if cap else []))
     return decks
 
 
@@ -86,8 +87,27 @@ def test_lag_keeps_every_driver(monkeypatch):
     assert "vfine_t3 fine_t3 0 dc 0.7" in deck
 
 
+def test_bias_steps_at_the_cap_it_is_given_and_lag_at_two_picoseconds(monkeypatch):
+    deck = captured_decks(monkeypatch, fits.bias, cap=2.7e-12)["dco_bias_start"]
+    assert re.search(r"(?m)^\.tran 1p \S+ 0 2\.7e-12$", deck)
+    deck = captured_decks(monkeypatch, fits.lag)["dco_lag"]
+    assert re.search(r"(?m)^\.tran 1p \S+ 0 2e-12$", deck)
+
+
+def test_step_cap_is_fifty_a_cycle_of_the_margined_frequency():
+    assert fits.max_step(7.0e9) == pytest.approx(1 / (50 * 1.03 * 7.0e9), rel=1e-3)
+    assert fits.max_step(3.5e9) == pytest.approx(2 * fits.max_step(7.0e9), rel=1e-3)
+
+
+def test_surface_frequency_reads_the_band_quadratic():
+    surface = {16: [5.0e9, 5.3e9, 5.5e9], 17: [5.2e9, 5.5e9, 5.7e9]}
+    assert fits.surface_frequency(surface, 17, 512) == pytest.approx(5.5e9, rel=1e-9)
+    assert fits.surface_frequency(surface, 16, 0) == pytest.approx(5.0e9, rel=1e-9)
+    assert 5.3e9 < fits.surface_frequency(surface, 16, 768) < 5.5e9
+
+
 def test_bias_keeps_the_enable_driver_alone(monkeypatch):
-    deck = captured_decks(monkeypatch, fits.bias)["dco_bias_start"].splitlines()
+    deck = captured_decks(monkeypatch, fits.bias, cap=2.7e-12)["dco_bias_start"].splitlines()
     drivers = [line for line in deck if line.endswith(" code_driver")]
     assert drivers == ["xen_drv vdd 0 en_n en code_driver"]
     assert any(line.startswith("ven_n en_n 0 pwl(") for line in deck)
@@ -127,3 +147,120 @@ def test_detector_flip_outside_the_bracket_fails(monkeypatch, flip_early, flip_l
     fake_detector(monkeypatch, flip_early, flip_late)
     with pytest.raises(fits.FitError):
         fits.detector({}, "run", VDD)
+
+
+# surface bounds
+
+def fake_bands(monkeypatch, frequency, fail=()):
+    """band_run that returns frequency(band) at each code and refuses the bounded run of the bands in fail."""
+    calls = []
+
+    def run(env, folder, band, slowest, fastest, vdd, name=None):
+        calls.append((band, list(slowest), fastest, name))
+        if band in fail and name is None:
+            raise fits.FitError(f"surface_b{band}: outside its bounds")
+        return [frequency(band) * scale for scale in (1.0, 1.06, 1.12)]
+
+    monkeypatch.setattr(fits, "band_run", run)
+    return calls
+
+
+def test_surface_bounds_each_code_by_the_band_above(monkeypatch):
+    calls = fake_bands(monkeypatch, lambda band: 3.5e9 * 1.027 ** band)
+    found = fits.surface({}, "run", VDD)
+    assert sorted(found) == list(range(32))
+    band, slowest, fastest, name = calls[1]
+    assert band == 30 and name is None
+    assert slowest == pytest.approx([0.9 * value for value in found[31]])
+    assert fastest == pytest.approx(1.02 * found[31][2])
+    assert calls[0][1] == [fits.TOP_SLOWEST] * 3 and calls[0][2] == fits.TOP_FASTEST
+
+
+@pytest.mark.parametrize("band", [31, 12])
+def test_a_band_outside_its_bounds_runs_again_wide(monkeypatch, band):
+    calls = fake_bands(monkeypatch, lambda band: 3.5e9 * 1.027 ** band, fail=(band,))
+    fits.surface({}, "run", VDD)
+    again = [call for call in calls if call[3]]
+    assert [call[0] for call in again] == [band]
+    if band == 31:
+        assert again[0][1] == [4.0e9] * 3 and again[0][2] == 12.0e9
+    else:
+        above = 3.5e9 * 1.027 ** (band + 1)
+        assert again[0][1] == pytest.approx([0.85 * above] * 3)
+
+
+def test_segments_follow_their_own_bounds():
+    starts, stop = fits.segment_times([4e9, 5e9, 8e9])
+    lengths = np.diff(starts + [stop])
+    assert starts[0] == pytest.approx(fits.FIRST_SETTLE - fits.SEGMENT_SETTLE)
+    assert lengths == pytest.approx([fits.SEGMENT_SETTLE + 4 / bound for bound in (4e9, 5e9, 8e9)])
+
+
+# sweep runs
+
+def test_sweep_first_run_of_a_code_is_cold_within_its_ceiling():
+    start, fastest, cap, settle, stop = sweep.plan({}, 31, 1023)
+    assert (start, fastest) == ("cold", sweep.ceiling(31))
+    assert cap == pytest.approx(1 / (50 * sweep.ceiling(31)), rel=1e-3)
+    assert settle == sweep.COLD_SETTLE
+    assert stop == pytest.approx(settle + 4 * 1.6 / sweep.ceiling(31), rel=1e-3)
+
+
+def test_sweep_later_runs_start_warm_from_the_same_code_above():
+    table = {(31, 0): 7.8e9, (31, 1023): 8.8e9}
+    start, fastest, cap, settle, stop = sweep.plan(table, 30, 1023)
+    assert (start, fastest) == ("warm", 8.8e9)
+    assert cap == pytest.approx(1 / (50 * 8.8e9), rel=1e-3)
+    assert stop == pytest.approx(sweep.WARM_SETTLE + 4 * 1.1 / 8.8e9, rel=1e-3)
+    assert sweep.plan(table, 30, 0)[1] == 7.8e9
+    assert sweep.plan(table, 29, 0)[0] == "cold"
+
+
+def test_sweep_spread_stretches_settle_and_window():
+    table = {(31, 0): 7.8e9}
+    _, _, _, settle, stop = sweep.plan(table, 30, 0)
+    _, _, _, long_settle, long_stop = sweep.plan(table, 30, 0, spread=3.2)
+    assert long_settle == pytest.approx(2 * settle) and long_stop == pytest.approx(2 * stop, rel=1e-3)
+
+
+def test_sweep_warm_run_holds_every_node_of_the_state(tmp_path):
+    state = tmp_path / "state.txt"
+    state.write_text("time xdco.vring xdco.ph0 vdco#branch n.xdco.xring.nm1#di band_n4_source en_in ck0\n"
+                     "0 0.40 0.10 -1e-3 0.3 0.7 0.7 0.2\n1e-10 0.44 0.31 -2e-3 0.3 0.7 0.7 0.5\n")
+    warm = sweep.warm_ic(state)
+    assert warm == [".ic v(xdco.vring)=0.44", ".ic v(xdco.ph0)=0.31", ".ic v(ck0)=0.5"]
+    lines, band_pins, fine_pins = sweep.testbench("header", "netlist", "kit", warm=warm)
+    assert ".ic v(xdco.vring)=0.44" in lines
+    assert not [line for line in lines if line.startswith(".ic v(xdco.ph0)=0.15")]
+    control = sweep.control(30, 0, band_pins, fine_pins, VDD, tmp_path, 2.5e-12, 1.2e-9)
+    assert "tran 100p 1.2e-09 0 2.5e-12" in control
+    assert f"wrdata {tmp_path / sweep.state_name(30, 0)} all" in control
+
+
+@pytest.mark.parametrize("text", ["time xdco.ph0\n0 0.1\n", "time xdco.vring xdco.ph0\n0 0.4\n", ""])
+def test_sweep_state_without_the_dco_or_a_full_row_fails(tmp_path, text):
+    state = tmp_path / "state.txt"
+    state.write_text(text)
+    with pytest.raises(ValueError):
+        sweep.warm_ic(state)
+
+
+def write_clock(folder, band, code, frequency, stop):
+    t = np.arange(0, stop + 2e-12, 1e-12)
+    clock = 0.35 + 0.35 * np.sin(2 * np.pi * frequency * t)
+    rows = "\n".join(f"{a:.6e} {b:.6e} -1e-3" for a, b in zip(t, clock))
+    (folder / sweep.result_name(band, code)).write_text("time v(ck0) i(vdco)\n" + rows + "\n")
+
+
+def test_sweep_measure_refuses_a_run_at_or_above_its_step_bound(tmp_path):
+    write_clock(tmp_path, 30, 0, 7.5e9, 1.2e-9)
+    f, current = sweep.measure(tmp_path, 30, 0, VDD, 0.4e-9, 1.2e-9, 7.8e9)
+    assert f == pytest.approx(7.5e9, rel=1e-3) and current == pytest.approx(1e-3)
+    with pytest.raises(ValueError, match="time step"):
+        sweep.measure(tmp_path, 30, 0, VDD, 0.4e-9, 1.2e-9, 7.4e9)
+
+
+def test_sweep_measure_of_a_run_that_stopped_early_fails(tmp_path):
+    write_clock(tmp_path, 30, 0, 7.5e9, 1.0e-9)
+    with pytest.raises(ValueError, match="stopped"):
+        sweep.measure(tmp_path, 30, 0, VDD, 0.4e-9, 1.2e-9, 7.8e9)

@@ -376,13 +376,22 @@ def test_a_logic_that_runs_ahead_of_ngspice_fails(tmp_path):
 
 
 def test_a_time_reversal_behind_buffered_output_fails(tmp_path, monkeypatch):
-    import subprocess
+    def glued(arguments, folder, out):
+        out.write("Instance: alogic   MesError: time reversal (9.271e-09->9.269648587e-09) in Icarus Shim VPI!\n"
+                  "sage: XSPICE time is behind vtime:\n")
+        return 0, 0.1
 
-    def glued(arguments, cwd, stdout, stderr):
-        stdout.write("Instance: alogic   MesError: time reversal (9.271e-09->9.269648587e-09) in Icarus Shim VPI!\n"
-                     "sage: XSPICE time is behind vtime:\n")
-        return subprocess.CompletedProcess(arguments, 0)
-
-    monkeypatch.setattr(run.subprocess, "run", glued)
+    monkeypatch.setattr(run, "launch", glued)
     with pytest.raises(RuntimeError, match="time reversal"):
         run.ngspice("* deck\n.end\n", tmp_path, "glued")
+
+
+def test_launch_gives_the_exit_code_and_the_cpu_time_of_its_run(tmp_path):
+    busy = "import sys, time\nwhile time.process_time() < 0.3:\n    sum(range(10**5))\nsys.exit(3)"
+    with open(tmp_path / "out.log", "w") as out:
+        code, cpu = run.launch(["python3", "-c", busy], tmp_path, out)
+    assert code == 3 and 0.25 < cpu < 2.0
+    with open(tmp_path / "out.log", "w") as out:
+        assert run.launch(["python3", "-c", "pass"], tmp_path, out) == (0, pytest.approx(0.0, abs=0.2))
+    with open(tmp_path / "out.log", "w") as out, pytest.raises(FileNotFoundError):
+        run.launch(["nokit-ngspice", "-b"], tmp_path, out)

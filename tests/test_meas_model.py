@@ -38,6 +38,14 @@ def test_segment_frequency_too_few_edges_fails():
         model.segment_frequency([1e-9, 1.2e-9, 1.4e-9], 0.5e-9, 3)
 
 
+def test_segment_frequency_within_its_segment():
+    # edges 1.05, 1.21, 1.37, 1.53 ns after a start at 1.0 ns: the third period ends at 1.53 ns
+    edges = 1.05e-9 + np.arange(8) * 0.16e-9
+    assert model.segment_frequency(edges, 1.0e-9, 3, end=1.54e-9) == pytest.approx(6.25e9, rel=1e-9)
+    with pytest.raises(ValueError, match="end after"):
+        model.segment_frequency(edges, 1.0e-9, 3, end=1.52e-9)
+
+
 # detector
 
 def test_detector_decision_and_resolve():
@@ -235,6 +243,51 @@ def test_relock_ignores_kcal_cases_and_needs_every_step():
     assert model.relock_worst(model.parse_results(text)[0]) == (200.0, 16, 17)
     with pytest.raises(ValueError, match="no step"):
         model.relock_worst(model.parse_results(relock_text({}).split("result case=relock from=22 to=21")[0])[0])
+
+
+def test_wrong_locks_known_answer():
+    rows = [(3.0, 5, 1, 0), (2.0, 5, 1, 1), (-7.5, 5, 0, 1), (900.0, 2, 1, 0), (1.0, 5, 1, 1), (-2.0, 5, 0, 1)]
+    assert model.wrong_locks(rows, hold=4, grace=2) == (2, 0, 0)
+
+
+def test_wrong_locks_see_a_slip_after_the_rise_within_hold_only():
+    slip = [(1.0, 5, 1, 0), (2.0, 4, 1, 1), (600.0, 4, 1, 1), (1500.0, 4, 1, 1), (2000.0, 4, 1, 0)]
+    assert model.wrong_locks(slip, hold=4, grace=8) == (1, 1, 0)
+    assert model.wrong_locks(slip, hold=2, grace=8) == (1, 0, 0)
+    negative = [(0.0, 5, 1, 0), (-5.0, 4, 0, 1), (-1200.0, 4, 0, 1)]
+    assert model.wrong_locks(negative, hold=4, grace=8) == (1, 1, 0)
+
+
+def test_wrong_locks_count_each_rise_in_either_order():
+    rows = [(0.0, 5, 1, 0), (1.0, 5, 1, 1), (3.0, 4, 1, 0), (3.0, 5, 0, 1), (1999.0, 5, 0, 1)]
+    assert model.wrong_locks(rows, hold=2, grace=8) == (2, 1, 0)
+    assert model.wrong_locks(rows[::-1], hold=2, grace=8) == (1, 0, 0)
+
+
+def test_wrong_locks_leave_out_what_follows_a_drop():
+    rows = [(0.0, 5, 1, 0), (1.0, 5, 1, 1), (2000.0, 0, 1, 0), (-1800.0, 0, 0, 0)]
+    assert model.wrong_locks(rows, hold=4, grace=1) == (1, 0, 0)
+
+
+def test_wrong_locks_see_a_lock_held_through_slips():
+    # locked from the start, the phase runs off and lock stays: held off frequency once, however long
+    held = [(1.0, 5, 1, 1)] + [(float(min(2000, 100 * k)), 4, 1, 1) for k in range(1, 40)]
+    assert model.wrong_locks(held, grace=8) == (0, 0, 1)
+    # the same run that drops lock within the grace is no held lock
+    dropped = held[:14] + [(2000.0, 0, 1, 0)] * 26
+    assert model.wrong_locks(dropped, grace=8) == (0, 0, 0)
+    assert model.wrong_locks(dropped, grace=2) == (0, 0, 1)
+
+
+def test_wrong_locks_a_trace_that_starts_locked_counts_no_rise():
+    assert model.wrong_locks([(1.0, 5, 1, 1), (1900.0, 4, 1, 1)], grace=4) == (0, 0, 0)
+
+
+@pytest.mark.parametrize("rows", [[], [(1.0, 5, 1)], [(float("nan"), 5, 1, 1)], [(1.0, 5, 1, 2)],
+                                  [(2500.0, 5, 1, 1)]])
+def test_wrong_locks_garbled_fails(rows):
+    with pytest.raises(ValueError):
+        model.wrong_locks(rows)
 
 
 def test_results_model_errors_summed():

@@ -241,14 +241,34 @@ module model_bench;
         previous_state = state;
     end
 
-    // Unknown outputs once the logic is out of reset
+    // Resume of a ratio change: the gear it resumes at, the integrator one cycle later and
+    // that integrator's distance from the code it locks at (fine steps)
+    bit  watch_resume = 1'b0, resume_pending = 1'b0;
+    int  resume_gear = -1;
+    real resume_code = 0.0, resume_residual = 0.0;
+
+    always @(posedge clk) begin
+        #2;
+        if (watch_resume) begin
+            if (resume_pending) begin
+                resume_code    = logic_core.integrator / 256.0;
+                resume_pending = 1'b0;
+            end
+            if (logic_core.gear_set && (state == 4'd8 || state == 4'd9)) begin
+                resume_gear    = logic_core.gear_set_value;
+                resume_pending = 1'b1;
+            end
+        end
+    end
+
+    // Unknown outputs once the logic is out of reset: every output port of the logic
     int  unknown_cycles = 0;
     bit  out_of_reset = 1'b0;
 
     always @(posedge clk) begin
         #2;
-        if (out_of_reset && (^{dco_en, band, fine_t, fine_b, a, b, sync, lock, lol, cal_done, cal_fail, busy,
-                                gear, fine, state, reg_read_data}) === 1'bx)
+        if (out_of_reset && (^{dco_en, band, fine_t, fine_b, a, b, sync, lock, lol, cal_done, cal_fail, ratio_err,
+                                busy, gear, fine, state, reg_read_data}) === 1'bx)
             unknown_cycles++;
     end
 
@@ -386,7 +406,8 @@ module model_bench;
     string name;
     int    ratio, to, kcal_offset, step_cycles, drop;
     real   step_ps, percent, elapsed, relock, scale, sync_shift_ps;
-    int    second = 0, kcal_value = 0;
+    int    second = 0, kcal_value = 0, kcal_band = 0, kcal_fine = 0;
+    real   kcal_used = 0.0;
     bit    held, held_after;
     logic [15:0] value, code_before, code_after;
 
@@ -557,7 +578,13 @@ module model_bench;
                 write_register(KCAL, value + 16'(kcal_offset));
                 repeat (40) @(posedge clk);
             end
+            // KCAL as the feed-forward uses it (2^22 over its reciprocal) and the codes it was
+            // taken at, for its accuracy against the fitted surface
+            kcal_used = 4194304.0 / logic_core.control.arithmetic.recip;
+            kcal_band = band;
+            kcal_fine = fine;
             start_counting();
+            watch_resume = 1'b1;
             write_register(RATIO, 16'(to));
             relock = write_time;
             wait_unlock(8, drop);
@@ -566,11 +593,15 @@ module model_bench;
                 return;
             end
             wait_lock(RELOCK_LIMIT, elapsed, relock);
+            watch_resume = 1'b0;
+            resume_residual = logic_core.integrator / 256.0 - resume_code;
             held = 1'b0;
             if (elapsed >= 0.0)
                 hold_lock(HOLD, held);
-            finish_case($sformatf("from=%0d to=%0d kcal_offset=%0d ns=%0s held=%0d up_shifts=%0d lol=%0d band_moves=%0d",
-                                  ratio, to, kcal_offset, number(elapsed), held, up_shifts, lol_count, band_moves));
+            finish_case($sformatf({"from=%0d to=%0d kcal_offset=%0d ns=%0s held=%0d up_shifts=%0d lol=%0d band_moves=%0d ",
+                                   "resume_gear=%0d residual_steps=%0.1f kcal=%0.2f kcal_band=%0d kcal_fine=%0d"},
+                                  ratio, to, kcal_offset, number(elapsed), held, up_shifts, lol_count, band_moves,
+                                  resume_gear, resume_residual, kcal_used, kcal_band, kcal_fine));
             return;
         end
 

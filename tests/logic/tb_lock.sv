@@ -1,6 +1,6 @@
-// Lock windows (early count within 8 +- 4 and pout count 16 B +- 1, two in a row,
-// wholly in low gear), lock held on the count, the gear and the run, and the guard
-// band and rails
+// Lock windows (early count within 8 +- 4, pout count 16 B +- 1 and the sum of
+// two 32 B +- 1, two in a row, from the gear above low), lock held on the count,
+// the gear and the run, and the guard band and rails
 `timescale 1ps/1ps
 
 module tb_lock;
@@ -17,16 +17,16 @@ module tb_lock;
     endfunction
 
     // One window. The verdict on the window before it comes with that window's pout
-    // count, after the fifth decision of this one.
+    // count, after the third decision of this one.
     task automatic window(input int count, input bit lock_after);
         logic [15:0] pattern = window_pattern(count);
         bit lock_before = lock;
         check($countones(pattern) == count, $sformatf("pattern for %0d", count));
         for (int i = 0; i < 16; i++) begin
             decide(pattern[i]);
-            if (i < 4)
+            if (i < 2)
                 check(lock == lock_before, $sformatf("window of %0d: lock unchanged before the count arrives", count));
-            if (i == 4)
+            if (i == 2)
                 check(lock == lock_after, $sformatf("window of %0d: lock %b after the verdict, expected %b", count, lock, lock_after));
         end
         check(lock == lock_after, $sformatf("window of %0d: lock %b at its end, expected %b", count, lock, lock_after));
@@ -50,6 +50,33 @@ module tb_lock;
         fine_preset_fraction = 8'(fraction);
         start_gear           = 3'(gear_at_start);
         restart();
+    endtask
+
+    // From lock, two runs of drop - 1 across up-shifts keep it, and the next equal
+    // decision drops it
+    task automatic run_drops_lock(input int drop, input logic [8:0] kcal);
+        start_gear  = 3'd5;
+        kcal_preset = kcal;
+        restart();
+        kcal_preset = 9'd0;
+        window(8, 0);
+        window(8, 0);
+        window(8, 1);
+        for (int i = 1; i < drop; i++)
+            decide(1);
+        check(lock && gear == 3'd4, $sformatf("a run of %0d across the shift to the gear above low keeps lock", drop - 1));
+        decide(0);
+        for (int i = 1; i < drop; i++)
+            decide(1);
+        check(gear == 3'd3, "the 28th of them shifts a second gear up");
+        check(lock, $sformatf("a reversal starts the run again: %0d more keep lock", drop - 1));
+        decide(1);
+        check(!lock && !lol, $sformatf("the %0dth equal decision drops lock without lol", drop));
+        decide(1);
+        check(gear == 3'd0 && dut.state == 4'd8, "and syncs the divider again in high gear");
+        for (int i = 0; i < 100 && !lock; i++)
+            decide(i / 2 % 2);
+        check(lock, "and locks again");
     endtask
 
     initial begin
@@ -98,12 +125,38 @@ module tb_lock;
         check(lock, "and locks again");
         end_case();
 
-        begin_case("windows_start_with_low_gear");
+        // In lock too: windows of 113 keep lock alone, but two of them drop it
+        begin_case("pair_judged_in_lock");
+        restart();
+        window(8, 0);
+        window(8, 0);
+        window(8, 1);
+        pout_half = 1.0 * HALF / 7.06;
+        for (int i = 0; i < 64 && lock; i++)
+            decide(i % 2);
+        check(!lock && !lol, "two windows of 113 drop lock without lol");
+        pout_half = 1.0 * HALF / 7.0;
+        for (int i = 0; i < 100 && !lock; i++)
+            decide(i / 2 % 2);
+        check(lock, "and it locks again");
+        end_case();
+
+        // The first window opens in the gear above low and runs on across the step down
+        // 113 a window at B = 7 passes alone, but two of them read 226 against 224 +- 1
+        begin_case("pair_must_sum_to_32_B");
+        restart();
+        pout_half = 1.0 * HALF / 7.06;
+        for (int w = 0; w < 5; w++)
+            window(8, 0);
+        check(dut.count == 9'd113, $sformatf("windows of %0d counts", dut.count));
+        pout_half = 1.0 * HALF / 7.0;
+        window(8, 0);
+        window(8, 1);
+        end_case();
+
+        begin_case("windows_start_in_the_gear_above_low");
         start_gear = 3'd4;
         restart();
-        for (int i = 0; i < 8; i++)
-            decide(i / 2 % 2);
-        check(gear == 3'd5, "a calm balanced window steps down to low gear");
         window(8, 0);
         window(8, 0);
         window(8, 1);
@@ -120,7 +173,7 @@ module tb_lock;
             decide(i / 2 % 2);
         check(gear == 3'd5, "and steps down again after 16 calm decisions");
         window(8, 0);
-        window(8, 0);
+        window(8, 1);
         window(8, 1);
         end_case();
 
@@ -133,28 +186,15 @@ module tb_lock;
         window(8, 1);
         end_case();
 
-        // A 1 % step outruns every gear that holds lock; a 20 ps step ends its run by 36
-        begin_case("run_of_38_drops_lock");
-        start_gear = 3'd5;
-        restart();
-        window(8, 0);
-        window(8, 0);
-        window(8, 1);
-        for (int i = 1; i <= 37; i++)
-            decide(1);
-        check(lock && gear == 3'd4, "a run of 37 across the shift to the gear above low keeps lock");
-        decide(0);
-        for (int i = 1; i <= 37; i++)
-            decide(1);
-        check(gear == 3'd3, "the 28th of them shifts a second gear up");
-        check(lock, "a reversal starts the run again: 37 more keep lock");
-        decide(1);
-        check(!lock && !lol, "the 38th equal decision drops lock without lol");
-        decide(1);
-        check(gear == 3'd0 && dut.state == 4'd8, "and syncs the divider again in high gear");
-        for (int i = 0; i < 100 && !lock; i++)
-            decide(i / 2 % 2);
-        check(lock, "and locks again");
+        // A 1 % step outruns every gear that holds lock; a 20 ps step ends its run by 32.
+        // KCAL 59 at N = 28 keeps the gains near the table's.
+        begin_case("run_of_35_drops_lock");
+        run_drops_lock(35, 9'd59);
+        end_case();
+
+        // Before any KCAL the table's gains leave the 20 ps step a run of up to 36
+        begin_case("run_of_38_drops_lock_before_kcal");
+        run_drops_lock(38, 9'd0);
         end_case();
 
         begin_case("guard_band_low_rail");

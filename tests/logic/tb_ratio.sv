@@ -115,7 +115,7 @@ module tb_ratio;
         write_register(4'h1, 16'd17);
         @(posedge clk);
         #1;
-        check(state == 4'd2 && band == 5'd16 && dut.control.bit_index == 3'd4, "the search starts again at band 16");
+        check(state == 4'd2 && band == 5'd16 && dut.control.search.bit_index == 3'd4, "the search starts again at band 16");
         wait_lock(600);
         check(lock && 4 * b + a == 17 && frequency_error() * 16 * 17 < 1.0 && frequency_error() * 16 * 17 > -1.0,
               "lock at the written ratio");
@@ -144,7 +144,8 @@ module tb_ratio;
         end_case();
 
         // 23 to 24 goes through A = 3, B = 4 and A = 1, B = 7, one logic cycle each, and the
-        // decision after the short cycle is skipped; 22 to 23 loads at once
+        // decision after the short cycle is skipped; 22 to 23 loads at once. Either skips the
+        // decision on the old ratio's last edge, which the landing code pulls.
         begin_case("staged_change_from_b_5_to_6");
         for (int from = 22; from <= 23; from++) begin
             logic [5:0] seen [10];
@@ -168,19 +169,20 @@ module tb_ratio;
                      seen[first + 1][3:0], seen[first + 2][5:4], seen[first + 2][3:0], skipped);
             if (from == 23)
                 check(first > 0 && seen[first] == {2'd3, 4'd4} && seen[first + 1] == {2'd1, 4'd7}
-                      && seen[first + 2] == {2'd0, 4'd6} && seen[9] == {2'd0, 4'd6} && skipped == 1,
-                      "23 to 24 staged, one decision skipped");
+                      && seen[first + 2] == {2'd0, 4'd6} && seen[9] == {2'd0, 4'd6} && skipped == 2,
+                      "23 to 24 staged, two decisions skipped");
             else
-                check(first > 0 && seen[first] == {2'd3, 4'd5} && seen[9] == {2'd3, 4'd5} && skipped == 0,
-                      "22 to 23 at once");
+                check(first > 0 && seen[first] == {2'd3, 4'd5} && seen[9] == {2'd3, 4'd5} && skipped == 1,
+                      "22 to 23 at once, one decision skipped");
         end
         end_case();
 
         // KCAL written three counts high: an in-band step falls short, the loop relocks, and
         // KCAL is refined from the integrator's settled change. The DCO is scaled so that
-        // N = 27 calibrates near fine 250 and the step to 28 stays in the band.
+        // N = 27 calibrates near fine 320 and the step to 28 stays in the band (at fine 250
+        // band 27 lay almost as near the target, and either was taken).
         begin_case("kcal_refined_after_a_single_step");
-        scale = 1.0178;
+        scale = 1.0120;
         cold_start(27);
         begin
             int true_kcal, written_kcal, refined;
