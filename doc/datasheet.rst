@@ -379,12 +379,17 @@ Calibration sequence
 
 Setting CTRL.enable starts a calibration. The sequencer waits CTRL's bias-wait cycles (16 reference cycles,
 64 ns, at reset) for the DCO bias, then runs a binary search over the five band bits with the fine code at
-mid-scale. Each decision waits 4 cycles for the codes to settle and counts pout over a window of M reference
-cycles (M = 16 for the first three bits and 32 for the last two). Every count window forces A = 0, so the
-prescaler divides by 4 and the count at the target frequency is M·N/4; the right A is restored before the
-divider is synchronised. Each count is stored with its band, and the band whose count lies nearer the target is
-taken, with its neighbour counted once if it was never counted. Two counts of M = 64 at fine 0 and fine 1023 then
-give KCAL (counts per 1024 fine steps) and the fine preset by interpolation. The divider is synchronised, so its
+mid-scale. Each decision waits one cycle for the codes to settle (the fitted band delay is at most 190 ps) and
+counts pout over a window of M reference cycles (M = 32 for the first bit, because its count is usually the
+farthest one stored and sets the band spacing, 16 for the next two and 32 for the last two). The counter keeps a
+free-running Gray count on pout that ref_logic samples through two flops, so a count is read two cycles after its
+window closes. Every count window forces A = 0, so the prescaler divides by 4 and the count at the target
+frequency is M·N/4; the right A is restored before the divider is synchronised. Each count is stored with its
+band, and the band whose count lies nearer the target is taken, with its neighbour counted once if it was never
+counted. One count of M = 64 at the fine rail on the far side of the predicted code, with the chosen band's
+search count standing in for the other end, gives KCAL (counts per 1024 fine steps) and the fine preset by
+interpolation. The first lock is an exact count (16·N at the locked code), so KCAL and the band spacing are taken
+again there from the lock and the rail count. The divider is synchronised, so its
 first edge lands on the next reference rising edge, and the loop tracks from high gear. The gears step down
 after a balanced, calm window (16 decisions in the gear above low when it was entered by an up-shift). The lock
 windows of 16 cycles open as the loop enters the gear above low and run on in low gear. Lock asserts after two
@@ -400,8 +405,15 @@ than 500 cycles, the sequencer stops with STATUS.cal_fail set and never asserts 
 
 A RATIO write in lock is a ratio change: the new A and B load at the divider's next reload, and in the same cycle
 the integrator moves by ΔN·16384/KCAL fine steps. A move that would leave the guard band jumps to the band and
-fine code predicted from the stored counts. A write during acquisition starts a new ratio change at once, and
-lock stays low until the latest N has settled. A write while disabled only stores N. A value outside 16 to 28 is
+fine code predicted from the stored counts, with the A and B of the N it was planned for; a write that arrives
+during the jump waits for the landing and then starts from tracking. A write during acquisition starts a new
+ratio change at once, and lock stays low until the latest N has settled. A write in the one SYNC cycle after a
+drop of lock is a ratio change too. The loop resumes at the lowest gear whose proportional step is at least twice
+the expected residual: in the band, KCAL's share of the move (a whole count of error before KCAL's first
+refinement, an eighth of a count after it); after a jump, the jump's own prediction error. A change that starts
+before the previous one has locked resumes at the higher of its own gear and the present gear. The decision on
+the old ratio's last divider edge only sees the landing code's pull and is skipped, and during a ratio change
+the gear above low holds until lock. A write while disabled only stores N. A value outside 16 to 28 is
 refused: STATUS.ratio_err is set and N is kept. The lock that STATUS and the lock output show falls in the cycle of
 a RATIO write and while CTRL.hold is set, and it comes back with the next window whose count is judged good.
 

@@ -23,9 +23,10 @@ The detector samples the divider with the reference edge and says early or late.
 inverted reference, so each decision is registered half a reference cycle after it is made and the new code
 reaches the DCO 2 ns after the edge that produced it. A proportional-integral filter with six gears and a
 first-order sigma-delta drives the 10-bit fine code. The logic calibrates the DCO itself: a binary band search by
-counting pout, two counts that give the oscillator gain (KCAL), and a ratio change that moves the code by the
-predicted frequency step, jumping bands where the step leaves the band. It is programmed through a 16-bit
-register block (see the datasheet).
+counting pout, a count at the fine rail that gives the oscillator gain (KCAL), taken again at the first lock, and
+a ratio change that moves the code by the predicted frequency step, jumping bands where the step leaves the band.
+Lock is judged over two 16-cycle windows that open as the loop enters the gear above low, and the gains of the
+gears that hold lock scale with KCAL. It is programmed through a 16-bit register block (see the datasheet).
 
 ## Results
 
