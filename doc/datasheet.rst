@@ -103,14 +103,14 @@ Performance
      - ff
      - Source
    * - DCO range, band 0 fine 0 to band 31 fine 1023
-     - 3.45 to 8.85 GHz
-     - 3.55 to 8.17 GHz
-     - 3.32 to 9.88 GHz
+     - 3.45 to 8.80 GHz
+     - 3.55 to 8.14 GHz
+     - 3.32 to 9.85 GHz
      - dco bench, transistors
    * - Worst band overlap
-     - 216 %
-     - 240 %
-     - 164 %
+     - 221 %
+     - 249 %
+     - 169 %
      - dco bench, transistors
    * - Fine gain near 7.0 GHz
      - 0.84 MHz/LSB
@@ -153,14 +153,14 @@ Performance
      - 9.0 / 9.2 ps
      - outbuf bench, transistors
    * - Lock detect from preset codes (20 ps step after 4 cycles)
-     - 428 ns
-     - 492 ns
-     - 344 ns
+     - 288 ns
+     - 288 ns
+     - 224 ns
      - loop bench settling run, behavioural
    * - Low-gear DJ at 7.0 GHz, 16-cycle limit cycle, peak-to-peak
-     - 1.02 ps
-     - 1.16 ps
-     - 1.40 ps
+     - 1.10 ps
+     - 1.27 ps
+     - 1.39 ps
      - loop bench, transistors
    * - Power at 7.0 GHz with the 30 fF root, analog blocks only
      - 2.16 mW
@@ -168,17 +168,18 @@ Performance
      - 2.61 mW
      - loop bench, transistors
    * - Cold start, worst of 13 ratios
-     - 1808 ns
-     - 1848 ns
-     - 1764 ns
+     - 1520 ns (N = 23)
+     - 1524 ns (N = 18)
+     - 1420 ns (N = 23)
      - model bench, model
    * - Relock, worst of 24 one-ratio steps
-     - 468 ns (21 to 20)
-     - 480 ns (19 to 20)
-     - 468 ns (18 to 19)
+     - 376 ns (21 to 22)
+     - 380 ns (17 to 18)
+     - 388 ns (16 to 17)
      - model bench, model
 
-The figures above come from one ``.ci/run`` on a clean clone of revision 030d319.
+The figures above come from one ``.ci/run`` on a clean clone of revision ece727b (the fine gain from the loop
+bench of that run too).
 
 The settling run replaces the DCO and divider by behavioural stand-ins fitted at the corner (local fine gain over
 ±16 codes, a code-to-frequency lag, the start residual that the transistor runs measured, and the transistor
@@ -234,11 +235,11 @@ Doubled wire loads
 ------------------
 
 Nothing analog is drawn on ASAP7, so every block bench and the model also run with the wire load on each local
-net doubled (0.3 fF), at the corner where the margin is worst. The figures are from the transistor schematics,
-CI run of revision 13edf3c unless named otherwise (a commit of the branch that landed regrouped, with these
-circuits; the CI run of 030d319 gave the same figures within 0.02 points of duty and 0.1 ps); the figures marked
-"run once" come from single bench runs at revision 1fa5404 with these circuits. The model relocks in 532 ns at ss with doubled wire loads (run once), over
-the 500 ns limit, and is listed as model_2w_ss.
+net doubled (0.3 fF), at the corner where the margin is worst. The figures are from the transistor schematics
+and the model fitted to them, CI run of revision ece727b, except the rows marked "run once", which come from
+single bench runs at revision 1fa5404 with these circuits. With doubled wire loads the model relocks in
+424 ns (20 to 19) at ss (one ``signoff sim`` of the model bench at revision 4861e47, outside CI, since the doubled-wire
+rows are typical-corner only).
 
 .. list-table::
    :header-rows: 1
@@ -250,23 +251,23 @@ the 500 ns limit, and is listed as model_2w_ss.
      - Limit
    * - DCO lowest frequency
      - ss
-     - 3.547 GHz
-     - 3.544 GHz
+     - 3.549 GHz
+     - 3.546 GHz
      - ≤ 4.0 GHz
    * - DCO highest frequency
      - ss
-     - 8.168 GHz
-     - 8.155 GHz
+     - 8.144 GHz
+     - 8.132 GHz
      - ≥ 7.0 GHz
    * - Band overlap
      - ff
-     - 164.1 %
-     - 164.4 %
+     - 168.6 %
+     - 168.8 %
      - ≥ 25 %
    * - DCO fastest band, ss -40 °C
      - ss
-     - 7.574 GHz
-     - 7.563 GHz
+     - 7.523 GHz
+     - 7.513 GHz
      - ≥ 7.0 GHz
    * - DCO start-up
      - tt
@@ -275,13 +276,13 @@ the 500 ns limit, and is listed as model_2w_ss.
      - ≤ 64 ns
    * - Prescaler errors and periods, 3.5 and 8.0 GHz
      - ss
-     - 0, 20
-     - 0, 20
+     - 0, 18
+     - 0, 18
      - 0, ≥ 16
    * - Swallow counter mc delay
      - ss
-     - 59.5 ps
-     - 83.6 ps
+     - 60.3 ps
+     - 84.3 ps
      - ≤ 300 ps
    * - Swallow counter and divider errors, sync errors
      - ss
@@ -340,13 +341,13 @@ the 500 ns limit, and is listed as model_2w_ss.
      -
    * - Relock, model
      - tt
-     - 468 ns
-     - 440 ns
+     - 376 ns
+     - 396 ns
      - ≤ 500 ns
    * - Cold start, model
      - tt
-     - 1808 ns
-     - 1872 ns
+     - 1520 ns
+     - 1420 ns
      - ≤ 2000 ns
 
 The whole loop on transistors with every wire load doubled (``make loop-2w``, tt, revision 0f43d92, whose circuits

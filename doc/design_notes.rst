@@ -1026,6 +1026,47 @@ faults. Every row stays at the corners and with the cycles judged as before.
 CPU time of the benches
 -----------------------
 
+A whole ``.ci/run`` on a clean clone of revision ece727b with an empty HOME took 235 core-minutes of user and
+system time (14007 s user, 113 s system) and 36 minutes on the 8 cores, with nothing else running, against 265
+core-minutes for 2d1026d on a quiet machine. It is still over the 180 that CI allows and far over the round's
+budget of 135 (``ci_cpu`` in ``signoff/pending``). The table gives each bench's share of that run: the loop and
+model benches count their own children, the DCO benches print ngspice's count, and the plain decks are timed from
+their files (one ngspice process each, so wall time is close to CPU time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CI run of ece727b)
+     - Core-minutes, all runs
+     - Budget
+   * - loop (tt, ss, ff: 32.4, 32.0, 39.1)
+     - 103.5
+     - 48
+   * - model (tt, doubled wire at tt, ss, ff: 9.6, 7.7, 9.4, 10.0)
+     - 36.6
+     - 20
+   * - divider and swallow (eight runs)
+     - 50.0
+     - 20
+   * - prescaler (19 runs)
+     - 19.5
+     - 12
+   * - dco, dco_startup, dco_band_step, dco_fastest
+     - 21.9
+     - 20
+   * - bbpd, bbpd_offset, outbuf, refbuf, pd_offset
+     - 8.5
+     - 8
+   * - logic, reset, netlists, unit tests and the rest
+     - about 2
+     - 4
+
+In the loop bench at tt the two ten-cycle runs took 334 and 331 s, the limit cycle 610 s, the settling run 294 s,
+the pre-run 102 s and the DCO fits and step-cap slices about 270 s. The transistor runs of the 568-device deck
+(``divider_size``) cost about 9 s of CPU a nanosecond with the other benches running beside them, so the judged
+cycles alone (152 ns on transistors) exceed the 16 minutes budgeted a corner; only fewer devices in the deck
+would bring the bench near its budget (see the note on one aimed run).
+
 User and system time of one ``signoff sim`` run on this machine, one ngspice thread a run, while other benches
 loaded it to between 4 and 8 of its 8 cores; the same deck varies by about ±30 % with the load. The CI run of
 revision 030d319 (clean clone, empty HOME) took 414 core-minutes and 65 minutes: with about 10 processes on the

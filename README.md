@@ -40,35 +40,36 @@ corner, logic RTL in Icarus). Rows not met or not built are listed in `signoff/p
 | Row | Limit | Figure (worst corner) | Source |
 |---|---|---|---|
 | DCO lowest frequency, band 0, fine 0 | ≤ 4.0 GHz | 3.55 GHz (ss) | dco bench, transistors, every corner |
-| DCO highest frequency, band 31, fine 1023 | ≥ 7.0 GHz | 8.17 GHz (ss) | dco bench, transistors, every corner |
-| DCO fastest band at ss and -40 °C | ≥ 7.0 GHz | 7.57 GHz | dco_fastest bench, transistors |
-| Band overlap, share of spacing | ≥ 25 % | 164 % (ff) | dco bench, transistors, every corner |
+| DCO highest frequency, band 31, fine 1023 | ≥ 7.0 GHz | 8.14 GHz (ss) | dco bench, transistors, every corner |
+| DCO fastest band at ss and -40 °C | ≥ 7.0 GHz | 7.52 GHz | dco_fastest bench, transistors |
+| Band overlap, share of spacing | ≥ 25 % | 169 % (ff) | dco bench, transistors, every corner |
 | DCO start-up, enable to a steady period | ≤ 64 ns | 19.5 ns (tt) | dco_startup bench, transistors, every corner |
 | Prescaler 4/5 errors, 3.5 to 8.0 GHz, modulus toggling | 0 | 0 | prescaler bench, transistors, every corner |
 | Divider, all 13 ratios with a sync release, and a count window at A = 0 | 0 errors | 0 | divider bench, transistors, every corner |
 | Divider duty cycle, all 13 ratios | 40 to 60 % | 47.6 to 54.9 % | divider bench, transistors, every corner |
-| Lock detect from preset codes after a 20 ps step | ≤ 500 ns | 428 ns tt, 492 ns ss, 344 ns ff | loop bench settling run, behavioural |
-| Lock detect, whole loop (20 ps step after 4 cycles, second step after lock) | ≤ 500 ns | 432 ns, no drop through the second step (tt) | `make loop` at revision 37beb6c, transistors |
+| Lock detect from preset codes after a 20 ps step | ≤ 500 ns | 288 ns tt, 288 ns ss, 224 ns ff | loop bench settling run, behavioural |
+| Lock detect, whole loop (20 ps step after 4 cycles, second step after lock) | ≤ 500 ns | 432 ns, no drop through the second step (tt) | `make loop` at revision 37beb6c, transistors, with the logic of that revision |
 | Lock drops after first lock, through a second 20 ps step | 0 | 0 at every corner | loop bench settling run, behavioural |
-| Low-gear DJ at 7.0 GHz, 16-cycle limit cycle | ≤ 10 ps pp | 1.02 ps tt, 1.16 ps ss, 1.40 ps ff | loop bench, transistors |
+| Low-gear DJ at 7.0 GHz, 16-cycle limit cycle | ≤ 10 ps pp | 1.10 ps tt, 1.27 ps ss, 1.39 ps ff | loop bench, transistors |
 | Power at 7.0 GHz with the 30 fF root, analog blocks only | ≤ 12 mW | 2.16 mW | loop bench, transistors, tt |
-| Model against transistors, settling after a 20 ps step | ≤ 20 % | 4.0 % tt, 6.1 % ss, 5.9 % ff | loop bench: model at the committed corner fit against the settling run |
+| Model against transistors, settling after a 20 ps step | ≤ 20 % | 4.0 % tt, 5.9 % ss, 0.0 % ff (both settle in 72 ns) | loop bench: model at the committed corner fit against the settling run |
 | Count, sign and correction in ten cycles | 0 errors | 0 at every corner, correction 1.07, 1.30 and 0.96 of the predicted phase (tt, ss, ff) | loop bench, two ten-cycle runs aimed ±15 ps, transistors |
-| Relock, worst of the 24 one-ratio steps | ≤ 500 ns | 468 ns tt (21→20), 480 ns ss (19→20), 468 ns ff (18→19) | model bench, model, every corner |
-| Cold start with band search, worst of 13 ratios | ≤ 2000 ns | 1808 ns tt (N = 16), 1848 ns ss (N = 26), 1764 ns ff (N = 22) | model bench, model, every corner |
+| Relock, worst of the 24 one-ratio steps | ≤ 500 ns (stretch 250 ns) | 376 ns tt (21→22), 380 ns ss (17→18), 388 ns ff (16→17); the stretch limit is missed (pending) | model bench, model, every corner |
+| Cold start with band search, worst of 13 ratios | ≤ 2000 ns | 1520 ns tt (N = 23), 1524 ns ss (N = 18), 1420 ns ff (N = 23) | model bench, model, every corner |
 | Random jitter 1 to 125 MHz, low-gear bandwidth | ≤ 5 ps, ≤ 25 MHz | no figure: the model loses lock under the DCO's estimated noise (-58.0 dBc/Hz at 1 MHz at tt, from the bias generator; four attempts, pending) | model bench, noise budget from `.noise` and the impulse sensitivity, estimate |
 | Detector sign at ±1, ±5 and ±100 ps | 0 errors | 0 at tt and ff; 1 at ss, where a div 1 ps late ends as early (pending) | bbpd bench, transistors, judged where the logic samples |
-| Logic bench cases, failures | ≥ 6, 0 | 43 cases, 0 failures | logic bench, model at the committed tt, ss and ff fits |
+| Logic bench cases, failures | ≥ 6, 0 | 60 cases, 0 failures | logic bench, model at the committed tt, ss and ff fits |
 | Logic outputs unknown after reset, bits checked | 0, ≥ 32 | 0 of 73 | reset test, Icarus |
 | Detector offset, 32 mismatch seeds (stretch) | | σ 0.24 ps, worst 0.82 ps (tt) | pd_offset bench, transistors |
 | Bring-up code, flow | see specification | not built | pending |
 
-The bench figures come from one `.ci/run` on a clean clone of revision 030d319 with an empty HOME, which ended
-SIGNOFF OPEN (414 core-minutes, 65 minutes on 8 cores; see `ci_cpu` in `signoff/pending`). The power leaves out the logic, which is not synthesised
-yet. The whole-loop figure comes from `make loop` at revision 37beb6c; since then the logic boundary's d_cosim
-delay moved from 1 to 3 ps (the clock-to-code delay stays 20 ps) and the loop bench clocks its start-up faster,
-with the circuits and logic unchanged. Its last 32 cycles still include gear 4 after the second step, so it gives
-no DJ figure.
+The bench figures come from one `.ci/run` on a clean clone of revision ece727b with an empty HOME, which ended
+SIGNOFF OPEN (235 core-minutes, 36 minutes on 8 cores, over the 180 that CI allows; see `ci_cpu` in
+`signoff/pending`). The power leaves out the logic, which is not synthesised yet. The whole-loop figure comes from
+`make loop` at revision 37beb6c, with the logic of that revision: the lock windows, the gains scaled with KCAL and
+the ratio-change rules came later and the whole loop has not been run on transistors with them. Its last 32
+cycles include gear 4 after the second step, so it gives no DJ figure. With wire loads doubled the model relocks
+in 396 ns at tt (17→18, same CI run) and in 424 ns (20→19) at ss (run once outside CI, see the datasheet).
 `doc/figures/dco_tuning.png` holds the DCO tuning curves, `doc/figures/lock_transient.png` the phase error, gear
 and lock of that whole-loop run, and `doc/figures/phase_noise.png` the DCO's estimated phase noise by source.
 The datasheet (`doc/datasheet.rst`) adds the doubled-wire table, the crossings and the noise budget.
