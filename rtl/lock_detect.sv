@@ -109,7 +109,7 @@ module lock_detect #(
         run_long = track && run_next >= (scaled ? DROP_RUN : DROP_RUN_TABLE);
     end
 
-    // Count of the window that closed four cycles ago
+    // Count of the window that closed two cycles ago
     logic [8:0] expected;
     logic       count_good;
     assign expected   = {1'b0, b, 4'd0};
