@@ -361,7 +361,9 @@ reviewers' own decks and model cases, and a last reader went through the revised
      - Major
      - Lock windows open on entry to the gear above low, the resume gear comes from the expected residual, and
        the counts are read out in two cycles.
-     - Model bench relock of all 24 one-ratio steps at every corner (rows relock and relock_fast).
+     - Model bench relock of all 24 one-ratio steps at every corner (rows relock and relock_fast): 376, 380 and
+       388 ns at tt, ss and ff in the CI run of ece727b, 424 ns at ss with wire loads doubled; the stretch limit
+       of 250 ns is missed and stays pending under relock_fast.
    * - V6
      - A RATIO write during a band jump landed A and B for the newer N with the band and code of the older one,
        then two lol and a band search followed (about 1.9 µs).
@@ -413,7 +415,8 @@ reviewers' own decks and model cases, and a last reader went through the revised
        2-core machine finishes in CI's 120 minutes.
      - Major
      - Cheaper benches that check the same rows at the same corners, within 180 core-minutes.
-     - A timed ``.ci/run`` on a clean clone (design notes, CPU time of the benches).
+     - A timed ``.ci/run`` on a clean clone (design notes, CPU time of the benches): 235 core-minutes at revision
+       ece727b, still over 180, so it stays pending under ci_cpu.
    * - V14
      - Start-up, band search, KCAL, ratio change and band jump shared one 990-line sequencer.
      - Minor
