@@ -104,3 +104,13 @@ task automatic wait_lock(input int limit);
         waited++;
     end
 endtask
+
+// Calibrate at N from power-up and let the first lock settle for 40 cycles
+task automatic calibrate_settled(input int n);
+    power_on();
+    write_register(4'h1, 16'(n));
+    write_register(4'h0, 16'h1001);
+    wait_lock(600);
+    repeat (40) @(posedge clk);
+endtask
+

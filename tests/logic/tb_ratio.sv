@@ -20,11 +20,7 @@ module tb_ratio;
             up_shifts++;
 
     task automatic cold_start(input int n);
-        power_on();
-        write_register(4'h1, 16'(n));
-        write_register(4'h0, 16'h1001);
-        wait_lock(600);
-        repeat (40) @(posedge clk);
+        calibrate_settled(n);
     endtask
 
     int worst, worst_from, worst_to;

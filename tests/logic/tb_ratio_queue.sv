@@ -27,11 +27,7 @@ module tb_ratio_queue;
     end
 
     task automatic cold_start(input int n);
-        power_on();
-        write_register(4'h1, 16'(n));
-        write_register(4'h0, 16'h1001);
-        wait_lock(600);
-        repeat (40) @(posedge clk);
+        calibrate_settled(n);
         searched    = 1'b0;
         locked_once = 1'b1;
         strobe_cycles.delete();
