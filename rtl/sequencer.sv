@@ -225,7 +225,7 @@ module sequencer #(
     assign preset_take = state == PRESET && arithmetic_ready && preset_good;
 
     // Ratio change and band jump
-    logic               request, change_start, change_jump, land, stage_apply;
+    logic               request, change_start, change_jump, land, stage_apply, change_apply;
     logic [1:0]         stage, change_a, stage_a;
     logic [3:0]         change_b, stage_b;
     logic [5:0]         change_n;
@@ -337,6 +337,7 @@ module sequencer #(
         gear_set_value     = '0;
         lock_clear         = 1'b0;
         lol_event          = 1'b0;
+        change_apply       = 1'b0;
 
         // Timeouts count while a start or a ratio change has not locked
         if (state != OFF && state != FAIL && !lock && !hold && !override && timer_lock != 9'd511)
@@ -464,13 +465,7 @@ module sequencer #(
                     end else begin
                         filter_shift       = 1'b1;
                         filter_shift_value = change_shift;
-                        code_offset        = change_offset;
-                        n_next             = change_n;
-                        a_next             = change_a;
-                        b_next             = change_b;
-                        gear_set           = 1'b1;
-                        gear_set_value     = change_gear;
-                        lock_clear         = 1'b1;
+                        change_apply       = 1'b1;
                     end
                     relock_next     = 1'b1;
                     timer_lock_next = '0;
@@ -495,18 +490,23 @@ module sequencer #(
                     band_next         = land_band;
                     filter_load       = 1'b1;
                     filter_load_value = change_load;
-                    code_offset       = change_offset;
-                    n_next            = change_n;
-                    a_next            = change_a;
-                    b_next            = change_b;
-                    gear_set          = 1'b1;
-                    gear_set_value    = change_gear;
-                    lock_clear        = 1'b1;
+                    change_apply      = 1'b1;
                 end
             end
 
             default: ;
         endcase
+
+        // An in-band change and a jump's landing take the new ratio and gear alike
+        if (change_apply) begin
+            code_offset    = change_offset;
+            n_next         = change_n;
+            a_next         = change_a;
+            b_next         = change_b;
+            gear_set       = 1'b1;
+            gear_set_value = change_gear;
+            lock_clear     = 1'b1;
+        end
 
         // A ratio written while calibrating starts the calibration again
         if (ratio_write && state >= SEARCH && state <= SYNC && !(state == SYNC && resync)) begin
