@@ -390,6 +390,20 @@ Gate-line filter (fourth attempt)
    not taken. Read at 125 MHz alone, as the budget did before, the 10 pF filter would have shown -127 dBc/Hz for
    the bias generator and -83.4 dBc/Hz for the DCO, as good as the 1 nF filter.
 
+DCO mismatch bench
+   The dco_mismatch bench gives every transistor of the bias, DAC, ring and each of the three restorers its own
+   threshold shift (``delvtrand``, σ of 32 mV over the square root of the fin count, as the pd_offset bench
+   draws them) at 16 fixed seeds at tt. Each instance of those cells in the DCO level gets its own copy of the
+   cell, so the restorers do not share a draw. At every seed two cold transients with the dco bench's deck and
+   loads read band 0 at fine 0 and band 31 at fine 1023. A DC sweep then steps the fine code through both sides
+   of every carry (each thermometer unit, and each binary bit of weight 2 or more at every thermometer level,
+   192 codes) with vring held by a source at the voltage it averages at band 16, fine 512 in the nominal run.
+   The code reaches the DAC through the top level's code drivers, each fed through 1 kΩ. The LSB comes from the
+   seed's own end points. With vring held, every cell's current is its own, so a carry between the lower bits
+   gives the same step whatever the higher bits hold. The budget before the first run was 3 transients and one
+   sweep for the nominal run and 2 transients and one sweep a seed, at about 6 s each, so about 5 CPU-minutes in
+   all against the 10 allowed.
+
 Prescaler
 ---------
 
