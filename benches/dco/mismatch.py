@@ -24,11 +24,13 @@ HELD = "vring"
 
 RANGE = ((0, 0), (dco.BANDS - 1, dco.FINE_MAX))
 MID = (16, 512)
-# A seed's run steps at 50 a cycle of BOUND times the nominal frequency and lasts four periods of the nominal
-# over SPREAD. One outside those bounds runs again within WIDE of the nominal.
+# A seed's run is bounded by the nominal frequency scaled by the seed's current into the held vring at the same
+# code, which the frequency follows more slowly (0.64 times the current gave 0.69 times the frequency, 2.2 times
+# gave 1.8 to 2.0 times). It steps at 50 a cycle of BOUND times that estimate and lasts four periods of the
+# estimate over SPREAD; a run outside those bounds runs again within WIDE of the estimate.
 BOUND = 1.3
 SPREAD = 1.6
-WIDE = 2.5
+WIDE = 2.0
 
 
 def wrapper_include(lines, path):
@@ -39,7 +41,7 @@ def wrapper_include(lines, path):
     return [f'.include "{path}"' if line == old else line for line in lines]
 
 
-def transient(env, folder, kit, vdd, band, code, fastest, slowest, probe=False):
+def transient(env, folder, kit, vdd, band, code, fastest, slowest, probe=False, label=""):
     """Frequency (Hz) of one cold run of the seed's DCO with the dco bench's deck and loads, and with probe the
     mean of vring over its whole periods."""
     settle = sweep.COLD_SETTLE
@@ -54,7 +56,7 @@ def transient(env, folder, kit, vdd, band, code, fastest, slowest, probe=False):
             at = control.index("linearize")
             control.insert(at, f"wrdata {folder / 'vring.txt'} v(ck0) v(xdco.{HELD})")
         text = "\n".join(bench + [""] + control) + "\n"
-        sweep.run_deck(folder, f"dco_b{band}_f{code}_{attempt}", text).wait()
+        sweep.run_deck(folder, f"dco_b{band}_f{code}{label}_{attempt}", text).wait()
         if (folder / sweep.result_name(band, code)).is_file():
             break
     f, _ = sweep.measure(folder, band, code, vdd, settle, stop, math.inf)
@@ -68,13 +70,13 @@ def transient(env, folder, kit, vdd, band, code, fastest, slowest, probe=False):
     return f, waves.average(*traces[HELD], edges[0], edges[-1])
 
 
-def range_point(env, folder, kit, vdd, band, code, nominal):
-    """A seed's frequency at one code, bounded by the nominal one's; run again with wide bounds once."""
+def range_point(env, folder, kit, vdd, band, code, estimate):
+    """A seed's frequency at one code within bounds from its estimate; run again with wide bounds once."""
     try:
-        return transient(env, folder, kit, vdd, band, code, BOUND * nominal, nominal / SPREAD)[0]
+        return transient(env, folder, kit, vdd, band, code, BOUND * estimate, estimate / SPREAD)[0]
     except ValueError as error:
-        print(f"{folder.name} band {band} fine {code}: {error}; run again within {WIDE} times the nominal")
-    return transient(env, folder, kit, vdd, band, code, WIDE * nominal, nominal / WIDE)[0]
+        print(f"{folder.name} band {band} fine {code}: {error}; run again within {WIDE} times the estimate")
+    return transient(env, folder, kit, vdd, band, code, WIDE * estimate, estimate / WIDE, label="_wide")[0]
 
 
 # DC sweep of the fine DAC
@@ -87,7 +89,7 @@ def top_nets():
     return dict(zip(ports, nodes))
 
 
-def dac_deck(env, vdd, folder, wrapper, held, codes):
+def dac_deck(env, vdd, folder, held, codes):
     """The DCO's cells that feed vring (the ring and restorers left out), with vring held by a source and the
     DAC pins driven by the top level's code drivers, each from a source through 1 kohm that steps through codes
     as the sweep index moves. The result holds the index, the current into the source and every DAC pin."""
@@ -124,7 +126,8 @@ def dac_deck(env, vdd, folder, wrapper, held, codes):
         if len(inputs) != 1:
             raise ValueError(f"{driver[0]}: no single input")
         # the driver inverts: an active-low pin at 0 takes vdd at its input
-        points = ",".join(f"{dco_mismatch.SUBSTEPS * index},{vdd * (1 - level):g}" for index, level in enumerate(column))
+        points = ",".join(f"{dco_mismatch.SUBSTEPS * index},{vdd * (1 - level):g}"
+                          for index, level in enumerate(column))
         lines += [f"b{inputs[0]} {inputs[0]}_source 0 v=pwl(v(index),{points})",
                   f"r{inputs[0]} {inputs[0]}_source {inputs[0]} 1k"]
     lines += [f"vhold dco_{HELD} 0 dc {held:.6f}",
@@ -136,9 +139,9 @@ def dac_deck(env, vdd, folder, wrapper, held, codes):
     return "\n".join(lines) + "\n", pins
 
 
-def dac_currents(env, vdd, folder, wrapper, held):
+def dac_currents(env, vdd, folder, held):
     codes = dco_mismatch.dac_codes()
-    text, pins = dac_deck(env, vdd, folder, wrapper, held, codes)
+    text, pins = dac_deck(env, vdd, folder, held, codes)
     (folder / "dac.txt").unlink(missing_ok=True)
     sweep.run_deck(folder, "dac", text).wait()
     path = folder / "dac.txt"
@@ -165,18 +168,18 @@ def main(argv=None):
     folder, kit = folder.resolve(), kit.resolve()
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     wrapper = WRAPPER.read_text()
-    transients, failures = 0, []
+    failures = []
 
     # nominal: range within the dco bench's bounds, vring at mid code, the DAC at that vring
     place, devices = prepare_seed(env, folder, netlist, wrapper, None)
     nominal = {}
-    for band, code in RANGE + (MID,):
+    for band, code in RANGE:
         _, fastest, _, _, _ = sweep.plan({}, band, code)
-        nominal[(band, code)], vring = transient(env, place, kit, vdd, band, code, fastest, fastest / sweep.SPREAD,
-                                                 probe=(band, code) == MID)
-        transients += 1
-    held = vring
-    lsb_nominal, steps_nominal = dco_mismatch.dac_steps(dac_currents(env, vdd, place, wrapper, held))
+        nominal[(band, code)], _ = transient(env, place, kit, vdd, band, code, fastest, fastest / sweep.SPREAD)
+    _, fastest, _, _, _ = sweep.plan({}, *MID)
+    nominal[MID], held = transient(env, place, kit, vdd, *MID, fastest, fastest / sweep.SPREAD, probe=True)
+    currents = dac_currents(env, vdd, place, held)
+    lsb_nominal, steps_nominal = dco_mismatch.dac_steps(currents)
     print(f"nominal: band 0 fine 0 {nominal[RANGE[0]] / 1e9:.4f} GHz, band 31 fine 1023 "
           f"{nominal[RANGE[1]] / 1e9:.4f} GHz, band {MID[0]} fine {MID[1]} {nominal[MID] / 1e9:.4f} GHz with vring "
           f"at {held:.4f} V", flush=True)
@@ -187,9 +190,11 @@ def main(argv=None):
         if count != devices:
             raise ValueError(f"seed {seed}: {count} transistors drawn, {devices} in the nominal")
         try:
-            pair = tuple(range_point(env, place, kit, vdd, band, code, nominal[(band, code)]) for band, code in RANGE)
-            transients += 2
-            lsb, per_carry = dco_mismatch.dac_steps(dac_currents(env, vdd, place, wrapper, held))
+            own = dac_currents(env, vdd, place, held)
+            lsb, per_carry = dco_mismatch.dac_steps(own)
+            estimates = [nominal[(band, code)] * own[code] / currents[code] for band, code in RANGE]
+            pair = tuple(range_point(env, place, kit, vdd, band, code, estimate)
+                         for (band, code), estimate in zip(RANGE, estimates))
         except ValueError as error:
             failures.append(f"seed {seed}: {error}")
             print(f"failed: seed {seed}: {error}", flush=True)
@@ -202,6 +207,7 @@ def main(argv=None):
               f"{falling} of {len(per_carry)} carries not rising", flush=True)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    transients = len(list(folder.glob("*/dco_b*.sp")))
     print(f"ngspice CPU time: {used:.1f} s for {transients} transients and {len(steps) + 1} DC sweeps "
           f"of {len(dco_mismatch.dac_codes())} codes")
     if failures:
