@@ -147,6 +147,16 @@ Performance
      -
      -
      - pd_offset bench, transistors
+   * - DCO range under mismatch, 16 seeds
+     - 2.37 to 6.81 GHz at band 0 fine 0, 6.23 to 15.5 GHz at band 31 fine 1023
+     -
+     -
+     - dco_mismatch bench at revision 08fbb6b, transistors
+   * - Fine DAC under mismatch, 16 seeds, vring held
+     - worst DNL -27.4 LSB, 169 of 240 thermometer carries not rising
+     -
+     -
+     - dco_mismatch bench at revision 08fbb6b, transistors
    * - Clock root rise and fall, 30 fF
      - 14.9 / 14.4 ps
      - 25.4 / 22.9 ps
@@ -374,6 +384,17 @@ so we assume a Pelgrom coefficient of 1.2 mV·µm and scale it to the gate of on
 t_fin is 70 nm in the kit's model cards, which gives σ = 1.2 mV·µm / √(0.070 µm × 0.020 µm) ≈ 32 mV for one fin. A
 device of n fins has n times the area, so σ = 32 mV / √n (11 mV for the 8-fin input pair). Untrimmed, the offset is
 σ 0.24 ps with a worst seed of 0.82 ps at tt.
+
+DCO mismatch
+------------
+
+The dco_mismatch bench draws threshold shifts in the same way for every transistor of the DCO's bias, DAC, ring
+and restorers at 16 fixed seeds (1 to 16) at tt. It reads band 0 at fine 0 and band 31 at fine 1023 in a transient
+at each seed, and the fine DAC's current into vring held at 0.4496 V (its mean at band 16, fine 512 without
+mismatch) on both sides of every carry, with the LSB from each seed's own end points. The present DCO misses every
+range and DAC row under mismatch (pending): the bias core's draw moves the DAC's LSB from 262 to 886 nA against
+411 nA and the range with it, and the worst carry reaches -27.4 LSB. The bias with a resistor-fed base current and
+a DAC of stacked units (V1 and V3 of the third review in the design review) are the fixes.
 
 Calibration sequence
 --------------------

@@ -400,9 +400,55 @@ DCO mismatch bench
    192 codes) with vring held by a source at the voltage it averages at band 16, fine 512 in the nominal run.
    The code reaches the DAC through the top level's code drivers, each fed through 1 kΩ. The LSB comes from the
    seed's own end points. With vring held, every cell's current is its own, so a carry between the lower bits
-   gives the same step whatever the higher bits hold. The budget before the first run was 3 transients and one
-   sweep for the nominal run and 2 transients and one sweep a seed, at about 6 s each, so about 5 CPU-minutes in
-   all against the 10 allowed.
+   gives the same step whatever the higher bits hold (the 16 readings of each binary carry agree within 0.001
+   LSB). The budget before the first run was 3 transients and one sweep for the nominal run and 2 transients and
+   one sweep a seed, at about 6 s each, so about 5 CPU-minutes in all against the 10 allowed. The first run took
+   390 s of ngspice CPU, because 9 seed runs left the nominal frequency's bounds and ran again. Each seed's runs
+   are now bounded by the nominal frequency scaled by the seed's own DAC current at the same code, and the bench
+   takes 333 s (35 transients of about 6.8 s and 17 sweeps of 5.5 s). A DC sweep that jumped a whole code at
+   once spent 0.4 s a point in gmin stepping, so the sweep moves the code pins in ten steps from one code to the
+   next (3 ms a point).
+
+   On the present DCO every range and DAC row fails at tt (schematic, dco_mismatch bench, revision 08fbb6b). The
+   bias core's 4-fin device sits inside its resistor loop, and its draw moves the whole ring current, as the
+   third review estimated (V2 in the design review). The DAC's 64-fin units and its binary cells of 1 to 32 fins
+   run in weak inversion (V3).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Without mismatch
+        - 16 seeds
+        - Limit
+      * - Band 0 at fine 0
+        - 3.451 GHz
+        - 2.368 to 6.808 GHz, 6 seeds above the limit
+        - at most 4.0 GHz
+      * - Band 31 at fine 1023
+        - 8.803 GHz
+        - 6.225 to 15.51 GHz, 1 seed below the limit
+        - at least 7.0 GHz
+      * - DAC LSB into vring held at 0.4496 V
+        - 410.9 nA
+        - 262 to 886 nA
+        -
+      * - Lowest DNL at a carry
+        - -2.18 LSB at every thermometer carry
+        - -27.4 LSB (seed 7, fine 576)
+        - at least -0.5 LSB
+      * - Highest DNL at a carry
+        - 0.05 LSB
+        - 15.2 LSB
+        -
+      * - Carries whose current does not rise
+        - none
+        - 169 of 240 thermometer carries and 34 of 80 binary ones
+        - none
+
+   The figure nonmonotonic_carries (713) counts each binary carry at each of the 16 thermometer levels. A copy
+   with thermometer unit 7 at half its width (``tests/cases/planted_dac_half_unit.patch``) puts the worst
+   carry at fine 512 at every seed (-20.7 to -48.5 LSB), where without the patch it lies there at 2 seeds.
 
 Prescaler
 ---------

@@ -342,13 +342,17 @@ reviewers' own decks and model cases, and a last reader went through the revised
        threshold σ, more than the range margin, and no bench checks the DCO under mismatch.
      - Major
      - V1's topology takes the core out of the ring's path.
-     - Not built yet: a DCO mismatch bench over 16 seeds (pending under V2).
+     - The dco_mismatch bench (16 seeds at tt): on the present DCO band 0 fine 0 reaches 6.81 GHz and band 31
+       fine 1023 falls to 6.23 GHz (revision 08fbb6b), so dco_mismatch_fmin and dco_mismatch_fmax are pending
+       until V1 is built.
    * - V3
      - The fine DAC's units run in weak inversion, so a 64-fin unit has about 12 % σ (7.7 LSB) and some
        thermometer carries are likely non-monotonic, which a bang-bang loop turns into a limit cycle.
      - Major
      - Stacked units sized for matching.
-     - Not built yet: DAC current at a held vring at every carry over 16 seeds (pending under V3).
+     - The dco_mismatch bench (16 seeds at tt): on the present DAC the worst carry is -27.4 LSB and 169 of 240
+       thermometer carries do not rise (revision 08fbb6b), so dco_mismatch_monotonic and dco_mismatch_dnl are
+       pending until the new DAC is built.
    * - V4
      - The noise budget counts the ring's PMOS noise twice, through ph0 and as current into the held vring.
      - Minor

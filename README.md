@@ -61,6 +61,8 @@ corner, logic RTL in Icarus). Rows not met or not built are listed in `signoff/p
 | Logic bench cases, failures | ≥ 6, 0 | 60 cases, 0 failures | logic bench, model at the committed tt, ss and ff fits |
 | Logic outputs unknown after reset, bits checked | 0, ≥ 32 | 0 of 73 | reset test, Icarus |
 | Detector offset, 32 mismatch seeds (stretch) | | σ 0.24 ps, worst 0.82 ps (tt) | pd_offset bench, transistors |
+| DCO range under mismatch, 16 seeds | band 0 fine 0 ≤ 4.0 GHz, band 31 fine 1023 ≥ 7.0 GHz at every seed | 2.37 to 6.81 GHz and 6.23 to 15.5 GHz (tt); missed (pending) | dco_mismatch bench at revision 08fbb6b, outside CI, transistors |
+| Fine DAC carries under mismatch, 16 seeds | monotonic, DNL ≥ -0.5 LSB | 713 carry codes not rising, DNL -27.4 LSB (tt); missed (pending) | dco_mismatch bench at revision 08fbb6b, outside CI, DC into a held vring, transistors |
 | Bring-up code, flow | see specification | not built | pending |
 
 The bench figures come from one `.ci/run` on a clean clone of revision ece727b with an empty HOME, which ended
