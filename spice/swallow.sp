@@ -79,3 +79,27 @@ cwire_h h vss {cwire}
 cwire_g1 g1 vss {cwire}
 cwire_g0 g0 vss {cwire}
 .ends swallow
+
+* Bench load like the counter's pout input, held in sync with A = B = 0: the six flops, the pout
+* inverter and the late latch, without the logic. Cleared flops with A = B = 0 hold load high and
+* half_end and swallow_load low, so every d_next is low; here d is tied low.
+* A copy of only the devices on pout, their other terminals on the rails, made the pout edges
+* 0.16 ps late: the flops' inner nodes follow pout by up to 90 mV.
+.subckt swallow_input_copy vdd vss pout
+xflop_d2 vdd vss pout vss vdd d2 tspc_dff
+xflop_d1 vdd vss pout vss vdd d1 tspc_dff
+xflop_d0 vdd vss pout vss vdd d0 tspc_dff
+xflop_h vdd vss pout vss vdd h tspc_dff
+xflop_g1 vdd vss pout vss vdd g1 tspc_dff
+xflop_g0 vdd vss pout vss vdd g0 tspc_dff
+xinv_pout vdd vss pout poutb gate_inv
+xlatch_late vdd vss poutb pout h h_late h_late_b mode_latch
+
+* wire from each flop to its gates
+cwire_d2 d2 vss {cwire}
+cwire_d1 d1 vss {cwire}
+cwire_d0 d0 vss {cwire}
+cwire_h h vss {cwire}
+cwire_g1 g1 vss {cwire}
+cwire_g0 g0 vss {cwire}
+.ends swallow_input_copy
