@@ -15,9 +15,11 @@ Cwire_clk clk 0 {cwire}
 
 xdut vdd_dut 0 clk mc pout prescaler
 
-* load on pout: the real swallow counter, held in sync (static clear) with its code pins low,
-* and the driver to the logic with one standard-cell clock pin
-xswallow vdd 0 pout 0 0 0 0 0 0 vdd swallow_mc div divb swallow
+* load on pout: the swallow counter's flops, pout inverter and late latch, held as the counter is
+* in sync (static clear) with its code pins low, and the driver to the logic with one standard-cell
+* clock pin. The copy leaves out the counter's static logic (110 devices); after power-up it loads
+* pout as the whole counter does (Design notes, Prescaler, "Load copy on pout").
+xswallow vdd 0 pout swallow_input_copy
 xpout_drv vdd 0 pout pout_n pout_driver
 cpin_pout pout_n 0 0.5f
 

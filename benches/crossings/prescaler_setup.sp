@@ -19,7 +19,7 @@ Cwire_clk clk 0 {cwire}
 
 xdut vdd_dut 0 clk mc pout prescaler
 
-* pout load as in the prescaler bench: the swallow counter held in sync, and the driver to the logic
+* pout load: the whole swallow counter held in sync, and the driver to the logic
 xswallow vdd 0 pout 0 0 0 0 0 0 vdd swallow_mc div divb swallow
 xpout_drv vdd 0 pout pout_n pout_driver
 cpin_pout pout_n 0 0.5f
