@@ -395,7 +395,8 @@ Prescaler
 
 Kit flops as bench loads
    The kit DFFs are RC-extracted and made the prescaler bench about 10 times slower; the bench's toggle flop is
-   two of the project's mode_latch, and the real swallow counter loads pout.
+   two of the project's mode_latch, and the swallow counter's own flops and latch load pout (note "Load copy on
+   pout").
 
 Collapsing time step
    With trap and a 2 ps step the prescaler runs stopped with a time step near 1e-24 s. The bench runs gear with
@@ -414,9 +415,82 @@ Run length
    bench, tt, ss and ff, every input frequency and the doubled-wire runs, revision 765e8b3 against 14577f9). A run
    has 8.3 % fewer time points. The 19 runs that CI makes took 22.5 CPU-minutes against 28.3, on this machine
    loaded to 5 to 8 of its 8 cores, over the 12 of the CPU round's budget. Their cost is set by the step and by
-   the swallow counter that loads pout (198 of the deck's 318 devices); a copy of only the counter's pout inputs,
-   held as the bench holds them, matched every pout edge to 0.003 ps after the power-up crossing and the power to
-   one part in a million in a run outside CI (tt, 8 GHz), with 39 % less CPU; the bench keeps the whole counter.
+   the load on pout, which was then the whole swallow counter (198 of the deck's 318 devices).
+
+Load copy on pout
+   The bench loads pout with swallow_input_copy, a SPICE level beside the swallow counter: the counter's six
+   TSPC flops, its pout inverter and its late latch, held as the counter is in sync with A = B = 0 (rst high, d
+   low, the latch's d on the h flop), and the wire from each flop. The counter's static logic is left out, so
+   the deck has 208 transistors instead of 318. A first copy of only the 30 devices whose gates sit on pout or
+   poutb, with their other terminals on the rails, made every pout edge 0.12 to 0.16 ps late and the power
+   4e-4 high (tt, 8 GHz). The flops' inner nodes follow pout by 60 to 85 mV, and a rail does not. Keeping the
+   floating nodes with the devices that hold them still left 0.056 ps. Whole flops brought it to 0.0097 ps with
+   the latch cut to its clocked devices, and to 0.0025 ps with the whole latch.
+
+   We compared the copy with the whole counter edge by edge, on the same deck (prescaler bench, transistors,
+   revision 335f8ec against 9292928). Edges are the crossings of half the swing, taken after the power-up pulse
+   (a pout pulse of a few picoseconds at the start). The four runs made before the switch:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - pout edges
+        - mc edges
+        - Power
+        - CPU, counter
+        - CPU, copy
+      * - tt, 8.0 GHz
+        - 0.0025 ps
+        - 0.0006 ps
+        - 1.9e-7
+        - 42.2 s
+        - 25.3 s
+      * - ss, 3.5 GHz
+        - 0.0006 ps
+        - 0.0010 ps
+        - 0
+        - 60.1 s
+        - 35.3 s
+      * - ff, 8.0 GHz
+        - 0.0008 ps
+        - 0.0004 ps
+        - 3.0e-7
+        - 43.7 s
+        - 27.4 s
+      * - ss, 8.0 GHz, wire loads doubled
+        - 0.0009 ps
+        - 0.0005 ps
+        - 2.2e-7
+        - 46.8 s
+        - 26.2 s
+
+   The edge columns give the largest shift of 39 pout and 20 mc edges, the power column the relative change.
+   Each pair ran back to back on a machine loaded to 4 to 6 of its 8 cores. The whole counter's run repeats to
+   the last digit. A copy without the g0 flop fails the comparison with 0.52 ps and 4.2e-3 (tt, 8 GHz), while
+   errors, periods and latch_ps stay the same, so the bench's own figures cannot tell a wrong load.
+
+   Over all 21 runs that ``signoff sim`` makes at tt, ss and ff, the edges after the power-up pulse agree within
+   0.0036 ps in 17. In two more only the first real pout edge differs (0.33 ps at tt and 3.5 GHz, 0.012 ps at tt
+   and 8.0 GHz, both with doubled wire loads). In the last two the bench's step moves single edges at ff: one pout
+   edge by 0.35 ps at 5 GHz and one by 0.020 ps at 7 GHz, and latch_ps reads 25.88 against 26.16 ps at 5 GHz.
+   Both ff decks rerun with a 0.5 ps step agree within 0.0023 ps on every edge and give the same latch_ps (26.03
+   and 25.06 ps), while the bench's own step moves every edge by 1.0 to 1.6 ps from the fine run.
+
+   The copy differs at power-up. In the whole counter the logic lifts the flops' d inputs as the supply comes up
+   (d0_next reaches 0.58 V in the first 40 ps), while the copy holds d low. The copy's power-up pulse therefore
+   peaks 1.4 to 5.3 mV higher in every run (a whole counter with d tied low gives 5.8 mV at tt and 6.5 GHz, the
+   copy 5.3 mV), and the first real edge moves as above. The measure leaves both out. In five runs (tt at 6.5 GHz, tt at 3.5 GHz with doubled loads, ff
+   at 6.5, 7.0 and 8.0 GHz) the whole counter's pulse stayed just under half the swing and the copy's crossed it.
+   The measure then skips the pulse and one real edge instead of two real edges, and checks 18 periods where it
+   checked 17, with the 17 among them. In the same way the power window (rising edges 4 to 18 at half the supply)
+   starts one output period earlier in four runs that no row judges. The power that the prescaler_power row
+   judges (tt, 7.0 GHz) is 0.0467025 mW against 0.04670253, and errors is 0 in every run.
+
+   The 21 runs took 14.7 core-minutes against 22.9 with the whole counter, 36 % less (user and system time of
+   ``signoff sim`` at tt, ss and ff, one corner after the other within an hour, on this machine loaded to 5 to
+   7 of its 8 cores). An earlier pair at lighter and unequal load gave 11.6 against 16.5 core-minutes. No CI run
+   has been made with the copy yet.
 
 Phase detector and buffers
 --------------------------
@@ -1048,8 +1122,11 @@ their files (one ngspice process each, so wall time is close to CPU time).
    * - divider and swallow (eight runs)
      - 50.0
      - 20
-   * - prescaler (19 runs)
+   * - prescaler (19 runs, whole counter on pout)
      - 19.5
+     - 12
+   * - prescaler with the load copy (21 runs of ``signoff sim``, not in CI yet)
+     - 14.7 against 22.9 for the whole counter
      - 12
    * - dco, dco_startup, dco_band_step, dco_fastest
      - 21.9
@@ -1060,6 +1137,10 @@ their files (one ngspice process each, so wall time is close to CPU time).
    * - logic, reset, netlists, unit tests and the rest
      - about 2
      - 4
+
+The second prescaler row comes from ``signoff sim`` at tt, ss and ff at revision 335f8ec against 9292928, one
+corner after the other within an hour on this machine loaded to 5 to 7 of its 8 cores (note "Load copy on
+pout"); its 21 runs are the 19 of CI and the 7.0 GHz runs at ss and ff.
 
 In the loop bench at tt the two ten-cycle runs took 334 and 331 s, the limit cycle 610 s, the settling run 294 s,
 the pre-run 102 s and the DCO fits and step-cap slices about 270 s. The transistor runs of the 568-device deck
@@ -1108,6 +1189,11 @@ to 66.8k (surface 45.3k to 41.6k, bias start-up 15.0k to 11.1k, impulse sensitiv
      - 4.5 min (7.0)
      - 5.1 min (5.6)
      - 4.9 min (5.7)
+   * - prescaler with the load copy, seven runs a corner (revision 335f8ec; the whole counter at 9292928 in
+       brackets, loaded to 5 to 7)
+     - 5.5 min (7.1)
+     - 4.6 min (7.8)
+     - 4.6 min (8.0)
    * - divider, 13 ratios and a count window (revision 5d3f7f8; 14577f9 in brackets, loaded to 5 to 8)
      - 11.2 min (16.8)
      - 11.8 min (12.3)

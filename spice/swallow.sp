@@ -84,7 +84,7 @@ cwire_g0 g0 vss {cwire}
 * inverter and the late latch, without the logic. Cleared flops with A = B = 0 hold load high and
 * half_end and swallow_load low, so every d_next is low; here d is tied low.
 * A copy of only the devices on pout, their other terminals on the rails, made the pout edges
-* 0.16 ps late: the flops' inner nodes follow pout by up to 90 mV.
+* 0.16 ps late: the flops' inner nodes follow pout by up to 85 mV.
 .subckt swallow_input_copy vdd vss pout
 xflop_d2 vdd vss pout vss vdd d2 tspc_dff
 xflop_d1 vdd vss pout vss vdd d1 tspc_dff
