@@ -395,3 +395,225 @@ def test_launch_gives_the_exit_code_and_the_cpu_time_of_its_run(tmp_path):
         assert run.launch(["python3", "-c", "pass"], tmp_path, out) == (0, pytest.approx(0.0, abs=0.2))
     with open(tmp_path / "out.log", "w") as out, pytest.raises(FileNotFoundError):
         run.launch(["nokit-ngspice", "-b"], tmp_path, out)
+
+
+# band search from the model's fit
+
+FIT = Path(__file__).resolve().parents[1] / "tests/cases/model_fit_tt.json"
+
+
+def fit_file(tmp_path, middle, corner="tt"):
+    """The committed tt fit with every band's mid-scale frequency replaced by middle(band)."""
+    import json
+
+    fit = json.loads(FIT.read_text())
+    fit["corner"] = corner
+    fit["surface_hz"] = {str(band): [0.9 * middle(band), middle(band), 1.1 * middle(band)] for band in range(32)}
+    path = tmp_path / f"fit_{corner}.json"
+    path.write_text(json.dumps(fit))
+    return path
+
+
+def even_bands(base):
+    """Bands 150 MHz apart at fine 512: base 3.0e9 puts bands 26 and 27 at 6.90 and 7.05 GHz."""
+    return lambda band: base + 0.15e9 * band
+
+
+def counted(frequency):
+    calls = []
+
+    def measure(band):
+        calls.append(band)
+        return frequency(band)
+    return measure, calls
+
+
+def test_band_guess_is_the_fits_band_nearest_7ghz(tmp_path):
+    guess, surface = run.band_guess("tt", fit_file(tmp_path, even_bands(3.0e9)))
+    assert guess == 27 and surface[26] == pytest.approx(6.9e9)
+    assert run.band_guess("tt", fit_file(tmp_path, even_bands(3.05e9)))[0] == 26
+    assert run.band_guess("tt")[0] == 26
+
+
+def test_band_guess_from_a_missing_or_garbled_fit_falls_back_aloud(tmp_path, capsys):
+    assert run.band_guess("tt", tmp_path / "none.json") is None
+    assert "full band search" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corner": "tt", "surface_hz": ')
+    assert run.band_guess("tt", garbled) is None
+    assert "full band search" in capsys.readouterr().err
+    assert run.band_guess("tt", fit_file(tmp_path, even_bands(3.0e9), corner="ff")) is None
+    assert "corner ff" in capsys.readouterr().err
+    assert run.band_guess("tt", fit_file(tmp_path, lambda band: -1.0)) is None
+    assert "positive" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("base, answer", [(3.0e9, 27), (3.05e9, 26)])
+def test_a_confirmed_guess_takes_two_runs_and_gives_the_search_answer(base, answer):
+    measure, calls = counted(even_bands(base))
+    assert run.search_band(measure) == answer
+    for guess in (26, 27):
+        calls.clear()
+        assert run.choose_band(guess, measure) == answer and len(calls) == 2
+
+
+@pytest.mark.parametrize("base", [3.0e9, 3.05e9, 1.0e9, 8.0e9])
+def test_every_guess_gives_the_search_answer(base, capsys):
+    measure, calls = counted(even_bands(base))
+    answer = run.search_band(measure)
+    assert answer == min(range(32), key=lambda band: abs(even_bands(base)(band) - 7e9))
+    for guess in [None, *range(32)]:
+        assert run.choose_band(guess, measure) == answer
+    # all bands below 7.0 GHz: band 31 alone; all above: band 0 alone
+    if base == 1.0e9:
+        calls.clear()
+        assert run.choose_band(31, measure) == 31 and calls == [31]
+    if base == 8.0e9:
+        calls.clear()
+        assert run.choose_band(0, measure) == 0 and calls == [0]
+
+
+def test_a_stale_guess_falls_back_to_the_search(capsys):
+    measure, calls = counted(even_bands(3.05e9))
+    assert run.confirm_band(24, measure) is None and calls == [24, 25]
+    calls.clear()
+    assert run.confirm_band(29, measure) is None and calls == [29, 28]
+    assert run.choose_band(29, measure) == 26
+    assert "full band search" in capsys.readouterr().err
+
+
+def codes_runs(monkeypatch, tmp_path, bands):
+    """find_codes on a made-up DCO: bands at fine 512 as given, 0.8 MHz a code. Returns the calls at fine 512 as
+    (band, lowest)."""
+    calls = []
+
+    def frequency(env, band, fine, folder, tag, snapshot=None, method="trap", lowest=None):
+        if fine == 512:
+            calls.append((band, lowest))
+        return bands(band) + 0.8e6 * (fine - 512)
+
+    monkeypatch.setattr(run, "dco_frequency", frequency)
+    monkeypatch.setattr(run, "snapshot_run", lambda env, band, fine, folder, snapshot: ("op", f"dco_b{band}_{fine}.data"))
+    monkeypatch.setattr(run, "code_lag", lambda env, band, fine, folder: 50e-12)
+    monkeypatch.setattr(run, "snapshot_ic", lambda path: "")
+    return calls
+
+
+def test_find_codes_confirms_the_fits_band(monkeypatch, tmp_path):
+    bands = even_bands(3.05e9)
+    calls = codes_runs(monkeypatch, tmp_path, bands)
+    fit = fit_file(tmp_path, lambda band: bands(band) * 0.999)
+    band, fine, gain, lag, _, slices = run.find_codes(dict(ENV, SIGNOFF_DIR=str(tmp_path)), tmp_path, fit)
+    assert band == 26 and fine == pytest.approx(512 + 0.05e9 / 0.8e6) and gain == pytest.approx(0.8e6)
+    # the guess is bounded by the fit, its faster neighbour by the guess
+    assert calls == [(26, pytest.approx(0.9 * 0.999 * bands(26))), (27, bands(26))]
+    assert slices == {(int(fine), 50): ("op", f"dco_b26_{int(fine)}.data")}
+
+
+@pytest.mark.parametrize("shift", [-1, 1, 2])
+def test_find_codes_survives_a_fit_shifted_by_whole_bands(monkeypatch, tmp_path, shift):
+    bands = even_bands(3.05e9)
+    calls = codes_runs(monkeypatch, tmp_path, bands)
+    fit = fit_file(tmp_path, lambda band: bands(band + shift))
+    assert run.find_codes(dict(ENV, SIGNOFF_DIR=str(tmp_path)), tmp_path, fit)[0] == 26
+    measured = [band for band, _ in calls]
+    assert len(measured) == len(set(measured))
+    if shift == -1:
+        # the guess of band 27 lies across 7.0 GHz from band 26: no search
+        assert measured == [27, 26]
+    else:
+        assert measured[:2] == [26 - shift, 27 - shift] and 26 in measured and 27 in measured
+
+
+def test_find_codes_without_a_fit_searches(monkeypatch, tmp_path, capsys):
+    calls = codes_runs(monkeypatch, tmp_path, even_bands(3.05e9))
+    assert run.find_codes(dict(ENV, SIGNOFF_DIR=str(tmp_path)), tmp_path, tmp_path / "none.json")[0] == 26
+    assert [band for band, _ in calls] == [15, 23, 27, 25, 26] and calls[0][1] is None
+    assert "full band search" in capsys.readouterr().err
+
+
+# starts of the DCO runs
+
+def fake_ngspice(monkeypatch, op_fails):
+    """Runs nothing: op decks fail where op_fails, the power-up run writes a warm state. Returns the names run."""
+    names = []
+
+    def fake(deck, folder, name):
+        names.append(name)
+        if " uic" not in deck and op_fails:
+            raise RuntimeError(f"ngspice {name} failed: Error: The operating point could not be simulated successfully.")
+        if name.endswith("_power_up"):
+            assert "td=3.2000e-08" in deck and f"wrdata {run.WARM_STATE} all" in deck
+            (Path(folder) / run.WARM_STATE).write_text(" time xdco.vring ck1\n 4e-8 0.41 0.66\n")
+        return "first = 3.0e-09\nlast = 6.0e-09\n"
+
+    monkeypatch.setattr(run, "ngspice", fake)
+    return names
+
+
+def test_runs_after_a_failed_operating_point_start_warm(monkeypatch, tmp_path):
+    names = fake_ngspice(monkeypatch, op_fails=True)
+    assert run.run_dco(ENV, 25, 512, tmp_path, "b25_512")[0] == "warm"
+    assert names == ["dco_b25_512", "dco_b15_512_power_up", "dco_b25_512_warm"]
+    names.clear()
+    assert run.run_dco(ENV, 24, 512, tmp_path, "b24_512", method="gear")[0] == "warm"
+    assert names == ["dco_b24_512_warm"]
+
+
+def test_the_warm_up_run_is_the_band_15_run_from_power_up(monkeypatch, tmp_path):
+    names = fake_ngspice(monkeypatch, op_fails=True)
+    assert run.run_dco(ENV, 15, 512, tmp_path, "b15_512") == ("power-up", "first = 3.0e-09\nlast = 6.0e-09\n", "dco_b15_512.data")
+    assert names == ["dco_b15_512", "dco_b15_512_power_up"]
+
+
+def test_runs_with_an_operating_point_keep_it(monkeypatch, tmp_path):
+    names = fake_ngspice(monkeypatch, op_fails=False)
+    assert run.run_dco(ENV, 26, 512, tmp_path, "b26_512")[0] == "op"
+    assert run.run_dco(ENV, 27, 512, tmp_path, "b27_512")[0] == "op"
+    assert names == ["dco_b26_512", "dco_b27_512"] and not (tmp_path / run.WARM_STATE).exists()
+
+
+def test_a_stale_warm_state_is_cleared_before_the_codes(monkeypatch, tmp_path):
+    (tmp_path / run.WARM_STATE).write_text(" time xdco.vring\n 4e-8 0.41\n")
+    names = fake_ngspice(monkeypatch, op_fails=False)
+    monkeypatch.setattr(run, "snapshot_run", lambda env, band, fine, folder, snapshot: ("op", "x.data"))
+    monkeypatch.setattr(run, "code_lag", lambda env, band, fine, folder: 50e-12)
+    monkeypatch.setattr(run, "snapshot_ic", lambda path: "")
+    with pytest.raises(RuntimeError):
+        # the made-up DCO runs at 6.67 GHz at every code, so the chord fails once the band is found
+        run.find_codes(dict(ENV, SIGNOFF_DIR=str(tmp_path)), tmp_path)
+    assert names and not any(name.endswith("_warm") for name in names)
+
+
+# step-cap slices
+
+def clock_file(path, frequency, stop=9.5e-9):
+    import numpy as np
+
+    t = np.arange(0, stop, 1 / (50 * frequency))
+    path.write_text(" time v(clk_out)\n" + "".join(f" {x:.10e} {0.35 + 0.3 * np.sin(2 * np.pi * frequency * x):.10e}\n"
+                                                   for x in t))
+
+
+def test_step_error_takes_the_snapshot_run_at_the_same_code(monkeypatch, tmp_path):
+    import numpy as np
+
+    clock_file(tmp_path / "dco_b26_593.data", 7e9)
+    runs = []
+
+    def slice_run(env, band, fine, folder, tag, snapshot=None, method="trap", step_to=None, steps=50, lowest=None):
+        runs.append((fine, steps))
+        # the finer cap moves every edge by 0.1 ps, the one at 30 cycles by 0.3 ps more
+        t = np.arange(0, 9.5e-9, 1 / (200 * 7e9))
+        late = 0.1e-12 + 0.3e-12 * (np.abs(t - 30 / 7e9) < 0.25 / 7e9)
+        (Path(folder) / f"dco_{tag}.data").write_text(" time v(clk_out)\n" + "".join(
+            f" {x:.12e} {0.35 + 0.3 * np.sin(2 * np.pi * 7e9 * (x - shift)):.12e}\n" for x, shift in zip(t, late)))
+        return "op", "", f"dco_{tag}.data"
+
+    monkeypatch.setattr(run, "run_dco", slice_run)
+    bound = run.step_error(ENV, 26, 592.6, tmp_path, 200, {(593, 50): ("op", "dco_b26_593.data")})
+    assert runs == [(593, 200)]
+    assert bound == pytest.approx(0.3e-12, rel=0.1)
+    runs.clear()
+    run.step_error(ENV, 26, 592.4, tmp_path, 200, {(593, 50): ("op", "dco_b26_593.data")})
+    assert runs == [(592, 50), (592, 200)]

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from meas import loop, waves  # noqa: E402
+from meas import loop, model, waves  # noqa: E402
 
 TARGET_HZ = 7.0e9
 REFERENCE_HZ = 250e6
@@ -294,9 +294,12 @@ def dco_deck(env, band, fine, start, snapshot=None, method="trap", step_to=None,
     return "\n".join(lines + [".end"])
 
 
-# At ff -40 C the operating point fails on the band bank's capacitors. The first such run starts from power-up and
-# keeps its last state, and the later ones start there, about five times faster.
+# At ff -40 C the operating point fails on the band bank's capacitors. Once one run has failed it, a run from
+# power-up at band 15, fine 512 keeps its last state, and every later run starts there, about five times faster,
+# without trying the operating point again (3.4 s of CPU a try at ff).
 WARM_STATE = "dco_warm.data"
+WARM_UP = (15, 512)
+WARM_UP_TAG = f"b{WARM_UP[0]}_{WARM_UP[1]}_power_up"
 
 
 def warm_ic(path):
@@ -309,22 +312,30 @@ def warm_ic(path):
     return "\n".join(f".ic v({name})={value:.6g}" for name, value in places.items())
 
 
+def warm_up(env, folder):
+    """The run from power-up whose last state starts the warm runs. Returns its log and its output's waveform."""
+    band, fine = WARM_UP
+    edges = f"dco_b{band}_{fine}.data"
+    return ngspice(dco_deck(env, band, fine, "power-up", edges=edges, keep=WARM_STATE), folder, f"dco_{WARM_UP_TAG}"), edges
+
+
 def run_dco(env, band, fine, folder, tag, snapshot=None, method="trap", step_to=None, steps=STEPS_PER_CYCLE, lowest=None):
-    """One DCO run from the operating point or, where that fails, from a warm state or power-up. Returns the start,
-    the log and the file of the output's waveform."""
-    edges = None if snapshot else f"dco_{tag}.data"
-    try:
-        text = ngspice(dco_deck(env, band, fine, "op", snapshot, method, step_to, edges, steps, lowest), folder, f"dco_{tag}")
-        return "op", text, edges
-    except RuntimeError as error:
-        if "op failed" not in str(error) and "operating point" not in str(error):
-            raise
+    """One DCO run from the operating point or, once that has failed, from the warm state. Returns the start, the
+    log and the file of the output's waveform."""
+    edges = f"dco_{tag}.data"
     warm = Path(folder) / WARM_STATE
-    if warm.is_file():
-        deck = dco_deck(env, band, fine, "warm", snapshot, method, step_to, edges, steps, lowest, warm=warm_ic(warm))
-        return "warm", ngspice(deck, folder, f"dco_{tag}_warm"), edges
-    deck = dco_deck(env, band, fine, "power-up", snapshot, method, step_to, edges, steps, lowest, keep=WARM_STATE)
-    return "power-up", ngspice(deck, folder, f"dco_{tag}_power_up"), edges
+    if not warm.is_file():
+        try:
+            text = ngspice(dco_deck(env, band, fine, "op", snapshot, method, step_to, edges, steps, lowest), folder, f"dco_{tag}")
+            return "op", text, edges
+        except RuntimeError as error:
+            if "op failed" not in str(error) and "operating point" not in str(error):
+                raise
+        text, kept = warm_up(env, folder)
+        if (band, fine, snapshot, method, step_to, steps) == (*WARM_UP, None, "trap", None, STEPS_PER_CYCLE):
+            return "power-up", text, kept
+    deck = dco_deck(env, band, fine, "warm", snapshot, method, step_to, edges, steps, lowest, warm=warm_ic(warm))
+    return "warm", ngspice(deck, folder, f"dco_{tag}_warm"), edges
 
 
 def measured_edges(text):
@@ -346,6 +357,10 @@ def dco_frequency(env, band, fine, folder, tag, snapshot=None, method="trap", lo
         print(f"loop: dco_{tag} is slower than {lowest / 1e9:.3f} GHz: run again to the full length", file=sys.stderr)
         _, text, _ = run_dco(env, band, fine, folder, f"{tag}_full", snapshot, method)
         edges = measured_edges(text)
+    return logged_frequency(edges, band, fine, method, tag)
+
+
+def logged_frequency(edges, band, fine, method, tag):
     if edges is None:
         raise RuntimeError(f"dco_{tag}: the frequency measure did not run")
     frequency = MEASURED_EDGES / (edges[1] - edges[0])
@@ -379,22 +394,96 @@ def snapshot_ic(path):
     return "\n".join(f".ic v({name})={value:.6g}" for name, value in places.items())
 
 
-def find_codes(env, folder):
-    """The band whose mid-scale frequency lies nearest 7.0 GHz, the fine code that gives 7.0 GHz in it, the local
-    fine gain and the code-to-frequency lag. The local gain and the code come from runs with the loop deck's own method and step cap,
-    since gear runs the ring slower than trap."""
-    # a band runs faster than every lower band at the same code, so a run can end once it has measured; a run
-    # that has not is run again in full
+def fit_path(corner):
+    """The committed fit of the model bench at the corner."""
+    return ROOT / f"tests/cases/model_fit_{corner}.json"
+
+
+def band_guess(corner, path=None):
+    """The band whose mid-scale frequency in the model's fit lies nearest 7.0 GHz, and the fit's mid-scale
+    frequency of every band. None, with the reason printed, where the fit is missing or unreadable."""
+    path = Path(path or fit_path(corner))
+    try:
+        fit = model.read_fit(path)
+        if fit["corner"] != corner:
+            raise ValueError(f"it is the fit of corner {fit['corner']}")
+    except (OSError, ValueError, TypeError, AttributeError) as error:
+        print(f"loop: no band guess from {path} ({error}): full band search", file=sys.stderr)
+        return None
+    middle = fit["fine_codes"].index(512)
+    surface = {int(band): values[middle] for band, values in fit["surface_hz"].items()}
+    return min(sorted(surface), key=lambda band: abs(surface[band] - TARGET_HZ)), surface
+
+
+def nearest(seen):
+    """The band seen whose frequency lies nearest 7.0 GHz."""
+    return min(seen, key=lambda band: abs(seen[band] - TARGET_HZ))
+
+
+def search_band(measure):
+    """Binary search over the 32 bands at fine 512; a band runs faster than every lower band at the same code."""
     low, high, seen = 0, 31, {}
     while low <= high:
         band = (low + high) // 2
-        slower = [seen[lower] for lower in seen if lower < band]
-        seen[band] = dco_frequency(env, band, 512, folder, f"b{band}_512", lowest=max(slower, default=None))
+        seen[band] = measure(band)
         if seen[band] < TARGET_HZ:
             low = band + 1
         else:
             high = band - 1
-    band = min(seen, key=lambda one: abs(seen[one] - TARGET_HZ))
+    return nearest(seen)
+
+
+def confirm_band(guess, measure):
+    """The guessed band and its neighbour across 7.0 GHz. The search above ends with the bands on both sides of
+    7.0 GHz among those it has seen, and every other band lies further off, so where the two runs straddle 7.0 GHz
+    the nearer of them is the search's answer. None where they don't: the guess is stale."""
+    seen = {guess: measure(guess)}
+    neighbour = guess + 1 if seen[guess] < TARGET_HZ else guess - 1
+    if not 0 <= neighbour <= 31:
+        return guess
+    seen[neighbour] = measure(neighbour)
+    lower, upper = sorted(seen)
+    if not seen[lower] < TARGET_HZ <= seen[upper]:
+        return None
+    return nearest(seen)
+
+
+def choose_band(guess, measure):
+    """The band nearest 7.0 GHz at fine 512: the guess confirmed, or the whole search."""
+    if guess is not None:
+        band = confirm_band(guess, measure)
+        if band is not None:
+            print(f"loop: band {band} from the fit's guess {guess}", file=sys.stderr)
+            return band
+        print(f"loop: the fit's band {guess} does not straddle 7.0 GHz on transistors: full band search", file=sys.stderr)
+    return search_band(measure)
+
+
+def find_codes(env, folder, fit=None):
+    """The band whose mid-scale frequency lies nearest 7.0 GHz, the fine code that gives 7.0 GHz in it, the local
+    fine gain and the code-to-frequency lag. The local gain and the code come from runs with the loop deck's own
+    method and step cap, since gear runs the ring slower than trap. fit: another fit file for the band guess.
+    Returns also the snapshot run as a step-cap slice: its start and waveform file by code and steps a cycle."""
+    for name in (WARM_STATE, f"dco_{WARM_UP_TAG}.log"):
+        (Path(folder) / name).unlink(missing_ok=True)
+    guess = band_guess(env["SIGNOFF_CORNER"], fit)
+    surface = guess[1] if guess else {}
+    seen = {}
+
+    # a band runs faster than every lower band at the same code, so a run can end once it has measured; a run
+    # that has not is run again in full. The fit's frequency bounds a band that has no slower band measured.
+    def measure(band):
+        if band not in seen:
+            warmed = Path(folder) / f"dco_{WARM_UP_TAG}.log"
+            slower = [seen[lower] for lower in seen if lower < band]
+            if (band, 512) == WARM_UP and warmed.is_file():
+                seen[band] = logged_frequency(measured_edges(warmed.read_text()), band, 512, "trap", WARM_UP_TAG)
+            else:
+                lowest = max(slower) if slower else 0.9 * surface[band] if band in surface else None
+                seen[band] = dco_frequency(env, band, 512, folder, f"b{band}_512", lowest=lowest)
+        return seen[band]
+
+    band = choose_band(guess[0] if guess else None, measure)
     lower, upper = pair((dco_frequency, env, band, 256, folder, f"b{band}_256", None, "gear", 0.9 * seen[band]),
                         (dco_frequency, env, band, 768, folder, f"b{band}_768", None, "gear", 0.9 * seen[band]))
     chord = (upper - lower) / 512
@@ -415,9 +504,18 @@ def find_codes(env, folder):
         raise RuntimeError(f"7.0 GHz needs fine code {fine:.0f} in band {band}, inside the guard band")
     print(f"loop: chord gain {chord / 1e6:.4f} MHz, local gain {gain / 1e6:.4f} MHz at code {centre}", file=sys.stderr)
     snapshot = Path(folder) / "dco_state.data"
-    _, lag = pair((dco_frequency, env, band, int(fine), folder, f"b{band}_{int(fine)}", snapshot, "gear"),
-                  (code_lag, env, band, fine, folder))
-    return band, fine, gain, lag, snapshot_ic(snapshot)
+    (start, edges), lag = pair((snapshot_run, env, band, int(fine), folder, snapshot), (code_lag, env, band, fine, folder))
+    print(f"loop: codes band {band}, fine {fine:.6f}, gain {gain / 1e6:.6f} MHz, lag {lag * 1e12:.4f} ps", file=sys.stderr)
+    return band, fine, gain, lag, snapshot_ic(snapshot), {(int(fine), STEPS_PER_CYCLE): (start, edges)}
+
+
+def snapshot_run(env, band, fine, folder, snapshot):
+    """The run at the chosen code that keeps every node's last state. Its output's waveform is the step-cap slice at
+    the loops' cap where the jitter run's code is the same. Returns the start and the waveform's file."""
+    tag = f"b{band}_{fine}"
+    start, text, edges = run_dco(env, band, fine, folder, tag, snapshot, "gear")
+    logged_frequency(measured_edges(text), band, fine, "gear", tag)
+    return start, edges
 
 
 def code_lag(env, band, fine, folder):
@@ -434,13 +532,19 @@ def code_lag(env, band, fine, folder):
     return lag
 
 
-def step_error(env, band, fine, folder, fine_steps=200):
+def step_error(env, band, fine, folder, fine_steps=200, done=None):
     """What the step cap adds to DJ: the DCO alone at the jitter run's code, at the loops' cap and at fine_steps
-    a cycle, each edge's time interval error against its own straight line; the spread of their difference."""
+    a cycle, each edge's time interval error against its own straight line; the spread of their difference.
+    done: the start and waveform file of runs already made, by code and steps a cycle."""
     vdd = float(env["SIGNOFF_VDD"])
     errors = []
     for steps in (STEPS_PER_CYCLE, fine_steps):
-        start, _, edges = run_dco(env, band, int(round(fine)), folder, f"slice_{steps}", method="gear", steps=steps)
+        code = int(round(fine))
+        if (code, steps) in (done or {}):
+            start, edges = done[code, steps]
+            print(f"loop: the step-cap slice at {steps} steps a cycle is the run at code {code} ({edges})", file=sys.stderr)
+        else:
+            start, _, edges = run_dco(env, band, code, folder, f"slice_{steps}", method="gear", steps=steps)
         clock = waves.crossings(*waves.read_wrdata(Path(folder) / edges, ["clk_out"])["clk_out"], vdd / 2, "rise")
         errors.append(loop.time_interval_error(clock[clock > settled_at(start)]))
     count = min(len(one) for one in errors)
@@ -681,7 +785,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     started = time.monotonic()
 
-    band, fine, gain, lag, start_state = find_codes(env, folder)
+    band, fine, gain, lag, start_state, slices = find_codes(env, folder)
     if arguments.stop_after == "codes":
         return
     lead = 0 if arguments.full else arguments.release + 3
@@ -709,7 +813,7 @@ def main():
         # the settling run takes its logic clock at the reference from power-up, so lock_ns counts the whole start
         behavioural = (*slow_start(released, divider, lead), delay)
         settled, bound = pair((settling_run, env, folder, band, fine, gain, lag, residual, shape, arguments, behavioural),
-                              (step_error, env, band, fine - residual / gain, folder))
+                              (step_error, env, band, fine - residual / gain, folder, 200, slices))
         print(f"dj_step_error_ps = {bound * 1e12:.3f}")
         jitter_run(env, folder, band, fine - residual / gain, settled - miss, start_state, arguments.release, timing)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -1027,7 +1131,7 @@ def model_agreement(env, folder, band, fine, start_hz, start_error, arguments, s
     """The model fitted at the corner (the committed fit of the model bench) run from the settling run's start:
     band, fine code, low gear, frequency and first phase error, the same step four cycles in. The first run finds
     where the model's divider comes; the second moves the reference to give the loop's first error."""
-    fit = ROOT / f"tests/cases/model_fit_{env['SIGNOFF_CORNER']}.json"
+    fit = fit_path(env["SIGNOFF_CORNER"])
     if not fit.is_file():
         raise RuntimeError(f"no model fit for corner {env['SIGNOFF_CORNER']} ({fit.relative_to(ROOT)})")
     runner = model_bench()
