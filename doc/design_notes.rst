@@ -217,6 +217,71 @@ One aimed run in place of two (not taken)
    the pre-run and the start-ups, at 9 to 11 s of CPU a nanosecond on this loaded machine and about 6 on a quiet
    one. Only fewer devices or a looser step cap would meet it.
 
+DCO fits from the model's band guess
+   The loop bench's binary band search took five DCO runs at fine 512 a corner. It now starts from the committed fit
+   of the model bench at the corner: the fit's band whose mid-scale frequency lies nearest 7.0 GHz is run on
+   transistors, and so is its neighbour on the far side of 7.0 GHz. The search ends with the two bands on either side
+   of 7.0 GHz among those it has seen, and every other band lies further off, so where the two runs straddle 7.0 GHz
+   the nearer of them is the band the search would choose. Where they don't, or where the fit is missing, unreadable
+   or of another corner, the bench says so and runs the whole search, reusing the runs it has made. The fit also
+   bounds the frequency of a band with no slower band measured, so that run stops after its last measured edge, and a
+   DCO slower than the bound runs again in full. At ff every DCO run failed its operating point (13 of 13 in the CI
+   run of ece727b), and each try cost about 3.4 s of CPU. The first failure now starts the run from power-up at band
+   15, fine 512 (the search's first band before), whose last state starts every later run, and no later run tries the
+   operating point again. The run at the chosen code that keeps the loop decks' snapshot also writes its output's
+   waveform, which is the 50-step slice wherever the jitter run's code rounds to the same code (tt in that CI run).
+
+   Every remaining deck is the old one but for its stop time and its output lines, and a later stop time changes no
+   time point before the earlier one: the band 26 run at tt stopped at 6.323 ns behind band 25 and at 6.561 ns behind
+   the fit's bound, and its first 2217 time points and both measures agree to the last printed digit. We ran the code
+   search and the step-cap slices of revisions 9292928 and 1066306 side by side (two processes, one ngspice run each
+   at a time, the header and cells of the CI run of ece727b, the machine loaded to 3 to 5 of its 8 cores). Band, the
+   search's fine code, fine gain, code lag and step-cap bound agree to the last bit of the double at every corner (tt
+   band 26, fine 593.8884965693435, 0.839547 MHz, 52.974 ps, 0.0027 ps; ss band 28, 436.67969584, 0.695016 MHz,
+   102.789 ps, 0.0122 ps; ff band 25, 417.86348748, 0.942510 MHz, 10.884 ps, 0.0032 ps), and at ff the warm state,
+   snapshot, lag and slice waveforms are equal byte for byte to those of the CI run. A copy of the tt fit with every
+   band reading as its faster neighbour, kept outside the project, guessed band 25. Bands 25 and 26 both ran below
+   7.0 GHz, so the bench ran the whole search and found band 26 with the same codes, in 174 s against 113 s from the
+   committed fit.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code search, 9292928
+        - Code search, 1066306
+        - Slices, 9292928
+        - Slices, 1066306
+      * - tt
+        - 155 s (11 runs)
+        - 113 s (8 runs)
+        - 78 s
+        - 57 s (one run)
+      * - ss
+        - 160 s (11 runs)
+        - 125 s (8 runs)
+        - 79 s
+        - 78 s
+      * - ff
+        - 417 s (11 runs, 11 operating-point tries)
+        - 341 s (9 runs, one try)
+        - 145 s
+        - 145 s
+
+   The whole loop bench at tt (revision 1066306, one ``signoff sim``, the machine loaded to 4 to 7 of its 8 cores)
+   gave every one of its 41 figures as in the CI run of ece727b, to the printed digit, and took 2175 s of CPU against
+   1945 s. Its DCO runs took 240 s against 274 s in 9 runs against 13, but the runs that did not change ran slower
+   under the heavier load (the settling run 507 s against 294 s, the ten-cycle runs 718 s against 665 s), so the
+   side-by-side runs above are the measure of the cut. The bench stays over its 20 CPU-minutes a corner.
+
+   Two cuts were left out because they change figures. The fit's guess of the 7.0 GHz code is 583 at tt, 440 at ss
+   and 396 at ff, against the chord's 596, 441 and 421, and the local gain and the fine code come from the runs 16
+   codes either side of that centre. At tt the gain rises from 0.817 MHz over the chord (its mean slope, near the
+   gain at code 512) to 0.840 MHz at code 596, about 0.00027 MHz a code, so a centre 13 codes lower would give about
+   0.836 MHz (an estimate, not run), and the chord stays. The step-cap slices fit a straight line through every edge
+   after settling (46 at tt and ss, 56 at ff) and need only 32, so a slice stopped after 32 edges would judge fewer
+   cycles and move dj_step_error_ps; the slices keep their length.
+
 DCO
 ---
 
