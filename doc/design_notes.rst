@@ -461,6 +461,16 @@ Decision reversal at ss
    its load, collapsed at its start at ff, the ss settling run did not settle after its second step before the
    last window, and the model's relock at ss reached 500 ns, so the detector keeps its earlier sizes for now.
 
+Fourth attempt at the reversal
+   Budget, written before the first run: the third attempt's sizes (second buffer stages at 4 fins, latch NMOS at
+   4 fins, tail at 12 fins) give no sign error at tt, ss and ff with nominal and doubled wire loads. The worst
+   resolve time stays under 100 ps at every corner (limit 500 ps) and the offset at tt within ±0.7 ps, so the
+   ±1 ps sign cases keep 0.3 ps. The mismatch sigma stays under 0.25 ps at tt. The front end draws under 2 µW at
+   ff with loads doubled (limit 100 µW), against 1.56 µW now. The divider's input load is unchanged, because its
+   first buffer stages keep 4 fins, so every divider row stays as it is. In the loop bench at ss the settled
+   phase moves by about the offset change (near 1 ps), lock stays under 320 ns, the low-gear DJ under 2 ps, and
+   the model agreement under 10 %.
+
 Divider
 -------
 
