@@ -23,18 +23,18 @@ C {lab_pin.sym} 240 0 0 1 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {nfin=4: as n, each path has one rise and one fall} 220 45 0 0 0.2 0.2 {}
-C {nfet.sym} 520 0 0 0 {name=Minp_2n model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 520 0 0 0 {name=Minp_2n model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=inp_d}
 C {lab_pin.sym} 500 0 0 1 {name=l10 sig_type=std_logic lab=inp_b}
 C {lab_pin.sym} 540 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {nfin=2: delay matches the aperture; wire load small against the gate} 480 45 0 0 0.2 0.2 {}
-C {pfet.sym} 780 0 0 0 {name=Minp_2p model=pmos_lvt l=20n nfin=2}
+T {nfin=4: less delay, to match the 12-fin tail's earlier aperture} 480 45 0 0 0.2 0.2 {}
+C {pfet.sym} 780 0 0 0 {name=Minp_2p model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=inp_d}
 C {lab_pin.sym} 760 0 0 1 {name=l14 sig_type=std_logic lab=inp_b}
 C {lab_pin.sym} 800 30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {nfin=2: as n, each path has one rise and one fall} 740 45 0 0 0.2 0.2 {}
+T {nfin=4: as n, each path has one rise and one fall} 740 45 0 0 0.2 0.2 {}
 C {nfet.sym} 1040 0 0 0 {name=Minn_1n model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=inn_b}
 C {lab_pin.sym} 1020 0 0 1 {name=l18 sig_type=std_logic lab=inn}
@@ -47,24 +47,24 @@ C {lab_pin.sym} 1280 0 0 1 {name=l22 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1320 30 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {nfin=4: as n, each path has one rise and one fall} 1260 45 0 0 0.2 0.2 {}
-C {nfet.sym} 0 200 0 0 {name=Minn_2n model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 0 200 0 0 {name=Minn_2n model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=inn_d}
 C {lab_pin.sym} -20 200 0 1 {name=l26 sig_type=std_logic lab=inn_b}
 C {lab_pin.sym} 20 230 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {nfin=2: delay matches the aperture; wire load small against the gate} -40 245 0 0 0.2 0.2 {}
-C {pfet.sym} 260 200 0 0 {name=Minn_2p model=pmos_lvt l=20n nfin=2}
+T {nfin=4: less delay, to match the 12-fin tail's earlier aperture} -40 245 0 0 0.2 0.2 {}
+C {pfet.sym} 260 200 0 0 {name=Minn_2p model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 280 170 0 0 {name=l29 sig_type=std_logic lab=inn_d}
 C {lab_pin.sym} 240 200 0 1 {name=l30 sig_type=std_logic lab=inn_b}
 C {lab_pin.sym} 280 230 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 200 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {nfin=2: as n, each path has one rise and one fall} 220 245 0 0 0.2 0.2 {}
-C {nfet.sym} 520 200 0 0 {name=Mtail model=nmos_lvt l=20n nfin=8}
+T {nfin=4: as n, each path has one rise and one fall} 220 245 0 0 0.2 0.2 {}
+C {nfet.sym} 520 200 0 0 {name=Mtail model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 540 170 0 0 {name=l33 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 500 200 0 1 {name=l34 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 540 230 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {nfin=8: sets the aperture that the buffers match} 480 245 0 0 0.2 0.2 {}
+T {nfin=12: integrates before the inputs swing past their crossing at ss} 480 245 0 0 0.2 0.2 {}
 C {nfet.sym} 780 200 0 0 {name=Minp model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 800 170 0 0 {name=l37 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 760 200 0 1 {name=l38 sig_type=std_logic lab=inp_d}
@@ -77,18 +77,18 @@ C {lab_pin.sym} 1020 200 0 1 {name=l42 sig_type=std_logic lab=inn_d}
 C {lab_pin.sym} 1060 230 0 0 {name=l43 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1060 200 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {nfin=8: matches Minp} 1000 245 0 0 0.2 0.2 {}
-C {nfet.sym} 1300 200 0 0 {name=Mlatch_np model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 1300 200 0 0 {name=Mlatch_np model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1320 170 0 0 {name=l45 sig_type=std_logic lab=sense_p}
 C {lab_pin.sym} 1280 200 0 1 {name=l46 sig_type=std_logic lab=sense_n}
 C {lab_pin.sym} 1320 230 0 0 {name=l47 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 1320 200 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {nfin=2: regeneration} 1260 245 0 0 0.2 0.2 {}
-C {nfet.sym} 0 400 0 0 {name=Mlatch_nn model=nmos_lvt l=20n nfin=2}
+T {nfin=4: regenerates fully at ss, where 2 fins stalled near 0.3 V} 1260 245 0 0 0.2 0.2 {}
+C {nfet.sym} 0 400 0 0 {name=Mlatch_nn model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=sense_n}
 C {lab_pin.sym} -20 400 0 1 {name=l50 sig_type=std_logic lab=sense_p}
 C {lab_pin.sym} 20 430 0 0 {name=l51 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {nfin=2: matches Mlatch_np} -40 445 0 0 0.2 0.2 {}
+T {nfin=4: matches Mlatch_np} -40 445 0 0 0.2 0.2 {}
 C {pfet.sym} 260 400 0 0 {name=Mlatch_pp model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 280 370 0 0 {name=l53 sig_type=std_logic lab=sense_p}
 C {lab_pin.sym} 240 400 0 1 {name=l54 sig_type=std_logic lab=sense_n}
