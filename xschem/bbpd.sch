@@ -28,7 +28,7 @@ C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=inp_d}
 C {lab_pin.sym} 500 0 0 1 {name=l10 sig_type=std_logic lab=inp_b}
 C {lab_pin.sym} 540 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {nfin=4: less delay, to match the 12-fin tail's earlier aperture} 480 45 0 0 0.2 0.2 {}
+T {nfin=4: at 2, a 1 ps late div reverses at ss} 480 45 0 0 0.2 0.2 {}
 C {pfet.sym} 780 0 0 0 {name=Minp_2p model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=inp_d}
 C {lab_pin.sym} 760 0 0 1 {name=l14 sig_type=std_logic lab=inp_b}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=inn_d}
 C {lab_pin.sym} -20 200 0 1 {name=l26 sig_type=std_logic lab=inn_b}
 C {lab_pin.sym} 20 230 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {nfin=4: less delay, to match the 12-fin tail's earlier aperture} -40 245 0 0 0.2 0.2 {}
+T {nfin=4: at 2, a 1 ps late div reverses at ss} -40 245 0 0 0.2 0.2 {}
 C {pfet.sym} 260 200 0 0 {name=Minn_2p model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 280 170 0 0 {name=l29 sig_type=std_logic lab=inn_d}
 C {lab_pin.sym} 240 200 0 1 {name=l30 sig_type=std_logic lab=inn_b}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 540 170 0 0 {name=l33 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 500 200 0 1 {name=l34 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 540 230 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {nfin=12: integrates before the inputs swing past their crossing at ss} 480 245 0 0 0.2 0.2 {}
+T {nfin=12: at 8, a 1 ps late div reverses at ss} 480 245 0 0 0.2 0.2 {}
 C {nfet.sym} 780 200 0 0 {name=Minp model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 800 170 0 0 {name=l37 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 760 200 0 1 {name=l38 sig_type=std_logic lab=inp_d}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 1320 170 0 0 {name=l45 sig_type=std_logic lab=sense_p}
 C {lab_pin.sym} 1280 200 0 1 {name=l46 sig_type=std_logic lab=sense_n}
 C {lab_pin.sym} 1320 230 0 0 {name=l47 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 1320 200 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {nfin=4: regenerates fully at ss, where 2 fins stalled near 0.3 V} 1260 245 0 0 0.2 0.2 {}
+T {nfin=4: resolves in 58 ps at tt, 208 ps at 2 fins} 1260 245 0 0 0.2 0.2 {}
 C {nfet.sym} 0 400 0 0 {name=Mlatch_nn model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=sense_n}
 C {lab_pin.sym} -20 400 0 1 {name=l50 sig_type=std_logic lab=sense_p}
@@ -212,7 +212,9 @@ C {lab_pin.sym} 520 1230 0 0 {name=l132 sig_type=std_logic lab=vss}
 C {cap.sym} 780 1200 0 0 {name=C13 value=\{cwire\}}
 C {lab_pin.sym} 780 1170 0 0 {name=l133 sig_type=std_logic lab=late_stack}
 C {lab_pin.sym} 780 1230 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {the sense nodes nearly alike, and the last decision biases the next one by under 0.2 ps.} -300 -120 0 0 0.3 0.3 {}
-T {The NAND gates take the sense nodes on their rail-side devices and are small: their state then loads} -300 -160 0 0 0.3 0.3 {}
-T {so the decision flips within half a picosecond of the clock edge at every corner.} -300 -200 0 0 0.3 0.3 {}
-T {The input buffers delay div and divb by about the time from the clock edge to the sampling instant,} -300 -240 0 0 0.3 0.3 {}
+T {The input buffers delay div and divb by about the time from the clock edge to the sampling instant,} -300 -320 0 0 0.3 0.3 {}
+T {so the decision flips within 0.65 ps of the clock edge at every corner (0.82 ps with wire loads doubled).} -300 -280 0 0 0.3 0.3 {}
+T {The NAND gates take the sense nodes on their rail-side devices and are small: their state then loads} -300 -240 0 0 0.3 0.3 {}
+T {the sense nodes nearly alike, and the last decision biases the next one by under 0.2 ps.} -300 -200 0 0 0.3 0.3 {}
+T {At ss a decision near the flip can still reverse. Once div and divb pass their crossing, the low side's input device} -300 -160 0 0 0.3 0.3 {}
+T {turns off and leakage lifts its sense node. A 1 ps late div turns 3.0 ns after the edge, after the logic samples at 2 ns.} -300 -120 0 0 0.3 0.3 {}
