@@ -138,15 +138,15 @@ Performance
      - 47.6 to 54.8 %
      - divider bench, transistors
    * - Detector resolve time
-     - 67.0 ps
-     - 59.0 ps
-     - 40.6 ps
-     - bbpd bench, transistors
+     - 57.9 ps
+     - 76.1 ps
+     - 36.6 ps
+     - bbpd bench, transistors, revision 4d8df05
    * - Detector offset, untrimmed, 32 seeds
-     - σ 0.24 ps, worst 0.82 ps
+     - σ 0.22 ps, worst 1.09 ps
      -
      -
-     - pd_offset bench, transistors
+     - pd_offset bench, transistors, revision 4d8df05
    * - Clock root rise and fall, 30 fF
      - 14.9 / 14.4 ps
      - 25.4 / 22.9 ps
@@ -179,7 +179,10 @@ Performance
      - model bench, model
 
 The figures above come from one ``.ci/run`` on a clean clone of revision ece727b (the fine gain from the loop
-bench of that run too).
+bench of that run too), except the detector rows. Those come from one ``signoff sim`` a corner at revision
+4d8df05, after the detector's input buffers, latch and tail were resized. At that revision the model bench at ss
+relocks in 444 ns (17 to 18) and starts cold in 1516 ns, and the loop bench at ss locks in 288 ns with a DJ of
+1.245 ps and an agreement of 0.0 %. The loop and model benches at tt and ff were not rerun.
 
 The settling run replaces the DCO and divider by behavioural stand-ins fitted at the corner (local fine gain over
 ±16 codes, a code-to-frequency lag, the start residual that the transistor runs measured, and the transistor
@@ -237,9 +240,9 @@ Doubled wire loads
 Nothing analog is drawn on ASAP7, so every block bench and the model also run with the wire load on each local
 net doubled (0.3 fF), at the corner where the margin is worst. The figures are from the transistor schematics
 and the model fitted to them, CI run of revision ece727b, except the rows marked "run once", which come from
-single bench runs at revision 1fa5404 with these circuits. With doubled wire loads the model relocks in
-424 ns (20 to 19) at ss (one ``signoff sim`` of the model bench at revision 4861e47, outside CI, since the doubled-wire
-rows are typical-corner only).
+single bench runs at revision 1fa5404 with these circuits, and the detector rows, which come from single bench
+runs at revision 4d8df05. With doubled wire loads the model relocks in 464 ns (20 to 19) at ss (one ``signoff
+sim`` of the model bench at revision 4d8df05, outside CI, since the doubled-wire rows are typical-corner only).
 
 .. list-table::
    :header-rows: 1
@@ -301,23 +304,23 @@ rows are typical-corner only).
      - ≤ 60 %
    * - Detector sign errors
      - ss
-     - 1 (pending)
-     - 1 at ss, run once; 0 at tt
+     - 0
+     - 0 at ss and tt
      - 0
    * - Detector resolve time
-     - tt
-     - 66.95 ps
-     - 89.51 ps
+     - ss
+     - 76.14 ps
+     - 92.86 ps
      - ≤ 500 ps
    * - Front-end power
      - ff
-     - 1.288 µW
-     - 1.565 µW
+     - 1.488 µW
+     - 1.765 µW
      - ≤ 100 µW
    * - Detector offset, no mismatch
      - tt
-     - -0.41 ps
-     - -0.33 ps
+     - 0.49 ps
+     - 0.43 ps
      -
    * - Clock root rise and fall
      - ss
@@ -373,7 +376,7 @@ default generator, seeds 1 to 32) and bisects the lead at which the decision fli
 so we assume a Pelgrom coefficient of 1.2 mV·µm and scale it to the gate of one fin: the effective width 2·h_fin +
 t_fin is 70 nm in the kit's model cards, which gives σ = 1.2 mV·µm / √(0.070 µm × 0.020 µm) ≈ 32 mV for one fin. A
 device of n fins has n times the area, so σ = 32 mV / √n (11 mV for the 8-fin input pair). Untrimmed, the offset is
-σ 0.24 ps with a worst seed of 0.82 ps at tt.
+σ 0.22 ps with a worst seed of 1.09 ps at tt (pd_offset bench, revision 4d8df05).
 
 Calibration sequence
 --------------------

@@ -459,7 +459,8 @@ Decision reversal at ss
    with nominal and doubled wire loads, with an offset of 0.66 ps at tt and a mismatch sigma of 0.22 ps (worst
    seed 1.09 ps). In the whole CI run of that revision (edbf902) the divider bench, which carries the detector as
    its load, collapsed at its start at ff, the ss settling run did not settle after its second step before the
-   last window, and the model's relock at ss reached 500 ns, so the detector keeps its earlier sizes for now.
+   last window, and the model's relock at ss reached 500 ns, so the detector kept its earlier sizes. The runs of
+   edbf902 are not kept.
 
 Fourth attempt at the reversal
    Budget, written before the first run: the third attempt's sizes (second buffer stages at 4 fins, latch NMOS at
@@ -470,6 +471,116 @@ Fourth attempt at the reversal
    first buffer stages keep 4 fins, so every divider row stays as it is. In the loop bench at ss the settled
    phase moves by about the offset change (near 1 ps), lock stays under 320 ns, the low-gear DJ under 2 ps, and
    the model agreement under 10 %.
+
+   Result: the detector now has these sizes, and every budget above is met. Two figures outside the budget moved:
+   the loop's second step settled more slowly and the model's relock at ss grew (notes below). The figures come
+   from one ``signoff sim`` a bench and corner at revision 4d8df05 (schematic) and are set against the CI run of
+   ece727b (the former sizes). The doubled-wire sign and resolve rows now run at ss too, where the reversal comes
+   soonest (note below); their former figures there come from one run at 9292928, whose detector is that of
+   ece727b.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Bench
+        - ece727b, tt / ss / ff
+        - 4d8df05, tt / ss / ff
+      * - Sign errors
+        - bbpd
+        - 0 / 1 / 0
+        - 0 / 0 / 0
+      * - Sign errors, loads doubled
+        - bbpd
+        - 0 / 1 / 0
+        - 0 / 0 / 0
+      * - Resolve time, worst lead
+        - bbpd
+        - 66.95 / 58.97 / 40.60 ps
+        - 57.89 / 76.14 / 36.57 ps
+      * - Resolve time, loads doubled
+        - bbpd
+        - 89.51 / 76.44 / 52.99 ps
+        - 71.60 / 92.86 / 55.30 ps
+      * - Front-end power
+        - bbpd
+        - 1.075 / 0.999 / 1.288 µW
+        - 1.235 / 1.147 / 1.488 µW
+      * - Front-end power, loads doubled
+        - bbpd
+        - 1.325 / 1.227 / 1.565 µW
+        - 1.487 / 1.376 / 1.765 µW
+      * - Stimulus error
+        - bbpd
+        - 0.022 / 0.021 / 0.025 ps
+        - 0.039 / 0.034 / 0.042 ps
+      * - Offset, no mismatch
+        - bbpd_offset
+        - -0.41 / -1.72 / not run ps
+        - 0.49 / -0.63 / 0.63 ps
+      * - Offset, loads doubled
+        - bbpd_offset
+        - -0.33 / not run / not run ps
+        - 0.43 / -0.82 / 0.70 ps
+      * - Offset σ and worst of 32 seeds
+        - pd_offset
+        - 0.244 and 0.820 ps (tt)
+        - 0.222 and 1.094 ps (tt)
+
+   The former sizes' offset at ss comes from the bbpd_offset deck of this run with the former netlist (scratch,
+   outside signoff). The detector's own power at tt went from 0.716 to 0.848 µW. The divider bench ran through all
+   14 runs at ff and at ss, each with nominal and doubled wire loads, with the former run's number of time points
+   (57811 against 57809 at ff) and the same highest saved voltage (0.835 V at N = 27). Every divider row and figure
+   matches the CI run: 0 errors and 0 sync errors over 16 periods, duty 47.59 to 54.81 % (ff), 47.76 to 54.93 %
+   (ss) and 47.91 to 54.99 % (ss, doubled), skew 2.85, 5.53 and 8.00 ps against 2.84, 5.50 and 7.98 ps. At ff with
+   loads doubled, which has no row, the duty is 47.66 to 54.85 %. The loop bench at ss met every row: lock
+   288.09 ns as before, no drop, DJ 1.245 ps (1.269), 1.7696 mW (1.7693), correction 2.576 ps at a ratio of 1.300
+   (1.302), agreement 0.0 % (5.9 %), with the settled phase at 1.33 ps against 2.67 ps. The model bench at ss
+   relocks in 444 ns against 380 ns (note below) and starts cold in 1516 ns (1524). Not rerun at this revision: the
+   loop and model benches at tt and ff, and every other bench.
+
+Reversal delayed, not removed
+   At ss the fourth attempt's decision still reverses, only later. Scratch copies of the bbpd deck with the
+   detector clock and div held high to 12 ns show where early and late cross. A 1 ps late div latches "late" 54 ps
+   after the edge and turns "early" 3.0 ns after it (2.3 ns with wire loads doubled), against 0.36 ns with the
+   former sizes. The logic samples at 2 ns, so the sign row holds by 1 ns, and by 0.3 ns with loads doubled. Nearer
+   the flip the reversal comes sooner (1.36 ns at -0.5 ps, 1.94 ns at -0.7 ps, 5.2 ns at -1.5 ps), so the flip that
+   the offset bisection finds at ss (-0.63 ps) is where the reversal meets the bench's judging instant, 0.1 ns
+   before the logic samples. At tt and ff a 1 ps late div, and at ss a 1 ps early one, do not reverse within
+   7.8 ns. The cause is the full-swing input. Once div and divb pass their crossing, the input device on the side
+   that fell first turns off, its sense node floats at 0.21 V (0.29 V before), and leakage at 125 °C lifts it until
+   the cross-coupled pair flips. Each size is needed with the other two: with the second buffer stages at 2 fins
+   the decision turns at 0.55 ns, and with the tail at 8 fins at 0.71 ns, both before the logic samples. With the
+   latch NMOS at 2 fins it turns only at 5.2 ns, but the worst resolve time becomes 208 ps at tt (58 ps at 4 fins),
+   so the latch keeps 4 fins. A hold on the low side after the decision (for example a keeper from the sense node
+   that fell, enabled while the clock is high) would remove the float. It is not built, and the margin is listed in
+   ``signoff/pending`` (bbpd_reversal).
+
+Model relock at ss after the detector change
+   The model bench at ss relocks in 444 ns (17 to 18) against 380 ns in the CI run of ece727b, and in 464 ns (20 to
+   19) with wire loads doubled. The fitted DCO, divider and resolve time barely moved; the detector's offset in the
+   fit moved from -1.5 to -0.5 ps, because the fit bisects ±4 ps in three halvings and the flip moved from -1.72 to
+   -0.63 ps. Scratch runs of the relock cases on this run's fit with only the offset changed give a worst relock of
+   380 ns at -2.5, -2.0, -1.5, -0.75, -0.625 and -0.25 ps, 396 ns at -1.0, 0 and +0.5 ps, and 444 ns only at
+   -0.5 ps, while the resolve time (61 against 78 ps) changes nothing. At -0.5 ps the 17 to 18 step resumes
+   0.8 fine steps from the code it locks at, against 0.6, and the descent takes 16 cycles more (see "Relock against
+   the 52-cycle budget"). So the longer relock is that known sensitivity to the residual, reached through the fit's
+   coarse offset, and not a slower detector. The row holds at 444 ns with 11 % to spare, and 7 % with loads
+   doubled. The committed fits in ``tests/cases`` still carry the former detector (-1.5 ps and 78 ps at ss), so the
+   logic bench and the loop bench's agreement run use them until the fits are regenerated.
+
+Second step in low gear
+   In the loop bench's settling run at ss the first step settled in 128 ns (136 before), but the second step took
+   220 ns against 100 ns, and the loop re-entered the ±2 ps band at 542 ns, 152 ns before the last window (694 to
+   818 ns) that the settling check judges. The phase errors and gears show why. The loop moved to low gear at
+   314 ns, two cycles before the second step, where the former run was still in the gear above. In low gear the
+   -18.8 ps error shrank by about 0.3 ps a cycle, and the logic shifted up after 11 cycles. The gear above then
+   overshot to +4.4 ps and came back slowly. The cycle of the down-shift depends on the decisions of the limit
+   cycle, and those moved with the detector. The front end flips at -0.63 ps at ss as the logic samples it
+   (-1.72 ps before), and the settled phase moved from 2.67 to 1.33 ps. A second step that meets low gear is the
+   slowest case this run shows, and it may be how the third attempt's run missed the last window. On a 120 ns slice
+   of the settling deck, run one after the other with both netlists, the CPU time is the same (50.1 against
+   51.6 s), so the whole runs' 506 against 302 s come from the load on the machine.
 
 Divider
 -------

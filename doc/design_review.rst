@@ -408,8 +408,11 @@ reviewers' own decks and model cases, and a last reader went through the revised
      - A div 1 ps late first latches late and turns early about 0.6 ns after the edge at ss, because the sense
        amplifier still integrates as its inputs cross.
      - Major
-     - The third attempt (12-fin tail, 4-fin latch NMOS, second buffer stages) is taken up again.
-     - Not built yet: row bbpd_sign at ss (pending under bbpd_sign).
+     - The third attempt's sizes (12-fin tail, 4-fin latch NMOS, second buffer stages at 4 fins).
+     - Row bbpd_sign: 0 errors at tt, ss and ff with nominal and doubled wire loads (bbpd bench, revision 4d8df05,
+       one run a corner), with the divider bench at ff and ss and the loop and model benches at ss rerun (design
+       notes, fourth attempt at the reversal). The decision still reverses at ss, 3.0 ns after the edge (2.3 ns
+       with loads doubled), so it holds only by the time before the logic samples (pending under bbpd_reversal).
    * - V13
      - A clean-clone CI run took 265 core-minutes on a quiet 8-core machine and 414 on a loaded one, beyond what a
        2-core machine finishes in CI's 120 minutes.

@@ -57,10 +57,10 @@ corner, logic RTL in Icarus). Rows not met or not built are listed in `signoff/p
 | Relock, worst of the 24 one-ratio steps | ≤ 500 ns (stretch 250 ns) | 376 ns tt (21→22), 380 ns ss (17→18), 388 ns ff (16→17); the stretch limit is missed (pending) | model bench, model, every corner |
 | Cold start with band search, worst of 13 ratios | ≤ 2000 ns | 1520 ns tt (N = 23), 1524 ns ss (N = 18), 1420 ns ff (N = 23) | model bench, model, every corner |
 | Random jitter 1 to 125 MHz, low-gear bandwidth | ≤ 5 ps, ≤ 25 MHz | no figure: the model loses lock under the DCO's estimated noise (-58.0 dBc/Hz at 1 MHz at tt, from the bias generator; four attempts, pending) | model bench, noise budget from `.noise` and the impulse sensitivity, estimate |
-| Detector sign at ±1, ±5 and ±100 ps | 0 errors | 0 at tt and ff; 1 at ss, where a div 1 ps late ends as early (pending) | bbpd bench, transistors, judged where the logic samples |
+| Detector sign at ±1, ±5 and ±100 ps | 0 errors | 0 at every corner, with nominal and doubled wire loads; at ss a div 1 ps late still turns early 3.0 ns after the edge, 1 ns after the logic samples (pending) | bbpd bench at revision 4d8df05, transistors, judged where the logic samples |
 | Logic bench cases, failures | ≥ 6, 0 | 60 cases, 0 failures | logic bench, model at the committed tt, ss and ff fits |
 | Logic outputs unknown after reset, bits checked | 0, ≥ 32 | 0 of 73 | reset test, Icarus |
-| Detector offset, 32 mismatch seeds (stretch) | | σ 0.24 ps, worst 0.82 ps (tt) | pd_offset bench, transistors |
+| Detector offset, 32 mismatch seeds (stretch) | | σ 0.22 ps, worst 1.09 ps (tt) | pd_offset bench at revision 4d8df05, transistors |
 | Bring-up code, flow | see specification | not built | pending |
 
 The bench figures come from one `.ci/run` on a clean clone of revision ece727b with an empty HOME, which ended
@@ -69,7 +69,11 @@ SIGNOFF OPEN (235 core-minutes, 36 minutes on 8 cores, over the 180 that CI allo
 `make loop` at revision 37beb6c, with the logic of that revision: the lock windows, the gains scaled with KCAL and
 the ratio-change rules came later and the whole loop has not been run on transistors with them. Its last 32
 cycles include gear 4 after the second step, so it gives no DJ figure. With wire loads doubled the model relocks
-in 396 ns at tt (17→18, same CI run) and in 424 ns (20→19) at ss (run once outside CI, see the datasheet).
+in 396 ns at tt (17→18, same CI run) and in 464 ns (20→19) at ss (run once outside CI at revision 4d8df05, see the
+datasheet). The detector was resized after that CI run. Its rows come from the bbpd, bbpd_offset and pd_offset
+benches at revision 4d8df05, where the divider bench at ff and ss met every row as before, the loop bench at ss
+met every row (lock 288 ns, DJ 1.245 ps, agreement 0.0 %) and the model bench at ss relocked in 444 ns against
+380 ns (design notes, fourth attempt at the reversal). The loop and model benches at tt and ff were not rerun.
 `doc/figures/dco_tuning.png` holds the DCO tuning curves, `doc/figures/lock_transient.png` the phase error, gear
 and lock of that whole-loop run, and `doc/figures/phase_noise.png` the DCO's estimated phase noise by source.
 The datasheet (`doc/datasheet.rst`) adds the doubled-wire table, the crossings and the noise budget.
