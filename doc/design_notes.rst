@@ -554,8 +554,8 @@ Reversal delayed, not removed
    latch NMOS at 2 fins it turns only at 5.2 ns, but the worst resolve time becomes 208 ps at tt (58 ps at 4 fins),
    so the latch keeps 4 fins. A hold on each side removes the float in a scratch copy: an inverter from the sense
    node drives a 1-fin NMOS from that side's drain node to the tail, so the side that fell stays tied to the tail
-   while the clock is high, and both holds are off as each decision starts from the precharge. With these 6 devices no
-   decision reversed within 7.8 ns at ss (1 ps late with nominal and doubled loads, 0.5 ps late), the bbpd deck
+   while the clock is high, and both holds are off as each decision starts from the precharge. With these 6 devices
+   no decision reversed within 7.8 ns at ss (1 ps late with nominal and doubled loads, 0.5 ps late), the bbpd deck
    gave no sign error at tt, ss, ff and ss doubled, the worst resolve times were 46.8, 64.7 and 33.7 ps (tt, ss,
    ff), the offset 0.55 ps at tt and 0.41 ps at ss, and the front end drew 2 to 3 % more. It is not built, because
    it adds 6 devices to a loop deck already over its budget and the divider, loop and model benches have not run
