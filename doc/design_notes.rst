@@ -729,6 +729,70 @@ Swallow bench driver
    judges, fell by 1.6 to 2.4 % (swallow bench, ff, revision 9a710dd against 14577f9). The run has 28 % fewer
    time points.
 
+Defined start and a coarser step (not taken)
+   We tried to cut the divider bench's CPU (about 9 minutes a corner in the CI run of ece727b, aiming for 6) by
+   starting it from a defined state, so that no latch resolves from power-up, and then stepping coarser. The deck
+   held every latch and flop of the prescaler and the counter with ``.ic`` for an operating point in place of
+   ``uic`` and the supply ramp: ring_a and both halves low, the toggle flop at 0 with sel low, the counter cleared
+   by sync, the clock low, and the clock path, the code and sync drivers and the detector's output latch at their
+   levels. At ff -40 °C the operating point of 6 of the 14 runs still failed: the first Newton attempt ran off, and
+   gmin stepping and source stepping failed after it. With that attempt skipped (``.option noopiter``) every start
+   converged at every corner, and no node moved by more than 0.7 mV in the 95 ps before the first clock edge. At the
+   CI step the start gives the CI run's trajectory at tt (N = 16, 28 and the count window within 6e-5 cycles,
+   3e-5 ps and 2e-5 points). The prescaler then runs in the CI run's pout phase at tt and at ss with both wire
+   loads. At ff the CI run's power-up had put the prescaler one input cycle earlier, so every ff release meets its
+   pout edges one cycle later and sync_offset_cycles moves by +1 or -3 whole cycles.
+
+   The ff collapse of the note "Divider bench time step at ff -40 °C" is not a power-up effect. From the defined
+   start, 1/50.3 of the cycle still stopped the ff runs of N = 16, 17 and 22 on a collapsed step at clk_src, at
+   7.59, 0.354 and 0.120 ns, in normal operation (N = 22 at its first clock edge, N = 17 at 354 ps as it did from
+   the power-up). To see near misses we compiled a copy of the kit's BSIM-CMG source with OpenVAF so that it prints
+   every evaluation with a terminal beyond 1.5 V. A step of 1/50.3 of the cycle but at most 3.32 ps let the ring
+   latches' iterates reach 1.7 V at the first clock edge of N = 24. From the defined start, a step of 2.84 ps
+   (1/50.3 of the cycle at N = 28) at every ratio and the CI step had no such iterate in any of the 14 ff runs; at
+   tt, 1/50.3 and 1/40.3 had none for N = 16, 28 and the count window. With 2.84 ps every count stayed the same at
+   tt, ss, ff and ss with doubled wire loads, mc_delay moved by at most 0.38 ps, skew by 0.12 ps and the duty cycle
+   by 0.008 points, and sync_offset_cycles by at most 0.0064 cycles (0.9 ps) beside the whole cycles at ff. Against
+   a run at 1/150.3 of the cycle (tt, N = 16, 28 and the count window) the CI step puts the first div edge 0.7 to
+   1.5 ps late and 1/50.3 1.6 to 2.7 ps late. Every run here was a copy of the bench at revision c44fbc1 (the deck
+   of ece727b) on the schematic netlists, compared with the CI run of ece727b.
+
+   It was not taken because it saves almost nothing. 2.84 ps is finer than the CI step at N = 16 and 17 and coarser
+   above, so the runs have 16 % fewer time points but only 8 % fewer Newton iterations, and the 14 operating points
+   with gmin stepping add about 5000 iterations. The results of the runs made side by side with the CI deck, on
+   this machine with a load average of 2 to 12 on its 8 cores (user and system time of each ngspice run):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - CI deck
+        - Defined start, 2.84 ps
+      * - tt
+        - 720 s
+        - 724 s
+      * - ss
+        - 586 s
+        - 593 s
+      * - ss, wire loads doubled
+        - 714 s
+        - 737 s
+      * - ff
+        - 788 s, 206773 iterations
+        - 765 s, 194190 iterations
+
+   The tt and ss runs had the first attempt at 1000 iterations (``itl1``) in place of ``noopiter``; that made their
+   operating points cost three times as much (148 s for the 14 at ff). A release moved earlier by whole pout
+   periods keeps its pout phase; with a pout edge still ahead of it that fits one period at N = 23 to 28 and in the
+   count window, 3.8 % of the simulated time, so it was not built.
+
+   The swallow bench took the same start, with the floating nodes of its flops held as well, since pout is high
+   from t = 0. At 4 ps it gave the CI figures at ff (delays within 0.001 ps; the hold drift 0.0037 against 0.0064
+   mV). At 5.72 ps it had 28 % fewer time points and figures within 0.42 ps, but 2265 iterates beyond 1.5 V, up to
+   7.6 V at the counter's pout inverter and late latch; at 8 ps it ran off (386 iterates above 100 V) and failed.
+   The CI swallow deck itself has 210 iterates up to 1.8 V at 4 ps at ff, in the detector's input buffers on div
+   edges, which recover. Both benches keep their decks.
+
 Gates out of the levels
    The swallow counter's gates, the prescaler's clock split and output stage and the top's dummy load became leaf
    cells, so every transistor takes its junction geometry from the device symbols. The counts did not fall: the
@@ -1319,10 +1383,12 @@ to 66.8k (surface 45.3k to 41.6k, bias start-up 15.0k to 11.1k, impulse sensitiv
      - 5.5 min (7.1)
      - 4.6 min (7.8)
      - 4.6 min (8.0)
-   * - divider, 13 ratios and a count window (revision 5d3f7f8; 14577f9 in brackets, loaded to 5 to 8)
-     - 11.2 min (16.8)
-     - 11.8 min (12.3)
-     - 13.5 min (15.7)
+   * - divider, 13 ratios and a count window (revision c44fbc1, the deck of ece727b; the defined start with a
+       2.84 ps step in brackets, run side by side at a load average of 2 to 12, note "Defined start and a coarser
+       step")
+     - 12.0 min (12.1)
+     - 9.8 min (9.9)
+     - 13.1 min (12.8)
    * - swallow (revision 9a710dd; 14577f9 in brackets, loaded to 5 to 8)
      - 3.3 min (7.1)
      - 4.7 min (5.3)
