@@ -141,22 +141,22 @@ Performance
      - 57.9 ps
      - 76.1 ps
      - 36.6 ps
-     - bbpd bench, transistors, revision 4d8df05
+     - bbpd bench, transistors
    * - Detector offset, untrimmed, 32 seeds
      - σ 0.22 ps, worst 1.09 ps
      -
      -
-     - pd_offset bench, transistors, revision 4d8df05
+     - pd_offset bench, transistors
    * - DCO range under mismatch, 16 seeds
      - 2.37 to 6.81 GHz at band 0 fine 0, 6.23 to 15.5 GHz at band 31 fine 1023
      -
      -
-     - dco_mismatch bench at revision 08fbb6b, transistors
+     - dco_mismatch bench, transistors
    * - Fine DAC under mismatch, 16 seeds, vring held
      - worst DNL -27.4 LSB, 169 of 240 thermometer carries not rising
      -
      -
-     - dco_mismatch bench at revision 08fbb6b, transistors
+     - dco_mismatch bench, transistors
    * - Clock root rise and fall, 30 fF
      - 14.9 / 14.4 ps
      - 25.4 / 22.9 ps
@@ -168,9 +168,9 @@ Performance
      - 224 ns
      - loop bench settling run, behavioural
    * - Low-gear DJ at 7.0 GHz, 16-cycle limit cycle, peak-to-peak
-     - 1.10 ps
-     - 1.27 ps
-     - 1.39 ps
+     - 1.19 ps
+     - 1.25 ps
+     - 1.42 ps
      - loop bench, transistors
    * - Power at 7.0 GHz with the 30 fF root, analog blocks only
      - 2.16 mW
@@ -178,21 +178,20 @@ Performance
      - 2.61 mW
      - loop bench, transistors
    * - Cold start, worst of 13 ratios
-     - 1520 ns (N = 23)
-     - 1524 ns (N = 18)
-     - 1420 ns (N = 23)
+     - 1436 ns (N = 28)
+     - 1516 ns (N = 16)
+     - 1428 ns (N = 17)
      - model bench, model
    * - Relock, worst of 24 one-ratio steps
-     - 376 ns (21 to 22)
-     - 380 ns (17 to 18)
-     - 388 ns (16 to 17)
+     - 376 ns (19 to 20)
+     - 444 ns (17 to 18)
+     - 432 ns (16 to 17)
      - model bench, model
 
-The figures above come from one ``.ci/run`` on a clean clone of revision ece727b (the fine gain from the loop
-bench of that run too), except the detector rows. Those come from one ``signoff sim`` a corner at revision
-4d8df05, after the detector's input buffers, latch and tail were resized. At that revision the model bench at ss
-relocks in 444 ns (17 to 18) and starts cold in 1516 ns, and the loop bench at ss locks in 288 ns with a DJ of
-1.245 ps and an agreement of 0.0 %. The loop and model benches at tt and ff were not rerun.
+The figures above come from one ``.ci/run`` on a clean clone of revision 44d15b8 (the fine gain from the loop
+bench of that run too), after the detector's input buffers, latch and tail were resized. Against the run of
+ece727b before it the slowest relock moved from 380 to 444 ns at ss (the fitted detector offset, design notes)
+and from 388 to 432 ns at ff (not traced).
 
 The settling run replaces the DCO and divider by behavioural stand-ins fitted at the corner (local fine gain over
 ±16 codes, a code-to-frequency lag, the start residual that the transistor runs measured, and the transistor
@@ -352,15 +351,15 @@ sim`` of the model bench at revision 4d8df05, outside CI, since the doubled-wire
      - correct
      - correct
      -
-   * - Relock, model
+   * - Relock, model (CI run of 44d15b8)
      - tt
      - 376 ns
-     - 396 ns
+     - 420 ns
      - ≤ 500 ns
-   * - Cold start, model
+   * - Cold start, model (CI run of 44d15b8)
      - tt
-     - 1520 ns
-     - 1420 ns
+     - 1436 ns
+     - 1440 ns
      - ≤ 2000 ns
 
 The whole loop on transistors with every wire load doubled (``make loop-2w``, tt, revision 0f43d92, whose circuits

@@ -1453,6 +1453,16 @@ their files (one ngspice process each, so wall time is close to CPU time).
      - about 2
      - 4
 
+A whole ``.ci/run`` on a clean clone of revision 44d15b8 with an empty HOME, which has the load copy, the loop
+bench's band guess, the dco_mismatch bench and the resized detector, took 312 core-minutes (18539 s user, 167 s
+system) and 57 minutes, while runs outside CI kept 10 to 13 processes on the 8 cores; it ended SIGNOFF OPEN with
+no failure off the pending list. Counted as above, the loop bench took 41.7, 40.7 and 50.0 CPU-minutes at tt, ss
+and ff, the model bench 64.6 (15.9, 15.4, 15.1, 18.1), the divider 59.1 and the swallow bench 20.8, the prescaler
+22.8, dco, dco_startup, dco_band_step and dco_fastest 50.8 (ngspice's own count for the dco bench is not used
+here, so this row counts wall time), dco_mismatch 10.3 and the front-end benches 18.0. Every bench took about 1.3
+to 1.8 times its time in the quiet run of ece727b, so this run gives no figure for the cuts; they are the side by
+side figures of their notes. No quiet run of the whole CI was made at 44d15b8.
+
 The second prescaler row comes from ``signoff sim`` at tt, ss and ff at revision 335f8ec against 9292928, one
 corner after the other within an hour on this machine loaded to 5 to 7 of its 8 cores (note "Load copy on
 pout"); its 21 runs are the 19 of CI and the 7.0 GHz runs at ss and ff.

@@ -50,32 +50,31 @@ corner, logic RTL in Icarus). Rows not met or not built are listed in `signoff/p
 | Lock detect from preset codes after a 20 ps step | ≤ 500 ns | 288 ns tt, 288 ns ss, 224 ns ff | loop bench settling run, behavioural |
 | Lock detect, whole loop (20 ps step after 4 cycles, second step after lock) | ≤ 500 ns | 432 ns, no drop through the second step (tt) | `make loop` at revision 37beb6c, transistors, with the logic of that revision |
 | Lock drops after first lock, through a second 20 ps step | 0 | 0 at every corner | loop bench settling run, behavioural |
-| Low-gear DJ at 7.0 GHz, 16-cycle limit cycle | ≤ 10 ps pp | 1.10 ps tt, 1.27 ps ss, 1.39 ps ff | loop bench, transistors |
+| Low-gear DJ at 7.0 GHz, 16-cycle limit cycle | ≤ 10 ps pp | 1.19 ps tt, 1.25 ps ss, 1.42 ps ff | loop bench, transistors |
 | Power at 7.0 GHz with the 30 fF root, analog blocks only | ≤ 12 mW | 2.16 mW | loop bench, transistors, tt |
-| Model against transistors, settling after a 20 ps step | ≤ 20 % | 4.0 % tt, 5.9 % ss, 0.0 % ff (both settle in 72 ns) | loop bench: model at the committed corner fit against the settling run |
-| Count, sign and correction in ten cycles | 0 errors | 0 at every corner, correction 1.07, 1.30 and 0.96 of the predicted phase (tt, ss, ff) | loop bench, two ten-cycle runs aimed ±15 ps, transistors |
-| Relock, worst of the 24 one-ratio steps | ≤ 500 ns (stretch 250 ns) | 376 ns tt (21→22), 380 ns ss (17→18), 388 ns ff (16→17); the stretch limit is missed (pending) | model bench, model, every corner |
-| Cold start with band search, worst of 13 ratios | ≤ 2000 ns | 1520 ns tt (N = 23), 1524 ns ss (N = 18), 1420 ns ff (N = 23) | model bench, model, every corner |
+| Model against transistors, settling after a 20 ps step | ≤ 20 % | 0.0 % tt, 0.0 % ss, 5.9 % ff | loop bench: model at the committed corner fit against the settling run |
+| Count, sign and correction in ten cycles | 0 errors | 0 at every corner, correction 1.04, 1.30 and 0.99 of the predicted phase (tt, ss, ff) | loop bench, two ten-cycle runs aimed ±15 ps, transistors |
+| Relock, worst of the 24 one-ratio steps | ≤ 500 ns (stretch 250 ns) | 376 ns tt (19→20), 444 ns ss (17→18), 432 ns ff (16→17); the stretch limit is missed (pending) | model bench, model, every corner |
+| Cold start with band search, worst of 13 ratios | ≤ 2000 ns | 1436 ns tt (N = 28), 1516 ns ss (N = 16), 1428 ns ff (N = 17) | model bench, model, every corner |
 | Random jitter 1 to 125 MHz, low-gear bandwidth | ≤ 5 ps, ≤ 25 MHz | no figure: the model loses lock under the DCO's estimated noise (-58.0 dBc/Hz at 1 MHz at tt, from the bias generator; four attempts, pending) | model bench, noise budget from `.noise` and the impulse sensitivity, estimate |
-| Detector sign at ±1, ±5 and ±100 ps | 0 errors | 0 at every corner, with nominal and doubled wire loads; at ss a div 1 ps late still turns early 3.0 ns after the edge, 1 ns after the logic samples (pending) | bbpd bench at revision 4d8df05, transistors, judged where the logic samples |
+| Detector sign at ±1, ±5 and ±100 ps | 0 errors | 0 at every corner, with nominal and doubled wire loads; at ss a div 1 ps late still turns early 3.0 ns after the edge, 1 ns after the logic samples (pending) | bbpd bench, transistors, judged where the logic samples |
 | Logic bench cases, failures | ≥ 6, 0 | 60 cases, 0 failures | logic bench, model at the committed tt, ss and ff fits |
 | Logic outputs unknown after reset, bits checked | 0, ≥ 32 | 0 of 73 | reset test, Icarus |
-| Detector offset, 32 mismatch seeds (stretch) | | σ 0.22 ps, worst 1.09 ps (tt) | pd_offset bench at revision 4d8df05, transistors |
-| DCO range under mismatch, 16 seeds | band 0 fine 0 ≤ 4.0 GHz, band 31 fine 1023 ≥ 7.0 GHz at every seed | 2.37 to 6.81 GHz and 6.23 to 15.5 GHz (tt); missed (pending) | dco_mismatch bench at revision 08fbb6b, outside CI, transistors |
-| Fine DAC carries under mismatch, 16 seeds | monotonic, DNL ≥ -0.5 LSB | 713 carry codes not rising, DNL -27.4 LSB (tt); missed (pending) | dco_mismatch bench at revision 08fbb6b, outside CI, DC into a held vring, transistors |
+| Detector offset, 32 mismatch seeds (stretch) | | σ 0.22 ps, worst 1.09 ps (tt) | pd_offset bench, transistors |
+| DCO range under mismatch, 16 seeds | band 0 fine 0 ≤ 4.0 GHz, band 31 fine 1023 ≥ 7.0 GHz at every seed | 2.37 to 6.81 GHz and 6.23 to 15.5 GHz (tt); missed (pending) | dco_mismatch bench, transistors |
+| Fine DAC carries under mismatch, 16 seeds | monotonic, DNL ≥ -0.5 LSB | 713 carry codes not rising, DNL -27.4 LSB (tt); missed (pending) | dco_mismatch bench, DC into a held vring, transistors |
 | Bring-up code, flow | see specification | not built | pending |
 
-The bench figures come from one `.ci/run` on a clean clone of revision ece727b with an empty HOME, which ended
-SIGNOFF OPEN (235 core-minutes, 36 minutes on 8 cores, over the 180 that CI allows; see `ci_cpu` in
-`signoff/pending`). The power leaves out the logic, which is not synthesised yet. The whole-loop figure comes from
-`make loop` at revision 37beb6c, with the logic of that revision: the lock windows, the gains scaled with KCAL and
-the ratio-change rules came later and the whole loop has not been run on transistors with them. Its last 32
-cycles include gear 4 after the second step, so it gives no DJ figure. With wire loads doubled the model relocks
-in 396 ns at tt (17→18, same CI run) and in 464 ns (20→19) at ss (run once outside CI at revision 4d8df05, see the
-datasheet). The detector was resized after that CI run. Its rows come from the bbpd, bbpd_offset and pd_offset
-benches at revision 4d8df05, where the divider bench at ff and ss met every row as before, the loop bench at ss
-met every row (lock 288 ns, DJ 1.245 ps, agreement 0.0 %) and the model bench at ss relocked in 444 ns against
-380 ns (design notes, fourth attempt at the reversal). The loop and model benches at tt and ff were not rerun.
+The bench figures come from one `.ci/run` on a clean clone of revision 44d15b8 with an empty HOME, which ended
+SIGNOFF OPEN (312 core-minutes and 57 minutes on 8 cores while other runs loaded the machine, over the 180 that CI
+allows; see `ci_cpu` in `signoff/pending`). The power leaves out the logic, which is not synthesised yet. The
+whole-loop figure comes from `make loop` at revision 37beb6c, with the logic of that revision: the lock windows,
+the gains scaled with KCAL and the ratio-change rules came later and the whole loop has not been run on
+transistors with them. Its last 32 cycles include gear 4 after the second step, so it gives no DJ figure. With
+wire loads doubled the model relocks in 420 ns at tt (17→18, same CI run) and in 464 ns (20→19) at ss (run once
+outside CI at revision 4d8df05, see the datasheet). Since the detector was resized (fourth attempt at the reversal) the
+slowest relock is 444 ns at ss (380 before) and 432 ns at ff (388 before). At ss a run with only the fitted
+detector offset changed traced it to that offset (design notes); the ff step was not traced.
 `doc/figures/dco_tuning.png` holds the DCO tuning curves, `doc/figures/lock_transient.png` the phase error, gear
 and lock of that whole-loop run, and `doc/figures/phase_noise.png` the DCO's estimated phase noise by source.
 The datasheet (`doc/datasheet.rst`) adds the doubled-wire table, the crossings and the noise budget.
