@@ -423,7 +423,9 @@ reviewers' own decks and model cases, and a last reader went through the revised
      - Major
      - Cheaper benches that check the same rows at the same corners, within 180 core-minutes.
      - A timed ``.ci/run`` on a clean clone (design notes, CPU time of the benches): 235 core-minutes at revision
-       ece727b, still over 180, so it stays pending under ci_cpu.
+       ece727b on a quiet machine and 312 at 44d15b8 on a loaded one, still over 180, so it stays pending under
+       ci_cpu; the prescaler bench's load copy (36 % less) and the loop bench's band guess were measured side by
+       side.
    * - V14
      - Start-up, band search, KCAL, ratio change and band jump shared one 990-line sequencer.
      - Minor
