@@ -428,14 +428,21 @@ If no band brings the target inside the fine range less the 32-step guard band, 
 than 500 cycles, the sequencer stops with STATUS.cal_fail set and never asserts lock.
 
 A RATIO write in lock is a ratio change: the new A and B load at the divider's next reload, and in the same cycle
-the integrator moves by ΔN·16384/KCAL fine steps. A move that would leave the guard band jumps to the band and
-fine code predicted from the stored counts, with the A and B of the N it was planned for; a write that arrives
-during the jump waits for the landing and then starts from tracking. A write during acquisition starts a new
-ratio change at once, and lock stays low until the latest N has settled. A write in the one SYNC cycle after a
-drop of lock is a ratio change too. The loop resumes at the lowest gear whose proportional step is at least twice
-the expected residual: in the band, KCAL's share of the move (a whole count of error before KCAL's first
-refinement, an eighth of a count after it); after a jump, the jump's own prediction error. A change that starts
-before the previous one has locked resumes at the higher of its own gear and the present gear. The decision on
+the integrator moves by ΔN times the fine steps per unit of N at the present code. KCAL gives 16384/KCAL fine steps
+per unit of N at the ratio N_ref and code c_ref where it was taken, and a fine step is close to a fixed share of
+its band's centre frequency, so at ratio N and code c the logic uses (16384·N_ref/KCAL + c − c_ref)/N. That is
+the same figure at every code of one band and falls as 1/N across bands. Every single step from lock to lock
+refines KCAL from the integrator's settled change, with N_ref and c_ref in the middle of that step. A move that
+would leave the guard band jumps to the band and fine code predicted from the stored counts, with the A and B of
+the N it was planned for; a write that arrives during the jump waits for the landing and then starts from
+tracking. A write during acquisition starts a new ratio change at once, and lock stays low until the latest N has
+settled. A write in the one SYNC cycle after a drop of lock is a ratio change too. The loop resumes at the lowest
+gear whose proportional step is at least twice the expected residual. Before KCAL's first refinement (and after a
+KCAL write) that is a whole count of KCAL's share of the move. After it the proportional step must cover 1/64 of
+the move in the band where KCAL was refined and 1/32 in any other, which is gear 2 for a one-ratio step, because
+the curvature of the fine curve still leaves up to about 3 % of the move in that band and 4.5 % elsewhere. After
+a jump it is the jump's own prediction error. A change that starts before the previous one has locked resumes at
+the higher of its own gear and the present gear. The decision on
 the old ratio's last divider edge only sees the landing code's pull and is skipped, and during a ratio change
 the gear above low holds until lock. A write while disabled only stores N. A value outside 16 to 28 is
 refused: STATUS.ratio_err is set and N is kept. The lock that STATUS and the lock output show falls in the cycle of

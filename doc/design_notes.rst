@@ -970,8 +970,8 @@ Second lol after a band move
    lock after exactly one lol.
 
 Feed-forward through many ratios
-   KCAL grows with frequency, so the feed-forward was 35 % off away from the calibration ratio. The reciprocal is
-   scaled by N_cal/N. Band spacing from the neighbour's M = 32 count carried ±15 % and landed jumps up to 127 fine
+   KCAL grows with frequency, so the feed-forward was 35 % off away from the calibration ratio. The reciprocal was
+   scaled by N_cal/N (carried by code and ratio since the note "Relock in a walk through the ratios"). Band spacing from the neighbour's M = 32 count carried ±15 % and landed jumps up to 127 fine
    steps off; a period-linear slope to the farthest stored band brought that to about ±30 steps.
 
 Ratio change against the swallow counter's reload
@@ -1022,8 +1022,8 @@ Ratio writes during a change
 
 Resume gear
    The loop resumes at the lowest gear whose K_P is at least twice the expected residual. In the band that is
-   KCAL's share of the move, a whole count before KCAL's first refinement (or after a KCAL write) and an eighth of
-   a count after it. After a jump it is KCAL's share of the net change of the code, which is the move less the
+   KCAL's share of the move, a whole count before KCAL's first refinement (or after a KCAL write), and it was an
+   eighth of a count after it until the note "Relock in a walk through the ratios". After a jump it is KCAL's share of the net change of the code, which is the move less the
    spacings crossed (both scale with KCAL), plus a quarter of a count at M = 64 for each band crossed when the
    spacing comes from the period-linear fit, half a count when it comes from the neighbour's count alone. From a
    fresh calibration the residuals were 0 to 9.5 fine steps in the band and 5 to 43 after a jump (model bench
@@ -1233,6 +1233,80 @@ Relock against the 52-cycle budget
    the logic bench, since the note on the resume gear records two up-shifts from a like rule at ff. A second
    step right after the first (24 to 25, then 25 to 26 through a jump, tt) relocked in 408 ns with one up-shift,
    so KCAL's refinement alone does not bring a jump within the budget.
+
+Relock in a walk through the ratios
+   The model bench ran each one-ratio step right after a cold start at its source ratio, where KCAL has just been
+   counted and refined around the codes that the step uses. A tile that scales its operating point walks its
+   ratio instead. We added two walks to the model bench: a cold start at N = 16 (or 28), then RATIO written one
+   ratio at a time to the far end of the range and back, each write 75 reference cycles after lock detect rises.
+   A step is judged against the relock limit when the fit puts its new frequency inside the guarded fine range of
+   the band held before the write, or when the logic takes it without a jump. With the logic of 5266f4f at the
+   committed fits (model, Icarus) the walk from 16 relocked such steps in up to 624 ns at tt (26 to 27, band 24),
+   372 ns at ss and 1908 ns at ff (19 to 18, two lol and a band search). Over walks from 16 and 28 with writes
+   75, 100, 140, 250 and 600 cycles after lock, 15 steps at tt and 53 at ff took over 500 ns (ss 488 ns at worst),
+   and ff set lol 15 times.
+
+   There were two causes. The reciprocal of KCAL was carried to another N as N_cal/N, with N_cal the ratio at
+   which the refining step ended. Within a band, though, the fine step in Hz is nearly the same at every code, so
+   the fine steps per unit of N stay the same there, while across bands the fine step is a nearly fixed share of
+   the band's centre frequency (12.5 % of it over the fine range at band 0 to 11.6 % at band 31 at tt). Against
+   the fitted surfaces, with one step's slope predicting another step within five bands, N_cal/N missed by up
+   to 11.9, 9.4 and 14.9 % at tt, ss and ff (rms 4.1, 3.6 and 5.1 %), 15 to 50 fine steps on a one-ratio move.
+   A move that landed just inside the guard band could also be taken in the band when its code really lay
+   outside it, which is how ff 19 to 18 lost lock. Second, after a refinement the resume rule took an eighth of a
+   count, about one fine step, so the loop resumed at gear 4 and shifted up four gears. The refinement's window
+   (a quarter of the old reciprocal) also refused every refinement at ss once the walk had left the calibration
+   ratio by four or more, because it compared with the reciprocal at the calibration ratio.
+
+   The reciprocal now keeps the ratio and code it was taken at (the middle of the refining step, the preset code
+   after a count, the lock code at the first lock) and is carried to the present code and N as
+   (recip·N_ref + code − code_ref)/N, which is exact for a band whose fine step is a fixed share of its centre
+   frequency. On the same surfaces that misses by at most 1.3, 2.9 and 1.7 % in the band where KCAL was refined
+   and 2.6, 4.4 and 2.3 % elsewhere (rms 1.0, 1.6 and 0.9 %); the rest is the curvature of the fitted fine curves.
+   A refinement is taken within a quarter of the value predicted at its own step. After a refinement the loop
+   resumes at the gear whose K_P covers 1/64 of the move in the band where KCAL was refined and 1/32 elsewhere,
+   which is gear 2 for a one-ratio step. The walks above now relock every judged step within 380, 428 and 364 ns
+   at tt, ss and ff, with means of 279, 283 and 262 ns, at most one up-shift and no lol. The slowest, ss 18 to 19,
+   is a step that the fit puts in band 10 and the logic takes by a jump to band 12. At the committed fits the
+   cold starts, the reference and frequency steps and the KCAL ±3 cases give the figures of 5266f4f. Of the 24
+   steps after a cold start, whose KCAL is not refined yet, three moved, with landings within 0.2 fine steps of
+   the old ones: ss 16 to 17 from 356 to 292 ns, ff 17 to 16 from 332 to 396 ns (now the slowest at ff) and ff 18
+   to 17 from 300 to 296 ns. The logic bench passes its 60 cases and the unit benches their 88. The carried reciprocal adds a
+   multiplier, and Yosys counts 26652 generic cells against 25697. The two walks add about 5 CPU-s a corner.
+
+   .. list-table:: Attempts (walks from 16 and 28 at the five write delays, committed fits, model; worst judged relock at tt, ss and ff)
+      :header-rows: 1
+
+      * - Change
+        - Worst relock (ns)
+        - Result
+      * - none (5266f4f)
+        - 624, 488, 1908
+        - 15, 0 and 53 steps over 500 ns, up to five up-shifts, 15 lol at ff
+      * - reciprocal carried from the middle of the refining step to the middle of the next, old resume rule
+        - 524, 372, 536 (walk from 16 at 75 cycles only)
+        - dropped, still gear 4 with up to four up-shifts
+      * - reciprocal carried from the middle of the refining step to the present N, with the resume gear below
+        - 384, 372, 428
+        - dropped for the code term, which keeps the feed-forward within a gear's reach in every band
+      * - code term, old resume rule
+        - 416, 520, 360 (walk from 16 at 75 cycles only)
+        - dropped, gear 4 with 15 steps left at ss (28 to 27 after a jump)
+      * - code term, K_P at least 1/32 of the move in the band and 1/16 elsewhere
+        - 448, 428, 412
+        - dropped, means 298, 303 and 296 ns, gear 1 for most steps
+      * - code term, 1/64 in the band and 1/32 elsewhere
+        - 380, 428, 364
+        - kept, means 279, 283 and 262 ns
+      * - code term, 1/32 in every band
+        - 380, 428, 412
+        - dropped
+      * - code term, 1/128 in the band and 1/64 elsewhere
+        - 392, 428, 364
+        - dropped, the same within the walks' spread and less margin against the surfaces' 3 to 4 % misses
+
+   The model bench now runs the walks from 16 and 28 with writes 75 cycles after lock at every corner, and the
+   relock_walk row holds their worst judged step to the same 500 ns.
 
 Real-number model
 -----------------

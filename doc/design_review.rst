@@ -473,3 +473,8 @@ reviewers' own decks and model cases, and a last reader went through the revised
        rail count and the chosen band's search count, taken again at the first lock.
      - Logic-bench case holding every cold start to 400 cycles at every fit; model bench cold start at every
        corner.
+   * - Q6
+     - In a walk of one-ratio steps, in-band steps relocked in up to 624 ns (tt) and 1908 ns (ff).
+     - Major
+     - KCAL carried by code and ratio; resume gear from the refinement's measured error.
+     - Model bench walks, relock_walk row, every corner.

@@ -247,6 +247,69 @@ def relock_worst(results, steps=STEPS):
 
 
 
+def walk_steps(start):
+    """(from, to) of every step of a walk from start to the far end of the range (28 from 16 to 22, else 16)
+    and back, one ratio at a time."""
+    if start not in RATIOS:
+        raise ValueError(f"a walk from N = {start}, outside {RATIOS[0]} to {RATIOS[-1]}")
+    far = RATIOS[-1] if start <= 22 else RATIOS[0]
+    way = 1 if far > start else -1
+    there = list(range(start, far + way, way))
+    path = there + there[-2::-1]
+    return list(zip(path[:-1], path[1:]))
+
+
+def parse_steps(text):
+    """Every "step key=value ..." line of a walk as a dict, in order."""
+    steps = []
+    for line in text.splitlines():
+        if line.startswith("step "):
+            pairs = {}
+            for word in line.split()[1:]:
+                key, sign, value = word.partition("=")
+                if not sign or not key or not value or key in pairs:
+                    raise ValueError(f"garbled step: {line!r}")
+                pairs[key] = value
+            steps.append(pairs)
+    return steps
+
+
+def walk_worst(walks):
+    """(worst relock time in ns, from, to, steps judged) over the walks, a dict of start ratio to its steps in
+    order, each the whole walk. A step is judged when the fit puts its new frequency inside the guarded fine
+    range of the band held before the write (within=1) or when the logic takes it without a band jump
+    (jumped=0); a judged step that never locked or did not hold is a case error."""
+    if not walks:
+        raise ValueError("no walk")
+    worst = None
+    judged = 0
+    for start, steps in sorted(walks.items()):
+        expected = walk_steps(start)
+        found = []
+        for step in steps:
+            try:
+                found.append((int(step["from"]), int(step["to"])))
+            except (KeyError, ValueError) as error:
+                raise ValueError(f"walk from {start}: a step without its ratios ({step})") from error
+        if found != expected:
+            stop = next((k for k, pair in enumerate(expected) if k >= len(found) or found[k] != pair), len(found))
+            raise CaseError(f"walk from {start}: {len(found)} of {len(expected)} steps, the walk stops or strays at "
+                            f"step {stop + 1}")
+        for step, (before, after) in zip(steps, expected):
+            flags = (step.get("within"), step.get("jumped"))
+            if any(flag not in ("0", "1") for flag in flags):
+                raise ValueError(f"walk from {start}: step {before} to {after} without within and jumped flags")
+            if flags == ("0", "1"):
+                continue
+            judged += 1
+            time = _time(step, f"walk from {start}, step {before} to {after}")
+            if worst is None or time > worst[0]:
+                worst = (time, before, after)
+    if worst is None:
+        raise CaseError("no step of the walks lies within a band")
+    return worst + (judged,)
+
+
 def wrong_locks(rows, hold=64, grace=48, limit_ps=1000.0, period_ps=4000.0):
     """(lock assertions, wrong assertions, locks held off frequency) in trace rows of (phase error ps, gear,
     decision, lock). An assertion is a cycle where lock rises (a trace that starts locked counts none there); it is

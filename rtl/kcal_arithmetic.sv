@@ -3,8 +3,9 @@
 // reciprocal (fine steps per unit of N), the fine preset and the band spacing. The
 // first lock is an exact count (16 N at the locked code), so there KCAL is taken again
 // from the lock and the rail count alone, and the spacing follows it; a single step
-// from lock to lock refines the reciprocal from the integrator's settled change.
-// Divisions run one at a time on a shared divider.
+// from lock to lock refines the reciprocal from the integrator's settled change. Each
+// reciprocal keeps the ratio and code it was taken at, from which the ratio change
+// carries it to the present code and N. Divisions run one at a time on a shared divider.
 
 module kcal_arithmetic #(
     parameter int RESET_RATIO = 28,
@@ -15,6 +16,7 @@ module kcal_arithmetic #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic [5:0]  n,
+    input  logic [4:0]  band,
     input  logic [8:0]  count,
     input  logic        measure_take,
     input  logic        top,
@@ -26,6 +28,8 @@ module kcal_arithmetic #(
     input  logic        refine_request,
     input  logic [17:0] refine_dividend_value,
     input  logic [3:0]  refine_divisor_value,
+    input  logic [6:0]  refine_sum_value,
+    input  logic [17:0] refine_code_value,
     input  logic        kcal_write,
     input  logic [15:0] written,
     input  logic [10:0] other_value,
@@ -42,6 +46,7 @@ module kcal_arithmetic #(
     output logic [19:0] recip_here,
     output logic [18:0] spacing_unit,
     output logic        refined,
+    output logic        refined_here,
     output logic        fitted
 );
 
@@ -58,6 +63,7 @@ module kcal_arithmetic #(
     localparam logic [8:0]  KCAL_FLOOR  = KCAL_MIN;
     localparam logic [19:0] RECIP_RESET = (1 << 22) / RESET_KCAL;
     localparam logic [17:0] TOP         = 18'd262143;
+    localparam logic [17:0] MID         = 18'd131072;
     localparam logic signed [26:0] GUARD_LOW  = GUARD * 256;
     localparam logic signed [26:0] GUARD_HIGH = (1024 - GUARD) * 256;
 
@@ -91,6 +97,9 @@ module kcal_arithmetic #(
     logic        recip_stale, recip_stale_next, kcal_stale, kcal_stale_next, refine, refine_next;
     logic [17:0] refine_dividend, refine_dividend_next;
     logic [3:0]  refine_divisor, refine_divisor_next;
+    logic [6:0]  refine_sum, refine_sum_next, recip_sum, recip_sum_next;
+    logic [17:0] refine_code, refine_code_next, recip_code, recip_code_next;
+    logic [4:0]  refine_band, refine_band_next;
     logic        refined_next, fitted_next;
     logic        refit, refit_next, respace, respace_next, fit_pending, fit_pending_next;
     logic [8:0]  measured, measured_next;
@@ -118,7 +127,8 @@ module kcal_arithmetic #(
     logic [31:0] spacing_product;
     logic [17:0] spacing;
     logic [30:0] unit_product;
-    logic [37:0] recip_product;
+    logic signed [26:0] steps_scaled;
+    logic signed [40:0] recip_product;
     logic [9:0]  mid_twice;
     logic [11:0] far_difference;
     logic [22:0] far_dividend;
@@ -149,8 +159,12 @@ module kcal_arithmetic #(
         // Per unit of N (1/16 of a 1/256 step), since the spacing in fine steps grows with f
         unit_product = {13'd0, spacing_register} * {18'd0, inverse(n_cal)};
 
-        // KCAL grows with the frequency, so its reciprocal is taken to the present N
-        recip_product = {18'd0, recip} * {32'd0, n_cal} * {25'd0, inverse(n)};
+        // The fine step is a fixed share of its band's centre frequency, so within a band the fine steps per
+        // unit of N stay the same and across bands they fall as 1/N. With recip taken at ratio recip_sum / 2
+        // and code recip_code, that gives (recip N_ref + code - code_ref) / N at the present code and N.
+        steps_scaled  = $signed({7'd0, recip} * {13'd0, recip_sum}) / 27'sd2
+                        + $signed({9'd0, integrator}) - $signed({9'd0, recip_code});
+        recip_product = steps_scaled * $signed({1'b0, inverse(n)});
 
         // Period-linear slope from the chosen band's mid count (twice, from the rail counts) to
         // the farthest stored band: a spacing of c (c - c_far) / (c_far d) counts a band
@@ -193,6 +207,11 @@ module kcal_arithmetic #(
         refine_next           = refine;
         refine_dividend_next  = refine_dividend;
         refine_divisor_next   = refine_divisor;
+        refine_sum_next       = refine_sum;
+        refine_code_next      = refine_code;
+        recip_sum_next        = recip_sum;
+        recip_code_next       = recip_code;
+        refine_band_next      = refine_band;
         refined_next          = refined;
         fitted_next           = fitted;
         refit_next            = refit;
@@ -222,6 +241,8 @@ module kcal_arithmetic #(
         if (preset_take) begin
             spacing_register_next = spacing;
             n_cal_next            = n;
+            recip_sum_next        = {n, 1'b0};
+            recip_code_next       = preset_value;
             unit_stale_next       = 1'b1;
             spacing_stale_next    = far_distance >= 5'd4;
             fitted_next           = 1'b0;
@@ -230,6 +251,8 @@ module kcal_arithmetic #(
             refine_next          = 1'b1;
             refine_dividend_next = refine_dividend_value;
             refine_divisor_next  = refine_divisor_value;
+            refine_sum_next      = refine_sum_value;
+            refine_code_next     = refine_code_value;
         end
         if (calibration_start) begin
             spacing_stale_next = 1'b0;
@@ -259,12 +282,15 @@ module kcal_arithmetic #(
             case (job)
                 RECIP_FROM_KCAL: if (!divide_overflow) recip_next = divide_quotient;
                 REFINE: begin
-                    // Taken only within a quarter of the old value
-                    if (!divide_overflow && divide_quotient >= recip - {2'd0, recip[19:2]}
-                        && divide_quotient <= recip + {2'd0, recip[19:2]}) begin
+                    // Taken only within a quarter of the value that the last one predicts here
+                    if (!divide_overflow && divide_quotient >= recip_here - {2'd0, recip_here[19:2]}
+                        && divide_quotient <= recip_here + {2'd0, recip_here[19:2]}) begin
                         recip_next      = divide_quotient;
                         kcal_stale_next = 1'b1;
                         n_cal_next      = n;
+                        recip_sum_next  = refine_sum;
+                        recip_code_next = refine_code;
+                        refine_band_next = band;
                         refined_next    = 1'b1;
                     end
                 end
@@ -292,6 +318,8 @@ module kcal_arithmetic #(
                         kcal_stale_next  = 1'b1;
                         fit_pending_next = 1'b1;
                         n_cal_next       = n;
+                        recip_sum_next   = {n, 1'b0};
+                        recip_code_next  = integrator;
                     end
                 end
                 SPACING: begin
@@ -309,6 +337,8 @@ module kcal_arithmetic #(
             kcal_next        = written[8:0] < KCAL_FLOOR ? KCAL_FLOOR : written[8:0];
             recip_stale_next = 1'b1;
             n_cal_next       = n;
+            recip_sum_next   = {n, 1'b0};
+            recip_code_next  = integrator;
             refined_next     = 1'b0;
         end
 
@@ -365,6 +395,11 @@ module kcal_arithmetic #(
             refine           <= 1'b0;
             refine_dividend  <= '0;
             refine_divisor   <= '0;
+            refine_sum       <= {N_RESET, 1'b0};
+            refine_code      <= MID;
+            recip_sum        <= {N_RESET, 1'b0};
+            recip_code       <= MID;
+            refine_band      <= '0;
             refined          <= 1'b0;
             fitted           <= 1'b0;
             refit            <= 1'b0;
@@ -382,13 +417,18 @@ module kcal_arithmetic #(
             spacing_stale    <= spacing_stale_next;
             unit_stale       <= unit_stale_next;
             n_cal            <= n_cal_next;
-            recip_here       <= recip_product[35:16];
+            recip_here       <= recip_product[40] ? '0 : recip_product[39:36] != 4'd0 ? 20'hfffff : recip_product[35:16];
             job              <= job_next;
             recip_stale      <= recip_stale_next;
             kcal_stale       <= kcal_stale_next;
             refine           <= refine_next;
             refine_dividend  <= refine_dividend_next;
             refine_divisor   <= refine_divisor_next;
+            refine_sum       <= refine_sum_next;
+            refine_code      <= refine_code_next;
+            recip_sum        <= recip_sum_next;
+            recip_code       <= recip_code_next;
+            refine_band      <= refine_band_next;
             refined          <= refined_next;
             fitted           <= fitted_next;
             refit            <= refit_next;
@@ -399,6 +439,7 @@ module kcal_arithmetic #(
         end
     end
 
-    assign kcal_ratio = n_cal;
+    assign kcal_ratio   = n_cal;
+    assign refined_here = refined && band == refine_band;
 
 endmodule

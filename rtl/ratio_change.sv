@@ -1,6 +1,7 @@
 // Ratio change in tracking. A RATIO write is queued and taken at the next tracking
-// cycle: the new A and B load with the integrator moved by dN times the reciprocal
-// of KCAL, and the loop resumes at the gear that the expected residual asks for. A
+// cycle: the new A and B load with the integrator moved by dN times the fine steps per
+// unit of N at the present code, and the loop resumes at the gear that the expected
+// residual asks for. A
 // move that would leave the guard band jumps instead, one stored band spacing a
 // cycle until the fine code is back near mid scale, and lands band, fine, A and B
 // of the N it was planned for; a write during the jump waits for the landing.
@@ -33,6 +34,7 @@ module ratio_change #(
     input  logic [19:0] recip_here,
     input  logic [18:0] spacing_unit,
     input  logic        refined,
+    input  logic        refined_here,
     input  logic        fitted,
 
     output logic        request,
@@ -53,7 +55,9 @@ module ratio_change #(
     output logic [3:0]  stage_b,
     output logic        refine_request,
     output logic [17:0] refine_dividend,
-    output logic [3:0]  refine_divisor
+    output logic [3:0]  refine_divisor,
+    output logic [6:0]  refine_sum,
+    output logic [17:0] refine_code
 );
 
     localparam logic [5:0]  N_RESET = RESET_RATIO;
@@ -61,6 +65,11 @@ module ratio_change #(
     localparam logic [17:0] TOP     = 18'd262143;
     localparam logic signed [26:0] GUARD_LOW  = GUARD * 256;
     localparam logic signed [26:0] GUARD_HIGH = (1024 - GUARD) * 256;
+
+    // K_P after a refinement of KCAL, as a power-of-two share of the move: in the band
+    // where it was refined, and in any other band
+    localparam int SHARE_HERE      = 6;
+    localparam int SHARE_ELSEWHERE = 5;
 
     // The lowest gear whose K_P (256, 64, 16, 4, 1 fine steps) is at least twice the residual
     function automatic logic [2:0] gear_for(input logic [15:0] twice);
@@ -125,13 +134,16 @@ module ratio_change #(
 
         // Resume at the gear whose K_P is at least twice the expected residual. In the band
         // that is KCAL's share of the move, a whole count of KCAL before its first refinement
-        // (or after a write of KCAL) and an eighth of one after it. A jump moves the code by the move less the band
+        // (or after a write of KCAL). A refinement leaves about 1 % of the move, up to 3 % in
+        // its own band and 4.5 % in another, so K_P must then cover 1/64 of the move there and
+        // 1/32 elsewhere. A jump moves the code by the move less the band
         // spacings it crosses, both in KCAL's units, so KCAL's share is that of the net
         // change of the code; the error of the stored spacing adds for each band crossed, a
         // quarter of a count at M = 64 from the period-linear fit or half a count from the
         // neighbour's count alone.
         residual_product = {20'd0, move_whole} * {16'd0, recip};
-        twice_residual   = refined ? {4'd0, residual_product[35:24]} : {1'b0, residual_product[35:21]};
+        twice_residual   = refined_here ? move_whole >> SHARE_HERE : refined ? move_whole >> SHARE_ELSEWHERE
+                                        : {1'b0, residual_product[35:21]};
         net_change       = jump_value - $signed({9'd0, origin});
         net_magnitude    = net_change[26] ? -net_change : net_change;
         net_product      = {20'd0, net_magnitude[23:8]} * {16'd0, recip};
@@ -199,6 +211,8 @@ module ratio_change #(
         refine_request  = 1'b0;
         refine_dividend = change_magnitude[17:0];
         refine_divisor  = delta_magnitude[3:0];
+        refine_sum      = {n, 1'b0} - step_delta;
+        refine_code     = 18'($signed({2'b00, origin}) + (integrator_change >>> 1));
 
         // Two divider cycles of a staged ratio change, then the new A and B
         stage_apply = stage != 2'd0;

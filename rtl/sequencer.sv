@@ -179,10 +179,12 @@ module sequencer #(
     logic [17:0] preset_value;
     logic [19:0] recip, recip_here;
     logic [18:0] spacing_unit;
-    logic        refined, fitted;
+    logic        refined, refined_here, fitted;
     logic        refine_request;
     logic [17:0] refine_dividend;
     logic [3:0]  refine_divisor;
+    logic [6:0]  refine_sum;
+    logic [17:0] refine_code;
 
     kcal_arithmetic #(
         .RESET_RATIO (RESET_RATIO),
@@ -193,6 +195,7 @@ module sequencer #(
         .clk,
         .rst_n,
         .n,
+        .band,
         .count,
         .measure_take          (state == KCAL_LOW && result),
         .top                   (count_top),
@@ -204,6 +207,8 @@ module sequencer #(
         .refine_request,
         .refine_dividend_value (refine_dividend),
         .refine_divisor_value  (refine_divisor),
+        .refine_sum_value      (refine_sum),
+        .refine_code_value     (refine_code),
         .kcal_write,
         .written,
         .other_value,
@@ -219,6 +224,7 @@ module sequencer #(
         .recip_here,
         .spacing_unit,
         .refined,
+        .refined_here,
         .fitted
     );
 
@@ -268,6 +274,7 @@ module sequencer #(
         .recip_here,
         .spacing_unit,
         .refined,
+        .refined_here,
         .fitted,
         .request,
         .stage,
@@ -287,7 +294,9 @@ module sequencer #(
         .stage_b,
         .refine_request,
         .refine_dividend,
-        .refine_divisor
+        .refine_divisor,
+        .refine_sum,
+        .refine_code
     );
 
     // Band spacing at the present N

@@ -245,6 +245,73 @@ def test_relock_ignores_kcal_cases_and_needs_every_step():
         model.relock_worst(model.parse_results(relock_text({}).split("result case=relock from=22 to=21")[0])[0])
 
 
+def walk_text(start, times=None, jumps=(), outside=(), held=True):
+    lines = []
+    for before, after in model.walk_steps(start):
+        time = (times or {}).get((before, after), 300.0)
+        within = 0 if (before, after) in outside else 1
+        jumped = 1 if (before, after) in jumps else 0
+        lines.append(f"step from={before} to={after} ns={time} held={int(held)} within={within} jumped={jumped} "
+                     f"band_before=4 band_after=4 resume_gear=2 up_shifts=0 lol=0\n")
+    return "".join(lines) + result("walk", ratio=start, gap=75, steps=24)
+
+
+def test_walk_steps_go_to_the_far_end_and_back():
+    up = model.walk_steps(16)
+    assert len(up) == 24 and up[0] == (16, 17) and up[11] == (27, 28) and up[12] == (28, 27) and up[-1] == (17, 16)
+    down = model.walk_steps(28)
+    assert down[0] == (28, 27) and down[12] == (16, 17) and down[-1] == (27, 28)
+    with pytest.raises(ValueError):
+        model.walk_steps(29)
+
+
+def test_walk_worst_known_answer_in_both_orders():
+    one = {16: model.parse_steps(walk_text(16, {(26, 27): 568.0})),
+           28: model.parse_steps(walk_text(28, {(24, 23): 492.0}))}
+    two = {16: model.parse_steps(walk_text(16, {(26, 27): 492.0})),
+           28: model.parse_steps(walk_text(28, {(24, 23): 568.0}))}
+    assert model.walk_worst(one) == (568.0, 26, 27, 48)
+    assert model.walk_worst(two) == (568.0, 24, 23, 48)
+
+
+def test_walk_judges_steps_within_a_band_and_steps_taken_without_a_jump():
+    # a jump out of the band is not judged; a step that the fit puts outside the band but the logic takes
+    # in the band is
+    text = walk_text(16, {(20, 21): 1900.0, (21, 22): 1800.0, (22, 23): 400.0}, jumps=[(20, 21), (22, 23)],
+                     outside=[(20, 21), (21, 22)])
+    assert model.walk_worst({16: model.parse_steps(text)}) == (1800.0, 21, 22, 23)
+
+
+def test_walk_step_never_locked_or_not_held_is_a_case_error():
+    text = walk_text(16).replace("from=19 to=20 ns=300.0", "from=19 to=20 ns=none")
+    with pytest.raises(model.CaseError, match="19 to 20"):
+        model.walk_worst({16: model.parse_steps(text)})
+    with pytest.raises(model.CaseError, match="did not hold"):
+        model.walk_worst({16: model.parse_steps(walk_text(16, held=False))})
+
+
+def test_walk_that_stops_or_strays_is_a_case_error():
+    lines = walk_text(16).splitlines(keepends=True)
+    with pytest.raises(model.CaseError, match="11 of 24"):
+        model.walk_worst({16: model.parse_steps("".join(lines[:11]))})
+    strayed = walk_text(16).replace("from=23 to=24", "from=23 to=25")
+    with pytest.raises(model.CaseError, match="step 8"):
+        model.walk_worst({16: model.parse_steps(strayed)})
+
+
+@pytest.mark.parametrize("text", [walk_text(16).replace("within=1", "within=", 1),
+                                  walk_text(16).replace(" jumped=0", "", 1),
+                                  walk_text(16).replace("from=16 ", "from=x ", 1)])
+def test_walk_garbled_fails(text):
+    with pytest.raises(ValueError):
+        model.walk_worst({16: model.parse_steps(text)})
+
+
+def test_walk_missing_fails():
+    with pytest.raises(ValueError, match="no walk"):
+        model.walk_worst({})
+
+
 def test_wrong_locks_known_answer():
     rows = [(3.0, 5, 1, 0), (2.0, 5, 1, 1), (-7.5, 5, 0, 1), (900.0, 2, 1, 0), (1.0, 5, 1, 1), (-2.0, 5, 0, 1)]
     assert model.wrong_locks(rows, hold=4, grace=2) == (2, 0, 0)

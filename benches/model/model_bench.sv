@@ -254,11 +254,20 @@ module model_bench;
                 resume_code    = logic_core.integrator / 256.0;
                 resume_pending = 1'b0;
             end
-            if (logic_core.gear_set && (state == 4'd8 || state == 4'd9)) begin
+            if (logic_core.gear_set && (state == 4'd8 || state == 4'd9) && resume_gear < 0) begin
                 resume_gear    = logic_core.gear_set_value;
                 resume_pending = 1'b1;
             end
         end
+    end
+
+    // A band jump during a step of the walk
+    bit  watch_jump = 1'b0, saw_jump = 1'b0;
+
+    always @(posedge clk) begin
+        #2;
+        if (watch_jump && state == 4'd9)
+            saw_jump = 1'b1;
     end
 
     // Unknown outputs once the logic is out of reset: every output port of the logic
@@ -602,6 +611,65 @@ module model_bench;
                                    "resume_gear=%0d residual_steps=%0.1f kcal=%0.2f kcal_band=%0d kcal_fine=%0d"},
                                   ratio, to, kcal_offset, number(elapsed), held, up_shifts, lol_count, band_moves,
                                   resume_gear, resume_residual, kcal_used, kcal_band, kcal_fine));
+            return;
+        end
+
+        // A walk through the ratios, one step at a time, each RATIO write +gap cycles after lock rises: from
+        // the start to the far end of the range (28 from 16 to 22, else 16) and back. One "step" line for
+        // each step; a step is within a band when the fit puts its new frequency inside the guarded fine
+        // range of the band held before the write.
+        if (name == "walk") begin
+            int  gap, steps, far, span, previous, next, band_before, fine_before, searches_before, refined_before;
+            real target_hz, integrator_before;
+            bit  in_band;
+            if (!$value$plusargs("gap=%d", gap))
+                gap = 75;
+            far   = ratio <= 22 ? 28 : 16;
+            span  = far > ratio ? far - ratio : ratio - far;
+            steps = 0;
+            repeat (gap - HOLD) @(posedge clk);
+            for (int k = 0; k < 2 * span; k++) begin
+                next              = k < span ? ratio + (far > ratio ? k + 1 : -k - 1)
+                                             : far + (far > ratio ? span - k - 1 : k + 1 - span);
+                previous          = logic_core.control.n;
+                band_before       = band;
+                fine_before       = fine;
+                target_hz         = next * 1.0e12 / PERIOD;
+                in_band           = dco.code_frequency(band_before, 32) * dco.scale <= target_hz
+                                    && target_hz <= dco.code_frequency(band_before, 991) * dco.scale;
+                integrator_before = logic_core.integrator / 256.0;
+                searches_before   = searches;
+                refined_before    = logic_core.control.arithmetic.refined;
+                kcal_used         = 4194304.0 / logic_core.control.arithmetic.recip;
+                start_counting();
+                saw_jump     = 1'b0;
+                watch_jump   = 1'b1;
+                resume_gear  = -1;
+                watch_resume = 1'b1;
+                write_register(RATIO, 16'(next));
+                relock = write_time;
+                wait_unlock(8, drop);
+                elapsed = -1.0;
+                if (drop >= 0)
+                    wait_lock(COLD_LIMIT, elapsed, relock);
+                watch_resume = 1'b0;
+                watch_jump   = 1'b0;
+                resume_residual = logic_core.integrator / 256.0 - resume_code;
+                held = 1'b0;
+                if (elapsed >= 0.0)
+                    hold_lock(gap, held);
+                $display({"step from=%0d to=%0d ns=%0s held=%0d within=%0d jumped=%0d band_before=%0d band_after=%0d ",
+                          "fine_before=%0d resume_gear=%0d up_shifts=%0d lol=%0d band_moves=%0d searches=%0d ",
+                          "move_steps=%0.1f residual_steps=%0.1f kcal=%0.2f refined=%0d"},
+                         previous, next, number(elapsed),
+                         held, in_band, saw_jump, band_before, band, fine_before, resume_gear, up_shifts, lol_count,
+                         band_moves, searches - searches_before, resume_code - integrator_before, resume_residual,
+                         kcal_used, refined_before);
+                steps++;
+                if (!held)
+                    break;
+            end
+            finish_case($sformatf("ratio=%0d gap=%0d steps=%0d", ratio, gap, steps));
             return;
         end
 

@@ -1,6 +1,7 @@
 """Model bench: fits the DCO, detector and divider at the corner and builds the noise budget, then runs the
-logic around the real-number models in Icarus (cold start at every ratio, every one-ratio step, reference and
-frequency steps, KCAL off, and tracking at 7.0 GHz with and without the budget's noise injected)."""
+logic around the real-number models in Icarus (cold start at every ratio, every one-ratio step, two walks through
+the ratios, reference and frequency steps, KCAL off, and tracking at 7.0 GHz with and without the budget's noise
+injected)."""
 
 import argparse
 import json
@@ -26,6 +27,10 @@ BENCH = ROOT / "benches/model/model_bench.sv"
 MODELS = ["model/dco_model.sv", "model/divider_model.sv", "model/detector_model.sv"]
 CASE_SECONDS = 120
 
+# walks from each end of the range and back, each RATIO write this many reference cycles after lock detect
+WALKS = (16, 28)
+WALK_GAP = 75
+
 # tracking runs at N = 28 (7.0 GHz): the first NOISE_SETTLE cycles are left out, the rest give 1 to 125 MHz
 NOISE_RATIO = 28
 NOISE_SETTLE = 512
@@ -42,6 +47,8 @@ def cases():
     """(label, plusargs) of every run."""
     runs = [(f"coldstart_n{ratio}", ["+case=cold", f"+ratio={ratio}"]) for ratio in model.RATIOS]
     runs += [(f"relock_{start}_{end}", ["+case=relock", f"+ratio={start}", f"+to={end}"]) for start, end in model.STEPS]
+    # a walk of 24 steps takes about 18 us, and up to 50 us with a recalibration on the way
+    runs += [(f"walk_n{start}", ["+case=walk", f"+ratio={start}", f"+gap={WALK_GAP}", "+limit_us=150"]) for start in WALKS]
     for ratio in (28, 16):
         for step in (20, -20, 50, -50):
             runs.append((f"refstep_n{ratio}_{'m' if step < 0 else 'p'}{abs(step)}ps",
@@ -129,6 +136,23 @@ def figures(outputs):
         print(f"coldstart_worst_ratio = {ratio}")
     except model.CaseError as error:
         print(f"cold start figure withheld: {error}")
+    walks = {}
+    for output in outputs:
+        walk = [result for result in model.parse_results(output)[0] if result["case"] == "walk"]
+        if walk:
+            walks[int(walk[0]["ratio"])] = model.parse_steps(output)
+    for start, steps in sorted(walks.items()):
+        for step in steps:
+            print(f"walk_n{start} step " + " ".join(f"{key}={value}" for key, value in step.items()))
+    try:
+        worst, start, end, judged = model.walk_worst(walks)
+        print(f"relock_walk_ns = {worst:.1f}")
+        print(f"relock_walk_worst_from = {start}")
+        print(f"relock_walk_worst_to = {end}")
+        print(f"relock_walk_judged = {judged}")
+        print(f"slowest step within a band in the walks: {start} to {end}, {worst:.1f} ns")
+    except model.CaseError as error:
+        print(f"walk relock figure withheld: {error}")
     try:
         worst, start, end = model.relock_worst(results)
         print(f"relock_ns = {worst:.1f}")
