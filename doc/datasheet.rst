@@ -311,7 +311,7 @@ sim`` of the model bench at revision 4d8df05, outside CI, since the doubled-wire
      - 54.93 %
      - 54.99 %
      - ≤ 60 %
-   * - Detector sign errors
+   * - Detector sign errors, div and divb from standard-cell inverters
      - ss
      - 0
      - 0 at ss and tt
@@ -361,6 +361,10 @@ sim`` of the model bench at revision 4d8df05, outside CI, since the doubled-wire
      - 1436 ns
      - 1440 ns
      - ≤ 2000 ns
+
+The detector's sign rows hold with div and divb driven by standard-cell inverters, as the bbpd bench drives them.
+With the divider's own driver, as in the top level, a div 1 ps late is read as early at ss and at ff at 125 °C,
+because the decision first resolves late and reverses before the logic samples at 2 ns, so those cases fail.
 
 The whole loop on transistors with every wire load doubled (``make loop-2w``, tt, revision 0f43d92, whose circuits
 are this revision's) locked at 428 ns with no drop through the second 20 ps step, settled the first step in
@@ -453,6 +457,10 @@ Once locked, lock is held while the gear is at most two above low gear, every wi
 held at a rail for a window in any gear, in the guard band for a window in the three lowest gears, a window count
 off by more than B, or a run of 24 equal decisions in high gear. The first lol moves one band and resumes in high
 gear; a second lol in a row starts the band search again.
+
+A calibration holds its target over part of the temperature and supply range only. A die that drifts beyond that
+after calibration loses lock, sets lol and moves one band, so a tile that expects to drift far should calibrate
+again or allow for a relock.
 
 Registers
 ---------

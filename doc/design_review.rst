@@ -478,3 +478,9 @@ reviewers' own decks and model cases, and a last reader went through the revised
      - Major
      - KCAL carried by code and ratio; resume gear from the refinement's measured error.
      - Model bench walks, relock_walk row, every corner.
+   * - Q7
+     - The detector's sign rows held only with inverter-driven div; the divider's own driver reads 1 ps late as
+       early at ss and ff 125 °C. Drift after calibration went unstated.
+     - Minor
+     - Both stated as limits.
+     - README, datasheet, bbpd_reversal pending.

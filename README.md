@@ -57,7 +57,7 @@ corner, logic RTL in Icarus). Rows not met or not built are listed in `signoff/p
 | Relock, worst of the 24 one-ratio steps | ≤ 500 ns (stretch 250 ns) | 376 ns tt (19→20), 444 ns ss (17→18), 432 ns ff (16→17); the stretch limit is missed (pending) | model bench, model, every corner |
 | Cold start with band search, worst of 13 ratios | ≤ 2000 ns | 1436 ns tt (N = 28), 1516 ns ss (N = 16), 1428 ns ff (N = 17) | model bench, model, every corner |
 | Random jitter 1 to 125 MHz, low-gear bandwidth | ≤ 5 ps, ≤ 25 MHz | no figure: the model loses lock under the DCO's estimated noise (-58.0 dBc/Hz at 1 MHz at tt, from the bias generator; four attempts, pending) | model bench, noise budget from `.noise` and the impulse sensitivity, estimate |
-| Detector sign at ±1, ±5 and ±100 ps | 0 errors | 0 at every corner, with nominal and doubled wire loads; at ss a div 1 ps late still turns early 3.0 ns after the edge, 1 ns after the logic samples (pending) | bbpd bench, transistors, judged where the logic samples |
+| Detector sign at ±1, ±5 and ±100 ps | 0 errors | 0 at every corner with div and divb from standard-cell inverters, with nominal and doubled wire loads (at ss a div 1 ps late still turns early 3.0 ns after the edge, 1 ns after the logic samples); with the divider's own driver, as the top level drives it, a div 1 ps late is read as early at ss and at ff 125 °C, because the decision reverses before the logic samples (failing, pending) | bbpd bench, transistors, judged where the logic samples |
 | Logic bench cases, failures | ≥ 6, 0 | 60 cases, 0 failures | logic bench, model at the committed tt, ss and ff fits |
 | Logic outputs unknown after reset, bits checked | 0, ≥ 32 | 0 of 73 | reset test, Icarus |
 | Detector offset, 32 mismatch seeds (stretch) | | σ 0.22 ps, worst 1.09 ps (tt) | pd_offset bench, transistors |
