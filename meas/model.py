@@ -174,17 +174,23 @@ def fit_text(fit):
 
 # results of the cases
 
+def _pairs(line, kind):
+    """The key=value words after a line's first word, as a dict; each key once."""
+    pairs = {}
+    for word in line.split()[1:]:
+        key, sign, value = word.partition("=")
+        if not sign or not key or not value or key in pairs:
+            raise ValueError(f"garbled {kind}: {line!r}")
+        pairs[key] = value
+    return pairs
+
+
 def parse_results(text):
     """Every "result key=value ..." line as a dict, and the sum of the "model_errors = n" lines (one a result)."""
     results, errors = [], []
     for line in text.splitlines():
         if line.startswith("result "):
-            pairs = {}
-            for word in line.split()[1:]:
-                key, sign, value = word.partition("=")
-                if not sign or not key or not value or key in pairs:
-                    raise ValueError(f"garbled result: {line!r}")
-                pairs[key] = value
+            pairs = _pairs(line, "result")
             if "case" not in pairs:
                 raise ValueError(f"result without a case: {line!r}")
             results.append(pairs)
@@ -261,17 +267,7 @@ def walk_steps(start):
 
 def parse_steps(text):
     """Every "step key=value ..." line of a walk as a dict, in order."""
-    steps = []
-    for line in text.splitlines():
-        if line.startswith("step "):
-            pairs = {}
-            for word in line.split()[1:]:
-                key, sign, value = word.partition("=")
-                if not sign or not key or not value or key in pairs:
-                    raise ValueError(f"garbled step: {line!r}")
-                pairs[key] = value
-            steps.append(pairs)
-    return steps
+    return [_pairs(line, "step") for line in text.splitlines() if line.startswith("step ")]
 
 
 def walk_worst(walks):
