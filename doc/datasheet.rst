@@ -182,16 +182,24 @@ Performance
      - 1516 ns (N = 16)
      - 1428 ns (N = 17)
      - model bench, model
-   * - Relock, worst of 24 one-ratio steps
+   * - Relock, worst of 24 one-ratio steps, each right after a cold start
      - 376 ns (19 to 20)
      - 444 ns (17 to 18)
      - 432 ns (16 to 17)
      - model bench, model
+   * - Relock, worst step within a band of two walks through the ratios (16 to 28 and back, 28 to 16 and back,
+       each write 75 cycles after lock detect)
+     - 376 ns (19 to 18)
+     - 348 ns (20 to 21)
+     - 348 ns (27 to 26)
+     - model bench, model
 
-The figures above come from one ``.ci/run`` on a clean clone of revision 44d15b8 (the fine gain from the loop
-bench of that run too), after the detector's input buffers, latch and tail were resized. Against the run of
-ece727b before it the slowest relock moved from 380 to 444 ns at ss (the fitted detector offset, design notes)
-and from 388 to 432 ns at ff (not traced).
+The figures above come from one ``.ci/run`` on a clean clone of revision 1ece3d6 (the fine gain from the loop
+bench of that run too). Apart from the walks, which that revision added, each is the figure of the run of
+44d15b8 to the printed digit. That run came after the detector's input buffers, latch and tail were resized, and
+against the run of ece727b before it the slowest relock moved from 380 to 444 ns at ss (the fitted detector
+offset, design notes) and from 388 to 432 ns at ff (not traced). On the logic before 1ece3d6 the walks at the
+same corner fits relock their slowest step within a band in 1976, 520 and 1948 ns (model, Icarus).
 
 The settling run replaces the DCO and divider by behavioural stand-ins fitted at the corner (local fine gain over
 ±16 codes, a code-to-frequency lag, the start residual that the transistor runs measured, and the transistor
@@ -351,12 +359,17 @@ sim`` of the model bench at revision 4d8df05, outside CI, since the doubled-wire
      - correct
      - correct
      -
-   * - Relock, model (CI run of 44d15b8)
+   * - Relock after a cold start, model (CI run of 1ece3d6)
      - tt
      - 376 ns
      - 420 ns
      - ≤ 500 ns
-   * - Cold start, model (CI run of 44d15b8)
+   * - Relock in the walks, model (CI run of 1ece3d6)
+     - tt
+     - 376 ns
+     - 316 ns
+     - ≤ 500 ns
+   * - Cold start, model (CI run of 1ece3d6)
      - tt
      - 1436 ns
      - 1440 ns

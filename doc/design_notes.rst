@@ -1306,7 +1306,10 @@ Relock in a walk through the ratios
         - dropped, the same within the walks' spread and less margin against the surfaces' 3 to 4 % misses
 
    The model bench now runs the walks from 16 and 28 with writes 75 cycles after lock at every corner, and the
-   relock_walk row holds their worst judged step to the same 500 ns.
+   relock_walk row holds their worst judged step to the same 500 ns. In the CI run of 1ece3d6 that step relocks in
+   376, 348 and 348 ns at tt, ss and ff (316 ns at tt with wire loads doubled), and the 24 steps after a cold start
+   and the cold starts give the figures of the CI run of 44d15b8. The logic of 5266f4f at the same corner fits fails the
+   row at every corner: 1976 ns at tt (24 to 23 through lol), 520 ns at ss and 1948 ns at ff (26 to 27 through lol).
 
 Real-number model
 -----------------
@@ -1536,6 +1539,14 @@ and ff, the model bench 64.6 (15.9, 15.4, 15.1, 18.1), the divider 59.1 and the 
 here, so this row counts wall time), dco_mismatch 10.3 and the front-end benches 18.0. Every bench took about 1.3
 to 1.8 times its time in the quiet run of ece727b, so this run gives no figure for the cuts; they are the side by
 side figures of their notes. No quiet run of the whole CI was made at 44d15b8.
+
+A whole ``.ci/run`` on a clean clone of revision 1ece3d6 with an empty HOME, which adds the walks to the model
+bench and changes no circuit, took 152 core-minutes (9028 s user, 101 s system) and 22 minutes on the 8 cores with
+nothing else running, and ended SIGNOFF OPEN with no failure off the pending list. That is inside the 180 that CI
+allows, but the loop bench still took 21.1, 20.4 and 24.7 CPU-minutes at tt, ss and ff by its own count, over the
+20 allowed a corner (the limit cycle 303, 285 and 317 s and the settling run 249, 246 and 232 s of it). The model
+bench took 5.4, 4.9, 5.1 and 5.9 CPU-minutes (tt, doubled wire at tt, ss, ff), of which Icarus 19 to 25 s with
+the walks. The other benches were not counted one by one in this run.
 
 The second prescaler row comes from ``signoff sim`` at tt, ss and ff at revision 335f8ec against 9292928, one
 corner after the other within an hour on this machine loaded to 5 to 7 of its 8 cores (note "Load copy on

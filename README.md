@@ -54,7 +54,8 @@ corner, logic RTL in Icarus). Rows not met or not built are listed in `signoff/p
 | Power at 7.0 GHz with the 30 fF root, analog blocks only | ≤ 12 mW | 2.16 mW | loop bench, transistors, tt |
 | Model against transistors, settling after a 20 ps step | ≤ 20 % | 0.0 % tt, 0.0 % ss, 5.9 % ff | loop bench: model at the committed corner fit against the settling run |
 | Count, sign and correction in ten cycles | 0 errors | 0 at every corner, correction 1.04, 1.30 and 0.99 of the predicted phase (tt, ss, ff) | loop bench, two ten-cycle runs aimed ±15 ps, transistors |
-| Relock, worst of the 24 one-ratio steps | ≤ 500 ns (stretch 250 ns) | 376 ns tt (19→20), 444 ns ss (17→18), 432 ns ff (16→17); the stretch limit is missed (pending) | model bench, model, every corner |
+| Relock, worst of the 24 one-ratio steps, each right after a cold start at its source ratio | ≤ 500 ns (stretch 250 ns) | 376 ns tt (19→20), 444 ns ss (17→18), 432 ns ff (16→17); the stretch limit is missed (pending) | model bench, model, every corner |
+| Relock in a walk, worst step within a band of two walks through the ratios (16 to 28 and back, 28 to 16 and back, each write 75 cycles after lock detect) | ≤ 500 ns | 376 ns tt (19→18), 348 ns ss (20→21), 348 ns ff (27→26) | model bench, model, every corner |
 | Cold start with band search, worst of 13 ratios | ≤ 2000 ns | 1436 ns tt (N = 28), 1516 ns ss (N = 16), 1428 ns ff (N = 17) | model bench, model, every corner |
 | Random jitter 1 to 125 MHz, low-gear bandwidth | ≤ 5 ps, ≤ 25 MHz | no figure: the model loses lock under the DCO's estimated noise (-58.0 dBc/Hz at 1 MHz at tt, from the bias generator; four attempts, pending) | model bench, noise budget from `.noise` and the impulse sensitivity, estimate |
 | Detector sign at ±1, ±5 and ±100 ps | 0 errors | 0 at every corner with div and divb from standard-cell inverters, with nominal and doubled wire loads (at ss a div 1 ps late still turns early 3.0 ns after the edge, 1 ns after the logic samples); with the divider's own driver, as the top level drives it, a div 1 ps late is read as early at ss and at ff 125 °C, because the decision reverses before the logic samples (failing, pending) | bbpd bench, transistors, judged where the logic samples |
@@ -65,13 +66,13 @@ corner, logic RTL in Icarus). Rows not met or not built are listed in `signoff/p
 | Fine DAC carries under mismatch, 16 seeds | monotonic, DNL ≥ -0.5 LSB | 713 carry codes not rising, DNL -27.4 LSB (tt); missed (pending) | dco_mismatch bench, DC into a held vring, transistors |
 | Bring-up code, flow | see specification | not built | pending |
 
-The bench figures come from one `.ci/run` on a clean clone of revision 44d15b8 with an empty HOME, which ended
-SIGNOFF OPEN (312 core-minutes and 57 minutes on 8 cores while other runs loaded the machine, over the 180 that CI
-allows; see `ci_cpu` in `signoff/pending`). The power leaves out the logic, which is not synthesised yet. The
+The bench figures come from one `.ci/run` on a clean clone of revision 1ece3d6 with an empty HOME, which ended
+SIGNOFF OPEN (152 core-minutes and 22 minutes on 8 cores with nothing else running; the loop bench took 21 to 25
+CPU-minutes a corner, over the 20 allowed, see `ci_cpu` in `signoff/pending`). The power leaves out the logic, which is not synthesised yet. The
 whole-loop figure comes from `make loop` at revision 37beb6c, with the logic of that revision: the lock windows,
 the gains scaled with KCAL and the ratio-change rules came later and the whole loop has not been run on
 transistors with them. Its last 32 cycles include gear 4 after the second step, so it gives no DJ figure. With
-wire loads doubled the model relocks in 420 ns at tt (17→18, same CI run) and in 464 ns (20→19) at ss (run once
+wire loads doubled the model relocks in 420 ns at tt (17→18, same CI run; 316 ns in the walks) and in 464 ns (20→19) at ss (run once
 outside CI at revision 4d8df05, see the datasheet). Since the detector was resized (fourth attempt at the reversal) the
 slowest relock is 444 ns at ss (380 before) and 432 ns at ff (388 before). At ss a run with only the fitted
 detector offset changed traced it to that offset (design notes); the ff step was not traced.
