@@ -378,6 +378,23 @@ DCO bench runs started from the band above
         - 9.8827, 9.8468 GHz
         - 164.1, 168.6 %
 
+Thermometer carries that fold back
+   Every thermometer carry of the fine DAC lowered the frequency. The dco_carry bench holds fine 64k-1, 64k and
+   64k+1, each in a run of its own from a kicked start, and reads each over 8 to 14 ns: a code stepped within one
+   run rang by about 1 MHz for several nanoseconds (ff band 11), and from the kick a held code crept by about 1 MHz
+   up to 6 ns. Its three carries (band 0 at 64, band 16 at 512, band 31 at 960) gave -1.11 to -1.26 LSB at tt,
+   -2.11 to -2.29 at ss and -1.17 to -1.46 at ff, in the binary LSB's step above each carry (schematic, the DAC of
+   revision 8287494). The dco_mismatch bench had shown the same without mismatch (DNL -2.18 LSB at every
+   thermometer carry into a held vring) but judged it only as matching. The model folded every carry by its
+   corner's lowest step and missed lock in 5 cases at tt (step 16 to 17 in 1840 ns) and 1 at ff (walk step 18 to
+   19 in 1900 ns); the logic bench at those fits failed 5 of 60 cases. With a target between the codes on either
+   side of a fold, a proportional step that should speed the DCO up lands on the slower side of it.
+
+   Cause: each 64-fin thermometer unit has a 4-fin switch (16:1) where the binary cells of 8 to 32 LSB have 8:1,
+   so the unit's source loses about twice the drop, sits lower in its weak-inversion, short-channel output curve
+   and gives about 3.5 % less current a fin; 64 fins of it fall 2.2 LSB short of the 63 LSB of binary cells it
+   replaces.
+
 Noise budget
    The model bench estimates the DCO's noise from the transistors: the ring's impulse sensitivity from 24 charge
    kicks of 2 fC on one ring node in one transient, ``.noise`` at 24 bias points through the cycle (ring nodes

@@ -484,3 +484,8 @@ reviewers' own decks and model cases, and a last reader went through the revised
      - Minor
      - Both stated as limits.
      - README, datasheet, bbpd_reversal pending.
+   * - Q8
+     - Every thermometer carry of the fine DAC folds back by 1.1 to 2.3 LSB, so a target at a carry never locks.
+     - Blocker
+     - Not built yet: the DAC's cells to lose the same switch drop.
+     - dco_carry_step and lock_misses rows, every corner (pending).

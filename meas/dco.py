@@ -79,6 +79,48 @@ def step_settling(edges, step_at, tolerance=1e-3, before_periods=3):
     return settle, float(1 / start_period), float(1 / end_period)
 
 
+# Each code of a carry is its own run from a kicked start, read over the same window; the creeps (second half of
+# the window against the first) of the three codes must agree within this share of the LSB, or the runs had not
+# settled alike. Creeps that differ by half an LSB move a step by about a quarter of one; they differ by up to
+# 0.3 LSB at ss and ff.
+CARRY_CREEP = 0.5
+
+
+def carry_step(frequencies, creeps, tolerance=CARRY_CREEP):
+    """Frequency step across a thermometer carry, in LSB: f(64k) - f(64k-1) over the binary LSB's step above
+    it, f(64k+1) - f(64k). frequencies and creeps hold one value for each of fine 64k-1, 64k and 64k+1, each
+    code's mean frequency over the window and its second half's less its first half's. A step above the carry
+    that does not rise, creeps that differ by more than tolerance LSB, or anything but three positive finite
+    frequencies and three finite creeps fails."""
+    frequencies, creeps = list(frequencies), list(creeps)
+    if len(frequencies) != 3 or not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value)
+                                        and value > 0 for value in frequencies):
+        raise ValueError(f"carry frequencies {frequencies!r}: three positive finite frequencies needed")
+    if len(creeps) != 3 or not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value)
+                                   for value in creeps):
+        raise ValueError(f"carry creeps {creeps!r}: three finite values needed")
+    below, above, next_up = frequencies
+    lsb = next_up - above
+    if not lsb > 0:
+        raise ValueError(f"the step above the carry does not rise ({lsb / 1e6:+.4f} MHz)")
+    if max(creeps) - min(creeps) > tolerance * lsb:
+        raise ValueError(f"the frequency crept by {', '.join(f'{value / 1e6:+.3f}' for value in creeps)} MHz over "
+                         f"the window at the three codes: they differ by more than {tolerance} LSB")
+    return float((above - below) / lsb)
+
+
+def carry_worst(steps):
+    """(lowest step in LSB, band, fine code above the carry) over {(band, code): step}; empty or non-finite
+    input fails."""
+    if not steps:
+        raise ValueError("no carries measured")
+    for key, value in steps.items():
+        if not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ValueError(f"carry {key}: step {value!r}")
+    band, code = min(steps, key=lambda key: (steps[key], key))
+    return steps[(band, code)], band, code
+
+
 def fine_pins(code):
     """Levels of fine_t_n14..0 and fine_b_n5..0 (active low) for a 10-bit fine code."""
     if not isinstance(code, (int, np.integer)) or not 0 <= code <= FINE_MAX:

@@ -10,7 +10,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RATIOS = tuple(range(16, 29))
 STEPS = tuple((n, n + 1) for n in range(16, 28)) + tuple((n + 1, n) for n in range(16, 28))
 FIT_KEYS = ("fine_delay_ps", "fine_tau_ps", "band_delay_ps", "band_tau_ps", "bias_tau_ps", "pout_delay_ps",
-            "div_delay_ps", "sync_extra_edges", "detector_offset_ps", "detector_hysteresis_ps", "detector_resolve_ps")
+            "div_delay_ps", "sync_extra_edges", "detector_offset_ps", "detector_hysteresis_ps", "detector_resolve_ps",
+            "carry_step_lsb")
 
 
 class CaseError(ValueError):
@@ -304,6 +305,64 @@ def walk_worst(walks):
     if worst is None:
         raise CaseError("no step of the walks lies within a band")
     return worst + (judged,)
+
+
+COLD_LIMIT_NS = 2000.0
+RELOCK_LIMIT_NS = 500.0
+
+
+def _miss(result, label, limit):
+    """None when a case locked, held and met limit (ns, or no limit with None); else why it missed."""
+    try:
+        time = _time(result, label)
+    except CaseError as error:
+        return str(error)
+    if limit is not None and time > limit:
+        return f"{label}: {time:.0f} ns, over {limit:.0f}"
+    return None
+
+
+def lock_misses(results, walks, ratios=RATIOS, steps=STEPS, walk_starts=(16, 28)):
+    """Every case that missed: a cold start over COLD_LIMIT_NS, a one-ratio step without a KCAL offset or a walk
+    step within a band (as walk_worst judges it) over RELOCK_LIMIT_NS, and any of them, band jumps included,
+    that never locked or did not hold; each step a walk never took counts as a miss. Each cold start, step and
+    walk must be there exactly once; anything else fails."""
+    cold, relock = {}, {}
+    for result in results:
+        if result.get("case") == "cold":
+            key, table = int(result["ratio"]), cold
+        elif result.get("case") == "relock" and result.get("kcal_offset", "0") == "0":
+            key, table = (int(result["from"]), int(result["to"])), relock
+        else:
+            continue
+        if key in table:
+            raise ValueError(f"{result['case']} {key} twice")
+        table[key] = result
+    if sorted(cold) != sorted(ratios):
+        raise ValueError(f"cold starts at {sorted(cold)}, not {list(ratios)}")
+    if sorted(relock) != sorted(steps):
+        raise ValueError("the one-ratio steps are not each there once")
+    if sorted(walks) != sorted(walk_starts):
+        raise ValueError(f"walks from {sorted(walks)}, not {list(walk_starts)}")
+    misses = [_miss(cold[ratio], f"cold start at N = {ratio}", COLD_LIMIT_NS) for ratio in ratios]
+    misses += [_miss(relock[step], f"step {step[0]} to {step[1]}", RELOCK_LIMIT_NS) for step in steps]
+    for start in walk_starts:
+        expected = walk_steps(start)
+        for index, (before, after) in enumerate(expected):
+            label = f"walk from {start}, step {before} to {after}"
+            if index >= len(walks[start]):
+                misses.append(f"{label}: not taken, the walk stopped")
+                continue
+            step = walks[start][index]
+            if (step.get("from"), step.get("to")) != (str(before), str(after)):
+                raise ValueError(f"{label}: the walk strays to {step.get('from')} to {step.get('to')}")
+            flags = (step.get("within"), step.get("jumped"))
+            if any(flag not in ("0", "1") for flag in flags):
+                raise ValueError(f"{label}: no within and jumped flags")
+            misses.append(_miss(step, label, None if flags == ("0", "1") else RELOCK_LIMIT_NS))
+        if len(walks[start]) > len(expected):
+            raise ValueError(f"walk from {start}: {len(walks[start])} steps, {len(expected)} expected")
+    return [miss for miss in misses if miss is not None]
 
 
 def wrong_locks(rows, hold=64, grace=48, limit_ps=1000.0, period_ps=4000.0):

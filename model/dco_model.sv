@@ -1,5 +1,7 @@
 // Real-number DCO. The frequency of each band is the quadratic through the fitted
-// points at three fine codes; after a code change it moves to the new value as a
+// points at three fine codes, on a code axis where the binary LSB weighs
+// w = 64/(63 + s) of a thermometer unit's 64th, so that every thermometer carry
+// steps by the fitted carry step s in binary LSBs; after a code change it moves to the new value as a
 // first-order lag behind a dead time, and after the enable it rises from zero with
 // the bias start-up constant. The phase (in DCO cycles) is advanced by events: a
 // user sets target and is told, by a toggle of reached, when the phase gets there.
@@ -26,6 +28,7 @@ module dco_model (
     real codes[3];
     real surface[BANDS][3];
     real fine_delay, fine_tau, band_delay, band_tau, bias_tau;
+    real carry_step, binary_weight;
     real lowest, highest;
 
     // Scale on the whole surface: a frequency step applied from the bench
@@ -38,12 +41,24 @@ module dco_model (
     bit  ready = 1'b0;
     event changed;
 
+    // Position of a fine code on the DAC's current axis, scaled back to 0 to 1023:
+    // x = (64 u + w b) 1023 / (960 + 63 w) for u thermometer units and binary value b
+    function automatic real dac_position(input real fine_code);
+        int units, binary;
+        units  = int'($floor(fine_code / 64.0));
+        binary = int'(fine_code) - 64 * units;
+        return (64.0 * units + binary_weight * binary) * 1023.0 / (960.0 + 63.0 * binary_weight);
+    endfunction
+
     function automatic real code_frequency(input int band_code, input int fine_code);
-        real x, l0, l1, l2;
-        x  = fine_code;
-        l0 = (x - codes[1]) * (x - codes[2]) / ((codes[0] - codes[1]) * (codes[0] - codes[2]));
-        l1 = (x - codes[0]) * (x - codes[2]) / ((codes[1] - codes[0]) * (codes[1] - codes[2]));
-        l2 = (x - codes[0]) * (x - codes[1]) / ((codes[2] - codes[0]) * (codes[2] - codes[1]));
+        real x, x0, x1, x2, l0, l1, l2;
+        x  = dac_position(fine_code);
+        x0 = dac_position(codes[0]);
+        x1 = dac_position(codes[1]);
+        x2 = dac_position(codes[2]);
+        l0 = (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2));
+        l1 = (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2));
+        l2 = (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1));
         return l0 * surface[band_code][0] + l1 * surface[band_code][1] + l2 * surface[band_code][2];
     endfunction
 
@@ -125,6 +140,13 @@ module dco_model (
         band_delay = fit_value("band_delay_ps");
         band_tau   = fit_value("band_tau_ps");
         bias_tau   = fit_value("bias_tau_ps");
+        carry_step = fit_value("carry_step_lsb");
+        // a carry step of -63 LSB or below leaves the binary cells no finite weight
+        if (!(carry_step > -63.0 && carry_step < 64.0)) begin
+            $display("model error: carry step %0.3f LSB is outside -63 to 64", carry_step);
+            $fatal(1);
+        end
+        binary_weight = 64.0 / (63.0 + carry_step);
         if (fine_tau <= 0.0 || band_tau <= 0.0 || bias_tau <= 0.0 || fine_delay < 0.0 || band_delay < 0.0) begin
             $display("model error: lag constants must be positive");
             $fatal(1);

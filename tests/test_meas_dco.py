@@ -326,3 +326,58 @@ def test_step_settling_of_garbled_edges_fails():
     edges[-5] = np.nan
     with pytest.raises(ValueError):
         dco.step_settling(edges, 2e-9)
+
+
+# thermometer carries
+
+def test_carry_step_known_answer():
+    # 6664.0 MHz below, 6663.0 at the carry, 6663.8 above it: -1.0 MHz against a 0.8 MHz LSB
+    assert dco.carry_step([6664.0e6, 6663.0e6, 6663.8e6], [0.1e6] * 3) == pytest.approx(-1.25)
+    # a rising carry: +0.4 MHz against 0.8
+    assert dco.carry_step([6664.0e6, 6664.4e6, 6665.2e6], [0.1e6] * 3) == pytest.approx(0.5)
+
+
+def test_carry_step_accepts_creeps_that_agree():
+    assert dco.carry_step([6664.0e6, 6664.4e6, 6665.2e6], [0.3e6, 0.65e6, 0.3e6]) == pytest.approx(0.5)
+
+
+def test_carry_step_with_creeps_that_differ_fails():
+    with pytest.raises(ValueError, match="crept"):
+        dco.carry_step([6664.0e6, 6664.4e6, 6665.2e6], [0.3e6, 0.75e6, 0.3e6])
+    with pytest.raises(ValueError, match="crept"):
+        dco.carry_step([6664.0e6, 6664.4e6, 6665.2e6], [0.75e6, 0.3e6, 0.3e6])
+
+
+def test_carry_step_without_a_rising_lsb_fails():
+    # a dead binary LSB leaves no unit for the carry
+    with pytest.raises(ValueError, match="does not rise"):
+        dco.carry_step([6664.0e6, 6664.8e6, 6664.8e6], [0.0] * 3)
+    # codes read in the wrong order: the step above the carry falls
+    with pytest.raises(ValueError, match="does not rise"):
+        dco.carry_step([6664.0e6, 6665.6e6, 6664.8e6], [0.0] * 3)
+
+
+def test_carry_step_of_garbled_input_fails():
+    for frequencies in ([6664.0e6, float("nan"), 6665.6e6], [6664.0e6, 0.0, 6665.6e6], [6664.0e6, None, 6665.6e6],
+                        [6664.0e6, 6664.8e6]):
+        with pytest.raises(ValueError):
+            dco.carry_step(frequencies, [0.0] * 3)
+    with pytest.raises(ValueError):
+        dco.carry_step([6664.0e6, 6664.4e6, 6665.2e6], [0.0, float("nan"), 0.0])
+    with pytest.raises(ValueError):
+        dco.carry_step([6664.0e6, 6664.4e6, 6665.2e6], [0.0, 0.0])
+
+
+def test_carry_worst_picks_the_lowest_in_both_orders():
+    steps = {(0, 64): 0.8, (24, 704): -1.2, (31, 960): 0.5}
+    assert dco.carry_worst(steps) == (-1.2, 24, 704)
+    assert dco.carry_worst(dict(reversed(list(steps.items())))) == (-1.2, 24, 704)
+    assert dco.carry_worst({(11, 832): 0.9, (24, 704): 0.3}) == (0.3, 24, 704)
+    assert dco.carry_worst({(24, 704): 0.3, (11, 832): 0.9}) == (0.3, 24, 704)
+
+
+def test_carry_worst_of_nothing_or_garbled_input_fails():
+    with pytest.raises(ValueError, match="no carries"):
+        dco.carry_worst({})
+    with pytest.raises(ValueError):
+        dco.carry_worst({(24, 704): float("nan")})

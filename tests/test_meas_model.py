@@ -447,3 +447,69 @@ def test_divider_counting_n_minus_1_is_not_trusted(tmp_path):
 def test_loop_that_never_locks_gives_no_time(tmp_path):
     result, _ = cold_start(tmp_path, ("rtl/lock_detect.sv", r"assign lock\s*=[^;]*;", "assign lock = 1'b0;"))
     assert result["ns"] == "none"
+
+
+DCO_PROBE = r"""
+`timescale 1ps/1fs
+module probe;
+    logic        en = 1'b0;
+    logic [4:0]  band = '0;
+    logic [14:0] thermometer = '0;
+    logic [5:0]  binary = '0;
+    real         target = 1.0e12;
+    logic        reached;
+    real         f;
+    int          errors;
+    dco_model dut (.dco_en(en), .band(band), .fine_t(thermometer), .fine_b(binary), .target(target),
+                   .reached(reached), .frequency(f), .errors(errors));
+    task automatic show(input int code);
+        thermometer = 15'h7fff >> (15 - code / 64);
+        binary      = code % 64;
+        #1000;
+        $display("code %0d %0.6f", code, f);
+    endtask
+    initial begin
+        #1 en = 1'b1;
+        band = 5'd24;
+        #100000;
+        show(0); show(512); show(1023); show(703); show(704); show(705); show(767); show(768);
+        $finish;
+    end
+endmodule
+"""
+
+
+def dco_codes(tmp_path, carry_step):
+    """{fine code: frequency} of the DCO model at band 24 with the tt fit and carry_step as its carry step."""
+    fit = model.read_fit(FIT)
+    fit["carry_step_lsb"] = carry_step
+    (tmp_path / "fit.txt").write_text(model.fit_text(fit))
+    (tmp_path / "probe.sv").write_text(DCO_PROBE)
+    vvp = tmp_path / "probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "probe", "-I", str(ROOT / "model"), "-o", str(vvp),
+                    str(ROOT / "model/dco_model.sv"), str(tmp_path / "probe.sv")], check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+fit={tmp_path / 'fit.txt'}"], capture_output=True, text=True,
+                          timeout=60)
+    found = {int(words[1]): float(words[2]) for words in (line.split() for line in done.stdout.splitlines())
+             if words[:1] == ["code"]}
+    return found, fit["surface_hz"]["24"]
+
+
+@needs_icarus
+@pytest.mark.parametrize("carry_step", [-1.5, 0.8])
+def test_dco_model_folds_every_carry_by_the_fitted_step(tmp_path, carry_step):
+    found, surface = dco_codes(tmp_path, carry_step)
+    assert (found[704] - found[703]) / (found[705] - found[704]) == pytest.approx(carry_step, abs=0.02)
+    # a carry falls or rises with the sign of the fit, at every carry
+    assert (found[768] - found[767] < 0) == (carry_step < 0)
+    # the fitted points stay where they were measured
+    for code, value in zip((0, 512, 1023), surface):
+        assert found[code] == pytest.approx(value, rel=1e-9)
+
+
+@needs_icarus
+def test_dco_model_with_a_unit_carry_step_is_the_plain_quadratic(tmp_path):
+    found, surface = dco_codes(tmp_path, 1.0)
+    quadratic = np.polyfit((0, 512, 1023), surface, 2)
+    for code in (703, 704, 705, 767, 768):
+        assert found[code] == pytest.approx(np.polyval(quadratic, code), rel=1e-9)

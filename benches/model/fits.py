@@ -13,7 +13,12 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from meas import model, waves  # noqa: E402
+from meas import dco, model, waves  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches/dco"))
+import carry  # noqa: E402
+import kitcells  # noqa: E402
+import sweep  # noqa: E402
 
 LEVELS = ["spice/dco.sp", "spice/prescaler.sp", "spice/swallow.sp", "spice/divider.sp", "spice/tileclock.sp"]
 BANDS = 32
@@ -489,6 +494,22 @@ def divider(env, folder, vdd):
         ratio=DIVIDER_RATIO)
 
 
+# fine DAC carries
+
+def carries(env, folder, vdd):
+    """The lowest frequency step across a thermometer carry (LSB) at the dco_carry bench's points, with that
+    bench's deck and loads; the model folds every carry by it."""
+    kit = Path(folder) / "kit_cells.sp"
+    kit.write_text(kitcells.cells([sweep.DRIVER]))
+    try:
+        steps = carry.measure(env, Path(folder), kit, vdd, out=lambda line: print(f"model: carry {line}", file=sys.stderr))
+        worst, band, code = dco.carry_worst(steps)
+    except ValueError as error:
+        raise FitError(f"carry: {error}") from error
+    print(f"model: lowest carry step {worst:+.3f} LSB at band {band}, fine {code - 1} to {code}", file=sys.stderr)
+    return worst
+
+
 def all_fits(env, folder, corner):
     vdd = float(env["SIGNOFF_VDD"])
     start_file(folder)
@@ -501,4 +522,5 @@ def all_fits(env, folder, corner):
     found = surface(env, folder, vdd)
     fit["bias_tau_ps"] = bias(env, folder, vdd, max_step(surface_frequency(found, BIAS_BAND, BIAS_FINE))) * 1e12
     fit["surface_hz"] = {str(band): values for band, values in found.items()}
+    fit["carry_step_lsb"] = carries(env, folder, vdd)
     return fit

@@ -145,6 +145,13 @@ def figures(outputs):
         for step in steps:
             print(f"walk_n{start} step " + " ".join(f"{key}={value}" for key, value in step.items()))
     try:
+        misses = model.lock_misses(results, walks)
+        for miss in misses:
+            print(f"lock missed: {miss}")
+        print(f"lock_misses = {len(misses)}")
+    except ValueError as error:
+        print(f"lock miss count withheld: {error}")
+    try:
         worst, start, end, judged = model.walk_worst(walks)
         print(f"relock_walk_ns = {worst:.1f}")
         print(f"relock_walk_worst_from = {start}")
