@@ -123,10 +123,10 @@ Performance
      -
      - dco_band_step bench, transistors
    * - Step across a thermometer carry of the fine DAC, lowest of bands 0, 16 and 31
-     - -1.26 LSB
-     - -2.29 LSB
-     - -1.46 LSB
-     - dco_carry bench, transistors (failing: every carry folds back)
+     - +0.81 LSB
+     - +0.68 LSB
+     - +0.67 LSB
+     - dco_carry bench, transistors
    * - DCO start-up, enable to period within 1 %
      - 19.5 ns
      - 10.9 ns
@@ -563,9 +563,7 @@ All registers are 16 bits, written on ref_logic and read combinationally. Bits n
 Known limits of this revision
 -----------------------------
 
-Every thermometer carry of the fine DAC folds back by 1.1 to 2.3 LSB at every corner (dco_carry bench), so the
-loop can't lock where its target frequency falls at a carry: with the fitted carry steps the model misses lock in
-5 cases at tt and 1 at ff (failing, pending). The loop deck has 568 transistors against a budget of 450: the swallow counter and prescaler are over their plans
+The loop deck has 568 transistors against a budget of 450: the swallow counter and prescaler are over their plans
 and the band drivers now sit inside the ring. The whole loop on transistors takes more than an hour of CPU at a
 corner, so CI runs the two runs that the specification allows in its place. The DCO's bias generator sets its
 in-band noise (about -58 dBc/Hz at 1 MHz at tt, estimate), which is far above what the loop can track, so the

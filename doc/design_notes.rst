@@ -395,6 +395,37 @@ Thermometer carries that fold back
    and gives about 3.5 % less current a fin; 64 fins of it fall 2.2 LSB short of the 63 LSB of binary cells it
    replaces.
 
+   Fix: every thermometer switch has 8 fins, so the units run at 64:8 like the binary cells of 8, 16 and 32 LSB.
+   Only the cells of 4, 2 and 1 LSB keep a smaller drop (4:1, 2:1 and 1:1, since a switch has at least one fin),
+   and they leave each carry about 0.2 LSB short of a whole one. The current-DAC fine tune, its cells and the
+   thermometer decode stay as they were; the 15 switches gain 60 fins in all on vring and on the code drivers.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Into a held vring (DC sweep, 0.40 to 0.50 V)
+        - dco_carry bench, lowest of three carries
+      * - 4-fin thermometer switches (before)
+        - DNL -2.05 to -2.38 LSB at every thermometer carry (tt, ff)
+        - -1.26 LSB tt, -2.29 ss, -1.46 ff
+      * - 8-fin thermometer switches (taken)
+        - DNL -0.10 to -0.28 LSB at every carry (tt, ss, ff)
+        - +0.81 LSB tt, +0.68 ss, +0.67 ff
+
+   The DC sweeps are scratch copies of the dco_mismatch bench's sweep without mismatch; the bench runs are
+   ``signoff sim`` at the revision that took the fix, schematic. The LSB into a held vring rose from 411 to 423 nA,
+   so each band's fine range grew by about 3 %; the dco bench's range and overlap rows moved to 3.45 to 8.83 GHz
+   and 231 % at tt, 3.55 to 8.18 GHz and 266 % at ss and 3.32 to 9.89 GHz and 177 % at ff, and the fastest band
+   at ss and -40 °C to 7.55 GHz. With the fitted steps (+0.81, +0.68 and +0.67 LSB) the model misses no lock at
+   any corner, and the logic bench at the refitted committed fits passes all 60 cases.
+
+   The bench costs about 2 CPU-minutes a corner (9 transients of 14 ns, 113 to 132 s of ngspice), and the model
+   bench's fit runs the same points again (about 2 minutes at each of its four runs). The first version, budgeted at
+   about 2 minutes a corner, ran four carries, each as one run of 24 ns with the codes stepped within it; those
+   runs rang after each step and were given up. A time step of a fiftieth of a period at the default reltol scattered the periods by 17 fs
+   (ff band 11); reltol 1e-4 brought it under 1 fs for 6 % more time.
+
 Noise budget
    The model bench estimates the DCO's noise from the transistors: the ring's impulse sensitivity from 24 charge
    kicks of 2 fC on one ring node in one transient, ``.noise`` at 24 bias points through the cycle (ring nodes

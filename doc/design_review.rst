@@ -350,7 +350,7 @@ reviewers' own decks and model cases, and a last reader went through the revised
        thermometer carries are likely non-monotonic, which a bang-bang loop turns into a limit cycle.
      - Major
      - Stacked units sized for matching.
-     - The dco_mismatch bench (16 seeds at tt): on the present DAC the worst carry is -27.4 LSB and 169 of 240
+     - The dco_mismatch bench (16 seeds at tt): on the DAC of revision 08fbb6b the worst carry is -27.4 LSB and 169 of 240
        thermometer carries do not rise (revision 08fbb6b), so dco_mismatch_monotonic and dco_mismatch_dnl are
        pending until the new DAC is built.
    * - V4
@@ -485,7 +485,7 @@ reviewers' own decks and model cases, and a last reader went through the revised
      - Both stated as limits.
      - README, datasheet, bbpd_reversal pending.
    * - Q8
-     - Every thermometer carry of the fine DAC folds back by 1.1 to 2.3 LSB, so a target at a carry never locks.
+     - Every fine-DAC thermometer carry folds back 1.1 to 2.3 LSB; a target at a fold never locks.
      - Blocker
-     - Not built yet: the DAC's cells to lose the same switch drop.
-     - dco_carry_step and lock_misses rows, every corner (pending).
+     - 8-fin thermometer switches, as the 8- to 32-LSB cells; carry steps fitted in the model.
+     - dco_carry_step, lock_misses rows, every corner.

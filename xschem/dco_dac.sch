@@ -58,180 +58,180 @@ C {lab_pin.sym} -20 240 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 20 270 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 240 0 0 {name=l20 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 60 280 0 0 0.2 0.2 {}
-C {pfet.sym} 400 240 0 0 {name=MU14 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 400 240 0 0 {name=MU14 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 420 210 0 0 {name=l21 lab=vring}
 C {lab_pin.sym} 380 240 0 0 {name=l22 lab=fine_t_n14}
 C {lab_pin.sym} 420 270 0 0 {name=l23 lab=tmid14}
 C {lab_pin.sym} 420 240 0 0 {name=l24 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 460 280 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 460 280 0 0 0.2 0.2 {}
 C {pfet.sym} 800 240 0 0 {name=MT13 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 820 210 0 0 {name=l25 lab=tmid13}
 C {lab_pin.sym} 780 240 0 0 {name=l26 lab=ibias}
 C {lab_pin.sym} 820 270 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 240 0 0 {name=l28 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 860 280 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 240 0 0 {name=MU13 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 1200 240 0 0 {name=MU13 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1220 210 0 0 {name=l29 lab=vring}
 C {lab_pin.sym} 1180 240 0 0 {name=l30 lab=fine_t_n13}
 C {lab_pin.sym} 1220 270 0 0 {name=l31 lab=tmid13}
 C {lab_pin.sym} 1220 240 0 0 {name=l32 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 1260 280 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 1260 280 0 0 0.2 0.2 {}
 C {pfet.sym} 1600 240 0 0 {name=MT12 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 1620 210 0 0 {name=l33 lab=tmid12}
 C {lab_pin.sym} 1580 240 0 0 {name=l34 lab=ibias}
 C {lab_pin.sym} 1620 270 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1620 240 0 0 {name=l36 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 1660 280 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 240 0 0 {name=MU12 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 2000 240 0 0 {name=MU12 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2020 210 0 0 {name=l37 lab=vring}
 C {lab_pin.sym} 1980 240 0 0 {name=l38 lab=fine_t_n12}
 C {lab_pin.sym} 2020 270 0 0 {name=l39 lab=tmid12}
 C {lab_pin.sym} 2020 240 0 0 {name=l40 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 2060 280 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 2060 280 0 0 0.2 0.2 {}
 C {pfet.sym} 0 480 0 0 {name=MT11 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 20 450 0 0 {name=l41 lab=tmid11}
 C {lab_pin.sym} -20 480 0 0 {name=l42 lab=ibias}
 C {lab_pin.sym} 20 510 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 20 480 0 0 {name=l44 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 60 520 0 0 0.2 0.2 {}
-C {pfet.sym} 400 480 0 0 {name=MU11 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 400 480 0 0 {name=MU11 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 420 450 0 0 {name=l45 lab=vring}
 C {lab_pin.sym} 380 480 0 0 {name=l46 lab=fine_t_n11}
 C {lab_pin.sym} 420 510 0 0 {name=l47 lab=tmid11}
 C {lab_pin.sym} 420 480 0 0 {name=l48 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 460 520 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 460 520 0 0 0.2 0.2 {}
 C {pfet.sym} 800 480 0 0 {name=MT10 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 820 450 0 0 {name=l49 lab=tmid10}
 C {lab_pin.sym} 780 480 0 0 {name=l50 lab=ibias}
 C {lab_pin.sym} 820 510 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 820 480 0 0 {name=l52 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 860 520 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 480 0 0 {name=MU10 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 1200 480 0 0 {name=MU10 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1220 450 0 0 {name=l53 lab=vring}
 C {lab_pin.sym} 1180 480 0 0 {name=l54 lab=fine_t_n10}
 C {lab_pin.sym} 1220 510 0 0 {name=l55 lab=tmid10}
 C {lab_pin.sym} 1220 480 0 0 {name=l56 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 1260 520 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 1260 520 0 0 0.2 0.2 {}
 C {pfet.sym} 1600 480 0 0 {name=MT9 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 1620 450 0 0 {name=l57 lab=tmid9}
 C {lab_pin.sym} 1580 480 0 0 {name=l58 lab=ibias}
 C {lab_pin.sym} 1620 510 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1620 480 0 0 {name=l60 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 1660 520 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 480 0 0 {name=MU9 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 2000 480 0 0 {name=MU9 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2020 450 0 0 {name=l61 lab=vring}
 C {lab_pin.sym} 1980 480 0 0 {name=l62 lab=fine_t_n9}
 C {lab_pin.sym} 2020 510 0 0 {name=l63 lab=tmid9}
 C {lab_pin.sym} 2020 480 0 0 {name=l64 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 2060 520 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 2060 520 0 0 0.2 0.2 {}
 C {pfet.sym} 0 720 0 0 {name=MT8 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 20 690 0 0 {name=l65 lab=tmid8}
 C {lab_pin.sym} -20 720 0 0 {name=l66 lab=ibias}
 C {lab_pin.sym} 20 750 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 20 720 0 0 {name=l68 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 60 760 0 0 0.2 0.2 {}
-C {pfet.sym} 400 720 0 0 {name=MU8 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 400 720 0 0 {name=MU8 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 420 690 0 0 {name=l69 lab=vring}
 C {lab_pin.sym} 380 720 0 0 {name=l70 lab=fine_t_n8}
 C {lab_pin.sym} 420 750 0 0 {name=l71 lab=tmid8}
 C {lab_pin.sym} 420 720 0 0 {name=l72 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 460 760 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 460 760 0 0 0.2 0.2 {}
 C {pfet.sym} 800 720 0 0 {name=MT7 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 820 690 0 0 {name=l73 lab=tmid7}
 C {lab_pin.sym} 780 720 0 0 {name=l74 lab=ibias}
 C {lab_pin.sym} 820 750 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 820 720 0 0 {name=l76 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 860 760 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 720 0 0 {name=MU7 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 1200 720 0 0 {name=MU7 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1220 690 0 0 {name=l77 lab=vring}
 C {lab_pin.sym} 1180 720 0 0 {name=l78 lab=fine_t_n7}
 C {lab_pin.sym} 1220 750 0 0 {name=l79 lab=tmid7}
 C {lab_pin.sym} 1220 720 0 0 {name=l80 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 1260 760 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 1260 760 0 0 0.2 0.2 {}
 C {pfet.sym} 1600 720 0 0 {name=MT6 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 1620 690 0 0 {name=l81 lab=tmid6}
 C {lab_pin.sym} 1580 720 0 0 {name=l82 lab=ibias}
 C {lab_pin.sym} 1620 750 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1620 720 0 0 {name=l84 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 1660 760 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 720 0 0 {name=MU6 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 2000 720 0 0 {name=MU6 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2020 690 0 0 {name=l85 lab=vring}
 C {lab_pin.sym} 1980 720 0 0 {name=l86 lab=fine_t_n6}
 C {lab_pin.sym} 2020 750 0 0 {name=l87 lab=tmid6}
 C {lab_pin.sym} 2020 720 0 0 {name=l88 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 2060 760 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 2060 760 0 0 0.2 0.2 {}
 C {pfet.sym} 0 960 0 0 {name=MT5 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 20 930 0 0 {name=l89 lab=tmid5}
 C {lab_pin.sym} -20 960 0 0 {name=l90 lab=ibias}
 C {lab_pin.sym} 20 990 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 20 960 0 0 {name=l92 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 60 1000 0 0 0.2 0.2 {}
-C {pfet.sym} 400 960 0 0 {name=MU5 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 400 960 0 0 {name=MU5 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 420 930 0 0 {name=l93 lab=vring}
 C {lab_pin.sym} 380 960 0 0 {name=l94 lab=fine_t_n5}
 C {lab_pin.sym} 420 990 0 0 {name=l95 lab=tmid5}
 C {lab_pin.sym} 420 960 0 0 {name=l96 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 460 1000 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 460 1000 0 0 0.2 0.2 {}
 C {pfet.sym} 800 960 0 0 {name=MT4 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 820 930 0 0 {name=l97 lab=tmid4}
 C {lab_pin.sym} 780 960 0 0 {name=l98 lab=ibias}
 C {lab_pin.sym} 820 990 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 820 960 0 0 {name=l100 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 860 1000 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 960 0 0 {name=MU4 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 1200 960 0 0 {name=MU4 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1220 930 0 0 {name=l101 lab=vring}
 C {lab_pin.sym} 1180 960 0 0 {name=l102 lab=fine_t_n4}
 C {lab_pin.sym} 1220 990 0 0 {name=l103 lab=tmid4}
 C {lab_pin.sym} 1220 960 0 0 {name=l104 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 1260 1000 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 1260 1000 0 0 0.2 0.2 {}
 C {pfet.sym} 1600 960 0 0 {name=MT3 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 1620 930 0 0 {name=l105 lab=tmid3}
 C {lab_pin.sym} 1580 960 0 0 {name=l106 lab=ibias}
 C {lab_pin.sym} 1620 990 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1620 960 0 0 {name=l108 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 1660 1000 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 960 0 0 {name=MU3 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 2000 960 0 0 {name=MU3 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2020 930 0 0 {name=l109 lab=vring}
 C {lab_pin.sym} 1980 960 0 0 {name=l110 lab=fine_t_n3}
 C {lab_pin.sym} 2020 990 0 0 {name=l111 lab=tmid3}
 C {lab_pin.sym} 2020 960 0 0 {name=l112 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 2060 1000 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 2060 1000 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1200 0 0 {name=MT2 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 20 1170 0 0 {name=l113 lab=tmid2}
 C {lab_pin.sym} -20 1200 0 0 {name=l114 lab=ibias}
 C {lab_pin.sym} 20 1230 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 20 1200 0 0 {name=l116 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 60 1240 0 0 0.2 0.2 {}
-C {pfet.sym} 400 1200 0 0 {name=MU2 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 400 1200 0 0 {name=MU2 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 420 1170 0 0 {name=l117 lab=vring}
 C {lab_pin.sym} 380 1200 0 0 {name=l118 lab=fine_t_n2}
 C {lab_pin.sym} 420 1230 0 0 {name=l119 lab=tmid2}
 C {lab_pin.sym} 420 1200 0 0 {name=l120 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 460 1240 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 460 1240 0 0 0.2 0.2 {}
 C {pfet.sym} 800 1200 0 0 {name=MT1 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 820 1170 0 0 {name=l121 lab=tmid1}
 C {lab_pin.sym} 780 1200 0 0 {name=l122 lab=ibias}
 C {lab_pin.sym} 820 1230 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 820 1200 0 0 {name=l124 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 860 1240 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 1200 0 0 {name=MU1 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 1200 1200 0 0 {name=MU1 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1220 1170 0 0 {name=l125 lab=vring}
 C {lab_pin.sym} 1180 1200 0 0 {name=l126 lab=fine_t_n1}
 C {lab_pin.sym} 1220 1230 0 0 {name=l127 lab=tmid1}
 C {lab_pin.sym} 1220 1200 0 0 {name=l128 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 1260 1240 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 1260 1240 0 0 0.2 0.2 {}
 C {pfet.sym} 1600 1200 0 0 {name=MT0 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 1620 1170 0 0 {name=l129 lab=tmid0}
 C {lab_pin.sym} 1580 1200 0 0 {name=l130 lab=ibias}
 C {lab_pin.sym} 1620 1230 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 1620 1200 0 0 {name=l132 lab=vdd}
 T {nfin=64 ; thermometer unit, 64 LSB} 1660 1240 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 1200 0 0 {name=MU0 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 2000 1200 0 0 {name=MU0 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2020 1170 0 0 {name=l133 lab=vring}
 C {lab_pin.sym} 1980 1200 0 0 {name=l134 lab=fine_t_n0}
 C {lab_pin.sym} 2020 1230 0 0 {name=l135 lab=tmid0}
 C {lab_pin.sym} 2020 1200 0 0 {name=l136 lab=vdd}
-T {nfin=4 ; switch in triode, drop under 30 mV at 24 uA} 2060 1240 0 0 0.2 0.2 {}
+T {nfin=8 ; switch in triode, 64:8 as every binary cell of 8 LSB or more, so their sources lose the same drop} 2060 1240 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1440 0 0 {name=MB5 model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 20 1410 0 0 {name=l137 lab=bmid5}
 C {lab_pin.sym} -20 1440 0 0 {name=l138 lab=ibias}

@@ -43,7 +43,7 @@ corner, logic RTL in Icarus). Rows not met or not built are listed in `signoff/p
 | DCO highest frequency, band 31, fine 1023 | ≥ 7.0 GHz | 8.14 GHz (ss) | dco bench, transistors, every corner |
 | DCO fastest band at ss and -40 °C | ≥ 7.0 GHz | 7.52 GHz | dco_fastest bench, transistors |
 | Band overlap, share of spacing | ≥ 25 % | 169 % (ff) | dco bench, transistors, every corner |
-| DCO step across a thermometer carry of the fine DAC (band 0 at 64, band 16 at 512, band 31 at 960) | ≥ 0 LSB | -1.26 LSB tt, -2.29 LSB ss, -1.46 LSB ff: every carry folds back, so the loop can't lock where its target falls at a carry (failing, pending) | dco_carry bench, transistors, every corner |
+| DCO step across a thermometer carry of the fine DAC (band 0 at 64, band 16 at 512, band 31 at 960) | ≥ 0 LSB | +0.81 LSB tt, +0.68 LSB ss, +0.67 LSB ff | dco_carry bench, transistors, every corner |
 | DCO start-up, enable to a steady period | ≤ 64 ns | 19.5 ns (tt) | dco_startup bench, transistors, every corner |
 | Prescaler 4/5 errors, 3.5 to 8.0 GHz, modulus toggling | 0 | 0 | prescaler bench, transistors, every corner |
 | Divider, all 13 ratios with a sync release, and a count window at A = 0 | 0 errors | 0 | divider bench, transistors, every corner |
@@ -57,7 +57,7 @@ corner, logic RTL in Icarus). Rows not met or not built are listed in `signoff/p
 | Count, sign and correction in ten cycles | 0 errors | 0 at every corner, correction 1.04, 1.30 and 0.99 of the predicted phase (tt, ss, ff) | loop bench, two ten-cycle runs aimed ±15 ps, transistors |
 | Relock, worst of the 24 one-ratio steps, each right after a cold start at its source ratio | ≤ 500 ns (stretch 250 ns) | 376 ns tt (19→20), 444 ns ss (17→18), 432 ns ff (16→17); the stretch limit is missed (pending) | model bench, model, every corner |
 | Relock in a walk, worst step within a band of two walks through the ratios (16 to 28 and back, 28 to 16 and back, each write 75 cycles after lock detect) | ≤ 500 ns | 376 ns tt (19→18), 348 ns ss (20→21), 348 ns ff (27→26) | model bench, model, every corner |
-| Cold starts, one-ratio steps and walk steps that miss lock with the fitted carry steps | 0 | 5 at tt (step 16→17 in 1840 ns), 0 at ss, 1 at ff (walk step 18→19, 1900 ns) (failing, pending); the rows below come from the CI run before the carry steps were fitted | model bench, `signoff sim` at this revision, model, every corner |
+| Cold starts, one-ratio steps and walk steps that miss lock, with the fitted carry steps | 0 | 0 at every corner | model bench, model, every corner |
 | Cold start with band search, worst of 13 ratios | ≤ 2000 ns | 1436 ns tt (N = 28), 1516 ns ss (N = 16), 1428 ns ff (N = 17) | model bench, model, every corner |
 | Random jitter 1 to 125 MHz, low-gear bandwidth | ≤ 5 ps, ≤ 25 MHz | no figure: the model loses lock under the DCO's estimated noise (-58.0 dBc/Hz at 1 MHz at tt, from the bias generator; four attempts, pending) | model bench, noise budget from `.noise` and the impulse sensitivity, estimate |
 | Detector sign at ±1, ±5 and ±100 ps | 0 errors | 0 at every corner with div and divb from standard-cell inverters, with nominal and doubled wire loads (at ss a div 1 ps late still turns early 3.0 ns after the edge, 1 ns after the logic samples); with the divider's own driver, as the top level drives it, a div 1 ps late is read as early at ss and at ff 125 °C, because the decision reverses before the logic samples (failing, pending) | bbpd bench, transistors, judged where the logic samples |
