@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches/dco"))
 sys.path.insert(0, str(ROOT / "benches/model"))
 
+import carry  # noqa: E402
 import fits  # noqa: E402
 import sweep  # noqa: E402
 
@@ -50,6 +51,33 @@ def test_sweep_mixed_code_is_not_complemented():
     assert levels["band_n4"] == 0.0 and levels["band_n0"] == VDD
     assert levels["fine_t_n0"] == 0.0 and levels["fine_t_n1"] == VDD
     assert levels["fine_b_n0"] == VDD
+
+
+# carry deck
+
+def test_carry_codes_straddle_a_thermometer_carry():
+    assert carry.codes(512) == (511, 512, 513)
+    for code in (0, 511, 1024, 1023, 64.0):
+        with pytest.raises(ValueError):
+            carry.codes(code)
+
+
+@pytest.mark.parametrize("code, units, binary", [(511, 7, 63), (512, 8, 0), (513, 8, 1)])
+def test_carry_deck_holds_the_code_on_its_active_low_pins(code, units, binary):
+    text = carry.deck("header", "netlist", "kit", VDD, 16, code, Path("run/result.txt"))
+    levels = pin_levels(text.splitlines())
+    assert levels["band_n4"] == 0.0 and levels["band_n3"] == VDD
+    on = [unit for unit in range(15) if levels[f"fine_t_n{unit}"] == 0.0]
+    assert on == list(range(units))
+    assert sum(1 << bit for bit in range(6) if levels[f"fine_b_n{bit}"] == 0.0) == binary
+    assert f"tran 1p {carry.WINDOW[1]:g} 0 {sweep.step_for(sweep.ceiling(16)):g}" in text
+
+
+def test_carry_window_frequency_known_answer_and_too_few_periods():
+    edges = 1e-9 + np.arange(80) / 5.0e9
+    assert carry.window_frequency(edges, *carry.WINDOW, 16) == pytest.approx(5.0e9)
+    with pytest.raises(ValueError, match="rising edges"):
+        carry.window_frequency(edges[:30], *carry.WINDOW, 16)
 
 
 # model fit decks
