@@ -13,8 +13,9 @@ The reference buffer squares the 250 MHz input and gives the detector clock and 
 inverted. A StrongARM sense amplifier with an SR latch compares the divider's div/divb crossing with the
 reference edge and reports early or late. The logic registers each decision half a reference cycle later and
 moves the 10-bit fine code through a proportional-integral filter with six gears and a first-order sigma-delta.
-The DCO is a three-stage ring fed from a PMOS current DAC (15 thermometer units of 64 LSB and six binary cells),
-with a 5-bit bank of switched MOS capacitors on each ring node for the band. One restorer on each ring node
+The DCO is a three-stage ring fed from a PMOS current DAC (15 thermometer units of 64 LSB and six binary cells,
+each a source under a switch; the units and the cells of 8 to 32 LSB run at 8 fins of source a fin of switch, so
+every thermometer carry rises), with a 5-bit bank of switched MOS capacitors on each ring node for the band. One restorer on each ring node
 gives full-swing clocks: ck0 feeds the output buffer and its 30 fF clock root, ck1 the divider and ck2 a dummy of
 the divider's input. The band bank's capacitors are PMOS devices whose source and drain form a plate that a local
 inverter of the band bit drives, so no bank state leaves a node floating. The divider is a lost-cycle 4/5
@@ -103,22 +104,22 @@ Performance
      - ff
      - Source
    * - DCO range, band 0 fine 0 to band 31 fine 1023
-     - 3.45 to 8.80 GHz
-     - 3.55 to 8.14 GHz
-     - 3.32 to 9.85 GHz
+     - 3.45 to 8.83 GHz
+     - 3.55 to 8.18 GHz
+     - 3.32 to 9.89 GHz
      - dco bench, transistors
    * - Worst band overlap
-     - 221 %
-     - 249 %
-     - 169 %
+     - 231 %
+     - 266 %
+     - 177 %
      - dco bench, transistors
    * - Fine gain near 7.0 GHz
      - 0.84 MHz/LSB
-     - 0.70 MHz/LSB
+     - 0.77 MHz/LSB
      - 0.94 MHz/LSB
      - loop bench, local fit over ±16 codes, transistors
    * - Band step settling, 15 to 16
-     - 0.68 ns
+     - 0.28 ns
      -
      -
      - dco_band_step bench, transistors
@@ -153,12 +154,12 @@ Performance
      -
      - pd_offset bench, transistors
    * - DCO range under mismatch, 16 seeds
-     - 2.37 to 6.81 GHz at band 0 fine 0, 6.23 to 15.5 GHz at band 31 fine 1023
+     - 2.37 to 6.81 GHz at band 0 fine 0, 6.24 to 15.8 GHz at band 31 fine 1023
      -
      -
      - dco_mismatch bench, transistors
    * - Fine DAC under mismatch, 16 seeds, vring held
-     - worst DNL -27.4 LSB, 169 of 240 thermometer carries not rising
+     - worst DNL -24.5 LSB, 679 carry codes not rising (-0.15 LSB without mismatch)
      -
      -
      - dco_mismatch bench, transistors
@@ -169,13 +170,13 @@ Performance
      - outbuf bench, transistors
    * - Lock detect from preset codes (20 ps step after 4 cycles)
      - 288 ns
-     - 288 ns
+     - 368 ns
      - 224 ns
      - loop bench settling run, behavioural
    * - Low-gear DJ at 7.0 GHz, 16-cycle limit cycle, peak-to-peak
-     - 1.19 ps
-     - 1.25 ps
-     - 1.42 ps
+     - 1.07 ps
+     - 0.83 ps
+     - 1.18 ps
      - loop bench, transistors
    * - Power at 7.0 GHz with the 30 fF root, analog blocks only
      - 2.16 mW
@@ -183,28 +184,32 @@ Performance
      - 2.61 mW
      - loop bench, transistors
    * - Cold start, worst of 13 ratios
-     - 1436 ns (N = 28)
-     - 1516 ns (N = 16)
-     - 1428 ns (N = 17)
+     - 1484 ns (N = 18)
+     - 1432 ns (N = 25)
+     - 1436 ns (N = 24)
      - model bench, model
    * - Relock, worst of 24 one-ratio steps, each right after a cold start
-     - 376 ns (19 to 20)
-     - 444 ns (17 to 18)
-     - 432 ns (16 to 17)
+     - 384 ns (18 to 19)
+     - 380 ns (21 to 20)
+     - 400 ns (21 to 22)
      - model bench, model
    * - Relock, worst step within a band of two walks through the ratios (16 to 28 and back, 28 to 16 and back,
        each write 75 cycles after lock detect)
-     - 376 ns (19 to 18)
-     - 348 ns (20 to 21)
-     - 348 ns (27 to 26)
+     - 364 ns (21 to 22)
+     - 380 ns (19 to 18)
+     - 380 ns (25 to 26)
+     - model bench, model
+   * - Cold starts, one-ratio steps and walk steps that miss lock, with the fitted carry steps
+     - 0
+     - 0
+     - 0
      - model bench, model
 
-The figures above come from one ``.ci/run`` on a clean clone of revision 1ece3d6 (the fine gain from the loop
-bench of that run too). Apart from the walks, which that revision added, each is the figure of the run of
-44d15b8 to the printed digit. That run came after the detector's input buffers, latch and tail were resized, and
-against the run of ece727b before it the slowest relock moved from 380 to 444 ns at ss (the fitted detector
-offset, design notes) and from 388 to 432 ns at ff (not traced). On the logic before 1ece3d6 the walks at the
-same corner fits relock their slowest step within a band in 1976, 520 and 1948 ns (model, Icarus).
+The figures above come from one ``.ci/run`` on a clean clone of revision 35b1ca1 (the fine gain from the loop
+bench of that run too). The model's fit holds the carry step that the dco_carry bench's points give at its corner
+(+0.81, +0.68 and +0.67 LSB at tt, ss and ff), and its DCO folds every thermometer carry by it. At ss the model's
+settling after the 20 ps step takes 148 ns against the settling run's 192 ns, 22.9 % apart against the 20 %
+allowed (pending); at tt and ff they agree within 8.3 and 11.8 %.
 
 The settling run replaces the DCO and divider by behavioural stand-ins fitted at the corner (local fine gain over
 ±16 codes, a code-to-frequency lag, the start residual that the transistor runs measured, and the transistor
@@ -261,10 +266,12 @@ Doubled wire loads
 
 Nothing analog is drawn on ASAP7, so every block bench and the model also run with the wire load on each local
 net doubled (0.3 fF), at the corner where the margin is worst. The figures are from the transistor schematics
-and the model fitted to them, CI run of revision ece727b, except the rows marked "run once", which come from
-single bench runs at revision 1fa5404 with these circuits, and the detector rows, which come from single bench
-runs at revision 4d8df05. With doubled wire loads the model relocks in 464 ns (20 to 19) at ss (one ``signoff
-sim`` of the model bench at revision 4d8df05, outside CI, since the doubled-wire rows are typical-corner only).
+and the model fitted to them, CI run of revision ece727b, except the DCO's range, overlap, fastest band and
+start-up rows and the model rows, which come from the CI run of revision 35b1ca1, the rows marked "run once",
+which come from single bench runs at revision 1fa5404 with these circuits, and the detector rows, which come from
+single bench runs at revision 4d8df05. With doubled wire loads the model relocks in 464 ns (20 to 19) at ss (one ``signoff
+sim`` of the model bench at revision 4d8df05, outside CI, with the former fine DAC, since the doubled-wire rows are
+typical-corner only).
 
 .. list-table::
    :header-rows: 1
@@ -276,28 +283,28 @@ sim`` of the model bench at revision 4d8df05, outside CI, since the doubled-wire
      - Limit
    * - DCO lowest frequency
      - ss
-     - 3.549 GHz
-     - 3.546 GHz
+     - 3.548 GHz
+     - 3.547 GHz
      - ≤ 4.0 GHz
    * - DCO highest frequency
      - ss
-     - 8.144 GHz
-     - 8.132 GHz
+     - 8.183 GHz
+     - 8.172 GHz
      - ≥ 7.0 GHz
    * - Band overlap
      - ff
-     - 168.6 %
-     - 168.8 %
+     - 177.0 %
+     - 177.8 %
      - ≥ 25 %
    * - DCO fastest band, ss -40 °C
      - ss
-     - 7.523 GHz
-     - 7.513 GHz
+     - 7.549 GHz
+     - 7.539 GHz
      - ≥ 7.0 GHz
    * - DCO start-up
      - tt
      - 19.55 ns
-     - 19.79 ns
+     - 19.65 ns
      - ≤ 64 ns
    * - Prescaler errors and periods, 3.5 and 8.0 GHz
      - ss
@@ -364,20 +371,20 @@ sim`` of the model bench at revision 4d8df05, outside CI, since the doubled-wire
      - correct
      - correct
      -
-   * - Relock after a cold start, model (CI run of 1ece3d6)
+   * - Relock after a cold start, model (CI run of 35b1ca1)
      - tt
-     - 376 ns
-     - 420 ns
+     - 384 ns
+     - 348 ns
      - ≤ 500 ns
-   * - Relock in the walks, model (CI run of 1ece3d6)
+   * - Relock in the walks, model (CI run of 35b1ca1)
      - tt
-     - 376 ns
+     - 364 ns
      - 316 ns
      - ≤ 500 ns
-   * - Cold start, model (CI run of 1ece3d6)
+   * - Cold start, model (CI run of 35b1ca1)
      - tt
-     - 1436 ns
-     - 1440 ns
+     - 1484 ns
+     - 1488 ns
      - ≤ 2000 ns
 
 The detector's sign rows hold with div and divb driven by standard-cell inverters, as the bbpd bench drives them.
@@ -569,17 +576,19 @@ corner, so CI runs the two runs that the specification allows in its place. The 
 in-band noise (about -58 dBc/Hz at 1 MHz at tt, estimate), which is far above what the loop can track, so the
 model loses lock under injected noise and no random jitter or low-gear bandwidth is given. At ss with passives
 at -15 % the slowest DCO point is 4.5 GHz, above the 4.0 GHz limit, because the bias current follows its
-resistor. The swallow counter takes a new B at the reload of the divider cycle's low half, so the logic stages
-one-ratio steps around that reload; a write that moves B by more than one stretches the changeover cycle by 4 DCO
-cycles. Everything not met or not built is listed in ``signoff/pending``.
+resistor. At ss the model's settling after a 20 ps step is 22.9 % from the loop bench's settling run, against
+the 20 % allowed. The swallow counter takes a new B at the reload of the divider cycle's low half, so the logic
+stages one-ratio steps around that reload; a write that moves B by more than one stretches the changeover cycle by
+4 DCO cycles. Everything not met or not built is listed in ``signoff/pending``.
 
 Figures
 -------
 
 The three figures are generated and committed with their scripts. ``doc/figures/dco_tuning.png`` is drawn by
-``plots/dco_tuning.py`` from the CSV files of the dco bench at tt, ss and ff (transistor schematic).
+``plots/dco_tuning.py`` from the CSV files of the dco bench at tt, ss and ff (transistor schematic, CI run of
+revision 35b1ca1).
 ``doc/figures/lock_transient.png`` is drawn by ``plots/lock_transient.py`` from the whole loop on transistors at
-tt (``make loop``, 200 reference cycles, revision 37beb6c, whose circuits and logic are those of this revision):
+tt (``make loop``, 200 reference cycles, revision 37beb6c, with the logic and the fine DAC of that revision):
 the phase error at the detector, the gear and lock detect. The loop starts 10 ps late at band 26, takes a 20 ps
 reference step after four cycles, asserts lock at 432 ns, and keeps it through a second 20 ps step at 466 ns.
 ``doc/figures/phase_noise.png`` is drawn by ``plots/phase_noise.py`` (``make figure-phase-noise``) from the model

@@ -413,18 +413,33 @@ Thermometer carries that fold back
         - DNL -0.10 to -0.28 LSB at every carry (tt, ss, ff)
         - +0.81 LSB tt, +0.68 ss, +0.67 ff
 
-   The DC sweeps are scratch copies of the dco_mismatch bench's sweep without mismatch; the bench runs are
-   ``signoff sim`` at the revision that took the fix, schematic. The LSB into a held vring rose from 411 to 423 nA,
-   so each band's fine range grew by about 3 %; the dco bench's range and overlap rows moved to 3.45 to 8.83 GHz
-   and 231 % at tt, 3.55 to 8.18 GHz and 266 % at ss and 3.32 to 9.89 GHz and 177 % at ff, and the fastest band
-   at ss and -40 °C to 7.55 GHz. With the fitted steps (+0.81, +0.68 and +0.67 LSB) the model misses no lock at
-   any corner, and the logic bench at the refitted committed fits passes all 60 cases.
+   The DC sweeps are scratch copies of the dco_mismatch bench's sweep without mismatch; the bench figures with the
+   fix come from the CI run of revision 35b1ca1 (schematic), where ``signoff sim`` had given the same. The LSB into
+   a held vring rose from 411 to 423 nA, so each band's fine range grew by about 3 %; the dco bench's range and
+   overlap rows moved to 3.45 to 8.83 GHz and 231 % at tt, 3.55 to 8.18 GHz and 266 % at ss and 3.32 to 9.89 GHz and
+   177 % at ff, and the fastest band at ss and -40 °C to 7.55 GHz. With the fitted steps (+0.81, +0.68 and +0.67
+   LSB) the model misses no lock at any corner, and the logic bench at the refitted committed fits passes all 60
+   cases. The slowest relock moved from 376, 444 and 432 ns (tt, ss, ff, CI run of 1ece3d6) to 384, 380 and 400 ns,
+   the walks from 376, 348 and 348 ns to 364, 380 and 380 ns, and the slowest cold start from 1436, 1516 and 1428 ns
+   to 1484, 1432 and 1436 ns. At tt a cold start at N = 23 now takes two up-shifts, as one at N = 28 did at ss
+   before (no row holds up-shifts).
 
    The bench costs about 2 CPU-minutes a corner (9 transients of 14 ns, 113 to 132 s of ngspice), and the model
    bench's fit runs the same points again (about 2 minutes at each of its four runs). The first version, budgeted at
-   about 2 minutes a corner, ran four carries, each as one run of 24 ns with the codes stepped within it; those
-   runs rang after each step and were given up. A time step of a fiftieth of a period at the default reltol scattered the periods by 17 fs
-   (ff band 11); reltol 1e-4 brought it under 1 fs for 6 % more time.
+   about 2 minutes a corner, ran four carries, each as one run of 24 ns with the codes stepped within it; those runs
+   rang after each step and were given up. A time step of a fiftieth of a period at the default reltol scattered the
+   periods by 17 fs (ff band 11); reltol 1e-4 brought it under 1 fs for 6 % more time.
+
+Model agreement at ss after the refit
+   With the DAC fixed and the committed fits regenerated, the loop bench's model run at ss settles after the
+   20 ps step in 148 ns against 192 ns for the settling run (22.9 %, against 20 %; CI run of 35b1ca1). It was
+   0.0 % in the CI run of 1ece3d6, whose committed ss fit still carried the detector before its resize (offset
+   -1.5 against -0.5 ps). Scratch agree runs from this run's ss start show how sensitive the figure is: the former
+   ss fit gives 176 ns, the new fit with the former detector offset 156 ns, the new fit without its carry fold 152
+   ns, the new fit with band 28's gain set to the transistor runs' 0.773 MHz/LSB 148 ns, and start errors of 0.34
+   and 0.99 MHz in place of the measured 0.66 give 116 and 212 ns. In the settling run the phase keeps falling for
+   13 cycles after the step before it turns, where the model's turns at once; that difference is not traced yet,
+   and the row stays pending.
 
 Noise budget
    The model bench estimates the DCO's noise from the transistors: the ring's impulse sensitivity from 24 charge
@@ -522,7 +537,7 @@ DCO mismatch bench
    once spent 0.4 s a point in gmin stepping, so the sweep moves the code pins in ten steps from one code to the
    next (3 ms a point).
 
-   On the present DCO every range and DAC row fails at tt (schematic, dco_mismatch bench, revision 08fbb6b). The
+   On the DCO of revision 08fbb6b every range and DAC row fails at tt (schematic, dco_mismatch bench). The
    bias core's 4-fin device sits inside its resistor loop, and its draw moves the whole ring current, as the
    third review estimated (V2 in the design review). The DAC's 64-fin units and its binary cells of 1 to 32 fins
    run in weak inversion (V3).
@@ -562,6 +577,10 @@ DCO mismatch bench
    The figure nonmonotonic_carries (713) counts each binary carry at each of the 16 thermometer levels. A copy
    with thermometer unit 7 at half its width (``tests/cases/planted_dac_half_unit.patch``) puts the worst
    carry at fine 512 at every seed (-20.7 to -48.5 LSB), where without the patch it lies there at 2 seeds.
+
+   With the 8-fin thermometer switches (CI run of 35b1ca1) the DNL without mismatch is -0.15 LSB, the LSB 423.1
+   nA, and over the 16 seeds the worst DNL is -24.5 LSB, 679 carry codes do not rise, band 0 at fine 0 runs at
+   2.37 to 6.81 GHz and band 31 at fine 1023 at 6.24 to 15.8 GHz; every row of the bench still fails.
 
 Prescaler
 ---------
@@ -1595,6 +1614,14 @@ allows, but the loop bench still took 21.1, 20.4 and 24.7 CPU-minutes at tt, ss 
 20 allowed a corner (the limit cycle 303, 285 and 317 s and the settling run 249, 246 and 232 s of it). The model
 bench took 5.4, 4.9, 5.1 and 5.9 CPU-minutes (tt, doubled wire at tt, ss, ff), of which Icarus 19 to 25 s with
 the walks. The other benches were not counted one by one in this run.
+
+A whole ``.ci/run`` on a clean clone of revision 35b1ca1 with an empty HOME, which adds the dco_carry bench and
+the model fit's carry points and sizes the thermometer switches at 8 fins, took 140 core-minutes (8342 s user,
+47 s system) and 20 minutes on the 8 cores with nothing else running, and ended SIGNOFF OPEN with no failure off
+the pending list. The loop bench took 16.7, 16.2 and 20.4 CPU-minutes at tt, ss and ff by its own count (limit
+cycle 275, 257 and 308 s, settling run 177, 180 and 186 s), still over the 20 allowed at ff. The model bench took
+6.5, 6.1, 6.9 and 6.0 CPU-minutes (tt, ss, ff, doubled wire at tt), of which the carry points about 2, and the
+dco_carry bench 2.1, 1.9 and 2.2 CPU-minutes by ngspice's count. The other benches were not counted one by one.
 
 The second prescaler row comes from ``signoff sim`` at tt, ss and ff at revision 335f8ec against 9292928, one
 corner after the other within an hour on this machine loaded to 5 to 7 of its 8 cores (note "Load copy on
