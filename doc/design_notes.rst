@@ -580,7 +580,10 @@ DCO mismatch bench
 
    With the 8-fin thermometer switches (CI run of 35b1ca1) the DNL without mismatch is -0.15 LSB, the LSB 423.1
    nA, and over the 16 seeds the worst DNL is -24.5 LSB, 679 carry codes do not rise, band 0 at fine 0 runs at
-   2.37 to 6.81 GHz and band 31 at fine 1023 at 6.24 to 15.8 GHz; every row of the bench still fails.
+   2.37 to 6.81 GHz and band 31 at fine 1023 at 6.24 to 15.8 GHz; every row of the bench still fails. The planted
+   half unit, refreshed for these switches, puts the worst carry at fine 512 at every seed (-18.8 to -45.2 LSB),
+   and on the same copy the dco_carry bench reads -30.2 LSB at band 16, fine 511 to 512, where it reads +0.81
+   without the patch (tt, ``signoff sim`` on a scratch copy of f5d0b6d).
 
 Prescaler
 ---------
