@@ -437,9 +437,12 @@ Model agreement at ss after the refit
    -1.5 against -0.5 ps). Scratch agree runs from this run's ss start show how sensitive the figure is: the former
    ss fit gives 176 ns, the new fit with the former detector offset 156 ns, the new fit without its carry fold 152
    ns, the new fit with band 28's gain set to the transistor runs' 0.773 MHz/LSB 148 ns, and start errors of 0.34
-   and 0.99 MHz in place of the measured 0.66 give 116 and 212 ns. In the settling run the phase keeps falling for
-   13 cycles after the step before it turns, where the model's turns at once; that difference is not traced yet,
-   and the row stays pending.
+   and 0.99 MHz in place of the measured 0.66 give 116 and 212 ns. The two do not leave the start at the same
+   frequency: over the three cycles before the step the settling run's phase falls by 0.4, 0.6 and 0.6 ps a
+   cycle, the model's by 0, 0.2 and 0.23 ps, and the bench aims only the model's first phase error, not its
+   frequency or its integrator. After the step the settling run's phase keeps falling for 12 cycles in low gear
+   until the up-shift, where the model's turns at once. Why the start frequencies differ is not traced yet, and
+   the row stays pending.
 
 Noise budget
    The model bench estimates the DCO's noise from the transistors: the ring's impulse sensitivity from 24 charge
