@@ -437,12 +437,12 @@ Model agreement at ss after the refit
    -1.5 against -0.5 ps). Scratch agree runs from this run's ss start show how sensitive the figure is: the former
    ss fit gives 176 ns, the new fit with the former detector offset 156 ns, the new fit without its carry fold 152
    ns, the new fit with band 28's gain set to the transistor runs' 0.773 MHz/LSB 148 ns, and start errors of 0.34
-   and 0.99 MHz in place of the measured 0.66 give 116 and 212 ns. The two do not leave the start at the same
-   frequency: over the three cycles before the step the settling run's phase falls by 0.4, 0.6 and 0.6 ps a
-   cycle, the model's by 0, 0.2 and 0.23 ps, and the bench aims only the model's first phase error, not its
-   frequency or its integrator. After the step the settling run's phase keeps falling for 12 cycles in low gear
-   until the up-shift, where the model's turns at once. Why the start frequencies differ is not traced yet, and
-   the row stays pending.
+   and 0.99 MHz in place of the measured 0.66 give 116 and 212 ns. The two phase series agree within 0.6 ps from
+   the start through the step's recovery (45 cycles: both fall to -12.3 to -12.6 ps and turn within four cycles of
+   each other). They part in the limit cycle after it: the settling run sits near +1.4 ps with excursions to 3.6
+   ps, the model near +0.4 ps with excursions to 2.1 ps, and the 2 ps settling band turns that into 192 against
+   148 ns. The settling run's 1.4 ps at ss against the fitted detector offset of -0.5 ps is not traced yet; the
+   detector's late reversal at ss (``bbpd_reversal``) is a candidate. The row stays pending.
 
 Noise budget
    The model bench estimates the DCO's noise from the transistors: the ring's impulse sensitivity from 24 charge
