@@ -1,10 +1,11 @@
 // Real-number DCO. The frequency of each band is the quadratic through the fitted
 // points at three fine codes, on a code axis where the binary LSB weighs
 // w = 64/(63 + s) of a thermometer unit's 64th, so that every thermometer carry
-// steps by the fitted carry step s in binary LSBs; after a code change it moves to the new value as a
-// first-order lag behind a dead time, and after the enable it rises from zero with
-// the bias start-up constant. The phase (in DCO cycles) is advanced by events: a
-// user sets target and is told, by a toggle of reached, when the phase gets there.
+// steps by the fitted carry step s in binary LSBs. After a code change it moves to
+// the new value as a first-order lag behind a dead time, and after the enable it
+// rises from zero with the bias start-up constant. The phase (in DCO cycles) is
+// advanced by events: a user sets target and is told, by a toggle of reached, when
+// the phase gets there.
 // A bench can inject oscillator noise: a fractional frequency held for each tick,
 // read from a file of seeded samples.
 `timescale 1ps/1fs

@@ -312,6 +312,74 @@ def test_walk_missing_fails():
         model.walk_worst({})
 
 
+# lock misses over every case
+
+def all_cases(cold=None, relock=None, walks=None):
+    results = model.parse_results(cold_text(cold or {}) + relock_text(relock or {}))[0]
+    walks = walks or {start: model.parse_steps(walk_text(start)) for start in (16, 28)}
+    return results, walks
+
+
+def test_lock_misses_none_when_every_case_meets_its_limit():
+    assert model.lock_misses(*all_cases({17: 1999.0}, {(16, 17): 500.0})) == []
+
+
+def test_lock_misses_count_each_case_over_its_limit():
+    misses = model.lock_misses(*all_cases({17: 2001.0}, {(16, 17): 501.0, (28, 27): 1840.0}))
+    assert len(misses) == 3
+    assert any("cold start at N = 17" in miss for miss in misses)
+    assert any("step 28 to 27: 1840 ns" in miss for miss in misses)
+    # the relock limit is not the cold start's: a step of 1999 ns misses
+    assert len(model.lock_misses(*all_cases(relock={(20, 21): 1999.0}))) == 1
+
+
+def test_lock_misses_judge_walk_steps_within_a_band_by_time_and_every_step_by_lock():
+    walks = {16: model.parse_steps(walk_text(16, {(20, 21): 1900.0, (21, 22): 640.0}, jumps=[(20, 21)],
+                                             outside=[(20, 21)])),
+             28: model.parse_steps(walk_text(28))}
+    misses = model.lock_misses(*all_cases(walks=walks))
+    # the jump out of the band has no time limit; the step within it does
+    assert misses == ["walk from 16, step 21 to 22: 640 ns, over 500"]
+    never = walk_text(28, jumps=[(20, 19)], outside=[(20, 19)]).replace("from=20 to=19 ns=300.0", "from=20 to=19 ns=none")
+    misses = model.lock_misses(*all_cases(walks={16: model.parse_steps(walk_text(16)), 28: model.parse_steps(never)}))
+    assert len(misses) == 1 and "20 to 19" in misses[0] and "never locked" in misses[0]
+
+
+def test_lock_misses_count_the_steps_of_a_stopped_walk():
+    lines = walk_text(16).splitlines(keepends=True)
+    stopped = "".join(lines[:8]).replace("from=23 to=24 ns=300.0", "from=23 to=24 ns=none")
+    walks = {16: model.parse_steps(stopped), 28: model.parse_steps(walk_text(28))}
+    misses = model.lock_misses(*all_cases(walks=walks))
+    assert len(misses) == 1 + 16
+    assert sum("not taken" in miss for miss in misses) == 16
+
+
+def test_lock_misses_count_cases_never_locked_or_not_held():
+    results, walks = all_cases()
+    text = cold_text({}).replace("ratio=19 ns=900.0 held=1", "ratio=19 ns=none held=0") + relock_text({}).replace(
+        "from=22 to=21 kcal_offset=0 ns=200.0 held=1", "from=22 to=21 kcal_offset=0 ns=200.0 held=0")
+    misses = model.lock_misses(model.parse_results(text)[0], walks)
+    assert len(misses) == 2 and "N = 19" in misses[0] and "did not hold" in misses[1]
+
+
+def test_lock_misses_of_incomplete_or_garbled_input_fail():
+    results, walks = all_cases()
+    with pytest.raises(ValueError, match="cold starts"):
+        model.lock_misses([r for r in results if not (r["case"] == "cold" and r["ratio"] == "21")], walks)
+    with pytest.raises(ValueError, match="one-ratio steps"):
+        model.lock_misses([r for r in results if not (r["case"] == "relock" and r["from"] == "21")], walks)
+    with pytest.raises(ValueError, match="twice"):
+        model.lock_misses(results + results[:1], walks)
+    with pytest.raises(ValueError, match="walks from"):
+        model.lock_misses(results, {16: walks[16]})
+    strayed = {16: model.parse_steps(walk_text(16).replace("from=23 to=24", "from=23 to=25")), 28: walks[28]}
+    with pytest.raises(ValueError, match="strays"):
+        model.lock_misses(results, strayed)
+    garbled = {16: model.parse_steps(walk_text(16).replace(" jumped=0", "", 1)), 28: walks[28]}
+    with pytest.raises(ValueError, match="flags"):
+        model.lock_misses(results, garbled)
+
+
 def test_wrong_locks_known_answer():
     rows = [(3.0, 5, 1, 0), (2.0, 5, 1, 1), (-7.5, 5, 0, 1), (900.0, 2, 1, 0), (1.0, 5, 1, 1), (-2.0, 5, 0, 1)]
     assert model.wrong_locks(rows, hold=4, grace=2) == (2, 0, 0)
