@@ -218,16 +218,32 @@ def _time(result, label):
     return float(value)
 
 
+def _one_each(results, wanted, key, label):
+    """{key(result): result} of the results that wanted picks; a key given twice fails, named by label(key)."""
+    found = {}
+    for result in filter(wanted, results):
+        if key(result) in found:
+            raise ValueError(f"{label(key(result))} twice")
+        found[key(result)] = result
+    return found
+
+
+def _cold_starts(results):
+    """{ratio: result} of the cold starts; a ratio given twice fails."""
+    return _one_each(results, lambda result: result["case"] == "cold", lambda result: int(result["ratio"]),
+                     lambda ratio: f"cold start at N = {ratio}")
+
+
+def _ratio_steps(results):
+    """{(from, to): result} of the one-ratio steps without a KCAL offset; a step given twice fails."""
+    return _one_each(results, lambda result: result["case"] == "relock" and result.get("kcal_offset", "0") == "0",
+                     lambda result: (int(result["from"]), int(result["to"])),
+                     lambda step: f"step {step[0]} to {step[1]}")
+
+
 def coldstart_worst(results, ratios=RATIOS):
     """(worst lock time in ns, its ratio) over the cold starts, each ratio exactly once."""
-    found = {}
-    for result in results:
-        if result["case"] != "cold":
-            continue
-        ratio = int(result["ratio"])
-        if ratio in found:
-            raise ValueError(f"cold start at N = {ratio} twice")
-        found[ratio] = _time(result, f"cold start at N = {ratio}")
+    found = {ratio: _time(result, f"cold start at N = {ratio}") for ratio, result in _cold_starts(results).items()}
     missing = [ratio for ratio in ratios if ratio not in found]
     if missing:
         raise ValueError(f"no cold start at N = {missing[0]}")
@@ -237,14 +253,7 @@ def coldstart_worst(results, ratios=RATIOS):
 
 def relock_worst(results, steps=STEPS):
     """(worst relock time in ns, from, to) over the one-ratio steps without a KCAL offset, each exactly once."""
-    found = {}
-    for result in results:
-        if result["case"] != "relock" or result.get("kcal_offset", "0") != "0":
-            continue
-        step = (int(result["from"]), int(result["to"]))
-        if step in found:
-            raise ValueError(f"step {step[0]} to {step[1]} twice")
-        found[step] = _time(result, f"step {step[0]} to {step[1]}")
+    found = {step: _time(result, f"step {step[0]} to {step[1]}") for step, result in _ratio_steps(results).items()}
     missing = [step for step in steps if step not in found]
     if missing:
         raise ValueError(f"no step {missing[0][0]} to {missing[0][1]}")
@@ -271,6 +280,15 @@ def parse_steps(text):
     return [_pairs(line, "step") for line in text.splitlines() if line.startswith("step ")]
 
 
+def _judged(step, label):
+    """Whether a walk step is judged by its time: the fit puts its new frequency inside the guarded fine range of
+    the band held before the write (within=1), or the logic takes it without a band jump (jumped=0)."""
+    flags = (step.get("within"), step.get("jumped"))
+    if any(flag not in ("0", "1") for flag in flags):
+        raise ValueError(f"{label} without within and jumped flags")
+    return flags != ("0", "1")
+
+
 def walk_worst(walks):
     """(worst relock time in ns, from, to, steps judged) over the walks, a dict of start ratio to its steps in
     order, each the whole walk. A step is judged when the fit puts its new frequency inside the guarded fine
@@ -293,10 +311,7 @@ def walk_worst(walks):
             raise CaseError(f"walk from {start}: {len(found)} of {len(expected)} steps, the walk stops or strays at "
                             f"step {stop + 1}")
         for step, (before, after) in zip(steps, expected):
-            flags = (step.get("within"), step.get("jumped"))
-            if any(flag not in ("0", "1") for flag in flags):
-                raise ValueError(f"walk from {start}: step {before} to {after} without within and jumped flags")
-            if flags == ("0", "1"):
+            if not _judged(step, f"walk from {start}: step {before} to {after}"):
                 continue
             judged += 1
             time = _time(step, f"walk from {start}, step {before} to {after}")
@@ -327,17 +342,7 @@ def lock_misses(results, walks, ratios=RATIOS, steps=STEPS, walk_starts=(16, 28)
     step within a band (as walk_worst judges it) over RELOCK_LIMIT_NS, and any of them, band jumps included,
     that never locked or did not hold; each step a walk never took counts as a miss. Each cold start, step and
     walk must be there exactly once; anything else fails."""
-    cold, relock = {}, {}
-    for result in results:
-        if result.get("case") == "cold":
-            key, table = int(result["ratio"]), cold
-        elif result.get("case") == "relock" and result.get("kcal_offset", "0") == "0":
-            key, table = (int(result["from"]), int(result["to"])), relock
-        else:
-            continue
-        if key in table:
-            raise ValueError(f"{result['case']} {key} twice")
-        table[key] = result
+    cold, relock = _cold_starts(results), _ratio_steps(results)
     if sorted(cold) != sorted(ratios):
         raise ValueError(f"cold starts at {sorted(cold)}, not {list(ratios)}")
     if sorted(relock) != sorted(steps):
@@ -356,10 +361,7 @@ def lock_misses(results, walks, ratios=RATIOS, steps=STEPS, walk_starts=(16, 28)
             step = walks[start][index]
             if (step.get("from"), step.get("to")) != (str(before), str(after)):
                 raise ValueError(f"{label}: the walk strays to {step.get('from')} to {step.get('to')}")
-            flags = (step.get("within"), step.get("jumped"))
-            if any(flag not in ("0", "1") for flag in flags):
-                raise ValueError(f"{label}: no within and jumped flags")
-            misses.append(_miss(step, label, None if flags == ("0", "1") else RELOCK_LIMIT_NS))
+            misses.append(_miss(step, label, RELOCK_LIMIT_NS if _judged(step, label) else None))
         if len(walks[start]) > len(expected):
             raise ValueError(f"walk from {start}: {len(walks[start])} steps, {len(expected)} expected")
     return [miss for miss in misses if miss is not None]

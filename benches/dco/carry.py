@@ -31,13 +31,10 @@ def deck(header, netlist, kit, vdd, band, code, result):
     """The dco bench's deck at one band and fine code, its clock written to result."""
     bench, band_pins, fine_pins = sweep.testbench(header, netlist, kit)
     bench[0] = f"dco carry: band {band} at fine {code}"
-    thermometer, binary = dco.fine_pins(code)
-    levels = dict(zip(band_pins, dco.band_pins(band)))
-    levels.update(zip(fine_pins, thermometer + binary))
     # at the default reltol of 1e-3 the periods scatter by 17 fs (ff band 11, held code), a fifth of an LSB over
     # 3 ns at band 0; at 1e-4 they scatter by under 1 fs for 6 % more time
-    control = [".option reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames"]
-    control += [f"alter v{pin} dc={vdd if level else 0}" for pin, level in levels.items()]
+    control = [".option reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames",
+               *sweep.code_alters(band, code, band_pins, fine_pins, vdd)]
     control += [f"tran 1p {WINDOW[1]:g} 0 {sweep.step_for(sweep.ceiling(band)):g}",
                 f"wrdata {result} v(ck0)", "quit", ".endc", ".end"]
     return "\n".join(bench + [""] + control) + "\n"

@@ -30,11 +30,8 @@ def main():
                                                   fast_start=False)
     start_lines = (".ic", "* start near", "* capacitors hold", "* point, where")
     bench = [line for line in bench if not line.startswith(start_lines)]
-    thermometer, binary = dco.fine_pins(CODE)
-    levels = dict(zip(band_pins, dco.band_pins(BAND)))
-    levels.update(zip(fine_pins, thermometer + binary))
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    control += [f"alter v{pin} dc={vdd if level else 0}" for pin, level in levels.items()]
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               *sweep.code_alters(BAND, CODE, band_pins, fine_pins, vdd)]
     control += [f"tran 1p {STOP:g} 0 {MAX_STEP:g}", f"wrdata {result} v(ck0) v(en) i(vdco)", "quit", ".endc", ".end"]
     process = sweep.run_deck(folder, "dco_startup", "\n".join(bench + [""] + control) + "\n")
     process.wait()

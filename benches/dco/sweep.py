@@ -74,14 +74,19 @@ def start_file(folder):
 
 
 
+def kit_file(folder):
+    """The kit driver cells written into folder; returns the file."""
+    kit = Path(folder) / "kit_cells.sp"
+    kit.write_text(kitcells.cells([DRIVER]))
+    return kit
+
+
 def prepare():
     """The run folder with its start file and kit driver cells; returns the environment, folder, vdd and kit file."""
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     start_file(folder)
-    kit = folder / "kit_cells.sp"
-    kit.write_text(kitcells.cells([DRIVER]))
-    return env, folder, float(env["SIGNOFF_VDD"]), kit
+    return env, folder, float(env["SIGNOFF_VDD"]), kit_file(folder)
 
 def testbench(header, netlist, kit, enable="dc 0", fast_start=True, warm=None):
     """Deck lines up to the control block; warm: .ic lines of a state to start from in place of the kick."""
@@ -143,14 +148,18 @@ def testbench(header, netlist, kit, enable="dc 0", fast_start=True, warm=None):
     return lines, band_pins, fine_pins
 
 
-def control(band, code, band_pins, fine_pins, vdd, folder, cap, stop):
-    """Control block of one run: the pin levels, the transient, its clock and supply current, and its last state
-    for the next run."""
+def code_alters(band, code, band_pins, fine_pins, vdd):
+    """alter lines that set every code pin's source to its own active-low level at a band and fine code."""
     thermometer, binary = dco.fine_pins(code)
     levels = dict(zip(band_pins, dco.band_pins(band)))
     levels.update(zip(fine_pins, thermometer + binary))
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += [f"alter v{pin} dc={vdd if level else 0}" for pin, level in levels.items()]
+    return [f"alter v{pin} dc={vdd if level else 0}" for pin, level in levels.items()]
+
+
+def control(band, code, band_pins, fine_pins, vdd, folder, cap, stop):
+    """Control block of one run: the pin levels, the transient, its clock and supply current, and its last state
+    for the next run."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", *code_alters(band, code, band_pins, fine_pins, vdd)]
     # the 100 ps print step only sets the grid of the state file; the clock is written at every time point
     lines.append(f"tran 100p {stop:g} 0 {cap:g}")
     lines.append(f"wrdata {folder / result_name(band, code)} v(ck0) i(vdco)")

@@ -17,7 +17,6 @@ from meas import dco, model, waves  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches/dco"))
 import carry  # noqa: E402
-import kitcells  # noqa: E402
 import sweep  # noqa: E402
 
 LEVELS = ["spice/dco.sp", "spice/prescaler.sp", "spice/swallow.sp", "spice/divider.sp", "spice/tileclock.sp"]
@@ -499,8 +498,7 @@ def divider(env, folder, vdd):
 def carries(env, folder, vdd):
     """The lowest frequency step across a thermometer carry (LSB) at the dco_carry bench's points, with that
     bench's deck and loads; the model folds every carry by it."""
-    kit = Path(folder) / "kit_cells.sp"
-    kit.write_text(kitcells.cells([sweep.DRIVER]))
+    kit = sweep.kit_file(folder)
     try:
         steps = carry.measure(env, Path(folder), kit, vdd, out=lambda line: print(f"model: carry {line}", file=sys.stderr))
         worst, band, code = dco.carry_worst(steps)
