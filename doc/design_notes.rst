@@ -413,16 +413,19 @@ Thermometer carries that fold back
         - DNL -0.10 to -0.28 LSB at every carry (tt, ss, ff)
         - +0.81 LSB tt, +0.68 ss, +0.67 ff
 
-   The DC sweeps are scratch copies of the dco_mismatch bench's sweep without mismatch; the bench figures with the
-   fix come from the CI run of revision 35b1ca1 (schematic), where ``signoff sim`` had given the same. The LSB into
-   a held vring rose from 411 to 423 nA, so each band's fine range grew by about 3 %; the dco bench's range and
-   overlap rows moved to 3.45 to 8.83 GHz and 231 % at tt, 3.55 to 8.18 GHz and 266 % at ss and 3.32 to 9.89 GHz and
-   177 % at ff, and the fastest band at ss and -40 °C to 7.55 GHz. With the fitted steps (+0.81, +0.68 and +0.67
-   LSB) the model misses no lock at any corner, and the logic bench at the refitted committed fits passes all 60
-   cases. The slowest relock moved from 376, 444 and 432 ns (tt, ss, ff, CI run of 1ece3d6) to 384, 380 and 400 ns,
-   the walks from 376, 348 and 348 ns to 364, 380 and 380 ns, and the slowest cold start from 1436, 1516 and 1428 ns
-   to 1484, 1432 and 1436 ns. At tt a cold start at N = 23 now takes two up-shifts, as one at N = 28 did at ss
-   before (no row holds up-shifts).
+   The DC sweeps are scratch copies of the dco_mismatch bench's sweep without mismatch, on the schematic, outside
+   signoff; the bench figures with the fix come from the CI run of revision 35b1ca1 (schematic), where ``signoff
+   sim`` had given the same. The LSB into a held vring rose from 411 to 423 nA, so each band's fine range grew by
+   about 3 %; the dco bench's range and overlap rows moved to 3.45 to 8.83 GHz and 231 % at tt, 3.55 to 8.18 GHz and
+   266 % at ss and 3.32 to 9.89 GHz and 177 % at ff, and the fastest band at ss and -40 °C to 7.55 GHz. With the
+   fitted steps (+0.81, +0.68 and +0.67 LSB) the model misses no lock at any corner, and the logic bench at the
+   refitted committed fits passes all 60 cases. The slowest relock moved from 376, 444 and 432 ns (tt, ss, ff, CI
+   run of 1ece3d6) to 384, 380 and 400 ns, the walks from 376, 348 and 348 ns to 364, 380 and 380 ns, and the
+   slowest cold start from 1436, 1516 and 1428 ns to 1484, 1432 and 1436 ns. At tt a cold start at N = 23 now takes
+   two up-shifts, as one at N = 28 did at ss before (no row holds up-shifts). Against the DC sweeps' -0.10 to -0.28
+   LSB of DNL, which foretold carry steps of +0.72 to +0.90 LSB, the bench gave +0.67 at ff, a little below; the row
+   keeps that much margin over 0 LSB. The fastest band at ss and -40 °C keeps 7.9 % over its 7.0 GHz limit (7.4 %
+   before), a thin margin that this change did not set and that stays a finding.
 
    The bench costs about 2 CPU-minutes a corner (9 transients of 14 ns, 113 to 132 s of ngspice), and the model
    bench's fit runs the same points again (about 2 minutes at each of its four runs). The first version, budgeted at
